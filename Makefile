@@ -7,10 +7,16 @@ PYTHON    ?= python3
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := bias pfd retimer chargepump gm ring idac div23_tspc div23_static clkmux outbuf
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+CONFIG    := signoff/enkfab.toml
+CORNER    ?= tt
 
-.PHONY: all netlists netlist-% clean
+.PHONY: all build netlists test loop loop-full bench-% signoff clean
 
-all: netlists
+all: build
+
+include rtl/rtl.mk
+
+build: netlists cosim
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -25,6 +31,32 @@ build/netlist/%.spice: xschem/%.sch
 
 netlist-%: build/netlist/%.spice
 	@true
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+# closed loop at one corner, with the lock-transient plot
+loop: build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py build/signoff/enkfab.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+# every block transistors with the logic, hours a corner, outside CI
+loop-full: build
+	signoff sim benches/long/full_loop.toml full --corner $(CORNER)
+
+bench-%: build
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+signoff: build
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

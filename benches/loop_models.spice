@@ -1,0 +1,42 @@
+* ============================================================================
+* loop_models.spice   behavioural ring and divider for the settling run
+* ============================================================================
+* The settling run keeps every other block as transistors. This subcircuit
+* stands in for the ring and the divider together, in the phase domain, with
+* its gain fitted at the corner from the transistor top's open-loop points.
+*
+* The inputs are held near diode voltages through 1 kOhm, whose drop senses
+* the currents. Frequency is f_target while time < t_cal, which calibrates out
+* the absolute current, and afterwards moves with the relative change of
+* Iband + Idac + Iprop by the fitted log-log gain.
+
+.subckt vcodiv iunit band2 band1 band0 isum iprop itrack div_clk vdd vss
++ ratio=16 f_target=800e6 gain=1 t_cal=500e-9 phase0=0
+
+* inputs
+vdiode   diode  vss 0.6
+runit    iunit  diode 1k
+rsum     isum   diode 1k
+rprop    iprop  diode 1k
+* band bits read through a smooth threshold, since a hard one stalls the
+* time step when the logic first drives them
+bband    units  vss v = 3 + 0.5 * (1 + tanh((v(band0, vss) - 0.9) / 0.05))
++                        + (1 + tanh((v(band1, vss) - 0.9) / 0.05))
++                        + 2 * (1 + tanh((v(band2, vss) - 0.9) / 0.05))
+btrack   itrack vss i = v(units) * v(iunit, diode) / 1k + v(isum, diode) / 1k
+
+* total control current, 1 V per 10 uA
+btotal   total  vss v = 100 * (v(units) * v(iunit, diode) + v(isum, diode) + v(iprop, diode))
+
+* calibration hold
+bhold    vss hold i = (time < t_cal) ? (v(total, vss) - v(hold, vss)) : 0
+chold    hold vss 1n
+
+* divided phase in cycles, one volt a cycle
+bphase   vss phase i = f_target / ratio * (1 + gain * (v(total, vss) - v(hold, vss))
++                      / max(v(hold, vss), 0.1))
+cphase   phase vss 1
+.ic v(phase) = {phase0}
+
+bdiv     div_clk vss v = 0.5 * v(vdd, vss) * (1 + tanh(30 * sin(6.283185307 * v(phase, vss))))
+.ends vcodiv

@@ -1,0 +1,270 @@
+# ============================================================================
+# test_measure.py   tests of the waveform measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from model.measure import (MeasureError, crossings, edge_errors, frequency, largest_abs, mean_power,
+                           peak_deviation, periods, read_wrdata, settling_time)
+
+
+# ----------------------------------------------------------------------------
+# read_wrdata
+# ----------------------------------------------------------------------------
+
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_wrdata_pairs_columns_to_names(tmp_path):
+    path = write(tmp_path, " 0.0  1.0  0.0  5.0\n 1e-9  2.0  1e-9  6.0\n 2e-9  3.0  2e-9  7.0\n")
+    time, vectors = read_wrdata(path, ["a", "b"])
+    assert time == pytest.approx([0.0, 1e-9, 2e-9])
+    assert vectors["a"] == pytest.approx([1.0, 2.0, 3.0])
+    assert vectors["b"] == pytest.approx([5.0, 6.0, 7.0])
+
+
+def test_wrdata_garbled_raises(tmp_path):
+    path = write(tmp_path, "0.0 1.0\n1e-9 x2.0\n2e-9 3.0\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["a"])
+
+
+def test_wrdata_missing_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+def test_wrdata_empty_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(write(tmp_path, ""), ["a"])
+
+
+@pytest.mark.parametrize("names", [["a"], ["a", "b", "c"]])
+def test_wrdata_wrong_column_count_raises(tmp_path, names):
+    path = write(tmp_path, "0.0 1.0 0.0 5.0\n1e-9 2.0 1e-9 6.0\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, names)
+
+
+def test_wrdata_second_time_axis_differs_raises(tmp_path):
+    path = write(tmp_path, "0.0 1.0 0.0 5.0\n1e-9 2.0 2e-9 6.0\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["a", "b"])
+
+
+# ----------------------------------------------------------------------------
+# crossings, periods, frequency
+# ----------------------------------------------------------------------------
+
+def sawtooth(cycles=3):
+    """Slow rise over 0.8, fast fall over 0.2, per unit period."""
+    time = [0.0]
+    value = [0.0]
+    for k in range(cycles):
+        time += [k + 0.8, k + 1.0]
+        value += [1.0, 0.0]
+    return np.array(time), np.array(value)
+
+
+def test_crossings_rise_and_fall_differ():
+    time, value = sawtooth()
+    assert crossings(time, value, 0.5, "rise") == pytest.approx([0.4, 1.4, 2.4])
+    assert crossings(time, value, 0.5, "fall") == pytest.approx([0.9, 1.9, 2.9])
+
+
+def test_crossings_level_moves_rise_and_fall_oppositely():
+    time, value = sawtooth(1)
+    assert crossings(time, value, 0.25, "rise") == pytest.approx([0.2])
+    assert crossings(time, value, 0.25, "fall") == pytest.approx([0.95])
+
+
+def test_crossings_bad_input_raises():
+    time, value = sawtooth()
+    with pytest.raises(MeasureError):
+        crossings(time, value, 0.5, "both")
+    with pytest.raises(MeasureError):
+        crossings(time[:-1], value, 0.5)
+    value = value.copy()
+    value[2] = np.nan
+    with pytest.raises(MeasureError):
+        crossings(time, value, 0.5)
+
+
+def test_periods_known():
+    assert periods([0.0, 1.0, 3.0]) == pytest.approx([1.0, 2.0])
+
+
+def test_periods_bad_input_raises():
+    with pytest.raises(MeasureError):
+        periods([1.0])
+    with pytest.raises(MeasureError):
+        periods([0.0, 2.0, 1.0])
+
+
+def test_frequency_of_sine():
+    time = np.arange(0, 100e-9, 1e-12)
+    value = np.sin(2 * np.pi * 100e6 * time + 0.3)
+    assert frequency(time, value, 0.0) == pytest.approx(100e6, rel=1e-6)
+    assert frequency(time, value, 0.0, "fall", last=3) == pytest.approx(100e6, rel=1e-6)
+
+
+def test_frequency_too_few_periods_raises():
+    time, value = sawtooth()
+    with pytest.raises(MeasureError):
+        frequency(time, value, 0.5, last=5)
+    with pytest.raises(MeasureError):
+        frequency(time, value, 2.0)
+
+
+# ----------------------------------------------------------------------------
+# edge_errors
+# ----------------------------------------------------------------------------
+
+REFERENCE = np.arange(10) * 20e-9
+
+
+def test_edge_errors_divider_lags_positive():
+    assert edge_errors(REFERENCE, REFERENCE + 30e-12) == pytest.approx(np.full(10, 30e-12))
+
+
+def test_edge_errors_divider_leads_negative():
+    assert edge_errors(REFERENCE, REFERENCE - 30e-12) == pytest.approx(np.full(10, -30e-12))
+
+
+def test_edge_errors_unequal_in_both_orders():
+    divider = REFERENCE[[2, 5]] + np.array([10e-12, -40e-12])
+    assert edge_errors(REFERENCE, divider) == pytest.approx([10e-12, -40e-12])
+    divider = REFERENCE[[2, 5]] + np.array([-40e-12, 10e-12])
+    assert edge_errors(REFERENCE, divider) == pytest.approx([-40e-12, 10e-12])
+
+
+def test_edge_errors_single_divider_edge():
+    assert edge_errors(REFERENCE, [REFERENCE[3] + 5e-12]) == pytest.approx([5e-12])
+
+
+def test_edge_errors_takes_nearest_reference():
+    assert edge_errors(REFERENCE, [REFERENCE[3] + 15e-9]) == pytest.approx([-5e-9])
+    assert edge_errors(REFERENCE, [REFERENCE[3] + 5e-9]) == pytest.approx([5e-9])
+
+
+def test_edge_errors_beyond_the_ends():
+    assert edge_errors(REFERENCE, [-1e-9, REFERENCE[-1] + 2e-9]) == pytest.approx([-1e-9, 2e-9])
+
+
+def test_edge_errors_missing_edges_raise():
+    with pytest.raises(MeasureError):
+        edge_errors([], [1.0])
+    with pytest.raises(MeasureError):
+        edge_errors(REFERENCE, [])
+
+
+# ----------------------------------------------------------------------------
+# largest_abs, settling_time, peak_deviation
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [[-5e-12, 2e-12], [2e-12, -5e-12], [5e-12, -2e-12], [-2e-12, 5e-12]])
+def test_largest_abs_both_orders(values):
+    assert largest_abs(values) == pytest.approx(5e-12)
+
+
+def test_largest_abs_bad_input_raises():
+    with pytest.raises(MeasureError):
+        largest_abs([])
+    with pytest.raises(MeasureError):
+        largest_abs([1.0, np.nan])
+
+
+def test_settling_time_known():
+    t = 5.0 + np.arange(8)
+    err = np.array([10.0, 5.0, 2.0, 0.5, 0.4, -0.3, 0.1, 0.0])
+    assert settling_time(t, err, 1.0, 0.0) == pytest.approx(3.0)
+    assert settling_time(t, -err, 1.0, 0.0) == pytest.approx(3.0)
+
+
+def test_settling_time_late_excursion_counts():
+    t = np.arange(8.0)
+    err = np.array([10.0, 0.5, 0.2, -3.0, 0.4, 0.3, 0.1, 0.0])
+    assert settling_time(t, err, 1.0, 0.0) == pytest.approx(4.0)
+    err = np.array([10.0, 0.5, -3.0, 0.2, 0.4, 0.3, 0.1, 0.0])
+    assert settling_time(t, err, 1.0, 0.0) == pytest.approx(3.0)
+
+
+def test_settling_time_about_reference():
+    t = np.arange(5.0)
+    err = 100.0 + np.array([-4.0, 2.0, 0.5, -0.5, 0.0])
+    assert settling_time(t, err, 1.0, 100.0) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        settling_time(t, err, 1.0, 0.0)
+
+
+def test_settling_time_never_settles_raises():
+    with pytest.raises(MeasureError):
+        settling_time(np.arange(4.0), [5.0, 0.1, 0.2, 3.0], 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        settling_time(np.arange(4.0), [5.0, 0.1, 0.2], 1.0, 0.0)
+
+
+def test_peak_deviation_known():
+    assert peak_deviation([20e-9, 19e-9, 21e-9], 50e6) == pytest.approx(1 / 19e-9 - 50e6)
+
+
+@pytest.mark.parametrize("values", [[19.9e-9, 22e-9], [22e-9, 19.9e-9]])
+def test_peak_deviation_both_orders(values):
+    assert peak_deviation(values, 50e6) == pytest.approx(50e6 - 1 / 22e-9)
+
+
+def test_peak_deviation_bad_input_raises():
+    with pytest.raises(MeasureError):
+        peak_deviation([], 50e6)
+    with pytest.raises(MeasureError):
+        peak_deviation([20e-9, 0.0], 50e6)
+    with pytest.raises(MeasureError):
+        peak_deviation([20e-9], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# mean_power
+# ----------------------------------------------------------------------------
+
+def test_mean_power_constant_current():
+    time = np.linspace(0, 1e-6, 11)
+    assert mean_power(time, np.full(11, -2e-3), 1.8, 0.0, 1e-6) == pytest.approx(3.6e-3)
+
+
+def test_mean_power_half_duty_is_half():
+    time = np.array([0.0, 0.5e-6, 0.5e-6, 1e-6])
+    current = np.array([-4e-3, -4e-3, 0.0, 0.0])
+    assert mean_power(time, current, 1.8, 0.0, 1e-6) == pytest.approx(3.6e-3)
+
+
+def test_mean_power_window_between_samples():
+    time = np.linspace(0, 1e-6, 11)
+    current = -2e-3 * time / 1e-6
+    assert mean_power(time, current, 1.8, 0.25e-6, 0.75e-6) == pytest.approx(1.8e-3)
+    assert mean_power(time, current, 1.8, 0.0, 0.5e-6) == pytest.approx(0.9e-3)
+
+
+def test_mean_power_sink_is_negative():
+    time = np.linspace(0, 1e-6, 11)
+    assert mean_power(time, np.full(11, 1e-3), 1.8, 0.0, 1e-6) == pytest.approx(-1.8e-3)
+
+
+def test_mean_power_voltage_waveform():
+    time = np.linspace(0, 1e-6, 11)
+    voltage = 1.0 + time / 1e-6
+    assert mean_power(time, np.full(11, -1e-3), voltage, 0.0, 1e-6) == pytest.approx(1.5e-3)
+
+
+def test_mean_power_bad_window_raises():
+    time = np.linspace(0, 1e-6, 11)
+    current = np.full(11, -1e-3)
+    with pytest.raises(MeasureError):
+        mean_power(time, current, 1.8, 0.5e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        mean_power(time, current, 1.8, -1e-9, 0.5e-6)
+    with pytest.raises(MeasureError):
+        mean_power(time, current[:-1], 1.8, 0.0, 0.5e-6)

@@ -1,0 +1,254 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ring.sch   current-starved three-stage ring with band mirrors} -400 -600 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -500 0 0 {name=p_iunit lab=iunit}
+C {ipin.sym} -400 -460 0 0 {name=p_band2 lab=band2}
+C {ipin.sym} -400 -420 0 0 {name=p_band1 lab=band1}
+C {ipin.sym} -400 -380 0 0 {name=p_band0 lab=band0}
+C {iopin.sym} -400 -340 0 0 {name=p_isum lab=isum}
+C {iopin.sym} -400 -300 0 0 {name=p_iprop lab=iprop}
+C {iopin.sym} -400 -260 0 0 {name=p_itrack lab=itrack}
+C {opin.sym} -400 -220 0 0 {name=p_out lab=out}
+C {iopin.sym} -400 -180 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 -140 0 0 {name=p_vss lab=vss}
+T {band mirrors} 0 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=iunit}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=iunit}
+C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vss}
+T {L=2: flicker, mismatch and output conductance; W=2: iunit at 0.74 V for 10 uA} 60 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=2 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=pb}
+C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=iunit}
+C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
+T {three always-on units of M1} 60 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=x0}
+C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=iunit}
+C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=vss}
+T {band0 leg, one unit} 460 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M4 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 0 {name=l13 lab=x1}
+C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=iunit}
+C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 820 -200 0 0 {name=l16 lab=vss}
+T {band1 leg, two units} 860 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=M5 L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 0 {name=l17 lab=x2}
+C {lab_pin.sym} 1180 -200 0 0 {name=l18 lab=iunit}
+C {lab_pin.sym} 1220 -170 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1220 -200 0 0 {name=l20 lab=vss}
+T {band2 leg, four units} 1260 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=l21 lab=pb}
+C {lab_pin.sym} 380 -400 0 0 {name=l22 lab=band0}
+C {lab_pin.sym} 420 -370 0 0 {name=l23 lab=x0}
+C {lab_pin.sym} 420 -400 0 0 {name=l24 lab=vss}
+T {switch above the leg so it adds no source degeneration} 460 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=M7 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 0 {name=l25 lab=pb}
+C {lab_pin.sym} 780 -400 0 0 {name=l26 lab=band1}
+C {lab_pin.sym} 820 -370 0 0 {name=l27 lab=x1}
+C {lab_pin.sym} 820 -400 0 0 {name=l28 lab=vss}
+T {switch scaled with its leg} 860 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=M8 L=0.15 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 0 {name=l29 lab=pb}
+C {lab_pin.sym} 1180 -400 0 0 {name=l30 lab=band2}
+C {lab_pin.sym} 1220 -370 0 0 {name=l31 lab=x2}
+C {lab_pin.sym} 1220 -400 0 0 {name=l32 lab=vss}
+T {switch scaled with its leg} 1260 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=M9 L=2 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -430 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 1580 -400 0 0 {name=l34 lab=pb}
+C {lab_pin.sym} 1620 -370 0 0 {name=l35 lab=pb}
+C {lab_pin.sym} 1620 -400 0 0 {name=l36 lab=vdd}
+T {L=2 against the 0.4 V drain mismatch to M10; four units: 0.75 V gate drop at 30 uA} 1660 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=M10 L=2 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -430 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1980 -400 0 0 {name=l38 lab=pb}
+C {lab_pin.sym} 2020 -370 0 0 {name=l39 lab=isum}
+C {lab_pin.sym} 2020 -400 0 0 {name=l40 lab=vdd}
+T {1:1 copy of M9 into isum} 2060 -360 0 0 0.2 0.2 {}
+T {sum and copies} 0 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M11 L=2 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l41 lab=isum}
+C {lab_pin.sym} -20 200 0 0 {name=l42 lab=isum}
+C {lab_pin.sym} 20 230 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l44 lab=vss}
+T {six units: isum 0.66 to 0.86 V over 30 to 118 uA, leaves the DAC PMOS 0.8 V} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M12 L=2 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l45 lab=itrack}
+C {lab_pin.sym} 380 200 0 0 {name=l46 lab=isum}
+C {lab_pin.sym} 420 230 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 420 200 0 0 {name=l48 lab=vss}
+T {1:1 tail reference for the gm} 460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M13 L=2 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l49 lab=pc}
+C {lab_pin.sym} 780 200 0 0 {name=l50 lab=isum}
+C {lab_pin.sym} 820 230 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vss}
+T {1:1 into the control mirror} 860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M14 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 1180 200 0 0 {name=l54 lab=pc}
+C {lab_pin.sym} 1220 230 0 0 {name=l55 lab=pc}
+C {lab_pin.sym} 1220 200 0 0 {name=l56 lab=vdd}
+T {L=2; six units carry 30 to 118 uA} 1260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=M15 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1580 200 0 0 {name=l58 lab=pc}
+C {lab_pin.sym} 1620 230 0 0 {name=l59 lab=iprop}
+C {lab_pin.sym} 1620 200 0 0 {name=l60 lab=vdd}
+T {1:1 copy of M14 into the control node} 1660 240 0 0 0.2 0.2 {}
+T {control diodes} 0 440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=0.5 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l61 lab=iprop}
+C {lab_pin.sym} -20 600 0 0 {name=l62 lab=iprop}
+C {lab_pin.sym} 20 630 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vss}
+T {two starving units: control node 0.72 to 0.93 V over 30 to 118 uA; iprop joins here} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=0.5 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l65 lab=pgate}
+C {lab_pin.sym} 380 600 0 0 {name=l66 lab=iprop}
+C {lab_pin.sym} 420 630 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 420 600 0 0 {name=l68 lab=vss}
+T {1:1 copy for the PMOS starving bias} 460 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=0.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 780 600 0 0 {name=l70 lab=pgate}
+C {lab_pin.sym} 820 630 0 0 {name=l71 lab=pgate}
+C {lab_pin.sym} 820 600 0 0 {name=l72 lab=vdd}
+T {two PMOS starving units, W=4: gate drop 0.68 to 0.92 V over the range} 860 640 0 0 0.2 0.2 {}
+C {capa.sym} 1200 600 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire"}
+C {lab_pin.sym} 1200 570 0 0 {name=l73 lab=iprop}
+C {lab_pin.sym} 1200 630 0 0 {name=l74 lab=vss}
+T {wire to three stages} 1220 640 0 0 0.2 0.2 {}
+C {capa.sym} 1400 600 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire"}
+C {lab_pin.sym} 1400 570 0 0 {name=l75 lab=pgate}
+C {lab_pin.sym} 1400 630 0 0 {name=l76 lab=vss}
+T {wire to three stages} 1420 640 0 0 0.2 0.2 {}
+T {ring stages} 0 840 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M19 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=pgate}
+C {lab_pin.sym} 20 1030 0 0 {name=l79 lab=p1}
+C {lab_pin.sym} 20 1000 0 0 {name=l80 lab=vdd}
+T {K=3.5: 7 units against the 2 of M16; L=0.5 for flicker and match} 60 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M20 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l81 lab=p1}
+C {lab_pin.sym} -20 1200 0 0 {name=l82 lab=r3}
+C {lab_pin.sym} 20 1230 0 0 {name=l83 lab=r1}
+C {lab_pin.sym} 20 1200 0 0 {name=l84 lab=vdd}
+T {L=0.15 switches keep the current-independent delay under a third of the period} 60 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=M21 L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l85 lab=r1}
+C {lab_pin.sym} -20 1400 0 0 {name=l86 lab=r3}
+C {lab_pin.sym} 20 1430 0 0 {name=l87 lab=n1}
+C {lab_pin.sym} 20 1400 0 0 {name=l88 lab=vss}
+T {LVT: switches early on the slow input ramp; W=14 sets 640 MHz at 59 uA} 60 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=M22 L=0.5 W=1.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l89 lab=n1}
+C {lab_pin.sym} -20 1600 0 0 {name=l90 lab=iprop}
+C {lab_pin.sym} 20 1630 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 20 1600 0 0 {name=l92 lab=vss}
+C {capa.sym} 400 1300 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire"}
+C {lab_pin.sym} 400 1270 0 0 {name=l93 lab=r1}
+C {lab_pin.sym} 400 1330 0 0 {name=l94 lab=vss}
+T {wire} 420 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M23 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 1180 1000 0 0 {name=l96 lab=pgate}
+C {lab_pin.sym} 1220 1030 0 0 {name=l97 lab=p2}
+C {lab_pin.sym} 1220 1000 0 0 {name=l98 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M24 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l99 lab=p2}
+C {lab_pin.sym} 1180 1200 0 0 {name=l100 lab=r1}
+C {lab_pin.sym} 1220 1230 0 0 {name=l101 lab=r2}
+C {lab_pin.sym} 1220 1200 0 0 {name=l102 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=M25 L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l103 lab=r2}
+C {lab_pin.sym} 1180 1400 0 0 {name=l104 lab=r1}
+C {lab_pin.sym} 1220 1430 0 0 {name=l105 lab=n2}
+C {lab_pin.sym} 1220 1400 0 0 {name=l106 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1600 0 0 {name=M26 L=0.5 W=1.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l107 lab=n2}
+C {lab_pin.sym} 1180 1600 0 0 {name=l108 lab=iprop}
+C {lab_pin.sym} 1220 1630 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 1220 1600 0 0 {name=l110 lab=vss}
+C {capa.sym} 1600 1300 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire"}
+C {lab_pin.sym} 1600 1270 0 0 {name=l111 lab=r2}
+C {lab_pin.sym} 1600 1330 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1000 0 0 {name=M27 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 2380 1000 0 0 {name=l114 lab=pgate}
+C {lab_pin.sym} 2420 1030 0 0 {name=l115 lab=p3}
+C {lab_pin.sym} 2420 1000 0 0 {name=l116 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=M28 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l117 lab=p3}
+C {lab_pin.sym} 2380 1200 0 0 {name=l118 lab=r2}
+C {lab_pin.sym} 2420 1230 0 0 {name=l119 lab=r3}
+C {lab_pin.sym} 2420 1200 0 0 {name=l120 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1400 0 0 {name=M29 L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 0 {name=l121 lab=r3}
+C {lab_pin.sym} 2380 1400 0 0 {name=l122 lab=r2}
+C {lab_pin.sym} 2420 1430 0 0 {name=l123 lab=n3}
+C {lab_pin.sym} 2420 1400 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1600 0 0 {name=M30 L=0.5 W=1.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1570 0 0 {name=l125 lab=n3}
+C {lab_pin.sym} 2380 1600 0 0 {name=l126 lab=iprop}
+C {lab_pin.sym} 2420 1630 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 2420 1600 0 0 {name=l128 lab=vss}
+C {capa.sym} 2800 1300 0 0 {name=C5 m=1 value=2f footprint=1206 device="wire"}
+C {lab_pin.sym} 2800 1270 0 0 {name=l129 lab=r3}
+C {lab_pin.sym} 2800 1330 0 0 {name=l130 lab=vss}
+T {output buffer} 0 1840 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M31 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} -20 2000 0 0 {name=l132 lab=r3}
+C {lab_pin.sym} 20 2030 0 0 {name=l133 lab=o1}
+C {lab_pin.sym} 20 2000 0 0 {name=l134 lab=vdd}
+T {small first inverter restores levels and barely loads r3} 60 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 0 {name=l135 lab=o1}
+C {lab_pin.sym} -20 2200 0 0 {name=l136 lab=r3}
+C {lab_pin.sym} 20 2230 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 20 2200 0 0 {name=l138 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=M33 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 380 2000 0 0 {name=l140 lab=o1}
+C {lab_pin.sym} 420 2030 0 0 {name=l141 lab=out}
+C {lab_pin.sym} 420 2000 0 0 {name=l142 lab=vdd}
+T {fanout of three into the 15 fF load} 460 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M34 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 0 {name=l143 lab=out}
+C {lab_pin.sym} 380 2200 0 0 {name=l144 lab=o1}
+C {lab_pin.sym} 420 2230 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 420 2200 0 0 {name=l146 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=M35 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1970 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 780 2000 0 0 {name=l148 lab=r1}
+C {lab_pin.sym} 820 2030 0 0 {name=l149 lab=d1}
+C {lab_pin.sym} 820 2000 0 0 {name=l150 lab=vdd}
+T {dummy inverters on r1 and r2 keep the stages equally loaded} 860 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2170 0 0 {name=l151 lab=d1}
+C {lab_pin.sym} 780 2200 0 0 {name=l152 lab=r1}
+C {lab_pin.sym} 820 2230 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 820 2200 0 0 {name=l154 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=M37 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 1180 2000 0 0 {name=l156 lab=r2}
+C {lab_pin.sym} 1220 2030 0 0 {name=l157 lab=d2}
+C {lab_pin.sym} 1220 2000 0 0 {name=l158 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 0 {name=l159 lab=d2}
+C {lab_pin.sym} 1180 2200 0 0 {name=l160 lab=r2}
+C {lab_pin.sym} 1220 2230 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 1220 2200 0 0 {name=l162 lab=vss}
