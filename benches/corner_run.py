@@ -38,7 +38,7 @@ REF_STEP      = 1e-9
 EDGE          = 100e-12      # source edge ahead of the kit buffer
 SETTLE_BAND   = 50e-12
 INITIAL_ERROR = 0.5e-9       # divider lag when the settling run starts tracking
-CAL_CYCLES    = 30           # settling-run model calibrated inside the start wait
+CAL_CYCLES    = 48           # settling-run model calibrated at the end of the start wait
 LOCK_START    = 100e-9       # lock run: pump enabled after this
 LOCK_LEAD     = 100e-12      # lock run: reference lead when the pump starts
 LOCK_CYCLES   = 14
@@ -253,11 +253,14 @@ def timepoints(text):
     return int(accepted.group(1)), int(rejected.group(1))
 
 
-def simulate(env, name, deck, stop, vectors):
-    """Run a deck to `stop`, writing `vectors`; returns waveforms and counts."""
+def simulate(env, name, deck, stop, vectors, step=25e-12):
+    """Run a deck to `stop`, writing `vectors`; returns waveforms and counts.
+
+    The default step bounds a point to 1/50 of an 800 MHz ring cycle.
+    """
     data = env["dir"] / f"{name}.dat"
     deck += f"""
-.tran 25p {stop:.6e}
+.tran {step:.3e} {stop:.6e}
 .control
 set num_threads=1
 option noinit
@@ -450,8 +453,10 @@ def settling_run(env, band, code, gain):
     deck += kit_buffer("ref_src", "ref_in")
     deck += logic_deck(vdd, band, int(round(code)))
 
+    # nothing runs at the ring's rate here, so the step may be longer
     t, w, counts = simulate(env, "settling", deck, stop,
-                            ["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.vp)", "v(lead)"])
+                            ["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.vp)", "v(lead)"],
+                            step=100e-12)
     start = track_start(t, w["v_pump_en_"], vdd)
     if step_at - start < 0.4e-6:
         raise BenchError(f"tracking began {start * 1e9:.0f} ns, too close to the step")

@@ -29,13 +29,14 @@ btrack   itrack vss i = v(units) * v(iunit, diode) / 1k + v(isum, diode) / 1k
 btotal   total  vss v = 100 * (v(units) * v(iunit, diode) + v(isum, diode) + v(iprop, diode))
 
 * calibration hold
-bhold    vss hold i = (time < t_cal) ? (v(total, vss) - v(hold, vss)) : 0
-chold    hold vss 1n
+bhold    vss hold i = (time < t_cal) ? 1m * (v(total, vss) - v(hold, vss)) : 0
+chold    hold vss 1p
 
-* divided phase in cycles, one volt a cycle
-bphase   vss phase i = f_target / ratio * (1 + gain * (v(total, vss) - v(hold, vss))
+* divided phase in cycles, one volt a cycle, on 1 nF so that its current
+* stays small beside the circuit's
+bphase   vss phase i = 1e-9 * f_target / ratio * (1 + gain * (v(total, vss) - v(hold, vss))
 +                      / max(v(hold, vss), 0.1))
-cphase   phase vss 1
+cphase   phase vss 1n
 .ic v(phase) = {phase0}
 
 bdiv     div_clk vss v = 0.5 * v(vdd, vss) * (1 + tanh(30 * sin(6.283185307 * v(phase, vss))))

@@ -108,3 +108,68 @@ The findings of the first review are listed in the table below.
      - low
      - Buffer line 4.0 mW, total 8.4 mW.
      - Loop bench prints outbuf_power_mw beside analog_power_mw.
+
+2. Second review
+----------------
+
+A second reading of the plan worked five more cases by hand. Each held for
+the plan as written. The table below gives their state in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SR1
+     - After lock at the edge of a band, supply or temperature drift needs
+       more current than the DAC has left, the accumulator rails and the
+       loop leaves lock inside the specified range.
+     - high
+     - When the tracked code nears an end of the DAC, the logic steps to the
+       adjacent band and shifts the code by one Iunit (about 568 codes).
+     - Not built yet. The band stepping and a model case that sweeps supply
+       and temperature after lock are listed in signoff/pending.
+   * - SR2
+     - A ratio change scales the integral target and picks a band by mid
+       code that cannot reach the new frequency when part of the ring's
+       period does not scale with current.
+     - high
+     - When the accumulator rails, step one band in that direction and
+       re-acquire, with cal_fail only at band 0 or 7.
+     - Not built yet. The ratio-change logic and a 10 to 16 and back case on
+       the measured ring curve are listed in signoff/pending.
+   * - SR3
+     - Timed step halving can leave acquisition about 8 codes off at the
+       fast corner, which tracking takes 20 to 40 us to remove.
+     - medium
+     - Interpolate the starting code from the search counts, start with a
+       smaller step, and halve only after lead changes sign.
+     - Still open. The acquisition schedule is in the logic as planned.
+       lock_us over ratios 10 to 16 and several starting phases needs the
+       model with logic, listed in signoff/pending.
+   * - SR4
+     - The bias filters open before the band search switches the mirrors,
+       and a few percent of error then drifts away over tens of us, after
+       the loop has locked.
+     - medium
+     - The sequencer keeps bias_fast high until the band is chosen.
+     - Fixed in the logic, and the reset test checks that bias_fast stays
+       high through the band search. The transistor bench of bias
+       power-up, band switching and filter release is listed in
+       signoff/pending.
+   * - SR5
+     - The transistor lock row passes with the integral path reversed or
+       dead, since a short run from an accurate preset barely moves the
+       code.
+     - high
+     - A short transistor run for each direction, preset 8 codes off with a
+       one-code step, that fails unless lead has the right sign and the
+       code moves back.
+     - Partly covered. The transistor lock run fails unless lead reads 1
+       with the reference ahead and the error shrinks, and the logic tests
+       fix the integrator's sign. The two runs with the code preset 8 codes
+       off are listed in signoff/pending.

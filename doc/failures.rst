@@ -49,3 +49,96 @@ Each entry gives what failed, its cause and the fix.
 3.1 Behavioural divider failed to parse
    XSPICE bridges take vector ports in brackets even for one bit. The design
    stand-in was corrected.
+
+4. Circuits
+-----------
+
+4.1 Ring frequency far from proportional to current
+   With L=0.3 inverter switches the current-independent part of the period
+   was 48% at the top band. Minimum-length switches brought it to about 30%.
+
+4.2 Band overlap too thin at the slow corner
+   With standard-threshold switches the overlap was 5.0 to 5.5% at ss,
+   because the pull-down turns on late on a slow input ramp and that delay
+   does not scale with current. LVT NMOS switches gave 5.7% at ss. LVT PMOS
+   switches as well dropped ss back to 5.0%, so the PMOS stays standard.
+
+4.3 Ring 10% slower than in its sizing runs
+   The sizing runs used bare binned models without junction areas. The ring
+   was re-sized on the netlist with junction areas under the sign-off models.
+
+4.4 Sum current 3 to 4 uA above nominal
+   The 1:1 copies of Iband + Idac see drain voltages 0.35 to 0.4 V apart.
+   L=2 halved the error. It is left in the first cut, since the loop bench
+   measures the ring on the assembled top and presets from that.
+
+4.5 Charge pump UP current 17% above DN
+   With switches between source and cascode, each edge moved the cascode
+   sources by about 0.5 V and kicked the cascode gate bias, and the current
+   took over a nanosecond to settle. The pump now steers at the cascode
+   drains, into vp or vcm, with the bias nodes decoupled.
+
+4.6 Retimer offset moved with the pump's gate loads
+   UP and DN drove different gate types in the pump, which moved the
+   decision point from +3 to -7 ps. Dummy devices now give every PFD output
+   one PMOS and one NMOS gate of equal size. A 9 ps skew from an unbalanced
+   bench load was removed as well.
+
+4.7 A pump device fails the kit's model check outside sign-off
+   pfet_01v8 with W=6, nf=4, L=1 stops a plain ngspice run with a BSIM4
+   parameter error (negative Vsat in its bin). The sign-off runs set
+   ng_nomodcheck, where the device gives four times the current of one
+   W=1.5 finger, as it should. A deck run by hand must use the same
+   initialisation.
+
+4.8 Transconductor gain 40% below the hand figure
+   The pair sits in moderate inversion, where gm is about 0.6 of
+   tail/(2·n·UT), and df/dI at 800 MHz is below f/I. Kp is 100 MHz/V at tt
+   against 166 MHz/V by hand, so the loop is designed from the measured
+   figure.
+
+4.9 Clock mux skewed the ring's duty cycle
+   An a22o AND-OR cell gave 54/46 duty at the mux output, because its
+   series PMOS stage made the output fall 60 ps slower than it rose. Three
+   NAND2 cells in NAND-NAND form fixed it to within 1%.
+
+4.10 Output buffer shortened the high phase
+   The third stage's PMOS was trimmed from 35 to 28 um to centre the duty
+   cycle, which also saved a little power.
+
+4.11 Wide kit devices stop the simulator
+   In the binned models, NFETs wider than 7 um made of 3.75 to 5 um fingers
+   and devices over 100 um give fatal parameter errors. The buffer uses
+   fingers of 7 to 8 um and splits its output PMOS in two.
+
+4.12 Bias VGS core stuck or oscillating
+   At -40 °C the start-up injector pulled the wrong node and held the core
+   off. The injector is now a follower that lifts the other node. The core
+   also oscillated with a loop gain of 14 and two poles near 25 MHz, fixed
+   by a 3 pF dominant-pole capacitor.
+
+4.13 Bias start-up took 775 ns
+   The NMOS-only filter bypass does not conduct with the line near vdd. A
+   low-threshold transmission gate, a smaller filter capacitor and a
+   faster injector bring start-up to 254 to 478 ns over corners.
+
+4.14 Bias outputs collapsed at ss, -40 °C, 1.71 V
+   Standard PMOS diodes need about 1.45 V, which pushed the NMOS mirrors
+   into triode. All bias and DAC PMOS mirrors are low-threshold devices.
+
+4.15 DAC DNL of -1.97 LSB at code 511
+   The MSB cell's drain sat at another voltage than the others, and the low
+   segment ran 4 to 6% high. Steering switches now scale with their bit's
+   current, and the low segment's sub-reference was trimmed.
+
+4.16 Trapezoidal ringing on an ammeter branch
+   Plain trap rang on the DAC bench's current probe and showed a false
+   177 ns settling. The bench uses trap with xmu=0.45.
+
+4.17 DAC output still rising at the end of the start wait
+   The settling run showed the DAC current at code 496 still rising by
+   about 0.5% per 100 ns at 0.9 us after reset, because its low-current
+   mirror nodes charge slowly once the bias starts. The fitted oscillator
+   of the settling run is calibrated at cycle 48 of the start wait instead
+   of cycle 30. Speeding up the DAC's start-up is listed in
+   signoff/pending.

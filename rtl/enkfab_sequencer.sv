@@ -57,8 +57,10 @@ module enkfab_sequencer (
       case (phase)
         START: begin
           bias_en <= 1'b1;
+          // Filters stay shorted until the band is chosen, so that band
+          // switching and start-up errors settle before the slow lines open.
           if (start_done) begin
-            bias_fast <= 1'b0;
+            bias_fast <= !manual;
             pump_en   <= manual;
             phase     <= manual ? TRACK : SEARCH;
           end else begin
@@ -69,6 +71,7 @@ module enkfab_sequencer (
 
         SEARCH: begin
           if (search_done) begin
+            bias_fast     <= 1'b0;
             pump_en       <= 1'b1;
             block_count   <= '0;
             acquire_shift <= ACQUIRE_SHIFT;

@@ -64,7 +64,8 @@ module tb_reset;
       end
     end
     $display("bias_fast_cycles = %0d", fast_cycles);
-    check(fast_cycles == 50, "bias_fast high for 50 reference cycles");
+    // start wait of 50 cycles, then one cycle of the band search stub
+    check(fast_cycles == 51, "bias_fast high until the band is chosen");
     check(bias_en, "bias_en high after start");
     check(pump_en, "pump_en high after start");
 

@@ -20,7 +20,24 @@ Analog blocks are in capitals and the logic is in brackets. Leaf cells are xsche
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below names the bench and corner that made it. All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. The table is the state of the first cut, and `signoff/pending` lists every row not yet met or not yet built.
+
+| Figure | Value | Limit | Bench, corner, kind |
+|---|---|---|---|
+| Lock error, last ten reference cycles | LOCK_ERROR | ≤ 100 ps | loop, tt, schematic (two runs, see below) |
+| Analog power at 800 MHz, in lock | POWER | < 14 mW | loop lock run, tt, schematic |
+| Output buffer power into 1 pF | OUTBUF | budget 4.0 mW | loop lock run, tt, schematic |
+| Ring range, lowest band at code 0 | 338.7 / 329.8 / 344.7 MHz | ≤ 500 MHz | ring, tt / ss / ff, schematic |
+| Ring range, highest band at full scale | 1133 / 1050 / 1261 MHz | ≥ 800 MHz | ring, tt / ss / ff, schematic |
+| Smallest band overlap | 6.24 / 5.68 / 6.72 % | ≥ 5 % | ring, tt / ss / ff, schematic |
+| Ratios 8 to 31 not dividing exactly | 0 / 0 / 0 | 0 | divider, tt / ss / ff, schematic, 1.4 GHz input |
+| Period during 15 to 16 and back | 15 to 16 cycles | 15 to 16 | divider, tt / ss / ff, schematic |
+| Shortest mux output phase | 49.2 / 48.9 / 49.3 % | ≥ 40 % | mux, tt / ss / ff, schematic |
+| Retimer decision point | -3 ps | project aim under 20 ps | retimer, tt / ss / ff, schematic, no mismatch |
+
+The ring figures were made with bench stand-ins for the bias and DAC currents, and the divider and mux figures with a kit-buffered clock at 1.4 GHz and 800 MHz in place of the ring. The loop bench runs all of them together.
+
+The loop bench has two runs, because the whole transistor loop with the logic takes hours in ngspice. The settling run keeps every block as transistors except the ring and the divider, which are one phase-domain model fitted at the corner from the assembled top's open-loop points, and it runs the logic in d_cosim through start, tracking and a 1 ns reference step. The lock run has every block as transistors, without the logic, from a preset code with the reference 100 ps ahead, and shows ten reference cycles of lock with the right count and a correction of the right sign. `make loop-full` runs the whole transistor loop with the logic and is not part of CI.
 
 ## 3. Set-up and use
 
