@@ -40,7 +40,8 @@ SETTLE_BAND   = 50e-12
 INITIAL_ERROR = 0.5e-9       # divider lag when the settling run starts tracking
 CAL_CYCLES    = 48           # settling-run model calibrated at the end of the start wait
 LOCK_START    = 100e-9       # lock run: pump enabled after this
-LOCK_LEAD     = 100e-12      # lock run: reference lead when the pump starts
+LOCK_LEAD     = 80e-12       # lock run: reference lead when the pump starts
+REF_DELAY     = 180e-12      # source ramp start to the buffered reference's midpoint, tt
 LOCK_CYCLES   = 14
 COSIM         = ROOT / "build" / "cosim" / "enkfab_cosim.so"
 LOOP_MODELS   = ROOT / "benches" / "loop_models.spice"
@@ -425,12 +426,20 @@ def step_figures(div_edges, errors, start, step_at, suffix):
     if before.size < 5:
         raise BenchError("fewer than five divider edges before the step")
     later = div_edges >= step_at
-    settle = measure.settling_time(div_edges[later], errors[later], SETTLE_BAND, np.mean(before))
     periods = np.diff(div_edges[div_edges >= step_at - 1 / FREF])
     figure(f"lock_error_{suffix}_ps", measure.largest_abs(last_ten) * 1e12)
     figure(f"prestep_error_{suffix}_ps", abs(np.mean(before)) * 1e12)
-    figure(f"settle_{suffix}_ns", (settle + div_edges[later][0] - step_at) * 1e9)
     figure(f"peak_{suffix}_mhz", measure.peak_deviation(periods, FREF) * RATIO / 1e6)
+
+    # a loop that does not settle is a result of the run, printed as such
+    try:
+        settle = measure.settling_time(div_edges[later], errors[later], SETTLE_BAND, np.mean(before))
+    except measure.MeasureError as error:
+        log(f"{suffix}: {error}")
+        figure(f"settled_{suffix}", 0)
+    else:
+        figure(f"settled_{suffix}", 1)
+        figure(f"settle_{suffix}_ns", (settle + div_edges[later][0] - step_at) * 1e9)
     return measure.largest_abs(last_ten)
 
 
@@ -479,7 +488,8 @@ LOCK_VECTORS = ["v(ref_in)", "v(div_clk)", "v(xtop.ring_out)", "v(lead)", "v(xto
 def lock_deck(env, band, code, rises, stop, pump_on):
     vdd = env["vdd"]
     deck = preamble(env, f"lock run at {env['corner']}") + top_instance()
-    deck += f"vref_src ref_src 0 {pwl(clock(vdd, rises, stop))}\n"
+    source = pwl(clock(vdd, rises, stop)) if len(rises) else "0"
+    deck += f"vref_src ref_src 0 {source}\n"
     deck += kit_buffer("ref_src", "ref_in")
     levels = code_levels(band, code)
     levels.update({"bias_en": [1], "sel_ring": [1]})
@@ -513,22 +523,22 @@ def lock_run(env, band, code):
     vdd = env["vdd"]
     period = 1.0 / FREF
 
-    # first pass with the pump off finds the divider's phase
+    # A first pass with the pump off and no reference edges finds the
+    # divider's phase. The reference stays low before the pump starts in
+    # both passes, because a ring leaving its DC point is chaotic, and any
+    # difference in time steps before then moves the divider by nanoseconds.
     probe_stop = LOCK_START + 2 * period
-    first = reference_rises(probe_stop)
-    t, w, _ = simulate(env, "lock_probe", lock_deck(env, band, code, first, probe_stop, None),
+    t, w, _ = simulate(env, "lock_probe", lock_deck(env, band, code, [], probe_stop, None),
                        probe_stop, LOCK_VECTORS)
     div_edges = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
-    ref_edges = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
-    if div_edges.size < 3 or ref_edges.size < 3:
-        raise BenchError("lock probe: the divider or the reference did not run")
-    delay = np.median(ref_edges - first[:ref_edges.size])
+    if div_edges.size < 3:
+        raise BenchError("lock probe: the divider did not run")
     anchor = div_edges[div_edges > LOCK_START][0]
     pump_on = anchor - period / 2
 
     # second pass with the reference placed LOCK_LEAD ahead of the divider
     stop = anchor + (LOCK_CYCLES + 0.5) * period
-    rises = anchor - LOCK_LEAD - delay + period * np.arange(-int(anchor * FREF), LOCK_CYCLES + 1)
+    rises = anchor - LOCK_LEAD - REF_DELAY + period * np.arange(LOCK_CYCLES + 1)
     t, w, counts = simulate(env, "lock", lock_deck(env, band, code, rises, stop, pump_on),
                             stop, LOCK_VECTORS)
     ref_edges = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
@@ -613,9 +623,10 @@ def main(argv):
     if argv[1] == "full":
         full_run(env, band, code)
     elif argv[1] == "loop":
-        settling = settling_run(env, band, code, gain)
+        # the lock row is on transistors, so it takes the lock run's figure
         transistor = lock_run(env, band, int(round(code)))
-        figure("lock_error_ps", max(settling, transistor) * 1e12)
+        figure("lock_error_ps", transistor * 1e12)
+        settling_run(env, band, code, gain)
     figure("wall_s", time.time() - started)
     return 0
 

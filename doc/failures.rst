@@ -138,7 +138,9 @@ Each entry gives what failed, its cause and the fix.
 4.17 DAC output still rising at the end of the start wait
    The settling run showed the DAC current at code 496 still rising by
    about 0.5% per 100 ns at 0.9 us after reset, because its low-current
-   mirror nodes charge slowly once the bias starts. The fitted oscillator
-   of the settling run is calibrated at cycle 48 of the start wait instead
-   of cycle 30. Speeding up the DAC's start-up is listed in
+   mirror nodes charge slowly once the bias starts. The logic now keeps the
+   bias enabled, with its filters shorted, while reset is asserted, so the
+   bias and the DAC are settled when reset is released, and the settling
+   run's fitted oscillator is calibrated at cycle 48 of the start wait.
+   Speeding up the DAC's start-up from power-up is listed in
    signoff/pending.

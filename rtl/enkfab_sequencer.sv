@@ -50,8 +50,10 @@ module enkfab_sequencer (
       start_count   <= '0;
       block_count   <= '0;
       acquire_shift <= ACQUIRE_SHIFT;
-      bias_en       <= 1'b0;
-      bias_fast     <= 1'b0;
+      // Reset holds the start outputs, so the bias runs with its filters
+      // shorted while reset is asserted and is settled when it is released.
+      bias_en       <= 1'b1;
+      bias_fast     <= 1'b1;
       pump_en       <= 1'b0;
     end else begin
       case (phase)

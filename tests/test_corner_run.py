@@ -108,3 +108,14 @@ def test_step_figures_need_edges_before_the_step():
     edges = 2e-9 + np.arange(20) * REF
     with pytest.raises(corner_run.BenchError):
         corner_run.step_figures(edges, np.zeros(20), edges[0], edges[2], "test")
+
+
+def test_step_figures_report_a_loop_that_never_settles(capsys):
+    edges = 2e-9 + np.arange(40) * REF
+    step_at = edges[20] - 1e-9
+    errors = np.where(edges < step_at, 0.0, -1e-9)
+    corner_run.step_figures(edges, errors, edges[0], step_at, "test")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settled_test"]) == 0
+    assert "settle_test_ns" not in printed
+    assert float(printed["lock_error_test_ps"]) == pytest.approx(1000.0)

@@ -27,7 +27,7 @@ def test_reset_leaves_no_unknown_output():
     values = bench("tb_reset")
     assert values["reset_unknowns"] == [0]
     assert values["unknowns_before_reset"][0] > 0
-    assert values["bias_fast_cycles"] == [51]
+    assert values["bias_fast_cycles"] == [53]
 
 
 def test_code_saturates_at_1023():

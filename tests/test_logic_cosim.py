@@ -18,7 +18,7 @@ EXPECTED = {
     "cosim_band":      "4",
     "cosim_ratio":     "16",
     "cosim_rdata":     "165",
-    "cosim_bias_en":   "0 1",
+    "cosim_bias_en":   "1 1",
     "cosim_bias_fast": "1",
     "cosim_smoke":     "pass",
 }

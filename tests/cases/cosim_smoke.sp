@@ -96,7 +96,7 @@ echo "cosim_rdata = $&rdata_word"
 echo "cosim_bias_en = $&bias_en_reset $&bias_en_run"
 echo "cosim_bias_fast = $&bias_fast_run"
 
-if (bias_en_reset < 0.5) & (bias_en_run > 0.5) & (bias_fast_run > 0.5) & (dac_word = 512) & (band_word = 4) & (ratio_word = 16) & (rdata_word = 165)
+if (bias_en_reset > 0.5) & (bias_en_run > 0.5) & (bias_fast_run > 0.5) & (dac_word = 512) & (band_word = 4) & (ratio_word = 16) & (rdata_word = 165)
   echo "cosim_smoke = pass"
 else
   echo "cosim_smoke = fail"

@@ -64,8 +64,9 @@ module tb_reset;
       end
     end
     $display("bias_fast_cycles = %0d", fast_cycles);
-    // start wait of 50 cycles, then one cycle of the band search stub
-    check(fast_cycles == 51, "bias_fast high until the band is chosen");
+    // two cycles of reset release, the start wait of 50 cycles, then one
+    // cycle of the band search stub
+    check(fast_cycles == 53, "bias_fast high until the band is chosen");
     check(bias_en, "bias_en high after start");
     check(pump_en, "pump_en high after start");
 

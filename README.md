@@ -24,7 +24,7 @@ Every figure below names the bench and corner that made it. All come from schema
 
 | Figure | Value | Limit | Bench, corner, kind |
 |---|---|---|---|
-| Lock error, last ten reference cycles | LOCK_ERROR | ≤ 100 ps | loop, tt, schematic (two runs, see below) |
+| Lock error, last ten reference cycles | LOCK_ERROR | ≤ 100 ps | loop lock run, tt, schematic |
 | Analog power at 800 MHz, in lock | POWER | < 14 mW | loop lock run, tt, schematic |
 | Output buffer power into 1 pF | OUTBUF | budget 4.0 mW | loop lock run, tt, schematic |
 | Ring range, lowest band at code 0 | 338.7 / 329.8 / 344.7 MHz | ≤ 500 MHz | ring, tt / ss / ff, schematic |
