@@ -141,6 +141,11 @@ def preamble(env, title, settling=None):
     if settling is None:
         divider = "" if "divider" in BEHAVIOURAL else f".include {ROOT / 'spice' / 'divider.spice'}"
         top = f".include {ROOT / 'spice' / 'enkfab_analog.spice'}"
+        # The ring's DC point is an equilibrium it leaves only on numerical
+        # noise, tens of ns late or not at all, so one stage is held low
+        # through the operating point.
+        if "ring" not in BEHAVIOURAL:
+            top += "\n.ic v(xtop.xring.r1)=0"
     else:
         top_path = env["dir"] / "enkfab_settling.spice"
         top_path.write_text(settling_top().format(**settling))

@@ -144,3 +144,36 @@ Each entry gives what failed, its cause and the fix.
    run's fitted oscillator is calibrated at cycle 48 of the start wait.
    Speeding up the DAC's start-up from power-up is listed in
    signoff/pending.
+
+5. Loop bench
+-------------
+
+5.1 Ring did not start in the open-loop run
+   At tt and ff the first open-loop segment read no ring edges. The ring's
+   DC point is an equilibrium that it leaves only on numerical noise, tens
+   of nanoseconds late. Every transistor-ring deck now holds one stage low
+   through the operating point.
+
+5.2 Divider phase moved between two runs of one deck
+   The lock run's first pass finds the divider's phase, and the second pass
+   places the reference against it. The divider moved by 1.6 ns between the
+   passes, because reference edges before the pump started changed the time
+   steps of a ring still leaving its DC point. The reference now stays low
+   until the pump starts, in both passes.
+
+5.3 Settling run stalled on its phase integrator
+   The fitted ring and divider integrated their phase as a current of
+   tens of megaamperes on a 1 F capacitor, and ngspice needed 30 to 45
+   iterations a time point. Scaling the integrator to 1 nF brought it to 3.
+
+5.4 Settling run drifted by 4 ns before tracking
+   The fitted oscillator was calibrated while the DAC was still settling
+   from bias start-up (see 4.17), so it ran about 6% fast once the DAC
+   current had risen. The bias is now held on through reset and the model
+   is calibrated at the end of the start wait.
+
+5.5 Preset search missed the target
+   A straight-line fit of the ring through bands 0 and 7 put the first
+   fine search 100 codes off. The search now fits the period as a/I + b,
+   measures three codes 96 apart in the band, and then three codes 8 apart
+   around the interpolated code.
