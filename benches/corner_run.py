@@ -562,7 +562,8 @@ def lock_run(env, band, code):
     figure("correction_ok", correction_ok(errors, leads, vp_after, vp_before))
     figure("first_error_ps", errors[0] * 1e12)
 
-    window = (stop - 5 * period, stop)
+    # the last point can fall a rounding short of the stop time
+    window = (t[-1] - 5 * period, t[-1])
     core = measure.mean_power(t, w["i_vvdd_"], vdd, *window)
     output = measure.mean_power(t, w["i_vvddo_"], vdd, *window)
     figure("analog_power_mw", (core + output) * 1e3)
@@ -596,7 +597,7 @@ def full_run(env, band, code):
     div_edges = div_edges[div_edges > start]
     errors = measure.edge_errors(ref_edges, div_edges)
     step_figures(div_edges, errors, start, step_at, "full")
-    window = (stop - 10 * period, stop)
+    window = (t[-1] - 10 * period, t[-1])
     figure("full_power_mw", (measure.mean_power(t, w["i_vvdd_"], vdd, *window)
                              + measure.mean_power(t, w["i_vvddo_"], vdd, *window)) * 1e3)
     figure("full_points_per_ring_cycle", counts["accepted"] / (stop * TARGET))

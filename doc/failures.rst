@@ -177,3 +177,9 @@ Each entry gives what failed, its cause and the fix.
    fine search 100 codes off. The search now fits the period as a/I + b,
    measures three codes 96 apart in the band, and then three codes 8 apart
    around the interpolated code.
+
+5.6 Power window past the last time point
+   The lock run's power window ended at the computed stop time, which the
+   deck prints to seven digits, so the last time point could fall a
+   rounding short of it and the measurement refused the window. The window
+   now ends at the last time point.
