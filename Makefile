@@ -10,7 +10,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIG    := signoff/enkfab.toml
 CORNER    ?= tt
 
-.PHONY: all build netlists test loop loop-full bench-% signoff clean
+.PHONY: all build netlists test loop loop-full bench-% signoff plots clean
 
 all: build
 
@@ -57,6 +57,11 @@ bench-%: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# plots from the last whole sign-off run
+plots:
+	$(PYTHON) benches/plot_ring.py build/signoff/enkfab/spec/ring doc/plots/ring_tuning.png
+	$(PYTHON) benches/plot_lock.py build/signoff/enkfab/spec/loop/tt doc/plots/lock_transient.png
 
 clean:
 	rm -rf build

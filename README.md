@@ -24,9 +24,9 @@ Every figure below names the bench and corner that made it. All come from schema
 
 | Figure | Value | Limit | Bench, corner, kind |
 |---|---|---|---|
-| Lock error, last ten reference cycles | LOCK_ERROR | ≤ 100 ps | loop lock run, tt, schematic |
-| Analog power at 800 MHz, in lock | POWER | < 14 mW | loop lock run, tt, schematic |
-| Output buffer power into 1 pF | OUTBUF | budget 4.0 mW | loop lock run, tt, schematic |
+| Lock error, last ten reference cycles | 43.6 ps | ≤ 100 ps | loop lock run, tt, schematic |
+| Analog power at 800 MHz, in lock | 6.16 mW | < 14 mW | loop lock run, tt, schematic |
+| Output buffer power into 1 pF | 3.76 mW | budget 4.0 mW | loop lock run, tt, schematic |
 | Ring range, lowest band at code 0 | 338.7 / 329.8 / 344.7 MHz | ≤ 500 MHz | ring, tt / ss / ff, schematic |
 | Ring range, highest band at full scale | 1133 / 1050 / 1261 MHz | ≥ 800 MHz | ring, tt / ss / ff, schematic |
 | Smallest band overlap | 6.24 / 5.68 / 6.72 % | ≥ 5 % | ring, tt / ss / ff, schematic |
@@ -37,7 +37,7 @@ Every figure below names the bench and corner that made it. All come from schema
 
 The ring figures were made with bench stand-ins for the bias and DAC currents, and the divider and mux figures with a kit-buffered clock at 1.4 GHz and 800 MHz in place of the ring. The loop bench runs all of them together.
 
-The loop bench has two runs, because the whole transistor loop with the logic takes hours in ngspice. The settling run keeps every block as transistors except the ring and the divider, which are one phase-domain model fitted at the corner from the assembled top's open-loop points, and it runs the logic in d_cosim through start, tracking and a 1 ns reference step. The lock run has every block as transistors, without the logic, from a preset code with the reference 100 ps ahead, and shows ten reference cycles of lock with the right count and a correction of the right sign. `make loop-full` runs the whole transistor loop with the logic and is not part of CI.
+The loop bench has two runs, because the whole transistor loop with the logic takes hours in ngspice. The settling run keeps every block as transistors except the ring and the divider, which are one phase-domain model fitted at the corner from the assembled top's open-loop points, and it runs the logic in d_cosim through start, tracking and a 1 ns reference step. The lock run has every block as transistors, without the logic, from the interpolated preset code with the reference placed 80 ps ahead of the divider, and shows fourteen reference cycles with the right count and a correction of the right sign. The lock row takes its figure from this run, the only one with every block as transistors. Before both runs the assembled top is run open loop at six codes to interpolate the preset. `make loop-full` runs the whole transistor loop with the logic and is not part of CI, since it takes hours a corner.
 
 ## 3. Set-up and use
 
