@@ -183,3 +183,13 @@ Each entry gives what failed, its cause and the fix.
    deck prints to seven digits, so the last time point could fall a
    rounding short of it and the measurement refused the window. The window
    now ends at the last time point.
+
+5.7 Settling run holds a static error of about 0.6 ns
+   In the CI run at tt the settling run tracks with the divider 0.68 ns
+   early before the step and returns to about 0.54 ns after it, so it never
+   stays within 50 ps of its pre-step mean. Once the filters open at the
+   end of the start wait the fitted oscillator runs about 0.2% fast, the
+   proportional path holds that with a static phase error, and the
+   2-LSB tracking step needs tens of microseconds to remove it. This is
+   the mechanism of second-review cases SR3 and SR4 and stays open with
+   them. No row takes its figure from this run yet.

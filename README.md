@@ -39,6 +39,8 @@ The ring figures were made with bench stand-ins for the bias and DAC currents, a
 
 The loop bench has two runs, because the whole transistor loop with the logic takes hours in ngspice. The settling run keeps every block as transistors except the ring and the divider, which are one phase-domain model fitted at the corner from the assembled top's open-loop points, and it runs the logic in d_cosim through start, tracking and a 1 ns reference step. The lock run has every block as transistors, without the logic, from the interpolated preset code with the reference placed 80 ps ahead of the divider, and shows fourteen reference cycles with the right count and a correction of the right sign. The lock row takes its figure from this run, the only one with every block as transistors. Before both runs the assembled top is run open loop at six codes to interpolate the preset. `make loop-full` runs the whole transistor loop with the logic and is not part of CI, since it takes hours a corner.
 
+The plots `doc/plots/ring_tuning.png` (ring bench, all corners) and `doc/plots/lock_transient.png` (loop bench at tt, both runs) were made from the same CI run by `make plots`.
+
 ## 3. Set-up and use
 
 The machine needs ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs: it runs every bench at its corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
