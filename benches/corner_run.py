@@ -422,7 +422,7 @@ def track_start(t, pump_en, vdd):
 # Settling run: fitted ring and divider, every other block transistors
 # ----------------------------------------------------------------------------
 
-def step_figures(div_edges, errors, start, step_at, suffix):
+def step_figures(div_edges, errors, step_at, suffix):
     """Lock error, settling time and peak error about a reference step."""
     last_ten = errors[-10:]
     if last_ten.size < 10:
@@ -479,7 +479,7 @@ def settling_run(env, band, code, gain):
     div_edges = div_edges[div_edges > start]
     errors = measure.edge_errors(ref_edges, div_edges)
     figure("settling_wall_s", counts["wall"])
-    return step_figures(div_edges, errors, start, step_at, "settling")
+    return step_figures(div_edges, errors, step_at, "settling")
 
 
 # ----------------------------------------------------------------------------
@@ -596,7 +596,7 @@ def full_run(env, band, code):
     div_edges = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
     div_edges = div_edges[div_edges > start]
     errors = measure.edge_errors(ref_edges, div_edges)
-    step_figures(div_edges, errors, start, step_at, "full")
+    step_figures(div_edges, errors, step_at, "full")
     window = (t[-1] - 10 * period, t[-1])
     figure("full_power_mw", (measure.mean_power(t, w["i_vvdd_"], vdd, *window)
                              + measure.mean_power(t, w["i_vvddo_"], vdd, *window)) * 1e3)

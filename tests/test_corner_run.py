@@ -96,7 +96,7 @@ def test_step_figures_read_the_step(capsys):
     errors[edges < step_at] = 20e-12
     later = edges >= step_at
     errors[later] = 20e-12 - 1e-9 * 0.7 ** np.arange(later.sum())
-    largest = corner_run.step_figures(edges, errors, edges[0], step_at, "test")
+    largest = corner_run.step_figures(edges, errors, step_at, "test")
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert largest == pytest.approx(abs(errors[-10:]).max())
     assert float(printed["prestep_error_test_ps"]) == pytest.approx(20.0)
@@ -107,14 +107,14 @@ def test_step_figures_read_the_step(capsys):
 def test_step_figures_need_edges_before_the_step():
     edges = 2e-9 + np.arange(20) * REF
     with pytest.raises(corner_run.BenchError):
-        corner_run.step_figures(edges, np.zeros(20), edges[0], edges[2], "test")
+        corner_run.step_figures(edges, np.zeros(20), edges[2], "test")
 
 
 def test_step_figures_report_a_loop_that_never_settles(capsys):
     edges = 2e-9 + np.arange(40) * REF
     step_at = edges[20] - 1e-9
     errors = np.where(edges < step_at, 0.0, -1e-9)
-    corner_run.step_figures(edges, errors, edges[0], step_at, "test")
+    corner_run.step_figures(edges, errors, step_at, "test")
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["settled_test"]) == 0
     assert "settle_test_ns" not in printed
