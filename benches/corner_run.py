@@ -31,7 +31,6 @@ SEGMENT_SKIP  = 20e-9        # settling before the frequency is read
 COARSE_STEP   = 96           # codes between coarse open-loop points
 FINE_STEP     = 8
 START_CYCLES  = 50           # sequencer start wait with the filters shorted
-REG_CYCLES    = 6            # register writes after reset release
 PRE_STEP      = 0.9e-6       # tracking before the reference step
 POST_STEP     = 1.2e-6
 REF_STEP      = 1e-9
@@ -411,6 +410,14 @@ def logic_deck(vdd, band, code, step_shift=1):
     return deck
 
 
+def divider_errors(t, waves, vdd, after):
+    """Reference edges, divider edges after `after`, and their edge errors."""
+    ref_edges = measure.crossings(t, waves["v_ref_in_"], vdd / 2, "rise")
+    div_edges = measure.crossings(t, waves["v_div_clk_"], vdd / 2, "rise")
+    div_edges = div_edges[div_edges > after]
+    return ref_edges, div_edges, measure.edge_errors(ref_edges, div_edges)
+
+
 def track_start(t, pump_en, vdd):
     rises = measure.crossings(t, pump_en, vdd / 2, "rise")
     if rises.size != 1:
@@ -474,10 +481,7 @@ def settling_run(env, band, code, gain):
     start = track_start(t, w["v_pump_en_"], vdd)
     if step_at - start < 0.4e-6:
         raise BenchError(f"tracking began {start * 1e9:.0f} ns, too close to the step")
-    ref_edges = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
-    div_edges = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
-    div_edges = div_edges[div_edges > start]
-    errors = measure.edge_errors(ref_edges, div_edges)
+    _, div_edges, errors = divider_errors(t, w, vdd, start)
     figure("settling_wall_s", counts["wall"])
     return step_figures(div_edges, errors, step_at, "settling")
 
@@ -546,11 +550,8 @@ def lock_run(env, band, code):
     rises = anchor - LOCK_LEAD - REF_DELAY + period * np.arange(LOCK_CYCLES + 1)
     t, w, counts = simulate(env, "lock", lock_deck(env, band, code, rises, stop, pump_on),
                             stop, LOCK_VECTORS)
-    ref_edges = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
-    div_edges = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
+    ref_edges, div_edges, errors = divider_errors(t, w, vdd, pump_on)
     ring_edges = measure.crossings(t, w["v_xtop_ring_out_"], vdd / 2, "rise")
-    div_edges = div_edges[div_edges > pump_on]
-    errors = measure.edge_errors(ref_edges, div_edges)
     if errors.size < LOCK_CYCLES - 1:
         raise BenchError(f"lock run: {errors.size} divider edges, {LOCK_CYCLES} expected")
 
@@ -592,10 +593,7 @@ def full_run(env, band, code):
                             ["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.vp)",
                              "i(vvdd)", "i(vvddo)"])
     start = track_start(t, w["v_pump_en_"], vdd)
-    ref_edges = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
-    div_edges = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
-    div_edges = div_edges[div_edges > start]
-    errors = measure.edge_errors(ref_edges, div_edges)
+    _, div_edges, errors = divider_errors(t, w, vdd, start)
     step_figures(div_edges, errors, step_at, "full")
     window = (t[-1] - 10 * period, t[-1])
     figure("full_power_mw", (measure.mean_power(t, w["i_vvdd_"], vdd, *window)
