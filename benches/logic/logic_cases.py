@@ -1,0 +1,396 @@
+# ============================================================================
+# logic_cases.py   self-checking cases of the logic around the plant
+# ============================================================================
+
+import math
+
+import cocotb
+
+from harness import (ADDR_CODE_HI, ADDR_CODE_LO, ADDR_CONTROL, ADDR_PRESET_HI, ADDR_PRESET_LO,
+                     ADDR_RATIO, ADDR_STEP, Harness, HarnessError, acceptable_bands, plant_setup,
+                     record_result)
+
+US = 1e-6
+
+LOCK_LIMIT    = 15 * US        # reset release or ratio write to lock
+CHECK_SPAN    = 3 * US         # lock held and frequency measured after lock
+FREQUENCY_TOL = 5e-4           # divided and ring frequency in lock, relative
+LOR_EDGES     = 4
+LOR_HOLD      = 20 * US
+WRITE_SETTLE  = 4              # reference cycles from reset release to the first write
+
+
+# ----------------------------------------------------------------------------
+# Common steps
+# ----------------------------------------------------------------------------
+
+def harness(dut, phase=0.0, fref=None):
+    loop, tuning, bias_tau = plant_setup()
+    return Harness(dut, loop, tuning, bias_tau, phase=phase, fref=fref), tuning
+
+
+async def start(dut, ratio, phase=0.0, fref=None, writes=()):
+    h, tuning = harness(dut, phase, fref)
+    await h.start()
+    first = WRITE_SETTLE
+    if ratio != 16:
+        h.write(ADDR_RATIO, ratio, wait=first)
+        first = 0
+    for addr, data in writes:
+        h.write(addr, data, wait=first)
+        first = 0
+    return h, tuning
+
+
+def lock_check(h, tuning, ratio, since, limit=LOCK_LIMIT, band_check=True):
+    """Lock figure and the reasons it fails, for a lock expected after a time."""
+    fref = h.reference.fref
+    target = ratio * fref
+    problems = []
+    end = h.plant.time
+    rises = [t for t in h.flags.rises.get("lock", []) if t >= since]
+    high = h.outputs["lock"] == 1
+    if not high:
+        problems.append("lock low at the end")
+    last_rise = rises[-1] if rises else since
+    lock_time = last_rise - since if high else math.inf
+
+    if lock_time > limit:
+        problems.append(f"lock after {lock_time / US:.2f} us")
+    if h.plant.ratio_active != ratio:
+        problems.append(f"divider at {h.plant.ratio_active}")
+    band = h.outputs["band"]
+    if band_check and band not in acceptable_bands(tuning, target):
+        problems.append(f"band {band}, expected {sorted(acceptable_bands(tuning, target))}")
+    for name in ("cal_fail", "lor"):
+        if h.outputs[name]:
+            problems.append(f"{name} high")
+
+    ring = divided = math.nan
+    try:
+        start = max(end - CHECK_SPAN, last_rise)
+        divided = h.divided_frequency(start, end)
+        ring = h.ring_frequency(start, end)
+        if abs(divided / fref - 1) > FREQUENCY_TOL:
+            problems.append(f"divided clock at {divided / 1e6:.3f} MHz")
+        if abs(ring / target - 1) > FREQUENCY_TOL:
+            problems.append(f"ring at {ring / 1e6:.2f} MHz")
+    except HarnessError as error:
+        problems.append(str(error))
+    figure = f"lock {lock_time / US:.2f} us, band {band}, ring {ring / 1e6:.2f} MHz for {target / 1e6:.1f} MHz"
+    return lock_time, figure, problems
+
+
+async def settle_lock(h, since, limit=LOCK_LIMIT):
+    """Run until lock has held for the check span, or past the limit."""
+    def held():
+        rises = h.flags.rises.get("lock", [])
+        return (h.outputs["lock"] == 1 and rises and rises[-1] >= since
+                and h.plant.time - rises[-1] >= CHECK_SPAN)
+    await h.run_until(held, since + limit + CHECK_SPAN - h.plant.time)
+
+
+def report(test, passed, figure, problems=(), name=None, **values):
+    text = figure if not problems else f"{figure} ({'; '.join(problems)})"
+    record_result(test, name or test, passed and not problems, text, **values)
+
+
+# ----------------------------------------------------------------------------
+# Cold start
+# ----------------------------------------------------------------------------
+
+async def cold_case(dut, test, ratio, phase=0.0, fref=None, name=None):
+    h, tuning = await start(dut, ratio, phase, fref)
+    await settle_lock(h, h.release)
+    lock_time, figure, problems = lock_check(h, tuning, ratio, h.release)
+    if h.flags.rises.get("lor"):
+        problems.append("lor raised during the search")
+    report(test, True, figure, problems, name=name, lock_us=lock_time / US)
+    return h
+
+
+@cocotb.test()
+async def cold_start_10(dut):
+    await cold_case(dut, "cold_start_10", 10)
+
+
+@cocotb.test()
+async def cold_start_16(dut):
+    await cold_case(dut, "cold_start_16", 16)
+
+
+@cocotb.test()
+async def ratio_11_count_phases(dut):
+    for phase in (0.0, 0.5):
+        await cold_case(dut, "ratio_11_count_phases", 11, phase=phase, name=f"ratio_11_phase_{phase:.1f}")
+
+
+@cocotb.test()
+async def band_0_mid_high(dut):
+    # The reference is chosen so that band 0's mid code sits 19% above the
+    # target, while code 0 still reaches below it.
+    _, tuning, _ = plant_setup()
+    target = tuning.frequency(0, 512) / 1.19
+    if not tuning.frequency(0, 0) < target:
+        raise HarnessError("band 0 at code 0 does not reach below the target")
+    await cold_case(dut, "band_0_mid_high", 10, fref=target / 10)
+
+
+# ----------------------------------------------------------------------------
+# Out of range and stuck lead
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def out_of_band_31(dut):
+    h, _ = await start(dut, 31)
+    await h.run(40 * US)
+    problems = []
+    if not h.outputs["cal_fail"]:
+        problems.append("no cal_fail")
+    if h.outputs["band"] != 7:
+        problems.append(f"band {h.outputs['band']}, nearest is 7")
+    if h.flags.rises.get("lock"):
+        problems.append("lock rose")
+    rise = h.first_rise("cal_fail", h.release)
+    at = f"{(rise - h.release) / US:.2f} us" if rise is not None else "never"
+    report("out_of_band_31", True, f"cal_fail at {at}, band {h.outputs['band']}", problems)
+
+
+async def stuck_case(dut, test, level):
+    h, _ = await start(dut, 16)
+    h.lead_force = level
+    await h.run(30 * US)
+    rise = h.first_rise("lock")
+    figure = "no lock in 30 us" if rise is None else f"lock at {(rise - h.release) / US:.2f} us"
+    report(test, rise is None, figure)
+
+
+@cocotb.test()
+async def lead_stuck_high(dut):
+    await stuck_case(dut, "lead_stuck_high", 1)
+
+
+@cocotb.test()
+async def lead_stuck_low(dut):
+    await stuck_case(dut, "lead_stuck_low", 0)
+
+
+# ----------------------------------------------------------------------------
+# Ratio changes in lock
+# ----------------------------------------------------------------------------
+
+async def change_case(dut, test, first, second):
+    h, tuning = await start(dut, first)
+    await settle_lock(h, h.release)
+    figures, problems = [], []
+    _, figure, issues = lock_check(h, tuning, first, h.release)
+    problems += [f"start: {issue}" for issue in issues]
+    selected = h.first_rise("sel_ring")
+
+    for ratio in (second, first):
+        op = h.write(ADDR_RATIO, ratio)
+        await h.bus_done(op)
+        await settle_lock(h, op.time)
+        lock_time, figure, issues = lock_check(h, tuning, ratio, op.time)
+        figures.append(f"to {ratio}: {lock_time / US:.2f} us")
+        problems += [f"to {ratio}: {issue}" for issue in issues]
+
+    if selected is None or h.falls_between("sel_ring", selected, h.plant.time):
+        problems.append("sel_ring fell")
+    report(test, True, "relock " + ", ".join(figures), problems)
+
+
+@cocotb.test()
+async def ratio_change_10_16(dut):
+    await change_case(dut, "ratio_change_10_16", 10, 16)
+
+
+@cocotb.test()
+async def ratio_change_15_16(dut):
+    await change_case(dut, "ratio_change_15_16", 15, 16)
+
+
+async def writes_case(dut, test, first, second, spacings):
+    # Two writes a few cycles apart: the divider must load whole words only,
+    # end on the logic's ratio, and the loop must lock there.
+    h, tuning = await start(dut, first)
+    await settle_lock(h, h.release)
+    figures, problems = [], []
+    for spacing in spacings:
+        h.write(ADDR_RATIO, second)
+        op = h.write(ADDR_RATIO, first, wait=spacing - 1)
+        await h.bus_done(op)
+        await settle_lock(h, op.time)
+        ratio = h.outputs["ratio"]
+        lock_time, _, issues = lock_check(h, tuning, ratio, op.time)
+        figures.append(f"{spacing} apart: {ratio} in {lock_time / US:.2f} us")
+        problems += [f"{spacing} apart: {issue}" for issue in issues]
+    stray = sorted(set(h.plant.loaded) - {first, second, 31, 16})
+    if stray:
+        problems.append(f"divider loaded {stray}")
+    selected = h.first_rise("sel_ring")
+    if selected is None or h.falls_between("sel_ring", selected, h.plant.time):
+        problems.append("sel_ring fell")
+    report(test, True, ", ".join(figures), problems)
+
+
+@cocotb.test()
+async def ratio_writes_10_16(dut):
+    await writes_case(dut, "ratio_writes_10_16", 10, 16, (2, 5, 11, 20))
+
+
+@cocotb.test()
+async def ratio_writes_15_16(dut):
+    await writes_case(dut, "ratio_writes_15_16", 15, 16, (3, 8, 20))
+
+
+# ----------------------------------------------------------------------------
+# Loss of reference
+# ----------------------------------------------------------------------------
+
+async def lose_reference(h, hold=LOR_HOLD):
+    """Stop the reference mid-cycle in lock and hold it off; figures of the flag."""
+    await h.run_until(lambda: h.pins["ref_clk"] == 0, h.reference.period)
+    stop = h.plant.time
+    h.plant.stop_reference()
+    code = h.outputs["dac"]
+    await h.run_until(lambda: h.outputs["lor"] == 1, 2 * US)
+    flag = h.first_rise("lor", stop)
+    if flag is None:
+        return stop, None, code
+    await h.run(stop + hold - h.plant.time)
+    return stop, flag, code
+
+
+@cocotb.test()
+async def lor_in_lock(dut):
+    h, tuning = await start(dut, 16)
+    await settle_lock(h, h.release)
+    problems = []
+    if h.outputs["lock"] != 1:
+        problems.append("no lock before the reference stopped")
+
+    stop, flag, code = await lose_reference(h)
+    if flag is None:
+        report("lor_in_lock", False, "no lor within 2 us of the stop", problems)
+        return
+    edges = h.reference.missing(stop, flag)
+    period = 1 / (16 * h.reference.fref)
+    drift = h.period_deviation(flag, flag + LOR_HOLD, period)
+    if edges > LOR_EDGES:
+        problems.append(f"{edges} edges missed")
+    pumping = [s for s in h.samples if s.time > flag + h.reference.period and s.outputs["pump_en"]]
+    if h.outputs["pump_en"] or pumping:
+        problems.append("pump enabled under lor")
+    frozen = {s.outputs["dac"] for s in h.samples if s.time >= flag} | {h.outputs["dac"]}
+    if len(frozen) > 1:
+        problems.append(f"code moved under lor ({min(frozen)} to {max(frozen)})")
+
+    back = h.plant.time
+    h.plant.resume_reference()
+    await settle_lock(h, back)
+    if h.outputs["lor"]:
+        problems.append("lor still high after the return")
+    lock_time, figure, issues = lock_check(h, tuning, 16, back)
+    problems += [f"return: {issue}" for issue in issues]
+    if len(set(h.codes(back, h.plant.time))) < 2:
+        problems.append("code still frozen after the return")
+    report("lor_in_lock", True,
+           f"lor after {edges} edges, drift {100 * drift:.3f} %, code {code}, relock {lock_time / US:.2f} us",
+           problems, lor_edges=edges, lor_drift_pct=100 * drift)
+
+
+@cocotb.test()
+async def gap_in_search(dut):
+    # 200 ns without the reference inside the third count window of the search
+    h, tuning = await start(dut, 16)
+    gap_start = h.release + 222 * h.reference.period
+    h.reference.gap(gap_start, 200e-9)
+    back = gap_start + 200e-9
+    await h.run(back - h.plant.time)
+    await settle_lock(h, back)
+    lock_time, figure, problems = lock_check(h, tuning, 16, back)
+    report("gap_in_search", True, f"from the return: {figure}", problems)
+
+
+# ----------------------------------------------------------------------------
+# Accumulator clamps and readback
+# ----------------------------------------------------------------------------
+
+async def clamp_case(dut, test, band, preset, level, end_code):
+    h, _ = await start(dut, 16, writes=((ADDR_PRESET_LO, preset & 0xFF), (ADDR_PRESET_HI, preset >> 8),
+                                         (ADDR_CONTROL, (band << 5) | 0b011)))
+    h.lead_force = level
+    await h.run(h.release + 60 * h.reference.period - h.plant.time)
+    begin = h.plant.time
+    await h.run(600 * h.reference.period)
+    codes = h.codes(begin, h.plant.time)
+    wraps = sum(abs(b - a) > 512 for a, b in zip(codes, codes[1:]))
+    backwards = max((a - b if level else b - a) for a, b in zip(codes, codes[1:]))
+    final = h.outputs["dac"]
+    problems = []
+    if wraps:
+        problems.append(f"{wraps} wraps")
+    if final != end_code:
+        problems.append(f"ends at {final}")
+    report(test, True, f"code {codes[0]} to {final}, largest step back {backwards}", problems)
+
+
+@cocotb.test()
+async def clamp_top(dut):
+    await clamp_case(dut, "clamp_top", 7, 1015, 1, 1023)
+
+
+@cocotb.test()
+async def clamp_bottom(dut):
+    await clamp_case(dut, "clamp_bottom", 0, 8, 0, 0)
+
+
+@cocotb.test()
+async def readback_511_512(dut):
+    # The reference puts band 4's lock code at 511.5, so the code dithers
+    # between 511 and 512 while it is read.
+    _, tuning, _ = plant_setup()
+    fref = 0.5 * (tuning.frequency(4, 511) + tuning.frequency(4, 512)) / 16
+    h, _ = await start(dut, 16, fref=fref)
+    await settle_lock(h, h.release)
+    torn, seen, reads = 0, set(), 100
+    for _ in range(reads):
+        low = h.read(ADDR_CODE_LO)
+        high = h.read(ADDR_CODE_HI)
+        await h.bus_done(high)
+        value = (high.value & 0x3) << 8 | low.value
+        window = set(h.codes(low.time - h.reference.period, high.time + h.reference.period))
+        seen |= window
+        torn += value not in window
+    problems = []
+    if not {511, 512} <= seen:
+        problems.append(f"code did not dither across 511 and 512 (saw {sorted(seen)[:6]})")
+    report("readback_511_512", torn == 0, f"{torn} torn of {reads} reads", problems)
+
+
+# ----------------------------------------------------------------------------
+# Drift after lock
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def drift_band_step(dut):
+    # The tracking step is raised to 8 LSB through the step register, so that
+    # a 4% drift fits in 250 us of simulated time.
+    h, tuning = await start(dut, 16, writes=((ADDR_STEP, 3),))
+    await settle_lock(h, h.release)
+    band = h.outputs["band"]
+    start_code = h.outputs["dac"]
+    h.plant.set_drift(200 * US, -0.04)
+    await h.run(250 * US)
+    lock_time, figure, problems = lock_check(h, tuning, 16, h.plant.time - 250 * US, limit=250 * US,
+                                               band_check=False)
+    if h.outputs["band"] != band + 1:
+        problems.append(f"band {band} to {h.outputs['band']}")
+    codes = h.codes(h.plant.time - 250 * US, h.plant.time)
+    if any(abs(b - a) > 512 for a, b in zip(codes, codes[1:])) and h.outputs["band"] == band:
+        problems.append("code wrapped")
+    lock_low = sum(1 for s in h.samples if s.time > h.plant.time - 250 * US and not s.outputs["lock"])
+    report("drift_band_step", True,
+           f"band {band} to {h.outputs['band']}, code {start_code} to {h.outputs['dac']}, "
+           f"lock low {lock_low} cycles", problems)
