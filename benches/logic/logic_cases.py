@@ -2,97 +2,11 @@
 # logic_cases.py   self-checking cases of the logic around the plant
 # ============================================================================
 
-import math
-
 import cocotb
 
+from checks import LOR_EDGES, LOR_HOLD, US, lock_check, lose_reference, report, settle_lock, start
 from harness import (ADDR_CODE_HI, ADDR_CODE_LO, ADDR_CONTROL, ADDR_PRESET_HI, ADDR_PRESET_LO,
-                     ADDR_RATIO, ADDR_STEP, Harness, HarnessError, acceptable_bands, plant_setup,
-                     record_result)
-
-US = 1e-6
-
-LOCK_LIMIT    = 15 * US        # reset release or ratio write to lock
-CHECK_SPAN    = 3 * US         # lock held and frequency measured after lock
-FREQUENCY_TOL = 5e-4           # divided and ring frequency in lock, relative
-LOR_EDGES     = 4
-LOR_HOLD      = 20 * US
-WRITE_SETTLE  = 4              # reference cycles from reset release to the first write
-
-
-# ----------------------------------------------------------------------------
-# Common steps
-# ----------------------------------------------------------------------------
-
-def harness(dut, phase=0.0, fref=None):
-    loop, tuning, bias_tau = plant_setup()
-    return Harness(dut, loop, tuning, bias_tau, phase=phase, fref=fref), tuning
-
-
-async def start(dut, ratio, phase=0.0, fref=None, writes=()):
-    h, tuning = harness(dut, phase, fref)
-    await h.start()
-    first = WRITE_SETTLE
-    if ratio != 16:
-        h.write(ADDR_RATIO, ratio, wait=first)
-        first = 0
-    for addr, data in writes:
-        h.write(addr, data, wait=first)
-        first = 0
-    return h, tuning
-
-
-def lock_check(h, tuning, ratio, since, limit=LOCK_LIMIT, band_check=True):
-    """Lock figure and the reasons it fails, for a lock expected after a time."""
-    fref = h.reference.fref
-    target = ratio * fref
-    problems = []
-    end = h.plant.time
-    rises = [t for t in h.flags.rises.get("lock", []) if t >= since]
-    high = h.outputs["lock"] == 1
-    if not high:
-        problems.append("lock low at the end")
-    last_rise = rises[-1] if rises else since
-    lock_time = last_rise - since if high else math.inf
-
-    if lock_time > limit:
-        problems.append(f"lock after {lock_time / US:.2f} us")
-    if h.plant.ratio_active != ratio:
-        problems.append(f"divider at {h.plant.ratio_active}")
-    band = h.outputs["band"]
-    if band_check and band not in acceptable_bands(tuning, target):
-        problems.append(f"band {band}, expected {sorted(acceptable_bands(tuning, target))}")
-    for name in ("cal_fail", "lor"):
-        if h.outputs[name]:
-            problems.append(f"{name} high")
-
-    ring = divided = math.nan
-    try:
-        start = max(end - CHECK_SPAN, last_rise)
-        divided = h.divided_frequency(start, end)
-        ring = h.ring_frequency(start, end)
-        if abs(divided / fref - 1) > FREQUENCY_TOL:
-            problems.append(f"divided clock at {divided / 1e6:.3f} MHz")
-        if abs(ring / target - 1) > FREQUENCY_TOL:
-            problems.append(f"ring at {ring / 1e6:.2f} MHz")
-    except HarnessError as error:
-        problems.append(str(error))
-    figure = f"lock {lock_time / US:.2f} us, band {band}, ring {ring / 1e6:.2f} MHz for {target / 1e6:.1f} MHz"
-    return lock_time, figure, problems
-
-
-async def settle_lock(h, since, limit=LOCK_LIMIT):
-    """Run until lock has held for the check span, or past the limit."""
-    def held():
-        rises = h.flags.rises.get("lock", [])
-        return (h.outputs["lock"] == 1 and rises and rises[-1] >= since
-                and h.plant.time - rises[-1] >= CHECK_SPAN)
-    await h.run_until(held, since + limit + CHECK_SPAN - h.plant.time)
-
-
-def report(test, passed, figure, problems=(), name=None, **values):
-    text = figure if not problems else f"{figure} ({'; '.join(problems)})"
-    record_result(test, name or test, passed and not problems, text, **values)
+                     ADDR_RATIO, ADDR_STEP, HarnessError, plant_setup)
 
 
 # ----------------------------------------------------------------------------
@@ -152,8 +66,8 @@ async def out_of_band_31(dut):
     if h.flags.rises.get("lock"):
         problems.append("lock rose")
     rise = h.first_rise("cal_fail", h.release)
-    at = f"{(rise - h.release) / US:.2f} us" if rise is not None else "never"
-    report("out_of_band_31", True, f"cal_fail at {at}, band {h.outputs['band']}", problems)
+    at = f"at {(rise - h.release) / US:.2f} us" if rise is not None else "never"
+    report("out_of_band_31", True, f"cal_fail {at}, band {h.outputs['band']}", problems)
 
 
 async def stuck_case(dut, test, level):
@@ -248,20 +162,6 @@ async def ratio_writes_15_16(dut):
 # Loss of reference
 # ----------------------------------------------------------------------------
 
-async def lose_reference(h, hold=LOR_HOLD):
-    """Stop the reference mid-cycle in lock and hold it off; figures of the flag."""
-    await h.run_until(lambda: h.pins["ref_clk"] == 0, h.reference.period)
-    stop = h.plant.time
-    h.plant.stop_reference()
-    code = h.outputs["dac"]
-    await h.run_until(lambda: h.outputs["lor"] == 1, 2 * US)
-    flag = h.first_rise("lor", stop)
-    if flag is None:
-        return stop, None, code
-    await h.run(stop + hold - h.plant.time)
-    return stop, flag, code
-
-
 @cocotb.test()
 async def lor_in_lock(dut):
     h, tuning = await start(dut, 16)
@@ -321,7 +221,7 @@ async def clamp_case(dut, test, band, preset, level, end_code):
     h, _ = await start(dut, 16, writes=((ADDR_PRESET_LO, preset & 0xFF), (ADDR_PRESET_HI, preset >> 8),
                                          (ADDR_CONTROL, (band << 5) | 0b011)))
     h.lead_force = level
-    await h.run(h.release + 60 * h.reference.period - h.plant.time)
+    await h.run_until(lambda: h.outputs["pump_en"] == 1, 20 * US)
     begin = h.plant.time
     await h.run(600 * h.reference.period)
     codes = h.codes(begin, h.plant.time)
