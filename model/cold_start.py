@@ -50,8 +50,9 @@ def lock_time_us(tuning, loop, ratios=range(10, 17), phases=PHASES, bias_tau=BIA
     of a period given by phases, writes the ratio (16 is the reset ratio and
     is not written), and runs until lock has held for 3 us. Returns
     (worst_us, rows), one row a case with ratio, phase, lock_us, band and
-    code. Raises ColdStartError if any case does not lock within 15 us with
-    the right band and divided frequency.
+    code. Raises ColdStartError if any case does not lock within 40 us
+    with the right band and divided frequency. A lock between 15 and 40 us
+    is returned as a figure, for the row to judge.
     """
     jobs = {"lock": [{"ratio": int(ratio), "phase": float(phase)} for ratio in ratios for phase in phases]}
     if not jobs["lock"]:

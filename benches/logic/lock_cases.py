@@ -10,6 +10,10 @@ import cocotb
 from checks import LOR_HOLD, US, lock_check, lose_reference, settle_lock, start
 from harness import HarnessError, record_result
 
+# A lock later than the specification's 15 us is still a figure for the row,
+# so the cases wait longer than that before calling it no lock.
+LOCK_TIMEOUT = 40 * US
+
 
 def jobs():
     path = os.environ.get("PLANT_CASE")
@@ -24,8 +28,8 @@ async def lock_times(dut):
     for job in jobs().get("lock", []):
         ratio, phase = job["ratio"], job["phase"]
         h, tuning = await start(dut, ratio, phase=phase)
-        await settle_lock(h, h.release)
-        lock_time, figure, problems = lock_check(h, tuning, ratio, h.release)
+        await settle_lock(h, h.release, LOCK_TIMEOUT)
+        lock_time, figure, problems = lock_check(h, tuning, ratio, h.release, LOCK_TIMEOUT)
         record_result("lock_times", f"ratio {ratio} phase {phase:.2f}", not problems,
                       "; ".join([figure, *problems]), ratio=ratio, phase=phase, lock_us=lock_time / US,
                       band=h.outputs["band"], code=h.outputs["dac"])
@@ -36,8 +40,8 @@ async def loss_of_reference(dut):
     job = jobs()["lor"]
     ratio = job["ratio"]
     h, tuning = await start(dut, ratio)
-    await settle_lock(h, h.release)
-    _, figure, problems = lock_check(h, tuning, ratio, h.release)
+    await settle_lock(h, h.release, LOCK_TIMEOUT)
+    _, figure, problems = lock_check(h, tuning, ratio, h.release, LOCK_TIMEOUT)
     if problems:
         record_result("loss_of_reference", "lock before the stop", False, "; ".join([figure, *problems]))
         return

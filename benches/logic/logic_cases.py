@@ -275,22 +275,26 @@ async def readback_511_512(dut):
 
 @cocotb.test()
 async def drift_band_step(dut):
-    # The tracking step is raised to 8 LSB through the step register, so that
-    # a 4% drift fits in 250 us of simulated time.
-    h, tuning = await start(dut, 16, writes=((ADDR_STEP, 3),))
+    # The reference puts band 4's lock code near 680, and the map then drifts
+    # down until band 4 at code 1023 is 1.5% short of the target. The tracking
+    # step is raised to 16 LSB through the step register so that the drift
+    # fits in 280 us of simulated time.
+    _, tuning, _ = plant_setup()
+    fref = tuning.frequency(4, 680) / 16
+    h, tuning = await start(dut, 16, fref=fref, writes=((ADDR_STEP, 4),))
     await settle_lock(h, h.release)
-    band = h.outputs["band"]
-    start_code = h.outputs["dac"]
-    h.plant.set_drift(200 * US, -0.04)
-    await h.run(250 * US)
-    lock_time, figure, problems = lock_check(h, tuning, 16, h.plant.time - 250 * US, limit=250 * US,
-                                               band_check=False)
+    band, code = h.outputs["band"], h.outputs["dac"]
+    amount = 0.985 * 16 * fref / tuning.frequency(band, 1023) - 1
+    begin = h.plant.time
+    h.plant.set_drift(240 * US, amount)
+    await h.run(280 * US)
+    _, figure, problems = lock_check(h, tuning, 16, begin, limit=280 * US, band_check=False)
     if h.outputs["band"] != band + 1:
         problems.append(f"band {band} to {h.outputs['band']}")
-    codes = h.codes(h.plant.time - 250 * US, h.plant.time)
+    codes = h.codes(begin, h.plant.time)
     if any(abs(b - a) > 512 for a, b in zip(codes, codes[1:])) and h.outputs["band"] == band:
         problems.append("code wrapped")
-    lock_low = sum(1 for s in h.samples if s.time > h.plant.time - 250 * US and not s.outputs["lock"])
+    lock_low = sum(1 for s in h.samples if s.time > begin and not s.outputs["lock"])
     report("drift_band_step", True,
-           f"band {band} to {h.outputs['band']}, code {start_code} to {h.outputs['dac']}, "
+           f"drift {100 * amount:.1f} %, band {band} to {h.outputs['band']}, code {code} to {h.outputs['dac']}, "
            f"lock low {lock_low} cycles", problems)
