@@ -7,20 +7,25 @@ module enkfab_integrator (
     input  logic       rst_n,
     input  logic       lead,
     input  logic       enable,
+    input  logic       freeze,
     input  logic       load,
     input  logic [9:0] load_code,
+    input  logic       iunit_add,
+    input  logic       iunit_subtract,
     input  logic [3:0] step_shift,
     output logic [9:0] dac,
-    output logic       cal_fail
+    output logic [9:0] code,
+    output logic       at_top,
+    output logic       at_bottom,
+    output logic       lead_sampled
 );
 
-  localparam int          ACC_BITS  = 18;
-  localparam logic [17:0] ACC_MAX   = '1;
-  localparam logic [17:0] ACC_RESET = {10'd512, 8'd0};
-  localparam logic [9:0]  CODE_MAX  = 10'd1023;
-  localparam logic [5:0]  RAIL_LAST = 6'd63;
+  localparam int          ACC_BITS   = 18;
+  localparam logic [17:0] ACC_MAX    = '1;
+  localparam logic [17:0] ACC_RESET  = {10'd512, 8'd0};
+  localparam logic [18:0] IUNIT_STEP = {1'b0, 10'd569, 8'd0};
+  localparam logic [9:0]  CODE_MAX   = 10'd1023;
 
-  logic                lead_sampled;
   logic [ACC_BITS-1:0] accumulator;
   logic [ACC_BITS-1:0] accumulator_next;
   logic [7:0]          residue;
@@ -30,8 +35,8 @@ module enkfab_integrator (
   logic [ACC_BITS:0]   step;
   logic [ACC_BITS:0]   raised;
   logic [ACC_BITS:0]   lowered;
-  logic [5:0]          rail_count;
-  logic                at_rail;
+  logic [ACC_BITS:0]   shifted_up;
+  logic [ACC_BITS:0]   shifted_down;
 
   // Lead sample
   // Sample on the falling edge so the retimer has half a reference period to
@@ -41,16 +46,20 @@ module enkfab_integrator (
     else        lead_sampled <= lead;
   end
 
-  // Step and clamp
+  // Step, band shift and clamps
   always_comb begin
-    step    = (ACC_BITS + 1)'(1) << step_shift;
-    raised  = {1'b0, accumulator} + step;
-    lowered = {1'b0, accumulator} - step;
+    step         = (ACC_BITS + 1)'(1) << step_shift;
+    raised       = {1'b0, accumulator} + step;
+    lowered      = {1'b0, accumulator} - step;
+    shifted_up   = {1'b0, accumulator} + IUNIT_STEP;
+    shifted_down = {1'b0, accumulator} - IUNIT_STEP;
 
-    if (load)              accumulator_next = {load_code, 8'd0};
-    else if (!enable)      accumulator_next = accumulator;
-    else if (lead_sampled) accumulator_next = raised[ACC_BITS]  ? ACC_MAX : raised[ACC_BITS-1:0];
-    else                   accumulator_next = lowered[ACC_BITS] ? '0      : lowered[ACC_BITS-1:0];
+    if (load)                 accumulator_next = {load_code, 8'd0};
+    else if (iunit_add)       accumulator_next = shifted_up[ACC_BITS]   ? ACC_MAX : shifted_up[ACC_BITS-1:0];
+    else if (iunit_subtract)  accumulator_next = shifted_down[ACC_BITS] ? '0      : shifted_down[ACC_BITS-1:0];
+    else if (!enable || freeze) accumulator_next = accumulator;
+    else if (lead_sampled)    accumulator_next = raised[ACC_BITS]       ? ACC_MAX : raised[ACC_BITS-1:0];
+    else                      accumulator_next = lowered[ACC_BITS]      ? '0      : lowered[ACC_BITS-1:0];
   end
 
   // Sigma-delta on the fraction
@@ -74,20 +83,9 @@ module enkfab_integrator (
     end
   end
 
-  // Rail detection
-  assign at_rail = enable && !load && (accumulator == ACC_MAX || accumulator == '0);
-
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      rail_count <= '0;
-      cal_fail   <= 1'b0;
-    end else if (!at_rail) begin
-      rail_count <= '0;
-    end else if (rail_count == RAIL_LAST) begin
-      cal_fail   <= 1'b1;
-    end else begin
-      rail_count <= rail_count + 6'd1;
-    end
-  end
+  // Rails
+  assign code      = accumulator[ACC_BITS-1:8];
+  assign at_top    = (accumulator == ACC_MAX);
+  assign at_bottom = (accumulator == '0);
 
 endmodule

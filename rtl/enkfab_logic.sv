@@ -31,14 +31,43 @@ module enkfab_logic (
   logic [2:0] band_override;
   logic [9:0] preset_code;
   logic [3:0] track_shift;
-  logic [1:0] phase;
+  logic       ratio_issue;
+  logic [4:0] ratio_next;
+  logic       tracking;
+  logic       armed;
+  logic       searching;
+  logic       pump_on;
+  logic [1:0] lor_hold;
+  logic       freeze_set;
+  logic       freeze;
+  logic       lock_held;
+
   logic       search_start;
+  logic       search_restart;
+  logic       search_active;
+  logic [2:0] search_band;
+  logic [9:0] search_code;
   logic       search_done;
+  logic [2:0] search_result;
+  logic [9:0] search_start_code;
+  logic       search_fail;
+  logic [8:0] edges;
+
+  logic       retarget_start;
+  logic       retarget_done;
+  logic [2:0] retarget_band;
+  logic [9:0] retarget_code;
+
   logic       integrate;
   logic       load;
   logic [9:0] load_code;
+  logic       iunit_add;
+  logic       iunit_subtract;
   logic [3:0] step_shift;
-  logic       tracking;
+  logic [9:0] code;
+  logic       at_top;
+  logic       at_bottom;
+  logic       lead_sampled;
 
   // Reset
   enkfab_reset_sync ref_reset (
@@ -59,10 +88,12 @@ module enkfab_logic (
       .lor              (lor),
       .cal_fail         (cal_fail),
       .band             (band),
-      .phase            (phase),
-      .dac              (dac),
+      .tracking         (tracking),
+      .code             (code),
       .ratio            (ratio),
       .ratio_load       (ratio_load),
+      .ratio_issue      (ratio_issue),
+      .ratio_next       (ratio_next),
       .band_override_en (band_override_en),
       .preset_en        (preset_en),
       .manual           (manual),
@@ -73,67 +104,152 @@ module enkfab_logic (
 
   // Sequencer
   enkfab_sequencer sequencer (
-      .ref_clk      (ref_clk),
-      .rst_n        (ref_rst_n),
-      .manual       (manual),
-      .preset_en    (preset_en),
-      .preset_code  (preset_code),
-      .track_shift  (track_shift),
-      .search_done  (search_done),
-      .phase        (phase),
-      .bias_en      (bias_en),
-      .bias_fast    (bias_fast),
-      .pump_en      (pump_en),
-      .search_start (search_start),
-      .integrate    (integrate),
-      .load         (load),
-      .load_code    (load_code),
-      .step_shift   (step_shift),
-      .tracking     (tracking)
+      .ref_clk           (ref_clk),
+      .rst_n             (ref_rst_n),
+      .manual            (manual),
+      .override_en       (band_override_en),
+      .preset_en         (preset_en),
+      .override_band     (band_override),
+      .preset_code       (preset_code),
+      .track_shift       (track_shift),
+      .freeze            (freeze),
+      .lead_sampled      (lead_sampled),
+      .code              (code),
+      .at_top            (at_top),
+      .at_bottom         (at_bottom),
+      .ratio_issue       (ratio_issue),
+      .ratio_old         (ratio),
+      .ratio_new         (ratio_next),
+      .search_active     (search_active),
+      .search_band       (search_band),
+      .search_code       (search_code),
+      .search_done       (search_done),
+      .search_result     (search_result),
+      .search_start_code (search_start_code),
+      .search_fail       (search_fail),
+      .retarget_done     (retarget_done),
+      .retarget_band     (retarget_band),
+      .retarget_code     (retarget_code),
+      .band              (band),
+      .bias_en           (bias_en),
+      .bias_fast         (bias_fast),
+      .pump_on           (pump_on),
+      .search_start      (search_start),
+      .search_restart    (search_restart),
+      .retarget_start    (retarget_start),
+      .integrate         (integrate),
+      .load              (load),
+      .load_code         (load_code),
+      .iunit_add         (iunit_add),
+      .iunit_subtract    (iunit_subtract),
+      .step_shift        (step_shift),
+      .tracking          (tracking),
+      .armed             (armed),
+      .searching         (searching),
+      .cal_fail          (cal_fail)
   );
 
   // Band search
-  // In manual mode the band and the code follow their registers through the
-  // start wait, so the ring already runs near its target when the pump starts.
+  enkfab_edge_counter edge_counter (
+      .div_clk   (div_clk),
+      .rst_n     (rst_n),
+      .ref_clk   (ref_clk),
+      .ref_rst_n (ref_rst_n),
+      .edges     (edges)
+  );
+
   enkfab_band_search band_search (
-      .ref_clk       (ref_clk),
-      .rst_n         (ref_rst_n),
-      .start         (search_start || (manual && phase == 2'd0)),
-      .override_en   (band_override_en || manual),
-      .override_band (band_override),
-      .band          (band),
-      .done          (search_done)
+      .ref_clk     (ref_clk),
+      .rst_n       (ref_rst_n),
+      .start       (search_start),
+      .restart     (search_restart),
+      .edges       (edges),
+      .active      (search_active),
+      .trial_band  (search_band),
+      .trial_code  (search_code),
+      .done        (search_done),
+      .result_band (search_result),
+      .start_code  (search_start_code),
+      .fail        (search_fail)
+  );
+
+  // Ratio change
+  enkfab_retarget retarget (
+      .ref_clk   (ref_clk),
+      .rst_n     (ref_rst_n),
+      .start     (retarget_start),
+      .band      (band),
+      .code      (code),
+      .ratio_old (ratio),
+      .ratio_new (ratio_next),
+      .done      (retarget_done),
+      .new_band  (retarget_band),
+      .new_code  (retarget_code)
   );
 
   // Integrator
   enkfab_integrator integrator (
-      .ref_clk    (ref_clk),
-      .rst_n      (ref_rst_n),
-      .lead       (lead),
-      .enable     (integrate),
-      .load       (load),
-      .load_code  (load_code),
-      .step_shift (step_shift),
-      .dac        (dac),
-      .cal_fail   (cal_fail)
+      .ref_clk        (ref_clk),
+      .rst_n          (ref_rst_n),
+      .lead           (lead),
+      .enable         (integrate),
+      .freeze         (freeze),
+      .load           (load),
+      .load_code      (load_code),
+      .iunit_add      (iunit_add),
+      .iunit_subtract (iunit_subtract),
+      .step_shift     (step_shift),
+      .dac            (dac),
+      .code           (code),
+      .at_top         (at_top),
+      .at_bottom      (at_bottom),
+      .lead_sampled   (lead_sampled)
   );
 
   // Lock and clock select
   enkfab_lock_detect lock_detect (
-      .ref_clk  (ref_clk),
-      .rst_n    (ref_rst_n),
-      .tracking (tracking),
-      .dac      (dac),
-      .lock     (lock)
+      .ref_clk      (ref_clk),
+      .rst_n        (ref_rst_n),
+      .lead_sampled (lead_sampled),
+      .tracking     (tracking),
+      .freeze       (freeze),
+      .cal_fail     (cal_fail),
+      .code         (code),
+      .lock         (lock_held)
   );
 
-  assign sel_ring = lock;
+  assign lock = lock_held && !freeze;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) sel_ring <= 1'b0;
+    else if (lock)  sel_ring <= 1'b1;
+  end
 
   // Watchdog
   enkfab_watchdog watchdog (
-      .div_clk (div_clk),
-      .rst_n   (rst_n),
-      .lor     (lor)
+      .ref_clk   (ref_clk),
+      .ref_rst_n (ref_rst_n),
+      .div_clk   (div_clk),
+      .rst_n     (rst_n),
+      .armed     (armed),
+      .searching (searching),
+      .lor       (lor)
   );
+
+  // Freeze on loss of reference
+  // lor sets the freeze asynchronously, because the reference-clocked logic
+  // has no edge to act on while the reference is gone. The release is
+  // synchronised, so the first reference edges after a dropout only clock the
+  // synchroniser and never reach the accumulator. Reset sets it as well, which
+  // is harmless while the pump is still off.
+  assign freeze_set = lor || !ref_rst_n;
+
+  always_ff @(posedge ref_clk or posedge freeze_set) begin
+    if (freeze_set) lor_hold <= '1;
+    else            lor_hold <= {lor_hold[0], 1'b0};
+  end
+
+  assign freeze  = lor_hold[1];
+  assign pump_en = pump_on && !freeze;
 
 endmodule

@@ -13,10 +13,12 @@ module enkfab_regs (
     input  logic       lor,
     input  logic       cal_fail,
     input  logic [2:0] band,
-    input  logic [1:0] phase,
-    input  logic [9:0] dac,
+    input  logic       tracking,
+    input  logic [9:0] code,
     output logic [4:0] ratio,
     output logic       ratio_load,
+    output logic       ratio_issue,
+    output logic [4:0] ratio_next,
     output logic       band_override_en,
     output logic       preset_en,
     output logic       manual,
@@ -38,13 +40,21 @@ module enkfab_regs (
   localparam logic [9:0] PRESET_RESET   = 10'd512;
   localparam logic [3:0] STEP_RESET     = 4'd1;
 
-  logic ratio_written;
-  logic ratio_settled;
+  // The divider has no acknowledge, so every word is held for 32 cycles
+  // after its toggle, which is 34 cycles after the bits change.
+  localparam logic [5:0] TOGGLE_AT      = 6'd1;
+  localparam logic [5:0] HOLD_LAST      = 6'd33;
+
+  logic       ratio_write;
+  logic [5:0] hold_count;
+  logic       holding;
+  logic       pending;
+  logic [4:0] pending_ratio;
+  logic [9:0] code_shadow;
 
   // Writable registers
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      ratio            <= RATIO_RESET;
       band_override_en <= 1'b0;
       preset_en        <= 1'b0;
       manual           <= 1'b0;
@@ -53,7 +63,6 @@ module enkfab_regs (
       step_shift       <= STEP_RESET;
     end else if (reg_we) begin
       case (reg_addr)
-        ADDR_RATIO:     ratio <= reg_wdata[4:0];
         ADDR_CONTROL: begin
           band_override_en <= reg_wdata[0];
           preset_en        <= reg_wdata[1];
@@ -68,19 +77,49 @@ module enkfab_regs (
     end
   end
 
+  // --------------------------------------------------------------------------
   // Ratio handshake
-  // The toggle follows the last write to RATIO by two cycles, so the ratio
-  // bits are stable before the divider resynchronises the toggle.
+  // --------------------------------------------------------------------------
+
+  // The reset word counts as issued at reset, so its toggle falls two cycles
+  // after release, inside the start wait. A write while a word is held waits
+  // in pending_ratio, and the last such write is the one issued.
+  assign ratio_write = reg_we && (reg_addr == ADDR_RATIO);
+  assign holding     = hold_count != HOLD_LAST;
+  assign ratio_issue = !holding && (ratio_write || pending);
+  assign ratio_next  = ratio_write ? reg_wdata[4:0] : pending_ratio;
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      ratio_written <= 1'b0;
-      ratio_settled <= 1'b0;
+      ratio         <= RATIO_RESET;
       ratio_load    <= 1'b0;
+      hold_count    <= '0;
+      pending       <= 1'b0;
+      pending_ratio <= RATIO_RESET;
     end else begin
-      ratio_written <= reg_we && (reg_addr == ADDR_RATIO);
-      ratio_settled <= ratio_written && !(reg_we && (reg_addr == ADDR_RATIO));
-      if (ratio_settled) ratio_load <= ~ratio_load;
+      if (holding) hold_count <= hold_count + 6'd1;
+      if (hold_count == TOGGLE_AT) ratio_load <= ~ratio_load;
+
+      if (ratio_issue) begin
+        ratio      <= ratio_next;
+        hold_count <= '0;
+        pending    <= 1'b0;
+      end else if (ratio_write) begin
+        pending_ratio <= reg_wdata[4:0];
+        pending       <= 1'b1;
+      end
     end
+  end
+
+  // --------------------------------------------------------------------------
+  // Code shadow
+  // --------------------------------------------------------------------------
+
+  // The shadow follows the accumulator while neither code byte is addressed
+  // and holds while either is, so the two bytes of one read always match.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)                                                 code_shadow <= PRESET_RESET;
+    else if (reg_addr != ADDR_CODE_LO && reg_addr != ADDR_CODE_HI) code_shadow <= code;
   end
 
   // Readback
@@ -90,9 +129,9 @@ module enkfab_regs (
       ADDR_CONTROL:   reg_rdata = {band_override, 2'd0, manual, preset_en, band_override_en};
       ADDR_PRESET_LO: reg_rdata = preset_code[7:0];
       ADDR_PRESET_HI: reg_rdata = {6'd0, preset_code[9:8]};
-      ADDR_STATUS:    reg_rdata = {phase, band, cal_fail, lor, lock};
-      ADDR_CODE_LO:   reg_rdata = dac[7:0];
-      ADDR_CODE_HI:   reg_rdata = {6'd0, dac[9:8]};
+      ADDR_STATUS:    reg_rdata = {tracking, holding || pending, band, cal_fail, lor, lock};
+      ADDR_CODE_LO:   reg_rdata = code_shadow[7:0];
+      ADDR_CODE_HI:   reg_rdata = {6'd0, code_shadow[9:8]};
       default:        reg_rdata = {4'd0, step_shift};
     endcase
   end

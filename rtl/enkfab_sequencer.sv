@@ -1,112 +1,261 @@
 // ============================================================================
-// enkfab_sequencer.sv   start, band search, acquisition and tracking phases
+// enkfab_sequencer.sv   start, search, acquisition and tracking control
 // ============================================================================
 
 module enkfab_sequencer (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       manual,
+    input  logic       override_en,
     input  logic       preset_en,
+    input  logic [2:0] override_band,
     input  logic [9:0] preset_code,
     input  logic [3:0] track_shift,
+    input  logic       freeze,
+    input  logic       lead_sampled,
+    input  logic [9:0] code,
+    input  logic       at_top,
+    input  logic       at_bottom,
+    input  logic       ratio_issue,
+    input  logic [4:0] ratio_old,
+    input  logic [4:0] ratio_new,
+    input  logic       search_active,
+    input  logic [2:0] search_band,
+    input  logic [9:0] search_code,
     input  logic       search_done,
-    output logic [1:0] phase,
+    input  logic [2:0] search_result,
+    input  logic [9:0] search_start_code,
+    input  logic       search_fail,
+    input  logic       retarget_done,
+    input  logic [2:0] retarget_band,
+    input  logic [9:0] retarget_code,
+    output logic [2:0] band,
     output logic       bias_en,
     output logic       bias_fast,
-    output logic       pump_en,
+    output logic       pump_on,
     output logic       search_start,
+    output logic       search_restart,
+    output logic       retarget_start,
     output logic       integrate,
     output logic       load,
     output logic [9:0] load_code,
+    output logic       iunit_add,
+    output logic       iunit_subtract,
     output logic [3:0] step_shift,
-    output logic       tracking
+    output logic       tracking,
+    output logic       armed,
+    output logic       searching,
+    output logic       cal_fail
 );
 
-  localparam logic [1:0] START   = 2'd0;
-  localparam logic [1:0] SEARCH  = 2'd1;
-  localparam logic [1:0] ACQUIRE = 2'd2;
-  localparam logic [1:0] TRACK   = 2'd3;
+  // --------------------------------------------------------------------------
+  // Phases and constants
+  // --------------------------------------------------------------------------
 
-  localparam logic [5:0] START_CYCLES   = 6'd50;
-  localparam logic [3:0] BLOCK_LAST     = 4'd15;
-  localparam logic [3:0] ACQUIRE_SHIFT  = 4'd12;
-  localparam logic [9:0] MID_CODE       = 10'd512;
+  localparam logic [2:0] START    = 3'd0;
+  localparam logic [2:0] SEARCH   = 3'd1;
+  localparam logic [2:0] SETTLE   = 3'd2;
+  localparam logic [2:0] ACQUIRE  = 3'd3;
+  localparam logic [2:0] TRACK    = 3'd4;
+  localparam logic [2:0] RETARGET = 3'd5;
 
+  localparam logic [5:0] START_CYCLES  = 6'd50;
+  localparam logic [3:0] ACQUIRE_SHIFT = 4'd12;
+  localparam logic [2:0] HALVE_GAP     = 3'd3;
+  localparam logic [6:0] RAIL_STEP     = 7'd15;
+  localparam logic [6:0] RAIL_FAIL     = 7'd63;
+  localparam logic [9:0] MID_CODE      = 10'd512;
+  localparam logic [9:0] NEAR_LOW      = 10'd32;
+  localparam logic [9:0] NEAR_HIGH     = 10'd991;
+  localparam logic [2:0] TOP_BAND      = 3'd7;
+
+  logic [2:0] phase;
   logic [5:0] start_count;
-  logic [3:0] block_count;
   logic [3:0] acquire_shift;
+  logic [2:0] halve_wait;
+  logic [6:0] rail_count;
+  logic       lead_previous;
+  logic       preset_start;
   logic       start_done;
-  logic       block_done;
-  logic       acquire_done;
+  logic       running;
+  logic       railed;
+  logic       rail_up;
+  logic       rail_down;
+  logic       near_up;
+  logic       near_down;
+  logic       band_up;
+  logic       band_down;
+  logic       sign_change;
+  logic       end_rail;
 
+  // --------------------------------------------------------------------------
+  // Events
+  // --------------------------------------------------------------------------
+
+  assign preset_start = override_en && preset_en;
   assign start_done   = (phase == START) && (start_count == START_CYCLES);
-  assign block_done   = (phase == ACQUIRE) && (block_count == BLOCK_LAST);
-  assign acquire_done = block_done && ({1'b0, acquire_shift} <= {1'b0, track_shift} + 5'd1);
+  assign running      = (phase == ACQUIRE || phase == TRACK) && !freeze;
+  assign sign_change  = lead_sampled != lead_previous;
 
+  // Rails and DAC ends
+  // Manual mode holds its band, so there a rail can only end in cal_fail.
+  assign railed    = running && (at_top || at_bottom);
+  assign end_rail  = manual || (at_top && band == TOP_BAND) || (at_bottom && band == '0);
+  assign rail_up   = running && !manual && at_top    && band != TOP_BAND && rail_count == RAIL_STEP;
+  assign rail_down = running && !manual && at_bottom && band != '0      && rail_count == RAIL_STEP;
+  assign near_up   = running && !manual && phase == TRACK && code >= NEAR_HIGH && band != TOP_BAND;
+  assign near_down = running && !manual && phase == TRACK && code <= NEAR_LOW  && band != '0;
+  assign band_up   = rail_up || near_up;
+  assign band_down = rail_down || near_down;
+
+  assign search_start   = start_done && !manual && !override_en;
+  assign search_restart = (phase == SEARCH) && (freeze || ratio_issue);
+  assign retarget_start = ratio_issue && !manual && ratio_new != ratio_old
+                       && (phase == SETTLE || phase == ACQUIRE || phase == TRACK);
+
+  // --------------------------------------------------------------------------
   // Phase register
+  // --------------------------------------------------------------------------
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       phase         <= START;
       start_count   <= '0;
-      block_count   <= '0;
       acquire_shift <= ACQUIRE_SHIFT;
+      halve_wait    <= '0;
+      rail_count    <= '0;
+      lead_previous <= 1'b0;
+      band          <= 3'd4;
+      cal_fail      <= 1'b0;
       // Reset holds the start outputs, so the bias runs with its filters
       // shorted while reset is asserted and is settled when it is released.
       bias_en       <= 1'b1;
       bias_fast     <= 1'b1;
-      pump_en       <= 1'b0;
+      pump_on       <= 1'b0;
     end else begin
+      lead_previous <= lead_sampled;
+      bias_en       <= 1'b1;
+
+      // Rail count
+      if (!railed || band_up || band_down) rail_count <= '0;
+      else if (rail_count != 7'h7F)        rail_count <= rail_count + 7'd1;
+      if (railed && end_rail && rail_count == RAIL_FAIL) cal_fail <= 1'b1;
+
+      // Band steps keep the current within a few codes
+      if (band_up)   band <= band + 3'd1;
+      if (band_down) band <= band - 3'd1;
+
       case (phase)
         START: begin
-          bias_en <= 1'b1;
-          // Filters stay shorted until the band is chosen, so that band
-          // switching and start-up errors settle before the slow lines open.
+          start_count <= start_count + 6'd1;
+          if (manual || override_en) band <= override_band;
           if (start_done) begin
-            bias_fast <= !manual;
-            pump_en   <= manual;
-            phase     <= manual ? TRACK : SEARCH;
-          end else begin
-            bias_fast   <= 1'b1;
-            start_count <= start_count + 6'd1;
+            if (manual) begin
+              bias_fast <= 1'b0;
+              pump_on   <= 1'b1;
+              phase     <= TRACK;
+            end else if (override_en) begin
+              bias_fast <= 1'b0;
+              pump_on   <= 1'b1;
+              phase     <= SETTLE;
+            end else begin
+              phase     <= SEARCH;
+            end
           end
         end
 
         SEARCH: begin
+          band <= search_done ? search_result : search_band;
           if (search_done) begin
-            bias_fast     <= 1'b0;
-            pump_en       <= 1'b1;
-            block_count   <= '0;
-            acquire_shift <= ACQUIRE_SHIFT;
-            phase         <= ACQUIRE;
+            cal_fail  <= search_fail;
+            bias_fast <= 1'b0;
+            pump_on   <= 1'b1;
+            phase     <= SETTLE;
           end
         end
 
+        SETTLE: begin
+          acquire_shift <= ACQUIRE_SHIFT;
+          halve_wait    <= '0;
+          phase         <= (track_shift >= ACQUIRE_SHIFT) ? TRACK : ACQUIRE;
+        end
+
+        // Step halves on a change of lead, with a short wait after each
+        // halving so that one crossing is not counted twice.
         ACQUIRE: begin
-          block_count <= block_count + 4'd1;
-          if (acquire_done)    phase         <= TRACK;
-          else if (block_done) acquire_shift <= acquire_shift - 4'd1;
+          if (rail_up || rail_down) begin
+            acquire_shift <= ACQUIRE_SHIFT;
+            halve_wait    <= '0;
+          end else if (running) begin
+            if (halve_wait != '0) begin
+              halve_wait <= halve_wait - 3'd1;
+            end else if (sign_change) begin
+              if (acquire_shift - 4'd1 <= track_shift) begin
+                phase <= TRACK;
+              end else begin
+                acquire_shift <= acquire_shift - 4'd1;
+                halve_wait    <= HALVE_GAP;
+              end
+            end
+          end
+        end
+
+        RETARGET: begin
+          if (retarget_done) begin
+            band     <= retarget_band;
+            cal_fail <= 1'b0;
+            phase    <= SETTLE;
+          end
         end
 
         default: ;
       endcase
+
+      if (retarget_start) phase <= RETARGET;
     end
   end
 
+  // --------------------------------------------------------------------------
   // Integrator controls
-  assign search_start = start_done;
-  assign integrate    = (phase == ACQUIRE) || (phase == TRACK);
-  assign tracking     = (phase == TRACK);
-  assign step_shift   = (phase == ACQUIRE) ? acquire_shift : track_shift;
+  // --------------------------------------------------------------------------
+
+  assign integrate      = (phase == ACQUIRE) || (phase == TRACK);
+  assign tracking       = (phase == TRACK);
+  assign armed          = (phase != START);
+  assign searching      = (phase == SEARCH);
+  assign step_shift     = (phase == ACQUIRE) ? acquire_shift : track_shift;
+  assign iunit_add      = band_down;
+  assign iunit_subtract = band_up;
 
   always_comb begin
     load      = 1'b0;
     load_code = preset_code;
-    if (phase == START && manual) begin
-      load = 1'b1;
-    end else if (phase == SEARCH && search_done) begin
-      load      = 1'b1;
-      load_code = preset_en ? preset_code : MID_CODE;
-    end
+    case (phase)
+      START: begin
+        if (manual || preset_start) begin
+          load = 1'b1;
+        end else if (start_done && override_en) begin
+          load      = 1'b1;
+          load_code = MID_CODE;
+        end
+      end
+      SEARCH: begin
+        if (search_done) begin
+          load      = 1'b1;
+          load_code = preset_en ? preset_code : search_start_code;
+        end else if (search_active) begin
+          load      = 1'b1;
+          load_code = search_code;
+        end
+      end
+      RETARGET: begin
+        if (retarget_done) begin
+          load      = 1'b1;
+          load_code = retarget_code;
+        end
+      end
+      default: ;
+    endcase
   end
 
 endmodule

@@ -27,28 +27,68 @@ def test_reset_leaves_no_unknown_output():
     values = bench("tb_reset")
     assert values["reset_unknowns"] == [0]
     assert values["unknowns_before_reset"][0] > 0
-    assert values["bias_fast_cycles"] == [53]
+    # two release cycles, the 50-cycle start wait and a search with a recount
+    assert values["bias_fast_cycles"] == [360]
 
 
-def test_code_saturates_at_1023():
+def test_code_saturates_at_both_rails():
     values = bench("tb_saturation")
     assert values["final_code"] == [1023]
     assert values["integer_fall"] == [0]
     assert values["max_fall"][0] <= 1
     assert values["last_below_top"] == [240]
     assert values["cal_fail_cycle"] == [448]
+    assert values["bottom_final_code"] == [0]
+    assert values["bottom_integer_rise"] == [0]
+    assert values["bottom_max_rise"][0] <= 1
+    assert values["bottom_cal_fail_cycle"] == [320]
 
 
-def test_acquisition_schedule():
+def test_band_search():
+    values = bench("tb_search")
+    assert values["search_cycles"] == [236]
+    assert values["recount_cycles"] == [308]
+    assert values["band_5_code"] == [308]
+    assert values["out_of_range_fails"] == [1]
+    assert values["dropout_cycles"][0] > 400
+
+
+def test_acquisition_and_cold_start():
     values = bench("tb_acquire")
-    assert values["schedule_errors"] == [0, 0]
-    assert values["phase_errors"] == [0, 0]
-    assert values["acquire_end_code"] == [1023, 1]
-    assert 0 < values["lock_cycle"][0] <= 66
+    assert 0 < values["preset_acquire_cycles"][0] <= 192
+    assert 0 < values["cold_acquire_cycles"][0] <= 192
+    assert 0 < values["cold_lock_cycles"][0] <= 750
+    for key, found in values.items():
+        if key.endswith("_code_error_milli"):
+            assert abs(found[0]) < 1000, key
+
+
+def test_lock_from_lead():
+    values = bench("tb_lock")
+    assert values["alternating_lock_cycle"] == [33]
+    assert values["loss_cycle"][0] in range(48, 52)
+    assert values["runs_10_lock_cycle"][0] > 0
+    assert values["runs_20_lock_cycle"] == [-1]
+    assert values["railed_lock_cycle"] == [-1]
+
+
+def test_watchdog():
+    values = bench("tb_watchdog")
+    for key in ("track_2x_false_flags", "track_0p6x_false_flags", "search_5x_false_flags"):
+        assert values[key] == [0], key
+    for key in ("track_1x_missing_edges", "track_2x_missing_edges", "search_5x_missing_edges"):
+        assert 0 <= values[key][0] <= 4, key
 
 
 def test_ratio_handshake():
-    bench("tb_ratio")
+    values = bench("tb_ratio")
+    assert values["write_gaps_checked"] == [4]
+
+
+def test_code_readback_not_torn():
+    values = bench("tb_readback")
+    assert values["torn_reads"] == [0]
+    assert values["reads_511"][0] > 20 and values["reads_512"][0] > 20
 
 
 # ----------------------------------------------------------------------------

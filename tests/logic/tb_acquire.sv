@@ -1,5 +1,5 @@
 // ============================================================================
-// tb_acquire.sv   acquisition step schedule, sign and lead sampling
+// tb_acquire.sv   acquisition schedule and cold start on a phase plant
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -8,125 +8,147 @@ module tb_acquire;
 
   `include "bench_common.svh"
 
-  localparam int WAIT_LIMIT   = 200;
-  localparam int BLOCK_CYCLES = 16;
-  localparam int FIRST_SHIFT  = 12;
+  localparam int LOCK_LIMIT = 750;
 
-  logic [7:0] status;
-  int         schedule_errors;
-  int         phase_errors;
+  int   step_errors;
+  int   halving_errors;
+  int   first_steps;
+  int   halvings;
+  int   acquire_cycles;
+  int   lock_cycles;
+  int   search_cycles;
+  int   settle_errors;
+  bit   in_acquire;
+  int   pump_edge;
+  int   first_step_edge;
+  int   edge_count;
+  int   shift_before;
+  int   previous_acc;
+  bit   sign_change;
 
-  // Waits for the load edge that enters ACQUIRE
-  task automatic wait_acquire();
-    int count = 0;
-    read_reg(3'd4, status);
-    while (status[7:6] != 2'd2 && count < WAIT_LIMIT) begin
-      next_cycle();
-      read_reg(3'd4, status);
-      count++;
-    end
-    check(status[7:6] == 2'd2, "sequencer reaches acquire");
-    check(dac == 10'd512, "acquire starts from the mid code");
-    check(pump_en, "pump_en high in acquire");
-  endtask
-
-  // Runs the schedule, checking every accumulator step
-  task automatic run_schedule(input int track_shift, input bit lead_value, input int expect_code);
-    int blocks;
-    int shift;
-    int expected_step;
-    int old_value;
-    int new_value;
-    int code_at_block;
-    blocks          = FIRST_SHIFT - track_shift;
-    schedule_errors = 0;
-    phase_errors    = 0;
-    code_at_block   = 512;
-    for (int k = 1; k <= blocks * BLOCK_CYCLES; k++) begin
-      shift         = FIRST_SHIFT - (k - 1) / BLOCK_CYCLES;
-      expected_step = lead_value ? (1 << shift) : -(1 << shift);
-      old_value     = dut.integrator.accumulator;
-      next_cycle();
-      new_value     = dut.integrator.accumulator;
-      if (new_value - old_value != expected_step) schedule_errors++;
-      read_reg(3'd4, status);
-      if (status[7:6] != (k == blocks * BLOCK_CYCLES ? 2'd3 : 2'd2)) phase_errors++;
-      if (lock) phase_errors++;
-
-      // Exact code while the step has no fraction
-      if (shift >= 8 && k % BLOCK_CYCLES == 0) begin
-        code_at_block += (lead_value ? 16 : -16) * (1 << (shift - 8));
-        check(int'(dac) == code_at_block, $sformatf("code %0d after block at shift %0d", dac, shift));
+  // Schedule monitor
+  // Every acquisition step must be exactly the present step size, and the
+  // size may only halve on an edge where lead changed.
+  always @(posedge ref_clk) begin
+    edge_count++;
+    shift_before = dut.sequencer.acquire_shift;
+    previous_acc = dut.integrator.accumulator;
+    sign_change  = dut.sequencer.sign_change;
+    in_acquire   = dut.sequencer.phase == PHASE_ACQUIRE && !dut.freeze;
+    #0.5;
+    if (pump_en && pump_edge < 0) pump_edge = edge_count;
+    if (in_acquire) begin
+      if (first_step_edge < 0) first_step_edge = edge_count;
+      if (dut.integrator.accumulator - previous_acc != (1 << shift_before)
+          && previous_acc - dut.integrator.accumulator != (1 << shift_before)
+          && dut.sequencer.band_up == 1'b0 && dut.sequencer.band_down == 1'b0)
+        step_errors++;
+      if (shift_before == 12 && halvings == 0) first_steps++;
+      if (dut.sequencer.acquire_shift < shift_before || dut.sequencer.phase == PHASE_TRACK) begin
+        halvings++;
+        if (!sign_change) halving_errors++;
       end
     end
-    $display("schedule_errors = %0d", schedule_errors);
-    $display("phase_errors = %0d", phase_errors);
-    $display("acquire_end_code = %0d", dac);
-    check(schedule_errors == 0, "step halves every 16 cycles from 4096");
-    check(phase_errors == 0, "phase is acquire until the last block, then track");
-    check(int'(dac) == expect_code, "code at the end of acquisition");
+  end
 
-    // Tracking step
-    old_value = dut.integrator.accumulator;
+  task automatic clear_monitor();
+    step_errors     = 0;
+    halving_errors  = 0;
+    first_steps     = 0;
+    halvings        = 0;
+    pump_edge       = -1;
+    first_step_edge = -1;
+  endtask
+
+  // Runs to lock; returns cycles in acquisition and from release to lock
+  task automatic run_to_lock(input string label);
+    int cycles;
+    int release_edge;
+    release_edge = edge_count;
+    wait_phase(PHASE_ACQUIRE, LOCK_LIMIT, cycles);
+    acquire_cycles = 0;
+    while (dut.sequencer.phase != PHASE_TRACK && acquire_cycles < LOCK_LIMIT) begin
+      next_cycle();
+      acquire_cycles++;
+    end
+    while (!lock && edge_count - release_edge < LOCK_LIMIT) next_cycle();
+    lock_cycles = edge_count - release_edge;
+    $display("%s: band %0d, code %0d, acquisition %0d cycles, lock at %0d cycles, step errors %0d, halvings %0d, unprompted halvings %0d, first steps %0d",
+             label, band, dut.integrator.code, acquire_cycles, lock_cycles, step_errors,
+             halvings, halving_errors, first_steps);
+    check(lock, {label, ": lock"});
     next_cycle();
-    new_value = dut.integrator.accumulator;
-    check(new_value - old_value == (lead_value ? (1 << track_shift) : -(1 << track_shift)),
-          "tracking step from register 7");
+    check(sel_ring, {label, ": sel_ring the cycle after lock"});
+    check(step_errors == 0, {label, ": every acquisition step is the present step size"});
+    check(halving_errors == 0, {label, ": step halves only after lead changes sign"});
+    check(first_step_edge == pump_edge + 2, {label, ": first step two cycles after pump_en"});
+  endtask
+
+  // Code error in codes after 200 cycles of tracking
+  task automatic check_code(input string label, input real target_units, input int limit);
+    real error;
+    repeat (200) next_cycle();
+    error = (current_units(band, dut.integrator.accumulator / 256.0) - target_units) * IUNIT_CODES;
+    $display("%s_code_error_milli = %0d", label, int'(error * 1000.0));
+    check(error < limit && error > -limit, $sformatf("%s: code within %0d of the target", label, limit));
+    check(lock, {label, ": lock held while tracking"});
+  endtask
+
+  // Cold start: search, acquisition and lock on a proportional ring
+  task automatic cold_start(input string label, input real target_units);
+    int expected_band;
+    plant_target  = target_units;
+    div_mode      = DIV_RING;
+    plant_on      = 1'b0;
+    clear_monitor();
+    reset_and_release();
+    fork
+      begin
+        wait (pump_en);
+        plant_phase   = 0.02;
+        plant_applied = current_units(band, dac);
+        plant_on      = 1'b1;
+      end
+      run_to_lock(label);
+    join
+    expected_band = int'($floor(target_units - 3.9 + 0.5));
+    if (expected_band < 0) expected_band = 0;
+    if (expected_band > 7) expected_band = 7;
+    check(band == expected_band[2:0], $sformatf("%s: band %0d has the nearest mid code", label, expected_band));
+    check(lock_cycles <= LOCK_LIMIT, {label, ": lock within 15 us of release"});
+    check_code(label, target_units, 2);
   endtask
 
   initial begin
-    int old_value;
-    int new_value;
-    int first_step;
-    int second_step;
-    int lock_cycle;
+    edge_count = 0;
 
-    // Rising run, tracking step 2
-    lead = 1'b1;
+    // Preset path: band 3, 40 codes below the target, no search
+    plant_target = current_units(3'd3, 600.3);
+    div_mode     = DIV_RING;
+    clear_monitor();
     reset_and_release();
-    wait_acquire();
-    run_schedule(1, 1'b1, 1023);
+    write_preset(560);
+    write_reg(3'd1, {3'd3, 5'b00011});
+    wait_phase(PHASE_SETTLE, 80, search_cycles);
+    check(dut.sequencer.phase == PHASE_SETTLE, "preset: settle after the start wait");
+    check(band == 3'd3 && dac == 10'd560, "preset: override band and preset code loaded");
+    check(pump_en, "preset: pump on after the start wait");
+    check(!dut.band_search.active, "preset: no search");
+    plant_phase   = 0.02;
+    plant_applied = current_units(band, dac);
+    plant_on      = 1'b1;
+    run_to_lock("preset");
+    $display("preset_acquire_cycles = %0d", acquire_cycles);
+    check(first_steps > 0, "preset: acquisition starts at 4096 LSB");
+    check_code("preset", plant_target, 1);
 
-    // Lead changed after the falling edge is used one edge later
-    @(negedge ref_clk);
-    #1;
-    lead   = 1'b0;
-    old_value = dut.integrator.accumulator;
-    next_cycle();
-    new_value = dut.integrator.accumulator;
-    first_step = new_value - old_value;
-    old_value = new_value;
-    next_cycle();
-    new_value = dut.integrator.accumulator;
-    second_step = new_value - old_value;
-    $display("lead_timing_steps = %0d %0d", first_step, second_step);
-    check(first_step == 2 && second_step == -2, "lead held from the falling edge");
-
-    // Lead changed after the rising edge is used at the next one
-    lead      = 1'b1;
-    old_value = dut.integrator.accumulator;
-    next_cycle();
-    new_value = dut.integrator.accumulator;
-    $display("lead_early_step = %0d", new_value - old_value);
-    check(new_value - old_value == 2, "lead sampled on the falling edge");
-
-    // Lock in track with a dithering lead
-    lock_cycle = -1;
-    for (int k = 1; k <= 80; k++) begin
-      lead = ~lead;
-      next_cycle();
-      if (lock && lock_cycle < 0) lock_cycle = k;
-      check(sel_ring == lock, "sel_ring follows lock");
-    end
-    $display("lock_cycle = %0d", lock_cycle);
-    check(lock_cycle > 0 && lock_cycle <= 66, "lock within two windows of a steady code");
-
-    // Falling run, tracking step 8
-    lead = 1'b0;
-    reset_and_release();
-    write_reg(3'd7, 8'd3);
-    wait_acquire();
-    run_schedule(3, 1'b0, 1);
+    // Cold starts across the range
+    cold_start("cold_band_0", current_units(3'd0, 300.0));
+    cold_start("cold_band_2", current_units(3'd2, 700.5));
+    cold_start("cold_band_4", current_units(3'd4, 450.2));
+    $display("cold_acquire_cycles = %0d", acquire_cycles);
+    $display("cold_lock_cycles = %0d", lock_cycles);
+    cold_start("cold_band_7", current_units(3'd7, 900.7));
 
     finish_bench();
   end

@@ -1,5 +1,5 @@
 // ============================================================================
-// tb_ratio.sv   ratio word and ratio_load toggle handshake
+// tb_ratio.sv   ratio handshake, hold time and busy status
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -8,80 +8,116 @@ module tb_ratio;
 
   `include "bench_common.svh"
 
-  localparam int WATCH_CYCLES = 30;
+  localparam int HOLD_CYCLES  = 34;
+  localparam int WATCH_CYCLES = 120;
 
-  logic [7:0] readback;
   int         edge_count = 0;
-  int         toggle_count;
-  int         toggle_edge;
-  int         ratio_edge;
+  int         change_edge [$];
+  int         toggle_edge [$];
+  int         words       [$];
   logic       previous_load;
   logic [4:0] previous_ratio;
+  logic [7:0] status;
+  int         busy_low_edge;
+  int         hold_errors;
 
   // Edge log
   always @(posedge ref_clk) begin
     edge_count++;
     #0.5;
-    if (ratio_load !== previous_load) begin
-      toggle_count++;
-      toggle_edge = edge_count;
+    if (rst_n && ratio_load !== previous_load) toggle_edge.push_back(edge_count);
+    if (rst_n && ratio !== previous_ratio) begin
+      change_edge.push_back(edge_count);
+      words.push_back(ratio);
     end
-    if (ratio !== previous_ratio) ratio_edge = edge_count;
     previous_load  = ratio_load;
     previous_ratio = ratio;
   end
 
   task automatic clear_log();
-    toggle_count   = 0;
-    toggle_edge    = -1;
-    ratio_edge     = -1;
-    previous_load  = ratio_load;
-    previous_ratio = ratio;
+    change_edge.delete();
+    toggle_edge.delete();
+    words.delete();
   endtask
 
-  task automatic write_and_watch(input logic [4:0] value, input string label);
+  // Every word toggles once two cycles after its bits and is held 32 cycles
+  // after the toggle.
+  task automatic check_log(input string label, input int expected_words);
+    hold_errors = 0;
+    check(change_edge.size() == expected_words, $sformatf("%s: %0d words issued, found %0d",
+          label, expected_words, change_edge.size()));
+    check(toggle_edge.size() == change_edge.size(), {label, ": one toggle per word"});
+    for (int i = 0; i < change_edge.size() && i < toggle_edge.size(); i++) begin
+      if (toggle_edge[i] != change_edge[i] + 2) hold_errors++;
+      if (i + 1 < change_edge.size() && change_edge[i + 1] - toggle_edge[i] < 32) hold_errors++;
+    end
+    for (int i = 0; i < change_edge.size(); i++)
+      $display("%s: word %0d at edge %0d, toggle at edge %0d", label, words[i], change_edge[i],
+               i < toggle_edge.size() ? toggle_edge[i] : -1);
+    check(hold_errors == 0, {label, ": toggle two cycles after the bits, word held 32 cycles"});
+  endtask
+
+  // Two writes a given number of cycles apart
+  task automatic write_pair(input int gap, input logic [4:0] first, input logic [4:0] second);
+    string label;
+    label = $sformatf("gap_%0d", gap);
     clear_log();
-    write_reg(3'd0, {3'd0, value});
-    repeat (WATCH_CYCLES) next_cycle();
-    $display("%s: ratio = %0d, ratio_edge = %0d, toggle_edge = %0d, toggles = %0d",
-             label, ratio, ratio_edge, toggle_edge, toggle_count);
-    check(ratio == value, {label, ": ratio output holds the written word"});
-    check(toggle_count == 1, {label, ": ratio_load toggles exactly once"});
-    check(toggle_edge == ratio_edge + 2, {label, ": toggle two cycles after the bits"});
+    write_reg(3'd0, {3'd0, first});
+    repeat (gap - 1) next_cycle();
+    write_reg(3'd0, {3'd0, second});
+    busy_low_edge = -1;
+    for (int k = 0; k < WATCH_CYCLES; k++) begin
+      read_reg(3'd4, status);
+      if (!status[6] && busy_low_edge < 0) busy_low_edge = edge_count;
+      next_cycle();
+    end
+    check_log(label, 2);
+    check(ratio == second, {label, ": last word held"});
+    $display("%s: busy low at edge %0d", label, busy_low_edge);
+    check(busy_low_edge == change_edge[1] + HOLD_CYCLES - 1, {label, ": busy until the second word is held"});
   endtask
 
   initial begin
+    logic [7:0] readback;
+
+    // Reset word inside the start wait
+    lead          = 1'b0;
+    previous_load = 1'b0;
     reset_and_release();
-    check(ratio == 5'd16, "ratio 16 from reset");
-    check(ratio_load == 1'b0, "ratio_load 0 from reset");
+    read_reg(3'd4, status);
+    check(status[6], "busy after reset while the reset word is held");
+    repeat (40) next_cycle();
+    check(ratio == 5'd16 && ratio_load == 1'b1, "reset word 16 with one toggle");
+    check(dut.sequencer.phase == PHASE_START, "reset word toggled inside the start wait");
+    read_reg(3'd4, status);
+    check(!status[6], "busy clears 34 cycles after reset");
     read_reg(3'd0, readback);
     check(readback == 8'd16, "RATIO reads back 16");
 
-    write_and_watch(5'd12, "write_12");
-    check(ratio_load == 1'b1, "first toggle leaves ratio_load high");
-    read_reg(3'd0, readback);
-    check(readback == 8'd12, "RATIO reads back 12");
+    // Writes 2 to 20 cycles apart
+    write_pair(2,  5'd15, 5'd16);
+    write_pair(5,  5'd12, 5'd10);
+    write_pair(10, 5'd31, 5'd8);
+    write_pair(20, 5'd13, 5'd14);
+    $display("write_gaps_checked = 4");
 
-    write_and_watch(5'd10, "write_10");
-    check(ratio_load == 1'b0, "second toggle returns ratio_load low");
-
-    // Back to back writes give one toggle after the last one
+    // Three writes while busy, the last one wins
     clear_log();
-    write_reg(3'd0, 8'd14);
-    write_reg(3'd0, 8'd15);
+    write_reg(3'd0, 8'd11);
+    repeat (3) next_cycle();
+    write_reg(3'd0, 8'd12);
+    repeat (3) next_cycle();
+    write_reg(3'd0, 8'd13);
     repeat (WATCH_CYCLES) next_cycle();
-    $display("back_to_back: ratio = %0d, ratio_edge = %0d, toggle_edge = %0d, toggles = %0d",
-             ratio, ratio_edge, toggle_edge, toggle_count);
-    check(ratio == 5'd15, "back_to_back: last word held");
-    check(toggle_count == 1, "back_to_back: one toggle");
-    check(toggle_edge == ratio_edge + 2, "back_to_back: toggle two cycles after the last bits");
+    check_log("three_writes", 2);
+    check(words.size() == 2 && words[0] == 11 && words[1] == 13, "three_writes: first and last word issued");
 
     // Other registers leave the handshake alone
     clear_log();
     write_reg(3'd7, 8'd2);
     write_reg(3'd1, 8'd0);
     repeat (WATCH_CYCLES) next_cycle();
-    check(toggle_count == 0, "no toggle from other registers");
+    check(toggle_edge.size() == 0, "no toggle from other registers");
 
     finish_bench();
   end

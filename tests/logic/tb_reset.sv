@@ -18,11 +18,16 @@ module tb_reset;
     return count;
   endfunction
 
+  localparam int RUN_CYCLES = 500;
+
   int unknowns_before;
   int unknowns_in_reset;
   int unknowns_after;
   int address;
   int fast_cycles;
+  int pump_cycle;
+  int pump_band;
+  int pump_code;
 
   initial begin
     clock_run = 1'b0;
@@ -41,9 +46,16 @@ module tb_reset;
     rst_n          = 1'b1;
     unknowns_after = 0;
     fast_cycles    = 0;
-    for (int k = 0; k < 100; k++) begin
+    pump_cycle     = -1;
+    for (int k = 0; k < RUN_CYCLES; k++) begin
       next_cycle();
       fast_cycles += bias_fast;
+      if (pump_en && pump_cycle < 0) begin
+        pump_cycle  = k + 1;
+        pump_band   = band;
+        pump_code   = dac;
+      end
+      unknowns_after += count_unknowns(all_outputs);
       if (k == 8) begin
         for (address = 0; address < 8; address++) begin
           reg_addr = address[2:0];
@@ -56,7 +68,7 @@ module tb_reset;
         check(band == 3'd4,       "band resets to 4");
         check(dac == 10'd512,     "dac resets to 512");
         check(ratio == 5'd16,     "ratio resets to 16");
-        check(ratio_load == 1'b0, "ratio_load resets to 0");
+        check(ratio_load == 1'b1, "reset ratio toggled once in the start wait");
         check(bias_en == 1'b1,    "bias_en high after reset");
         check(bias_fast == 1'b1,  "bias_fast high in start");
         check(pump_en == 1'b0,    "pump_en low in start");
@@ -64,9 +76,12 @@ module tb_reset;
       end
     end
     $display("bias_fast_cycles = %0d", fast_cycles);
-    // two cycles of reset release, the start wait of 50 cycles, then one
-    // cycle of the band search stub
-    check(fast_cycles == 53, "bias_fast high until the band is chosen");
+    $display("pump_cycle = %0d", pump_cycle);
+    // The fixed divided rate gives 64 edges in every window, so the search
+    // keeps band 7 and recounts it at code 1023.
+    check(pump_band == 7 && pump_code == 227, "search on a divided clock at the reference keeps band 7 at code 227");
+    check(!cal_fail, "no cal_fail with 64 edges at band 7");
+    check(fast_cycles == pump_cycle - 1, "bias_fast high until the band is chosen");
     check(bias_en, "bias_en high after start");
     check(pump_en, "pump_en high after start");
 

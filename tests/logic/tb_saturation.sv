@@ -19,6 +19,11 @@ module tb_saturation;
   int         cal_fail_cycle;
   int         step_fall;
   int         integer_fall;
+  int         lowest;
+  int         max_rise;
+  int         step_rise;
+  int         last_above_zero;
+  int         integer_rise;
   logic [9:0] integer_part;
   logic [7:0] status;
 
@@ -40,7 +45,7 @@ module tb_saturation;
     check(dac == 10'd1021, "manual start loads the preset code");
     check(band == 3'd5, "manual start takes the override band");
     read_reg(3'd4, status);
-    check(status[7:6] == 2'd3, "manual start goes straight to track");
+    check(status[7] == 1'b1, "manual start goes straight to track");
 
     // Hold lead high
     highest        = dac;
@@ -79,6 +84,52 @@ module tb_saturation;
     check(step_fall <= 1,         "no wrap from 1023 toward 0");
     check(last_below_top == 240,  "code holds 1023 from cycle 241");
     check(cal_fail_cycle == 448,  "cal_fail after 64 cycles at the rail");
+
+    // Manual start from code 2 in band 2, lead held low
+    lead = 1'b0;
+    reset_and_release();
+    write_preset(2);
+    write_reg(3'd1, {3'd2, 5'b00100});
+    wait_count = 0;
+    while (!pump_en && wait_count < WAIT_LIMIT) begin
+      next_cycle();
+      wait_count++;
+    end
+    check(dac == 10'd2, "manual start loads code 2");
+
+    lowest          = dac;
+    max_rise        = 0;
+    step_rise       = 0;
+    last_above_zero = 0;
+    cal_fail_cycle  = -1;
+    integer_rise    = 0;
+    integer_part    = dut.integrator.accumulator[17:8];
+    for (cycle = 1; cycle <= HOLD_CYCLES; cycle++) begin
+      int previous;
+      previous = dac;
+      next_cycle();
+      if (int'(dac) - lowest > max_rise)    max_rise  = int'(dac) - lowest;
+      if (int'(dac) - previous > step_rise) step_rise = int'(dac) - previous;
+      if (dac < lowest) lowest = dac;
+      if (dac != 10'd0) last_above_zero = cycle;
+      if (cal_fail && cal_fail_cycle < 0) cal_fail_cycle = cycle;
+      if (dut.integrator.accumulator[17:8] > integer_part) integer_rise++;
+      integer_part = dut.integrator.accumulator[17:8];
+    end
+
+    $display("bottom_final_code = %0d", dac);
+    $display("bottom_max_rise = %0d", max_rise);
+    $display("bottom_last_above_zero = %0d", last_above_zero);
+    $display("bottom_cal_fail_cycle = %0d", cal_fail_cycle);
+    $display("bottom_integer_rise = %0d", integer_rise);
+
+    // Known answers for a step of 2 LSB from 2 * 256
+    check(dac == 10'd0,            "code ends at 0");
+    check(integer_rise == 0,       "accumulator integer part never rises");
+    check(max_rise <= 1,           "code never rises more than the one-code dither");
+    check(step_rise <= 1,          "no wrap from 0 toward 1023");
+    check(last_above_zero <= 256,  "code holds 0 once the accumulator reaches it");
+    check(cal_fail_cycle == 320,   "cal_fail after 64 cycles at the bottom rail");
 
     finish_bench();
   end
