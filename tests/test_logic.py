@@ -91,6 +91,17 @@ def test_code_readback_not_torn():
     assert values["reads_511"][0] > 20 and values["reads_512"][0] > 20
 
 
+def test_band_steps_and_ratio_changes():
+    values = bench("tb_band_step")
+    assert values["drift_up_jump_milli"][0] <= 2000
+    assert values["drift_down_jump_milli"][0] <= 2000
+    assert values["rail_step_band"] == [3]
+    assert values["top_rail_cal_fail"] == [1]
+    assert values["ratio_rail_band"] == [5]
+    assert 0 < values["ratio_down_lock_cycles"][0] <= 750
+    assert 0 < values["ratio_up_lock_cycles"][0] <= 750
+
+
 # ----------------------------------------------------------------------------
 # Runner
 # ----------------------------------------------------------------------------
