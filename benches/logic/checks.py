@@ -4,7 +4,7 @@
 
 import math
 
-from harness import ADDR_RATIO, Harness, HarnessError, acceptable_bands, plant_setup, record_result
+from harness import ADDR_RATIO, Harness, HarnessError, Scaled, acceptable_bands, plant_setup, record_result
 
 US = 1e-6
 
@@ -16,13 +16,15 @@ LOR_HOLD      = 20 * US
 WRITE_SETTLE  = 4              # reference cycles from reset release to the first write
 
 
-def harness(dut, phase=0.0, fref=None):
+def harness(dut, phase=0.0, fref=None, scale=1.0):
     loop, tuning, bias_tau = plant_setup()
+    if scale != 1.0:
+        tuning = Scaled(tuning, scale)
     return Harness(dut, loop, tuning, bias_tau, phase=phase, fref=fref), tuning
 
 
-async def start(dut, ratio, phase=0.0, fref=None, writes=()):
-    h, tuning = harness(dut, phase, fref)
+async def start(dut, ratio, phase=0.0, fref=None, writes=(), scale=1.0):
+    h, tuning = harness(dut, phase, fref, scale)
     await h.start()
     first = WRITE_SETTLE
     if ratio != 16:

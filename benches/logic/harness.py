@@ -290,6 +290,17 @@ class Harness:
         return worst
 
 
+class Scaled:
+    """A tuning map with every frequency scaled by one factor."""
+
+    def __init__(self, tuning, factor):
+        self.tuning = tuning
+        self.factor = factor
+
+    def frequency(self, band, code):
+        return self.factor * self.tuning.frequency(band, code)
+
+
 def expected_band(tuning, target, search_code=227):
     """Highest band whose frequency at the search code is not above target, else band 0."""
     chosen = 0

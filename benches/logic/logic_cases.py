@@ -6,7 +6,7 @@ import cocotb
 
 from checks import LOR_EDGES, LOR_HOLD, US, lock_check, lose_reference, report, settle_lock, start
 from harness import (ADDR_CODE_HI, ADDR_CODE_LO, ADDR_CONTROL, ADDR_PRESET_HI, ADDR_PRESET_LO,
-                     ADDR_RATIO, ADDR_STEP, HarnessError, plant_setup)
+                     ADDR_RATIO, ADDR_STATUS, ADDR_STEP, HarnessError, plant_setup)
 
 
 # ----------------------------------------------------------------------------
@@ -41,13 +41,17 @@ async def ratio_11_count_phases(dut):
 
 @cocotb.test()
 async def band_0_mid_high(dut):
-    # The reference is chosen so that band 0's mid code sits 19% above the
-    # target, while code 0 still reaches below it.
+    # The tuning map is scaled so that band 0's mid code runs 19% above the
+    # 500 MHz target while code 0 still reaches below it. Scaling the map
+    # rather than the reference keeps the reference at 50 MHz.
     _, tuning, _ = plant_setup()
-    target = tuning.frequency(0, 512) / 1.19
-    if not tuning.frequency(0, 0) < target:
+    scale = 1.19 * 500e6 / tuning.frequency(0, 512)
+    if not scale * tuning.frequency(0, 0) < 500e6:
         raise HarnessError("band 0 at code 0 does not reach below the target")
-    await cold_case(dut, "band_0_mid_high", 10, fref=target / 10)
+    h, tuning = await start(dut, 10, scale=scale)
+    await settle_lock(h, h.release)
+    lock_time, figure, problems = lock_check(h, tuning, 10, h.release)
+    report("band_0_mid_high", True, f"map x{scale:.3f}, {figure}", problems, lock_us=lock_time / US)
 
 
 # ----------------------------------------------------------------------------
@@ -248,21 +252,26 @@ async def clamp_bottom(dut):
 
 @cocotb.test()
 async def readback_511_512(dut):
-    # The reference puts band 4's lock code at 511.5, so the code dithers
-    # between 511 and 512 while it is read.
+    # The reference puts band 4's lock code at 512, so the accumulator's
+    # integer part dithers between 511 and 512 while it is read.
     _, tuning, _ = plant_setup()
-    fref = 0.5 * (tuning.frequency(4, 511) + tuning.frequency(4, 512)) / 16
+    fref = tuning.frequency(4, 512) / 16
     h, _ = await start(dut, 16, fref=fref)
     await settle_lock(h, h.release)
     torn, seen, reads = 0, set(), 100
     for _ in range(reads):
+        # Software leaves the code bytes between pairs, which lets the shadow follow again
+        h.read(ADDR_STATUS)
         low = h.read(ADDR_CODE_LO)
         high = h.read(ADDR_CODE_HI)
         await h.bus_done(high)
         value = (high.value & 0x3) << 8 | low.value
-        window = set(h.codes(low.time - h.reference.period, high.time + h.reference.period))
-        seen |= window
-        torn += value not in window
+
+        # The shadow holds the accumulator's integer part from the edge before
+        # the low byte is addressed, and the DAC code can sit one above it.
+        window = h.codes(low.time - 2 * h.reference.period, high.time)
+        seen |= set(window)
+        torn += not min(window) - 1 <= value <= max(window)
     problems = []
     if not {511, 512} <= seen:
         problems.append(f"code did not dither across 511 and 512 (saw {sorted(seen)[:6]})")
