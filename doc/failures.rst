@@ -30,6 +30,14 @@ Each entry gives what failed, its cause and the fix.
    Mapping chose ``sky130_fd_sc_hd__lpflow_*`` cells. They are excluded with
    ``-dont_use``.
 
+1.5 Two quick ratio writes relock in a far band
+   In the logic bench, writes of 16 and then 15, 3 to 20 cycles apart, relock
+   at 750 MHz in band 4 near code 75, although band 3's mid code is nearer.
+   A single change from 16 to 15 picks band 3. The second change is scaled
+   from the code of the acquisition that the first one started, which is the
+   likely cause. It is not fixed yet, and the case ratio_writes_15_16 stays
+   failed.
+
 2. Measurements and model
 -------------------------
 
@@ -43,12 +51,45 @@ Each entry gives what failed, its cause and the fix.
    now gives, for each divider edge, that edge less the nearest reference
    edge.
 
+2.3 Proportional path held lock with the integrator reversed
+   A plant test with a stand-in integrator placed the lock code 15 codes
+   below the top of the DAC. With the lead sense reversed the code railed
+   within the 1.5% reach of the proportional path, and the loop still
+   locked. The test now locks at a mid-range code, where the reversed sense
+   runs away.
+
 3. Benches
 ----------
 
 3.1 Behavioural divider failed to parse
    XSPICE bridges take vector ports in brackets even for one bit. The design
    stand-in was corrected.
+
+3.2 First ratio write lost after reset
+   The cocotb harness wrote the ratio on the first reference cycle after
+   reset release, while the reset synchroniser still held the registers for
+   two more edges. Writes now start four cycles after release.
+
+3.3 Second run in one cocotb test stopped
+   A run that started inside a test drove reset while cocotb was still in
+   the read-only phase of the previous run's last sample. The harness now
+   waits 1 ps before driving any pin.
+
+3.4 Readback case could not fail
+   The case compared each read with DAC codes from one cycle before the low
+   byte was addressed, but the shadow holds the accumulator's integer part
+   from the edge before that, and the DAC code can sit one above it, so a
+   correct shadow read as torn. With the lock code at 511.5 the integer part
+   never crossed 511 and 512, so a missing shadow passed as well. The window
+   now starts two cycles earlier and allows one code above, and the
+   reference now puts the lock code at 512. A copy with the shadow removed
+   reads 9 torn of 100.
+
+3.5 Band-0 case slowed by its own reference
+   The first version lowered the reference to 36.6 MHz to put band 0's mid
+   code 19% above the target, which stretched the 562-cycle lock budget past
+   15 us. The tuning map is now scaled instead, and the reference stays at
+   50 MHz.
 
 4. Circuits
 -----------

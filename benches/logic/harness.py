@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from model.loop import Loop  # noqa: E402
 from model.plant import Plant, Reference, TuningTable, load_case  # noqa: E402
 
 FS = 1e-15
@@ -74,7 +75,6 @@ def plant_setup():
         raise HarnessError("PLANT_CASE is not set")
     if path.endswith(".table.json"):
         data = json.loads(Path(path).read_text())
-        from model.loop import Loop
         return Loop(**data["loop"]), TuningTable(data["table"]), data["bias_tau_s"]
     return load_case(path)
 
