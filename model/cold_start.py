@@ -65,7 +65,14 @@ def lock_time_us(tuning, loop, ratios=range(10, 17), phases=PHASES, bias_tau=BIA
     if failed:
         raise ColdStartError("cases without lock: " + " | ".join(failed))
     rows = [{key: r["values"][key] for key in ("ratio", "phase", "lock_us", "band", "code")} for r in records]
-    return max(row["lock_us"] for row in rows), rows
+    return worst_lock(rows), rows
+
+
+def worst_lock(rows):
+    times = [row["lock_us"] for row in rows]
+    if not times or not all(isinstance(t, (int, float)) and t == t for t in times):
+        raise ColdStartError(f"lock times missing or not numbers: {times}")
+    return max(times)
 
 
 def loss_of_reference(tuning, loop, ratio=16, bias_tau=BIAS_TAU, build_dir=None):

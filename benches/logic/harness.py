@@ -280,14 +280,21 @@ class Harness:
         return [s.outputs["dac"] for s in self.samples if start <= s.time <= end]
 
     def period_deviation(self, start, end, period):
-        """Largest relative deviation of the ring period from a period over a span."""
-        worst = 0.0
-        for time, frequency in self.plant.trace:
-            if start <= time <= end:
-                if frequency <= 0:
-                    return math.inf
-                worst = max(worst, abs(1.0 / frequency - period) / period)
-        return worst
+        return period_deviation(self.plant.trace, start, end, period)
+
+
+def period_deviation(trace, start, end, period):
+    """Largest relative deviation of the ring period from a period over a span.
+
+    The trace holds the ring frequency at every pin event. Between events vp
+    and the bias move monotonically, so the extremes fall on the events.
+    """
+    inside = [frequency for time, frequency in trace if start <= time <= end]
+    if not inside:
+        raise HarnessError(f"no ring frequency recorded from {start:.3e} to {end:.3e} s")
+    if min(inside) <= 0:
+        return math.inf
+    return max(abs(1.0 / frequency - period) / period for frequency in inside)
 
 
 class Scaled:
