@@ -49,7 +49,7 @@ def lock_check(h, tuning, ratio, since, limit=LOCK_LIMIT, band_check=True):
     last_rise = rises[-1] if rises else since
     lock_time = last_rise - since if high else math.inf
 
-    if lock_time > limit:
+    if high and lock_time > limit:
         problems.append(f"lock after {lock_time / US:.2f} us")
     if h.plant.ratio_active != ratio:
         problems.append(f"divider at {h.plant.ratio_active}")
@@ -59,6 +59,8 @@ def lock_check(h, tuning, ratio, since, limit=LOCK_LIMIT, band_check=True):
     for name in ("cal_fail", "lor"):
         if h.outputs[name]:
             problems.append(f"{name} high")
+    if h.unknown:
+        problems.append(f"unknown {', '.join(sorted(h.unknown))}")
 
     ring = divided = math.nan
     try:

@@ -94,6 +94,12 @@ def record_result(test, name, passed, figure, **values):
 # ----------------------------------------------------------------------------
 
 class Harness:
+    """One run of the logic around a fresh plant.
+
+    phase places the reference's first edge as a fraction of its period, and
+    divider_ratio is the divider's word at power-up, since it has no reset.
+    """
+
     def __init__(self, dut, loop, tuning, bias_tau, phase=0.0, fref=None, divider_ratio=31):
         self.dut = dut
         fref = loop.fref if fref is None else fref

@@ -186,13 +186,15 @@ async def lor_in_lock(dut):
     pumping = [s for s in h.samples if s.time > flag + h.reference.period and s.outputs["pump_en"]]
     if h.outputs["pump_en"] or pumping:
         problems.append("pump enabled under lor")
-    frozen = {s.outputs["dac"] for s in h.samples if s.time >= flag} | {h.outputs["dac"]}
-    if len(frozen) > 1:
-        problems.append(f"code moved under lor ({min(frozen)} to {max(frozen)})")
 
+    # The code must hold through the stop and through the returning edges
+    # that arrive while lor is still high, apart from the sigma-delta's dither
     back = h.plant.time
     h.plant.resume_reference()
     await settle_lock(h, back)
+    frozen = {s.outputs["dac"] for s in h.samples if s.time >= flag and s.outputs["lor"]} | {code}
+    if max(frozen) - min(frozen) > 1:
+        problems.append(f"code moved under lor ({min(frozen)} to {max(frozen)})")
     if h.outputs["lor"]:
         problems.append("lor still high after the return")
     lock_time, figure, issues = lock_check(h, tuning, 16, back)
