@@ -38,6 +38,14 @@ Each entry gives what failed, its cause and the fix.
    likely cause. It is not fixed yet, and the case ratio_writes_15_16 stays
    failed.
 
+1.6 Lock falls at a band step on drift
+   In the logic bench, a 7% downward drift of the tuning map after lock at
+   800 MHz moves the loop from band 4 to band 5 as intended, but lock falls
+   for 496 reference cycles, while the ring period stays within 0.22% of
+   its locked value. The band step appears to restart acquisition and the
+   lock window. It is not fixed yet, and the case drift_band_step stays
+   failed.
+
 2. Measurements and model
 -------------------------
 

@@ -306,6 +306,9 @@ async def drift_band_step(dut):
     if any(abs(b - a) > 512 for a, b in zip(codes, codes[1:])) and h.outputs["band"] == band:
         problems.append("code wrapped")
     lock_low = sum(1 for s in h.samples if s.time > begin and not s.outputs["lock"])
+    if lock_low:
+        problems.append(f"lock fell for {lock_low} cycles")
+    swing = h.period_deviation(begin, h.plant.time, 1 / (16 * fref))
     report("drift_band_step", True,
            f"drift {100 * amount:.1f} %, band {band} to {h.outputs['band']}, code {code} to {h.outputs['dac']}, "
-           f"lock low {lock_low} cycles", problems)
+           f"lock low {lock_low} cycles, largest period error {100 * swing:.2f} %", problems)
