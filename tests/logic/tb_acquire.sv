@@ -142,6 +142,30 @@ module tb_acquire;
     check(first_steps > 0, "preset: acquisition starts at 4096 LSB");
     check_code("preset", plant_target, 1);
 
+    // Band override alone: no search, acquisition from the mid code
+    plant_target = current_units(3'd3, 600.3);
+    plant_on     = 1'b0;
+    clear_monitor();
+    reset_and_release();
+    write_reg(3'd1, {3'd3, 5'b00001});
+    wait_phase(PHASE_SETTLE, 80, search_cycles);
+    check(band == 3'd3 && dac == 10'd512 && !dut.band_search.active,
+          "override: band 3 from the mid code without a search");
+    plant_phase   = 0.02;
+    plant_applied = current_units(band, dac);
+    plant_on      = 1'b1;
+    run_to_lock("override");
+
+    // Code preset alone: the search picks the band, the preset is the start
+    plant_on = 1'b0;
+    clear_monitor();
+    reset_and_release();
+    write_preset(700);
+    write_reg(3'd1, 8'b000_00010);
+    wait_phase(PHASE_SEARCH, 80, search_cycles);
+    wait_phase(PHASE_SETTLE, 400, search_cycles);
+    check(band == 3'd3 && dac == 10'd700, "preset_only: searched band 3 from the preset code");
+
     // Cold starts across the range
     cold_start("cold_band_0", current_units(3'd0, 300.0));
     cold_start("cold_band_2", current_units(3'd2, 700.5));

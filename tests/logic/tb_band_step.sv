@@ -67,18 +67,23 @@ module tb_band_step;
 
   // Moves the plant target by a number of codes a cycle until a band step
   task automatic drift(input string label, input real codes_per_cycle, input int expected_band);
+    int rail_cycles;
     step_edges       = 0;
     worst_jump_milli = 0;
     cycles           = 0;
+    rail_cycles      = 0;
     while (band != expected_band[2:0] && cycles < DRIFT_LIMIT) begin
       plant_target += codes_per_cycle / IUNIT_CODES;
       next_cycle();
       cycles++;
+      rail_cycles += dut.integrator.at_top || dut.integrator.at_bottom;
     end
     repeat (100) begin
       plant_target += codes_per_cycle / IUNIT_CODES;
       next_cycle();
+      rail_cycles += dut.integrator.at_top || dut.integrator.at_bottom;
     end
+    check(rail_cycles == 0, {label, ": band step before the code reaches the DAC end"});
     $display("%s: band %0d after %0d cycles, code %0d, %0d band steps, largest jump %0d milli-codes, lock %0d",
              label, band, cycles, dut.integrator.code, step_edges, worst_jump_milli, lock);
     check(band == expected_band[2:0], {label, ": stepped to the adjacent band"});

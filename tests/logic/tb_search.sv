@@ -154,6 +154,20 @@ module tb_search;
     check(search_cycles >= 2 * 72 + 28 + 236, "dropout: search restarted");
     $display("dropout_cycles = %0d", search_cycles);
 
+    // Ratio word issued during the search restarts it
+    ref_run = 1'b1;
+    fork
+      run_search("ratio_write");
+      begin
+        wait (dut.sequencer.phase == PHASE_SEARCH);
+        repeat (100) next_cycle();
+        write_reg(3'd0, 8'd15);
+      end
+    join
+    check(band == 3'd5, "ratio_write: band 5 chosen after the restart");
+    check(search_cycles >= 100 + 236, "ratio_write: search restarted by the ratio word");
+    $display("ratio_restart_cycles = %0d", search_cycles);
+
     finish_bench();
   end
 

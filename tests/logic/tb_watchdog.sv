@@ -10,6 +10,7 @@ module tb_watchdog;
 
   localparam int  WAIT_LIMIT   = 400;
   localparam int  WATCH_CYCLES = 400;
+  localparam int  SEARCH_LIMIT = 600;
   localparam real REF_PERIOD   = 2.0 * REF_HALF_NS;
 
   int          cycles;
@@ -131,8 +132,10 @@ module tb_watchdog;
     reset_and_release();
     wait_phase(PHASE_SEARCH, WAIT_LIMIT, cycles);
     false_flags = 0;
-    while (dut.sequencer.phase == PHASE_SEARCH) begin
+    cycles      = 0;
+    while (dut.sequencer.phase == PHASE_SEARCH && cycles < SEARCH_LIMIT) begin
       next_cycle();
+      cycles++;
       if (lor) false_flags++;
     end
     $display("search_5x_false_flags = %0d", false_flags);
