@@ -30,6 +30,33 @@ Each entry gives what failed, its cause and the fix.
    Mapping chose ``sky130_fd_sc_hd__lpflow_*`` cells. They are excluded with
    ``-dont_use``.
 
+1.5 Yosys rejected the freeze flop
+   The freeze flops had an asynchronous reset and an asynchronous set from
+   lor, and read_slang stops on a flop with two asynchronous loads
+   ("multiple asynchronous loads unsupported"). The flops now have one
+   asynchronous set, from lor or from the reference-domain reset, which is
+   harmless because the pump is off in reset.
+
+1.6 Verilator lint stopped the co-simulation build
+   The Gray-to-binary decoder of the edge counter read its own output in an
+   always_comb loop (ALWCOMBORDER), and -Wall makes that fatal in vlnggen.
+   Each binary bit is now the XOR reduction of the Gray bits above it.
+
+1.7 The bench's divided clock ignored the band
+   ``$isunknown`` returned 1 for a known band and code in Icarus Verilog
+   13.0, so the behavioural divided clock kept its fixed rate and every
+   search count read 64. The bench tests the XOR reduction against x instead.
+
+1.8 A bench hung on a planted watchdog fault
+   With the search limit of the watchdog set to 2 on a copy, lor restarted
+   the search for ever and the bench waited for its end without a limit. Every
+   wait in the benches now has a cycle limit.
+
+1.9 The drift bench passed without the near-end band step
+   With the band step near the DAC ends removed on a copy, the code ran into
+   the clamp and the rail rule stepped the band instead, so the bench still
+   passed. The drift cases now fail if the accumulator reaches a clamp.
+
 2. Measurements and model
 -------------------------
 

@@ -87,7 +87,16 @@ module tb_acquire;
   // Code error in codes after 200 cycles of tracking
   task automatic check_code(input string label, input real target_units, input int limit);
     real error;
-    repeat (200) next_cycle();
+    int  run;
+    int  longest;
+    run     = 0;
+    longest = 0;
+    repeat (200) begin
+      next_cycle();
+      run     = dut.lock_detect.run;
+      longest = run > longest ? run : longest;
+    end
+    $display("%s_longest_run = %0d", label, longest);
     error = (current_units(band, dut.integrator.accumulator / 256.0) - target_units) * IUNIT_CODES;
     $display("%s_code_error_milli = %0d", label, int'(error * 1000.0));
     check(error < limit && error > -limit, $sformatf("%s: code within %0d of the target", label, limit));

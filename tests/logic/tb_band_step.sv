@@ -109,6 +109,7 @@ module tb_band_step;
     next_cycle();
     check(!lock, {label, ": lock falls on the ratio change"});
     wait_phase(PHASE_SETTLE, 40, cycles);
+    $display("retarget_cycles = %0d", cycles + 1);
     $display("%s: retarget to band %0d code %0d, expected %0d %0d", label, band, dac,
              expected_band, expected_code);
     check(band == expected_band[2:0] && dac == expected_code[9:0],

@@ -1,0 +1,436 @@
+.. ============================================================================
+.. logic.rst   enkfab loop control logic
+.. ============================================================================
+
+Loop control logic
+==================
+
+1. Design
+---------
+
+The logic closes the integral path of the PLL and runs its calibration. It is
+synthesisable SystemVerilog on sky130_fd_sc_hd in ``rtl/``, one module a file,
+with ``enkfab_logic`` as its top. Everything runs on the 50 MHz reference
+except the edge counter of the band search and the loss-of-reference watchdog,
+which run on div_clk with their own reset synchronisers.
+
+The modules are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Module
+     - Function
+   * - enkfab_sequencer
+     - start wait, search, acquisition and tracking phases, band register,
+       band steps, cal_fail
+   * - enkfab_band_search
+     - binary search over the eight bands and the interpolated start code
+   * - enkfab_edge_counter
+     - count of div_clk edges, passed to the reference domain in Gray code
+   * - enkfab_integrator
+     - 18-bit bang-bang accumulator, clamps and first-order sigma-delta code
+   * - enkfab_lock_detect
+     - lock and loss of lock from the run lengths of lead
+   * - enkfab_watchdog
+     - loss-of-reference flag on div_clk
+   * - enkfab_retarget
+     - band and code scaled to a new ratio
+   * - enkfab_quotient
+     - sequential divider shared by the two modules above
+   * - enkfab_regs
+     - register file, ratio handshake and code shadow
+   * - enkfab_cosim
+     - d_cosim wrapper with one input and one output vector
+
+The ports of ``enkfab_logic`` are listed in the table below, with their bit
+positions in the d_cosim wrapper. The wrapper's vectors are din[15:0] and
+dout[33:0].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Port
+     - Direction
+     - Wrapper bits
+     - Function
+   * - ref_clk
+     - in
+     - din[0]
+     - 50 MHz reference
+   * - div_clk
+     - in
+     - din[1]
+     - divided ring clock
+   * - rst_n
+     - in
+     - din[2]
+     - asynchronous reset, active low
+   * - lead
+     - in
+     - din[3]
+     - retimer output, high while the reference leads, taken on the falling
+       edge of ref_clk
+   * - reg_we
+     - in
+     - din[4]
+     - register write strobe, taken on the rising edge of ref_clk
+   * - reg_addr[2:0]
+     - in
+     - din[7:5]
+     - register address
+   * - reg_wdata[7:0]
+     - in
+     - din[15:8]
+     - register write data
+   * - dac[9:0]
+     - out
+     - dout[9:0]
+     - DAC code
+   * - band[2:0]
+     - out
+     - dout[12:10]
+     - ring band
+   * - ratio[4:0]
+     - out
+     - dout[17:13]
+     - division ratio word
+   * - ratio_load
+     - out
+     - dout[18]
+     - toggles once for each ratio word
+   * - pump_en
+     - out
+     - dout[19]
+     - charge pump enable, gated by lor without a reference edge
+   * - bias_en
+     - out
+     - dout[20]
+     - bias enable, high from reset
+   * - bias_fast
+     - out
+     - dout[21]
+     - bias filter short, high until the band is chosen
+   * - sel_ring
+     - out
+     - dout[22]
+     - clock mux select, set on the first lock and cleared only by reset
+   * - lock
+     - out
+     - dout[23]
+     - loop in lock
+   * - lor
+     - out
+     - dout[24]
+     - loss of reference
+   * - cal_fail
+     - out
+     - dout[25]
+     - request outside the reach of every band
+   * - reg_rdata[7:0]
+     - out
+     - dout[33:26]
+     - register read data, combinational from reg_addr
+
+2. Registers
+------------
+
+The register map is given in the table below. Writes are taken on the rising
+edge of ref_clk while reg_we is high, and reads are combinational.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 14 11 10 56
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0
+     - RATIO
+     - read, write
+     - 0x10
+     - bits 4:0, the division ratio (bit 4 puts the last cell in)
+   * - 1
+     - CONTROL
+     - read, write
+     - 0x00
+     - bit 0 band override, bit 1 code preset, bit 2 manual mode, bits 7:5
+       override band
+   * - 2
+     - PRESET_LO
+     - read, write
+     - 0x00
+     - bits 7:0 of the preset code
+   * - 3
+     - PRESET_HI
+     - read, write
+     - 0x02
+     - bits 9:8 of the preset code
+   * - 4
+     - STATUS
+     - read
+     - 0x60
+     - bit 0 lock, bit 1 lor, bit 2 cal_fail, bits 5:3 band, bit 6 busy,
+       bit 7 tracking
+   * - 5
+     - CODE_LO
+     - read
+     - 0x00
+     - bits 7:0 of the code shadow
+   * - 6
+     - CODE_HI
+     - read
+     - 0x02
+     - bits 9:8 of the code shadow
+   * - 7
+     - STEP
+     - read, write
+     - 0x01
+     - bits 3:0, the tracking step as a power of two in accumulator LSB
+
+The divider has no reset and no acknowledge. The reset ratio of 16 therefore
+counts as issued at reset, and its toggle falls two cycles after reset release,
+inside the start wait. Each ratio word is driven for 34 cycles, which is 32
+cycles after its toggle, and busy reads 1 while a word is held or waiting. A
+RATIO write while busy is held and issued when the present word is released.
+Of several writes in that time, the last one is issued.
+
+The code shadow follows the integer part of the accumulator while neither
+CODE_LO nor CODE_HI is addressed, and holds while either is. Both bytes of one
+read therefore come from the same cycle, in either order.
+
+3. Start-up and band search
+---------------------------
+
+Reset holds bias_en and bias_fast high and pump_en low. After release the
+sequencer waits 50 reference cycles, then searches for the band. Each search
+step sets the trial band at DAC code 227, waits 8 cycles and counts rising
+edges of div_clk over 64 reference cycles. A count of 64 or less keeps the
+band, since the target N·fref gives one divided edge a reference cycle. Three
+steps (bands 4, then 2 or 6, then the odd band between) find the highest band
+whose count is not above 64, which is the band whose mid code is nearest.
+
+The start code is interpolated between the count of the chosen band at code
+227 and the count of the band above it. Band b + 1 at code 227 carries the
+same current as band b at code 796, because one Iunit is 1024/1.8 codes (569),
+so the code is 227 + (64 - count_b)·569/(count_b+1 - count_b).
+
+The three steps never count band 0 at code 227. When the search ends at band
+0, band 0 is counted at code 0. A count above 64 raises cal_fail and leaves the
+loop at band 0, code 0. Otherwise the start code is interpolated between code 0
+and the band 1 count, taken as band 0 at code 796. When the search ends at band
+7, band 7 is counted at code 1023. A count below 64 raises cal_fail and leaves
+the loop at band 7, code 1023. Otherwise the start code is interpolated
+between code 227 and code 1023.
+
+The edge counter is a free-running 9-bit count on div_clk that crosses to the
+reference domain in Gray code through two flops. A handshake would lose edges,
+because div_clk can run at several times the reference during the search. The
+search is restarted from its first step when lor is raised or a ratio word is
+issued during it.
+
+The search phases take the cycles given in the table below, from the runs of
+tb_search (Icarus Verilog 13.0, RTL).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Search
+     - Cycles
+     - Time (µs)
+   * - three steps and the interpolation
+     - 236
+     - 4.7
+   * - three steps, the recount and the interpolation
+     - 308
+     - 6.2
+   * - three steps and a recount that raises cal_fail
+     - 289
+     - 5.8
+
+4. Acquisition and tracking
+---------------------------
+
+The start code is loaded together with pump_en, and the first accumulator
+step lands two cycles later. Acquisition starts at 4096 LSB a cycle (16
+codes) and halves the step only on a cycle where lead differs from the cycle
+before. After each halving, sign changes are ignored for 3 cycles so that one
+crossing is not counted twice. When the next halving would reach the STEP
+register, the sequencer enters tracking at that step, so acquisition ends
+after 11 halvings with the reset STEP of 1 (2 LSB, 1/128 of a code).
+
+The DAC takes the upper 10 bits of the accumulator through a first-order
+sigma-delta on the lower 8. The accumulator clamps at 0 and at all ones, and
+the code plus carry saturates at 1023.
+
+With both the band override and the code preset set, the search is skipped.
+The band follows the override and the DAC follows the preset through the start
+wait, so that both settle there. Acquisition then starts from the preset
+exactly as after a search. With the band override alone, acquisition starts
+from code 512 in the override band. With the code preset alone, the search
+chooses the band and acquisition starts from the preset. Manual mode goes
+from the start wait straight to tracking at the preset code in the override
+band, and never changes band.
+
+The acquisition on the bench's phase plant took the cycles given in the table
+below (tb_acquire, Icarus Verilog 13.0, RTL). The plant is a type-1 phase model
+with a proportional share of 0.163 a cycle and two cycles from lead to phase,
+so the figures show the schedule and not the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Case
+     - Acquisition (cycles)
+     - Lock from release (cycles)
+   * - preset 40 codes below the target, band 3
+     - 148
+     - 181
+   * - cold start, target in band 0 (with recount)
+     - 139
+     - 608
+   * - cold start, target in band 2
+     - 138
+     - 458
+   * - cold start, target in band 4
+     - 157
+     - 477
+   * - cold start, target in band 7
+     - 145
+     - 537
+
+5. Lock
+-------
+
+Lock is judged from lead while tracking. A window counts cycles in which the
+present run of equal leads is 16 cycles or shorter, cal_fail is low, lor is
+low and the code lies between 8 and 1015. Lock is raised when the window
+reaches 32 cycles, and the window restarts whenever a condition fails. Lock
+falls on a run of more than 48 equal leads, on cal_fail, on lor and on leaving
+tracking, which a ratio change does.
+
+The run limit of 16 allows for a noiseless simulation, where no noise breaks
+up the limit cycle of the integral path, and for a small frequency error left
+by acquisition, which holds lead until the tracking step removes it (128
+cycles a code at the reset STEP). On the bench's phase plant the longest run in
+the 200 tracking cycles after lock was 2 to 30 cycles (tb_acquire, five
+starts). The limits of 16 and 48 are to be confirmed on the model with logic.
+
+sel_ring is set on the first lock and is cleared only by reset, so the mux
+stays on the ring through loss of lock, lor and re-acquisition.
+
+6. Band steps and ratio changes
+-------------------------------
+
+While tracking, a code of 991 or more steps the band up and subtracts 569
+codes, and a code of 32 or less steps the band down and adds 569 codes. The
+band and the code change on the same reference edge, and the current changes
+by 0.11 code, which is the difference between 569 and 1024/1.8. In acquisition,
+an accumulator held at a clamp for 16 cycles steps the band the same way and
+restarts acquisition from 4096 LSB. At band 7 against the top clamp, and at
+band 0 against the bottom clamp, the band is kept and cal_fail is raised after
+64 cycles at the clamp. In manual mode a clamp held for 64 cycles raises
+cal_fail in any band.
+
+A new ratio word issued while the loop acquires or tracks scales the current
+by N_new/N_old. The current is (3 + band)·569 + code in DAC codes. The new
+band is the one whose mid code is nearest, which is the highest band b with a
+scaled current of at least (3 + b)·569 + 228, and the new code is the scaled
+current less (3 + b)·569, limited to 0 to 1023. The scaling takes 20 cycles,
+during which the integrator holds. cal_fail is cleared, and acquisition
+restarts from 4096 LSB. In manual mode a new ratio word changes only the
+divider.
+
+7. Loss of reference
+--------------------
+
+The watchdog keeps a two-bit Gray count of reference edges and samples it on
+the falling edge of div_clk through two flops. It raises lor after two samples
+without a change while the loop acquires or tracks, and after five during the
+search. It is idle in the start wait.
+
+lor sets the freeze flops asynchronously, because no reference edge is left to
+act on. The freeze gates pump_en at once, holds the accumulator and clears
+lock. When the reference returns, lor clears at the first changed sample and
+the freeze is released two reference edges later, so tracking resumes one
+step from the frozen code. Note that a divided clock below a quarter of the
+reference aliases the two-bit count. The search visits such a rate only for
+ratios above about 25.
+
+The watchdog gave the figures in the table below (tb_watchdog, Icarus Verilog
+13.0, RTL). At the reference rate the flag depends on the phase of div_clk and
+can take up to 4 missing edges, which is the limit of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Case
+     - False flags
+     - Missing edges to lor
+   * - tracking, div_clk at 1 times the reference
+     - 0
+     - 4
+   * - tracking, div_clk at 2 times the reference
+     - 0
+     - 2
+   * - tracking, div_clk at 0.6 times the reference
+     - 0
+     - not run
+   * - search, div_clk at 5 times the reference
+     - 0
+     - 1
+
+8. Verification
+---------------
+
+The unit benches run the RTL in Icarus Verilog and are listed in the table
+below. ``python3 -m pytest -q tests/test_logic*.py`` runs them with the
+co-simulation deck and the synthesis check. The loop behaviour with the
+analog blocks is shown by the cocotb bench around the model and by the
+transistor loop, not here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Bench
+     - Cases
+   * - tb_reset
+     - no unknown output during and after reset, reset values, reset ratio
+       toggle, bias_fast until the band is chosen
+   * - tb_saturation
+     - lead held high from code 1021 and low from code 2 for 600 cycles, the
+       code never wraps, cal_fail after 64 cycles at each clamp
+   * - tb_search
+     - bands 5 and 2 from count tables, the recounts at bands 0 and 7, cal_fail
+       above and below the range, a 300 ns dropout in the third window, a
+       ratio word during the search
+   * - tb_acquire
+     - preset, override and preset-only starts and four cold starts on the
+       phase plant, every step and halving checked
+   * - tb_lock
+     - lock on alternating lead and on runs of 10, no lock on runs of 20,
+       on lead stuck high or low, at the top clamp or with cal_fail, loss of
+       lock after 48 equal leads with sel_ring held
+   * - tb_watchdog
+     - false flags and missing edges as above, pump_en and lock gated without
+       a reference edge, resume from the frozen code
+   * - tb_ratio
+     - writes 2, 5, 10 and 20 cycles apart, three writes while busy, busy
+       status
+   * - tb_readback
+     - 200 code reads while the code changes between 511 and 512 every cycle
+   * - tb_band_step
+     - band steps on drift both ways ahead of the clamp, a clamp in
+       acquisition, cal_fail at band 7, ratio 16 to 15 and back in lock, a
+       ratio change whose scaled code clamps
+   * - cosim_ports.sp
+     - every wrapper input driven with its own pattern, every output bit
+       checked at eight times in ngspice d_cosim

@@ -64,5 +64,6 @@ python3 -m pip install numpy scipy control cocotb matplotlib pytest && make test
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | findings against the plan, their fixes and tests |
+| doc/logic.rst | the loop control logic, its registers, sequences and unit benches |
 | doc/failures.rst | design failures met so far, with cause and fix |
 | signoff/pending | every row not met and every part not built, with the reason |
