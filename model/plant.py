@@ -240,6 +240,9 @@ class Plant:
         return self.loop.icp * (int(self.up) - int(self.down))
 
     def _bias_target_tau(self):
+        # Bias and DAC currents settle together. Once bias_fast falls the
+        # mirror-line filters are in, and any remaining error settles at their
+        # time constant.
         if not self.controls.bias_en:
             return 0.0, self.bias_tau
         return 1.0, self.bias_tau if self.controls.bias_fast else self.filter_tau
