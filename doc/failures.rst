@@ -57,6 +57,20 @@ Each entry gives what failed, its cause and the fix.
    the clamp and the rail rule stepped the band instead, so the bench still
    passed. The drift cases now fail if the accumulator reaches a clamp.
 
+1.10 A second ratio word relocked in a far band
+   A ratio word issued within the 34-cycle hold of the one before was scaled
+   from the code of the acquisition that the first word had started, which
+   was still far from settled. The logic now scales such a word from the band
+   and code at which that acquisition started, and moves to the band whose
+   mid code is nearest when it enters tracking.
+
+1.11 No lock on a noiseless plant
+   With the code near an integer, the sigma-delta pattern held lead for 19 to
+   31 cycles in the bench's phase plant, above the first run limit of 16, so
+   lock never rose. The run limit is now 40 and loss of lock 80, and the lock
+   window also needs two changes of lead, so that a lead stuck from the start
+   of tracking cannot lock.
+
 2. Measurements and model
 -------------------------
 

@@ -309,18 +309,21 @@ so the figures show the schedule and not the loop.
 -------
 
 Lock is judged from lead while tracking. A window counts cycles in which the
-present run of equal leads is 16 cycles or shorter, cal_fail is low, lor is
-low and the code lies between 8 and 1015. Lock is raised when the window
-reaches 32 cycles, and the window restarts whenever a condition fails. Lock
-falls on a run of more than 48 equal leads, on cal_fail, on lor and on leaving
+present run of equal leads is 40 cycles or shorter, cal_fail is low, lor is
+low and the code lies between 8 and 1015. Lock is raised when the window has
+counted 32 cycles and has seen two changes of lead, and the window restarts
+whenever a condition fails. The two changes keep a lead that is stuck from the
+start of tracking from locking before its run reaches the limit. Lock falls on
+a run of more than 80 equal leads, on cal_fail, on lor and on leaving
 tracking, which a ratio change does.
 
-The run limit of 16 allows for a noiseless simulation, where no noise breaks
-up the limit cycle of the integral path, and for a small frequency error left
-by acquisition, which holds lead until the tracking step removes it (128
-cycles a code at the reset STEP). On the bench's phase plant the longest run in
-the 200 tracking cycles after lock was 2 to 30 cycles (tb_acquire, five
-starts). The limits of 16 and 48 are to be confirmed on the model with logic.
+The run limits are wider than a noisy loop needs, because a noiseless
+simulation holds lead for long runs. With the code near an integer, the
+sigma-delta pattern wanders the phase by a few picoseconds and the bench's
+phase plant held lead for 19 to 31 cycles in a limit cycle (tb_band_step,
+band 5 at code 512). A small frequency error left by acquisition also holds
+lead until the tracking step removes it, which takes 128 cycles a code at the
+reset STEP. The limits are to be confirmed on the model with logic.
 
 sel_ring is set on the first lock and is cleared only by reset, so the mux
 stays on the ring through loss of lock, lor and re-acquisition.
@@ -338,14 +341,22 @@ band 0 against the bottom clamp, the band is kept and cal_fail is raised after
 64 cycles at the clamp. In manual mode a clamp held for 64 cycles raises
 cal_fail in any band.
 
+Acquisition can end in a band whose mid code is not the nearest, after a
+ratio change or on a ring that is not proportional to its current. On entering
+tracking, a code above 796 therefore steps the band up and subtracts 569
+codes, and a code below 228 steps the band down and adds 569 codes.
+
 A new ratio word issued while the loop acquires or tracks scales the current
 by N_new/N_old. The current is (3 + band)·569 + code in DAC codes. The new
 band is the one whose mid code is nearest, which is the highest band b with a
 scaled current of at least (3 + b)·569 + 228, and the new code is the scaled
 current less (3 + b)·569, limited to 0 to 1023. The scaling takes 20 cycles,
 during which the integrator holds. cal_fail is cleared, and acquisition
-restarts from 4096 LSB. In manual mode a new ratio word changes only the
-divider.
+restarts from 4096 LSB. A word issued before acquisition has ended is scaled
+from the band and code at which that acquisition started, because the code is
+still far from its final value. This happens when a second word follows the
+first within its 34-cycle hold. In manual mode a new ratio word changes only
+the divider.
 
 7. Loss of reference
 --------------------
@@ -416,9 +427,9 @@ transistor loop, not here.
      - preset, override and preset-only starts and four cold starts on the
        phase plant, every step and halving checked
    * - tb_lock
-     - lock on alternating lead and on runs of 10, no lock on runs of 20,
-       on lead stuck high or low, at the top clamp or with cal_fail, loss of
-       lock after 48 equal leads with sel_ring held
+     - lock on alternating lead and on runs of 10 and 30, no lock on runs of
+       48, on lead stuck high or low, at the top clamp or with cal_fail, loss
+       of lock after 80 equal leads with sel_ring held
    * - tb_watchdog
      - false flags and missing edges as above, pump_en and lock gated without
        a reference edge, resume from the frozen code
@@ -428,8 +439,9 @@ transistor loop, not here.
    * - tb_readback
      - 200 code reads while the code changes between 511 and 512 every cycle
    * - tb_band_step
-     - band steps on drift both ways ahead of the clamp, a clamp in
-       acquisition, cal_fail at band 7, ratio 16 to 15 and back in lock, a
+     - band steps on drift both ways ahead of the clamp, the band change on
+       entering tracking, a clamp in acquisition, cal_fail at band 7, ratio 16
+       to 15 and back in lock, two ratio words 3, 8 and 20 cycles apart, a
        ratio change whose scaled code clamps
    * - cosim_ports.sp
      - every wrapper input driven with its own pattern, every output bit

@@ -54,6 +54,8 @@ module enkfab_logic (
   logic [8:0] edges;
 
   logic       retarget_start;
+  logic [2:0] scale_band;
+  logic [9:0] scale_code;
   logic       retarget_done;
   logic [2:0] retarget_band;
   logic [9:0] retarget_code;
@@ -137,6 +139,8 @@ module enkfab_logic (
       .search_start      (search_start),
       .search_restart    (search_restart),
       .retarget_start    (retarget_start),
+      .scale_band        (scale_band),
+      .scale_code        (scale_code),
       .integrate         (integrate),
       .load              (load),
       .load_code         (load_code),
@@ -178,8 +182,8 @@ module enkfab_logic (
       .ref_clk   (ref_clk),
       .rst_n     (ref_rst_n),
       .start     (retarget_start),
-      .band      (band),
-      .code      (code),
+      .band      (scale_band),
+      .code      (scale_code),
       .ratio_old (ratio),
       .ratio_new (ratio_next),
       .done      (retarget_done),

@@ -36,6 +36,8 @@ module enkfab_sequencer (
     output logic       search_start,
     output logic       search_restart,
     output logic       retarget_start,
+    output logic [2:0] scale_band,
+    output logic [9:0] scale_code,
     output logic       integrate,
     output logic       load,
     output logic [9:0] load_code,
@@ -67,6 +69,8 @@ module enkfab_sequencer (
   localparam logic [9:0] MID_CODE      = 10'd512;
   localparam logic [9:0] NEAR_LOW      = 10'd32;
   localparam logic [9:0] NEAR_HIGH     = 10'd991;
+  localparam logic [9:0] NEAREST_LOW   = 10'd228;
+  localparam logic [9:0] NEAREST_HIGH  = 10'd796;
   localparam logic [2:0] TOP_BAND      = 3'd7;
 
   logic [2:0] phase;
@@ -87,6 +91,12 @@ module enkfab_sequencer (
   logic       band_down;
   logic       sign_change;
   logic       end_rail;
+  logic       enter_track;
+  logic       recentre_up;
+  logic       recentre_down;
+  logic       capture_start;
+  logic [2:0] start_band;
+  logic [9:0] start_code;
 
   // --------------------------------------------------------------------------
   // Events
@@ -105,13 +115,27 @@ module enkfab_sequencer (
   assign rail_down = running && !manual && at_bottom && band != '0      && rail_count == RAIL_STEP;
   assign near_up   = running && !manual && phase == TRACK && code >= NEAR_HIGH && band != TOP_BAND;
   assign near_down = running && !manual && phase == TRACK && code <= NEAR_LOW  && band != '0;
-  assign band_up   = rail_up || near_up;
-  assign band_down = rail_down || near_down;
+
+  // Acquisition can end away from the band whose mid code is nearest, after
+  // a ratio change or on a ring that is not proportional to its current. The
+  // band is then moved by one on entering tracking, at the same current.
+  assign enter_track   = running && phase == ACQUIRE && !rail_up && !rail_down
+                      && halve_wait == '0 && sign_change && acquire_shift - 4'd1 <= track_shift;
+  assign recentre_up   = enter_track && code > NEAREST_HIGH && band != TOP_BAND;
+  assign recentre_down = enter_track && code < NEAREST_LOW  && band != '0;
+
+  assign band_up   = rail_up || near_up || recentre_up;
+  assign band_down = rail_down || near_down || recentre_down;
 
   assign search_start   = start_done && !manual && !override_en;
   assign search_restart = (phase == SEARCH) && (freeze || ratio_issue);
   assign retarget_start = ratio_issue && !manual && ratio_new != ratio_old
                        && (phase == SETTLE || phase == ACQUIRE || phase == TRACK);
+
+  // A ratio change before acquisition has ended is scaled from the start
+  // point of that acquisition, because the code is still far from settled.
+  assign scale_band = (phase == TRACK) ? band : start_band;
+  assign scale_code = (phase == TRACK) ? code : start_code;
 
   // --------------------------------------------------------------------------
   // Phase register
@@ -125,6 +149,9 @@ module enkfab_sequencer (
       halve_wait    <= '0;
       rail_count    <= '0;
       lead_previous <= 1'b0;
+      capture_start <= 1'b0;
+      start_band    <= 3'd4;
+      start_code    <= MID_CODE;
       band          <= 3'd4;
       cal_fail      <= 1'b0;
       // Reset holds the start outputs, so the bias runs with its filters
@@ -135,6 +162,13 @@ module enkfab_sequencer (
     end else begin
       lead_previous <= lead_sampled;
       bias_en       <= 1'b1;
+
+      // Start point of the present acquisition
+      capture_start <= (phase == SETTLE) || rail_up || rail_down;
+      if (capture_start) begin
+        start_band <= band;
+        start_code <= code;
+      end
 
       // Rail count
       if (!railed || band_up || band_down) rail_count <= '0;

@@ -66,9 +66,10 @@ def test_acquisition_and_cold_start():
 def test_lock_from_lead():
     values = bench("tb_lock")
     assert values["alternating_lock_cycle"] == [33]
-    assert values["loss_cycle"][0] in range(48, 52)
+    assert values["loss_cycle"][0] in range(80, 84)
     assert values["runs_10_lock_cycle"][0] > 0
-    assert values["runs_20_lock_cycle"] == [-1]
+    assert values["runs_30_lock_cycle"][0] > 0
+    assert values["runs_48_lock_cycle"] == [-1]
     assert values["railed_lock_cycle"] == [-1]
 
 
@@ -98,6 +99,7 @@ def test_band_steps_and_ratio_changes():
     assert values["rail_step_band"] == [3]
     assert values["top_rail_cal_fail"] == [1]
     assert values["ratio_rail_band"] == [5]
+    assert values["two_writes_cases"] == [3]
     assert 0 < values["ratio_down_lock_cycles"][0] <= 750
     assert 0 < values["ratio_up_lock_cycles"][0] <= 750
 

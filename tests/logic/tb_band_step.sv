@@ -11,12 +11,19 @@ module tb_band_step;
   localparam int LOCK_LIMIT  = 750;
   localparam int DRIFT_LIMIT = 4000;
 
+  int write_gaps [3] = '{3, 8, 20};
+
   int   cycles;
   int   step_edges;
   int   worst_jump_milli;
   real  units_before;
   real  units_after;
   int   edge_count = 0;
+  bit   ratio_follow = 1'b0;
+  real  follow_units;
+
+  // Plant target following the ratio word, as the divider does
+  always @(posedge ref_clk) if (ratio_follow) plant_target = follow_units * ratio / 16.0;
 
   // Band step monitor
   // The current seen by the ring is compared across every band change, using
@@ -121,13 +128,13 @@ module tb_band_step;
   initial begin
 
     // Drift upwards out of band 3
-    preset_start("drift_up", 3, 960, current_units(3'd3, 960.0), 6);
-    drift("drift_up", 0.05, 4);
+    preset_start("drift_up", 3, 760, current_units(3'd3, 760.0), 6);
+    drift("drift_up", 0.1, 4);
     $display("drift_up_jump_milli = %0d", worst_jump_milli);
 
     // Drift downwards out of band 4
-    preset_start("drift_down", 4, 60, current_units(3'd4, 60.0), 6);
-    drift("drift_down", -0.05, 3);
+    preset_start("drift_down", 4, 250, current_units(3'd4, 250.0), 6);
+    drift("drift_down", -0.1, 3);
     $display("drift_down_jump_milli = %0d", worst_jump_milli);
 
     // Rail during acquisition: band 2 cannot reach the target
@@ -160,8 +167,39 @@ module tb_band_step;
     change_ratio("ratio_15_to_16", 15, 16);
     $display("ratio_up_lock_cycles = %0d", cycles);
 
+    // Two ratio words 3 to 20 cycles apart, the second one held until the
+    // first has been driven for 32 cycles after its toggle
+    preset_start("two_writes_base", 3, 600, current_units(3'd3, 600.0), 1);
+    follow_units = plant_target;
+    ratio_follow = 1'b1;
+    foreach (write_gaps[i]) begin
+      string label;
+      label = $sformatf("two_writes_%0d", write_gaps[i]);
+      write_reg(3'd0, 8'd15);
+      cycles = 0;
+      repeat (write_gaps[i] - 1) next_cycle();
+      write_reg(3'd0, 8'd16);
+      while (ratio != 5'd16 && cycles < 60) begin
+        next_cycle();
+        cycles++;
+      end
+      wait_phase(PHASE_SETTLE, 40, cycles);
+      $display("%s: second word scaled to band %0d code %0d", label, band, dac);
+      check(band == 3'd3 && dac >= 10'd598 && dac <= 10'd602,
+            {label, ": second word scaled from the start of the first acquisition"});
+      wait_lock(label);
+      repeat (100) next_cycle();
+      check(ratio == 5'd16 && band == 3'd3, {label, ": back in band 3 at ratio 16"});
+      check(dut.integrator.code >= 10'd598 && dut.integrator.code <= 10'd602,
+            {label, ": back within 2 codes of code 600"});
+    end
+    ratio_follow = 1'b0;
+    $display("two_writes_cases = %0d", $size(write_gaps));
+
     // Ratio change whose scaled code rails, then a band step
     preset_start("ratio_rail_base", 3, 900, current_units(3'd3, 900.0), 1);
+    check(band == 3'd4 && dut.integrator.code >= 10'd330 && dut.integrator.code <= 10'd332,
+          "ratio_rail_base: code 900 of band 3 tracked as code 331 of band 4");
     repeat (40) next_cycle();
     plant_target = current_units(3'd5, 512.0);
     write_reg(3'd0, 8'd17);

@@ -46,25 +46,29 @@ module tb_lock;
     // Loss of lock on a long run, mux kept on the ring
     loss_cycle = -1;
     lead = 1'b1;
-    for (int k = 0; k < 100; k++) begin
+    for (int k = 0; k < 120; k++) begin
       next_cycle();
       if (!lock && loss_cycle < 0) loss_cycle = k + 1;
       check(sel_ring, "sel_ring held after loss of lock");
     end
     $display("loss_cycle = %0d", loss_cycle);
-    check(loss_cycle >= 48 && loss_cycle <= 51, "loss of lock after a run of 48 equal leads");
+    check(loss_cycle >= 80 && loss_cycle <= 83, "loss of lock after a run of 80 equal leads");
 
-    // Limit-cycle runs of 10
+    // Limit-cycle runs of 10 and of 30
     manual_start(3, 400, 1);
     drive_runs(10, 200, lock_cycle);
     $display("runs_10_lock_cycle = %0d", lock_cycle);
     check(lock_cycle > 0, "lock with runs of 10 equal leads");
-
-    // Runs of 20
     manual_start(3, 400, 1);
-    drive_runs(20, 300, lock_cycle);
-    $display("runs_20_lock_cycle = %0d", lock_cycle);
-    check(lock_cycle < 0, "no lock with runs of 20 equal leads");
+    drive_runs(30, 300, lock_cycle);
+    $display("runs_30_lock_cycle = %0d", lock_cycle);
+    check(lock_cycle > 0, "lock with runs of 30 equal leads");
+
+    // Runs of 48
+    manual_start(3, 400, 1);
+    drive_runs(48, 400, lock_cycle);
+    $display("runs_48_lock_cycle = %0d", lock_cycle);
+    check(lock_cycle < 0, "no lock with runs of 48 equal leads");
 
     // Lead stuck high, then stuck low
     manual_start(3, 400, 1);
