@@ -256,7 +256,9 @@ module enkfab_sequencer (
   assign integrate      = (phase == ACQUIRE) || (phase == TRACK);
   assign tracking       = (phase == TRACK);
   assign armed          = (phase != START);
-  assign searching      = (phase == SEARCH);
+  // The search limit is asked for from the start wait, so that it has crossed
+  // into the div_clk domain before the watchdog is armed.
+  assign searching      = (phase == START) || (phase == SEARCH);
   assign step_shift     = (phase == ACQUIRE) ? acquire_shift : track_shift;
   assign iunit_add      = band_down;
   assign iunit_subtract = band_up;
