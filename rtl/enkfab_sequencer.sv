@@ -95,6 +95,7 @@ module enkfab_sequencer (
   logic       recentre_up;
   logic       recentre_down;
   logic       capture_start;
+  logic       scale_live;
   logic [2:0] start_band;
   logic [9:0] start_code;
 
@@ -134,8 +135,10 @@ module enkfab_sequencer (
 
   // A ratio change before acquisition has ended is scaled from the start
   // point of that acquisition, because the code is still far from settled.
-  assign scale_band = (phase == TRACK) ? band : start_band;
-  assign scale_code = (phase == TRACK) ? code : start_code;
+  // Until the start point is captured, the present band and code are it.
+  assign scale_live = (phase == TRACK) || (phase == SETTLE) || capture_start;
+  assign scale_band = scale_live ? band : start_band;
+  assign scale_code = scale_live ? code : start_code;
 
   // --------------------------------------------------------------------------
   // Phase register
