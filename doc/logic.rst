@@ -292,18 +292,21 @@ so the figures show the schedule and not the loop.
    * - preset 40 codes below the target, band 3
      - 148
      - 181
+   * - band override alone, target 88 codes above code 512
+     - 158
+     - 191
    * - cold start, target in band 0 (with recount)
-     - 139
-     - 608
+     - 164
+     - 576
    * - cold start, target in band 2
-     - 138
-     - 458
+     - 147
+     - 467
    * - cold start, target in band 4
-     - 157
-     - 477
+     - 163
+     - 483
    * - cold start, target in band 7
-     - 145
-     - 537
+     - 144
+     - 536
 
 5. Lock
 -------
@@ -356,7 +359,9 @@ restarts from 4096 LSB. A word issued before acquisition has ended is scaled
 from the band and code at which that acquisition started, because the code is
 still far from its final value. This happens when a second word follows the
 first within its 34-cycle hold. In manual mode a new ratio word changes only
-the divider.
+the divider. On the bench's phase plant the loop locked again 194 cycles after
+a change from 16 to 15 and 225 cycles after the change back (tb_band_step,
+band 3 at code 600).
 
 7. Loss of reference
 --------------------
