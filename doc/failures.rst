@@ -57,15 +57,21 @@ Each entry gives what failed, its cause and the fix.
    the clamp and the rail rule stepped the band instead, so the bench still
    passed. The drift cases now fail if the accumulator reaches a clamp.
 
-1.10 Two quick ratio writes relock in a far band
-    In the logic bench, writes of 16 and then 15, 3 to 20 cycles apart, relock
-    at 750 MHz in band 4 near code 75, although band 3's mid code is nearer.
-    A single change from 16 to 15 picks band 3. The second change is scaled
-    from the code of the acquisition that the first one started, which is the
-    likely cause. It is not fixed yet, and the case ratio_writes_15_16 stays
-    failed.
+1.10 A second ratio word relocked in a far band
+   A ratio word issued within the 34-cycle hold of the one before was scaled
+   from the code of the acquisition that the first word had started, which
+   was still far from settled. The logic now scales such a word from the band
+   and code at which that acquisition started, and moves to the band whose
+   mid code is nearest when it enters tracking.
 
-1.11 Lock falls at a band step on drift
+1.11 No lock on a noiseless plant
+   With the code near an integer, the sigma-delta pattern held lead for 19 to
+   31 cycles in the bench's phase plant, above the first run limit of 16, so
+   lock never rose. The run limit is now 40 and loss of lock 80, and the lock
+   window also needs two changes of lead, so that a lead stuck from the start
+   of tracking cannot lock.
+
+1.12 Lock falls at a band step on drift
     In the logic bench, a 7% downward drift of the tuning map after lock at
     800 MHz moves the loop from band 4 to band 5 as intended, but lock falls
     for 496 reference cycles, while the ring period stays within 0.22% of
