@@ -74,9 +74,19 @@ Each entry gives what failed, its cause and the fix.
 1.12 Lock falls at a band step on drift
     In the logic bench, a 7% downward drift of the tuning map after lock at
     800 MHz moves the loop from band 4 to band 5 as intended, but lock falls
-    for 496 reference cycles, while the ring period stays within 0.22% of
-    its locked value. The band step appears to restart acquisition and the
-    lock window. It is not fixed yet, and the case drift_band_step stays
+    for 144 reference cycles, while the ring period stays within 0.23% of
+    its locked value. The band step appears to restart the lock window. It
+    is not fixed yet, and the case drift_band_step stays failed.
+
+1.13 No relock after a change from 10 to 16
+    In the logic bench, the change from 500 to 800 MHz is retargeted to band
+    3 near code 953, and on entering tracking the loop moves to band 4 at
+    code 397 by one Iunit of 569 codes. On the ring fitted at tt the lock
+    code there is 384, so tracking starts 13 codes off and the edge error
+    falls from 525 ps by only 17 ps a microsecond. Lock is still low 30 us
+    after the write. A band move that shifts the code by one Iunit needs an
+    acquisition after it, because the ring is not proportional to its
+    current. It is not fixed yet, and the case ratio_change_10_16 stays
     failed.
 
 2. Measurements and model
