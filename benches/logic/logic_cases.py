@@ -4,9 +4,11 @@
 
 import cocotb
 
-from checks import LOR_EDGES, LOR_HOLD, US, lock_check, lose_reference, report, settle_lock, start
+from checks import LOR_EDGES, LOR_HOLD, US, WRITE_SETTLE, lock_check, lose_reference, report, settle_lock, start
 from harness import (ADDR_CODE_HI, ADDR_CODE_LO, ADDR_CONTROL, ADDR_PRESET_HI, ADDR_PRESET_LO,
-                     ADDR_RATIO, ADDR_STATUS, ADDR_STEP, HarnessError, plant_setup)
+                     ADDR_RATIO, ADDR_STATUS, ADDR_STEP, ROOT, Harness, HarnessError, acceptable_bands,
+                     plant_setup)
+from model.plant import load_case
 
 
 # ----------------------------------------------------------------------------
@@ -52,6 +54,29 @@ async def band_0_mid_high(dut):
     await settle_lock(h, h.release)
     lock_time, figure, problems = lock_check(h, tuning, 10, h.release)
     report("band_0_mid_high", True, f"map x{scale:.3f}, {figure}", problems, lock_us=lock_time / US)
+
+
+@cocotb.test()
+async def search_ff_10(dut):
+    # At ff the divided clock runs near twice the reference in the upper bands
+    # during the search, and lor must stay low. Only the search is judged,
+    # because the ff case holds the transconductor gain measured at tt.
+    loop, tuning, bias_tau = load_case(ROOT / "tests" / "cases" / "plant_ff.json")
+    h = Harness(dut, loop, tuning, bias_tau)
+    await h.start()
+    h.write(ADDR_RATIO, 10, wait=WRITE_SETTLE)
+    await h.run_until(lambda: h.outputs["pump_en"] == 1, 15 * US)
+    fastest = max(tuning.frequency(band, 227) for band in range(8)) / 10 / h.reference.fref
+    problems = []
+    if not h.outputs["pump_en"]:
+        problems.append("search did not end in 15 us")
+    if h.flags.rises.get("lor"):
+        problems.append("lor raised")
+    if h.outputs["band"] not in acceptable_bands(tuning, 500e6):
+        problems.append(f"band {h.outputs['band']}, expected {sorted(acceptable_bands(tuning, 500e6))}")
+    report("search_ff_10", True,
+           f"search ended at {(h.plant.time - h.release) / US:.2f} us in band {h.outputs['band']}, "
+           f"divided clock up to {fastest:.2f} times the reference", problems)
 
 
 # ----------------------------------------------------------------------------

@@ -25,7 +25,8 @@ FIT_ORDER   = 2
 
 # Transconductor and ring gain at 800 MHz, from the gm bench at tt (the figure
 # in the failure notes on the transconductor gain). The ring bench holds the
-# transconductor at balance, so it cannot give this figure.
+# transconductor at balance, so it cannot give this figure, and a case at
+# another corner carries the tt figure too.
 KP_HZ_PER_V = 100e6
 KP_RATIO    = 16
 
