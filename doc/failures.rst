@@ -66,8 +66,8 @@ Each entry gives what failed, its cause and the fix.
 
 1.11 No lock on a noiseless plant
    With the code near an integer, the sigma-delta pattern held lead for 19 to
-   31 cycles in the bench's phase plant, above the first run limit of 16, so
-   lock never rose. The run limit is now 40 and loss of lock 80, and the lock
+   31 cycles in the bench's phase plant after a ratio change to band 5 at code
+   512, above the first run limit of 16, so lock never rose there. The run limit is now 40 and loss of lock 80, and the lock
    window also needs two changes of lead, so that a lead stuck from the start
    of tracking cannot lock.
 

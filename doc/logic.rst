@@ -322,9 +322,10 @@ tracking, which a ratio change does.
 
 The run limits are wider than a noisy loop needs, because a noiseless
 simulation holds lead for long runs. With the code near an integer, the
-sigma-delta pattern wanders the phase by a few picoseconds and the bench's
-phase plant held lead for 19 to 31 cycles in a limit cycle (tb_band_step,
-band 5 at code 512). A small frequency error left by acquisition also holds
+sigma-delta pattern wanders the phase by a few picoseconds. On the bench's
+phase plant the longest run in 200 tracking cycles after lock was 30 cycles
+with the target at code 300.0 of band 0, and 2 to 4 cycles for the other
+targets (tb_acquire). A small frequency error left by acquisition also holds
 lead until the tracking step removes it, which takes 128 cycles a code at the
 reset STEP. The limits are to be confirmed on the model with logic.
 
