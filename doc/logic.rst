@@ -452,3 +452,10 @@ transistor loop, not here.
    * - cosim_ports.sp
      - every wrapper input driven with its own pattern, every output bit
        checked at eight times in ngspice d_cosim
+
+Seven deliberate RTL bugs under ``tests/faults/logic_*.patch`` are applied to a
+copy of the tree by ``tests/test_logic_faults.py``, and the bench named for each
+must fail. They remove the bottom clamp and the code shadow, let long runs
+lock, make sel_ring follow lock, give the watchdog its tracking limit in the
+search, shorten the ratio hold to 4 cycles and scale a second ratio word from
+the moving code.
