@@ -322,9 +322,10 @@ tracking, which a ratio change does.
 
 The run limits are wider than a noisy loop needs, because a noiseless
 simulation holds lead for long runs. With the code near an integer, the
-sigma-delta pattern wanders the phase by a few picoseconds and the bench's
-phase plant held lead for 19 to 31 cycles in a limit cycle (tb_band_step,
-band 5 at code 512). A small frequency error left by acquisition also holds
+sigma-delta pattern wanders the phase by a few picoseconds. On the bench's
+phase plant the longest run in 200 tracking cycles after lock was 30 cycles
+with the target at code 300.0 of band 0, and 2 to 4 cycles for the other
+targets (tb_acquire). A small frequency error left by acquisition also holds
 lead until the tracking step removes it, which takes 128 cycles a code at the
 reset STEP. The limits are to be confirmed on the model with logic.
 
@@ -451,3 +452,10 @@ transistor loop, not here.
    * - cosim_ports.sp
      - every wrapper input driven with its own pattern, every output bit
        checked at eight times in ngspice d_cosim
+
+Seven deliberate RTL bugs under ``tests/faults/logic_*.patch`` are applied to a
+copy of the tree by ``tests/test_logic_faults.py``, and the bench named for each
+must fail. They remove the bottom clamp and the code shadow, let long runs
+lock, make sel_ring follow lock, give the watchdog its tracking limit in the
+search, shorten the ratio hold to 4 cycles and scale a second ratio word from
+the moving code.
