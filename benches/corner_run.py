@@ -608,9 +608,12 @@ def full_run(env, band, code):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "full", "preset"):
-        raise BenchError("usage: corner_run.py loop|full|preset")
+    if len(argv) != 2 or argv[1] not in ("loop", "full", "preset", "model"):
+        raise BenchError("usage: corner_run.py loop|full|preset|model")
     env = environment()
+    if argv[1] == "model":
+        import model_bench
+        return model_bench.run(env)
     started = time.time()
 
     if PRESET_GIVEN:

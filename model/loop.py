@@ -31,6 +31,7 @@ class Loop:
     slope:          float = 1.4
     ut:             float = 0.026
     kp:             float | None = None
+    saturation:     float | None = None                      # Hz, largest proportional shift
     kdac:           float = 18e-6 / 1024 * 7.5e6 / 1e-6      # Hz per code at the output, placeholder ring slope
     step:           int   = 2
     sigma:          float = 2e-12                            # rms edge error, assumed until a noise estimate exists
@@ -53,6 +54,8 @@ class Loop:
     @property
     def limit(self):
         """Largest proportional frequency shift, Hz."""
+        if self.saturation is not None:
+            return self.saturation
         return self.share * self.fout
 
 
@@ -71,6 +74,18 @@ def open_loop(params, f):
     ramp = bang_bang * p.step / 2**FRACTION_BITS * p.kdac * p.fref
     integral = ramp * np.exp(-s * p.delay / p.fref) / (p.fout * s**2)
     return proportional + integral
+
+
+def crossover(params):
+    """Crossover of the proportional path below the ripple pole, Hz."""
+    return params.icp * params.r * params.gain / (2 * math.pi * params.ratio)
+
+
+def integral_zero(params):
+    """Frequency where the linearised integral path meets the proportional path, Hz."""
+    bang_bang = math.sqrt(2 / math.pi) / params.sigma
+    ramp = bang_bang * params.step / 2**FRACTION_BITS * params.kdac * params.fref
+    return ramp / (params.fout * 2 * math.pi * crossover(params)) / (2 * math.pi)
 
 
 def closed_loop(params, f):
@@ -264,8 +279,15 @@ def tracking_rms(params, cycles=600, skip=200):
     It holds only the sigma-delta and bang-bang cycles, so it is a floor for
     the sigma of the linear model, which ring and pump noise raise.
     """
-    run = simulate(params, cycles)
-    return float(np.sqrt(np.mean(run.error[skip:] ** 2)))
+    return limit_cycle(params, cycles, skip)[0]
+
+
+def limit_cycle(params, cycles=600, skip=200):
+    """Rms and peak edge error in lock of the noiseless model, about zero."""
+    if skip >= cycles - 16:
+        raise MeasureError("too few cycles after the skip")
+    error = simulate(params, cycles).error[skip:]
+    return float(np.sqrt(np.mean(error**2))), float(np.max(np.abs(error)))
 
 
 # ----------------------------------------------------------------------------

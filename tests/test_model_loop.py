@@ -8,7 +8,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model.loop import Loop, bandwidth_peaking, lock_error, open_loop, simulate, step_response
+from model.loop import (Loop, bandwidth_peaking, crossover as crossover_hz, integral_zero, limit_cycle, lock_error, open_loop,
+                        simulate, step_response)
 from model.measure import MeasureError
 
 
@@ -63,6 +64,29 @@ def test_integral_gain_follows_step_over_sigma():
     assert bandwidth_peaking(replace(Loop(), step=1, sigma=1e-12)) == pytest.approx(same, rel=1e-6)
     weaker = bandwidth_peaking(replace(Loop(), step=1, sigma=2e-12))
     assert weaker[0] < same[0] and weaker[1] < same[1]
+
+
+def test_crossover_is_the_first_order_bandwidth():
+    params = replace(Loop(), c=0.0, step=0, kp=96e6)
+    assert bandwidth_peaking(params)[0] == pytest.approx(crossover_hz(params), rel=1e-6)
+    assert crossover_hz(params) == pytest.approx(crossover(params) / (2 * math.pi), rel=1e-12)
+    assert crossover_hz(replace(params, ratio=10)) == pytest.approx(1.6 * crossover_hz(params), rel=1e-12)
+
+
+def test_integral_zero_meets_the_proportional_path():
+    params = replace(Loop(), c=0.0, delay=0.0, kp=96e6, sigma=5e-12)
+    zero = integral_zero(params)
+    proportional = abs(open_loop(replace(params, step=0), zero))
+    integral = abs(open_loop(replace(params, icp=0.0), zero))
+    assert integral == pytest.approx(proportional, rel=1e-9)
+    assert integral_zero(replace(params, step=4)) == pytest.approx(2 * zero, rel=1e-12)
+    assert integral_zero(replace(params, sigma=10e-12)) == pytest.approx(zero / 2, rel=1e-12)
+
+
+def test_measured_saturation_replaces_the_share():
+    params = replace(Loop(), saturation=11e6)
+    assert params.limit == 11e6
+    assert Loop().limit == pytest.approx(0.015 * 800e6)
 
 
 def test_gain_from_weak_inversion():
@@ -166,6 +190,20 @@ def test_acquisition_locks(offset):
     run = simulate(params, 400, preset_code=params.lock_code + offset, acquire=True)
     assert lock_error(run) < 100e-12
     assert abs(np.mean(run.code[-128:]) - params.lock_code) < 1.0
+
+
+def test_limit_cycle_of_a_frozen_loop_is_zero():
+    rms, peak = limit_cycle(frozen(), 200, 50)
+    assert rms == pytest.approx(0.0, abs=1e-18) and peak == pytest.approx(0.0, abs=1e-18)
+
+
+def test_limit_cycle_grows_with_the_step():
+    small_rms, small_peak = limit_cycle(replace(Loop(), step=1), 600, 200)
+    large_rms, large_peak = limit_cycle(replace(Loop(), step=64), 600, 200)
+    assert 0 < small_rms <= small_peak
+    assert large_rms > small_rms and large_peak > small_peak
+    with pytest.raises(MeasureError):
+        limit_cycle(Loop(), 100, 90)
 
 
 def test_bad_runs_raise():

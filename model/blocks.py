@@ -1,0 +1,759 @@
+# ============================================================================
+# blocks.py   block figures at one corner and the loop fitted to them
+# ============================================================================
+
+import math
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+from model.loop import CODE_MAX, Loop
+from model.measure import MeasureError
+
+ROOT      = Path(__file__).resolve().parent.parent
+TOP       = ROOT / "spice" / "enkfab_analog.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+FREF      = 50e6
+RATIOS    = tuple(range(10, 17))
+BANDS     = tuple(range(8))
+MAP_CODES = (0, 256, 512, 768, 1023)
+MID_CODE  = 512
+DAC_BAND  = 4
+
+# ring runs, started from one stage held low
+RING_CODES  = (0, 1023)
+RING_START  = 3e-9
+RING_SKIP   = 2.5e-9
+RING_CYCLES = 6
+RING_STEP   = 25e-12
+RING_EDGES  = 4
+FIRST_BAND  = 330e6         # band 0 at code 0 in the first cut, for run lengths only
+
+# transconductor ramp, current pushed from vcm into vp through the filter
+SWEEP_CURRENT = 20e-6
+RAMP_START    = 40e-9
+RAMP_TIME     = 800e-9
+RAMP_STEP     = 2e-9
+KP_CURRENT    = 0.6e-6
+
+# filter impedance
+AC_START = 1e4
+AC_STOP  = 1e9
+
+# pump charge per reference cycle at three skews
+PUMP_SKEW    = 2e-9
+PUMP_ENABLE  = 2e-9
+PUMP_FIRST   = 5e-9
+PUMP_PERIOD  = 10e-9
+PUMP_STOP    = PUMP_FIRST + 4 * PUMP_PERIOD
+PUMP_STEP    = 50e-12
+PUMP_BEFORE  = 3e-9
+PUMP_AFTER   = 7e-9
+HOLD         = 1e-9
+EDGE         = 100e-12
+
+DIGITAL = (["band2", "band1", "band0"]
+           + [f"dac{bit}" for bit in range(9, -1, -1)]
+           + [f"ratio{bit}" for bit in range(4, -1, -1)]
+           + ["ratio_load", "pump_en", "bias_en", "bias_fast", "sel_ring"])
+
+# nets split by an ammeter: instance, net, name on the block side
+SPLITS = (("xidac", "isum", "isum_idac"),
+          ("xgm", "iprop", "iprop_gm"),
+          ("xgm", "itrack", "itrack_gm"),
+          ("xpump", "vp", "vp_pump"))
+PROBES = ("isum_idac", "isum", "iprop_gm", "iprop", "itrack_gm", "itrack", "vp_pump", "vp", "vcm")
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Transfer:
+    """Transconductor output against vp - vcm, fitted as a tanh."""
+    gm:     float            # A/V at the centre
+    limit:  float            # A, largest output either way
+    offset: float            # V, input offset
+    bias:   float            # A, output at the offset
+    rms:    float            # A, fit residual
+
+
+@dataclass
+class Case:
+    ratio:    int
+    band:     int
+    code:     float          # lock code, fractional
+    isum:     float          # Iband + Idac at the lock point, A
+    kf:       float          # ring gain, Hz/A
+    kdac:     float          # Hz per code
+    transfer: Transfer
+
+    @property
+    def kp(self):
+        return self.kf * self.transfer.gm
+
+    @property
+    def saturation(self):
+        return self.kf * self.transfer.limit
+
+
+@dataclass
+class Blocks:
+    corner:    str
+    codes:     np.ndarray                 # codes of the tuning map
+    table:     np.ndarray                 # Hz, [band, code]
+    isum:      np.ndarray                 # A, [band, code]
+    idac:      np.ndarray                 # A, DAC current at each code
+    ring:      np.ndarray                 # Hz, ring runs at RING_CODES, [band, code]
+    ring_isum: np.ndarray                 # A, the same runs
+    icp_up:    float
+    icp_dn:    float
+    r:         float
+    c:         float
+    cases:     dict = field(default_factory=dict)
+    kp_direct: float | None = None        # Hz/V, ring run at vp off vcm, highest ratio
+    seconds:   dict = field(default_factory=dict)
+
+    @property
+    def icp(self):
+        return 0.5 * (self.icp_up + self.icp_dn)
+
+    @property
+    def mismatch(self):
+        return (self.icp_up - self.icp_dn) / self.icp
+
+    @property
+    def dac_step(self):
+        """DAC current per code, A, end to end."""
+        return float((self.idac[-1] - self.idac[0]) / (self.codes[-1] - self.codes[0]))
+
+    @property
+    def ring_residual(self):
+        """Largest misfit of the ring's one curve against its own runs."""
+        fitted = ring_gain(self.ring_isum, self.ring)(self.ring_isum)
+        return float(np.max(np.abs(fitted / self.ring - 1)))
+
+    @property
+    def ripple_pole(self):
+        return 1 / (2 * math.pi * self.r * self.c)
+
+    def frequency(self, band, code):
+        """Ring frequency in Hz at a band and DAC code, from the tuning map."""
+        if band not in BANDS:
+            raise MeasureError(f"no band {band}")
+        if not 0 <= code <= CODE_MAX:
+            raise MeasureError(f"code {code} outside the DAC")
+        return float(_curve(self.codes, self.table[band])(code))
+
+    def lock_point(self, ratio):
+        return lock_point(self.codes, self.table, ratio * FREF)
+
+    def loop(self, ratio, code=None, sigma=None, step_shift=1):
+        """Loop at a ratio, on the fitted block figures of this corner.
+
+        Without a code the loop sits where the band search leaves it. With a
+        code it sits in the band whose lock code lies nearest that code.
+        """
+        if ratio not in self.cases:
+            raise MeasureError(f"ratio {ratio} was not measured")
+        case = self.cases[ratio]
+        band, lock = case.band, case.code
+        kdac = case.kdac
+        if code is not None:
+            band, lock = nearest_band(self.codes, self.table, ratio * FREF, code)
+            kdac = float(_curve(self.codes, self.table[band]).deriv()(lock))
+        params = Loop(fref=FREF, ratio=ratio, icp=self.icp, r=self.r, c=self.c, kp=case.kp,
+                      saturation=case.saturation, kdac=kdac, step=2**step_shift, lock_code=lock)
+        return params if sigma is None else replace(params, sigma=sigma)
+
+
+# ----------------------------------------------------------------------------
+# Tuning map
+# ----------------------------------------------------------------------------
+
+def _curve(codes, values):
+    """Cubic through a band's points, or the lower order that they allow."""
+    codes = np.asarray(codes, dtype=float)
+    return np.polynomial.Polynomial.fit(codes, np.asarray(values, dtype=float), min(3, codes.size - 1)).convert()
+
+
+def check_map(codes, table):
+    codes = np.asarray(codes, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or table.ndim != 2 or table.shape[1] != codes.size:
+        raise MeasureError("tuning map must hold one frequency per band and code")
+    if not (np.all(np.isfinite(table)) and np.all(table > 0)):
+        raise MeasureError("tuning map holds a missing or non-positive frequency")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("tuning map codes are not increasing")
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise MeasureError("ring frequency does not rise with the code in every band")
+    return codes, table
+
+
+def band_lock(codes, freqs, target):
+    """Code at which one band runs at target, or None outside the band."""
+    curve = _curve(codes, freqs)
+    if not curve(0) <= target <= curve(CODE_MAX):
+        return None
+    low, high = 0.0, float(CODE_MAX)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if curve(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def nearest_band(codes, table, target, code):
+    """Band and lock code for target, the lock code nearest `code`."""
+    codes, table = check_map(codes, table)
+    found = []
+    for band in range(table.shape[0]):
+        lock = band_lock(codes, table[band], target)
+        if lock is not None:
+            found.append((abs(lock - code), band, lock))
+    if not found:
+        raise MeasureError(f"no band reaches {target / 1e6:.1f} MHz")
+    _, band, lock = min(found)
+    return band, lock
+
+
+def lock_point(codes, table, target):
+    """Band and code where the band search leaves the loop: the mid code nearest."""
+    return nearest_band(codes, table, target, MID_CODE)
+
+
+def ring_gain(isum, table):
+    """Frequency against Iband + Idac over every band, as one curve."""
+    isum = np.asarray(isum, dtype=float).ravel()
+    freqs = np.asarray(table, dtype=float).ravel()
+    if isum.shape != freqs.shape or isum.size < 4:
+        raise MeasureError("need four or more (current, frequency) points")
+    if not (np.all(np.isfinite(isum)) and np.all(isum > 0)):
+        raise MeasureError("control current missing or not positive")
+    order = np.argsort(isum)
+    curve = np.polynomial.Polynomial.fit(isum[order], freqs[order], 3).convert()
+    return curve
+
+
+# ----------------------------------------------------------------------------
+# Waveform measurements
+# ----------------------------------------------------------------------------
+
+def ring_frequency(t, wave, level, start, stop=None):
+    """Mean frequency over whole cycles of rising edges between start and stop."""
+    edges = measure.crossings(t, wave, level, "rise")
+    stop = t[-1] if stop is None else stop
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < RING_EDGES:
+        raise MeasureError(f"{edges.size} ring edges after {start * 1e9:.1f} ns, {RING_EDGES} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def mean_value(t, value, start, stop=None):
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    stop = t[-1] if stop is None else stop
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points in the window")
+    return float(np.trapezoid(value[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def fit_tanh(dv, current):
+    """Fit current = bias + limit * tanh(gm * (dv - offset) / limit)."""
+    from scipy.optimize import least_squares
+
+    dv = np.asarray(dv, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if dv.ndim != 1 or dv.shape != current.shape or dv.size < 8:
+        raise MeasureError("need eight or more (voltage, current) points")
+    if not (np.all(np.isfinite(dv)) and np.all(np.isfinite(current))):
+        raise MeasureError("transfer curve holds a non-finite point")
+    order = np.argsort(dv)
+    dv, current = dv[order], current[order]
+    swing = 0.5 * (current.max() - current.min())
+    if not swing > 0:
+        raise MeasureError("transfer curve is flat")
+
+    # start from a straight line through the middle third of the swing
+    middle = 0.5 * (current.max() + current.min())
+    near = np.abs(current - middle) < swing / 3
+    if np.count_nonzero(near) < 3:
+        raise MeasureError("too few points in the middle of the transfer curve")
+    slope = np.polyfit(dv[near], current[near], 1)[0]
+    start = [slope, swing, float(dv[np.argmin(np.abs(current - middle))]), middle]
+
+    def residual(x):
+        gm, limit, offset, bias = x
+        return bias + limit * np.tanh(gm * (dv - offset) / limit) - current
+
+    fit = least_squares(residual, start, x_scale=[abs(start[0]), swing, 0.01, swing],
+                        ftol=1e-14, xtol=1e-14, gtol=1e-14)
+    gm, limit, offset, bias = fit.x
+    if not fit.success or limit <= 0:
+        raise MeasureError("tanh fit of the transfer curve failed")
+
+    # the sweep must reach the knee on both sides, or the limit is a guess
+    if not (dv[0] < offset - 2 * limit / abs(gm) and dv[-1] > offset + 2 * limit / abs(gm)):
+        raise MeasureError("sweep does not reach the transconductor's limit on both sides")
+    return Transfer(gm=float(gm), limit=float(limit), offset=float(offset), bias=float(bias),
+                    rms=float(np.sqrt(np.mean(fit.fun**2))))
+
+
+def fit_rc(freqs, impedance):
+    """Parallel R and C of a node from its impedance, through its admittance."""
+    freqs = np.asarray(freqs, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if freqs.ndim != 1 or freqs.shape != impedance.shape or freqs.size < 4:
+        raise MeasureError("need four or more impedance points")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(impedance))) or np.any(impedance == 0):
+        raise MeasureError("impedance holds a missing point")
+    admittance = 1 / impedance
+    r = 1 / admittance.real[0]
+    if not r > 0:
+        raise MeasureError("node has no resistance to its reference")
+
+    # capacitance below ten times the pole, where other poles are far off
+    pole = 1 / (2 * math.pi * r * np.median(admittance.imag / (2 * math.pi * freqs)))
+    usable = freqs <= 10 * pole
+    if np.count_nonzero(usable) < 3:
+        raise MeasureError("too few impedance points below the pole")
+    omega = 2 * math.pi * freqs[usable]
+    c = float(np.sum(admittance.imag[usable] * omega) / np.sum(omega**2))
+    if not c > 0:
+        raise MeasureError("node shows no capacitance")
+    return float(r), c
+
+
+def pump_currents(charges, skew):
+    """UP and DN currents from the charge per cycle at +skew, 0 and -skew."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.shape != (3,) or not np.all(np.isfinite(charges)):
+        raise MeasureError("need the charge at +skew, 0 and -skew")
+    if not skew > 0:
+        raise MeasureError("skew must be positive")
+    up = (charges[0] - charges[1]) / skew
+    down = (charges[1] - charges[2]) / skew
+    if not (up > 0 and down > 0):
+        raise MeasureError(f"pump currents {up:.3g} A up and {down:.3g} A down; both must be positive")
+    return float(up), float(down)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Environment:
+    dir:     Path
+    header:  str
+    netlist: str
+    vdd:     float
+    corner:  str
+
+    @classmethod
+    def from_signoff(cls):
+        try:
+            return cls(dir=Path(os.environ["SIGNOFF_DIR"]), header=os.environ["SIGNOFF_HEADER"],
+                       netlist=os.environ["SIGNOFF_NETLIST"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                       corner=os.environ.get("SIGNOFF_CORNER", "?"))
+        except KeyError as missing:
+            raise BlockError(f"signoff variable {missing} is not set") from None
+
+
+def subcircuits(text, keep):
+    kept, skip = [], False
+    for line in text.splitlines():
+        match = re.match(r"\.subckt\s+(\S+)", line, re.I)
+        if match:
+            skip = not keep(match.group(1))
+        if not skip:
+            kept.append(line)
+        if re.match(r"\.ends", line, re.I):
+            skip = False
+    return "\n".join(kept) + "\n"
+
+
+def measurement_top(name, drop=(), probes=()):
+    """The analog top with ammeter splits, instances dropped and inner nets as ports."""
+    text = TOP.read_text()
+    lines = text.replace("\n+", " ").splitlines()
+    header = next((i for i, line in enumerate(lines) if re.match(r"\.subckt\s+enkfab_analog\b", line)), None)
+    if header is None:
+        raise BlockError(f"{TOP} holds no enkfab_analog subcircuit")
+    lines[header] = lines[header].replace("enkfab_analog", name, 1) + " " + " ".join(PROBES + tuple(probes))
+    lines = [line.replace(".ends enkfab_analog", f".ends {name}") for line in lines]
+
+    for instance, net, renamed in SPLITS:
+        index = [i for i, line in enumerate(lines) if line.split()[:1] == [instance]]
+        if len(index) != 1:
+            raise BlockError(f"{TOP}: instance {instance} found {len(index)} times")
+        tokens = lines[index[0]].split()
+        if tokens[1:-1].count(net) != 1:
+            raise BlockError(f"{TOP}: {instance} does not reach net {net} exactly once")
+        tokens[tokens.index(net, 1)] = renamed
+        lines[index[0]] = " ".join(tokens)
+
+    for instance in drop:
+        if not any(line.split()[:1] == [instance] for line in lines):
+            raise BlockError(f"{TOP}: no instance {instance} to leave out")
+    lines = [line for line in lines if line.split()[:1] not in [[instance] for instance in drop]]
+    return "\n".join(lines) + "\n"
+
+
+def deck_head(env, title, name, drop=(), probes=()):
+    """Models, cells, supplies, the measurement top and its ammeters.
+
+    Ports left without a driver by a dropped instance get 1 Mohm to ground.
+    """
+    cells = Path(env.netlist).read_text()
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", cells, re.M | re.I))
+    kit = subcircuits(KIT_CELLS.read_text(), lambda cell: cell not in defined)
+    (env.dir / "blocks_kit.spice").write_text(kit)
+    (env.dir / f"{name}.spice").write_text(measurement_top(name, drop, probes))
+    vdd = env.vdd
+    ports = ["ref_in"] + DIGITAL[:18] + ["ratio_load", "pump_en", "bias_en", "bias_fast",
+                                         "sel_ring", "lead", "div_clk", "clk_out", "vddo", "vdd", "vss"]
+    undriven = {"xretimer": "lead", "xdivider": "div_clk", "xoutbuf": "clk_out"}
+    deck = f"""* {title}
+.include {env.header}
+.include {env.netlist}
+.include {env.dir / 'blocks_kit.spice'}
+.include {env.dir / f'{name}.spice'}
+.options method=trap klu
+vvdd    vdd    0 {vdd}
+vvddo   vddo   0 {vdd}
+vbench  vbench 0 {vdd}
+vvss    vss    0 0
+cload   clk_out 0 1p
+xtop {' '.join(ports + list(PROBES) + list(probes))} {name}
+
+* ammeters
+vmeter_isum   isum_idac isum   0
+vmeter_iprop  iprop_gm  iprop  0
+vmeter_track  itrack_gm itrack 0
+vmeter_pump   vp_pump   vp     0
+"""
+    for instance, net in undriven.items():
+        if instance in drop:
+            deck += f"r_{net} {net} 0 1meg\n"
+    return deck
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def static_lines(vdd, levels):
+    """Control lines that hold one level through the run, straight from sources."""
+    return "".join(f"v{node} {node} 0 {vdd * level:.4g}\n" for node, level in levels.items())
+
+
+def code_bits(band, code):
+    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+    bits.update({f"dac{bit}": (code >> bit) & 1 for bit in range(10)})
+    return bits
+
+
+def fixed_lines(pump=True):
+    levels = {f"ratio{bit}": (16 >> bit) & 1 for bit in range(5)}
+    levels.update({"ratio_load": 0, "bias_en": 1, "bias_fast": 0, "sel_ring": 0})
+    if pump:
+        levels["pump_en"] = 0
+    return levels
+
+
+def ring_load():
+    """First divider cell on the ring output, as in the top, dividing by two."""
+    return ("xload ring_out vdd vss load_out load_mod vdd vss div23_tspc\n"
+            "cload_out load_out 0 3f\n"
+            "cload_mod load_mod 0 3f\n")
+
+
+def run_ngspice(env, name, deck):
+    path = env.dir / f"{name}.sp"
+    path.write_text(deck)
+    log = env.dir / f"{name}.log"
+    started = time.time()
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT,
+                                cwd=env.dir)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small|"
+                                           r"singular matrix|no convergence|^Fatal", text, re.M | re.I):
+        raise BlockError(f"ngspice failed, see {log}")
+    return time.time() - started
+
+
+def control(lines):
+    return ".control\nset num_threads=1\noption noinit\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Every run keeps the bias block, pump, transconductor, DAC and ring of the top.
+# The ring runs start from one stage held low. The other runs leave the ring
+# at its DC point, where ngspice keeps it, so that a slow transient needs few
+# time points. The ring's mirrors carry the same currents either way.
+QUIET  = ("xpfd", "xretimer", "xdivider", "xoutbuf", "xmux")
+PUMPED = ("xdivider", "xoutbuf", "xmux")
+
+
+def alter_lines(vdd, levels):
+    return [f"alter v{node} = {vdd * level:.4g}" for node, level in levels.items()]
+
+
+def ring_stop(band, code):
+    """Run length for RING_CYCLES after start-up, from the first-cut band plan."""
+    frequency = FIRST_BAND * (3 + band + 1.8 * code / 1024) / 3
+    return RING_START + RING_CYCLES / frequency
+
+
+def quiet_deck(env, title, name):
+    deck = deck_head(env, title, name, QUIET, ("up", "upb", "dn", "dnb", "ring_out", "mux_out"))
+    deck += ring_load()
+    deck += "rmux_out mux_out 0 1meg\n"
+    deck += static_lines(env.vdd, {**fixed_lines(), "up": 0, "upb": 1, "dn": 0, "dnb": 1, "ref_in": 0,
+                                   **code_bits(0, 0)})
+    return deck
+
+
+def read(files, key, names):
+    return measure.read_wrdata(files[key], names)
+
+
+def simulate(env, name, deck, lines, files):
+    for data in files.values():
+        data.unlink(missing_ok=True)
+    return run_ngspice(env, name, deck + control(lines))
+
+
+# ----------------------------------------------------------------------------
+# Ring at the end codes of every band, and the DAC
+# ----------------------------------------------------------------------------
+
+def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
+    """Ring frequency and sum current at the end codes, and the DAC current at each code."""
+    vdd = env.vdd
+    deck = quiet_deck(env, f"enkfab ring runs at {env.corner}", "enkfab_quiet")
+    deck += "iinject_dc vcm vp 0\n"
+    deck += "vdummy dummy 0 0\nrdummy dummy 0 1k\n"
+    deck += ".ic v(xtop.xring.r1)=0\n"
+
+    # DAC at one band, on the DC point
+    lines, files = [], {}
+    for code in dac_codes:
+        files["dac", code] = env.dir / f"dac_{code}.dat"
+        lines += alter_lines(vdd, code_bits(DAC_BAND, code))
+        lines += ["dc vdummy 0 1 1",
+                  f"wrdata {files['dac', code]} i(vmeter_isum) i(vmeter_track)",
+                  "destroy all"]
+
+    for band in bands:
+        for code in codes:
+            files[band, code] = env.dir / f"ring_{band}_{code}.dat"
+            lines += alter_lines(vdd, code_bits(band, code))
+            lines += [f"tran {RING_STEP:.3e} {ring_stop(band, code):.4e} 0 {RING_STEP:.3e}",
+                      f"wrdata {files[band, code]} v(ring_out) i(vmeter_track)",
+                      "destroy all"]
+    seconds = simulate(env, "ring", deck, lines, files)
+
+    dac = np.array([read(files, ("dac", code), ["dac", "track"])[1]["dac"][0] for code in dac_codes])
+    ring = np.zeros((len(bands), len(codes)))
+    isum = np.zeros_like(ring)
+    for i, band in enumerate(bands):
+        for j, code in enumerate(codes):
+            t, w = read(files, (band, code), ["ring", "track"])
+            ring[i, j] = ring_frequency(t, w["ring"], vdd / 2, RING_SKIP)
+            isum[i, j] = mean_value(t, w["track"], RING_SKIP)
+    return ring, isum, dac, seconds
+
+
+def sum_table(ring_isum, dac, ring_codes=RING_CODES, codes=MAP_CODES):
+    """Iband + Idac at every band and code: each band's end points, shaped by the DAC."""
+    ring_isum = np.asarray(ring_isum, dtype=float)
+    dac = np.asarray(dac, dtype=float)
+    if dac.shape != (len(codes),) or ring_isum.ndim != 2 or ring_isum.shape[1] != 2:
+        raise MeasureError("need the sum at two end codes a band and the DAC at every code")
+    if not (np.all(np.isfinite(dac)) and np.all(np.isfinite(ring_isum))):
+        raise MeasureError("missing current")
+    low, high = ring_codes
+    span = np.interp(high, codes, dac) - np.interp(low, codes, dac)
+    if not span > 0:
+        raise MeasureError("DAC current does not rise with the code")
+    shape = (dac - np.interp(low, codes, dac)) / span
+    return ring_isum[:, :1] + shape[None, :] * (ring_isum[:, 1:] - ring_isum[:, :1])
+
+
+# ----------------------------------------------------------------------------
+# Transconductor and filter node
+# ----------------------------------------------------------------------------
+
+def measure_transfer(env, cases):
+    """Transfer curve at each lock point by a slow current ramp, and the filter impedance.
+
+    cases maps a key to (band, code).
+    """
+    vdd = env.vdd
+    deck = quiet_deck(env, f"enkfab transconductor at {env.corner}", "enkfab_quiet")
+    ramp = [(0, -SWEEP_CURRENT), (RAMP_START, -SWEEP_CURRENT), (RAMP_START + RAMP_TIME, SWEEP_CURRENT)]
+    deck += f"iinject_dc vcm vp {pwl(ramp)}\n"
+    deck += "iinject_ac 0 vp dc 0 ac 1\n"
+
+    lines, files = [], {}
+    for key, (band, code) in cases.items():
+        files[key] = env.dir / f"transfer_{key}.dat"
+        lines += alter_lines(vdd, code_bits(band, code))
+        lines += [f"tran {RAMP_STEP:.3e} {RAMP_START + RAMP_TIME:.4e} 0 {RAMP_STEP:.3e}",
+                  f"wrdata {files[key]} v(vp)-v(vcm) i(vmeter_iprop) v(ring_out)",
+                  "destroy all"]
+    files["filter"] = env.dir / "filter.dat"
+    lines += [f"ac dec 10 {AC_START:.3e} {AC_STOP:.3e}",
+              f"wrdata {files['filter']} real(v(vp)-v(vcm)) imag(v(vp)-v(vcm))"]
+    seconds = simulate(env, "transfer", deck, lines, files)
+
+    transfers = {}
+    for key in cases:
+        t, w = read(files, key, ["dv", "iprop", "ring"])
+        if np.ptp(w["ring"]) > vdd / 2:
+            raise BlockError(f"the ring started during the transfer ramp of {key}")
+        ramping = t >= RAMP_START
+        transfers[key] = fit_tanh(w["dv"][ramping], w["iprop"][ramping])
+    f, w = read(files, "filter", ["real", "imag"])
+    r, c = fit_rc(f, w["real"] + 1j * w["imag"])
+    return transfers, r, c, seconds
+
+
+# ----------------------------------------------------------------------------
+# Oscillator gain straight from the ring
+# ----------------------------------------------------------------------------
+
+def measure_kp(env, band, code):
+    """Ring frequency with vp held either side of vcm by a current through the filter."""
+    vdd = env.vdd
+    deck = quiet_deck(env, f"enkfab oscillator gain at {env.corner}", "enkfab_quiet")
+    deck += "iinject_dc vcm vp 0\n"
+    deck += ".ic v(xtop.xring.r1)=0\n"
+    lines, files = alter_lines(vdd, code_bits(band, code)), {}
+    for sign in (-1, 1):
+        files[sign] = env.dir / f"kp_{sign:+d}.dat"
+        lines += [f"alter iinject_dc = {sign * KP_CURRENT:.4e}",
+                  f"tran {RING_STEP:.3e} {ring_stop(band, code):.4e} 0 {RING_STEP:.3e}",
+                  f"wrdata {files[sign]} v(ring_out) v(vp)-v(vcm)",
+                  "destroy all"]
+    seconds = simulate(env, "kp", deck, lines, files)
+
+    points = []
+    for sign in (-1, 1):
+        t, w = read(files, sign, ["ring", "dv"])
+        points.append((mean_value(t, w["dv"], RING_SKIP), ring_frequency(t, w["ring"], vdd / 2, RING_SKIP)))
+    (v0, f0), (v1, f1) = points
+    if not v1 - v0 > 0:
+        raise MeasureError("vp did not move with the filter current")
+    return (f1 - f0) / (v1 - v0), seconds
+
+
+# ----------------------------------------------------------------------------
+# Pump currents
+# ----------------------------------------------------------------------------
+
+def pump_clocks(vdd):
+    """Reference and divider edges: a warm-up pair, then +skew, 0 and -skew."""
+    skews = [0.0, PUMP_SKEW, 0.0, -PUMP_SKEW]
+    ref, div = [(0.0, 0.0)], [(0.0, 0.0)]
+    for k, skew in enumerate(skews):
+        edge = PUMP_FIRST + k * PUMP_PERIOD
+        for points, at in ((ref, edge), (div, edge + skew)):
+            points += [(at, 0.0), (at + EDGE, vdd), (at + PUMP_PERIOD / 2, vdd),
+                       (at + PUMP_PERIOD / 2 + EDGE, 0.0)]
+    return ref, div
+
+
+def measure_pump(env):
+    """Charge per reference cycle through the detector and pump, vp held at vcm."""
+    vdd = env.vdd
+    deck = deck_head(env, f"enkfab pump at {env.corner}", "enkfab_pumped", PUMPED, ("ring_out", "mux_out"))
+    deck += ring_load()
+    deck += "rmux_out mux_out 0 1meg\n"
+    deck += static_lines(vdd, {**fixed_lines(pump=False), **code_bits(0, 0)})
+    deck += f"vpump_en_n pump_en_n 0 {pwl([(0, vdd), (PUMP_ENABLE, vdd), (PUMP_ENABLE + EDGE, 0)])}\n"
+    deck += "xinv_pump_en pump_en_n vss vss vbench vbench pump_en sky130_fd_sc_hd__inv_2\n"
+    ref, div = pump_clocks(vdd)
+    deck += f"vref_src ref_src 0 {pwl(ref)}\n"
+    deck += f"vdiv_src div_src 0 {pwl(div)}\n"
+    deck += "xbuf_ref ref_src vss vss vbench vbench ref_in sky130_fd_sc_hd__buf_2\n"
+    deck += "xbuf_div div_src vss vss vbench vbench div_clk sky130_fd_sc_hd__buf_2\n"
+    deck += f"chold vp vcm {HOLD:.3e}\n"
+
+    files = {"pump": env.dir / "pump.dat"}
+    lines = [f"tran {PUMP_STEP:.3e} {PUMP_STOP:.4e} 0 {PUMP_STEP:.3e}",
+             f"wrdata {files['pump']} i(vmeter_pump) v(vp)-v(vcm)"]
+    seconds = simulate(env, "pump", deck, lines, files)
+
+    t, w = read(files, "pump", ["ipump", "dv"])
+    charges = []
+    for k in (1, 2, 3):
+        edge = PUMP_FIRST + k * PUMP_PERIOD
+        charges.append(charge(t, w["ipump"], edge - PUMP_BEFORE, edge + PUMP_AFTER))
+    up, down = pump_currents(charges, PUMP_SKEW)
+    return up, down, float(np.max(np.abs(w["dv"]))), seconds
+
+
+def charge(t, current, start, stop):
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("charge window lies outside the run")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, current)
+    return float(np.trapezoid(values, times))
+
+
+# ----------------------------------------------------------------------------
+# One corner
+# ----------------------------------------------------------------------------
+
+def measure_blocks(env):
+    seconds = {}
+    ring, ring_isum, dac, seconds["ring"] = measure_ring(env)
+    codes = np.array(MAP_CODES, dtype=float)
+    isum = sum_table(ring_isum, dac)
+    curve = ring_gain(ring_isum, ring)
+    table = curve(isum)
+    check_map(codes, table)
+
+    points = {ratio: lock_point(codes, table, ratio * FREF) for ratio in RATIOS}
+    settings = {ratio: (band, int(round(code))) for ratio, (band, code) in points.items()}
+    transfers, r, c, seconds["transfer"] = measure_transfer(env, settings)
+    kp_direct, seconds["kp"] = measure_kp(env, *settings[max(RATIOS)])
+    icp_up, icp_dn, _, seconds["pump"] = measure_pump(env)
+
+    blocks = Blocks(corner=env.corner, codes=codes, table=table, isum=isum, idac=dac,
+                    ring=ring, ring_isum=ring_isum, icp_up=icp_up, icp_dn=icp_dn, r=r, c=c,
+                    kp_direct=kp_direct, seconds=seconds)
+    gain = curve.deriv()
+    for ratio, (band, code) in points.items():
+        current = float(_curve(codes, isum[band])(code))
+        kdac = float(_curve(codes, table[band]).deriv()(code))
+        blocks.cases[ratio] = Case(ratio=ratio, band=band, code=code, isum=current,
+                                   kf=float(gain(current)), kdac=kdac, transfer=transfers[ratio])
+    return blocks
