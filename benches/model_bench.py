@@ -164,6 +164,7 @@ def print_blocks(blocks):
         figure("gm_limit_ua", case.transfer.limit * 1e6)
         figure("gm_offset_mv", abs(case.transfer.offset) * 1e3)
     top = blocks.cases[max(block_runs.RATIOS)]
+    figure("ring_copy_gain", blocks.copy)
     figure("kp_direct_mhz_per_v", blocks.kp_direct / 1e6)
     figure("kp_direct_agree_pct", abs(top.kp / blocks.kp_direct - 1) * 100)
     for name, seconds in blocks.seconds.items():

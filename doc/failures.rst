@@ -43,6 +43,36 @@ Each entry gives what failed, its cause and the fix.
    now gives, for each divider edge, that edge less the nearest reference
    edge.
 
+2.3 Model bench took ten minutes a corner
+   The first block decks held the whole analog top and swept the
+   transconductor with DC sweeps. Each DC point of the top needed about 250
+   Newton iterations and gmin stepping, so seven transfer curves took seven
+   minutes. The curves are now slow current ramps in a transient with the
+   ring left at its DC point, and the decks leave out the divider, mux and
+   output buffer, which the measured blocks do not see. One corner takes
+   about two minutes.
+
+2.4 Code steps inside one ring run settled too slowly
+   Stepping the band and DAC lines between segments of one transient left
+   the mirrors of the ring and transconductor settling for about 10 ns per
+   step. Each ring setting now has its own run from the DC point.
+
+2.5 Unconnected reference input forced gmin stepping
+   A measurement deck that left ``ref_in`` floating gave a singular matrix
+   at every operating point. Every input of the measurement top is driven.
+   A singular matrix met inside gmin stepping is not itself a failure: at
+   ff the kit's res_xhigh_po model gives one on an inner node and the
+   stepping then completes. The bench fails on errors, aborted analyses and
+   missing or garbled results.
+
+2.6 Kit resistor overflow at the fast corner
+   At ff (-40 C) the operating points of the transconductor runs went through
+   gmin stepping, and some iterations overflowed the behavioural body source
+   of the bias block's res_xhigh_po resistors ("out of range for ^"). The
+   stepping completed and the runs wrote their data. The ramp now starts
+   from zero current, and the bench lets through that one message from a
+   resistor body source while every analysis must still write its results.
+
 3. Benches
 ----------
 

@@ -332,3 +332,13 @@ def test_cases_take_the_code_ends():
     result.cases[11].code, result.cases[12].code = 900.0, 100.0
     cases = dict(model_bench.cases(result))
     assert cases["lowest code"] == 12 and cases["highest code"] == 11
+
+
+def test_only_the_kit_resistor_overflow_is_let_through():
+    text = ("Note: Starting true gmin stepping\n"
+            "Error: 1.80123e+208, 2 out of range for ^\n"
+            "    in line b.xtop.xbias.xrfc4.x0.brbody\n"
+            "Error: no such vector ring_out\n")
+    left = blocks.RESISTOR_OVERFLOW.sub("", text)
+    assert "brbody" not in left
+    assert "Error: no such vector ring_out" in left
