@@ -163,6 +163,7 @@ def print_blocks(blocks):
         figure("gm_ua_per_v", case.transfer.gm * 1e6)
         figure("gm_limit_ua", case.transfer.limit * 1e6)
         figure("gm_offset_mv", abs(case.transfer.offset) * 1e3)
+        figure("gm_ramp_lag_mv", abs(case.transfer.lag) * 1e3)
     top = blocks.cases[max(block_runs.RATIOS)]
     figure("ring_copy_gain", blocks.copy)
     figure("kp_direct_mhz_per_v", blocks.kp_direct / 1e6)

@@ -40,8 +40,8 @@ FIRST_BAND  = 330e6         # band 0 at code 0 in the first cut, for run lengths
 # transconductor ramp, current pushed from vcm into vp through the filter
 SWEEP_CURRENT = 20e-6
 RAMP_START    = 100e-9
-RAMP_TIME     = 800e-9
-RAMP_STEP     = 2e-9
+RAMP_TIME     = 1.6e-6
+RAMP_STEP     = 4e-9
 KP_CURRENT    = 0.6e-6
 
 # filter impedance
@@ -89,6 +89,7 @@ class Transfer:
     offset: float            # V, input offset
     bias:   float            # A, output at the offset
     rms:    float            # A, fit residual
+    lag:    float = 0.0      # V, half the offset between rising and falling ramps
 
 
 @dataclass
@@ -315,6 +316,13 @@ def fit_tanh(dv, current):
         raise MeasureError("sweep does not reach the transconductor's limit on both sides")
     return Transfer(gm=float(gm), limit=float(limit), offset=float(offset), bias=float(bias),
                     rms=float(np.sqrt(np.mean(fit.fun**2))))
+
+
+def both_ways(rising, falling):
+    """One curve from ramps both ways, so that the transconductor's own lag cancels."""
+    return Transfer(gm=0.5 * (rising.gm + falling.gm), limit=0.5 * (rising.limit + falling.limit),
+                    offset=0.5 * (rising.offset + falling.offset), bias=0.5 * (rising.bias + falling.bias),
+                    rms=max(rising.rms, falling.rms), lag=0.5 * (rising.offset - falling.offset))
 
 
 def fit_rc(freqs, impedance):
@@ -558,10 +566,12 @@ def simulate(env, name, deck, lines, files):
 # ----------------------------------------------------------------------------
 
 def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
-    """Ring frequency and sum current at the end codes, and the DAC current at each code."""
+    """Ring frequency and sum current at the end codes, the DAC current at each
+    code, and the filter node's impedance with vp at vcm."""
     vdd = env.vdd
     deck = quiet_deck(env, f"enkfab ring runs at {env.corner}", "enkfab_quiet")
     deck += "iinject_dc vcm vp 0\n"
+    deck += "iinject_ac 0 vp dc 0 ac 1\n"
     deck += "vdummy dummy 0 0\nrdummy dummy 0 1k\n"
     deck += ".ic v(xtop.xring.r1)=0\n"
 
@@ -574,6 +584,12 @@ def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
                   f"wrdata {files['dac', code]} i(vmeter_isum) i(vmeter_track)",
                   "destroy all"]
 
+    # filter node, pump current returning through ground as in the loop
+    files["filter"] = env.dir / "filter.dat"
+    lines += [f"ac dec 10 {AC_START:.3e} {AC_STOP:.3e}",
+              f"wrdata {files['filter']} real(v(vp)-v(vcm)) imag(v(vp)-v(vcm))",
+              "destroy all"]
+
     for band in bands:
         for code in codes:
             files[band, code] = env.dir / f"ring_{band}_{code}.dat"
@@ -584,6 +600,8 @@ def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
     seconds = simulate(env, "ring", deck, lines, files)
 
     dac = np.array([read(files, ("dac", code), ["dac", "track"])[1]["dac"][0] for code in dac_codes])
+    f, w = read(files, "filter", ["real", "imag"])
+    r, c = fit_rc(f, w["real"] + 1j * w["imag"])
     ring = np.zeros((len(bands), len(codes)))
     isum = np.zeros_like(ring)
     for i, band in enumerate(bands):
@@ -591,7 +609,7 @@ def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
             t, w = read(files, (band, code), ["ring", "track"])
             ring[i, j] = ring_frequency(t, w["ring"], vdd / 2, RING_SKIP)
             isum[i, j] = mean_value(t, w["track"], RING_SKIP)
-    return ring, isum, dac, seconds
+    return ring, isum, dac, r, c, seconds
 
 
 def sum_table(ring_isum, dac, ring_codes=RING_CODES, codes=MAP_CODES):
@@ -611,33 +629,31 @@ def sum_table(ring_isum, dac, ring_codes=RING_CODES, codes=MAP_CODES):
 
 
 # ----------------------------------------------------------------------------
-# Transconductor and filter node
+# Transconductor
 # ----------------------------------------------------------------------------
 
 def measure_transfer(env, cases):
-    """Transfer curve at each lock point by a slow current ramp, and the filter impedance.
+    """Transfer curve at each lock point by a slow current ramp.
 
     cases maps a key to (band, code).
     """
     vdd = env.vdd
     deck = quiet_deck(env, f"enkfab transconductor at {env.corner}", "enkfab_quiet")
-    # The ramp starts from zero so that every operating point, and the AC
-    # run's, has vp at vcm. Starting at full current sent gmin stepping
-    # through a kit resistor's out-of-range region at ff.
-    ramp = [(0, 0), (RAMP_START, -SWEEP_CURRENT), (RAMP_START + RAMP_TIME, SWEEP_CURRENT)]
+    # The ramp starts from its operating point and runs up and back down: the
+    # transconductor's output lags by several mV at this rate, and the lag
+    # cancels between the two directions.
+    turn = RAMP_START + RAMP_TIME
+    ramp = [(0, -SWEEP_CURRENT), (RAMP_START, -SWEEP_CURRENT), (turn, SWEEP_CURRENT),
+            (turn + RAMP_TIME, -SWEEP_CURRENT)]
     deck += f"iinject_dc vcm vp {pwl(ramp)}\n"
-    deck += "iinject_ac 0 vp dc 0 ac 1\n"
 
     lines, files = [], {}
     for key, (band, code) in cases.items():
         files[key] = env.dir / f"transfer_{key}.dat"
         lines += alter_lines(vdd, code_bits(band, code))
-        lines += [f"tran {RAMP_STEP:.3e} {RAMP_START + RAMP_TIME:.4e} 0 {RAMP_STEP:.3e}",
+        lines += [f"tran {RAMP_STEP:.3e} {turn + RAMP_TIME:.4e} 0 {RAMP_STEP:.3e}",
                   f"wrdata {files[key]} v(vp)-v(vcm) i(vmeter_iprop) v(ring_out)",
                   "destroy all"]
-    files["filter"] = env.dir / "filter.dat"
-    lines += [f"ac dec 10 {AC_START:.3e} {AC_STOP:.3e}",
-              f"wrdata {files['filter']} real(v(vp)-v(vcm)) imag(v(vp)-v(vcm))"]
     seconds = simulate(env, "transfer", deck, lines, files)
 
     transfers = {}
@@ -645,11 +661,11 @@ def measure_transfer(env, cases):
         t, w = read(files, key, ["dv", "iprop", "ring"])
         if np.ptp(w["ring"]) > vdd / 2:
             raise BlockError(f"the ring started during the transfer ramp of {key}")
-        ramping = t >= RAMP_START
-        transfers[key] = fit_tanh(w["dv"][ramping], w["iprop"][ramping])
-    f, w = read(files, "filter", ["real", "imag"])
-    r, c = fit_rc(f, w["real"] + 1j * w["imag"])
-    return transfers, r, c, seconds
+        rising = (t >= RAMP_START) & (t <= turn)
+        falling = t >= turn
+        transfers[key] = both_ways(fit_tanh(w["dv"][rising], w["iprop"][rising]),
+                                   fit_tanh(w["dv"][falling], w["iprop"][falling]))
+    return transfers, seconds
 
 
 # ----------------------------------------------------------------------------
@@ -749,7 +765,7 @@ def charge(t, current, start, stop):
 
 def measure_blocks(env):
     seconds = {}
-    ring, ring_isum, dac, seconds["ring"] = measure_ring(env)
+    ring, ring_isum, dac, r, c, seconds["ring"] = measure_ring(env)
     codes = np.array(MAP_CODES, dtype=float)
     isum = sum_table(ring_isum, dac)
     curve = ring_gain(ring_isum, ring)
@@ -758,7 +774,7 @@ def measure_blocks(env):
 
     points = {ratio: lock_point(codes, table, ratio * FREF) for ratio in RATIOS}
     settings = {ratio: (band, int(round(code))) for ratio, (band, code) in points.items()}
-    transfers, r, c, seconds["transfer"] = measure_transfer(env, settings)
+    transfers, seconds["transfer"] = measure_transfer(env, settings)
     kp_direct, prop_gain, seconds["kp"] = measure_kp(env, *settings[max(RATIOS)])
     icp_up, icp_dn, _, seconds["pump"] = measure_pump(env)
 

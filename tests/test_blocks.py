@@ -78,6 +78,16 @@ def test_tanh_garbled_fails(garble):
         fit_tanh(dv, current)
 
 
+def test_ramps_both_ways_cancel_the_lag():
+    dv, current = tanh_curve(10e-6, 1.2e-6, offset=0.0, bias=0.0)
+    rising = fit_tanh(dv - 0.006, current)
+    falling = fit_tanh(dv + 0.006, current)
+    both = blocks.both_ways(rising, falling)
+    assert both.offset == pytest.approx(0.0, abs=1e-6)
+    assert both.lag == pytest.approx(-0.006, abs=1e-6)
+    assert both.gm == pytest.approx(10e-6, rel=1e-4)
+
+
 # ----------------------------------------------------------------------------
 # Filter node
 # ----------------------------------------------------------------------------
