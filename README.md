@@ -34,6 +34,12 @@ Every figure below names the bench and corner that made it. All come from schema
 | Period during 15 to 16 and back | 15 to 16 cycles | 15 to 16 | divider, tt / ss / ff, schematic |
 | Shortest mux output phase | 49.2 / 48.9 / 49.3 % | ≥ 40 % | mux, tt / ss / ff, schematic |
 | Retimer decision point | -3 ps | project aim under 20 ps | retimer, tt / ss / ff, schematic, no mismatch |
+| Oscillator gain Kp at 800 MHz | 101.0 / 81.5 / 129.1 MHz/V | set by the loop | model bench blocks, tt / ss / ff, schematic |
+| Pump current, mean of UP and DN | 37.8 / 40.9 / 38.4 µA | set by the loop | model bench blocks, tt / ss / ff, schematic |
+| Ripple node R and C | 20.4 / 23.9 / 17.6 kΩ, 0.96 / 1.08 / 0.85 pF | ripple pole 6.8 to 12 MHz | model bench blocks, tt / ss / ff, schematic |
+| Proportional crossover fc, ratios 10 to 16 | 0.78–0.90 / 0.79–0.97 / 0.87–0.95 MHz | plan 0.85 to 2.2 MHz | model bench, tt / ss / ff, schematic |
+
+The model bench measures the bias block, pump, transconductor, DAC and ring together at each corner and fits the sampled loop to them. Its bandwidth and peaking are printed as design figures until the noise estimate supplies the edge error at which the bang-bang gain is linearised.
 
 The ring figures were made with bench stand-ins for the bias and DAC currents, and the divider and mux figures with a kit-buffered clock at 1.4 GHz and 800 MHz in place of the ring. The loop bench runs all of them together.
 
