@@ -15,8 +15,13 @@ vss    vss   0  0
 * Reference from the bias block, enabled and released
 * ----------------------------------------------------------------------------
 
-ven    en_src    0  {vdd}
-vfast  fast_src  0  0
+* Static for the sweep and the code step; the start-up run enables the bias
+* at t_en with its filters shorted for the 50-cycle start wait.
+.param start = 0
+.param t_en  = 20n
+.param t_open = {t_en + 1u}
+ven    en_src    0  pwl(0 {vdd*(1 - start)}  {t_en} {vdd*(1 - start)}  {t_en + 100p} {vdd})
+vfast  fast_src  0  pwl(0 {vdd*start}  {t_open} {vdd*start}  {t_open + 100p} 0)
 xen    en_src    vss vss vdrv vdrv  en    sky130_fd_sc_hd__buf_2
 xfast  fast_src  vss vss vdrv vdrv  fast  sky130_fd_sc_hd__buf_2
 xbias  en fast iunit icp_ref idac_ref_out vcm vbn vbp vdd vss  bias
@@ -33,7 +38,7 @@ xcp_load    icp_ref  icp_ref  vss vss  sky130_fd_pr__nfet_01v8  W=4 L=2 nf=1
 * ----------------------------------------------------------------------------
 
 * The DC sweep sets vcode itself; the transient steps it from 511 to 512.
-vcode  code  0  pwl(0 511  100n 511  100.05n 512)
+vcode  code  0  pwl(0 511  100n 511  100.05n {512 - start})
 .func bit(value, k) {floor(floor(value + 0.5) / pow(2, k)) - 2 * floor(floor(value + 0.5) / pow(2, k + 1))}
 b9  c9_src  0  v = {vdd} * bit(v(code), 9)
 b8  c8_src  0  v = {vdd} * bit(v(code), 8)
@@ -143,6 +148,19 @@ if t_last gt t_step
 else
   echo "error: iout never left its final band after the step"
 end
+
+* start-up from bias enable at code 511, every low bit on
+alterparam start = 1
+reset
+tran 100p 2.5u 0 1n
+meas tran i_end avg i(vm_out) from=2.3u to=2.5u
+meas tran i_open find i(vm_out) at=1.02u
+let outside_start = abs(i(vm_out) - i_end) gt dc1.lsb
+let t_last_start  = vecmax(outside_start * time)
+let idac_startup_ns = (t_last_start - 20n) * 1e9
+let idac_open_step_lsb = (i_end - i_open) / dc1.lsb
+echo "idac_startup_ns = $&idac_startup_ns"
+echo "idac_open_step_lsb = $&idac_open_step_lsb"
 .endc
 
 .end

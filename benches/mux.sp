@@ -47,11 +47,15 @@ Vsel sel_src 0 PWL(
 + 1638.671875n {vdd}   1638.771875n 0 )
 Xsel_buffer sel_src 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 
+* reset held for the first 20 ns, with the reference selected
+Vrst rst_src 0 PWL(0 0 20n 0 20.1n {vdd})
+Xrst_buffer rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+
 * ----------------------------------------------------------------------------
 * Mux, output buffer and load
 * ----------------------------------------------------------------------------
 
-Xdut ref ring sel mux_out vdd 0 clkmux
+Xdut ref ring sel rst_n mux_out vdd 0 clkmux
 * wire
 Cmux_wire mux_out 0 5f
 

@@ -5,7 +5,7 @@
 .subckt enkfab_analog ref_in band2 band1 band0
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + ratio4 ratio3 ratio2 ratio1 ratio0 ratio_load
-+ pump_en bias_en bias_fast sel_ring
++ pump_en bias_en bias_fast sel_ring rst_n
 + lead div_clk clk_out vddo vdd vss
 
 * bias
@@ -27,7 +27,7 @@ xring iunit band2 band1 band0 isum iprop itrack ring_out vdd vss ring
 xdivider ring_out ratio4 ratio3 ratio2 ratio1 ratio0 ratio_load div_clk vdd vss divider
 
 * output
-xmux ref_in ring_out sel_ring mux_out vdd vss clkmux
+xmux ref_in ring_out sel_ring rst_n mux_out vdd vss clkmux
 xoutbuf mux_out clk_out vddo vss outbuf
 
 * ----------------------------------------------------------------------------

@@ -73,12 +73,12 @@ C {lab_pin.sym} 900 -680 0 0 {name=l33 lab=icp_ref}
 C {lab_pin.sym} 900 -620 0 0 {name=l34 lab=vss}
 T {wire} 940 -710 0 0 0.2 0.2 {}
 T {PMOS reference stack (pbias)} 1200 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=Mpref_source L=1 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=Mpref_source L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -570 0 0 {name=l35 lab=pref_src}
 C {lab_pin.sym} 1280 -600 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 1320 -630 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1320 -600 0 0 {name=l38 lab=vdd}
-T {replica of the UP stack, 4 of its 15 fingers} 1340 -660 0 0 0.2 0.2 {}
+T {replica of the UP stack, 4 of its 15 fingers; 2 um fingers, since the 1.5 um bin at L=1 fails the BSIM4 check of a plain run} 1340 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -450 0 0 {name=Mpref_cascode L=0.5 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -420 0 0 {name=l39 lab=pref_mid}
 C {lab_pin.sym} 1280 -450 0 0 {name=l40 lab=vcp}
@@ -111,14 +111,14 @@ C {lab_pin.sym} 1400 -620 0 0 {name=l60 lab=vss}
 T {wire} 1440 -710 0 0 0.2 0.2 {}
 T {Both currents are steered at the cascode drains, into vp or into vcm.
 Sources and cascodes never turn off, so the current is full from the first edge
-and no internal node dumps charge into vp. The idle UP and DN currents cancel in vcm.} 1800 -950 0 0 0.2 0.2 {}
+and no internal node dumps charge into vp. The idle currents go to idle, which a follower holds at vcm.} 1800 -950 0 0 0.2 0.2 {}
 T {UP stack} 1800 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=Mup_source L=1 W=22.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=Mup_source L=1 W=30 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -570 0 0 {name=l61 lab=up_src}
 C {lab_pin.sym} 1880 -600 0 0 {name=l62 lab=pbias}
 C {lab_pin.sym} 1920 -630 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1920 -600 0 0 {name=l64 lab=vdd}
-T {15 fingers against 4 in the pbias stack: 37.5 uA} 1940 -660 0 0 0.2 0.2 {}
+T {15 fingers against 4 in the pbias stack: 37.5 uA; 2 um fingers as in Mpref_source} 1940 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -450 0 0 {name=Mup_cascode L=0.5 W=22.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -420 0 0 {name=l65 lab=up_out}
 C {lab_pin.sym} 1880 -450 0 0 {name=l66 lab=vcp}
@@ -130,13 +130,13 @@ C {lab_pin.sym} 1820 -270 0 0 {name=l69 lab=vp}
 C {lab_pin.sym} 1780 -300 0 0 {name=l70 lab=upb}
 C {lab_pin.sym} 1820 -330 0 0 {name=l71 lab=up_out}
 C {lab_pin.sym} 1820 -300 0 0 {name=l72 lab=vdd}
-T {steers to vp or vcm, source and cascode stay on} 1840 -360 0 0 0.2 0.2 {}
+T {steers to vp or idle, source and cascode stay on} 1840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=Mup_steer L=0.15 W=7.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -270 0 0 {name=l73 lab=vcm}
+C {lab_pin.sym} 2020 -270 0 0 {name=l73 lab=idle}
 C {lab_pin.sym} 1980 -300 0 0 {name=l74 lab=up}
 C {lab_pin.sym} 2020 -330 0 0 {name=l75 lab=up_out}
 C {lab_pin.sym} 2020 -300 0 0 {name=l76 lab=vdd}
-T {same as the switch, vcm takes the idle current} 2040 -360 0 0 0.2 0.2 {}
+T {same as the switch, idle takes the idle current} 2040 -360 0 0 0.2 0.2 {}
 T {DN stack} 1800 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mdn_switch L=0.15 W=7.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l77 lab=vp}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1820 30 0 0 {name=l79 lab=dn_out}
 C {lab_pin.sym} 1820 0 0 0 {name=l80 lab=vss}
 T {same size as the UP switch: equal gate loads on up and dn} 1840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mdn_steer L=0.15 W=7.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l81 lab=vcm}
+C {lab_pin.sym} 2020 -30 0 0 {name=l81 lab=idle}
 C {lab_pin.sym} 1980 0 0 0 {name=l82 lab=dnb}
 C {lab_pin.sym} 2020 30 0 0 {name=l83 lab=dn_out}
 C {lab_pin.sym} 2020 0 0 0 {name=l84 lab=vss}
@@ -189,37 +189,72 @@ C {lab_pin.sym} 370 200 0 0 {name=l108 lab=vss}
 T {1.7 pF: holds icp_ref against DN switching} 390 140 0 0 0.2 0.2 {}
 T {Gate load dummies} 2300 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=Mup_dummy L=0.15 W=7.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l109 lab=vcm}
+C {lab_pin.sym} 2420 -30 0 0 {name=l109 lab=idle}
 C {lab_pin.sym} 2380 0 0 0 {name=l110 lab=up}
-C {lab_pin.sym} 2420 30 0 0 {name=l111 lab=vcm}
+C {lab_pin.sym} 2420 30 0 0 {name=l111 lab=idle}
 C {lab_pin.sym} 2420 0 0 0 {name=l112 lab=vss}
 T {each PFD output drives one PMOS and one NMOS gate} 2440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=Mdn_dummy L=0.15 W=7.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 30 0 0 {name=l113 lab=vcm}
+C {lab_pin.sym} 2620 30 0 0 {name=l113 lab=idle}
 C {lab_pin.sym} 2580 0 0 0 {name=l114 lab=dn}
-C {lab_pin.sym} 2620 -30 0 0 {name=l115 lab=vcm}
+C {lab_pin.sym} 2620 -30 0 0 {name=l115 lab=idle}
 C {lab_pin.sym} 2620 0 0 0 {name=l116 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=Mupb_dummy L=0.15 W=7.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 120 0 0 {name=l117 lab=vcm}
+C {lab_pin.sym} 2420 120 0 0 {name=l117 lab=idle}
 C {lab_pin.sym} 2380 150 0 0 {name=l118 lab=upb}
-C {lab_pin.sym} 2420 180 0 0 {name=l119 lab=vcm}
+C {lab_pin.sym} 2420 180 0 0 {name=l119 lab=idle}
 C {lab_pin.sym} 2420 150 0 0 {name=l120 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 150 0 0 {name=Mdnb_dummy L=0.15 W=7.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 180 0 0 {name=l121 lab=vcm}
+C {lab_pin.sym} 2620 180 0 0 {name=l121 lab=idle}
 C {lab_pin.sym} 2580 150 0 0 {name=l122 lab=dnb}
-C {lab_pin.sym} 2620 120 0 0 {name=l123 lab=vcm}
+C {lab_pin.sym} 2620 120 0 0 {name=l123 lab=idle}
 C {lab_pin.sym} 2620 150 0 0 {name=l124 lab=vdd}
 T {Loop filter} 2300 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -600 0 0 {name=Rfilter L=19.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -600 0 0 {name=Rfilter L=33.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -630 0 0 {name=l125 lab=vp}
 C {lab_pin.sym} 2400 -570 0 0 {name=l126 lab=vcm}
 C {lab_pin.sym} 2380 -600 0 0 {name=l127 lab=vss}
-T {L=19.6: 20 kOhm, RC 18 ns with Cfilter} 2440 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -400 0 0 {name=Cfilter model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+T {L=33.7: 34.5 kOhm, Icp*R 1.3 V for the measured Kp} 2440 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -400 0 0 {name=Cfilter model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -430 0 0 {name=l128 lab=vp}
 C {lab_pin.sym} 2600 -370 0 0 {name=l129 lab=vcm}
-T {21 x 21: 0.9 pF} 2640 -460 0 0 0.2 0.2 {}
+T {16.8 x 16.8: 0.57 pF, ripple pole 8 MHz with Rfilter} 2640 -460 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -400 0 0 {name=Cvp m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2200 -430 0 0 {name=l130 lab=vp}
 C {lab_pin.sym} 2200 -370 0 0 {name=l131 lab=vss}
 T {wire} 2240 -460 0 0 0.2 0.2 {}
+T {Idle node follower} 2900 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -600 0 0 {name=Mbuf_diode L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2920 -630 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 2880 -600 0 0 {name=l202 lab=buf_mirror}
+C {lab_pin.sym} 2920 -570 0 0 {name=l203 lab=buf_mirror}
+C {lab_pin.sym} 2920 -600 0 0 {name=l204 lab=vdd}
+T {LVT keeps the input pair in saturation at 1.71 V} 2940 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3150 -600 0 0 {name=Mbuf_load L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3170 -630 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 3130 -600 0 0 {name=l206 lab=buf_mirror}
+C {lab_pin.sym} 3170 -570 0 0 {name=l207 lab=idle}
+C {lab_pin.sym} 3170 -600 0 0 {name=l208 lab=vdd}
+T {same as Mbuf_diode} 3190 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -450 0 0 {name=Mbuf_in L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2920 -480 0 0 {name=l209 lab=buf_mirror}
+C {lab_pin.sym} 2880 -450 0 0 {name=l210 lab=vcm}
+C {lab_pin.sym} 2920 -420 0 0 {name=l211 lab=buf_tail}
+C {lab_pin.sym} 2920 -450 0 0 {name=l212 lab=vss}
+T {LVT: tail headroom below vcm at ff and -40 C} 2940 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 -450 0 0 {name=Mbuf_out L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3170 -480 0 0 {name=l213 lab=idle}
+C {lab_pin.sym} 3130 -450 0 0 {name=l214 lab=idle}
+C {lab_pin.sym} 3170 -420 0 0 {name=l215 lab=buf_tail}
+C {lab_pin.sym} 3170 -450 0 0 {name=l216 lab=vss}
+T {unity feedback, output at its drain} 3190 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3025 -300 0 0 {name=Mbuf_tail L=1 W=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3045 -330 0 0 {name=l217 lab=buf_tail}
+C {lab_pin.sym} 3005 -300 0 0 {name=l218 lab=icp_ref}
+C {lab_pin.sym} 3045 -270 0 0 {name=l219 lab=vss}
+C {lab_pin.sym} 3045 -300 0 0 {name=l220 lab=vss}
+T {twice the icp_ref source: 20 uA, above the idle difference} 3065 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -450 0 0 {name=Cidle model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 -480 0 0 {name=l221 lab=idle}
+C {lab_pin.sym} 3400 -420 0 0 {name=l222 lab=vss}
+T {0.5 pF: carries the DN idle current through an UP-only pulse} 3440 -510 0 0 0.2 0.2 {}
