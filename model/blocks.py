@@ -60,11 +60,6 @@ PUMP_AFTER   = 7e-9
 HOLD         = 1e-9
 EDGE         = 100e-12
 
-DIGITAL = (["band2", "band1", "band0"]
-           + [f"dac{bit}" for bit in range(9, -1, -1)]
-           + [f"ratio{bit}" for bit in range(4, -1, -1)]
-           + ["ratio_load", "pump_en", "bias_en", "bias_fast", "sel_ring"])
-
 # nets split by an ammeter: instance, net, name on the block side
 SPLITS = (("xidac", "isum", "isum_idac"),
           ("xgm", "iprop", "iprop_gm"),
@@ -399,6 +394,15 @@ def subcircuits(text, keep):
     return "\n".join(kept) + "\n"
 
 
+def top_ports():
+    """Ports of the analog top, in order; the decks name their nodes after them."""
+    text = TOP.read_text().replace("\n+", " ")
+    match = re.search(r"^\.subckt\s+enkfab_analog\s+(.*)$", text, re.M)
+    if match is None:
+        raise BlockError(f"{TOP} holds no enkfab_analog subcircuit")
+    return match.group(1).split()
+
+
 def measurement_top(name, drop=(), probes=()):
     """The analog top with ammeter splits, instances dropped and inner nets as ports."""
     text = TOP.read_text()
@@ -437,8 +441,7 @@ def deck_head(env, title, name, drop=(), probes=()):
     (env.dir / "blocks_kit.spice").write_text(kit)
     (env.dir / f"{name}.spice").write_text(measurement_top(name, drop, probes))
     vdd = env.vdd
-    ports = ["ref_in"] + DIGITAL[:18] + ["ratio_load", "pump_en", "bias_en", "bias_fast",
-                                         "sel_ring", "lead", "div_clk", "clk_out", "vddo", "vdd", "vss"]
+    ports = top_ports()
     undriven = {"xretimer": "lead", "xdivider": "div_clk", "xoutbuf": "clk_out"}
     deck = f"""* {title}
 .include {env.header}
@@ -482,7 +485,7 @@ def code_bits(band, code):
 
 def fixed_lines(pump=True):
     levels = {f"ratio{bit}": (16 >> bit) & 1 for bit in range(5)}
-    levels.update({"ratio_load": 0, "bias_en": 1, "bias_fast": 0, "sel_ring": 0})
+    levels.update({"ratio_load": 0, "bias_en": 1, "bias_fast": 0, "sel_ring": 0, "rst_n": 1})
     if pump:
         levels["pump_en"] = 0
     return levels
