@@ -14,11 +14,11 @@ from model import blocks as block_runs  # noqa: E402
 from model.loop import bandwidth_peaking, crossover, integral_zero, limit_cycle  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
-STEP_SHIFT     = 1           # reset value of the STEP register
-STEP_SHIFTS    = range(0, 5)
-SWEEP_RATIOS   = (10, 16)
+STEP_SHIFT      = 1          # reset value of the STEP register
+STEP_SHIFTS     = range(0, 5)
+SWEEP_RATIOS    = (10, 16)
 INTEGRAL_BUDGET = 4e-12      # rms, integral path line of the jitter budget
-PEAKING_LIMIT  = 1.5         # dB, specification
+PEAKING_LIMIT   = 1.5        # dB
 
 
 def log(message):
@@ -39,8 +39,9 @@ def noise_module():
 def sigma(blocks, params):
     """Rms edge error at which the bang-bang gain is linearised, and whether it is signed.
 
-    Without the noise estimate the noiseless model's own limit cycle stands
-    in. That is only a floor, so its figures are printed as design figures.
+    model.noise.estimate(blocks, params) gives it in seconds. Without that
+    module the noiseless model's own limit cycle stands in. That is only a
+    floor, so its figures are printed as design figures.
     """
     noise = noise_module()
     if noise is not None:
@@ -134,8 +135,11 @@ def step_sweep(blocks):
                 f"{peak * 1e12:.2f} ps peak, sigma {value * 1e12:.2f} ps, zero {zero / 1e3:.0f} kHz, "
                 f"fc {crossover(params) / 1e6:.3f} MHz (fc/zero {crossover(params) / zero:.2f}), "
                 f"peaking {peaking:.2f} dB")
+            prefix = "" if from_noise else "design_"
             figure("step_limit_cycle_rms_ps", rms * 1e12)
             figure("step_limit_cycle_peak_ps", peak * 1e12)
+            figure(f"{prefix}step_zero_over_fc", zero / crossover(params))
+            figure(f"{prefix}step_peaking_db", peaking)
     chosen = choose_step(rows)
     prefix = "" if signed else "design_"
     figure(f"{prefix}step_shift_chosen", -1 if chosen is None else chosen)
