@@ -306,6 +306,12 @@ def test_measurement_top_splits_and_drops():
         measurement_top("enkfab_test", drop=("xnothing",))
 
 
+def test_top_ports_follow_the_subcircuit_line():
+    ports = blocks.top_ports()
+    assert ports[0] == "ref_in" and ports[-3:] == ["vddo", "vdd", "vss"]
+    assert len(ports) == len(set(ports))
+
+
 def test_environment_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(BlockError):

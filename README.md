@@ -34,10 +34,11 @@ Every figure below names the bench and corner that made it. All come from schema
 | Period during 15 to 16 and back | 15 to 16 cycles | 15 to 16 | divider, tt / ss / ff, schematic |
 | Shortest mux output phase | 49.2 / 48.9 / 49.3 % | ≥ 40 % | mux, tt / ss / ff, schematic |
 | Retimer decision point | -3 ps | project aim under 20 ps | retimer, tt / ss / ff, schematic, no mismatch |
-| Oscillator gain Kp at 800 MHz | 101.0 / 81.5 / 129.1 MHz/V | set by the loop | model bench blocks, tt / ss / ff, schematic |
-| Pump current, mean of UP and DN | 37.8 / 40.9 / 38.4 µA | set by the loop | model bench blocks, tt / ss / ff, schematic |
-| Ripple node R and C | 20.4 / 23.9 / 17.6 kΩ, 0.96 / 1.08 / 0.85 pF | ripple pole 6.8 to 12 MHz | model bench blocks, tt / ss / ff, schematic |
-| Proportional crossover fc, ratios 10 to 16 | 0.78–0.90 / 0.79–0.97 / 0.87–0.95 MHz | plan 0.85 to 2.2 MHz | model bench, tt / ss / ff, schematic |
+| Oscillator gain Kp at 800 MHz | 102.7 / 82.2 / 127.7 MHz/V | set by the loop | model bench blocks, tt / ss / ff, schematic |
+| Pump current, mean of UP and DN | 37.5 / 40.5 / 38.0 µA | set by the loop | model bench blocks, tt / ss / ff, schematic |
+| Ripple node R and C | 34.5 / 40.3 / 29.6 kΩ, 0.64 / 0.72 / 0.57 pF | set by the loop | model bench blocks, tt / ss / ff, schematic |
+| Ripple pole | 7.2 / 5.5 / 9.4 MHz | plan 6.8 to 12 MHz | model bench blocks, tt / ss / ff, schematic |
+| Proportional crossover fc, ratios 10 to 16 | 1.32–1.53 / 1.33–1.64 / 1.43–1.57 MHz | plan 0.85 to 2.2 MHz | model bench, tt / ss / ff, schematic |
 
 The model bench measures the bias block, pump, transconductor, DAC and ring together at each corner and fits the sampled loop to them. Its bandwidth and peaking are printed as design figures until the noise estimate supplies the edge error at which the bang-bang gain is linearised.
 
