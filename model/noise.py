@@ -1,0 +1,635 @@
+# ============================================================================
+# noise.py   random jitter estimate from sensitivities and device noise
+# ============================================================================
+
+import json
+import math
+import os
+import re
+import subprocess
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from benches.noise import decks
+from model.loop import Loop, closed_loop, simulate
+from model.measure import MeasureError, crossings
+
+FREF         = 50e6
+TARGET       = 800e6
+BAND_LOW     = 10e3
+BAND_HIGH    = 25e6
+GRID         = np.geomspace(1e3, 25e6, 600)
+STAGES       = 3
+KICKS        = 32
+KICK_CYCLES  = 4          # ring cycles from one kick to the next
+KICK_CHARGE  = 1e-15
+KICK_WIDTH   = 10e-12
+WARM_UP      = 8e-9
+STEPS        = 200        # time steps a ring cycle for jitter work
+BIAS_POINTS  = 16
+PROBE        = 10e-3      # vp offset for the oscillator gain
+SETTLE_SKIP  = 1.5        # ring cycles after a kick left out of the fit
+LIMIT_SKIP   = 512
+LIMIT_CYCLES = 8192
+SUB_BANDS    = np.geomspace(decks.NOISE_LOW, decks.NOISE_TOP, 11)
+
+SPECTRUM   = "Noise Spectral Density Curves"
+INTEGRATED = "Integrated Noise"
+
+GROUPS = {
+    "xbias": "control",
+    "xring": "control",
+    "xidac": "integral",
+    "xpump": "proportional",
+    "xgm":   "proportional",
+}
+
+
+class NoiseError(MeasureError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs and their files
+# ----------------------------------------------------------------------------
+
+def run_deck(workdir, name, deck):
+    workdir = Path(workdir)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT,
+                                cwd=workdir)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small",
+                                           text, re.M | re.I):
+        raise NoiseError(f"ngspice failed on {name}, see {log_path}")
+    return text
+
+
+def read_raw(path, plot=None):
+    """Vectors of an ngspice ASCII raw file as a dict of real arrays."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NoiseError(f"{path}: {error}") from error
+    head, found, body = text.partition("\nValues:\n")
+    count = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    if not found or not count or not points or "Variables:\n" not in head:
+        raise NoiseError(f"{path}: not an ASCII raw file")
+    name = re.search(r"^Plotname:\s*(.*)$", head, re.M)
+    if plot is not None and (not name or name.group(1).strip() != plot):
+        raise NoiseError(f"{path}: not a plot of {plot}")
+    listing = head.split("Variables:\n", 1)[1]
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in re.findall(r"^\s*\d+\s+(\S+)", listing, re.M)]
+    count, points = int(count.group(1)), int(points.group(1))
+    values = body.split()
+    if len(names) != count or points < 1 or len(values) != points * (count + 1):
+        raise NoiseError(f"{path}: expected {points} points of {count} vectors")
+    try:
+        table = np.array(values, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise NoiseError(f"{path}: {error}") from error
+    if not np.all(np.isfinite(table)):
+        raise NoiseError(f"{path}: non-finite value")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def echo_lines(text, tag, fields):
+    """Numbers of the echo lines starting with tag, one row per line."""
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] == tag:
+            try:
+                rows.append([float(value) for value in parts[1:]])
+            except ValueError:
+                raise NoiseError(f"unparsed line: {line!r}") from None
+    if not rows or any(len(row) != fields for row in rows):
+        raise NoiseError(f"no complete '{tag}' lines of {fields} fields")
+    return np.array(rows)
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity
+# ----------------------------------------------------------------------------
+
+def kick_shifts(edges, kick_times, period):
+    """Edge shift caused by each kick, by least squares on one record.
+
+    Every edge is t0 + n T plus the shifts of the kicks before it. Edges
+    less than SETTLE_SKIP cycles after a kick are left out, because the
+    amplitude is still recovering there.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kick_times = np.asarray(kick_times, dtype=float)
+    if edges.size < 8 or kick_times.size < 1:
+        raise NoiseError("too few edges or kicks")
+    cycle = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(cycle) != 1):
+        raise NoiseError("an edge is missing or doubled in the kicked record")
+    before = np.searchsorted(kick_times, edges, side="right")
+    since = edges - np.where(before > 0, kick_times[np.maximum(before - 1, 0)], -np.inf)
+    use = since > SETTLE_SKIP * period
+    columns = [np.ones(edges.size), cycle * period]
+    for index in range(kick_times.size):
+        columns.append((before > index).astype(float) * period)
+    matrix = np.column_stack(columns)[use]
+    if matrix.shape[0] < matrix.shape[1] + 4:
+        raise NoiseError("too few settled edges for the fit")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, edges[use], rcond=None)
+    if rank < matrix.shape[1]:
+        raise NoiseError("a kick has no settled edge after it")
+    residual = edges[use] - matrix @ solution
+    return solution[2:] * period, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def kick_phases(kick_times, rising, period):
+    """Phase of each kick in cycles after the last rising edge before it."""
+    index = np.searchsorted(rising, kick_times) - 1
+    if np.any(index < 0):
+        raise NoiseError("a kick comes before the first edge")
+    return ((kick_times - rising[index]) / period) % 1.0
+
+
+def periodic_curve(phases, values, grid):
+    order = np.argsort(phases)
+    return np.interp(grid, phases[order], np.asarray(values)[order], period=1.0)
+
+
+def isf_moments(phases, isf, points=4096):
+    """Rms and mean of a sampled impulse sensitivity over one cycle."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size < 4 or np.ptp(phases) < 0.5:
+        raise NoiseError("the impulse sensitivity needs four or more kicks spread over the cycle")
+    grid = (np.arange(points) + 0.5) / points
+    curve = periodic_curve(phases, isf, grid)
+    return float(np.sqrt(np.mean(curve ** 2))), float(np.mean(curve))
+
+
+# ----------------------------------------------------------------------------
+# Spectra and integration
+# ----------------------------------------------------------------------------
+
+def jitter(frequency, phase_noise, carrier=TARGET, low=BAND_LOW, high=BAND_HIGH):
+    """Rms jitter in seconds of a one-sided phase noise in rad^2/Hz."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase_noise = np.asarray(phase_noise, dtype=float)
+    if frequency.size < 2 or frequency[0] > low or frequency[-1] < high * (1 - 1e-9):
+        raise NoiseError(f"spectrum does not cover {low:.3g} to {high:.3g} Hz")
+    if not np.all(np.isfinite(phase_noise)) or np.any(phase_noise < 0):
+        raise NoiseError("phase noise must be finite and not negative")
+    grid = np.geomspace(low, high, 2000)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(phase_noise, 1e-300))))
+    power = np.trapezoid(values, grid)
+    return math.sqrt(power) / (2 * math.pi * carrier)
+
+
+def highpass(loop, frequency):
+    """Power transfer from the oscillator's own phase to the output."""
+    return np.abs(1 - closed_loop(loop, frequency)) ** 2
+
+
+def on_grid(frequency, density, grid=GRID):
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.maximum(np.asarray(density, dtype=float), 1e-300)
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+
+
+def ring_phase_noise(isf, white, flicker, frequency):
+    """Oscillator phase noise from the ISF at each frozen point.
+
+    isf[j] in rad/C, white[j] in A^2/Hz and flicker[j, f] in A^2/Hz at the
+    same points. White noise folds with the mean square of ISF times noise
+    and flicker with the square of the mean of ISF times its amplitude.
+    """
+    isf = np.asarray(isf, dtype=float)
+    white_part = np.mean(isf ** 2 * np.asarray(white))
+    flicker_part = np.mean(isf[:, None] * np.sqrt(np.maximum(flicker, 0)), axis=0) ** 2
+    return STAGES * (white_part + flicker_part) / (2 * math.pi * np.asarray(frequency)) ** 2
+
+
+def sigma_delta_phase_noise(kdac, frequency, fref=FREF):
+    """First-order sigma-delta quantisation, white, held for a reference period."""
+    f = np.asarray(frequency, dtype=float)
+    shaped = (2 * np.sin(np.pi * f / fref)) ** 2 * np.sinc(f / fref) ** 2
+    return kdac ** 2 * (2 / (12 * fref)) * shaped / f ** 2
+
+
+def edge_spectrum(errors, fref=FREF):
+    """One-sided spectrum in s^2/Hz of a sequence of edge errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 64 or not np.all(np.isfinite(errors)):
+        raise NoiseError("edge error record too short or not finite")
+    errors = errors - np.mean(errors)
+    count = errors.size
+    spectrum = np.abs(np.fft.rfft(errors)) ** 2 / (count * fref)
+    spectrum[1:] *= 2
+    if count % 2 == 0:
+        spectrum[-1] /= 2
+    return np.fft.rfftfreq(count, 1 / fref), spectrum
+
+
+def band_power(frequency, density, low, high):
+    """Sum of a bin spectrum over the bins from low to high."""
+    step = frequency[1] - frequency[0]
+    inside = (frequency >= low - step / 2) & (frequency <= high + step / 2)
+    return float(np.sum(density[inside]) * step)
+
+
+# ----------------------------------------------------------------------------
+# Device noise by group
+# ----------------------------------------------------------------------------
+
+COMPONENT = re.compile(r"(\.(1overf|id|ig[bds]|rb[dp][bds]|r[dsg])|_(1overf|thermal))$")
+
+
+def device_groups(devices):
+    """Integrated output noise power of one .noise run by group of devices.
+
+    Devices outside GROUPS may carry no more than a millionth of the total,
+    and the groups must add up to the total.
+    """
+    total = devices.get("onoise_total")
+    if total is None:
+        raise NoiseError("onoise_total is missing")
+    total = float(total[0]) ** 2
+    groups, stray = {}, 0.0
+    for name, value in devices.items():
+        match = re.match(r"onoise_total[._][a-z]+\.(x\w+)\.", name)
+        if not match or COMPONENT.search(name):
+            continue
+        key = GROUPS.get(match.group(1))
+        if key is None:
+            stray += float(value[0]) ** 2
+        else:
+            groups[key] = groups.get(key, 0.0) + float(value[0]) ** 2
+    if not total > 0 or stray > 1e-6 * total:
+        raise NoiseError(f"noise total {total:.3g} with {stray:.3g} outside the groups")
+    if abs(sum(groups.values()) - total) > 0.01 * total:
+        raise NoiseError(f"device noise adds to {sum(groups.values()):.4g}, not the total {total:.4g}")
+    return groups
+
+
+def flicker_share(devices):
+    """White and flicker parts of one run's integrated output noise power.
+
+    ngspice gives each integrated noise as an rms value, so they add in
+    squares.
+    """
+    total = devices.get("onoise_total")
+    if total is None:
+        raise NoiseError("onoise_total is missing")
+    flicker = sum(float(value[0]) ** 2 for name, value in devices.items()
+                  if name.startswith("onoise_total") and re.search(r"[._]1overf$", name))
+    return float(total[0]) ** 2 - flicker, flicker
+
+
+def grouped_spectra(workdir, state):
+    """Output noise density of each group, from the sub-band runs.
+
+    Each group's share of a sub-band is placed at its centre and
+    interpolated in log frequency, so the shares add to one everywhere.
+    """
+    frequency, total, centres, shares = [], [], [], []
+    for index in range(len(SUB_BANDS) - 1):
+        spectrum = read_raw(Path(workdir) / f"noise_{state}_{index}_spectrum.raw", SPECTRUM)
+        groups = device_groups(read_raw(Path(workdir) / f"noise_{state}_{index}_devices.raw", INTEGRATED))
+        whole = sum(groups.values())
+        frequency.append(spectrum["frequency"])
+        total.append(spectrum["onoise_spectrum"] ** 2)
+        centres.append(math.sqrt(SUB_BANDS[index] * SUB_BANDS[index + 1]))
+        shares.append({key: value / whole for key, value in groups.items()})
+    frequency = np.concatenate(frequency)
+    total = np.concatenate(total)
+    order = np.argsort(frequency, kind="stable")
+    keep = np.concatenate([[True], np.diff(frequency[order]) > 0])
+    frequency, total = frequency[order][keep], total[order][keep]
+    spectra = {}
+    for key in sorted(set(GROUPS.values())):
+        share = [part.get(key, 0.0) for part in shares]
+        spectra[key] = total * np.interp(np.log(frequency), np.log(centres), share)
+    return frequency, spectra
+
+
+# ----------------------------------------------------------------------------
+# Corner measurements
+# ----------------------------------------------------------------------------
+
+def operating_points(env, workdir, band=4, codes=(0, 512, 1023)):
+    text = run_deck(workdir, "quiet_points", decks.quiet_points(env, workdir, band, list(codes)))
+    rows = echo_lines(text, "op", 8)
+    code, idac = rows[:, 1], rows[:, 2]
+    lsb, offset = np.polyfit(code, idac, 1)
+    if not lsb > 0:
+        raise NoiseError("DAC current does not rise with the code")
+    return {"dac_lsb": lsb, "dac_offset": offset, "iunit": float(np.mean(rows[:, 3])),
+            "vcm": float(rows[-1, 4]), "icp_ref": float(rows[-1, 5])}
+
+
+def frequencies(text, count):
+    rows = echo_lines(text, "point", 3)
+    if rows.shape[0] != count:
+        raise NoiseError(f"{rows.shape[0]} sweep points of {count}")
+    span = rows[:, 2] - rows[:, 1]
+    if np.any(rows[:, 1] <= 0) or np.any(span <= 0):
+        raise NoiseError("a sweep point has no ring edges")
+    return 10 / span
+
+
+def tune(env, workdir, bias):
+    """Band, DAC current and gains near TARGET at the corner."""
+    iunit, vcm = bias["iunit"], bias["vcm"]
+    mid = bias["dac_offset"] + 512 * bias["dac_lsb"]
+    full = bias["dac_offset"] + 1023 * bias["dac_lsb"]
+    ends = [(0, mid, 0.0), (7, mid, 0.0)]
+    low, high = frequencies(run_deck(workdir, "sweep_bands", decks.ring_sweep(env, workdir, iunit, vcm, ends, stop=50e-9)), 2)
+
+    # period as a / I + b through both bands
+    current = np.array([3 * iunit + mid, 10 * iunit + mid])
+    a = (1 / low - 1 / high) / (1 / current[0] - 1 / current[1])
+    b = 1 / high - a / current[1]
+    wanted = a / (1 / TARGET - b)
+    band = int(np.clip(round((wanted - mid) / iunit - 3), 0, 7))
+    idac = float(np.clip(wanted - (3 + band) * iunit, 0.1 * full, 0.9 * full))
+
+    delta = 0.05 * iunit
+    settings = [(band, idac - delta, 0.0), (band, idac, 0.0), (band, idac + delta, 0.0),
+                (band, idac, -PROBE), (band, idac, PROBE)]
+    found = frequencies(run_deck(workdir, "sweep_codes", decks.ring_sweep(env, workdir, iunit, vcm, settings)), 5)
+    slope = (found[2] - found[0]) / (2 * delta)
+    if not slope > 0:
+        raise NoiseError("ring frequency does not rise with the DAC current")
+    needed = idac + (TARGET - found[1]) / slope
+    code = int(round((needed - bias["dac_offset"]) / bias["dac_lsb"]))
+    if not 0 <= code <= 1023:
+        raise NoiseError(f"no code of band {band} reaches {TARGET / 1e6:.0f} MHz")
+    idac_code = bias["dac_offset"] + code * bias["dac_lsb"]
+    return {"band": band, "code": code, "idac": idac_code, "df_di": slope,
+            "kdac": slope * bias["dac_lsb"], "kp": (found[4] - found[3]) / (2 * PROBE),
+            "frequency": found[1] + slope * (idac_code - idac)}
+
+
+def impulse_sensitivity(env, workdir, bias, tuning):
+    period = 1 / tuning["frequency"]
+    step = period / STEPS
+    kick_times = WARM_UP + period * (np.arange(KICKS) * KICK_CYCLES + np.arange(KICKS) / KICKS)
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    kicks = [(start - KICK_WIDTH / 2, peak, KICK_WIDTH) for start in kick_times]
+    stop = kick_times[-1] + (KICK_CYCLES + 1) * period
+    run_deck(workdir, "isf", decks.ring_kicks(env, workdir, tuning["band"], bias["iunit"], tuning["idac"],
+                                              bias["vcm"], kicks, stop, step))
+    data = np.loadtxt(Path(workdir) / "kicks.txt", ndmin=2)
+    if data.shape[1] != 10 or data.shape[0] < STEPS:
+        raise NoiseError("kicks.txt is not the expected record")
+    t = data[:, 0]
+    nodes = data[:, [1, 3, 5]]
+    half = env["vdd"] / 2
+    rising = crossings(t, nodes[:, 0], half, "rise")
+    rising = rising[rising > WARM_UP - 3 * period]
+    quiet = rising[rising < kick_times[0] - KICK_WIDTH]
+    if quiet.size < 3:
+        raise NoiseError("no quiet ring cycle before the first kick")
+    period = float(np.mean(np.diff(quiet)))
+    shifts, residual = kick_shifts(rising, kick_times, period)
+    phases = kick_phases(kick_times, rising, period)
+
+    # phase advance per unit charge
+    isf = -2 * math.pi * shifts / period / KICK_CHARGE
+
+    # frozen points of the last quiet cycle
+    start = quiet[-2]
+    at = start + period * np.arange(BIAS_POINTS) / BIAS_POINTS
+    points = np.column_stack([np.interp(at, t, nodes[:, column]) for column in range(3)])
+    inside = (t >= start) & (t < start + period)
+    gates = (float(np.mean(data[inside, 7])), float(np.mean(data[inside, 9])))
+    return {"period": period, "phases": phases, "isf": isf, "residual": residual,
+            "shifts": shifts, "points": points, "point_phases": np.arange(BIAS_POINTS) / BIAS_POINTS,
+            "gates": gates}
+
+
+def stage_spectra(env, workdir, bias, tuning, sensitivity):
+    run_deck(workdir, "stage_noise", decks.stage_noise(env, workdir, tuning["band"], bias["iunit"],
+                                                       tuning["idac"], bias["vcm"],
+                                                       sensitivity["gates"], sensitivity["points"]))
+    white, flicker, frequency = [], [], None
+    bandwidth = decks.NOISE_TOP - decks.NOISE_LOW
+    for index in range(BIAS_POINTS):
+        spectrum = read_raw(Path(workdir) / f"stage_{index}_spectrum.raw", SPECTRUM)
+        thermal, _ = flicker_share(read_raw(Path(workdir) / f"stage_{index}_devices.raw", INTEGRATED))
+        if frequency is None:
+            frequency = spectrum["frequency"]
+        elif not np.array_equal(frequency, spectrum["frequency"]):
+            raise NoiseError("stage noise runs have different frequency grids")
+        density = thermal / bandwidth
+        white.append(density)
+        flicker.append(spectrum["onoise_spectrum"] ** 2 - density)
+    return frequency, np.array(white), np.array(flicker)
+
+
+def pump_duty(env, workdir, bias):
+    run_deck(workdir, "pump_pulse", decks.pump_pulse(env, workdir, bias["icp_ref"], bias["vcm"]))
+    data = np.loadtxt(Path(workdir) / "pulse.txt", ndmin=2)
+    if data.shape[1] != 4:
+        raise NoiseError("pulse.txt is not the expected record")
+    half = env["vdd"] / 2
+    widths = []
+    for column in (1, 3):
+        rise = crossings(data[:, 0], data[:, column], half, "rise")
+        fall = crossings(data[:, 0], data[:, column], half, "fall")
+        if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
+            raise NoiseError("the pump pulse is not one clean pulse")
+        widths.append(fall[0] - rise[0])
+    return float(np.mean(widths)), widths
+
+
+def quiet_spectra(env, workdir, tuning):
+    deck = decks.quiet_noise(env, workdir, tuning["band"], tuning["code"], SUB_BANDS)
+    text = run_deck(workdir, "quiet_noise", deck)
+    gains = echo_lines(text, "gain", 2)[0]
+    if gains[0] <= 0 or gains[1] >= 0:
+        raise NoiseError(f"starving gate gains {gains} have the wrong sign")
+    filter_data = np.loadtxt(Path(workdir) / "filter_impedance.txt", ndmin=2)
+    impedance = np.hypot(filter_data[:, 1], filter_data[:, 3])
+    resistance = float(impedance[0])
+    corner = np.interp(resistance / math.sqrt(2), impedance[::-1], filter_data[::-1, 0])
+    return {"idle": grouped_spectra(workdir, "idle"), "pumping": grouped_spectra(workdir, "pumping"),
+            "r": resistance, "c": 1 / (2 * math.pi * corner * resistance)}
+
+
+def limit_cycle(loop):
+    """Edge errors of the noiseless sampled loop in lock."""
+    run = simulate(loop, LIMIT_SKIP + LIMIT_CYCLES)
+    return run.error[LIMIT_SKIP:]
+
+
+# ----------------------------------------------------------------------------
+# Estimate
+# ----------------------------------------------------------------------------
+
+def development_loop(tuning, quiet):
+    """Loop with the gains measured here, until the fitted one is given.
+
+    kp, kdac, R and C are measured at the corner; Icp keeps model.loop's value.
+    """
+    return replace(Loop(), ratio=int(round(TARGET / FREF)), kp=tuning["kp"], kdac=tuning["kdac"],
+                   r=quiet["r"], c=quiet["c"])
+
+
+def measure_corner(env, workdir):
+    """Every simulation the estimate needs at one corner."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    bias = operating_points(env, workdir)
+    tuning = tune(env, workdir, bias)
+    sensitivity = impulse_sensitivity(env, workdir, bias, tuning)
+    stage = stage_spectra(env, workdir, bias, tuning, sensitivity)
+    duty_width, widths = pump_duty(env, workdir, bias)
+    quiet = quiet_spectra(env, workdir, tuning)
+    return {"bias": bias, "tuning": tuning, "sensitivity": sensitivity, "stage": stage,
+            "pulse": duty_width, "pulse_widths": widths, "quiet": quiet}
+
+
+def source_spectra(measured, loop):
+    """Output phase noise of each source in rad^2/Hz on GRID, in closed loop."""
+    tuning, quiet = measured["tuning"], measured["quiet"]
+    shaping = highpass(loop, GRID)
+    frequency = GRID
+    df_di = tuning["df_di"]
+
+    # ring stages
+    sensitivity = measured["sensitivity"]
+    stage_frequency, white, flicker = measured["stage"]
+    isf_points = periodic_curve(sensitivity["phases"], sensitivity["isf"], sensitivity["point_phases"])
+    ring_open = ring_phase_noise(isf_points, white, flicker, stage_frequency)
+    spectra = {"ring": on_grid(stage_frequency, ring_open) * shaping}
+
+    # control current, proportional path and DAC, referred to isum
+    duty = measured["pulse"] * FREF
+    idle_frequency, idle = quiet["idle"]
+    pump_frequency, pumping = quiet["pumping"]
+    current = {
+        "control": on_grid(idle_frequency, idle["control"]),
+        "proportional": (1 - duty) * on_grid(idle_frequency, idle["proportional"])
+        + duty * on_grid(pump_frequency, pumping["proportional"]),
+        "dac": on_grid(idle_frequency, idle["integral"]),
+    }
+    for key, density in current.items():
+        spectra[key] = df_di ** 2 * density / frequency ** 2 * shaping
+
+    # sigma-delta quantisation of the integral path
+    spectra["sigma_delta"] = sigma_delta_phase_noise(tuning["kdac"], frequency) * shaping
+    return spectra
+
+
+def combine(spectra, cycle_errors, carrier=TARGET):
+    """Jitter in ps by source, total and the detector's rms edge error."""
+    ps = {key: jitter(GRID, value, carrier) * 1e12 for key, value in spectra.items()}
+    cycle_frequency, cycle_density = edge_spectrum(cycle_errors)
+    limit_ps = math.sqrt(band_power(cycle_frequency, cycle_density, BAND_LOW, BAND_HIGH)) * 1e12
+    ps["limit_cycle"] = limit_ps
+
+    # the noiseless run already holds the sigma-delta pattern, so the larger stands for both
+    by_source = {
+        "ring": ps["ring"],
+        "control": ps["control"],
+        "proportional": ps["proportional"],
+        "integral": math.hypot(ps["dac"], max(ps["sigma_delta"], limit_ps)),
+    }
+    total = math.sqrt(sum(value ** 2 for value in by_source.values()))
+
+    random = sum(np.trapezoid(spectra[key], GRID) for key in ("ring", "control", "proportional", "dac"))
+    pattern = max(float(np.var(cycle_errors)),
+                  float(np.trapezoid(spectra["sigma_delta"], GRID)) / (2 * math.pi * carrier) ** 2)
+    sigma = math.sqrt(random / (2 * math.pi * carrier) ** 2 + pattern)
+    return {"total_ps": total, "sigma_ps": sigma * 1e12, "by_source": by_source, "parts_ps": ps}
+
+
+def estimate(env, loop, workdir, iterations=8):
+    """Random jitter at 800 MHz from 10 kHz to 25 MHz at one corner.
+
+    env holds header, netlist, vdd and corner; loop is a model.loop.Loop,
+    or None for a loop built from the gains measured here. Returns total_ps,
+    sigma_ps, by_source (ring, control, proportional, integral in ps rms),
+    parts_ps, spectra (offset grid and rad^2/Hz by source), the loop used
+    and the measured figures. It is an estimate from simulated sensitivities
+    and device noise, since ngspice has no periodic noise analysis.
+    """
+    started = time.time()
+    measured = measure_corner(env, workdir)
+    given = loop is not None
+    if loop is None:
+        loop = development_loop(measured["tuning"], measured["quiet"])
+    cycle_errors = limit_cycle(loop)
+
+    # sigma sets the bang-bang gain, which shapes the noise that sets sigma
+    result = None
+    for _ in range(iterations):
+        result = combine(source_spectra(measured, loop), cycle_errors)
+        sigma = result["sigma_ps"] * 1e-12
+        converged = abs(sigma - loop.sigma) < 0.01 * sigma
+        loop = replace(loop, sigma=sigma)
+        if converged:
+            break
+    spectra = source_spectra(measured, loop)
+    result = combine(spectra, cycle_errors)
+
+    sensitivity = measured["sensitivity"]
+    isf_rms, isf_dc = isf_moments(sensitivity["phases"], sensitivity["isf"])
+    result.update({
+        "corner": env.get("corner", "?"),
+        "loop": "given" if given else "development",
+        "loop_sigma_ps": loop.sigma * 1e12,
+        "kp_hz_per_v": measured["tuning"]["kp"],
+        "kdac_hz": measured["tuning"]["kdac"],
+        "df_di_hz_per_a": measured["tuning"]["df_di"],
+        "band": measured["tuning"]["band"],
+        "code": measured["tuning"]["code"],
+        "ring_hz": 1 / sensitivity["period"],
+        "isf_rms_rad_per_fc": isf_rms * 1e-15,
+        "isf_dc_rad_per_fc": isf_dc * 1e-15,
+        "isf_fit_residual_ps": sensitivity["residual"] * 1e12,
+        "pump_pulse_ps": measured["pulse"] * 1e12,
+        "filter_r_ohm": measured["quiet"]["r"],
+        "filter_c_f": measured["quiet"]["c"],
+        "spectra": {"offset_hz": GRID.tolist(), **{key: value.tolist() for key, value in spectra.items()}},
+        "wall_s": time.time() - started,
+    })
+    return result
+
+
+def save(result, path):
+    Path(path).write_text(json.dumps(result, indent=1))
+
+
+def load(path):
+    try:
+        result = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"{path}: {error}") from error
+    if "spectra" not in result or "offset_hz" not in result["spectra"]:
+        raise NoiseError(f"{path}: no spectra")
+    return result
+
+
+def report(result):
+    """Figure lines of one estimate, name = number."""
+    figures = [("jitter_ps", result["total_ps"])]
+    figures += [(f"jitter_{key}_ps", value) for key, value in result["by_source"].items()]
+    figures += [(f"jitter_{key}_part_ps", result["parts_ps"][key])
+                for key in ("dac", "sigma_delta", "limit_cycle")]
+    figures += [("sigma_ps", result["sigma_ps"]),
+                ("isf_rms_rad_per_fc", result["isf_rms_rad_per_fc"]),
+                ("isf_dc_rad_per_fc", result["isf_dc_rad_per_fc"]),
+                ("isf_fit_residual_ps", result["isf_fit_residual_ps"]),
+                ("ring_mhz", result["ring_hz"] / 1e6),
+                ("kp_mhz_per_v", result["kp_hz_per_v"] / 1e6),
+                ("kdac_khz_per_code", result["kdac_hz"] / 1e3),
+                ("pump_pulse_ps", result["pump_pulse_ps"]),
+                ("noise_wall_s", result["wall_s"])]
+    return [f"{name} = {value:.6g}" for name, value in figures]

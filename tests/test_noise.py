@@ -1,0 +1,216 @@
+# ============================================================================
+# test_noise.py   tests of the jitter estimate's measurements
+# ============================================================================
+
+import math
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import noise
+from model.loop import Loop
+from model.noise import NoiseError
+
+CASES = Path(__file__).resolve().parent / "cases" / "noise"
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude, offset", [(3.0, 0.5), (0.5, 3.0), (2.0, -1.0)])
+def test_isf_moments_of_a_sinusoid(amplitude, offset):
+    phases = (np.arange(32) / 32 + 0.3 * np.sin(np.arange(32)) / 32) % 1.0
+    isf = offset + amplitude * np.cos(2 * math.pi * phases + 0.7)
+    rms, dc = noise.isf_moments(phases[::-1], isf[::-1])
+    assert dc == pytest.approx(offset, abs=0.01 * amplitude)
+    assert rms == pytest.approx(math.sqrt(offset ** 2 + amplitude ** 2 / 2), rel=0.005)
+
+
+def test_isf_moments_need_the_whole_cycle():
+    with pytest.raises(NoiseError):
+        noise.isf_moments(np.array([0.1, 0.15, 0.2, 0.25]), np.ones(4))
+
+
+def synthetic_edges(period, shifts, kick_times, count):
+    edges = 0.3e-9 + period * np.arange(count)
+    for shift, at in zip(shifts, kick_times):
+        edges[edges > at] += shift
+    return edges
+
+
+def test_kick_shifts_recover_each_kick():
+    period = 1.25e-9
+    kick_times = period * (4 * np.arange(8) + 2.4)
+    shifts = np.array([2, -1, 0.5, 3, -4, 1.5, 0.2, -0.7]) * 1e-12
+    edges = synthetic_edges(period, shifts, kick_times, 40)
+    found, residual = noise.kick_shifts(edges, kick_times, period * 1.0002)
+    assert found == pytest.approx(shifts, abs=0.05e-12)
+    assert residual < 0.05e-12
+
+
+def test_kick_shifts_fail_on_a_missing_edge():
+    period = 1.25e-9
+    kick_times = period * (4 * np.arange(4) + 2.4)
+    edges = np.delete(synthetic_edges(period, np.zeros(4), kick_times, 24), 10)
+    with pytest.raises(NoiseError):
+        noise.kick_shifts(edges, kick_times, period)
+
+
+def test_kick_phases_follow_the_last_rising_edge():
+    rising = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
+    phases = noise.kick_phases(np.array([1.25e-9, 2.9e-9]), rising, 1e-9)
+    assert phases == pytest.approx([0.25, 0.9])
+    with pytest.raises(NoiseError):
+        noise.kick_phases(np.array([-0.1e-9]), rising, 1e-9)
+
+
+def test_ring_noise_folds_white_by_rms_and_flicker_by_dc():
+    frequency = np.array([1e4, 1e6])
+    phases = np.arange(16) / 16
+    white = np.full(16, 2e-23)
+    flicker = np.zeros((16, 2)) + np.array([1e-20, 1e-22])
+    sinusoid = 5e12 * np.cos(2 * math.pi * phases)
+    constant = np.full(16, 5e12)
+
+    # a zero-mean ISF folds no flicker
+    result = noise.ring_phase_noise(sinusoid, white, flicker, frequency)
+    expected = noise.STAGES * (5e12 ** 2 / 2) * 2e-23 / (2 * math.pi * frequency) ** 2
+    assert result == pytest.approx(expected, rel=1e-9)
+
+    result = noise.ring_phase_noise(constant, white, flicker, frequency)
+    expected = noise.STAGES * 5e12 ** 2 * (2e-23 + flicker[0]) / (2 * math.pi * frequency) ** 2
+    assert result == pytest.approx(expected, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Integration and shaping
+# ----------------------------------------------------------------------------
+
+def test_white_phase_noise_integrates_to_its_jitter():
+    frequency = np.geomspace(1e3, 30e6, 50)
+    level = 1e-12
+    expected = math.sqrt(level * (25e6 - 10e3)) / (2 * math.pi * 800e6)
+    assert noise.jitter(frequency, np.full(50, level)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_falling_phase_noise_integrates_to_its_jitter():
+    frequency = np.geomspace(1e3, 30e6, 200)
+    scale = 1e2
+    expected = math.sqrt(scale * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * 800e6)
+    assert noise.jitter(frequency, scale / frequency ** 2) == pytest.approx(expected, rel=2e-3)
+
+
+def test_jitter_refuses_a_short_or_negative_spectrum():
+    with pytest.raises(NoiseError):
+        noise.jitter(np.geomspace(20e3, 30e6, 10), np.ones(10))
+    with pytest.raises(NoiseError):
+        noise.jitter(np.geomspace(1e3, 30e6, 10), -np.ones(10))
+
+
+def test_highpass_of_a_first_order_loop():
+    loop = replace(Loop(), c=0.0, step=0, kp=100e6)
+    crossover = loop.icp * loop.r * loop.gain / loop.ratio / (2 * math.pi)
+    frequency = crossover * np.array([0.1, 1.0, 10.0])
+    expected = frequency ** 2 / (frequency ** 2 + crossover ** 2)
+    assert noise.highpass(loop, frequency) == pytest.approx(expected, rel=1e-9)
+
+
+def test_sigma_delta_at_low_offset():
+    kdac, fref = 150e3, 50e6
+    low = noise.sigma_delta_phase_noise(kdac, np.array([1e3]), fref)[0]
+    assert low == pytest.approx(kdac ** 2 * 2 / (12 * fref) * (2 * math.pi / fref) ** 2, rel=1e-3)
+
+
+def test_edge_spectrum_holds_a_tone_power():
+    count, fref = 4096, 50e6
+    tone = 2e-12 * np.sin(2 * math.pi * 64 / count * np.arange(count)) + 7e-12
+    frequency, density = noise.edge_spectrum(tone, fref)
+    inside = noise.band_power(frequency, density, 10e3, 25e6)
+    assert inside == pytest.approx((2e-12) ** 2 / 2, rel=1e-6)
+    assert noise.band_power(frequency, density, 1e6, 25e6) < 1e-30
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+def test_device_noise_adds_in_power_by_group():
+    devices = noise.read_raw(CASES / "devices.raw", noise.INTEGRATED)
+    groups = noise.device_groups(devices)
+    assert groups["control"] == pytest.approx(9e-18)
+    assert groups["proportional"] == pytest.approx(2.4e-9 ** 2 + 3.2e-9 ** 2)
+    white, flicker = noise.flicker_share(devices)
+    assert flicker == pytest.approx(2.9e-9 ** 2)
+    assert white == pytest.approx(25e-18 - 2.9e-9 ** 2)
+
+
+def test_spectrum_file_reads():
+    spectrum = noise.read_raw(CASES / "spectrum.raw", noise.SPECTRUM)
+    assert spectrum["frequency"] == pytest.approx([1e3, 1e4, 1e5])
+    assert spectrum["onoise_spectrum"] == pytest.approx([4e-11, 2e-11, 1e-11])
+
+
+def garbled(tmp_path, name, old, new):
+    text = (CASES / name).read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_missing_noise_output_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.read_raw(tmp_path / "absent.raw")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("\t1.000000000000000e-11\n", "\n"),                     # truncated
+    ("2.000000000000000e-11", "nan"),                         # not finite
+    ("2.000000000000000e-11", "2.0e-11x"),                    # unparsed number
+    ("Values:", "Vals:"),                                     # no values section
+    ("No. Points: 3", "No. Points: 4"),                       # wrong count
+])
+def test_garbled_spectrum_fails(tmp_path, old, new):
+    with pytest.raises(NoiseError):
+        noise.read_raw(garbled(tmp_path, "spectrum.raw", old, new))
+
+
+def test_wrong_plot_fails():
+    with pytest.raises(NoiseError):
+        noise.read_raw(CASES / "spectrum.raw", noise.INTEGRATED)
+
+
+def test_devices_that_miss_the_total_fail(tmp_path):
+    path = garbled(tmp_path, "devices.raw", " 0\t5.000000000000000e-09", " 0\t7.000000000000000e-09")
+    with pytest.raises(NoiseError):
+        noise.device_groups(noise.read_raw(path))
+
+
+def test_device_outside_the_groups_fails(tmp_path):
+    path = garbled(tmp_path, "devices.raw", "m.xgm.xm3", "m.xretimer.xm3")
+    with pytest.raises(NoiseError):
+        noise.device_groups(noise.read_raw(path))
+
+
+def test_echo_lines_fail_when_missing_or_unparsed():
+    assert noise.echo_lines("gain 1.5 -2\n", "gain", 2).tolist() == [[1.5, -2.0]]
+    with pytest.raises(NoiseError):
+        noise.echo_lines("nothing here\n", "gain", 2)
+    with pytest.raises(NoiseError):
+        noise.echo_lines("gain 1.5 oops\n", "gain", 2)
+    with pytest.raises(NoiseError):
+        noise.echo_lines("gain 1.5\n", "gain", 2)
+
+
+def test_saved_result_without_spectra_fails(tmp_path):
+    path = tmp_path / "estimate.json"
+    path.write_text('{"total_ps": 9.0}')
+    with pytest.raises(NoiseError):
+        noise.load(path)
+    shutil.copy(CASES / "spectrum.raw", tmp_path / "not_json.json")
+    with pytest.raises(NoiseError):
+        noise.load(tmp_path / "not_json.json")
