@@ -396,7 +396,8 @@ def impulse_sensitivity(env, workdir, bias, tuning):
     if quiet.size < 3:
         raise NoiseError("no quiet ring cycle before the first kick")
     period = float(np.mean(np.diff(quiet)))
-    shifts, residual = kick_shifts(rising, kick_times, period)
+    # an edge during a kick's rise already feels it, so edges are split at the kick's start
+    shifts, residual = kick_shifts(rising, kick_times - KICK_WIDTH / 2, period)
     phases = kick_phases(kick_times, rising, period)
 
     # phase advance per unit charge
