@@ -434,7 +434,11 @@ def stage_spectra(env, workdir, bias, tuning, sensitivity):
 
 
 def pump_duty(env, workdir, bias):
-    run_deck(workdir, "pump_pulse", decks.pump_pulse(env, workdir, bias["icp_ref"], bias["vcm"]))
+    """Mean UP and DN pulse width with aligned edges, and the pump currents."""
+    text = run_deck(workdir, "pump_pulse", decks.pump_pulse(env, workdir, bias["icp_ref"], bias["vcm"]))
+    currents = echo_lines(text, "pump", 1)[:, 0]
+    if currents.size != 2 or not np.all(currents > 0):
+        raise NoiseError(f"pump currents {currents} are not both positive")
     data = np.loadtxt(Path(workdir) / "pulse.txt", ndmin=2)
     if data.shape[1] != 4:
         raise NoiseError("pulse.txt is not the expected record")
@@ -446,7 +450,7 @@ def pump_duty(env, workdir, bias):
         if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
             raise NoiseError("the pump pulse is not one clean pulse")
         widths.append(fall[0] - rise[0])
-    return float(np.mean(widths)), widths
+    return float(np.mean(widths)), widths, currents
 
 
 def quiet_spectra(env, workdir, tuning):
@@ -473,12 +477,15 @@ def limit_cycle(loop):
 # Estimate
 # ----------------------------------------------------------------------------
 
-def development_loop(tuning, quiet):
-    """Loop with the gains measured here, until the fitted one is given.
+def development_loop(measured):
+    """Loop with the gains measured here, for use until a fitted one is given.
 
-    kp, kdac, R and C are measured at the corner; Icp keeps model.loop's value.
+    kp, kdac, Icp, R and C are measured at the corner, and every other
+    parameter keeps model.loop's value.
     """
-    return replace(Loop(), ratio=int(round(TARGET / FREF)), kp=tuning["kp"], kdac=tuning["kdac"],
+    quiet = measured["quiet"]
+    return replace(Loop(), ratio=int(round(TARGET / FREF)), kp=measured["tuning"]["kp"],
+                   kdac=measured["tuning"]["kdac"], icp=float(np.mean(measured["pump"])),
                    r=quiet["r"], c=quiet["c"])
 
 
@@ -490,10 +497,10 @@ def measure_corner(env, workdir):
     tuning = tune(env, workdir, bias)
     sensitivity = impulse_sensitivity(env, workdir, bias, tuning)
     stage = stage_spectra(env, workdir, bias, tuning, sensitivity)
-    duty_width, widths = pump_duty(env, workdir, bias)
+    duty_width, widths, currents = pump_duty(env, workdir, bias)
     quiet = quiet_spectra(env, workdir, tuning)
     return {"bias": bias, "tuning": tuning, "sensitivity": sensitivity, "stage": stage,
-            "pulse": duty_width, "pulse_widths": widths, "quiet": quiet}
+            "pulse": duty_width, "pulse_widths": widths, "pump": currents, "quiet": quiet}
 
 
 def source_spectra(measured, loop):
@@ -551,28 +558,43 @@ def combine(spectra, cycle_errors, carrier=TARGET):
     return {"total_ps": total, "sigma_ps": sigma * 1e12, "by_source": by_source, "parts_ps": ps}
 
 
-def estimate(env, loop, workdir, iterations=8):
+def estimate(env, loop, workdir):
     """Random jitter at 800 MHz from 10 kHz to 25 MHz at one corner.
 
-    env holds header, netlist, vdd and corner; loop is a model.loop.Loop,
-    or None for a loop built from the gains measured here. Returns total_ps,
-    sigma_ps, by_source (ring, control, proportional, integral in ps rms),
-    parts_ps, spectra (offset grid and rad^2/Hz by source), the loop used
-    and the measured figures. It is an estimate from simulated sensitivities
-    and device noise, since ngspice has no periodic noise analysis.
+    env holds header, netlist, vdd and corner (the paths signoff gives in
+    SIGNOFF_HEADER and SIGNOFF_NETLIST, whose cells must include bias, pfd,
+    chargepump, gm, ring and idac); loop is a model.loop.Loop at ratio 16,
+    or None for the development loop built from the gains measured here.
+    The decks and raw files go into workdir.
+
+    Returns a dict: total_ps, sigma_ps (rms edge error at the detector),
+    by_source (ring, control, proportional, integral, in ps rms), parts_ps,
+    loop_sigma_ps (the sigma the loop was linearised at), spectra (the
+    offset grid and each source's output phase noise in rad^2/Hz) and the
+    figures measured at the corner. Every figure is an estimate from
+    simulated sensitivities and device noise, since ngspice has no periodic
+    noise analysis.
     """
     started = time.time()
     measured = measure_corner(env, workdir)
+    result = evaluate(measured, loop)
+    result["corner"] = env.get("corner", "?")
+    result["wall_s"] = time.time() - started
+    return result
+
+
+def evaluate(measured, loop, iterations=8):
+    """The estimate from one corner's measurements and a loop.
+
+    The bang-bang gain depends on sigma, which the shaped noise sets, so
+    the loop's sigma is iterated to agreement within 1%.
+    """
     given = loop is not None
     if loop is None:
-        loop = development_loop(measured["tuning"], measured["quiet"])
+        loop = development_loop(measured)
     cycle_errors = limit_cycle(loop)
-
-    # sigma sets the bang-bang gain, which shapes the noise that sets sigma
-    result = None
     for _ in range(iterations):
-        result = combine(source_spectra(measured, loop), cycle_errors)
-        sigma = result["sigma_ps"] * 1e-12
+        sigma = combine(source_spectra(measured, loop), cycle_errors)["sigma_ps"] * 1e-12
         converged = abs(sigma - loop.sigma) < 0.01 * sigma
         loop = replace(loop, sigma=sigma)
         if converged:
@@ -583,23 +605,27 @@ def estimate(env, loop, workdir, iterations=8):
     sensitivity = measured["sensitivity"]
     isf_rms, isf_dc = isf_moments(sensitivity["phases"], sensitivity["isf"])
     result.update({
-        "corner": env.get("corner", "?"),
-        "loop": "given" if given else "development",
-        "loop_sigma_ps": loop.sigma * 1e12,
-        "kp_hz_per_v": measured["tuning"]["kp"],
-        "kdac_hz": measured["tuning"]["kdac"],
-        "df_di_hz_per_a": measured["tuning"]["df_di"],
-        "band": measured["tuning"]["band"],
-        "code": measured["tuning"]["code"],
-        "ring_hz": 1 / sensitivity["period"],
-        "isf_rms_rad_per_fc": isf_rms * 1e-15,
-        "isf_dc_rad_per_fc": isf_dc * 1e-15,
+        "loop":                "given" if given else "development",
+        "loop_sigma_ps":       loop.sigma * 1e12,
+        "loop_icp_a":          loop.icp,
+        "loop_r_ohm":          loop.r,
+        "loop_c_f":            loop.c,
+        "kp_hz_per_v":         measured["tuning"]["kp"],
+        "kdac_hz":             measured["tuning"]["kdac"],
+        "df_di_hz_per_a":      measured["tuning"]["df_di"],
+        "band":                measured["tuning"]["band"],
+        "code":                measured["tuning"]["code"],
+        "ring_hz":             1 / sensitivity["period"],
+        "isf_rms_rad_per_fc":  isf_rms * 1e-15,
+        "isf_dc_rad_per_fc":   isf_dc * 1e-15,
         "isf_fit_residual_ps": sensitivity["residual"] * 1e12,
-        "pump_pulse_ps": measured["pulse"] * 1e12,
-        "filter_r_ohm": measured["quiet"]["r"],
-        "filter_c_f": measured["quiet"]["c"],
-        "spectra": {"offset_hz": GRID.tolist(), **{key: value.tolist() for key, value in spectra.items()}},
-        "wall_s": time.time() - started,
+        "pump_pulse_ps":       measured["pulse"] * 1e12,
+        "pump_up_a":           float(measured["pump"][0]),
+        "pump_dn_a":           float(measured["pump"][1]),
+        "filter_r_ohm":        measured["quiet"]["r"],
+        "filter_c_f":          measured["quiet"]["c"],
+        "spectra":             {"offset_hz": GRID.tolist(),
+                                **{key: value.tolist() for key, value in spectra.items()}},
     })
     return result
 
@@ -632,5 +658,7 @@ def report(result):
                 ("kp_mhz_per_v", result["kp_hz_per_v"] / 1e6),
                 ("kdac_khz_per_code", result["kdac_hz"] / 1e3),
                 ("pump_pulse_ps", result["pump_pulse_ps"]),
+                ("pump_up_ua", result["pump_up_a"] * 1e6),
+                ("pump_dn_ua", result["pump_dn_a"] * 1e6),
                 ("noise_wall_s", result["wall_s"])]
     return [f"{name} = {value:.6g}" for name, value in figures]

@@ -285,7 +285,8 @@ def pump_pulse(env, workdir, icp_ref, vcm, stop=14e-9, edge_at=4e-9):
     """PFD and pump with the reference and divider edges aligned.
 
     The bias lines are held at their operating point, since only the
-    pump's gate load on the PFD matters here.
+    pump's gate load on the PFD matters here. A second pump with its
+    output held at vcm reads the UP and DN currents first.
     """
     vdd = env["vdd"]
     ramp = f"pwl(0 0 {edge_at:.4e} 0 {edge_at + EDGE:.4e} {vdd})"
@@ -299,9 +300,28 @@ vicp icp_ref 0 {icp_ref:.6f}
 vcm vcm 0 {vcm:.6f}
 xpfd ref div en up upb dn dnb vdd vss pfd
 xpump up upb dn dnb icp_ref vcm vp vdd vss chargepump
+
+vprobe_up   probe_up   0 {vdd}
+vprobe_upb  probe_upb  0 0
+vprobe_dn   probe_dn   0 0
+vprobe_dnb  probe_dnb  0 {vdd}
+vprobe_out  probe_vp   vcm 0
+xpump_probe probe_up probe_upb probe_dn probe_dnb icp_ref vcm probe_vp vdd vss chargepump
 .ic v(xpfd.qup)=0 v(xpfd.qdn)=0
 """
-    body = f"""tran 5p {stop:.4e} 0 5p
+    body = f"""op
+let pump_up = i(vprobe_out)
+echo "pump $&pump_up"
+alter vprobe_up dc=0
+alter vprobe_upb dc={vdd}
+alter vprobe_dn dc={vdd}
+alter vprobe_dnb dc=0
+op
+let pump_dn = -i(vprobe_out)
+echo "pump $&pump_dn"
+alter vprobe_dn dc=0
+alter vprobe_dnb dc={vdd}
+tran 5p {stop:.4e} 0 5p
 wrdata pulse.txt v(up) v(dn)
 """
     return deck + control(body)
