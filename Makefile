@@ -10,7 +10,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIG    := signoff/enkfab.toml
 CORNER    ?= tt
 
-.PHONY: all build netlists test loop loop-full bench-% signoff plots clean
+.PHONY: all build netlists test loop loop-full jitter bench-% signoff plots clean
 
 all: build
 
@@ -51,6 +51,12 @@ loop: build
 # every block transistors with the logic, hours a corner, outside CI
 loop-full: build
 	signoff sim benches/long/full_loop.toml full --corner $(CORNER)
+
+# noise estimate at one corner with its own measured loop, outside CI
+jitter: build
+	signoff sim benches/noise/jitter.toml jitter --corner $(CORNER)
+	$(PYTHON) benches/plot_noise.py build/signoff/jitter.sim.jitter/spec/jitter/$(CORNER)/noise_estimate.json \
+		doc/plots/phase_noise.png
 
 bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)

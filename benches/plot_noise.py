@@ -38,7 +38,7 @@ def main(saved, output):
         total += density
         axis.semilogx(offset, 10 * np.log10(density / 2), label=label, linewidth=1.2)
     axis.semilogx(offset, 10 * np.log10(total / 2), color="black", linewidth=1.6,
-                  label=f"sum, {result['total_ps']:.1f} ps rms with the limit cycle")
+                  label=f"sum; total with limit cycle {result['total_ps']:.1f} ps rms")
 
     # integration band
     axis.axvspan(noise.BAND_LOW, noise.BAND_HIGH, color="0.92", zorder=0)
@@ -47,12 +47,12 @@ def main(saved, output):
                   math.ceil(10 * np.log10(total.max() / 2) / 10) * 10 + 5)
     axis.set_xlabel("offset from 800 MHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Phase noise by source at {result['corner']}, estimate from ISF and .noise\n"
-                   f"schematic, {result['loop']} loop, shaded band 10 kHz to 25 MHz", fontsize=9)
+    axis.set_title(f"Phase noise by source at {result['corner']}, an estimate from the ISF and .noise\n"
+                   f"jitter bench, schematic, {result['loop']} loop, 10 kHz to 25 MHz shaded", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
 
 
 if __name__ == "__main__":

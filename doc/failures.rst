@@ -43,6 +43,26 @@ Each entry gives what failed, its cause and the fix.
    now gives, for each divider edge, that edge less the nearest reference
    edge.
 
+2.3 Every frozen point of the ring gave the same noise
+   The sixteen .noise runs of the ring stage, one for each frozen point of
+   the cycle, all returned the first run's spectrum. ``setplot noise1``
+   always selects the first run, and plot numbers are shared by every
+   analysis in a deck. Each run now writes the plot that it leaves current
+   and then steps back one plot for its spectrum, and the reader checks
+   the plot name of every file.
+
+2.4 Integrated device noise added as if it were power
+   ngspice gives each device's integrated output noise as an rms value,
+   and the first reader took the white part of a run as the rms total less
+   the rms flicker. The values are now squared before they are added, and
+   the groups of a run must add up to its total within 1%.
+
+2.5 Impulse sensitivity fit left 0.15 ps of residual
+   The kick placed at the ring node's own crossing starts 5 ps before the
+   edge it was timed against, so the fit counted that edge as unkicked.
+   Edges are now split at the start of each kick, and the residual at tt
+   fell to 0.016 ps.
+
 3. Benches
 ----------
 
@@ -144,6 +164,17 @@ Each entry gives what failed, its cause and the fix.
    run's fitted oscillator is calibrated at cycle 48 of the start wait.
    Speeding up the DAC's start-up from power-up is listed in
    signoff/pending.
+
+4.18 Control-current noise far over its jitter budget
+   The noise estimate gives 26 to 28 ps rms from the control current at
+   800 MHz at every corner, against a budget of 6 ps. Almost all of it
+   comes from the ring's own mirrors, which sit after the filtered bias
+   lines: the band mirror's diode XM1 at 10 uA, whose thermal noise is
+   copied seven times into band 4 (15 ps at tt), the flicker noise of the
+   small summing-node mirrors XM16 and XM17 below about 300 kHz (10 ps
+   each), the bias block's Iunit output device XMOI (9 ps) and the sum mirrors XM11, XM13 and
+   XM18 (6 ps each). The circuit is not changed yet, and the jitter row
+   stays pending with these figures.
 
 5. Loop bench
 -------------
