@@ -214,3 +214,34 @@ def test_saved_result_without_spectra_fails(tmp_path):
     shutil.copy(CASES / "spectrum.raw", tmp_path / "not_json.json")
     with pytest.raises(NoiseError):
         noise.load(tmp_path / "not_json.json")
+
+
+# ----------------------------------------------------------------------------
+# Sources together
+# ----------------------------------------------------------------------------
+
+def flat_spectra(levels):
+    return {key: np.full(noise.GRID.size, level) for key, level in levels.items()}
+
+
+def tone(amplitude, count=8192):
+    return amplitude * np.sin(2 * math.pi * 512 / count * np.arange(count))
+
+
+@pytest.mark.parametrize("sigma_delta, cycle", [(4e-12, 1e-12), (1e-16, 3e-12)])
+def test_combine_adds_sources_in_power(sigma_delta, cycle):
+    levels = {"ring": 1e-12, "control": 4e-12, "proportional": 2.5e-13, "dac": 1e-14,
+              "sigma_delta": sigma_delta}
+    result = noise.combine(flat_spectra(levels), tone(cycle))
+    each = {key: noise.jitter(noise.GRID, np.full(noise.GRID.size, level)) * 1e12
+            for key, level in levels.items()}
+    limit = cycle / math.sqrt(2) * 1e12
+    assert result["parts_ps"]["limit_cycle"] == pytest.approx(limit, rel=1e-6)
+
+    # the larger of the sigma-delta and the noiseless run stands for both
+    integral = math.hypot(each["dac"], max(each["sigma_delta"], limit))
+    assert result["by_source"]["integral"] == pytest.approx(integral, rel=1e-6)
+    assert result["by_source"]["control"] == pytest.approx(each["control"], rel=1e-6)
+    total = math.sqrt(each["ring"] ** 2 + each["control"] ** 2 + each["proportional"] ** 2 + integral ** 2)
+    assert result["total_ps"] == pytest.approx(total, rel=1e-6)
+    assert result["sigma_ps"] > total
