@@ -4,7 +4,6 @@
 
 import json
 import math
-import os
 import re
 import subprocess
 import time
@@ -98,6 +97,17 @@ def read_raw(path, plot=None):
     if not np.all(np.isfinite(table)):
         raise NoiseError(f"{path}: non-finite value")
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def read_columns(path, count):
+    """A wrdata file of count columns with finite values."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != count or not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: expected {count} finite columns, found {data.shape}")
+    return data
 
 
 def echo_lines(text, tag, fields):
@@ -348,7 +358,8 @@ def tune(env, workdir, bias):
     mid = bias["dac_offset"] + 512 * bias["dac_lsb"]
     full = bias["dac_offset"] + 1023 * bias["dac_lsb"]
     ends = [(0, mid, 0.0), (7, mid, 0.0)]
-    low, high = frequencies(run_deck(workdir, "sweep_bands", decks.ring_sweep(env, workdir, iunit, vcm, ends, stop=50e-9)), 2)
+    deck = decks.ring_sweep(env, workdir, iunit, vcm, ends, stop=50e-9)
+    low, high = frequencies(run_deck(workdir, "sweep_bands", deck), 2)
 
     # period as a / I + b through both bands
     current = np.array([3 * iunit + mid, 10 * iunit + mid])
@@ -361,7 +372,8 @@ def tune(env, workdir, bias):
     delta = 0.05 * iunit
     settings = [(band, idac - delta, 0.0), (band, idac, 0.0), (band, idac + delta, 0.0),
                 (band, idac, -PROBE), (band, idac, PROBE)]
-    found = frequencies(run_deck(workdir, "sweep_codes", decks.ring_sweep(env, workdir, iunit, vcm, settings)), 5)
+    deck = decks.ring_sweep(env, workdir, iunit, vcm, settings)
+    found = frequencies(run_deck(workdir, "sweep_codes", deck), 5)
     slope = (found[2] - found[0]) / (2 * delta)
     if not slope > 0:
         raise NoiseError("ring frequency does not rise with the DAC current")
@@ -384,9 +396,7 @@ def impulse_sensitivity(env, workdir, bias, tuning):
     stop = kick_times[-1] + (KICK_CYCLES + 1) * period
     run_deck(workdir, "isf", decks.ring_kicks(env, workdir, tuning["band"], bias["iunit"], tuning["idac"],
                                               bias["vcm"], kicks, stop, step))
-    data = np.loadtxt(Path(workdir) / "kicks.txt", ndmin=2)
-    if data.shape[1] != 10 or data.shape[0] < STEPS:
-        raise NoiseError("kicks.txt is not the expected record")
+    data = read_columns(Path(workdir) / "kicks.txt", 10)
     t = data[:, 0]
     nodes = data[:, [1, 3, 5]]
     half = env["vdd"] / 2
@@ -396,7 +406,7 @@ def impulse_sensitivity(env, workdir, bias, tuning):
     if quiet.size < 3:
         raise NoiseError("no quiet ring cycle before the first kick")
     period = float(np.mean(np.diff(quiet)))
-    # an edge during a kick's rise already feels it, so edges are split at the kick's start
+    # Edges are split at each kick's start, because an edge during its rise already feels it.
     shifts, residual = kick_shifts(rising, kick_times - KICK_WIDTH / 2, period)
     phases = kick_phases(kick_times, rising, period)
 
@@ -439,9 +449,7 @@ def pump_duty(env, workdir, bias):
     currents = echo_lines(text, "pump", 1)[:, 0]
     if currents.size != 2 or not np.all(currents > 0):
         raise NoiseError(f"pump currents {currents} are not both positive")
-    data = np.loadtxt(Path(workdir) / "pulse.txt", ndmin=2)
-    if data.shape[1] != 4:
-        raise NoiseError("pulse.txt is not the expected record")
+    data = read_columns(Path(workdir) / "pulse.txt", 4)
     half = env["vdd"] / 2
     widths = []
     for column in (1, 3):
@@ -459,7 +467,7 @@ def quiet_spectra(env, workdir, tuning):
     gains = echo_lines(text, "gain", 2)[0]
     if gains[0] <= 0 or gains[1] >= 0:
         raise NoiseError(f"starving gate gains {gains} have the wrong sign")
-    filter_data = np.loadtxt(Path(workdir) / "filter_impedance.txt", ndmin=2)
+    filter_data = read_columns(Path(workdir) / "filter_impedance.txt", 4)
     impedance = np.hypot(filter_data[:, 1], filter_data[:, 3])
     resistance = float(impedance[0])
     corner = np.interp(resistance / math.sqrt(2), impedance[::-1], filter_data[::-1, 0])

@@ -245,3 +245,12 @@ def test_combine_adds_sources_in_power(sigma_delta, cycle):
     total = math.sqrt(each["ring"] ** 2 + each["control"] ** 2 + each["proportional"] ** 2 + integral ** 2)
     assert result["total_ps"] == pytest.approx(total, rel=1e-6)
     assert result["sigma_ps"] > total
+
+
+def test_missing_or_short_waveform_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.read_columns(tmp_path / "absent.txt", 4)
+    path = tmp_path / "short.txt"
+    path.write_text("0 1 0 2\n1e-9 1.5 1e-9\n")
+    with pytest.raises(NoiseError):
+        noise.read_columns(path, 4)
