@@ -259,30 +259,43 @@ def band_power(frequency, density, low, high):
 COMPONENT = re.compile(r"(\.(1overf|id|ig[bds]|rb[dp][bds]|r[dsg])|_(1overf|thermal))$")
 
 
-def device_groups(devices):
-    """Integrated output noise power of one .noise run by group of devices.
+def device_powers(devices):
+    """Integrated output noise power of one .noise run by device instance.
 
-    Devices outside GROUPS may carry no more than a millionth of the total,
-    and the groups must add up to the total.
+    Instances are named by their first two levels (xring.xm1). Returns the
+    run's total and the instances, which must add up to it within 1%.
     """
     total = devices.get("onoise_total")
     if total is None:
         raise NoiseError("onoise_total is missing")
     total = float(total[0]) ** 2
-    groups, stray = {}, 0.0
+    powers = {}
     for name, value in devices.items():
-        match = re.match(r"onoise_total[._][a-z]+\.(x\w+)\.", name)
+        match = re.match(r"onoise_total[._][a-z]+\.(x\w+)\.(\w+)", name)
         if not match or COMPONENT.search(name):
             continue
-        key = GROUPS.get(match.group(1))
+        key = f"{match.group(1)}.{match.group(2)}"
+        powers[key] = powers.get(key, 0.0) + float(value[0]) ** 2
+    if not total > 0 or abs(sum(powers.values()) - total) > 0.01 * total:
+        raise NoiseError(f"device noise adds to {sum(powers.values()):.4g}, not the total {total:.4g}")
+    return total, powers
+
+
+def device_groups(devices):
+    """Integrated output noise power of one .noise run by group of devices.
+
+    Devices outside GROUPS may carry no more than a millionth of the total.
+    """
+    total, powers = device_powers(devices)
+    groups, stray = {}, 0.0
+    for name, power in powers.items():
+        key = GROUPS.get(name.split(".")[0])
         if key is None:
-            stray += float(value[0]) ** 2
+            stray += power
         else:
-            groups[key] = groups.get(key, 0.0) + float(value[0]) ** 2
-    if not total > 0 or stray > 1e-6 * total:
+            groups[key] = groups.get(key, 0.0) + power
+    if stray > 1e-6 * total:
         raise NoiseError(f"noise total {total:.3g} with {stray:.3g} outside the groups")
-    if abs(sum(groups.values()) - total) > 0.01 * total:
-        raise NoiseError(f"device noise adds to {sum(groups.values()):.4g}, not the total {total:.4g}")
     return groups
 
 
@@ -305,26 +318,33 @@ def grouped_spectra(workdir, state):
 
     Each group's share of a sub-band is placed at its centre and
     interpolated in log frequency, so the shares add to one everywhere.
+    The instances' shares are kept for the breakdown by device.
     """
-    frequency, total, centres, shares = [], [], [], []
+    frequency, total, centres, shares, instances = [], [], [], [], []
     for index in range(len(SUB_BANDS) - 1):
         spectrum = read_raw(Path(workdir) / f"noise_{state}_{index}_spectrum.raw", SPECTRUM)
-        groups = device_groups(read_raw(Path(workdir) / f"noise_{state}_{index}_devices.raw", INTEGRATED))
-        whole = sum(groups.values())
+        devices = read_raw(Path(workdir) / f"noise_{state}_{index}_devices.raw", INTEGRATED)
+        groups = device_groups(devices)
+        whole, powers = device_powers(devices)
         frequency.append(spectrum["frequency"])
         total.append(spectrum["onoise_spectrum"] ** 2)
         centres.append(math.sqrt(SUB_BANDS[index] * SUB_BANDS[index + 1]))
         shares.append({key: value / whole for key, value in groups.items()})
+        instances.append({key: value / whole for key, value in powers.items()})
     frequency = np.concatenate(frequency)
     total = np.concatenate(total)
     order = np.argsort(frequency, kind="stable")
     keep = np.concatenate([[True], np.diff(frequency[order]) > 0])
     frequency, total = frequency[order][keep], total[order][keep]
-    spectra = {}
-    for key in sorted(set(GROUPS.values())):
-        share = [part.get(key, 0.0) for part in shares]
-        spectra[key] = total * np.interp(np.log(frequency), np.log(centres), share)
-    return frequency, spectra
+
+    def share_of(parts, key):
+        return np.interp(np.log(frequency), np.log(centres), [part.get(key, 0.0) for part in parts])
+
+    spectra = {key: total * share_of(shares, key) for key in sorted(set(GROUPS.values()))}
+    names = sorted(set().union(*instances))
+    by_device = {name: total * share_of(instances, name) for name in names
+                 if GROUPS.get(name.split(".")[0]) is not None}
+    return frequency, spectra, by_device
 
 
 # ----------------------------------------------------------------------------
@@ -527,8 +547,8 @@ def source_spectra(measured, loop):
 
     # control current, proportional path and DAC, referred to isum
     duty = measured["pulse"] * FREF
-    idle_frequency, idle = quiet["idle"]
-    pump_frequency, pumping = quiet["pumping"]
+    idle_frequency, idle, _ = quiet["idle"]
+    pump_frequency, pumping, _ = quiet["pumping"]
     current = {
         "control": on_grid(idle_frequency, idle["control"]),
         "proportional": (1 - duty) * on_grid(idle_frequency, idle["proportional"])
@@ -541,6 +561,18 @@ def source_spectra(measured, loop):
     # sigma-delta quantisation of the integral path
     spectra["sigma_delta"] = sigma_delta_phase_noise(tuning["kdac"], frequency) * shaping
     return spectra
+
+
+def device_jitter(measured, loop, count=8):
+    """Largest contributions by device instance to the current-referred sources, in ps.
+
+    The breakdown is of the idle loop, without the pump's pulses.
+    """
+    frequency, _, by_device = measured["quiet"]["idle"]
+    shaping = highpass(loop, GRID) * measured["tuning"]["df_di"] ** 2 / GRID ** 2
+    figures = {name: jitter(GRID, on_grid(frequency, density) * shaping) * 1e12
+               for name, density in by_device.items()}
+    return dict(sorted(figures.items(), key=lambda item: -item[1])[:count])
 
 
 def combine(spectra, cycle_errors, carrier=TARGET):
@@ -609,6 +641,7 @@ def evaluate(measured, loop, iterations=8):
             break
     spectra = source_spectra(measured, loop)
     result = combine(spectra, cycle_errors)
+    result["devices_ps"] = device_jitter(measured, loop)
 
     sensitivity = measured["sensitivity"]
     isf_rms, isf_dc = isf_moments(sensitivity["phases"], sensitivity["isf"])

@@ -148,6 +148,12 @@ def test_device_noise_adds_in_power_by_group():
     assert white == pytest.approx(25e-18 - 2.9e-9 ** 2)
 
 
+def test_device_noise_by_instance():
+    total, powers = noise.device_powers(noise.read_raw(CASES / "devices.raw"))
+    assert total == pytest.approx(25e-18)
+    assert powers == pytest.approx({"xbias.xm1": 9e-18, "xgm.xm3": 2.4e-9 ** 2, "xpump.xrfilter": 3.2e-9 ** 2})
+
+
 def test_spectrum_file_reads():
     spectrum = noise.read_raw(CASES / "spectrum.raw", noise.SPECTRUM)
     assert spectrum["frequency"] == pytest.approx([1e3, 1e4, 1e5])

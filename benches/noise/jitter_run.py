@@ -36,7 +36,9 @@ def main():
     noise.save(result, workdir / "noise_estimate.json")
 
     print(f"estimate from the ring's impulse sensitivity and .noise of the blocks, {result['loop']} loop, "
-          f"{env['corner']}", file=sys.stderr)
+          f"{env['corner']}; largest devices of the current-referred sources:", file=sys.stderr)
+    for name, value in result["devices_ps"].items():
+        print(f"  {name:16s} {value:6.2f} ps", file=sys.stderr)
     for line in noise.report(result):
         print(line, flush=True)
     return 0
