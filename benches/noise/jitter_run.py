@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import noise  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
 
 
 def main():
@@ -30,7 +31,7 @@ def main():
     # from the gains it measures, so its figures are design figures.
     try:
         result = noise.estimate(env, None, workdir)
-    except (noise.NoiseError, OSError) as error:
+    except (MeasureError, OSError, ValueError) as error:
         print(f"jitter_run: {error}", file=sys.stderr)
         return 1
     noise.save(result, workdir / "noise_estimate.json")
