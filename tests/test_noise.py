@@ -260,3 +260,39 @@ def test_missing_or_short_waveform_fails(tmp_path):
     path.write_text("0 1 0 2\n1e-9 1.5 1e-9\n")
     with pytest.raises(NoiseError):
         noise.read_columns(path, 4)
+
+
+# ----------------------------------------------------------------------------
+# Sub-band runs
+# ----------------------------------------------------------------------------
+
+def raw_text(plot, names, rows):
+    lines = ["Title: * written by the test", f"Plotname: {plot}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_grouped_spectra_split_each_sub_band(tmp_path):
+    names = ["onoise_total", "onoise_total.m.xring.xm1.msky130_fd_pr__nfet_01v8_lvt",
+             "onoise_total.m.xgm.xm3.msky130_fd_pr__pfet_01v8_lvt"]
+    edges = noise.SUB_BANDS
+    for index in range(edges.size - 1):
+        control = 0.9 if index < 5 else 0.2
+        power = 1e-16
+        rows = [[math.sqrt(power), math.sqrt(control * power), math.sqrt((1 - control) * power)]]
+        (tmp_path / f"noise_idle_{index}_devices.raw").write_text(raw_text(noise.INTEGRATED, names, rows))
+        points = [[f, 3e-9] for f in np.geomspace(edges[index], edges[index + 1], 3)]
+        (tmp_path / f"noise_idle_{index}_spectrum.raw").write_text(
+            raw_text(noise.SPECTRUM, ["frequency", "onoise_spectrum"], points))
+    frequency, spectra, by_device = noise.grouped_spectra(tmp_path, "idle")
+    assert np.all(np.diff(frequency) > 0)
+    whole = spectra["control"] + spectra["proportional"] + spectra["integral"]
+    assert whole == pytest.approx(np.full(frequency.size, 9e-18))
+    assert spectra["control"][0] == pytest.approx(0.9 * 9e-18)
+    assert spectra["control"][-1] == pytest.approx(0.2 * 9e-18)
+    assert by_device["xgm.xm3"][-1] == pytest.approx(0.8 * 9e-18)
