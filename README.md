@@ -40,7 +40,7 @@ The ring figures were made with bench stand-ins for the bias and DAC currents, a
 
 The loop bench has two runs, because the whole transistor loop with the logic takes hours in ngspice. The settling run keeps every block as transistors except the ring and the divider, which are one phase-domain model fitted at the corner from the assembled top's open-loop points, and it runs the logic in d_cosim through start, tracking and a 1 ns reference step. The lock run has every block as transistors, without the logic, from the interpolated preset code with the reference placed 80 ps ahead of the divider, and shows fourteen reference cycles with the right count and a correction of the right sign. The lock row takes its figure from this run, the only one with every block as transistors. Before both runs the assembled top is run open loop at six codes to interpolate the preset. `make loop-full` runs the whole transistor loop with the logic and is not part of CI, since it takes hours a corner.
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `model/noise.py` takes the ring's impulse sensitivity from 32 charge kicks of 1 fC in one transient at 800 MHz, and each stage's noise current from .noise at 16 frozen points of the cycle. The control current, the proportional path and the DAC come from .noise of the loop without its clocks, referred to the ring's summing node and turned into frequency noise by the ring's measured gain. The sigma-delta and the bang-bang limit cycle come from the sampled model. Each source is shaped by the closed loop and integrated from 10 kHz to 25 MHz. `make jitter` runs the estimate at one corner in about a minute, with a loop built from the gains that it measures itself (Kp, DAC step, Icp, R and C), and writes `doc/plots/phase_noise.png`. The model bench is to call the same estimate with its fitted loop. The table below gives the estimate by source, in ps rms, from the jitter bench with that development loop.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `model/noise.py` takes the ring's impulse sensitivity from 32 charge kicks of 1 fC in one transient at 800 MHz, and each stage's noise current from .noise at 16 frozen points of the cycle. The control current, the proportional path and the DAC come from .noise of the loop without its clocks, referred to the ring's summing node and turned into frequency noise by the ring's measured gain. The sigma-delta and the bang-bang limit cycle come from the sampled model. Each source is shaped by the closed loop and integrated from 10 kHz to 25 MHz. The ring runs take the bias and DAC as their measured currents, the three stages are taken as equal, and the NMOS and PMOS starving gates are weighted equally. The reference, divider and PFD add no noise in the estimate. `make jitter` runs the estimate at one corner in about a minute, with a loop built from the gains that it measures itself (Kp, DAC step, Icp, R and C), and writes `doc/plots/phase_noise.png`. The model bench is to call the same estimate with its fitted loop. The table below gives the estimate by source, in ps rms, from the jitter bench with that development loop.
 
 | Source | Budget | tt | ss | ff |
 |---|---|---|---|---|
