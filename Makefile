@@ -68,6 +68,7 @@ signoff: build
 plots:
 	$(PYTHON) benches/plot_ring.py build/signoff/enkfab/spec/ring doc/plots/ring_tuning.png
 	$(PYTHON) benches/plot_lock.py build/signoff/enkfab/spec/loop/tt doc/plots/lock_transient.png
+	$(PYTHON) benches/plot_noise.py build/signoff/enkfab/spec/model/tt/noise_estimate.json doc/plots/phase_noise.png
 
 clean:
 	rm -rf build

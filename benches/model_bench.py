@@ -2,7 +2,6 @@
 # model_bench.py   block figures, fitted loop, bandwidth and peaking
 # ============================================================================
 
-import importlib.util
 import sys
 import time
 from pathlib import Path
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks as block_runs  # noqa: E402
+from model import cold_start, noise  # noqa: E402
 from model.loop import bandwidth_peaking, crossover, integral_zero, limit_cycle  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -29,27 +29,18 @@ def log(message):
 # Edge error sigma
 # ----------------------------------------------------------------------------
 
-def noise_module():
-    if importlib.util.find_spec("model.noise") is None:
-        return None
-    from model import noise
-    return noise
+def estimate(measured, params):
+    """Noise estimate for one loop, and the rms edge error at the detector.
 
-
-def sigma(blocks, params):
-    """Rms edge error at which the bang-bang gain is linearised, and whether it is signed.
-
-    model.noise.estimate(blocks, params) gives it in seconds. Without that
-    module the noiseless model's own limit cycle stands in. That is only a
-    floor, so its figures are printed as design figures.
+    The bang-bang gain is linearised at that edge error, which the shaped
+    noise itself sets, so noise.evaluate iterates the two to agreement. The
+    noise sources are measured once at 800 MHz and serve every ratio.
     """
-    noise = noise_module()
-    if noise is not None:
-        value = float(noise.estimate(blocks, params))
-        if not value > 0:
-            raise MeasureError(f"noise estimate gave sigma {value}")
-        return value, True
-    return limit_cycle(params)[0], False
+    result = noise.evaluate(measured, params)
+    value = result["sigma_ps"] * 1e-12
+    if not value > 0:
+        raise MeasureError(f"noise estimate gave sigma {value}")
+    return result, value
 
 
 # ----------------------------------------------------------------------------
@@ -82,25 +73,23 @@ def choose_step(rows, budget=INTEGRAL_BUDGET, peaking=PEAKING_LIMIT):
 
 def run(env):
     started = time.time()
-    corner = block_runs.Environment(dir=Path(env["dir"]), header=env["header"], netlist=env["netlist"],
+    workdir = Path(env["dir"])
+    corner = block_runs.Environment(dir=workdir, header=env["header"], netlist=env["netlist"],
                                     vdd=env["vdd"], corner=env["corner"])
     blocks = block_runs.measure_blocks(corner)
     print_blocks(blocks)
+    noise_started = time.time()
+    measured = noise.measure_corner(env, workdir / "noise")
 
-    signed = True
     for label, ratio in cases(blocks):
-        params = blocks.loop(ratio, step_shift=STEP_SHIFT)
-        value, from_noise = sigma(blocks, params)
-        signed &= from_noise
+        result, value = estimate(measured, blocks.loop(ratio, step_shift=STEP_SHIFT))
         params = blocks.loop(ratio, step_shift=STEP_SHIFT, sigma=value)
         bandwidth, peaking = bandwidth_peaking(params)
         case = blocks.cases[ratio]
-        log(f"{label}: ratio {ratio}, band {case.band}, code {case.code:.1f}, sigma {value * 1e12:.2f} ps "
-            f"({'noise estimate' if from_noise else 'noiseless floor'})")
-        prefix = "" if from_noise else "design_"
-        figure(f"{prefix}bandwidth_mhz", bandwidth / 1e6)
-        figure(f"{prefix}peaking_db", peaking)
-        figure(f"{prefix}sigma_ps", value * 1e12)
+        log(f"{label}: ratio {ratio}, band {case.band}, code {case.code:.1f}, sigma {value * 1e12:.2f} ps")
+        figure("bandwidth_mhz", bandwidth / 1e6)
+        figure("peaking_db", peaking)
+        figure("sigma_ps", value * 1e12)
         figure("kp_mhz_per_v", params.gain / 1e6)
         figure("icp_ua", params.icp * 1e6)
         figure("r_kohm", params.r / 1e3)
@@ -109,24 +98,41 @@ def run(env):
         figure("ripple_pole_mhz", blocks.ripple_pole / 1e6)
         figure("saturation_mhz", params.limit / 1e6)
         figure("kdac_khz_per_code", params.kdac / 1e3)
-        figure(f"{prefix}zero_khz", integral_zero(params) / 1e3)
+        figure("zero_khz", integral_zero(params) / 1e3)
 
-    step_sweep(blocks)
-    if not signed:
-        log("no noise estimate: bandwidth, peaking and the step sweep use the noiseless floor "
-            "and are printed as design figures")
+    # jitter at 800 MHz with the fitted loop
+    result, value = estimate(measured, blocks.loop(16, step_shift=STEP_SHIFT))
+    result.update(corner=env["corner"], wall_s=time.time() - noise_started)
+    noise.save(result, workdir / "noise_estimate.json")
+    for line in noise.report(result):
+        if line.startswith(("jitter_", "isf_")):
+            print(line, flush=True)
+    for name, ps in result["devices_ps"].items():
+        log(f"jitter from {name}: {ps:.2f} ps")
+
+    step_sweep(blocks, measured)
+    lock_figures(blocks, blocks.loop(16, step_shift=STEP_SHIFT, sigma=value), workdir)
     figure("model_wall_s", time.time() - started)
     return 0
 
 
-def step_sweep(blocks):
-    rows, signed = [], True
+def lock_figures(blocks, params, workdir):
+    """Cold start and loss of reference, the logic in cocotb around the plant."""
+    worst, rows = cold_start.lock_time_us(blocks, params, build_dir=workdir / "cold_start")
+    log(cold_start.table(rows))
+    figure("lock_us", worst)
+    edges, drift = cold_start.loss_of_reference(blocks, params, build_dir=workdir / "reference_loss")
+    figure("lor_edges", edges)
+    figure("lor_drift_pct", drift)
+
+
+def step_sweep(blocks, measured):
+    rows = []
     for ratio in SWEEP_RATIOS:
         for shift in STEP_SHIFTS:
             params = blocks.loop(ratio, step_shift=shift)
             rms, peak = limit_cycle(params)
-            value, from_noise = sigma(blocks, params)
-            signed &= from_noise
+            _, value = estimate(measured, params)
             params = blocks.loop(ratio, step_shift=shift, sigma=value)
             _, peaking = bandwidth_peaking(params)
             zero = integral_zero(params)
@@ -135,14 +141,12 @@ def step_sweep(blocks):
                 f"{peak * 1e12:.2f} ps peak, sigma {value * 1e12:.2f} ps, zero {zero / 1e3:.0f} kHz, "
                 f"fc {crossover(params) / 1e6:.3f} MHz (fc/zero {crossover(params) / zero:.2f}), "
                 f"peaking {peaking:.2f} dB")
-            prefix = "" if from_noise else "design_"
             figure("step_limit_cycle_rms_ps", rms * 1e12)
             figure("step_limit_cycle_peak_ps", peak * 1e12)
-            figure(f"{prefix}step_zero_over_fc", zero / crossover(params))
-            figure(f"{prefix}step_peaking_db", peaking)
+            figure("step_zero_over_fc", zero / crossover(params))
+            figure("step_peaking_db", peaking)
     chosen = choose_step(rows)
-    prefix = "" if signed else "design_"
-    figure(f"{prefix}step_shift_chosen", -1 if chosen is None else chosen)
+    figure("step_shift_chosen", -1 if chosen is None else chosen)
     if chosen is None:
         log("no step shift keeps the limit cycle within 4 ps and the peaking within 1.5 dB")
 
