@@ -7,6 +7,7 @@ module enkfab_lock_detect (
     input  logic       rst_n,
     input  logic       lead_sampled,
     input  logic       tracking,
+    input  logic       holding,
     input  logic       freeze,
     input  logic       cal_fail,
     input  logic [9:0] code,
@@ -49,16 +50,18 @@ module enkfab_lock_detect (
   // Lock window
   // The window also needs two changes of lead, so that a lead stuck from the
   // start of tracking cannot lock before its run reaches the limit.
+  // A lock is held through the short acquisition after a band step in
+  // tracking, where only the loss rules apply.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       lock    <= 1'b0;
       window  <= '0;
       changes <= '0;
-    end else if (!tracking || freeze || cal_fail || run_next > LOSS_RUN) begin
+    end else if (!(tracking || holding) || freeze || cal_fail || run_next > LOSS_RUN) begin
       lock    <= 1'b0;
       window  <= '0;
       changes <= '0;
-    end else if (run_next > LOCK_RUN || !code_inside) begin
+    end else if (holding || run_next > LOCK_RUN || !code_inside) begin
       window  <= '0;
       changes <= '0;
     end else begin

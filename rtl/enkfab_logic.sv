@@ -34,6 +34,7 @@ module enkfab_logic (
   logic       ratio_issue;
   logic [4:0] ratio_next;
   logic       tracking;
+  logic       holding;
   logic       armed;
   logic       searching;
   logic       pump_on;
@@ -148,6 +149,7 @@ module enkfab_logic (
       .iunit_subtract    (iunit_subtract),
       .step_shift        (step_shift),
       .tracking          (tracking),
+      .holding           (holding),
       .armed             (armed),
       .searching         (searching),
       .cal_fail          (cal_fail)
@@ -216,6 +218,7 @@ module enkfab_logic (
       .rst_n        (ref_rst_n),
       .lead_sampled (lead_sampled),
       .tracking     (tracking),
+      .holding      (holding),
       .freeze       (freeze),
       .cal_fail     (cal_fail),
       .code         (code),

@@ -45,6 +45,7 @@ module enkfab_sequencer (
     output logic       iunit_subtract,
     output logic [3:0] step_shift,
     output logic       tracking,
+    output logic       holding,
     output logic       armed,
     output logic       searching,
     output logic       cal_fail
@@ -63,6 +64,7 @@ module enkfab_sequencer (
 
   localparam logic [5:0] START_CYCLES  = 6'd50;
   localparam logic [3:0] ACQUIRE_SHIFT = 4'd12;
+  localparam logic [3:0] MOVE_SHIFT    = 4'd8;
   localparam logic [2:0] HALVE_GAP     = 3'd3;
   localparam logic [6:0] RAIL_STEP     = 7'd15;
   localparam logic [6:0] RAIL_FAIL     = 7'd63;
@@ -79,6 +81,8 @@ module enkfab_sequencer (
   logic [2:0] halve_wait;
   logic [6:0] rail_count;
   logic       lead_previous;
+  logic       moved;
+  logic       hold;
   logic       preset_start;
   logic       start_done;
   logic       running;
@@ -94,6 +98,8 @@ module enkfab_sequencer (
   logic       enter_track;
   logic       recentre_up;
   logic       recentre_down;
+  logic       recentre;
+  logic       near_step;
   logic       capture_start;
   logic       scale_live;
   logic [2:0] start_band;
@@ -119,11 +125,13 @@ module enkfab_sequencer (
 
   // Acquisition can end away from the band whose mid code is nearest, after
   // a ratio change or on a ring that is not proportional to its current. The
-  // band is then moved by one on entering tracking, at the same current.
+  // band is then moved by one at the same current, once an acquisition.
   assign enter_track   = running && phase == ACQUIRE && !rail_up && !rail_down
                       && halve_wait == '0 && sign_change && acquire_shift - 4'd1 <= track_shift;
-  assign recentre_up   = enter_track && code > NEAREST_HIGH && band != TOP_BAND;
-  assign recentre_down = enter_track && code < NEAREST_LOW  && band != '0;
+  assign recentre_up   = enter_track && !moved && code > NEAREST_HIGH && band != TOP_BAND;
+  assign recentre_down = enter_track && !moved && code < NEAREST_LOW  && band != '0;
+  assign recentre      = recentre_up || recentre_down;
+  assign near_step     = near_up || near_down;
 
   assign band_up   = rail_up || near_up || recentre_up;
   assign band_down = rail_down || near_down || recentre_down;
@@ -152,6 +160,8 @@ module enkfab_sequencer (
       halve_wait    <= '0;
       rail_count    <= '0;
       lead_previous <= 1'b0;
+      moved         <= 1'b0;
+      hold          <= 1'b0;
       capture_start <= 1'b0;
       start_band    <= 3'd4;
       start_code    <= MID_CODE;
@@ -167,7 +177,7 @@ module enkfab_sequencer (
       bias_en       <= 1'b1;
 
       // Start point of the present acquisition
-      capture_start <= (phase == SETTLE) || rail_up || rail_down;
+      capture_start <= (phase == SETTLE) || band_up || band_down;
       if (capture_start) begin
         start_band <= band;
         start_code <= code;
@@ -214,6 +224,8 @@ module enkfab_sequencer (
         SETTLE: begin
           acquire_shift <= ACQUIRE_SHIFT;
           halve_wait    <= '0;
+          moved         <= 1'b0;
+          hold          <= 1'b0;
           phase         <= (track_shift >= ACQUIRE_SHIFT) ? TRACK : ACQUIRE;
         end
 
@@ -223,6 +235,11 @@ module enkfab_sequencer (
           if (rail_up || rail_down) begin
             acquire_shift <= ACQUIRE_SHIFT;
             halve_wait    <= '0;
+            hold          <= 1'b0;
+          end else if (recentre) begin
+            acquire_shift <= MOVE_SHIFT;
+            halve_wait    <= '0;
+            moved         <= 1'b1;
           end else if (running) begin
             if (halve_wait != '0) begin
               halve_wait <= halve_wait - 3'd1;
@@ -234,6 +251,19 @@ module enkfab_sequencer (
                 halve_wait    <= HALVE_GAP;
               end
             end
+          end
+        end
+
+        // The ring is not proportional to its current, so a band step at the
+        // same current leaves the code several codes off. A short acquisition
+        // from a one-code step removes that, and lock is held through it.
+        TRACK: begin
+          if (near_step && track_shift < MOVE_SHIFT) begin
+            acquire_shift <= MOVE_SHIFT;
+            halve_wait    <= '0;
+            moved         <= 1'b1;
+            hold          <= 1'b1;
+            phase         <= ACQUIRE;
           end
         end
 
@@ -258,6 +288,7 @@ module enkfab_sequencer (
 
   assign integrate      = (phase == ACQUIRE) || (phase == TRACK);
   assign tracking       = (phase == TRACK);
+  assign holding        = (phase == ACQUIRE) && hold;
   assign armed          = (phase != START);
   // The search limit is asked for from the start wait, so that it has crossed
   // into the div_clk domain before the watchdog is armed.

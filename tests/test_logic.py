@@ -96,6 +96,9 @@ def test_band_steps_and_ratio_changes():
     values = bench("tb_band_step")
     assert values["drift_up_jump_milli"][0] <= 2000
     assert values["drift_down_jump_milli"][0] <= 2000
+    assert values["drift_up_hold_cycles"][0] > 0
+    assert values["drift_down_hold_cycles"][0] > 0
+    assert 0 < values["stuck_step_loss_cycles"][0] <= 84
     assert values["rail_step_band"] == [3]
     assert values["top_rail_cal_fail"] == [1]
     assert values["ratio_rail_band"] == [5]

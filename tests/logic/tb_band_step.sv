@@ -16,6 +16,8 @@ module tb_band_step;
   int   cycles;
   int   step_edges;
   int   worst_jump_milli;
+  int   lock_falls;
+  int   hold_cycles;
   real  units_before;
   real  units_after;
   int   edge_count = 0;
@@ -30,12 +32,18 @@ module tb_band_step;
   // the accumulator so that the sigma-delta dither does not count as a jump.
   always @(posedge ref_clk) begin
     logic [2:0] band_old;
+    logic [2:0] phase_old;
+    logic       lock_old;
     edge_count++;
     band_old     = band;
+    phase_old    = dut.sequencer.phase;
+    lock_old     = lock;
     units_before = current_units(band, dut.integrator.accumulator / 256.0);
     #0.5;
     units_after  = current_units(band, dut.integrator.accumulator / 256.0);
-    if (rst_n && band != band_old && dut.sequencer.phase == PHASE_TRACK) begin
+    if (lock_old && !lock) lock_falls++;
+    if (dut.holding) hold_cycles++;
+    if (rst_n && band != band_old && phase_old == PHASE_TRACK) begin
       step_edges++;
       if (int'((units_after - units_before) * IUNIT_CODES * 1000.0) > worst_jump_milli)
         worst_jump_milli = int'((units_after - units_before) * IUNIT_CODES * 1000.0);
@@ -77,6 +85,8 @@ module tb_band_step;
     int rail_cycles;
     step_edges       = 0;
     worst_jump_milli = 0;
+    lock_falls       = 0;
+    hold_cycles      = 0;
     cycles           = 0;
     rail_cycles      = 0;
     while (band != expected_band[2:0] && cycles < DRIFT_LIMIT) begin
@@ -96,7 +106,9 @@ module tb_band_step;
     check(band == expected_band[2:0], {label, ": stepped to the adjacent band"});
     check(step_edges == 1, {label, ": one band step"});
     check(worst_jump_milli <= 2000, {label, ": current jump within 2 codes at the step"});
-    check(lock, {label, ": lock held across the band step"});
+    $display("%s_hold_cycles = %0d", label, hold_cycles);
+    check(lock && lock_falls == 0, {label, ": lock held across the band step"});
+    check(hold_cycles > 0 && !dut.holding, {label, ": short acquisition after the band step, ended"});
   endtask
 
   // Ratio change in lock with the plant scaled alike; checks the new band
@@ -136,6 +148,28 @@ module tb_band_step;
     preset_start("drift_down", 4, 250, current_units(3'd4, 250.0), 6);
     drift("drift_down", -0.1, 3);
     $display("drift_down_jump_milli = %0d", worst_jump_milli);
+
+    // Lead stuck after a band step in lock: the held lock must still fall
+    preset_start("stuck_step", 3, 780, current_units(3'd3, 780.0), 6);
+    cycles = 0;
+    while (!dut.holding && cycles < DRIFT_LIMIT) begin
+      plant_target += 0.1 / IUNIT_CODES;
+      next_cycle();
+      cycles++;
+    end
+    check(dut.holding && lock, "stuck_step: lock held into the acquisition after the band step");
+    plant_on = 1'b0;
+    lead     = 1'b1;
+    cycles   = 0;
+    while (lock && cycles < 200) begin
+      next_cycle();
+      cycles++;
+    end
+    $display("stuck_step_loss_cycles = %0d", cycles);
+    check(!lock && cycles <= 84, "stuck_step: lock falls within 84 cycles of a stuck lead");
+    lock_falls = 0;
+    repeat (400) next_cycle();
+    check(!lock, "stuck_step: no lock again while lead is stuck");
 
     // Rail during acquisition: band 2 cannot reach the target
     preset_start("rail_step", 2, 1000, current_units(3'd3, 500.0), 1);
