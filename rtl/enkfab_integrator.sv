@@ -12,6 +12,8 @@ module enkfab_integrator (
     input  logic [9:0] load_code,
     input  logic       iunit_add,
     input  logic       iunit_subtract,
+    input  logic       mark,
+    input  logic       centre,
     input  logic [3:0] step_shift,
     output logic [9:0] dac,
     output logic [9:0] code,
@@ -28,6 +30,8 @@ module enkfab_integrator (
 
   logic [ACC_BITS-1:0] accumulator;
   logic [ACC_BITS-1:0] accumulator_next;
+  logic [ACC_BITS-1:0] turn;
+  logic [ACC_BITS-1:0] midpoint;
   logic [7:0]          residue;
   logic [8:0]          residue_sum;
   logic [10:0]         code_sum;
@@ -53,10 +57,12 @@ module enkfab_integrator (
     lowered      = {1'b0, accumulator} - step;
     shifted_up   = {1'b0, accumulator} + IUNIT_STEP;
     shifted_down = {1'b0, accumulator} - IUNIT_STEP;
+    midpoint     = (accumulator >> 1) + (turn >> 1) + ACC_BITS'(accumulator[0] & turn[0]);
 
     if (load)                 accumulator_next = {load_code, 8'd0};
     else if (iunit_add)       accumulator_next = shifted_up[ACC_BITS]   ? ACC_MAX : shifted_up[ACC_BITS-1:0];
     else if (iunit_subtract)  accumulator_next = shifted_down[ACC_BITS] ? '0      : shifted_down[ACC_BITS-1:0];
+    else if (centre)          accumulator_next = midpoint;
     else if (!enable || freeze) accumulator_next = accumulator;
     else if (lead_sampled)    accumulator_next = raised[ACC_BITS]       ? ACC_MAX : raised[ACC_BITS-1:0];
     else                      accumulator_next = lowered[ACC_BITS]      ? '0      : lowered[ACC_BITS-1:0];
@@ -81,6 +87,14 @@ module enkfab_integrator (
       residue     <= residue_sum[7:0];
       dac         <= code_next;
     end
+  end
+
+  // Turning point
+  // The accumulator at a change of lead is an extreme of the acquisition's
+  // swing, and a later extreme is averaged with it.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)                turn <= ACC_RESET;
+    else if (mark || centre)   turn <= accumulator_next;
   end
 
   // Rails

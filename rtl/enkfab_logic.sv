@@ -35,6 +35,8 @@ module enkfab_logic (
   logic [4:0] ratio_next;
   logic       tracking;
   logic       holding;
+  logic       mark;
+  logic       centre;
   logic       armed;
   logic       searching;
   logic       pump_on;
@@ -147,6 +149,8 @@ module enkfab_logic (
       .load_code         (load_code),
       .iunit_add         (iunit_add),
       .iunit_subtract    (iunit_subtract),
+      .mark              (mark),
+      .centre            (centre),
       .step_shift        (step_shift),
       .tracking          (tracking),
       .holding           (holding),
@@ -204,6 +208,8 @@ module enkfab_logic (
       .load_code      (load_code),
       .iunit_add      (iunit_add),
       .iunit_subtract (iunit_subtract),
+      .mark           (mark),
+      .centre         (centre),
       .step_shift     (step_shift),
       .dac            (dac),
       .code           (code),

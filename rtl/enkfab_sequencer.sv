@@ -43,6 +43,8 @@ module enkfab_sequencer (
     output logic [9:0] load_code,
     output logic       iunit_add,
     output logic       iunit_subtract,
+    output logic       mark,
+    output logic       centre,
     output logic [3:0] step_shift,
     output logic       tracking,
     output logic       holding,
@@ -63,9 +65,10 @@ module enkfab_sequencer (
   localparam logic [2:0] RETARGET = 3'd5;
 
   localparam logic [5:0] START_CYCLES  = 6'd50;
-  localparam logic [3:0] ACQUIRE_SHIFT = 4'd12;
+  localparam logic [3:0] ACQUIRE_SHIFT = 4'd13;
   localparam logic [3:0] MOVE_SHIFT    = 4'd8;
-  localparam logic [2:0] HALVE_GAP     = 3'd3;
+  localparam logic [2:0] HALVE_GAP     = 3'd5;
+  localparam logic [4:0] END_MARGIN    = 5'd4;
   localparam logic [6:0] RAIL_STEP     = 7'd15;
   localparam logic [6:0] RAIL_FAIL     = 7'd63;
   localparam logic [9:0] MID_CODE      = 10'd512;
@@ -82,6 +85,8 @@ module enkfab_sequencer (
   logic [6:0] rail_count;
   logic       lead_previous;
   logic       moved;
+  logic       turned;
+  logic       turning;
   logic       hold;
   logic       preset_start;
   logic       start_done;
@@ -96,6 +101,7 @@ module enkfab_sequencer (
   logic       sign_change;
   logic       end_rail;
   logic       enter_track;
+  logic       ending;
   logic       recentre_up;
   logic       recentre_down;
   logic       recentre;
@@ -126,12 +132,22 @@ module enkfab_sequencer (
   // Acquisition can end away from the band whose mid code is nearest, after
   // a ratio change or on a ring that is not proportional to its current. The
   // band is then moved by one at the same current, once an acquisition.
+  // Acquisition ends on a centring, so that it has seen at least two turning
+  // points even when it starts near the tracking step.
+  assign ending        = ({1'b0, acquire_shift} <= {1'b0, track_shift} + END_MARGIN) && turned;
   assign enter_track   = running && phase == ACQUIRE && !rail_up && !rail_down
-                      && halve_wait == '0 && sign_change && acquire_shift - 4'd1 <= track_shift;
+                      && halve_wait == '0 && sign_change && ending;
   assign recentre_up   = enter_track && !moved && code > NEAREST_HIGH && band != TOP_BAND;
   assign recentre_down = enter_track && !moved && code < NEAREST_LOW  && band != '0;
   assign recentre      = recentre_up || recentre_down;
   assign near_step     = near_up || near_down;
+
+  // A change of lead in acquisition first marks the accumulator, and every
+  // later one moves it halfway to the last mark before the step halves.
+  assign turning = running && phase == ACQUIRE && !rail_up && !rail_down && !recentre
+                && halve_wait == '0 && sign_change;
+  assign mark    = turning && !turned;
+  assign centre  = turning && turned;
 
   assign band_up   = rail_up || near_up || recentre_up;
   assign band_down = rail_down || near_down || recentre_down;
@@ -161,6 +177,7 @@ module enkfab_sequencer (
       rail_count    <= '0;
       lead_previous <= 1'b0;
       moved         <= 1'b0;
+      turned        <= 1'b0;
       hold          <= 1'b0;
       capture_start <= 1'b0;
       start_band    <= 3'd4;
@@ -225,6 +242,7 @@ module enkfab_sequencer (
           acquire_shift <= ACQUIRE_SHIFT;
           halve_wait    <= '0;
           moved         <= 1'b0;
+          turned        <= 1'b0;
           hold          <= 1'b0;
           phase         <= (track_shift >= ACQUIRE_SHIFT) ? TRACK : ACQUIRE;
         end
@@ -235,16 +253,19 @@ module enkfab_sequencer (
           if (rail_up || rail_down) begin
             acquire_shift <= ACQUIRE_SHIFT;
             halve_wait    <= '0;
+            turned        <= 1'b0;
             hold          <= 1'b0;
           end else if (recentre) begin
             acquire_shift <= MOVE_SHIFT;
             halve_wait    <= '0;
+            turned        <= 1'b0;
             moved         <= 1'b1;
           end else if (running) begin
             if (halve_wait != '0) begin
               halve_wait <= halve_wait - 3'd1;
             end else if (sign_change) begin
-              if (acquire_shift - 4'd1 <= track_shift) begin
+              turned <= 1'b1;
+              if (ending) begin
                 phase <= TRACK;
               end else begin
                 acquire_shift <= acquire_shift - 4'd1;
@@ -261,6 +282,7 @@ module enkfab_sequencer (
           if (near_step && track_shift < MOVE_SHIFT) begin
             acquire_shift <= MOVE_SHIFT;
             halve_wait    <= '0;
+            turned        <= 1'b0;
             moved         <= 1'b1;
             hold          <= 1'b1;
             phase         <= ACQUIRE;

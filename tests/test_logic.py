@@ -55,8 +55,8 @@ def test_band_search():
 
 def test_acquisition_and_cold_start():
     values = bench("tb_acquire")
-    assert 0 < values["preset_acquire_cycles"][0] <= 192
-    assert 0 < values["cold_acquire_cycles"][0] <= 192
+    assert 0 < values["preset_acquire_cycles"][0] <= 100
+    assert 0 < values["cold_acquire_cycles"][0] <= 100
     assert 0 < values["cold_lock_cycles"][0] <= 750
     for key, found in values.items():
         if key.endswith("_code_error_milli"):

@@ -21,6 +21,8 @@ CASES = [
     ("logic_search_lor_limit_2",    "tb_watchdog"),
     ("logic_no_ratio_hold",         "tb_ratio"),
     ("logic_scale_live_code",       "tb_band_step"),
+    ("logic_hold_ignores_loss",     "tb_band_step"),
+    ("logic_no_centre",             "tb_acquire"),
 ]
 
 

@@ -8,7 +8,8 @@ module tb_acquire;
 
   `include "bench_common.svh"
 
-  localparam int LOCK_LIMIT = 750;
+  localparam int LOCK_LIMIT    = 750;
+  localparam int ACQUIRE_LIMIT = 100;
 
   int   step_errors;
   int   halving_errors;
@@ -25,6 +26,7 @@ module tb_acquire;
   int   shift_before;
   int   previous_acc;
   bit   sign_change;
+  bit   centre_before;
 
   // Schedule monitor
   // Every acquisition step must be exactly the present step size, and the
@@ -34,6 +36,7 @@ module tb_acquire;
     shift_before = dut.sequencer.acquire_shift;
     previous_acc = dut.integrator.accumulator;
     sign_change  = dut.sequencer.sign_change;
+    centre_before = dut.sequencer.centre;
     in_acquire   = dut.sequencer.phase == PHASE_ACQUIRE && !dut.freeze;
     #0.5;
     if (pump_en && pump_edge < 0) pump_edge = edge_count;
@@ -41,9 +44,10 @@ module tb_acquire;
       if (first_step_edge < 0) first_step_edge = edge_count;
       if (dut.integrator.accumulator - previous_acc != (1 << shift_before)
           && previous_acc - dut.integrator.accumulator != (1 << shift_before)
-          && dut.sequencer.band_up == 1'b0 && dut.sequencer.band_down == 1'b0)
+          && dut.sequencer.band_up == 1'b0 && dut.sequencer.band_down == 1'b0
+          && !centre_before)
         step_errors++;
-      if (shift_before == 12 && halvings == 0) first_steps++;
+      if (shift_before == 13 && halvings == 0) first_steps++;
       if (dut.sequencer.acquire_shift < shift_before || dut.sequencer.phase == PHASE_TRACK) begin
         halvings++;
         if (!sign_change) halving_errors++;
@@ -82,6 +86,7 @@ module tb_acquire;
     check(step_errors == 0, {label, ": every acquisition step is the present step size"});
     check(halving_errors == 0, {label, ": step halves only after lead changes sign"});
     check(first_step_edge == pump_edge + 2, {label, ": first step two cycles after pump_en"});
+    check(acquire_cycles <= ACQUIRE_LIMIT, {label, ": acquisition within 100 cycles"});
   endtask
 
   // Code error in codes after 200 cycles of tracking
@@ -148,7 +153,7 @@ module tb_acquire;
     plant_on      = 1'b1;
     run_to_lock("preset");
     $display("preset_acquire_cycles = %0d", acquire_cycles);
-    check(first_steps > 0, "preset: acquisition starts at 4096 LSB");
+    check(first_steps > 0, "preset: acquisition starts at 8192 LSB");
     check_code("preset", plant_target, 1);
 
     // Band override alone: no search, acquisition from the mid code
