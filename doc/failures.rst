@@ -75,8 +75,14 @@ Each entry gives what failed, its cause and the fix.
     In the logic bench, a 7% downward drift of the tuning map after lock at
     800 MHz moves the loop from band 4 to band 5 as intended, but lock falls
     for 144 reference cycles, while the ring period stays within 0.23% of
-    its locked value. The band step appears to restart the lock window. It
-    is not fixed yet, and the case drift_band_step stays failed.
+    its locked value. The band step did not restart the lock window. The
+    ring is not proportional to its current, so the shifted code of band 5
+    lay 13 to 15 codes above its lock code, and the 16-LSB tracking step of
+    the case held lead for more than the 80-cycle loss run while removing
+    it. A band step in tracking is now followed by an acquisition from one
+    code a cycle, and lock is held through it, with the loss run, cal_fail
+    and lor still in force. The case passes with lock never low, and a unit
+    case with lead stuck after a band step loses lock within 84 cycles.
 
 1.13 No relock after a change from 10 to 16
     In the logic bench, the change from 500 to 800 MHz is retargeted to band
@@ -86,8 +92,38 @@ Each entry gives what failed, its cause and the fix.
     falls from 525 ps by only 17 ps a microsecond. Lock is still low 30 us
     after the write. A band move that shifts the code by one Iunit needs an
     acquisition after it, because the ring is not proportional to its
-    current. It is not fixed yet, and the case ratio_change_10_16 stays
-    failed.
+    current. Such a band move now starts a second acquisition from one code
+    a cycle in the new band, once an acquisition, so the band cannot
+    alternate. The case relocks 5.46 us after the change to 16 and 3.82 us
+    after the change back.
+
+1.14 Acquisition took twice its budget on the plant
+    With the step halving on changes of lead from 16 codes a cycle, the
+    cold starts on the plant took about 290 cycles of acquisition against
+    the 192 budgeted, and 14.31 us to lock in the worst case. Each halving
+    waits about half a period of the bang-bang limit cycle, 20 to 25
+    cycles, which the proportional path sets. The first edge pair after
+    pump_en can also be a whole reference period apart, and while that
+    phase is pulled in the code ran up to 250 codes from its start. Smaller
+    start steps gave 12.64 us at best and left the preset start above 160
+    cycles. Each halving now also moves the accumulator to the
+    midpoint of its last two turning points, from a start of 32 codes a
+    cycle, and acquisition ends at an eighth of a code. The worst lock is
+    10.58 us, and the preset start takes 79 and 86 cycles.
+
+1.15 Midpoints taken on dither
+    With 1 cycle or none ignored after a halving, the next change of lead
+    came from the dither of the centred code, and a midpoint taken there
+    undid the last one. Lock came 9 to 35 us after release from a 1024-LSB
+    start, and one case took 42 us from a 512-LSB start. Five cycles are now
+    ignored after each halving.
+
+1.16 Band step in tracking ended its acquisition at once
+    With acquisition ending four halvings above the STEP register, the
+    drift case's STEP of 4 ended the acquisition after a band step on the
+    first change of lead, before the code error was removed, and lock fell
+    for 144 cycles again. Acquisition now ends only on a midpoint, after two
+    turning points at least.
 
 2. Measurements and model
 -------------------------

@@ -257,12 +257,162 @@ tb_search (Icarus Verilog 13.0, RTL).
 ---------------------------
 
 The start code is loaded together with pump_en, and the first accumulator
-step lands two cycles later. Acquisition starts at 4096 LSB a cycle (16
+step lands two cycles later. Acquisition starts at 8192 LSB a cycle (32
 codes) and halves the step only on a cycle where lead differs from the cycle
-before. After each halving, sign changes are ignored for 3 cycles so that one
-crossing is not counted twice. When the next halving would reach the STEP
-register, the sequencer enters tracking at that step, so acquisition ends
-after 11 halvings with the reset STEP of 1 (2 LSB, 1/128 of a code).
+before. The accumulator at such a change is a turning point of the code's
+swing. The first change marks it. At every later change the accumulator is
+moved to the midpoint of the present value and the mark, that midpoint
+becomes the mark, and the step halves. After each halving, changes of lead
+are ignored for 5 cycles, because a centred code dithers lead at once and a
+second midpoint taken there is wrong. Acquisition ends on the first
+centring at which the step is at most 16 times the tracking step (32 LSB, an
+eighth of a code, with the reset STEP of 1), and tracking starts from that
+midpoint. Because it ends on a centring, it has seen at least two turning
+points.
+
+The large start step is deliberate. The first edge pair after pump_en can
+lie up to a reference period apart, and while the proportional path pulls
+that phase in, lead drives the code far from the interpolated start whatever
+the step. A large step brings it back in fewer cycles, and the midpoints
+remove the swing. A halving costs about half a period of the bang-bang limit
+cycle, 20 to 25 cycles on the plant, so without the midpoints the schedule
+was set by the number of halvings.
+
+The schedule was chosen on the plant at tt with ``model/cold_start.py``
+(ratios 10 to 16, reference start phases 0, 0.25, 0.5 and 0.75 of a period)
+and ``tests/logic/preset_cases.py`` (band 4 at ratio 16, preset 8 codes above
+and below the lock code at the bias level of the pump start, reference 300 ps
+behind the divider at the first edge pair). The PFD starts on the first edge
+pair after pump_en, which rises on a reference edge, so a reference 300 ps
+ahead of the divider would be seen as the divider a period less 300 ps ahead.
+The results are given in the table below. The last step is the smallest
+acquisition step before tracking. The rows without preset figures were run
+with the preset placed from the lock code at the final bias level, about 4
+codes away, so their preset figures are not comparable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 14 16 16 16
+
+   * - Start step (LSB)
+     - Gap
+     - Last step (LSB)
+     - Midpoints
+     - Worst lock (µs)
+     - Preset +8 (cycles)
+     - Preset -8 (cycles)
+   * - 4096
+     - 3
+     - 4
+     - no
+     - 14.31
+     - 246
+     - 239
+   * - 1024
+     - 0
+     - 4
+     - no
+     - 12.95
+     - not comparable
+     - not comparable
+   * - 512
+     - 0 or 1
+     - 4
+     - no
+     - 12.64
+     - not comparable
+     - not comparable
+   * - 4096
+     - 3
+     - 4
+     - yes
+     - 12.12
+     - not comparable
+     - not comparable
+   * - 1024
+     - 1
+     - 4
+     - yes
+     - 34.91
+     - not comparable
+     - not comparable
+   * - 256 or 512
+     - 3
+     - 4
+     - yes
+     - 17.11 to 22.83
+     - not comparable
+     - not comparable
+   * - 8192
+     - 5
+     - 4
+     - yes
+     - 10.21
+     - not comparable
+     - not comparable
+   * - 16384
+     - 5
+     - 16
+     - yes
+     - 9.52
+     - 98
+     - 96
+   * - 16384
+     - 5
+     - 32
+     - yes
+     - 10.48
+     - 91
+     - 87
+   * - 8192
+     - 5
+     - 32
+     - yes
+     - 10.58
+     - 79
+     - 86
+
+The last row is the design. The row above it with 16 LSB last locks 1.1 µs
+sooner in the worst case but needs 96 to 98 cycles from the preset start,
+which costs the transistor loop bench about a minute of CPU a cycle. Holding
+the integrator after pump_en until the first change of lead, for at most 24
+cycles, gave 10.44 µs and 118 cycles, and was not kept. From the preset
+start the design ends acquisition 0.20 and 0.24 codes below the lock code,
+and locks 113 and 124 cycles after pump_en.
+
+The worst lock time over the four start phases is given for each ratio in
+the table below, for the first row (before) and the last row (the design).
+Both come from ``model/cold_start.py`` on the plant case fitted to the ring
+bench at tt, from reset release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Ratio
+     - Before (µs)
+     - Design (µs)
+   * - 10
+     - 13.13
+     - 10.36
+   * - 11
+     - 14.31
+     - 9.57
+   * - 12
+     - 13.53
+     - 9.16
+   * - 13
+     - 14.29
+     - 10.31
+   * - 14
+     - 14.23
+     - 9.15
+   * - 15
+     - 14.10
+     - 10.58
+   * - 16
+     - 13.49
+     - 9.54
 
 The DAC takes the upper 10 bits of the accumulator through a first-order
 sigma-delta on the lower 8. The accumulator clamps at 0 and at all ones, and
@@ -290,23 +440,23 @@ so the figures show the schedule and not the loop.
      - Acquisition (cycles)
      - Lock from release (cycles)
    * - preset 40 codes below the target, band 3
-     - 148
-     - 181
+     - 78
+     - 112
    * - band override alone, target 88 codes above code 512
-     - 158
-     - 191
+     - 85
+     - 118
    * - cold start, target in band 0 (with recount)
-     - 164
-     - 576
+     - 71
+     - 490
    * - cold start, target in band 2
-     - 147
-     - 467
+     - 68
+     - 388
    * - cold start, target in band 4
-     - 163
-     - 483
+     - 67
+     - 387
    * - cold start, target in band 7
-     - 144
-     - 536
+     - 64
+     - 456
 
 5. Lock
 -------
@@ -329,6 +479,11 @@ targets (tb_acquire). A small frequency error left by acquisition also holds
 lead until the tracking step removes it, which takes 128 cycles a code at the
 reset STEP. The limits are to be confirmed on the model with logic.
 
+A lock is held through the short acquisition that follows a band step in
+tracking (section 6). The window is not counted there, and lock still falls
+on a run of more than 80 equal leads, on cal_fail and on lor, so a lead that
+sticks during that acquisition drops lock as it does in tracking.
+
 sel_ring is set on the first lock and is cleared only by reset, so the mux
 stays on the ring through loss of lock, lor and re-acquisition.
 
@@ -338,17 +493,23 @@ stays on the ring through loss of lock, lor and re-acquisition.
 While tracking, a code of 991 or more steps the band up and subtracts 569
 codes, and a code of 32 or less steps the band down and adds 569 codes. The
 band and the code change on the same reference edge, and the current changes
-by 0.11 code, which is the difference between 569 and 1024/1.8. In acquisition,
-an accumulator held at a clamp for 16 cycles steps the band the same way and
-restarts acquisition from 4096 LSB. At band 7 against the top clamp, and at
+by 0.11 code, which is the difference between 569 and 1024/1.8. The ring is
+not proportional to its current, so the new band runs at the old frequency 13
+to 15 codes below the shifted code on the tt map (band 4 at code 991 matches
+band 5 at code 407 to 411, not 422). A band step in tracking is therefore
+followed by an acquisition from 256 LSB (one code), with lock held through it
+(section 5). In acquisition, an accumulator held at a clamp for 16 cycles
+steps the band the same way and restarts acquisition from 8192 LSB. At band 7 against the top clamp, and at
 band 0 against the bottom clamp, the band is kept and cal_fail is raised after
 64 cycles at the clamp. In manual mode a clamp held for 64 cycles raises
 cal_fail in any band.
 
 Acquisition can end in a band whose mid code is not the nearest, after a
-ratio change or on a ring that is not proportional to its current. On entering
-tracking, a code above 796 therefore steps the band up and subtracts 569
-codes, and a code below 228 steps the band down and adds 569 codes.
+ratio change or on a ring that is not proportional to its current. At the end
+of acquisition, a code above 796 therefore steps the band up and subtracts 569
+codes, and a code below 228 steps the band down and adds 569 codes. A second
+acquisition from 256 LSB follows in the new band, for the reason above, and
+it never moves the band again on its end, so the band cannot alternate.
 
 A new ratio word issued while the loop acquires or tracks scales the current
 by N_new/N_old. The current is (3 + band)·569 + code in DAC codes. The new
@@ -356,12 +517,12 @@ band is the one whose mid code is nearest, which is the highest band b with a
 scaled current of at least (3 + b)·569 + 228, and the new code is the scaled
 current less (3 + b)·569, limited to 0 to 1023. The scaling takes 20 cycles,
 during which the integrator holds. cal_fail is cleared, and acquisition
-restarts from 4096 LSB. A word issued before acquisition has ended is scaled
+restarts from 8192 LSB. A word issued before acquisition has ended is scaled
 from the band and code at which that acquisition started, because the code is
 still far from its final value. This happens when a second word follows the
 first within its 34-cycle hold. In manual mode a new ratio word changes only
-the divider. On the bench's phase plant the loop locked again 194 cycles after
-a change from 16 to 15 and 225 cycles after the change back (tb_band_step,
+the divider. On the bench's phase plant the loop locked again 135 cycles after
+a change from 16 to 15 and 132 cycles after the change back (tb_band_step,
 band 3 at code 600).
 
 7. Loss of reference
@@ -383,6 +544,17 @@ ratios above about 25.
 The watchdog gave the figures in the table below (tb_watchdog, Icarus Verilog
 13.0, RTL). At the reference rate the flag depends on the phase of div_clk and
 can take up to 4 missing edges, which is the limit of the specification.
+
+The 4 edges at the reference rate are two samples in the synchroniser, one
+in the compare stage and the two unchanged samples of the limit. A limit of
+one unchanged sample would flag within 3 edges, but any divided rate above
+the reference gives single unchanged samples in normal operation. Acquisition
+reaches such rates, and a change from ratio 16 to 10 runs the divided clock
+at 1.6 times the reference until the code is scaled. With the limit at one
+on a copy, tb_watchdog gave 3 missing edges at the reference rate, but at
+twice the reference lor rose with no edge missing and stayed high after the
+reference returned, and four of its checks failed. The limit is therefore
+kept at two.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +603,8 @@ transistor loop, not here.
        ratio word during the search
    * - tb_acquire
      - preset, override and preset-only starts and four cold starts on the
-       phase plant, every step and halving checked
+       phase plant, every step and halving checked, acquisition within 100
+       cycles
    * - tb_lock
      - lock on alternating lead and on runs of 10 and 30, no lock on runs of
        48, on lead stuck high or low, at the top clamp or with cal_fail, loss
@@ -445,17 +618,24 @@ transistor loop, not here.
    * - tb_readback
      - 200 code reads while the code changes between 511 and 512 every cycle
    * - tb_band_step
-     - band steps on drift both ways ahead of the clamp, the band change on
-       entering tracking, a clamp in acquisition, cal_fail at band 7, ratio 16
-       to 15 and back in lock, two ratio words 3, 8 and 20 cycles apart, a
-       ratio change whose scaled code clamps
+     - band steps on drift both ways ahead of the clamp with lock held through
+       the acquisition after them, lead stuck after a band step (lock falls
+       within 84 cycles and does not return), the band change on entering
+       tracking, a clamp in acquisition, cal_fail at band 7, ratio 16 to 15
+       and back in lock, two ratio words 3, 8 and 20 cycles apart, a ratio
+       change whose scaled code clamps
    * - cosim_ports.sp
      - every wrapper input driven with its own pattern, every output bit
        checked at eight times in ngspice d_cosim
+   * - preset_cases.py
+     - cocotb on the plant at tt, band 4 at ratio 16 from a preset 8 codes
+       above and below the lock code with the reference 300 ps behind the
+       divider, acquisition within 100 cycles and ending within half a code
 
-Seven deliberate RTL bugs under ``tests/faults/logic_*.patch`` are applied to a
+Nine deliberate RTL bugs under ``tests/faults/logic_*.patch`` are applied to a
 copy of the tree by ``tests/test_logic_faults.py``, and the bench named for each
 must fail. They remove the bottom clamp and the code shadow, let long runs
 lock, make sel_ring follow lock, give the watchdog its tracking limit in the
-search, shorten the ratio hold to 4 cycles and scale a second ratio word from
-the moving code.
+search, shorten the ratio hold to 4 cycles, scale a second ratio word from
+the moving code, let a held lock ignore the loss run and remove the midpoints
+of acquisition.
