@@ -34,6 +34,9 @@ module enkfab_logic (
   logic       ratio_issue;
   logic [4:0] ratio_next;
   logic       tracking;
+  logic       holding;
+  logic       mark;
+  logic       centre;
   logic       armed;
   logic       searching;
   logic       pump_on;
@@ -146,8 +149,11 @@ module enkfab_logic (
       .load_code         (load_code),
       .iunit_add         (iunit_add),
       .iunit_subtract    (iunit_subtract),
+      .mark              (mark),
+      .centre            (centre),
       .step_shift        (step_shift),
       .tracking          (tracking),
+      .holding           (holding),
       .armed             (armed),
       .searching         (searching),
       .cal_fail          (cal_fail)
@@ -202,6 +208,8 @@ module enkfab_logic (
       .load_code      (load_code),
       .iunit_add      (iunit_add),
       .iunit_subtract (iunit_subtract),
+      .mark           (mark),
+      .centre         (centre),
       .step_shift     (step_shift),
       .dac            (dac),
       .code           (code),
@@ -216,6 +224,7 @@ module enkfab_logic (
       .rst_n        (ref_rst_n),
       .lead_sampled (lead_sampled),
       .tracking     (tracking),
+      .holding      (holding),
       .freeze       (freeze),
       .cal_fail     (cal_fail),
       .code         (code),

@@ -55,8 +55,8 @@ def test_band_search():
 
 def test_acquisition_and_cold_start():
     values = bench("tb_acquire")
-    assert 0 < values["preset_acquire_cycles"][0] <= 192
-    assert 0 < values["cold_acquire_cycles"][0] <= 192
+    assert 0 < values["preset_acquire_cycles"][0] <= 100
+    assert 0 < values["cold_acquire_cycles"][0] <= 100
     assert 0 < values["cold_lock_cycles"][0] <= 750
     for key, found in values.items():
         if key.endswith("_code_error_milli"):
@@ -96,6 +96,9 @@ def test_band_steps_and_ratio_changes():
     values = bench("tb_band_step")
     assert values["drift_up_jump_milli"][0] <= 2000
     assert values["drift_down_jump_milli"][0] <= 2000
+    assert values["drift_up_hold_cycles"][0] > 0
+    assert values["drift_down_hold_cycles"][0] > 0
+    assert 0 < values["stuck_step_loss_cycles"][0] <= 84
     assert values["rail_step_band"] == [3]
     assert values["top_rail_cal_fail"] == [1]
     assert values["ratio_rail_band"] == [5]
