@@ -19,88 +19,76 @@ T {band mirrors} 0 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=iunit}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=iunit}
-C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=s1}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vss}
-T {L=2: flicker, mismatch and output conductance; W=2: iunit at 0.74 V for 10 uA} 60 -360 0 0 0.2 0.2 {}
+T {L=2: flicker and mismatch; iunit near 1.1 V with R1} 60 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=2 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=pb}
+C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=pc}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=iunit}
-C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=s2}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
-T {three always-on units of M1} 60 -160 0 0 0.2 0.2 {}
+T {three always-on units of M1, source resistor R2} 60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=x0}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=iunit}
-C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=s3}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=vss}
 T {band0 leg, one unit} 460 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M4 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l13 lab=x1}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=iunit}
-C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=s4}
 C {lab_pin.sym} 820 -200 0 0 {name=l16 lab=vss}
 T {band1 leg, two units} 860 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=M5 L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l17 lab=x2}
 C {lab_pin.sym} 1180 -200 0 0 {name=l18 lab=iunit}
-C {lab_pin.sym} 1220 -170 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1220 -170 0 0 {name=l19 lab=s5}
 C {lab_pin.sym} 1220 -200 0 0 {name=l20 lab=vss}
 T {band2 leg, four units} 1260 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 0 {name=l21 lab=pb}
+C {lab_pin.sym} 420 -430 0 0 {name=l21 lab=pc}
 C {lab_pin.sym} 380 -400 0 0 {name=l22 lab=band0}
 C {lab_pin.sym} 420 -370 0 0 {name=l23 lab=x0}
 C {lab_pin.sym} 420 -400 0 0 {name=l24 lab=vss}
-T {switch above the leg so it adds no source degeneration} 460 -360 0 0 0.2 0.2 {}
+T {switch above the leg, outside the degeneration} 460 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=M7 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 0 {name=l25 lab=pb}
+C {lab_pin.sym} 820 -430 0 0 {name=l25 lab=pc}
 C {lab_pin.sym} 780 -400 0 0 {name=l26 lab=band1}
 C {lab_pin.sym} 820 -370 0 0 {name=l27 lab=x1}
 C {lab_pin.sym} 820 -400 0 0 {name=l28 lab=vss}
 T {switch scaled with its leg} 860 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=M8 L=0.15 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -430 0 0 {name=l29 lab=pb}
+C {lab_pin.sym} 1220 -430 0 0 {name=l29 lab=pc}
 C {lab_pin.sym} 1180 -400 0 0 {name=l30 lab=band2}
 C {lab_pin.sym} 1220 -370 0 0 {name=l31 lab=x2}
 C {lab_pin.sym} 1220 -400 0 0 {name=l32 lab=vss}
 T {switch scaled with its leg} 1260 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=M9 L=2 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 -430 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 1580 -400 0 0 {name=l34 lab=pb}
-C {lab_pin.sym} 1620 -370 0 0 {name=l35 lab=pb}
-C {lab_pin.sym} 1620 -400 0 0 {name=l36 lab=vdd}
-T {L=2 against the 0.4 V drain mismatch to M10; four units: 0.75 V gate drop at 30 uA} 1660 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=M10 L=2 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 -430 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 1980 -400 0 0 {name=l38 lab=pb}
-C {lab_pin.sym} 2020 -370 0 0 {name=l39 lab=isum}
-C {lab_pin.sym} 2020 -400 0 0 {name=l40 lab=vdd}
-T {1:1 copy of M9 into isum} 2060 -360 0 0 0.2 0.2 {}
 T {sum and copies} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M11 L=2 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M11 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l41 lab=isum}
 C {lab_pin.sym} -20 200 0 0 {name=l42 lab=isum}
 C {lab_pin.sym} 20 230 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l44 lab=vss}
-T {six units: isum 0.66 to 0.86 V over 30 to 118 uA, leaves the DAC PMOS 0.8 V} 60 240 0 0 0.2 0.2 {}
+T {carries the DAC alone: two units keep its overdrive up at 0 to 18 uA} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M12 L=2 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l45 lab=itrack}
-C {lab_pin.sym} 380 200 0 0 {name=l46 lab=isum}
+C {lab_pin.sym} 380 200 0 0 {name=l46 lab=tr}
 C {lab_pin.sym} 420 230 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l48 lab=vss}
-T {1:1 tail reference for the gm} 460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M13 L=2 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1:1 copy of M40: tail reference for the gm} 460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M13 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l49 lab=pc}
 C {lab_pin.sym} 780 200 0 0 {name=l50 lab=isum}
 C {lab_pin.sym} 820 230 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vss}
-T {1:1 into the control mirror} 860 240 0 0 0.2 0.2 {}
+T {1:1 adds the DAC current to the band legs at pc} 860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M14 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l54 lab=pc}
 C {lab_pin.sym} 1220 230 0 0 {name=l55 lab=pc}
 C {lab_pin.sym} 1220 200 0 0 {name=l56 lab=vdd}
-T {L=2; six units carry 30 to 118 uA} 1260 240 0 0 0.2 0.2 {}
+T {L=2; six units carry the band legs and the DAC, 30 to 118 uA} 1260 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=M15 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1580 200 0 0 {name=l58 lab=pc}
@@ -108,24 +96,24 @@ C {lab_pin.sym} 1620 230 0 0 {name=l59 lab=iprop}
 C {lab_pin.sym} 1620 200 0 0 {name=l60 lab=vdd}
 T {1:1 copy of M14 into the control node} 1660 240 0 0 0.2 0.2 {}
 T {control diodes} 0 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=0.5 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=1 W=2.2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=iprop}
 C {lab_pin.sym} -20 600 0 0 {name=l62 lab=iprop}
 C {lab_pin.sym} 20 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vss}
-T {two starving units: control node 0.72 to 0.93 V over 30 to 118 uA; iprop joins here} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=0.5 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {two starving units; iprop joins here; L=1 W=2.2 holds the VGS of M22 within 10 mV at 2.9 times its area, against flicker} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=1 W=2.2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l65 lab=pgate}
 C {lab_pin.sym} 380 600 0 0 {name=l66 lab=iprop}
 C {lab_pin.sym} 420 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l68 lab=vss}
-T {1:1 copy for the PMOS starving bias} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=0.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1:1 copy for the PMOS starving bias, sized as M16} 460 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=1 W=11 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l70 lab=pgate}
 C {lab_pin.sym} 820 630 0 0 {name=l71 lab=pgate}
 C {lab_pin.sym} 820 600 0 0 {name=l72 lab=vdd}
-T {two PMOS starving units, W=4: gate drop 0.68 to 0.92 V over the range} 860 640 0 0 0.2 0.2 {}
+T {two PMOS starving units; L=1 W=11 holds the gate drop of M19 at 5.5 times its area, against flicker} 860 640 0 0 0.2 0.2 {}
 C {capa.sym} 1200 600 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire"}
 C {lab_pin.sym} 1200 570 0 0 {name=l73 lab=iprop}
 C {lab_pin.sym} 1200 630 0 0 {name=l74 lab=vss}
@@ -252,3 +240,67 @@ C {lab_pin.sym} 1220 2170 0 0 {name=l159 lab=d2}
 C {lab_pin.sym} 1180 2200 0 0 {name=l160 lab=r2}
 C {lab_pin.sym} 1220 2230 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1220 2200 0 0 {name=l162 lab=vss}
+T {band reference filter and source resistors} 3000 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3000 -800 0 0 {name=R1 L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 -830 0 0 {name=l163 lab=s1}
+C {lab_pin.sym} 3000 -770 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 2980 -800 0 0 {name=l165 lab=vss}
+T {L=70: 35 kOhm, 0.35 V at 10 uA cuts the leg and diode noise} 3060 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3400 -800 0 0 {name=R2A L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3400 -830 0 0 {name=l189 lab=s2}
+C {lab_pin.sym} 3400 -770 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 3380 -800 0 0 {name=l191 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3500 -800 0 0 {name=R2B L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3500 -830 0 0 {name=l192 lab=s2}
+C {lab_pin.sym} 3500 -770 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 3480 -800 0 0 {name=l194 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3600 -800 0 0 {name=R2C L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 -830 0 0 {name=l195 lab=s2}
+C {lab_pin.sym} 3600 -770 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 3580 -800 0 0 {name=l197 lab=vss}
+T {three unit resistors in parallel, since the kit resistor ignores m} 3460 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3800 -800 0 0 {name=R3 L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3800 -830 0 0 {name=l169 lab=s3}
+C {lab_pin.sym} 3800 -770 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 3780 -800 0 0 {name=l171 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4200 -800 0 0 {name=R4A L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 4200 -830 0 0 {name=l198 lab=s4}
+C {lab_pin.sym} 4200 -770 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 4180 -800 0 0 {name=l200 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4300 -800 0 0 {name=R4B L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 4300 -830 0 0 {name=l201 lab=s4}
+C {lab_pin.sym} 4300 -770 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 4280 -800 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4600 -800 0 0 {name=R5A L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 4600 -830 0 0 {name=l204 lab=s5}
+C {lab_pin.sym} 4600 -770 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 4580 -800 0 0 {name=l206 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4700 -800 0 0 {name=R5B L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 4700 -830 0 0 {name=l207 lab=s5}
+C {lab_pin.sym} 4700 -770 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} 4680 -800 0 0 {name=l209 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4800 -800 0 0 {name=R5C L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 4800 -830 0 0 {name=l210 lab=s5}
+C {lab_pin.sym} 4800 -770 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 4780 -800 0 0 {name=l212 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4900 -800 0 0 {name=R5D L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 4900 -830 0 0 {name=l213 lab=s5}
+C {lab_pin.sym} 4900 -770 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 4880 -800 0 0 {name=l215 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -800 0 0 {name=CU model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {lab_pin.sym} 5000 -830 0 0 {name=l178 lab=iunit}
+C {lab_pin.sym} 5000 -770 0 0 {name=l179 lab=vss}
+T {7.2 pF on the diode node: a pole near 0.5 MHz on the bias and M1 noise, small enough to settle within the start wait} 5060 -760 0 0 0.2 0.2 {}
+T {tail copy} 3000 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -200 0 0 {name=M39 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 -230 0 0 {name=l180 lab=vdd}
+C {lab_pin.sym} 2980 -200 0 0 {name=l181 lab=pc}
+C {lab_pin.sym} 3020 -170 0 0 {name=l182 lab=tr}
+C {lab_pin.sym} 3020 -200 0 0 {name=l183 lab=vdd}
+T {1:1 copy of M14 for the tail reference} 3060 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -200 0 0 {name=M40 L=2 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3420 -230 0 0 {name=l184 lab=tr}
+C {lab_pin.sym} 3380 -200 0 0 {name=l185 lab=tr}
+C {lab_pin.sym} 3420 -170 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 3420 -200 0 0 {name=l187 lab=vss}
+T {matched to M12} 3460 -160 0 0 0.2 0.2 {}
