@@ -96,24 +96,24 @@ C {lab_pin.sym} 1620 230 0 0 {name=l59 lab=iprop}
 C {lab_pin.sym} 1620 200 0 0 {name=l60 lab=vdd}
 T {1:1 copy of M14 into the control node} 1660 240 0 0 0.2 0.2 {}
 T {control diodes} 0 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=1 W=2.2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=2 W=3.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=iprop}
 C {lab_pin.sym} -20 600 0 0 {name=l62 lab=iprop}
 C {lab_pin.sym} 20 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vss}
-T {two starving units; iprop joins here; L=1 W=2.2 holds the VGS of M22 within 10 mV at 2.9 times its area, against flicker} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=1 W=2.2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {two starving units; iprop joins here; L=2 W=3.6 holds the VGS of M22 within 15 mV at 9.6 times its area, against flicker} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=2 W=3.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l65 lab=pgate}
 C {lab_pin.sym} 380 600 0 0 {name=l66 lab=iprop}
 C {lab_pin.sym} 420 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l68 lab=vss}
-T {1:1 copy for the PMOS starving bias, sized as M16} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=1 W=11 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {twice M16: the PMOS gate line runs at twice the current for half the relative noise} 460 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=2 W=24 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l70 lab=pgate}
 C {lab_pin.sym} 820 630 0 0 {name=l71 lab=pgate}
 C {lab_pin.sym} 820 600 0 0 {name=l72 lab=vdd}
-T {two PMOS starving units; L=1 W=11 holds the gate drop of M19 at 5.5 times its area, against flicker} 860 640 0 0 0.2 0.2 {}
+T {four PMOS starving units at twice the current; L=2 W=24 holds the gate drop of M19 at 24 times its area, against flicker} 860 640 0 0 0.2 0.2 {}
 C {capa.sym} 1200 600 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire"}
 C {lab_pin.sym} 1200 570 0 0 {name=l73 lab=iprop}
 C {lab_pin.sym} 1200 630 0 0 {name=l74 lab=vss}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=pgate}
 C {lab_pin.sym} 20 1030 0 0 {name=l79 lab=p1}
 C {lab_pin.sym} 20 1000 0 0 {name=l80 lab=vdd}
-T {K=3.5: 7 units against the 2 of M16; L=0.5 for flicker and match} 60 1040 0 0 0.2 0.2 {}
+T {K=3.5: 7 units against the 4 of M18 at twice the current; L=0.5 keeps the node charge at 800 MHz} 60 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M20 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l81 lab=p1}
 C {lab_pin.sym} -20 1200 0 0 {name=l82 lab=r3}
@@ -287,10 +287,10 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 4900 -800 0 0 {name=R5D L=70 model=res_hig
 C {lab_pin.sym} 4900 -830 0 0 {name=l213 lab=s5}
 C {lab_pin.sym} 4900 -770 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} 4880 -800 0 0 {name=l215 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -800 0 0 {name=CU model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -800 0 0 {name=CU model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 5000 -830 0 0 {name=l178 lab=iunit}
 C {lab_pin.sym} 5000 -770 0 0 {name=l179 lab=vss}
-T {7.2 pF on the diode node: a pole near 0.5 MHz on the bias and M1 noise, small enough to settle within the start wait} 5060 -760 0 0 0.2 0.2 {}
+T {3.6 pF on the diode node: a pole near 1 MHz on the bias and M1 noise; the band current settles to 1% in 1.2 us} 5060 -760 0 0 0.2 0.2 {}
 T {tail copy} 3000 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -200 0 0 {name=M39 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l180 lab=vdd}
