@@ -96,19 +96,19 @@ C {lab_pin.sym} 1620 230 0 0 {name=l59 lab=iprop}
 C {lab_pin.sym} 1620 200 0 0 {name=l60 lab=vdd}
 T {1:1 copy of M14 into the control node} 1660 240 0 0 0.2 0.2 {}
 T {control diodes} 0 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=2 W=3.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=2 W=4.4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=iprop}
 C {lab_pin.sym} -20 600 0 0 {name=l62 lab=iprop}
 C {lab_pin.sym} 20 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vss}
 T {two starving units; iprop joins here; L=2 W=3.6 holds the VGS of M22 within 15 mV at 9.6 times its area, against flicker} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=2 W=3.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=2 W=4.4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l65 lab=pgate}
 C {lab_pin.sym} 380 600 0 0 {name=l66 lab=iprop}
 C {lab_pin.sym} 420 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l68 lab=vss}
 T {twice M16: the PMOS gate line runs at twice the current for half the relative noise} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=2 W=24 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=2 W=28 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l70 lab=pgate}
 C {lab_pin.sym} 820 630 0 0 {name=l71 lab=pgate}
