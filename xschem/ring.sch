@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=pc}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=iunit}
 C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=s2}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
-T {three always-on units of M1, source resistor R2} 60 -160 0 0 0.2 0.2 {}
+T {three always-on units of M1} 60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=x0}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=iunit}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 420 170 0 0 {name=l45 lab=itrack}
 C {lab_pin.sym} 380 200 0 0 {name=l46 lab=tr}
 C {lab_pin.sym} 420 230 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l48 lab=vss}
-T {1:1 copy of M40: tail reference for the gm} 460 240 0 0 0.2 0.2 {}
+T {1:1 copy of M40, tail reference for the gm} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M13 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l49 lab=pc}
 C {lab_pin.sym} 780 200 0 0 {name=l50 lab=isum}
@@ -96,24 +96,24 @@ C {lab_pin.sym} 1620 230 0 0 {name=l59 lab=iprop}
 C {lab_pin.sym} 1620 200 0 0 {name=l60 lab=vdd}
 T {1:1 copy of M14 into the control node} 1660 240 0 0 0.2 0.2 {}
 T {control diodes} 0 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=2 W=4.4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=2 W=3.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=iprop}
 C {lab_pin.sym} -20 600 0 0 {name=l62 lab=iprop}
 C {lab_pin.sym} 20 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vss}
-T {two starving units; iprop joins here; L=2 W=3.6 holds the VGS of M22 within 15 mV at 9.6 times its area, against flicker} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=2 W=4.4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {two starving units; iprop joins here; L=2 W=3.6: ten times the gate area of M22 against flicker at its VGS within 15 mV} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=2 W=3.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l65 lab=pgate}
 C {lab_pin.sym} 380 600 0 0 {name=l66 lab=iprop}
 C {lab_pin.sym} 420 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l68 lab=vss}
-T {twice M16: the PMOS gate line runs at twice the current for half the relative noise} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=2 W=28 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {twice M16: the PMOS gate line runs at twice the current, which halves its relative noise power} 460 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=2 W=24 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l70 lab=pgate}
 C {lab_pin.sym} 820 630 0 0 {name=l71 lab=pgate}
 C {lab_pin.sym} 820 600 0 0 {name=l72 lab=vdd}
-T {four PMOS starving units at twice the current; L=2 W=24 holds the gate drop of M19 at 24 times its area, against flicker} 860 640 0 0 0.2 0.2 {}
+T {four PMOS starving units at twice the current; L=2 W=24: 24 times the gate area of M19 against flicker at its gate drop within 15 mV} 860 640 0 0 0.2 0.2 {}
 C {capa.sym} 1200 600 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire"}
 C {lab_pin.sym} 1200 570 0 0 {name=l73 lab=iprop}
 C {lab_pin.sym} 1200 630 0 0 {name=l74 lab=vss}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=pgate}
 C {lab_pin.sym} 20 1030 0 0 {name=l79 lab=p1}
 C {lab_pin.sym} 20 1000 0 0 {name=l80 lab=vdd}
-T {K=3.5: 7 units against the 4 of M18 at twice the current; L=0.5 keeps the node charge at 800 MHz} 60 1040 0 0 0.2 0.2 {}
+T {K=3.5: 7 units against the 4 of M18 at twice the current; L=0.5, since at L=1 the ring ran faster per unit of current and its impulse sensitivity tripled} 60 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M20 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l81 lab=p1}
 C {lab_pin.sym} -20 1200 0 0 {name=l82 lab=r3}
@@ -245,7 +245,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 3000 -800 0 0 {name=R1 L=70 model=res_high
 C {lab_pin.sym} 3000 -830 0 0 {name=l163 lab=s1}
 C {lab_pin.sym} 3000 -770 0 0 {name=l164 lab=vss}
 C {lab_pin.sym} 2980 -800 0 0 {name=l165 lab=vss}
-T {L=70: 35 kOhm, 0.35 V at 10 uA cuts the leg and diode noise} 3060 -760 0 0 0.2 0.2 {}
+T {L=70: 0.33 V at 10 uA, above the overdrive, so the resistors rather than M1 to M5 set the band noise} 3060 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3400 -800 0 0 {name=R2A L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 -830 0 0 {name=l189 lab=s2}
 C {lab_pin.sym} 3400 -770 0 0 {name=l190 lab=vss}
