@@ -173,8 +173,52 @@ Each entry gives what failed, its cause and the fix.
    copied seven times into band 4 (15 ps at tt), the flicker noise of the
    small summing-node mirrors XM16 and XM17 below about 300 kHz (10 ps
    each), the bias block's Iunit output device XMOI (9 ps) and the sum mirrors XM11, XM13 and
-   XM18 (6 ps each). The circuit is not changed yet, and the jitter row
-   stays pending with these figures.
+   XM18 (6 ps each). The band legs now pull straight from the control
+   mirror's diode XM14, so XM9 and XM10 are gone, and the sum diode XM11
+   carries the DAC current alone. The band reference XM1 to XM5 has 0.33 V
+   of res_high_po source degeneration, and its diode node carries 3.6 pF,
+   which filters XMOI and the reference above about 1 MHz. The control
+   diodes XM16 to XM18 have L=2 and ten to 24 times the gate area of the
+   starving devices, and the PMOS gate line runs at twice the current.
+   The estimate fell to 16.1, 15.6 and 17.8 ps at tt, ss and ff, with
+   12.5 to 14.5 ps from the control current. What is left is mostly
+   thermal noise of the control diodes at about 70 uA and of XMOI at
+   10 uA, and the jitter row stays pending.
+
+4.19 Kit resistor ignored its multiplier
+   The band legs' source resistors were first drawn as one
+   res_high_po_0p69 each, with mult set to the leg's unit count. The kit's
+   resistor uses mult only in its matching term and ignores m, so every
+   leg had a single unit resistor, and the highest band ran at 617 MHz
+   instead of about 1.1 GHz at tt. Each leg now has one unit resistor for
+   each unit of its transistor.
+
+4.20 Larger starving devices held the ring at rest
+   Starving devices of L=1 W=3, four times the gate area at the same W/L,
+   with their diodes to match, left the ring at its DC point at band 0 in
+   the estimate's band sweep at tt. The same devices at L=1 and the
+   original W did oscillate, so the larger drain junctions on the stages'
+   inner nodes are the likely cause. The starving devices stay at L=0.5,
+   and only the control diodes were enlarged, at a W that holds their
+   gate voltage within 15 mV of the starving devices'.
+
+4.21 Longer starving devices tripled the impulse sensitivity
+   Starving devices of L=1 at the original W (higher overdrive, same drain
+   load) made the ring 20 to 30% faster for the same current, so 800 MHz
+   was reached at less current. The impulse sensitivity rose from 0.020 to
+   0.064 rad/fC, and the ring stages gave 20.0 ps instead of 9.3 ps at tt.
+   Source resistors of about 0.1 V under the starving devices did the
+   same on a smaller scale (0.032 rad/fC, 16.5 ps in all against 16.1 ps).
+   Both were dropped.
+
+4.22 Wider control diodes slowed band 0 past the benches' windows
+   Control diodes of W=4.4 and W=28, which run the stages slightly slower
+   for the same current, moved the ff operating point from band 2 at code
+   541 to band 4 at code 283 and the ff estimate from 17.8 to 16.0 ps. At
+   band 0 and code 0, however, the ring bench at tt saw fewer than 14
+   rising edges in its 55 ns run, and the estimate's band sweep at ss
+   fewer than 15 in 50 ns, so both failed. The diodes went back to W=3.6
+   and W=24.
 
 5. Loop bench
 -------------

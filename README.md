@@ -27,14 +27,15 @@ Every figure below names the bench and corner that made it. All come from schema
 | Lock error, last ten reference cycles | 43.6 ps | ≤ 100 ps | loop lock run, tt, schematic |
 | Analog power at 800 MHz, in lock | 6.16 mW | < 14 mW | loop lock run, tt, schematic |
 | Output buffer power into 1 pF | 3.76 mW | budget 4.0 mW | loop lock run, tt, schematic |
-| Ring range, lowest band at code 0 | 338.7 / 329.8 / 344.7 MHz | ≤ 500 MHz | ring, tt / ss / ff, schematic |
-| Ring range, highest band at full scale | 1133 / 1050 / 1261 MHz | ≥ 800 MHz | ring, tt / ss / ff, schematic |
-| Smallest band overlap | 6.24 / 5.68 / 6.72 % | ≥ 5 % | ring, tt / ss / ff, schematic |
+| Ring range, lowest band at code 0 | 301.7 / 297.5 / 298.9 MHz | ≤ 500 MHz | ring, tt / ss / ff, schematic |
+| Ring range, highest band at full scale | 1267 / 1096 / 1455 MHz | ≥ 800 MHz | ring, tt / ss / ff, schematic |
+| Smallest band overlap | 7.18 / 6.03 / 8.89 % | ≥ 5 % | ring, tt / ss / ff, schematic |
+| Ring power nearest 800 MHz | 1.32 / 1.26 / 1.50 mW | budget 1.5 mW at tt | ring, tt / ss / ff, schematic |
 | Ratios 8 to 31 not dividing exactly | 0 / 0 / 0 | 0 | divider, tt / ss / ff, schematic, 1.4 GHz input |
 | Period during 15 to 16 and back | 15 to 16 cycles | 15 to 16 | divider, tt / ss / ff, schematic |
 | Shortest mux output phase | 49.2 / 48.9 / 49.3 % | ≥ 40 % | mux, tt / ss / ff, schematic |
 | Retimer decision point | -3 ps | project aim under 20 ps | retimer, tt / ss / ff, schematic, no mismatch |
-| Random jitter at 800 MHz, 10 kHz to 25 MHz, estimate | 28.2 / 28.3 / 28.7 ps | < 12 ps | jitter, tt / ss / ff, schematic, development loop |
+| Random jitter at 800 MHz, 10 kHz to 25 MHz, estimate | 16.1 / 15.6 / 17.8 ps | < 12 ps | jitter, tt / ss / ff, schematic, development loop |
 
 The ring figures were made with bench stand-ins for the bias and DAC currents, and the divider and mux figures with a kit-buffered clock at 1.4 GHz and 800 MHz in place of the ring. The loop bench runs all of them together.
 
@@ -44,14 +45,18 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 
 | Source | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| ring stages | 5 | 9.7 | 9.2 | 10.9 |
-| control current | 6 | 26.3 | 26.4 | 26.4 |
-| proportional path | 3 | 1.4 | 1.4 | 1.4 |
-| integral path | 4 | 3.2 | 3.7 | 2.3 |
-| total | 12 | 28.2 | 28.3 | 28.7 |
-| rms edge error at the detector | | 28.3 | 28.3 | 28.7 |
+| ring stages | 5 | 9.0 | 9.2 | 9.1 |
+| control current | 6 | 13.1 | 12.5 | 14.5 |
+| proportional path | 3 | 1.5 | 1.4 | 1.6 |
+| integral path | 4 | 1.6 | 1.6 | 4.8 |
+| total | 12 | 16.1 | 15.6 | 17.8 |
+| rms edge error at the detector | | 16.1 | 15.6 | 17.8 |
+
+The largest device sources left at tt are the control diode XM16 (6.6 ps), the bias block's Iunit output XMOI (6.0 ps), the PMOS gate line's copy XM17 (4.8 ps) and the control mirror XM14 and XM15 (4.0 ps each), mostly thermal noise. The ring stages' share comes from the starving devices. At ff, 800 MHz falls at band 2 and code 541, where the DAC gives 4.2 ps of the integral path. The 3.6 pF on the ring's band reference node delays the band current, which reaches 1% of its final value 1.2 us after the bias output starts (ring with its stages held, tt).
 
 The plots `doc/plots/ring_tuning.png` (ring bench, all corners) and `doc/plots/lock_transient.png` (loop bench at tt, both runs) were made from the same CI run by `make plots`.
+
+The ring's mirrors were changed after that run to lower the control-current noise (failure 4.18). The ring rows and the jitter rows above come from single-corner runs of the ring and jitter benches on the new ring, and `doc/plots/phase_noise.png` from the tt jitter run. The lock error, the analog power and both plots of that CI run still show the earlier ring, and the loop bench has not been run on the new one.
 
 ## 3. Set-up and use
 
