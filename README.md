@@ -52,7 +52,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 | total | 12 | 16.1 | 15.6 | 17.8 |
 | rms edge error at the detector | | 16.1 | 15.6 | 17.8 |
 
-The largest device sources left at tt are the control diode XM16 (6.6 ps), the bias block's Iunit output XMOI (6.0 ps), the PMOS gate line's copy XM17 (4.8 ps) and the control mirror XM14 and XM15 (4.0 ps each), mostly thermal noise. The ring stages' share comes from the starving devices. At ff, 800 MHz falls at band 2 and code 541, where the DAC gives 4.2 ps of the integral path. The 3.6 pF on the ring's band reference node delays the band current, which reaches 1% of its final value 1.2 us after the bias output starts (ring with its stages held, tt).
+The largest device sources left at tt are the control diode XM16 (6.6 ps), the bias block's Iunit output XMOI (6.0 ps), the PMOS gate line's copy XM17 (4.8 ps) and the control mirror XM14 and XM15 (4.0 ps each), mostly thermal noise. The ring stages' share comes from the starving devices. At ff, 800 MHz falls at band 2 and code 541, where the DAC gives 4.2 ps of the integral path. The 3.6 pF on the ring's band reference node delays the band current, which reaches 1% of its final value 1.2, 1.5 and 0.9 us after the bias output starts at tt, ss and ff (a transient of the ring with its stages held, not a bench in signoff/).
 
 The plots `doc/plots/ring_tuning.png` (ring bench, all corners) and `doc/plots/lock_transient.png` (loop bench at tt, both runs) were made from the same CI run by `make plots`.
 
