@@ -223,10 +223,10 @@ Each entry gives what failed, its cause and the fix.
 4.23 Degenerated control mirror narrowed the band overlap
    A 2 kOhm res_high_po_5p73 under each of XM14, XM15 and XM39 lowered
    their share of the tt estimate from 4.0 to about 3.0 ps each and the
-   total from 16.1 to 15.8 ps. Its drop of up to 0.24 V at the top of the
-   range pressed the band legs against their headroom, and at ss the
-   smallest overlap fell from 6.0 to 5.3% and the top of the range from
-   1096 to 1038 MHz. The resistors were left out.
+   total from 16.1 to 15.8 ps. Their drop of up to 0.24 V at the top of
+   the range lowers the node where the band legs have their drains, and
+   at ss the smallest overlap fell from 6.0 to 5.3% and the top of the
+   range from 1096 to 1038 MHz. The resistors were left out.
 
 5. Loop bench
 -------------
