@@ -24,8 +24,8 @@ Every figure below names the bench and corner that made it. All come from schema
 
 | Figure | Value | Limit | Bench, corner, kind |
 |---|---|---|---|
-| Lock error, last ten reference cycles | 43.6 ps | ≤ 100 ps | loop lock run, tt, schematic |
-| Analog power at 800 MHz, in lock | 6.16 mW | < 14 mW | loop lock run, tt, schematic |
+| Lock error, last ten reference cycles | 59.6 ps | ≤ 100 ps | loop lock run, tt, schematic |
+| Analog power at 800 MHz, in lock | 6.06 mW | < 14 mW | loop lock run, tt, schematic |
 | Output buffer power into 1 pF | 3.76 mW | budget 4.0 mW | loop lock run, tt, schematic |
 | Ring range, lowest band at code 0 | 301.7 / 297.5 / 298.9 MHz | ≤ 500 MHz | ring, tt / ss / ff, schematic |
 | Ring range, highest band at full scale | 1267 / 1096 / 1455 MHz | ≥ 800 MHz | ring, tt / ss / ff, schematic |
@@ -56,7 +56,7 @@ The largest device sources left at tt are the control diode XM16 (6.6 ps), the b
 
 The plots `doc/plots/ring_tuning.png` (ring bench, all corners) and `doc/plots/lock_transient.png` (loop bench at tt, both runs) were made from the same CI run by `make plots`.
 
-The ring's mirrors were changed after that run to lower the control-current noise (failure 4.18). The ring rows and the jitter rows above come from single-corner runs of the ring and jitter benches on the new ring, and `doc/plots/phase_noise.png` from the tt jitter run. The lock error, the analog power and both plots of that CI run still show the earlier ring, and the loop bench has not been run on the new one.
+The ring's mirrors were changed after that run to lower the control-current noise (failure 4.18). The ring, jitter, lock error and power rows above come from single-corner runs of the ring, jitter and loop benches on the new ring, and `doc/plots/phase_noise.png` from the tt jitter run. Both plots of the CI run still show the earlier ring. On the new ring the tt lock run counts no wrong period, corrects with the right sign and ends 59.6 ps from lock (43.6 ps on the earlier ring). The tt settling run still holds the static error of failure 5.7, now 0.86 ns before the step, and does not settle within its record. The ring's measured gain rose, so Kp at 800 MHz is 119 MHz/V at tt (101 MHz/V before) and the DAC step 202 kHz a code (154 kHz), both from the jitter bench.
 
 ## 3. Set-up and use
 
