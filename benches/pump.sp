@@ -52,7 +52,7 @@ Clead    lead     vss  10f
 
 * Vsense carries the switched current into vp. The filter current to vcm is the
 * same in every run at one vp and drops out of the differences of charge.
-Vsense   vp       vp_hold   0
+Vsense   vp       vp_hold   DC 0 AC 1
 Chold    vp_hold  0         1n
 Rhold    vp_hold  vp_source 1G
 Vhold    vp_source 0        {vp_set}
@@ -125,5 +125,20 @@ echo "icp_mismatch_pct = $&mismatch_now"
 echo "icp_mismatch_worst_pct = $&mismatch_worst"
 echo "net_charge_fc = $&net_fc"
 echo "vp_drift_mv = $&drift_mv"
+
+* ----------------------------------------------------------------------------
+* Filter admittance at vp, switches idle, hold as an AC ground
+* ----------------------------------------------------------------------------
+
+alterparam vp_set = 0.9
+reset
+ac lin 2 1meg 2meg
+let admittance = -i(vsense) / v(vp)
+let rfilter_kohm = 1 / real(admittance[0]) / 1e3
+let cfilter_pf = imag(admittance[1]) / (2 * pi * 2e6) * 1e12
+let ripple_pole_mhz = 1e3 / (2 * pi * rfilter_kohm * cfilter_pf)
+echo "rfilter_kohm = $&rfilter_kohm"
+echo "cfilter_pf = $&cfilter_pf"
+echo "ripple_pole_mhz = $&ripple_pole_mhz"
 .endc
 .end

@@ -4,6 +4,7 @@ pump charge against reference-to-divider skew
 * ============================================================================
 
 .param code=491
+.param skew0=-59.3
 
 * ----------------------------------------------------------------------------
 * Supplies, bias block and DAC
@@ -38,33 +39,10 @@ xidac  idac_ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 isum
 * Clocks through kit buffers
 * ----------------------------------------------------------------------------
 
-* Two cycles at zero skew, then one cycle at each skew from -50 to +50 ps in
-* 5 ps steps. Skew is the divider edge less the reference edge.
-vref   ref_src  0   PULSE(0 {vdd} 5n 50p 50p 9.95n 20n)
-vdiv   div_src  0   PWL(0 0
-+     5.000n 0      5.050n {vdd}     15.000n {vdd}     15.050n 0
-+    25.000n 0     25.050n {vdd}     35.000n {vdd}     35.050n 0
-+    44.950n 0     45.000n {vdd}     54.950n {vdd}     55.000n 0
-+    64.955n 0     65.005n {vdd}     74.955n {vdd}     75.005n 0
-+    84.960n 0     85.010n {vdd}     94.960n {vdd}     95.010n 0
-+   104.965n 0    105.015n {vdd}    114.965n {vdd}    115.015n 0
-+   124.970n 0    125.020n {vdd}    134.970n {vdd}    135.020n 0
-+   144.975n 0    145.025n {vdd}    154.975n {vdd}    155.025n 0
-+   164.980n 0    165.030n {vdd}    174.980n {vdd}    175.030n 0
-+   184.985n 0    185.035n {vdd}    194.985n {vdd}    195.035n 0
-+   204.990n 0    205.040n {vdd}    214.990n {vdd}    215.040n 0
-+   224.995n 0    225.045n {vdd}    234.995n {vdd}    235.045n 0
-+   245.000n 0    245.050n {vdd}    255.000n {vdd}    255.050n 0
-+   265.005n 0    265.055n {vdd}    275.005n {vdd}    275.055n 0
-+   285.010n 0    285.060n {vdd}    295.010n {vdd}    295.060n 0
-+   305.015n 0    305.065n {vdd}    315.015n {vdd}    315.065n 0
-+   325.020n 0    325.070n {vdd}    335.020n {vdd}    335.070n 0
-+   345.025n 0    345.075n {vdd}    355.025n {vdd}    355.075n 0
-+   365.030n 0    365.080n {vdd}    375.030n {vdd}    375.080n 0
-+   385.035n 0    385.085n {vdd}    395.035n {vdd}    395.085n 0
-+   405.040n 0    405.090n {vdd}    415.040n {vdd}    415.090n 0
-+   425.045n 0    425.095n {vdd}    435.045n {vdd}    435.095n 0
-+   445.050n 0    445.100n {vdd}    455.050n {vdd}    455.100n 0 )
+* The divider period is 5 ps longer than the reference period, so the source
+* skew steps by 5 ps a cycle from skew0 on the first cycle.
+vref   ref_src  0   PULSE(0 {vdd} 5.0037n 50p 50p 9.95n 20n)
+vdiv   div_src  0   PULSE(0 {vdd} {5.0037n + skew0 * 1p} 50p 50p 9.95n 20.005n)
 vpen   pen_src  0   {vdd}
 xref_buffer ref_src vss vss vdd vdd ref_in  sky130_fd_sc_hd__buf_2
 xdiv_buffer div_src vss vss vdd vdd div_clk sky130_fd_sc_hd__buf_2
@@ -127,35 +105,80 @@ chold    vp_hold vcm      1n
 .control
 set num_threads=1
 save i(vsense) v(up) v(dn) v(lead) v(vcm) v(vdd) v(xgm.tail) v(xpump.idle) v(vp) v(ref_in) v(div_clk)
-tran 5p 465n 0 20p
+
+let skew   = vector(21)
+let charge = vector(21)
+let lead_k = vector(21)
+let widths = vector(2)
+let levels = vector(3)
+let part   = 0
+let first  = 0
+let count  = 0
+let t_stop = 0
+
+* The sweep runs in two parts, and the grid sits 0.7 ps off the round
+* skews, because at ss the time step collapsed wherever the source skew was
+* exactly +30 ps.
+while part < 2
+  if part = 0
+    alterparam skew0 = -59.3
+    let first = 0
+    let count = 16
+    let t_stop = 363n
+  else
+    alterparam skew0 = 20.7
+    let first = 16
+    let count = 5
+    let t_stop = 143n
+  end
+  reset
+  tran 7p $&t_stop 0 20p
 
 * Skew is read at the detector's inputs. The running charge is averaged over
 * 5 ns at each end of a cycle, four ring periods, because the ring ripples
 * vcm and the vp hold with it.
-let half   = v(vdd)[0] / 2
-let qrun   = integ(i(vsense))
-let skew   = vector(21)
-let charge = vector(21)
-let lead_k = vector(21)
-let k = 0
-while k < 21
-  let t_edge  = 5n + 20n * (k + 2)
-  let t_look  = t_edge - 3n
-  let t_from1 = t_edge - 7.5n
-  let t_from2 = t_edge - 2.5n
-  let t_to1   = t_edge + 12.5n
-  let t_to2   = t_edge + 17.5n
-  let t_lead  = t_edge + 5n
-  meas tran t_ref when v(ref_in)=$&half rise=1 td=$&t_look
-  meas tran t_div when v(div_clk)=$&half rise=1 td=$&t_look
-  meas tran q_from avg qrun from=$&t_from1 to=$&t_from2
-  meas tran q_to   avg qrun from=$&t_to1 to=$&t_to2
-  meas tran lead_now find v(lead) at=$&t_lead
-  let skew[k]   = (t_div - t_ref) * 1e12
-  let charge[k] = (q_to - q_from) * 1e15
-  let lead_k[k] = lead_now / v(vdd)[0]
-  let k = k + 1
+  let half = v(vdd)[0] / 2
+  let qrun = integ(i(vsense))
+  let k = 0
+  while k < count
+    let t_edge  = 5n + 20n * (k + 2)
+    let t_look  = t_edge - 3n
+    let t_from1 = t_edge - 7.5n
+    let t_from2 = t_edge - 2.5n
+    let t_to1   = t_edge + 12.5n
+    let t_to2   = t_edge + 17.5n
+    let t_lead  = t_edge + 5n
+    meas tran t_ref when v(ref_in)=$&half rise=1 td=$&t_look
+    meas tran t_div when v(div_clk)=$&half rise=1 td=$&t_look
+    meas tran q_from avg qrun from=$&t_from1 to=$&t_from2
+    meas tran q_to   avg qrun from=$&t_to1 to=$&t_to2
+    meas tran lead_now find v(lead) at=$&t_lead
+    let skew[first + k]   = (t_div - t_ref) * 1e12
+    let charge[first + k] = (q_to - q_from) * 1e15
+    let lead_k[first + k] = lead_now / v(vdd)[0]
+    let k = k + 1
+  end
+
+* UP and DN pulse widths on the zero-skew cycle, levels over the first part
+  if part = 0
+    let t_zero = 5n + 20n * 12 - 2n
+    meas tran up_on  when v(up)=$&half rise=1 td=$&t_zero
+    meas tran up_off when v(up)=$&half fall=1 td=$&t_zero
+    meas tran dn_on  when v(dn)=$&half rise=1 td=$&t_zero
+    meas tran dn_off when v(dn)=$&half fall=1 td=$&t_zero
+    let widths[0] = (up_off - up_on) * 1e12
+    let widths[1] = (dn_off - dn_on) * 1e12
+    meas tran vcm_mean avg v(vcm) from=40n to=360n
+    meas tran tail_mean avg v(xgm.tail) from=40n to=360n
+    meas tran idle_mean avg v(xpump.idle) from=40n to=360n
+    let levels[0] = vcm_mean
+    let levels[1] = v(vdd)[0] - tail_mean
+    let levels[2] = (idle_mean - vcm_mean) * 1e3
+  end
+  destroy all
+  let part = part + 1
 end
+
 echo "skew ps:      $&skew"
 echo "charge fC:    $&charge"
 echo "lead:         $&lead_k"
@@ -182,21 +205,11 @@ let icp_up_ua = slope_up * 1000
 let icp_dn_ua = slope_dn * 1000
 let pump_charge_zero_fc = charge[10]
 
-* UP and DN pulse widths on the zero-skew cycle
-let t_zero = 5n + 20n * 12 - 2n
-meas tran up_on  when v(up)=$&half rise=1 td=$&t_zero
-meas tran up_off when v(up)=$&half fall=1 td=$&t_zero
-meas tran dn_on  when v(dn)=$&half rise=1 td=$&t_zero
-meas tran dn_off when v(dn)=$&half fall=1 td=$&t_zero
-let up_width_ps = (up_off - up_on) * 1e12
-let dn_width_ps = (dn_off - dn_on) * 1e12
-
-meas tran vcm_mean avg v(vcm) from=40n to=460n
-meas tran tail_mean avg v(xgm.tail) from=40n to=460n
-meas tran idle_mean avg v(xpump.idle) from=40n to=460n
-let vcm_v = vcm_mean
-let tail_vds_v = v(vdd)[0] - tail_mean
-let idle_offset_mv = (idle_mean - vcm_mean) * 1e3
+let up_width_ps   = widths[0]
+let dn_width_ps   = widths[1]
+let vcm_v          = levels[0]
+let tail_vds_v     = levels[1]
+let idle_offset_mv = levels[2]
 
 echo "icp_up_ua = $&icp_up_ua"
 echo "icp_dn_ua = $&icp_dn_ua"

@@ -50,6 +50,24 @@ Each entry gives what failed, its cause and the fix.
    XSPICE bridges take vector ports in brackets even for one bit. The design
    stand-in was corrected.
 
+3.2 Transconductor bench lost its search values between runs
+   Vectors made with ``let`` after a transient belong to that run's plot, so
+   ``destroy all`` removed the code search's values and the next line failed.
+   Every value kept across runs is now made before the first run.
+
+3.3 Skew bench stopped on one divider edge at ss
+   The time step collapsed to 2.5e-23 s on the divider edge whose source
+   skew was exactly +30 ps, in four runs at ss and one at tt, with a PWL or
+   a PULSE divider, with trap or Gear, and also when that skew came on the
+   third cycle of a fresh run. The cause was not found. The sweep grid now
+   sits 0.7 ps off the round skews and runs in two parts.
+
+3.4 Ring ripple in the charge per cycle
+   The ring ripples vcm at its own frequency, and the vp hold follows vcm,
+   so a plain 20 ns integral of the hold current scattered by about 0.2 fC,
+   one 5 ps step of the sweep. The running charge is now averaged over 5 ns,
+   four ring periods, at each end of the cycle.
+
 4. Circuits
 -----------
 
@@ -144,6 +162,34 @@ Each entry gives what failed, its cause and the fix.
    run's fitted oscillator is calibrated at cycle 48 of the start wait.
    Speeding up the DAC's start-up from power-up is listed in
    signoff/pending.
+
+4.18 Loop gain set from the hand oscillator gain
+   The filter was sized for 166 MHz/V, but the transconductor and ring give
+   99.8 MHz/V at 800 MHz and tt on the gm bench with the bias block and
+   DAC, so the crossover sat near 0.76 MHz. Rfilter went from 20 to
+   34.5 kOhm (L=33.7) for Icp·R = 1.3 V, and Cfilter from 0.9 to 0.57 pF to
+   keep the ripple pole at 8 MHz. The figures per corner are in
+   doc/proportional_path.rst.
+
+4.19 vcm moved with the pump's idle currents
+   The steering devices sent the idle UP current into vcm and drew the idle
+   DN current from it, and vcm is a divider of about 24 kOhm, so a few
+   microamperes of difference moved it by tens of millivolts. The idle
+   currents and the gate-load dummies now go to a node of their own, held at
+   vcm by a five-transistor follower with a 20 uA tail and 0.5 pF.
+
+4.20 Pump sources moved out of the failing model bin
+   The two pump PMOS sources (Mpref_source and Mup_source, see 4.7) were
+   redrawn with 2 um fingers (W=8 nf=4 and W=30 nf=15, L=1). A plain
+   ngspice run of the kit's binned models, without ng_nomodcheck, passes
+   both at tt, ss and ff, and at tt with ngbehavior=hsa as well. The old W=6
+   nf=4 device still fails the same check. The mirror ratio stays 15 to 4.
+
+4.21 A stopped ring could hold the clock mux
+   The four enable flops had their resets tied off, so an enable that came
+   up set while the ring was stopped held the output. The ring-side flops
+   are cleared and the reference-side flops (now dfbbn_1) are set by the
+   new rst_n port, so reset selects the reference.
 
 5. Loop bench
 -------------

@@ -38,9 +38,13 @@ C {sky130_stdcells/a21oi_1.sym} 300 50 0 0 {name=xboth VGND=vss VNB=vss VPB=vdd 
 C {lab_pin.sym} 220 10 0 0 {name=l11 lab=qup}
 C {lab_pin.sym} 220 50 0 0 {name=l12 lab=qdn}
 C {lab_pin.sym} 220 90 0 0 {name=l13 lab=enb}
-C {lab_pin.sym} 380 50 0 0 {name=l14 lab=rstb}
-T {one stage to reset, no delay cell: the flops' reset path
-alone gives the minimum pulse. en low holds both flops reset} 340 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 50 0 0 {name=l14 lab=rst_fast}
+T {en low holds both flops reset} 340 -10 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd1_1.sym} 700 50 0 0 {name=xreset_delay VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 660 50 2 0 {name=l50 lab=rst_fast}
+C {lab_pin.sym} 740 50 0 0 {name=l51 lab=rstb}
+T {about 0.11 ns at ff: UP and DN stay above 0.25 ns there, so the pump
+switches settle and the retimer's flop gets a full clock pulse at 50 ps skew} 740 -10 0 0 0.2 0.2 {}
 C {capa.sym} 500 120 0 0 {name=Crstb m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 500 90 0 0 {name=l15 lab=rstb}
 C {lab_pin.sym} 500 150 0 0 {name=l16 lab=vss}
@@ -79,18 +83,20 @@ C {sky130_stdcells/inv_2.sym} 800 -340 0 0 {name=xdn2 VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} 760 -340 0 0 {name=l33 lab=qdnn}
 C {lab_pin.sym} 840 -340 0 0 {name=l34 lab=dn}
 T {two stages give the true output} 840 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=Mdntn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=Mdntn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l35 lab=qdnt}
 C {lab_pin.sym} 580 -200 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} 620 -170 0 0 {name=l37 lab=qdn}
 C {lab_pin.sym} 620 -200 0 0 {name=l38 lab=vss}
-T {always-on gate stands in for the first inverter} 640 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=Mdntp L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {always-on gate; W=1 lets dnb rise before dn falls, so the DN steer
+turns on before its switch turns off} 640 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=Mdntp L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -70 0 0 {name=l39 lab=qdnt}
 C {lab_pin.sym} 580 -100 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 620 -130 0 0 {name=l41 lab=qdn}
 C {lab_pin.sym} 620 -100 0 0 {name=l42 lab=vdd}
-T {W=0.6: delay matched to inv_1 by simulation} 640 -160 0 0 0.2 0.2 {}
+T {W=0.42 L=0.3: dnb falls after dn rises, so the DN switch turns on
+before its steer turns off; the old match left a 13 ps gap and DN charge} 640 -160 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 800 -200 0 0 {name=xdnb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 -200 0 0 {name=l43 lab=qdnt}
 C {lab_pin.sym} 840 -200 0 0 {name=l44 lab=dnb}
