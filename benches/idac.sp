@@ -149,18 +149,27 @@ else
   echo "error: iout never left its final band after the step"
 end
 
-* start-up from bias enable at code 511, every low bit on
+* start-up from bias enable at code 511, every low bit on, against the
+* settled value of the DC sweep
 alterparam start = 1
 reset
 tran 100p 2.5u 0 1n
-meas tran i_end avg i(vm_out) from=2.3u to=2.5u
+let i_settled = dc1.iout_all[511]
 meas tran i_open find i(vm_out) at=1.02u
-let outside_start = abs(i(vm_out) - i_end) gt dc1.lsb
+meas tran i_last find i(vm_out) at=2.5u
+let outside_start = abs(i(vm_out) - i_settled) gt dc1.lsb
 let t_last_start  = vecmax(outside_start * time)
-let idac_startup_ns = (t_last_start - 20n) * 1e9
-let idac_open_step_lsb = (i_end - i_open) / dc1.lsb
-echo "idac_startup_ns = $&idac_startup_ns"
-echo "idac_open_step_lsb = $&idac_open_step_lsb"
+let idac_open_error_lsb = (i_open - i_settled) / dc1.lsb
+let idac_end_error_lsb  = (i_last - i_settled) / dc1.lsb
+echo "idac_open_error_lsb = $&idac_open_error_lsb"
+echo "idac_end_error_lsb = $&idac_end_error_lsb"
+if t_last_start lt 2.4u
+  let idac_startup_ns = (t_last_start - 20n) * 1e9
+  echo "idac_startup_ns = $&idac_startup_ns"
+else
+  echo "error: iout not within one LSB of its settled value 2.4 us after bias enable"
+  quit 1
+end
 .endc
 
 .end

@@ -132,10 +132,15 @@ echo "vp_drift_mv = $&drift_mv"
 
 alterparam vp_set = 0.9
 reset
-ac lin 2 1meg 2meg
+ac dec 1 1meg 10meg
 let admittance = -i(vsense) / v(vp)
+let points = length(admittance)
+if points < 2
+  echo "error: filter admittance needs two frequencies"
+  quit 1
+end
 let rfilter_kohm = 1 / real(admittance[0]) / 1e3
-let cfilter_pf = imag(admittance[1]) / (2 * pi * 2e6) * 1e12
+let cfilter_pf = imag(admittance[1]) / (2 * pi * real(frequency[1])) * 1e12
 let ripple_pole_mhz = 1e3 / (2 * pi * rfilter_kohm * cfilter_pf)
 echo "rfilter_kohm = $&rfilter_kohm"
 echo "cfilter_pf = $&cfilter_pf"

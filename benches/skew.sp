@@ -183,15 +183,16 @@ echo "skew ps:      $&skew"
 echo "charge fC:    $&charge"
 echo "lead:         $&lead_k"
 
-* slopes in fC/ps, 1 fC/ps is 1000 uA
+* slopes in fC/ps, 1 fC/ps is 1000 uA; the ends are fitted over eight and
+* seven points, since the up side is shorter when the null is positive
 let sx  = skew[8,12]
 let sq  = charge[8,12]
 let slope_zero = mean((sx - mean(sx)) * (sq - mean(sq))) / mean((sx - mean(sx)) * (sx - mean(sx)))
-let nx  = skew[0,2]
-let nq  = charge[0,2]
+let nx  = skew[0,7]
+let nq  = charge[0,7]
 let slope_dn = mean((nx - mean(nx)) * (nq - mean(nq))) / mean((nx - mean(nx)) * (nx - mean(nx)))
-let px  = skew[18,20]
-let pq  = charge[18,20]
+let px  = skew[14,20]
+let pq  = charge[14,20]
 let slope_up = mean((px - mean(px)) * (pq - mean(pq))) / mean((px - mean(px)) * (px - mean(px)))
 let steps = (charge[1,20] - charge[0,19]) / (skew[1,20] - skew[0,19])
 let step_min = vecmin(steps[7,12])

@@ -191,6 +191,32 @@ Each entry gives what failed, its cause and the fix.
    are cleared and the reference-side flops (now dfbbn_1) are set by the
    new rst_n port, so reset selects the reference.
 
+4.22 DN switch and steer both off at each edge
+   On the pump bench at tt, dnb fell 13 ps before dn rose and rose 6 ps
+   after dn fell, so the DN switch and its steer were both off twice a
+   pulse and the DN source pulled charge from vp when the switch opened.
+   The UP pair overlapped at both edges. With the bias block on the skew
+   bench, the charge was zero only with the reference 16 ps (tt) and 20 ps
+   (ss) ahead, and at ss before the vcm follower of 4.19 the lock run had
+   shown it beyond 106 ps. The dnb pass gate is now NMOS W=1 and PMOS
+   W=0.42 L=0.3, so dnb falls after dn rises and rises before dn falls, and
+   the null is 0.1, 1.5 and 6 ps at tt, ss and ff.
+
+4.23 PFD reset path had no delay
+   UP and DN were 177 and 197 ps wide at ff with the a21oi alone. A
+   dlygate4sd1_1 in the reset path makes them 277 and 285 ps at ff and
+   565 and 579 ps at ss. The skew bench shows no flat step at zero skew at
+   any corner.
+
+4.24 DAC far from its code at the end of the start wait
+   The idac bench now enables the bias at 20 ns with its filters shorted
+   and opens them 1 us later, at code 511. At tt the output is 41 LSB short
+   of its DC value at the end of the wait and still 31 LSB short at 2.5 us.
+   That shortfall equals the low five bits, whose sub-reference gate line
+   (MPSD and 31 cell gates of W=0.5 L=20) is charged by 67.5 nA. Code 496,
+   with the low bits off, had hidden it (4.17). Not fixed yet, listed in
+   signoff/pending.
+
 5. Loop bench
 -------------
 

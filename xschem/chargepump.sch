@@ -215,10 +215,11 @@ C {lab_pin.sym} 2400 -630 0 0 {name=l125 lab=vp}
 C {lab_pin.sym} 2400 -570 0 0 {name=l126 lab=vcm}
 C {lab_pin.sym} 2380 -600 0 0 {name=l127 lab=vss}
 T {L=33.7: 34.5 kOhm, Icp*R 1.3 V for the measured Kp} 2440 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -400 0 0 {name=Cfilter model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -400 0 0 {name=Cfilter model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -430 0 0 {name=l128 lab=vp}
 C {lab_pin.sym} 2600 -370 0 0 {name=l129 lab=vcm}
-T {16.8 x 16.8: 0.57 pF, ripple pole 8 MHz with Rfilter} 2640 -460 0 0 0.2 0.2 {}
+T {15.7 x 15.7: 0.5 pF, ripple pole 9 MHz at tt, so that the RC corners
+(-24 to +32 percent) keep it within 6.8 to 12 MHz} 2640 -460 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -400 0 0 {name=Cvp m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2200 -430 0 0 {name=l130 lab=vp}
 C {lab_pin.sym} 2200 -370 0 0 {name=l131 lab=vss}
