@@ -217,6 +217,14 @@ Each entry gives what failed, its cause and the fix.
    with the low bits off, had hidden it (4.17). Not fixed yet, listed in
    signoff/pending.
 
+4.25 Pump null beyond 20 ps under mismatch at ss
+   On two mismatch samples at ss the skew bench put the null at -20.8 and
+   -14.0 ps, against -1.5 ps without mismatch. Both samples have the UP
+   current 3 to 5% above DN over 0.58 ns pulses and the idle follower 11 to
+   13 mV above vcm, which makes the cascode drains give charge to vp at
+   every switch change. Not fixed yet. The nominal rows hold, and the
+   figures are kept in doc/proportional_path.rst.
+
 5. Loop bench
 -------------
 

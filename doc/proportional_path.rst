@@ -1,0 +1,210 @@
+.. ============================================================================
+.. proportional_path.rst   gain, filter and offset of the proportional path
+.. ============================================================================
+
+Proportional path
+=================
+
+1. Design
+---------
+
+The PFD drives a cascoded charge pump of nominally 37.5 uA (15 source
+fingers against 4 in the reference stacks, from the 10 uA icp_ref line) into
+vp. Rfilter (res_high_po, L=33.7) and Cfilter (cap_mim_m3_1, 15.7 x 15.7 um)
+sit in parallel from vp to vcm, and the transconductor turns vp against vcm
+into a current at the ring's summing node. Below the ripple pole the
+crossover is fc = Icp·R·Kp/(2π·N), where Kp is the ring frequency per volt at
+the transconductor input.
+
+Each pump current is steered at the cascode drain, into vp or into a node of
+its own (idle) that a five-transistor follower holds at vcm. vcm therefore
+carries no pump current, and the vcm divider in the bias block keeps its
+value under mismatch. A dlygate4sd1_1 in the PFD reset path keeps the UP and
+DN pulses above 0.25 ns at ff.
+
+2. Loop gain per corner
+-----------------------
+
+The table below gives the measured gain figures and the crossover formed
+from them at the ratios 16 (800 MHz) and 10 (500 MHz). All figures are from
+schematic netlists. Kp comes from the gm bench (transconductor, ring, DAC and
+bias block, code searched for the target frequency), Icp from the skew bench
+(mean of the up and down charge slopes, bias block in place), and R and C
+from the admittance at vp on the pump bench (C includes the switch and wire
+capacitance at vp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kp 800 MHz (MHz/V)
+     - Kp 500 MHz (MHz/V)
+     - Icp (uA)
+     - R (kOhm)
+     - C (pF)
+     - Icp·R (V)
+     - fc, N=16 (MHz)
+     - fc, N=10 (MHz)
+     - Ripple pole (MHz)
+   * - tt
+     - 99.8
+     - 71.2
+     - 38.8
+     - 34.46
+     - 0.515
+     - 1.34
+     - 1.33
+     - 1.51
+     - 8.97
+   * - ss
+     - 82.8
+     - 62.0
+     - 41.9
+     - 40.27
+     - 0.580
+     - 1.69
+     - 1.39
+     - 1.67
+     - 6.81
+   * - ff
+     - 120.1
+     - 80.2
+     - 37.7
+     - 29.59
+     - 0.454
+     - 1.12
+     - 1.33
+     - 1.42
+     - 11.86
+
+Kp does not scale exactly with frequency: Kp/f is 0.125 per volt at 800 MHz
+and 0.142 per volt at 500 MHz at tt, so fc is 14% higher at ratio 10. The
+crossover must stay within 0.85 to 2.2 MHz and the ripple pole within 6.8 to
+12 MHz. The ripple pole is set to 9 MHz at tt because the kit's resistor and
+capacitor corners move RC by +32% at ss and -24% at ff, which leaves it
+0.2 and 0.1 MHz inside those limits.
+
+The codes that the gm bench found for the two targets are listed below for
+the fitted model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 800 MHz band and code
+     - 500 MHz band and code
+   * - tt
+     - 4, 491
+     - 1, 367
+   * - ss
+     - 5, 688
+     - 1, 737
+   * - ff
+     - 2, 785
+     - 0, 529
+
+3. Offset and dead zone
+-----------------------
+
+The skew bench drives the PFD, retimer, pump and transconductor from kit
+buffers with the bias block and DAC in place and the ring as the
+transconductor's load, holds vp at vcm, and reads the net pump charge of
+each reference cycle while the divider edge walks by 5 ps a cycle. The
+source skew runs from -49.3 to +50.7 ps. At the PFD inputs this is about
+-64 to +39 ps, because ref_in also carries the mux input. Skew is the
+divider edge less the reference edge at the PFD inputs, so a positive null
+means the reference must lead. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Null (ps)
+     - Slope at zero over end slope
+     - UP and DN width at zero skew (ps)
+     - Retimer decision (ps)
+   * - tt
+     - -0.1
+     - 1.00
+     - 387 and 396
+     - -12.4 to -7.9
+   * - ss
+     - -1.5
+     - 0.96
+     - 565 and 579
+     - -10.1 to -5.3
+   * - ff
+     - +6.0
+     - 0.87
+     - 277 and 285
+     - -11.2 to -6.0
+
+The project rows pump_offset (null within 20 ps) and pump_dead_zone (slope
+ratio at least 0.5) hold these figures. The retimer decision is the pair of
+skews between which lead changes. The bench has no mismatch in these runs.
+
+4. vcm and the transconductor tail
+----------------------------------
+
+The vcm bench solves the operating point of the bias block, DAC, PFD, pump,
+retimer, transconductor and ring with pump_en low, so that both idle
+currents flow. At ss over ten mismatch samples (fixed seeds) the figures
+below were printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Lowest
+     - Highest
+     - Sigma
+   * - vcm (V)
+     - 0.849
+     - 0.857
+     - 0.002
+   * - Tail drain-source voltage (V)
+     - 0.589
+     - 0.599
+     - 0.003
+   * - idle less vcm (mV)
+     - -33.2
+     - +8.1
+     - 11.8
+
+The follower's own offset sets the idle node's distance from vcm. While vp
+sits at vcm the pump's cascode drains move by that much each time a switch
+changes over, which moves charge into vp.
+
+The skew bench was run at ss on two mismatch samples (fixed seeds 1 and 2),
+with the results below. The null moves by 12 to 19 ps from the nominal run,
+and one sample is beyond 20 ps. In both samples the UP current is 3 to 5%
+above the DN current, over pulses 0.58 ns wide, and the idle node is 11 to
+13 mV above vcm, so the cascode drains give charge to vp at each switch
+change. Both push the null the same way, and these runs do not separate
+them. A smaller follower offset and a shorter reset delay at ss are the
+next steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Lowest
+     - Highest
+   * - Null (ps)
+     - -20.8
+     - -14.0
+   * - Slope at zero over end slope
+     - 0.93
+     - 1.01
+   * - Icp up (uA)
+     - 39.8
+     - 42.2
+   * - Icp down (uA)
+     - 37.9
+     - 41.0
+   * - idle less vcm (mV)
+     - 11.4
+     - 13.2
+   * - Tail drain-source voltage (V)
+     - 0.599
+     - 0.603

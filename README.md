@@ -34,6 +34,9 @@ Every figure below names the bench and corner that made it. All come from schema
 | Period during 15 to 16 and back | 15 to 16 cycles | 15 to 16 | divider, tt / ss / ff, schematic |
 | Shortest mux output phase | 49.2 / 48.9 / 49.3 % | ≥ 40 % | mux, tt / ss / ff, schematic |
 | Retimer decision point | -3 ps | project aim under 20 ps | retimer, tt / ss / ff, schematic, no mismatch |
+| Pump null, skew of zero net charge | 0.1 / 1.5 / 6.0 ps | project aim under 20 ps | skew, tt / ss / ff, schematic, no mismatch |
+| Pump charge slope at zero over end slope | 1.00 / 0.96 / 0.87 | project aim at least 0.5 | skew, tt / ss / ff, schematic |
+| Proportional crossover, N = 16 and 10 | 1.33 and 1.51 / 1.39 and 1.67 / 1.33 and 1.42 MHz | plan 0.85 to 2.2 MHz | gm, skew and pump benches, tt / ss / ff, schematic |
 
 The ring figures were made with bench stand-ins for the bias and DAC currents, and the divider and mux figures with a kit-buffered clock at 1.4 GHz and 800 MHz in place of the ring. The loop bench runs all of them together.
 
@@ -65,4 +68,5 @@ python3 -m pip install numpy scipy control cocotb matplotlib pytest && make test
 |---|---|
 | doc/design_review.rst | findings against the plan, their fixes and tests |
 | doc/failures.rst | design failures met so far, with cause and fix |
+| doc/proportional_path.rst | measured loop gain, filter, pump offset and vcm per corner |
 | signoff/pending | every row not met and every part not built, with the reason |
