@@ -208,3 +208,47 @@ next steps.
    * - Tail drain-source voltage (V)
      - 0.599
      - 0.603
+
+5. Corner crossings
+-------------------
+
+The pump, skew and gm benches were run once, outside CI, at the crossings
+that the specification's ranges allow: slow process at -40 °C and 1.71 V,
+and fast process at 125 °C and 1.71 V. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 °C, 1.71 V
+     - ff, 125 °C, 1.71 V
+   * - Kp 800 MHz (MHz/V), band and code
+     - 89.3, band 7, code 994
+     - 113.4, band 2, code 682
+   * - Kp 500 MHz (MHz/V), band and code
+     - 62.7, band 3, code 252
+     - 75.5, band 0, code 573
+   * - Icp from the skew bench (uA)
+     - 28.8
+     - 54.2
+   * - R (kOhm) and ripple pole (MHz)
+     - 36.9 and 7.43
+     - 32.3 and 10.87
+   * - fc, N=16 and N=10 (MHz)
+     - 0.94 and 1.06
+     - 1.97 and 2.10
+   * - Null (ps) and slope ratio
+     - -16.1 and 0.95
+     - +3.9 and 0.93
+   * - Tail drain-source voltage at 800 MHz (V)
+     - 0.27
+     - 0.76
+
+Everything still works at both crossings, with three figures near their
+limits. Icp follows temperature while Kp does not, so fc spans 0.94 to
+2.10 MHz against the plan's 0.85 to 2.2 MHz. At the slow, cold crossing the
+ring needs code 994 of band 7 for 800 MHz, and the transconductor tail has
+0.27 V across it at that current (gm bench), which is at the edge of
+saturation. The null at that crossing is 16 ps without mismatch. The mux,
+retimer, bias, DAC and output buffer benches were not run at the crossings.
+
