@@ -244,9 +244,9 @@ and fast process at 125 °C and 1.71 V. The results are listed below.
      - 0.27
      - 0.76
 
-Everything still works at both crossings, with three figures near their
-limits. Icp follows temperature while Kp does not, so fc spans 0.94 to
-2.10 MHz against the plan's 0.85 to 2.2 MHz. At the slow, cold crossing the
+These benches still work at both crossings, with three figures near their
+limits. Icp rises with temperature (28.8 to 54.2 uA) while Kp moves much
+less, so fc spans 0.94 to 2.10 MHz against the plan's 0.85 to 2.2 MHz. At the slow, cold crossing the
 ring needs code 994 of band 7 for 800 MHz, and the transconductor tail has
 0.27 V across it at that current (gm bench), which is at the edge of
 saturation. The null at that crossing is 16 ps without mismatch. The mux,
