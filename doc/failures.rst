@@ -200,7 +200,9 @@ Each entry gives what failed, its cause and the fix.
    (ss) ahead, and at ss before the vcm follower of 4.19 the lock run had
    shown it beyond 106 ps. The dnb pass gate is now NMOS W=1 and PMOS
    W=0.42 L=0.3, so dnb falls after dn rises and rises before dn falls, and
-   the null is 0.1, 1.5 and 6 ps at tt, ss and ff.
+   the null is 0.1, 1.5 and 6 ps at tt, ss and ff. The retimer bench's
+   decision point at tt moved from -3 to -15 ps with this change and the
+   reset delay. It was not re-run at ss and ff.
 
 4.23 PFD reset path had no delay
    UP and DN were 177 and 197 ps wide at ff with the a21oi alone. A

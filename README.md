@@ -33,7 +33,7 @@ Every figure below names the bench and corner that made it. All come from schema
 | Ratios 8 to 31 not dividing exactly | 0 / 0 / 0 | 0 | divider, tt / ss / ff, schematic, 1.4 GHz input |
 | Period during 15 to 16 and back | 15 to 16 cycles | 15 to 16 | divider, tt / ss / ff, schematic |
 | Shortest mux output phase | 49.2 / 48.9 / 49.3 % | ≥ 40 % | mux, tt / ss / ff, schematic |
-| Retimer decision point | -3 ps | project aim under 20 ps | retimer, tt / ss / ff, schematic, no mismatch |
+| Retimer decision point | -15 ps | project aim under 20 ps | retimer, tt, schematic, no mismatch, after the PFD changes of doc/failures.rst 4.22 and 4.23; ss and ff not re-run |
 | Pump null, skew of zero net charge | 0.1 / 1.5 / 6.0 ps | project aim under 20 ps | skew, tt / ss / ff, schematic, no mismatch |
 | Pump charge slope at zero over end slope | 1.00 / 0.96 / 0.87 | project aim at least 0.5 | skew, tt / ss / ff, schematic |
 | Proportional crossover, N = 16 and 10 | 1.33 and 1.51 / 1.39 and 1.67 / 1.33 and 1.42 MHz | plan 0.85 to 2.2 MHz | gm, skew and pump benches, tt / ss / ff, schematic |
