@@ -228,6 +228,24 @@ Each entry gives what failed, its cause and the fix.
    15 us. The tuning map is now scaled instead, and the reference stays at
    50 MHz.
 
+3.6 Transconductor bench lost its search values between runs
+   Vectors made with ``let`` after a transient belong to that run's plot, so
+   ``destroy all`` removed the code search's values and the next line failed.
+   Every value kept across runs is now made before the first run.
+
+3.7 Skew bench stopped on one divider edge at ss
+   The time step collapsed to 2.5e-23 s on the divider edge whose source
+   skew was exactly +30 ps, in four runs at ss and one at tt, with a PWL or
+   a PULSE divider, with trap or Gear, and also when that skew came on the
+   third cycle of a fresh run. The cause was not found. The sweep grid now
+   sits 0.7 ps off the round skews and runs in two parts.
+
+3.8 Ring ripple in the charge per cycle
+   The ring ripples vcm at its own frequency, and the vp hold follows vcm,
+   so a plain 20 ns integral of the hold current scattered by about 0.2 fC,
+   one 5 ps step of the sweep. The running charge is now averaged over 5 ns,
+   four ring periods, at each end of the cycle.
+
 4. Circuits
 -----------
 
@@ -385,6 +403,70 @@ Each entry gives what failed, its cause and the fix.
    the range lowers the node where the band legs have their drains, and
    at ss the smallest overlap fell from 6.0 to 5.3% and the top of the
    range from 1096 to 1038 MHz. The resistors were left out.
+
+4.24 Loop gain set from the hand oscillator gain
+   The filter was sized for 166 MHz/V, but the transconductor and ring give
+   99.8 MHz/V at 800 MHz and tt on the gm bench with the bias block and
+   DAC, so the crossover sat near 0.76 MHz. Rfilter went from 20 to
+   34.5 kOhm (L=33.7) for Icp·R = 1.3 V, and Cfilter from 0.9 to 0.57 pF to
+   keep the ripple pole at 8 MHz. The figures per corner are in
+   doc/proportional_path.rst.
+
+4.25 vcm moved with the pump's idle currents
+   The steering devices sent the idle UP current into vcm and drew the idle
+   DN current from it, and vcm is a divider of about 24 kOhm, so a few
+   microamperes of difference moved it by tens of millivolts. The idle
+   currents and the gate-load dummies now go to a node of their own, held at
+   vcm by a five-transistor follower with a 20 uA tail and 0.5 pF.
+
+4.26 Pump sources moved out of the failing model bin
+   The two pump PMOS sources (Mpref_source and Mup_source, see 4.7) were
+   redrawn with 2 um fingers (W=8 nf=4 and W=30 nf=15, L=1). A plain
+   ngspice run of the kit's binned models, without ng_nomodcheck, passes
+   both at tt, ss and ff, and at tt with ngbehavior=hsa as well. The old W=6
+   nf=4 device still fails the same check. The mirror ratio stays 15 to 4.
+
+4.27 A stopped ring could hold the clock mux
+   The four enable flops had their resets tied off, so an enable that came
+   up set while the ring was stopped held the output. The ring-side flops
+   are cleared and the reference-side flops (now dfbbn_1) are set by the
+   new rst_n port, so reset selects the reference.
+
+4.28 DN switch and steer both off at each edge
+   On the pump bench at tt, dnb fell 13 ps before dn rose and rose 6 ps
+   after dn fell, so the DN switch and its steer were both off twice a
+   pulse and the DN source pulled charge from vp when the switch opened.
+   The UP pair overlapped at both edges. With the bias block on the skew
+   bench, the charge was zero only with the reference 16 ps (tt) and 20 ps
+   (ss) ahead, and at ss before the vcm follower of 4.19 the lock run had
+   shown it beyond 106 ps. The dnb pass gate is now NMOS W=1 and PMOS
+   W=0.42 L=0.3, so dnb falls after dn rises and rises before dn falls, and
+   the null is 0.1, 1.5 and 6 ps at tt, ss and ff. The retimer bench's
+   decision point at tt moved from -3 to -15 ps with this change and the
+   reset delay. It was not re-run at ss and ff.
+
+4.29 PFD reset path had no delay
+   UP and DN were 177 and 197 ps wide at ff with the a21oi alone. A
+   dlygate4sd1_1 in the reset path makes them 277 and 285 ps at ff and
+   565 and 579 ps at ss. The skew bench shows no flat step at zero skew at
+   any corner.
+
+4.30 DAC far from its code at the end of the start wait
+   The idac bench now enables the bias at 20 ns with its filters shorted
+   and opens them 1 us later, at code 511. At tt the output is 41 LSB short
+   of its DC value at the end of the wait and still 31 LSB short at 2.5 us.
+   That shortfall equals the low five bits, whose sub-reference gate line
+   (MPSD and 31 cell gates of W=0.5 L=20) is charged by 67.5 nA. Code 496,
+   with the low bits off, had hidden it (4.17). Not fixed yet, listed in
+   signoff/pending.
+
+4.31 Pump null beyond 20 ps under mismatch at ss
+   On two mismatch samples at ss the skew bench put the null at -20.8 and
+   -14.0 ps, against -1.5 ps without mismatch. Both samples have the UP
+   current 3 to 5% above DN over 0.58 ns pulses and the idle follower 11 to
+   13 mV above vcm, which makes the cascode drains give charge to vp at
+   every switch change. Not fixed yet. The nominal rows hold, and the
+   figures are kept in doc/proportional_path.rst.
 
 5. Loop bench
 -------------

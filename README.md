@@ -44,6 +44,11 @@ Every figure below names the bench and corner that made it. All come from schema
 
 The model bench measures the bias block, pump, transconductor, DAC and ring together at each corner and fits the sampled loop to them. Its bandwidth and peaking are printed as design figures until the noise estimate supplies the edge error at which the bang-bang gain is linearised.
 
+| Retimer decision point | -15 ps | project aim under 20 ps | retimer, tt, schematic, no mismatch, after the PFD changes of doc/failures.rst 4.28 and 4.29; ss and ff not re-run |
+| Pump null, skew of zero net charge | 0.1 / 1.5 / 6.0 ps | project aim under 20 ps | skew, tt / ss / ff, schematic, no mismatch |
+| Pump charge slope at zero over end slope | 1.00 / 0.96 / 0.87 | project aim at least 0.5 | skew, tt / ss / ff, schematic |
+| Proportional crossover, N = 16 and 10 | 1.33 and 1.51 / 1.39 and 1.67 / 1.33 and 1.42 MHz | plan 0.85 to 2.2 MHz | gm, skew and pump benches, tt / ss / ff, schematic |
+
 The ring figures were made with bench stand-ins for the bias and DAC currents, and the divider and mux figures with a kit-buffered clock at 1.4 GHz and 800 MHz in place of the ring. The loop bench runs all of them together.
 
 The loop bench has two runs, because the whole transistor loop with the logic takes hours in ngspice. The settling run keeps every block as transistors except the ring and the divider, which are one phase-domain model fitted at the corner from the assembled top's open-loop points, and it runs the logic in d_cosim through start, tracking and a 1 ns reference step. The lock run has every block as transistors, without the logic, from the interpolated preset code with the reference placed 80 ps ahead of the divider, and shows fourteen reference cycles with the right count and a correction of the right sign. The lock row takes its figure from this run, the only one with every block as transistors. Before both runs the assembled top is run open loop at six codes to interpolate the preset. `make loop-full` runs the whole transistor loop with the logic and is not part of CI, since it takes hours a corner.
@@ -92,4 +97,5 @@ The logic bench, `python3 benches/logic_bench.py` or `make bench-logic`, runs th
 | doc/design_review.rst | findings against the plan, their fixes and tests |
 | doc/logic.rst | the loop control logic, its registers, sequences and unit benches |
 | doc/failures.rst | design failures met so far, with cause and fix |
+| doc/proportional_path.rst | measured loop gain, filter, pump offset and vcm per corner |
 | signoff/pending | every row not met and every part not built, with the reason |
