@@ -52,6 +52,29 @@ loop: build
 loop-full: build
 	signoff sim benches/long/full_loop.toml full --corner $(CORNER)
 
+# ----------------------------------------------------------------------------
+# Planted loop faults, outside CI
+# ----------------------------------------------------------------------------
+
+# Each runs the loop bench at one corner on a patched copy of the tree and
+# passes only if a lock row fails there.
+LOOP_FAULT_pump := tests/faults/pump_disabled.patch
+LOOP_FAULT_lead := tests/faults/lead_reversed.patch
+LOCK_ROWS       := lock_tt|lock|lock_start|lock_settled|lock_count|lock_gain_sign|lock_code_travel
+
+loop-fault-pump loop-fault-lead: loop-fault-%:
+	@test -f $(LOOP_FAULT_$*) || { echo "no patch for loop fault $*"; exit 1; }
+	rm -rf build/fault/$*
+	mkdir -p build/fault/$*
+	git ls-files -z | tar --null -T - -cf - | tar -C build/fault/$* -xf -
+	cd build/fault/$* && patch -p1 <$(CURDIR)/$(LOOP_FAULT_$*)
+	$(MAKE) -C build/fault/$* build
+	-cd build/fault/$* && signoff sim $(CONFIG) loop --corner $(CORNER) >$(CURDIR)/build/fault/$*.log 2>&1
+	cat build/fault/$*.log
+	@grep -E '^row ($(LOCK_ROWS)), ' build/fault/$*.log \
+	    && echo "loop fault $*: a lock row failed, as it must" \
+	    || { echo "loop fault $*: every lock row passed"; exit 1; }
+
 bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# corner_run.py   preset, settling run and transistor lock run
+# corner_run.py   preset, transistor lock run and settling run
 # ============================================================================
 
 import os
@@ -22,38 +22,45 @@ from model.preset import preset_code  # noqa: E402
 # Loop settings
 # ----------------------------------------------------------------------------
 
-FREF          = 50e6
-RATIO         = 16
-TARGET        = RATIO * FREF
-DAC_FULL      = 1023
-SEGMENT       = 50e-9        # one open-loop point
-SEGMENT_SKIP  = 20e-9        # settling before the frequency is read
-COARSE_STEP   = 96           # codes between coarse open-loop points
-FINE_STEP     = 8
-START_CYCLES  = 50           # sequencer start wait with the filters shorted
-PRE_STEP      = 0.9e-6       # tracking before the reference step
-POST_STEP     = 1.2e-6
-REF_STEP      = 1e-9
-EDGE          = 100e-12      # source edge ahead of the kit buffer
-SETTLE_BAND   = 50e-12
-INITIAL_ERROR = 0.5e-9       # divider lag when the settling run starts tracking
-CAL_CYCLES    = 48           # settling-run model calibrated at the end of the start wait
-LOCK_START    = 100e-9       # lock run: pump enabled after this
-LOCK_LEAD     = 80e-12       # lock run: reference lead when the pump starts
-REF_DELAY     = 180e-12      # source ramp start to the buffered reference's midpoint, tt
-LOCK_CYCLES   = 14
-COSIM         = ROOT / "build" / "cosim" / "enkfab_cosim.so"
-LOOP_MODELS   = ROOT / "benches" / "loop_models.spice"
-BEHAVIOURAL   = [name for name in os.environ.get("ENKFAB_BEHAVIOURAL", "").split(",") if name]
-PRESET_GIVEN  = os.environ.get("ENKFAB_PRESET", "")
-STAND_INS     = ROOT / "benches" / "design" / "behavioural.spice"
-KIT_CELLS     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+FREF           = 50e6
+PERIOD         = 1 / FREF
+RATIO          = 16
+TARGET         = RATIO * FREF
+DAC_FULL       = 1023
+SEGMENT        = 50e-9        # one open-loop point
+SEGMENT_SKIP   = 20e-9        # settling before the frequency is read
+COARSE_STEP    = 96           # codes between coarse open-loop points
+FINE_STEP      = 8
+EDGE           = 100e-12      # source edge ahead of the kit buffer
+RING_STEP      = 25e-12       # 1/50 of an 800 MHz ring cycle
+MODEL_STEP     = 100e-12
+PRESET_OFFSET  = 8            # codes below the interpolated preset
+START_ERROR    = 1e-9         # aimed start error when the probe lands too close
+START_MARGIN   = 0.6e-9       # probe start errors at least this large are kept
+RESET_TIME     = 40e-9
+FAST_PERIOD    = 2e-9         # logic clock through reset and the start wait
+FOLLOW_CYCLES  = 2            # reference cycles before the one that starts the pump
+LOCK_CYCLES    = 60           # transistor lock run, reference cycles after the start
+SETTLE_CYCLES  = 60           # settling run, reference cycles before the step
+STEP_CYCLES    = 60           # settling run, reference cycles after the step
+REF_STEP       = 1e-9
+SETTLE_BAND    = 50e-12
+LOCK_WINDOW    = 10
+CAL_TIME       = 1.5e-6       # settling-run calibration, per code
+COSIM          = ROOT / "build" / "cosim" / "enkfab_cosim.so"
+LOOP_MODELS    = ROOT / "benches" / "loop_models.spice"
+ANALOG_TOP     = ROOT / "spice" / "enkfab_analog.spice"
+BEHAVIOURAL    = [name for name in os.environ.get("ENKFAB_BEHAVIOURAL", "").split(",") if name]
+PRESET_GIVEN   = os.environ.get("ENKFAB_PRESET", "")
+STAND_INS      = ROOT / "benches" / "design" / "behavioural.spice"
+KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-DIGITAL_INPUTS = (["band2", "band1", "band0"]
-                  + [f"dac{bit}" for bit in range(9, -1, -1)]
-                  + [f"ratio{bit}" for bit in range(4, -1, -1)]
-                  + ["ratio_load", "pump_en", "bias_en", "bias_fast", "sel_ring"])
+LOGIC_DRIVES = (["band2", "band1", "band0"]
+                + [f"dac{bit}" for bit in range(9, -1, -1)]
+                + [f"ratio{bit}" for bit in range(4, -1, -1)]
+                + ["ratio_load", "pump_en", "bias_en", "bias_fast", "sel_ring"])
+DAC_BITS = [f"dac{bit}" for bit in range(9, -1, -1)]
 
 
 class BenchError(RuntimeError):
@@ -101,6 +108,20 @@ def subcircuits(text, keep):
     return "\n".join(kept) + "\n"
 
 
+def top_ports(text):
+    """Port names of the first .subckt in text, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if re.match(r"\.subckt\s", line, re.I):
+            header = line.split()[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                header += more[1:].split()
+            return [word for word in header if "=" not in word]
+    raise BenchError("no .subckt in the analog top")
+
+
 def own_netlist(env):
     """The cells from signoff and the kit cells they lack, each defined once.
 
@@ -124,7 +145,7 @@ def settling_top():
     The mux and output buffer only pass the ring's clock on, so they are left
     out of this run and measured in the lock run.
     """
-    text = (ROOT / "spice" / "enkfab_analog.spice").read_text()
+    text = ANALOG_TOP.read_text()
     dropped = ("xring ", "xdivider ", "xmux ", "xoutbuf ", "cw_ring_out ", "cw_mux_out ")
     lines = [line for line in text.splitlines() if not line.startswith(dropped)]
     text = "\n".join(lines).replace("enkfab_analog", "enkfab_settling")
@@ -132,14 +153,14 @@ def settling_top():
         "* oscillator",
         "* oscillator and divider, fitted\n"
         "xvcodiv iunit band2 band1 band0 isum iprop itrack div_clk vdd vss vcodiv\n"
-        "+ ratio={ratio} f_target={f_target} gain={gain} t_cal={t_cal} phase0={phase0}")
+        "+ ratio={ratio} f_target={f_target} gain={gain} total_ref={total_ref} phase0={phase0}")
 
 
 def preamble(env, title, settling=None):
     cells, kit = own_netlist(env)
     if settling is None:
         divider = "" if "divider" in BEHAVIOURAL else f".include {ROOT / 'spice' / 'divider.spice'}"
-        top = f".include {ROOT / 'spice' / 'enkfab_analog.spice'}"
+        top = f".include {ANALOG_TOP}"
         # The ring's DC point is an equilibrium it leaves only on numerical
         # noise, tens of ns late or not at all, so one stage is held low
         # through the operating point.
@@ -157,7 +178,7 @@ def preamble(env, title, settling=None):
 .include {kit}
 {divider}
 {top}
-.options method=trap
+.options method=trap klu
 vvdd    vdd    0 {env['vdd']}
 vvddo   vddo   0 {env['vdd']}
 vbench  vbench 0 {env['vdd']}
@@ -167,10 +188,11 @@ cload   clk_out 0 1p
 
 
 def top_instance(name="enkfab_analog"):
-    ports = (["ref_in"] + DIGITAL_INPUTS[:18] + ["ratio_load", "pump_en", "bias_en", "bias_fast",
-                                                 "sel_ring", "lead", "div_clk", "clk_out",
-                                                 "vddo", "vdd", "vss"])
-    return "xtop " + " ".join(ports) + f" {name}\n"
+    return "xtop " + " ".join(top_ports(ANALOG_TOP.read_text())) + f" {name}\n"
+
+
+def has_reset_port():
+    return "rst_n" in top_ports(ANALOG_TOP.read_text())
 
 
 def kit_buffer(source, node):
@@ -200,22 +222,26 @@ def level_steps(values, vdd, segment, start=0.0):
     return points
 
 
-def clock(vdd, rises, stop):
-    """Clock of 50% duty with its rising ramps starting at `rises`."""
-    half = 0.5 / FREF
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        if rise < EDGE or rise + half + EDGE > stop:
-            continue
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + half, vdd), (rise + half + EDGE, 0.0)]
+def level_at(changes, vdd, initial=0):
+    """PWL of a digital level from (time, value) changes."""
+    points, level = [(0.0, vdd * initial)], initial
+    for when, value in changes:
+        if value != level:
+            points += [(when, vdd * level), (when + EDGE, vdd * value)]
+            level = value
     return points
 
 
-def reference_rises(stop, first=2e-9, step_at=None, step=0.0):
-    rises = first + np.arange(int(stop * FREF) + 2) / FREF
-    if step_at is not None:
-        rises = np.where(rises >= step_at, rises + step, rises)
-    return rises[rises < stop]
+def clock(vdd, rises, stop):
+    """Clock whose high phase lasts half of each period, rising at `rises`."""
+    rises = np.asarray(rises, dtype=float)
+    points = [(0.0, 0.0)]
+    for index, rise in enumerate(rises):
+        width = 0.5 * ((rises[index + 1] - rise) if index + 1 < rises.size else PERIOD)
+        if rise < EDGE or rise + width + EDGE > stop:
+            continue
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + width, vdd), (rise + width + EDGE, 0.0)]
+    return points
 
 
 def controls(vdd, levels, segment, start=0.0):
@@ -250,25 +276,25 @@ def run_ngspice(deck_path, log_path):
     return text
 
 
-def timepoints(text):
+def run_counts(text):
     accepted = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     rejected = re.search(r"Rejected timepoints\s*=\s*(\d+)", text)
     if not accepted or not rejected:
         raise BenchError("ngspice printed no time point counts")
-    return int(accepted.group(1)), int(rejected.group(1))
+    solver = "klu" if re.search(r"\bKLU\b", text) else "sparse"
+    return int(accepted.group(1)), int(rejected.group(1)), solver
 
 
-def simulate(env, name, deck, stop, vectors, step=25e-12):
-    """Run a deck to `stop`, writing `vectors`; returns waveforms and counts.
-
-    The default step bounds a point to 1/50 of an 800 MHz ring cycle.
-    """
+def simulate(env, name, deck, stop, vectors, step=RING_STEP, cosim=False):
+    """Run a deck to `stop`, writing `vectors`; returns waveforms and counts."""
     data = env["dir"] / f"{name}.dat"
+    # Under d_cosim ngspice drops trtol to 1, which costs time and no accuracy here
+    trtol = "set xtrtol=7\n" if cosim else ""
     deck += f"""
 .tran {step:.3e} {stop:.6e}
 .control
 set num_threads=1
-option noinit
+{trtol}option noinit
 run
 wrdata {data} {' '.join(vectors)}
 rusage all
@@ -280,11 +306,21 @@ rusage all
     started = time.time()
     text = run_ngspice(deck_path, env["dir"] / f"{name}.log")
     wall = time.time() - started
-    accepted, rejected = timepoints(text)
+    accepted, rejected, solver = run_counts(text)
     log(f"{name}: {wall:.0f} s, {accepted} accepted and {rejected} rejected time points, "
-        f"{stop * 1e9:.0f} ns")
+        f"{stop * 1e9:.0f} ns, {solver}")
     t, waves = measure.read_wrdata(data, [re.sub(r"\W", "_", vector) for vector in vectors])
-    return t, waves, {"wall": wall, "accepted": accepted, "rejected": rejected, "stop": stop}
+    return t, waves, {"wall": wall, "accepted": accepted, "rejected": rejected,
+                      "stop": stop, "solver": solver}
+
+
+def print_counts(counts, ring_cycles=None):
+    figure("accepted_points", counts["accepted"])
+    figure("rejected_points", counts["rejected"])
+    figure("solver_klu", int(counts["solver"] == "klu"))
+    figure("seconds_per_point", counts["wall"] / counts["accepted"])
+    if ring_cycles:
+        figure("points_per_ring_cycle", counts["accepted"] / ring_cycles)
 
 
 # ----------------------------------------------------------------------------
@@ -305,9 +341,11 @@ def open_loop(env, name, settings):
     for node, value in (("pump_en", 0), ("bias_fast", 1), ("sel_ring", 0),
                         ("bias_en", 1), ("ratio_load", 1)):
         levels[node] = [value] * count
+    if has_reset_port():
+        levels["rst_n"] = [1] * count
     deck += controls(vdd, levels, SEGMENT)
 
-    t, waves, _ = simulate(env, name, deck, count * SEGMENT, ["v(xtop.ring_out)"])
+    t, waves, counts = simulate(env, name, deck, count * SEGMENT, ["v(xtop.ring_out)"])
     edges = measure.crossings(t, waves["v_xtop_ring_out_"], vdd / 2, "rise")
     frequencies = []
     for index in range(count):
@@ -316,12 +354,13 @@ def open_loop(env, name, settings):
         if inside.size < 5:
             raise BenchError(f"{name}: ring stopped in segment {index}")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return np.array(frequencies)
+    counts["ring_cycles"] = edges.size
+    return np.array(frequencies), counts
 
 
 def choose_preset(env):
     """Band and code for RATIO x FREF, measured on the assembled top."""
-    low, high = open_loop(env, "open_bands", [(0, 512), (7, 512)])
+    (low, high), counts = open_loop(env, "open_bands", [(0, 512), (7, 512)])
     log(f"open loop at code 512: band 0 {low / 1e6:.1f} MHz, band 7 {high / 1e6:.1f} MHz")
 
     # period as a/I + b through both points, I in units of Iunit
@@ -335,13 +374,13 @@ def choose_preset(env):
                         COARSE_STEP, DAC_FULL - COARSE_STEP))
 
     coarse = [guess - COARSE_STEP, guess, guess + COARSE_STEP]
-    freqs = open_loop(env, "open_coarse", [(band, code) for code in coarse])
+    freqs, _ = open_loop(env, "open_coarse", [(band, code) for code in coarse])
     for code, frequency in zip(coarse, freqs):
         log(f"open loop band {band} code {code}: {frequency / 1e6:.3f} MHz")
     centre = int(np.clip(round(preset_code(coarse, freqs, TARGET)), FINE_STEP, DAC_FULL - FINE_STEP))
 
     codes = [centre - FINE_STEP, centre, centre + FINE_STEP]
-    freqs = open_loop(env, "open_preset", [(band, code) for code in codes])
+    freqs, _ = open_loop(env, "open_preset", [(band, code) for code in codes])
     for code, frequency in zip(codes, freqs):
         log(f"open loop band {band} code {code}: {frequency / 1e6:.3f} MHz")
     code = preset_code(codes, freqs, TARGET)
@@ -352,164 +391,242 @@ def choose_preset(env):
     slope = (freqs[2] - freqs[0]) / (2 * FINE_STEP)
     units = 3 + band + 1.8 * code / (DAC_FULL + 1)
     gain = slope * code_per_unit * units / TARGET
+    figure("open_points_per_ring_cycle", counts["accepted"] / counts["ring_cycles"])
+    figure("open_seconds_per_point", counts["wall"] / counts["accepted"])
     return band, code, slope, gain
 
 
 # ----------------------------------------------------------------------------
-# Logic and register bus
+# Logic, register bus and clock schedule
 # ----------------------------------------------------------------------------
 
-def register_writes(band, code, step_shift):
-    control = (1 << 0) | (1 << 2) | (band << 5)
-    return [(0, RATIO), (1, control), (2, code & 0xFF), (3, code >> 8), (7, step_shift)]
+def register_writes(band, code):
+    # band override and code preset both set: the search is skipped and
+    # acquisition starts from the preset
+    control = (1 << 0) | (1 << 1) | (band << 5)
+    return [(0, RATIO), (1, control), (2, code & 0xFF), (3, code >> 8)]
 
 
-def logic_deck(vdd, band, code, step_shift=1):
+class Schedule:
+    """Logic clock and reference edges of one start.
+
+    The logic clock runs at FAST_PERIOD through reset and the start wait, a
+    bench shortcut that saves about a microsecond of ring time. From the edge
+    FOLLOW_CYCLES before the one that starts the pump, the logic clock and the
+    reference are the same 50 MHz edges, and all of them move by `shift`.
+    """
+
+    def __init__(self, pump_cycle, cycles_after, shift=0.0, step_at_cycle=None):
+        self.pump_cycle = pump_cycle
+        self.shift = shift
+        first_slow = pump_cycle - FOLLOW_CYCLES
+        if first_slow < 8:
+            raise BenchError(f"the pump starts on logic clock edge {pump_cycle}, too early")
+        self.release = RESET_TIME
+        fast = self.release + FAST_PERIOD / 2 + FAST_PERIOD * np.arange(first_slow)
+        self.last_fast = fast[-1]
+        self.switch = fast[-1] + PERIOD + shift
+        slow = self.switch + PERIOD * np.arange(FOLLOW_CYCLES + cycles_after + 1)
+        if step_at_cycle is not None:
+            self.step_at = slow[FOLLOW_CYCLES + step_at_cycle] - PERIOD / 2
+            slow = np.where(slow > self.step_at, slow + REF_STEP, slow)
+        else:
+            self.step_at = None
+        self.logic = np.concatenate([fast, slow])
+        self.reference = slow
+        self.start = slow[FOLLOW_CYCLES]
+        self.stop = slow[-1] + PERIOD / 2
+
+    def bus(self, vdd, writes):
+        """Reset and register writes, changed between logic clock edges."""
+        edges = self.logic
+        changes = {}
+        for index, (address, value) in enumerate(writes):
+            when = edges[4 + index] + FAST_PERIOD / 2
+            for name, width, field in (("reg_we", 1, 1), ("reg_addr", 3, address),
+                                       ("reg_wdata", 8, value)):
+                for bit in range(width):
+                    node = f"{name}{bit}" if width > 1 else name
+                    changes.setdefault(node, []).append((when, (field >> bit) & 1))
+        done = edges[4 + len(writes)] + FAST_PERIOD / 2
+        for name, width in (("reg_we", 1), ("reg_addr", 3), ("reg_wdata", 8)):
+            for bit in range(width):
+                node = f"{name}{bit}" if width > 1 else name
+                changes.setdefault(node, []).append((done, 0))
+        deck = "".join(f"v{node} {node} 0 {pwl(level_at(points, vdd))}\n"
+                       for node, points in changes.items())
+        deck += f"vrst_n_n rst_n_n 0 {pwl(level_at([(self.release - EDGE, 0)], vdd, 1))}\n"
+        return deck + kit_inverter("rst_n_n", "rst_n")
+
+
+def logic_deck(vdd, schedule, band, code):
     """Reset, register writes and the logic in d_cosim, driving the top."""
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; run make cosim")
-    period = 1.0 / FREF
-    release = 2e-9 + 1.5 * period
-    writes = register_writes(band, code, step_shift)
-
-    # register bus, changed on falling reference edges
-    bus = {"rst_n": [(0, 0), (release, 0), (release + EDGE, vdd)]}
-    fields = {"reg_we": [1] * len(writes) + [0],
-              "reg_addr": [address for address, _ in writes] + [0],
-              "reg_wdata": [value for _, value in writes] + [0]}
-    first = 2e-9 + 4.5 * period
-    for name, width in (("reg_we", 1), ("reg_addr", 3), ("reg_wdata", 8)):
-        for bit in range(width):
-            values = [0] + [(value >> bit) & 1 for value in fields[name]]
-            node = f"{name}{bit}" if width > 1 else name
-            bus[node] = level_steps(values, vdd, period, start=first - period)
-    deck = "".join(f"v{node} {node} 0 {pwl(points)}\n" for node, points in bus.items())
+    deck = schedule.bus(vdd, register_writes(band, code))
+    deck += f"vlogic_src logic_src 0 {pwl(clock(vdd, schedule.logic, schedule.stop))}\n"
+    deck += kit_buffer("logic_src", "logic_clk")
 
     # one input and one output vector, most significant bit first
     inputs = ([f"reg_wdata{bit}" for bit in range(7, -1, -1)]
               + [f"reg_addr{bit}" for bit in range(2, -1, -1)]
-              + ["reg_we", "lead", "rst_n", "div_clk", "ref_in"])
+              + ["reg_we", "lead", "rst_n", "div_clk", "logic_clk"])
     outputs = ([f"reg_rdata{bit}" for bit in range(7, -1, -1)]
                + ["cal_fail", "lor", "lock", "sel_ring", "bias_fast", "bias_en",
                   "pump_en", "ratio_load"]
                + [f"ratio{bit}" for bit in range(4, -1, -1)]
                + [f"band{bit}" for bit in range(2, -1, -1)]
-               + [f"dac{bit}" for bit in range(9, -1, -1)])
+               + DAC_BITS)
     deck += "aadc [" + " ".join(inputs) + "] [" + " ".join(f"d_{n}" for n in inputs) + "] adc\n"
     deck += "alogic [" + " ".join(f"d_{n}" for n in inputs) + "] [" + \
         " ".join(f"d_{n}" for n in outputs) + "] logic\n"
-    driven = [n for n in outputs if n in DIGITAL_INPUTS]
+    driven = [n for n in outputs if n in LOGIC_DRIVES]
     deck += "adac [" + " ".join(f"d_{n}" for n in driven) + "] [" + \
         " ".join(f"{n}_n" for n in driven) + "] dac\n"
     for node in driven:
         deck += kit_inverter(f"{node}_n", node)
+    for node in ("cal_fail", "lor", "lock"):
+        deck += f"adac_{node} [d_{node}] [{node}] dac_status\n"
     deck += f""".model adc adc_bridge(in_low={vdd * 0.4:.3f} in_high={vdd * 0.6:.3f} rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low={vdd} out_high=0 out_undef={vdd / 2} input_load=1f t_rise=50p t_fall=50p)
+.model dac_status dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=50p t_fall=50p)
 .model logic d_cosim(simulation="{COSIM}")
 """
     return deck
 
 
-def divider_errors(t, waves, vdd, after):
-    """Reference edges, divider edges after `after`, and their edge errors."""
-    ref_edges = measure.crossings(t, waves["v_ref_in_"], vdd / 2, "rise")
-    div_edges = measure.crossings(t, waves["v_div_clk_"], vdd / 2, "rise")
-    div_edges = div_edges[div_edges > after]
-    return ref_edges, div_edges, measure.edge_errors(ref_edges, div_edges)
+def pump_cycle(env, band, code):
+    """Logic clock edge on which pump_en rises, from the logic alone."""
+    vdd = env["vdd"]
+    schedule = Schedule(150, 4)
+    schedule.logic = RESET_TIME + FAST_PERIOD / 2 + FAST_PERIOD * np.arange(160)
+    schedule.stop = schedule.logic[-1] + FAST_PERIOD
+    cells, kit = own_netlist(env)
+    deck = f"* logic start sequence at {env['corner']}\n"
+    deck += f".include {env['header']}\n.include {cells}\n.include {kit}\n"
+    deck += f"vbench vbench 0 {vdd}\nvvss vss 0 0\n"
+    deck += "vlead lead 0 0\n"
+    deck += f"vdiv div_src 0 {pwl(clock(vdd, 1e-9 + 8 * FAST_PERIOD * np.arange(60), schedule.stop))}\n"
+    deck += kit_buffer("div_src", "div_clk")
+    deck += logic_deck(vdd, schedule, band, code)
+    for node in LOGIC_DRIVES:
+        deck += f"rload_{node} {node} 0 1meg\n"
+    t, w, _ = simulate(env, "logic_start", deck, schedule.stop, ["v(pump_en)", "v(logic_clk)"],
+                       step=FAST_PERIOD / 20, cosim=True)
+    rises = measure.crossings(t, w["v_pump_en_"], vdd / 2, "rise")
+    if rises.size != 1:
+        raise BenchError(f"logic alone: pump_en rose {rises.size} times")
+    clocks = measure.crossings(t, w["v_logic_clk_"], vdd / 2, "rise")
+    cycle = int(np.searchsorted(clocks, rises[0])) - 1
+    log(f"logic alone: pump_en rises after logic clock edge {cycle}")
+    return cycle
 
 
-def track_start(t, pump_en, vdd):
+def pump_start(t, pump_en, vdd):
     rises = measure.crossings(t, pump_en, vdd / 2, "rise")
     if rises.size != 1:
         raise BenchError(f"pump_en rose {rises.size} times, once expected")
     return rises[0]
 
 
-# ----------------------------------------------------------------------------
-# Settling run: fitted ring and divider, every other block transistors
-# ----------------------------------------------------------------------------
-
-def step_figures(div_edges, errors, step_at, suffix):
-    """Lock error, settling time and peak error about a reference step."""
-    last_ten = errors[-10:]
-    if last_ten.size < 10:
-        raise BenchError("fewer than ten divider edges after tracking began")
-    before = errors[(div_edges > step_at - 10 / FREF) & (div_edges < step_at)]
-    if before.size < 5:
-        raise BenchError("fewer than five divider edges before the step")
-    later = div_edges >= step_at
-    periods = np.diff(div_edges[div_edges >= step_at - 1 / FREF])
-    figure(f"lock_error_{suffix}_ps", measure.largest_abs(last_ten) * 1e12)
-    figure(f"prestep_error_{suffix}_ps", abs(np.mean(before)) * 1e12)
-    figure(f"peak_{suffix}_mhz", measure.peak_deviation(periods, FREF) * RATIO / 1e6)
-
-    # a loop that does not settle is a result of the run, printed as such
-    try:
-        settle = measure.settling_time(div_edges[later], errors[later], SETTLE_BAND, np.mean(before))
-    except measure.MeasureError as error:
-        log(f"{suffix}: {error}")
-        figure(f"settled_{suffix}", 0)
-    else:
-        figure(f"settled_{suffix}", 1)
-        figure(f"settle_{suffix}_ns", (settle + div_edges[later][0] - step_at) * 1e9)
-    return measure.largest_abs(last_ten)
+def rate(edges, end, span):
+    """Edges per second over the span before end."""
+    inside = edges[(edges > end - span) & (edges <= end)]
+    if inside.size < 3:
+        raise BenchError(f"too few edges before {end * 1e9:.1f} ns to read a frequency")
+    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def settling_run(env, band, code, gain):
+def placed(env, name, make_deck, vectors, step, fast_edges):
+    """Probe a start, then run it with the reference at least START_MARGIN off.
+
+    make_deck(shift, probe) gives a deck and its schedule. The probe ends
+    after the first reference edge that follows pump_en. If the divider lies
+    closer than START_MARGIN to that edge, the 50 MHz edges are moved so that
+    the error becomes START_ERROR. The ring then spends the shift in its state
+    before the first slow edge, so the divider moves by the shift times the
+    ratio of that frequency to the one at the start, both read in the probe.
+    """
     vdd = env["vdd"]
-    period = 1.0 / FREF
-    expected_track = 2e-9 + (START_CYCLES + 12) * period
-    step_at = expected_track + PRE_STEP
-    stop = step_at + POST_STEP
-
-    # divider phase chosen so that it lags the reference by INITIAL_ERROR
-    buffer_delay = 0.1e-9
-    phase0 = -((2e-9 + EDGE / 2 + buffer_delay + INITIAL_ERROR) * FREF) % 1.0
-    model = {"ratio": RATIO, "f_target": f"{TARGET:.6e}", "gain": f"{gain:.5f}",
-             "t_cal": f"{2e-9 + CAL_CYCLES * period:.6e}", "phase0": f"{phase0:.6f}"}
-
-    deck = preamble(env, f"settling run at {env['corner']}", settling=model)
-    deck += top_instance("enkfab_settling")
-    deck += f"vref_src ref_src 0 {pwl(clock(vdd, reference_rises(stop, step_at=step_at, step=REF_STEP), stop))}\n"
-    deck += kit_buffer("ref_src", "ref_in")
-    deck += logic_deck(vdd, band, int(round(code)))
-
-    # nothing runs at the ring's rate here, so the step may be longer
-    t, w, counts = simulate(env, "settling", deck, stop,
-                            ["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.vp)", "v(lead)"],
-                            step=100e-12)
-    start = track_start(t, w["v_pump_en_"], vdd)
-    if step_at - start < 0.4e-6:
-        raise BenchError(f"tracking began {start * 1e9:.0f} ns, too close to the step")
-    _, div_edges, errors = divider_errors(t, w, vdd, start)
-    figure("settling_wall_s", counts["wall"])
-    return step_figures(div_edges, errors, step_at, "settling")
+    deck, schedule = make_deck(0.0, True)
+    t, w, probe = simulate(env, f"{name}_probe", deck, schedule.stop, vectors, step, cosim=True)
+    start = pump_start(t, w["v_pump_en_"], vdd)
+    reference = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
+    divider = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
+    _, _, errors = measure.paired_errors(reference, divider, start)
+    error = errors[0]
+    first = reference[reference >= start][0]
+    shift = 0.0
+    if abs(error) < START_MARGIN:
+        edges = fast_edges(t, w)
+        ratio = rate(edges, schedule.switch, PERIOD) / rate(edges, first, PERIOD)
+        aim = START_ERROR if error >= 0 else -START_ERROR
+        shift = (error - aim) / ratio
+    log(f"{name} probe: start error {error * 1e12:.0f} ps, events moved by {shift * 1e12:.0f} ps")
+    deck, schedule = make_deck(shift, False)
+    t, w, counts = simulate(env, name, deck, schedule.stop, vectors, step, cosim=True)
+    counts["probe_wall"] = probe["wall"]
+    return t, w, counts, schedule
 
 
 # ----------------------------------------------------------------------------
-# Lock run: every block transistors, ten reference cycles from lock
+# Loop figures shared by both runs
 # ----------------------------------------------------------------------------
 
-LOCK_VECTORS = ["v(ref_in)", "v(div_clk)", "v(xtop.ring_out)", "v(lead)", "v(xtop.vp)",
-                "i(vvdd)", "i(vvddo)"]
+def code_waveform(t, w, vdd):
+    code = np.zeros_like(t)
+    for name in DAC_BITS:
+        bit = int(name[3:])
+        code += (w[f"v_{name}_"] > vdd / 2) * (1 << bit)
+    return code
 
 
-def lock_deck(env, band, code, rises, stop, pump_on):
-    vdd = env["vdd"]
-    deck = preamble(env, f"lock run at {env['corner']}") + top_instance()
-    source = pwl(clock(vdd, rises, stop)) if len(rises) else "0"
-    deck += f"vref_src ref_src 0 {source}\n"
-    deck += kit_buffer("ref_src", "ref_in")
-    levels = code_levels(band, code)
-    levels.update({"bias_en": [1], "sel_ring": [1]})
-    deck += controls(vdd, levels, stop)
-    deck += f"vratio_load_n ratio_load_n 0 {pwl([(0, vdd), (5e-9, vdd), (5e-9 + EDGE, 0)])}\n"
-    deck += kit_inverter("ratio_load_n", "ratio_load")
-    if pump_on is None:
-        deck += controls(vdd, {"pump_en": [0], "bias_fast": [1]}, stop)
+def loop_edges(t, w, vdd, start):
+    reference = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
+    divider = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
+    return measure.paired_errors(reference, divider, start)
+
+
+def lock_figures(errors, suffix=""):
+    largest, drift = measure.lock_figures(errors, LOCK_WINDOW)
+    figure(f"start_error{suffix}_ps", abs(errors[0]) * 1e12)
+    figure(f"lock_error{suffix}_ps", largest * 1e12)
+    figure(f"lock_drift{suffix}_ps", abs(drift) * 1e12)
+    figure(f"lock_mean{suffix}_ps", np.mean(errors[-LOCK_WINDOW:]) * 1e12)
+    if abs(drift) > 20e-12:
+        log(f"lock{suffix}: the mean edge error still moves by {drift * 1e12:.1f} ps over five cycles")
+    return largest
+
+
+def correction_figures(t, w, vdd, divider, preset, suffix=""):
+    """Oscillator gain from the divided periods, and the code's travel."""
+    code = code_waveform(t, w, vdd)
+    starts, stops = divider[:-1], divider[1:]
+    frequency = RATIO / (stops - starts)
+    vp = measure.window_means(t, w["v_xtop_vp_"], starts, stops)
+    codes = measure.window_means(t, code, starts, stops)
+    if np.ptp(codes) > 0:
+        (kp, kdac), (kp_error, _) = measure.regression(frequency, vp, codes)
     else:
-        deck += controls(vdd, {"pump_en": [0, 1], "bias_fast": [1, 0]}, pump_on)
-    return deck
+        (kp,), (kp_error,) = measure.regression(frequency, vp)
+    figure(f"kp_loop{suffix}_mhz_per_v", kp / 1e6)
+    figure(f"kp_loop{suffix}_sigma_mhz_per_v", kp_error / 1e6)
+    figure(f"kp_positive{suffix}", int(kp > 3 * kp_error and kp > 0))
+
+    first = abs(codes[0] - preset)
+    last = abs(np.mean(codes[-LOCK_WINDOW:]) - preset)
+    figure(f"code_distance_start{suffix}_codes", first)
+    figure(f"code_distance_end{suffix}_codes", last)
+    figure(f"code_distance_ratio{suffix}", last / first)
+    return kp
+
+
+# ----------------------------------------------------------------------------
+# Lock run: every block transistors, logic in d_cosim
+# ----------------------------------------------------------------------------
+
+LOCK_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.ring_out)", "v(lead)",
+                 "v(xtop.vp)", "v(lock)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
 
 
 def count_errors(ring_edges, div_edges):
@@ -520,99 +637,159 @@ def count_errors(ring_edges, div_edges):
     return int(np.sum(counts != RATIO))
 
 
-def correction_ok(errors, leads, vp, vp_before):
-    """The reference leads at the start, so lead must read 1, vp must rise
-    and the error must shrink."""
-    if errors.size < 4 or leads.size < 1:
-        raise BenchError("too few cycles to judge the correction")
-    return int(leads[0] > 0.5 and vp > vp_before and abs(errors[-1]) < abs(errors[0]))
-
-
-def lock_run(env, band, code):
+def lock_run(env, band, code, pump, step_cycle=None, name="lock"):
     vdd = env["vdd"]
-    period = 1.0 / FREF
+    start_code = int(np.floor(code)) - PRESET_OFFSET
+    cycles = LOCK_CYCLES if step_cycle is None else step_cycle + STEP_CYCLES
 
-    # A first pass with the pump off and no reference edges finds the
-    # divider's phase. The reference stays low before the pump starts in
-    # both passes, because a ring leaving its DC point is chaotic, and any
-    # difference in time steps before then moves the divider by nanoseconds.
-    probe_stop = LOCK_START + 2 * period
-    t, w, _ = simulate(env, "lock_probe", lock_deck(env, band, code, [], probe_stop, None),
-                       probe_stop, LOCK_VECTORS)
-    div_edges = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
-    if div_edges.size < 3:
-        raise BenchError("lock probe: the divider did not run")
-    anchor = div_edges[div_edges > LOCK_START][0]
-    pump_on = anchor - period / 2
+    def make_deck(shift, probe):
+        schedule = Schedule(pump, 2 if probe else cycles, shift, None if probe else step_cycle)
+        deck = preamble(env, f"lock run at {env['corner']}") + top_instance()
+        reference = pwl(clock(vdd, schedule.reference, schedule.stop))
+        deck += f"vref_src ref_src 0 {reference}\n" + kit_buffer("ref_src", "ref_in")
+        deck += logic_deck(vdd, schedule, band, start_code)
+        return deck, schedule
 
-    # second pass with the reference placed LOCK_LEAD ahead of the divider
-    stop = anchor + (LOCK_CYCLES + 0.5) * period
-    rises = anchor - LOCK_LEAD - REF_DELAY + period * np.arange(LOCK_CYCLES + 1)
-    t, w, counts = simulate(env, "lock", lock_deck(env, band, code, rises, stop, pump_on),
-                            stop, LOCK_VECTORS)
-    ref_edges, div_edges, errors = divider_errors(t, w, vdd, pump_on)
-    ring_edges = measure.crossings(t, w["v_xtop_ring_out_"], vdd / 2, "rise")
-    if errors.size < LOCK_CYCLES - 1:
-        raise BenchError(f"lock run: {errors.size} divider edges, {LOCK_CYCLES} expected")
+    def ring_edges(t, w):
+        return measure.crossings(t, w["v_xtop_ring_out_"], vdd / 2, "rise")
 
-    leads = np.interp(ref_edges[ref_edges > pump_on] + period / 2, t, w["v_lead_"]) / vdd
-    vp_before = np.interp(pump_on, t, w["v_xtop_vp_"])
-    vp_after = np.interp(div_edges[0] + 2e-9, t, w["v_xtop_vp_"])
-    figure("lock_error_transistor_ps", measure.largest_abs(errors[-10:]) * 1e12)
-    figure("count_errors", count_errors(ring_edges, div_edges))
-    figure("correction_ok", correction_ok(errors, leads, vp_after, vp_before))
-    figure("first_error_ps", errors[0] * 1e12)
+    t, w, counts, schedule = placed(env, name, make_deck, LOCK_VECTORS, RING_STEP, ring_edges)
+    start = pump_start(t, w["v_pump_en_"], vdd)
+    reference, divider, errors = loop_edges(t, w, vdd, start)
+    if errors.size < cycles - 1:
+        raise BenchError(f"{name} run: {errors.size} paired edges, {cycles} expected")
+    if step_cycle is not None:
+        step_figures(reference, divider, errors, schedule.step_at, name)
+        errors, _ = measure.split_at_step(reference, errors, schedule.step_at)
+        divider, _ = measure.split_at_step(reference, divider, schedule.step_at)
 
-    # the last point can fall a rounding short of the stop time
-    window = (t[-1] - 5 * period, t[-1])
+    largest = lock_figures(errors)
+    figure("lock_flag", int(w["v_lock_"][-1] > vdd / 2))
+    ring = ring_edges(t, w)
+    figure("count_errors", count_errors(ring, divider))
+    correction_figures(t, w, vdd, divider, code)
+
+    window = (t[-1] - 5 * PERIOD, t[-1])
     core = measure.mean_power(t, w["i_vvdd_"], vdd, *window)
     output = measure.mean_power(t, w["i_vvddo_"], vdd, *window)
     figure("analog_power_mw", (core + output) * 1e3)
     figure("outbuf_power_mw", output * 1e3)
-    figure("accepted_points", counts["accepted"])
-    figure("rejected_points", counts["rejected"])
-    figure("points_per_ring_cycle", counts["accepted"] / (stop * TARGET))
-    figure("lock_wall_s", counts["wall"])
-    return measure.largest_abs(errors[-10:])
+    print_counts(counts, ring.size)
+    figure("lock_cycles", errors.size)
+    figure(f"{name}_wall_s", counts["wall"])
+    figure(f"{name}_probe_wall_s", counts["probe_wall"])
+    return largest
 
 
 # ----------------------------------------------------------------------------
-# Full run: every block transistors, with the logic, through the step
+# Settling run: fitted ring and divider, every other block transistors
 # ----------------------------------------------------------------------------
 
-def full_run(env, band, code):
+def settling_calibration(env, band, code, gain):
+    """Control current of the fitted oscillator at the preset, settled.
+
+    The bias, DAC and transconductor run as transistors with the pump off,
+    at the two whole codes around the preset, so the fitted oscillator is
+    calibrated on the currents it will see, long after the DAC has settled.
+    """
     vdd = env["vdd"]
-    period = 1.0 / FREF
-    step_at = 2e-9 + (START_CYCLES + 12) * period + PRE_STEP
-    stop = step_at + POST_STEP
-    deck = preamble(env, f"full closed loop at {env['corner']}") + top_instance()
-    deck += f"vref_src ref_src 0 {pwl(clock(vdd, reference_rises(stop, step_at=step_at, step=REF_STEP), stop))}\n"
-    deck += kit_buffer("ref_src", "ref_in")
-    deck += logic_deck(vdd, band, int(round(code)))
-    t, w, counts = simulate(env, "full", deck, stop,
-                            ["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.vp)",
-                             "i(vvdd)", "i(vvddo)"])
-    start = track_start(t, w["v_pump_en_"], vdd)
-    _, div_edges, errors = divider_errors(t, w, vdd, start)
-    step_figures(div_edges, errors, step_at, "full")
-    window = (t[-1] - 10 * period, t[-1])
-    figure("full_power_mw", (measure.mean_power(t, w["i_vvdd_"], vdd, *window)
-                             + measure.mean_power(t, w["i_vvddo_"], vdd, *window)) * 1e3)
-    figure("full_points_per_ring_cycle", counts["accepted"] / (stop * TARGET))
-    figure("full_rejected_points", counts["rejected"])
-    figure("full_wall_s", counts["wall"])
+    low = int(np.floor(code))
+    model = {"ratio": RATIO, "f_target": f"{TARGET:.6e}", "gain": f"{gain:.5f}",
+             "total_ref": "1e6", "phase0": "0"}
+    deck = preamble(env, f"settling-run calibration at {env['corner']}", settling=model)
+    deck += top_instance("enkfab_settling")
+    deck += "vref_src ref_src 0 0\n" + kit_buffer("ref_src", "ref_in")
+    levels = {}
+    for value in (low, low + 1):
+        for node, bits in code_levels(band, value).items():
+            levels.setdefault(node, []).extend(bits)
+    for node, value in (("pump_en", 0), ("bias_fast", 1), ("sel_ring", 0),
+                        ("bias_en", 1), ("ratio_load", 1)):
+        levels[node] = [value] * 2
+    if has_reset_port():
+        levels["rst_n"] = [1] * 2
+    deck += controls(vdd, levels, CAL_TIME)
+    t, w, _ = simulate(env, "settling_cal", deck, 2 * CAL_TIME, ["v(xtop.xvcodiv.total)"],
+                       step=MODEL_STEP)
+    total = w["v_xtop_xvcodiv_total_"]
+    means = [np.mean(total[(t > end - 100e-9) & (t <= end)]) for end in (CAL_TIME, 2 * CAL_TIME)]
+    drift = np.mean(total[(t > CAL_TIME - 300e-9) & (t <= CAL_TIME - 200e-9)])
+    if abs(drift - means[0]) > 1e-3 * abs(means[0]):
+        raise BenchError("settling-run calibration: the control current had not settled")
+    return means[0] + (code - low) * (means[1] - means[0])
+
+
+SETTLING_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.vp)", "v(lead)", "v(lock)",
+                     "v(xtop.xvcodiv.phase)"] + [f"v({name})" for name in DAC_BITS])
+
+
+def step_figures(reference, divider, errors, step_at, suffix):
+    """Settling time and peak error about a reference step."""
+    before, after = measure.split_at_step(reference, errors, step_at)
+    _, after_divider = measure.split_at_step(reference, divider, step_at)
+    if before.size < 2 * LOCK_WINDOW or after.size < LOCK_WINDOW:
+        raise BenchError(f"{suffix}: {before.size} cycles before the step and {after.size} after")
+    largest, drift = measure.lock_figures(before, LOCK_WINDOW)
+    quiet = np.mean(before[-LOCK_WINDOW:])
+    figure(f"prestep_error_{suffix}_ps", abs(quiet) * 1e12)
+    figure(f"prestep_drift_{suffix}_ps", abs(drift) * 1e12)
+
+    periods = np.diff(np.concatenate([[divider[before.size - 1]], after_divider]))
+    peak = measure.peak_deviation(periods, FREF) * RATIO
+    figure(f"peak_{suffix}_mhz", peak / 1e6)
+    try:
+        settle = measure.settling_time(after_divider, after, SETTLE_BAND, quiet)
+    except measure.MeasureError as error:
+        log(f"{suffix}: {error}")
+        figure(f"settled_{suffix}", 0)
+        return None, peak
+    settle += after_divider[0] - step_at
+    figure(f"settled_{suffix}", 1)
+    figure(f"settle_{suffix}_ns", settle * 1e9)
+    return settle, peak
+
+
+def settling_run(env, band, code, gain, pump):
+    vdd = env["vdd"]
+    start_code = int(np.floor(code)) - PRESET_OFFSET
+    total_ref = settling_calibration(env, band, code, gain)
+    figure("settling_total_ref_v", total_ref)
+
+    def make_deck(shift, probe):
+        cycles = 2 if probe else SETTLE_CYCLES + STEP_CYCLES
+        schedule = Schedule(pump, cycles, shift, None if probe else SETTLE_CYCLES)
+        model = {"ratio": RATIO, "f_target": f"{TARGET:.6e}", "gain": f"{gain:.5f}",
+                 "total_ref": f"{total_ref:.6e}", "phase0": "0"}
+        deck = preamble(env, f"settling run at {env['corner']}", settling=model)
+        deck += top_instance("enkfab_settling")
+        reference = pwl(clock(vdd, schedule.reference, schedule.stop))
+        deck += f"vref_src ref_src 0 {reference}\n" + kit_buffer("ref_src", "ref_in")
+        deck += logic_deck(vdd, schedule, band, start_code)
+        return deck, schedule
+
+    def phase_edges(t, w):
+        # whole cycles of the fitted divider's phase, in ring cycles
+        phase = np.maximum.accumulate(w["v_xtop_xvcodiv_phase_"] * RATIO)
+        return np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1])), phase, t)
+
+    t, w, counts, schedule = placed(env, "settling", make_deck, SETTLING_VECTORS, MODEL_STEP,
+                                    phase_edges)
+    start = pump_start(t, w["v_pump_en_"], vdd)
+    reference, divider, errors = loop_edges(t, w, vdd, start)
+    before, _ = measure.split_at_step(reference, errors, schedule.step_at)
+    lock_figures(before, "_settling")
+    before_divider, _ = measure.split_at_step(reference, divider, schedule.step_at)
+    correction_figures(t, w, vdd, before_divider, code, "_settling")
+    settle, peak = step_figures(reference, divider, errors, schedule.step_at, "settling")
+    figure("settling_wall_s", counts["wall"])
+    return settle, peak
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "full", "preset"):
-        raise BenchError("usage: corner_run.py loop|full|preset")
-    env = environment()
-    started = time.time()
-
+def preset(env):
     if PRESET_GIVEN:
         band, code, slope, gain = (float(value) for value in PRESET_GIVEN.split(","))
         band = int(band)
@@ -623,14 +800,35 @@ def main(argv):
     figure("preset_residual_codes", abs(code - round(code)))
     figure("ring_mhz_per_code", slope / 1e6)
     figure("ring_loglog_gain", gain)
+    return band, code, slope, gain
 
-    if argv[1] == "full":
-        full_run(env, band, code)
-    elif argv[1] == "loop":
-        # the lock row is on transistors, so it takes the lock run's figure
-        transistor = lock_run(env, band, int(round(code)))
-        figure("lock_error_ps", transistor * 1e12)
-        settling_run(env, band, code, gain)
+
+def loop(env):
+    band, code, slope, gain = preset(env)
+    pump = pump_cycle(env, band, int(np.floor(code)) - PRESET_OFFSET)
+    lock_run(env, band, code, pump)
+    settling_run(env, band, code, gain, pump)
+
+
+def full(env):
+    band, code, slope, gain = preset(env)
+    pump = pump_cycle(env, band, int(np.floor(code)) - PRESET_OFFSET)
+    lock_run(env, band, code, pump, step_cycle=SETTLE_CYCLES, name="full")
+
+
+MODES = {
+    "loop":   loop,
+    "full":   full,
+    "preset": preset,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise BenchError(f"usage: corner_run.py {'|'.join(MODES)}")
+    env = environment()
+    started = time.time()
+    MODES[argv[1]](env)
     figure("wall_s", time.time() - started)
     return 0
 

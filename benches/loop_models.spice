@@ -6,12 +6,13 @@
 * its gain fitted at the corner from the transistor top's open-loop points.
 *
 * The inputs are held near diode voltages through 1 kOhm, whose drop senses
-* the currents. Frequency is f_target while time < t_cal, which calibrates out
-* the absolute current, and afterwards moves with the relative change of
+* the currents. Frequency is f_target when the control current equals
+* total_ref, which the bench measures on the same transistors at the preset
+* after the DAC has settled, and moves with the relative change of
 * Iband + Idac + Iprop by the fitted log-log gain.
 
 .subckt vcodiv iunit band2 band1 band0 isum iprop itrack div_clk vdd vss
-+ ratio=16 f_target=800e6 gain=1 t_cal=500e-9 phase0=0
++ ratio=16 f_target=800e6 gain=1 total_ref=10 phase0=0
 
 * inputs
 vdiode   diode  vss 0.6
@@ -28,14 +29,11 @@ btrack   itrack vss i = v(units) * v(iunit, diode) / 1k + v(isum, diode) / 1k
 * total control current, 1 V per 10 uA
 btotal   total  vss v = 100 * (v(units) * v(iunit, diode) + v(isum, diode) + v(iprop, diode))
 
-* calibration hold
-bhold    vss hold i = (time < t_cal) ? 1m * (v(total, vss) - v(hold, vss)) : 0
-chold    hold vss 1p
-
 * divided phase in cycles, one volt a cycle, on 1 nF so that its current
-* stays small beside the circuit's
-bphase   vss phase i = 1e-9 * f_target / ratio * (1 + gain * (v(total, vss) - v(hold, vss))
-+                      / max(v(hold, vss), 0.1))
+* stays small beside the circuit's; the floor keeps the phase from running
+* backwards while the bias starts
+bphase   vss phase i = 1e-9 * f_target / ratio
++                      * max(0.05, 1 + gain * (v(total, vss) - total_ref) / total_ref)
 cphase   phase vss 1n
 .ic v(phase) = {phase0}
 

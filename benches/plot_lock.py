@@ -3,6 +3,8 @@
 # plot_lock.py   lock transient of the loop bench's two runs
 # ============================================================================
 
+import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -10,39 +12,49 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
 
+SPEC = importlib.util.spec_from_file_location("corner_run", ROOT / "benches" / "corner_run.py")
+corner_run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(corner_run)
 
-def edge_error(run_dir, name, columns, vdd):
-    t, w = measure.read_wrdata(run_dir / f"{name}.dat", columns)
-    ref = measure.crossings(t, w["ref"], vdd / 2)
-    div = measure.crossings(t, w["div"], vdd / 2)
-    div = div[div > ref[0]]
-    return t, w, div, measure.edge_errors(ref, div)
+
+def load(run_dir, name, vectors, vdd):
+    t, w = measure.read_wrdata(run_dir / f"{name}.dat", [re.sub(r"\W", "_", v) for v in vectors])
+    start = corner_run.pump_start(t, w["v_pump_en_"], vdd)
+    reference, divider, errors = corner_run.loop_edges(t, w, vdd, start)
+    return t, w, reference, errors
 
 
 def main(run_dir, output):
     run_dir = Path(run_dir)
-    deck = (run_dir / "settling.sp").read_text().splitlines()
+    deck = (run_dir / "lock.sp").read_text().splitlines()
     vdd = float(next(line.split()[3] for line in deck if line.startswith("vvdd ")))
-    t, w, div, error = edge_error(run_dir, "settling", ["ref", "div", "pump_en", "vp", "lead"], vdd)
-    lock_t, lock_w, lock_div, lock_error = edge_error(
-        run_dir, "lock", ["ref", "div", "ring", "lead", "vp", "ivdd", "ivddo"], vdd)
+    t, w, reference, errors = load(run_dir, "lock", corner_run.LOCK_VECTORS, vdd)
+    code = corner_run.code_waveform(t, w, vdd)
 
-    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 7))
-    top.plot(div * 1e6, error * 1e12, ".-", markersize=3)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 8))
+    top.plot((reference - reference[0]) * 1e9, errors * 1e12, ".-", markersize=3)
     top.set_ylabel("edge error (ps)")
-    top.set_title("settling run: ring and divider fitted, other blocks transistors")
+    top.set_xlabel("time from the first compared edge (ns)")
+    top.set_title("lock run: every block transistors, logic in d_cosim")
     top.grid(True)
-    middle.plot(t * 1e6, w["vp"], linewidth=0.6)
-    middle.set_ylabel("vp (V)")
-    middle.set_xlabel("time (us)")
+    middle.plot((t - reference[0]) * 1e9, code, linewidth=0.6)
+    middle.set_ylabel("DAC code")
+    middle.set_xlabel("time from the first compared edge (ns)")
     middle.grid(True)
-    bottom.plot(lock_div * 1e9, lock_error * 1e12, ".-", markersize=4)
+
+    settling = run_dir / "settling.dat"
+    if settling.is_file():
+        _, _, reference, errors = load(run_dir, "settling", corner_run.SETTLING_VECTORS, vdd)
+        bottom.plot((reference - reference[0]) * 1e6, errors * 1e12, ".-", markersize=3)
+        bottom.set_title("settling run: ring and divider fitted, other blocks transistors")
+    else:
+        bottom.set_title("settling run: no waveform in this run")
     bottom.set_ylabel("edge error (ps)")
-    bottom.set_xlabel("time (ns)")
-    bottom.set_title("lock run: every block transistors")
+    bottom.set_xlabel("time from the first compared edge (us)")
     bottom.grid(True)
     figure.suptitle(f"enkfab loop bench at {run_dir.name}, 800 MHz, schematic")
     figure.tight_layout()

@@ -16,11 +16,11 @@ def main(spec_dir):
         return 1
     for run in runs:
         seconds = []
+        # ngspice logs only, since a script's own log repeats their times
         for log in sorted(run.glob("*.log")):
             text = log.read_text(errors="replace")
             seconds += [float(value) for value in
                         re.findall(r"Total elapsed time \(seconds\) = ([\d.]+)", text)]
-            seconds += [float(value) for value in re.findall(r"^\w+: (\d+) s, ", text, re.M)]
         total = f"{sum(seconds):8.0f} s" if seconds else "      no time found"
         print(f"{run.parent.name:10s} {run.name:6s} {total}")
     return 0

@@ -98,19 +98,93 @@ def frequency(time, value, level, edge="rise", last=None):
     return 1.0 / np.mean(period)
 
 
-def edge_errors(reference_edges, divider_edges):
-    """Each divider edge minus the nearest reference edge.
+def paired_errors(reference_edges, divider_edges, start):
+    """Edge errors paired by cycle index from the first reference edge at or after start.
 
-    Positive when the divider lags the reference.
+    The first pair is the divider edge within half a reference period of that
+    reference edge, and pair k takes the k-th edge of each after it. Divider
+    edges past the last reference edge are dropped. Positive when the divider
+    lags. Returns the paired reference edges, divider edges and errors.
     """
     reference_edges = _edges(reference_edges, "reference")
     divider_edges = _edges(divider_edges, "divider")
+    reference_edges = reference_edges[reference_edges >= start]
+    if reference_edges.size < 2:
+        raise MeasureError(f"fewer than two reference edges after {start:.4e} s")
+    half = 0.5 * float(np.median(np.diff(reference_edges)))
 
-    after = np.clip(np.searchsorted(reference_edges, divider_edges), 0, reference_edges.size - 1)
-    before = np.maximum(after - 1, 0)
-    late = divider_edges - reference_edges[before]
-    early = divider_edges - reference_edges[after]
-    return np.where(np.abs(early) < np.abs(late), early, late)
+    first = reference_edges[0]
+    near = np.nonzero(np.abs(divider_edges - first) < half)[0]
+    if near.size != 1:
+        raise MeasureError(f"{near.size} divider edges within half a period of the reference edge at {first:.4e} s")
+    divider_edges = divider_edges[near[0]:]
+    divider_edges = divider_edges[divider_edges < reference_edges[-1] + half]
+
+    pairs = min(reference_edges.size, divider_edges.size)
+    reference_edges, divider_edges = reference_edges[:pairs], divider_edges[:pairs]
+    return reference_edges, divider_edges, divider_edges - reference_edges
+
+
+def split_at_step(reference_edges, values, step_at):
+    """Values before and after a step, classified by their reference edges."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if reference_edges.shape != values.shape or reference_edges.ndim != 1:
+        raise MeasureError("reference edges and values must be equal 1-D arrays")
+    later = reference_edges >= step_at
+    return values[~later], values[later]
+
+
+def lock_figures(errors, last=10):
+    """Largest absolute error of the last cycles, and the drift of their mean.
+
+    The drift is the mean of the last half of the window less that of the
+    first half, so a loop still pulling in shows it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if last < 2 or last % 2:
+        raise MeasureError(f"window of {last} cycles is not even")
+    if errors.size < last:
+        raise MeasureError(f"{errors.size} edge errors, {last} needed")
+    window = errors[-last:]
+    drift = np.mean(window[last // 2:]) - np.mean(window[:last // 2])
+    return largest_abs(window), float(drift)
+
+
+def window_means(time, value, starts, stops):
+    """Time average of a waveform over each [start, stop] interval."""
+    time, value = _check(time, value)
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if starts.shape != stops.shape or np.any(stops <= starts):
+        raise MeasureError("intervals must have stop after start")
+    if starts.size and (starts.min() < time[0] or stops.max() > time[-1]):
+        raise MeasureError("interval outside the waveform")
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+    return (np.interp(stops, time, area) - np.interp(starts, time, area)) / (stops - starts)
+
+
+def regression(response, *regressors):
+    """Least-squares slopes of response on the regressors, with an offset.
+
+    Returns the slopes and their standard errors.
+    """
+    response = np.asarray(response, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in regressors]
+    if not columns or any(column.shape != response.shape for column in columns) or response.ndim != 1:
+        raise MeasureError("response and regressors must be equal 1-D arrays")
+    if response.size < len(columns) + 3:
+        raise MeasureError(f"{response.size} samples for {len(columns)} regressors")
+    matrix = np.column_stack([np.ones_like(response)] + columns)
+    if not np.all(np.isfinite(matrix)) or not np.all(np.isfinite(response)):
+        raise MeasureError("non-finite sample")
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError("regressors do not vary independently")
+    solution, _, _, _ = np.linalg.lstsq(matrix, response, rcond=None)
+    residual = response - matrix @ solution
+    variance = residual @ residual / (response.size - matrix.shape[1])
+    covariance = variance * np.linalg.inv(matrix.T @ matrix)
+    return solution[1:], np.sqrt(np.diag(covariance))[1:]
 
 
 def largest_abs(values):

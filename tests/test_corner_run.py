@@ -45,77 +45,101 @@ def test_count_without_periods_fails():
 
 
 # ----------------------------------------------------------------------------
-# Sign of the correction
+# Clock schedule of one start
 # ----------------------------------------------------------------------------
 
-def test_correction_right_sign():
-    errors = 100e-12 * 0.85 ** np.arange(12)
-    assert corner_run.correction_ok(errors, np.array([1.0, 1.0]), 0.91, 0.90) == 1
+def test_schedule_follows_the_reference_before_the_pump():
+    schedule = corner_run.Schedule(53, 10)
+    fast = np.diff(schedule.logic[:50])
+    assert fast == pytest.approx(np.full(49, corner_run.FAST_PERIOD))
+    # the edge that starts the pump and the two before it are reference edges
+    follow = schedule.logic[53 - corner_run.FOLLOW_CYCLES:54]
+    assert follow == pytest.approx(schedule.reference[:corner_run.FOLLOW_CYCLES + 1])
+    assert np.diff(schedule.reference) == pytest.approx(np.full(12, REF))
 
 
-def test_correction_catches_reversed_lead():
-    errors = 100e-12 * 0.85 ** np.arange(12)
-    assert corner_run.correction_ok(errors, np.array([0.0, 1.0]), 0.91, 0.90) == 0
+@pytest.mark.parametrize("shift", [0.7e-9, -0.7e-9])
+def test_schedule_shift_moves_only_the_reference_edges(shift):
+    still = corner_run.Schedule(53, 10)
+    moved = corner_run.Schedule(53, 10, shift)
+    assert moved.logic[:51] == pytest.approx(still.logic[:51])
+    assert moved.reference - still.reference == pytest.approx(np.full(13, shift))
 
 
-def test_correction_catches_falling_vp():
-    errors = 100e-12 * 0.85 ** np.arange(12)
-    assert corner_run.correction_ok(errors, np.array([1.0]), 0.89, 0.90) == 0
-
-
-def test_correction_catches_growing_error():
-    errors = 100e-12 * 1.15 ** np.arange(12)
-    assert corner_run.correction_ok(errors, np.array([1.0]), 0.91, 0.90) == 0
-
-
-def test_correction_needs_cycles():
-    with pytest.raises(corner_run.BenchError):
-        corner_run.correction_ok(np.array([1e-12, 0.5e-12]), np.array([1.0]), 0.91, 0.90)
-
-
-# ----------------------------------------------------------------------------
-# Reference with a phase step
-# ----------------------------------------------------------------------------
-
-def test_reference_step_delays_later_edges_only():
-    rises = corner_run.reference_rises(200e-9, first=2e-9, step_at=100e-9, step=1e-9)
-    assert rises[0] == pytest.approx(2e-9)
-    period = np.diff(rises)
+def test_schedule_step_delays_later_edges_only():
+    schedule = corner_run.Schedule(53, 30, step_at_cycle=10)
+    period = np.diff(schedule.reference)
     assert np.count_nonzero(np.abs(period - REF) > 1e-15) == 1
     assert period[np.argmax(period)] == pytest.approx(REF + 1e-9)
+    assert schedule.reference[corner_run.FOLLOW_CYCLES + 10] > schedule.step_at
+
+
+def test_schedule_with_the_pump_too_early_fails():
+    with pytest.raises(corner_run.BenchError):
+        corner_run.Schedule(6, 10)
+
+
+# ----------------------------------------------------------------------------
+# Ports of the analog top
+# ----------------------------------------------------------------------------
+
+def test_top_ports_read_continuation_lines():
+    text = ".subckt top a b\n+ c d\n+ vdd vss\nm1 a b c d nfet\n.ends\n"
+    assert corner_run.top_ports(text) == ["a", "b", "c", "d", "vdd", "vss"]
+
+
+def test_top_ports_without_a_subcircuit_fail():
+    with pytest.raises(corner_run.BenchError):
+        corner_run.top_ports("* nothing here\n")
 
 
 # ----------------------------------------------------------------------------
 # Step figures
 # ----------------------------------------------------------------------------
 
+def stepped(pre_error=20e-12, decay=0.7, cycles=60, step_index=30):
+    references = 2e-9 + np.arange(cycles) * REF
+    step_at = references[step_index] - REF / 2
+    references = np.where(references > step_at, references + 1e-9, references)
+    errors = np.full(cycles, pre_error)
+    errors[step_index:] = pre_error - 1e-9 * decay ** np.arange(cycles - step_index)
+    return references, references + errors, errors, step_at
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
 def test_step_figures_read_the_step(capsys):
-    edges = 2e-9 + np.arange(60) * REF
-    step_at = edges[30] - 1e-9
-    errors = np.where(edges < step_at, 20e-12, 20e-12 - 1e-9 * 0.7 ** np.arange(60))
-    errors[edges < step_at] = 20e-12
-    later = edges >= step_at
-    errors[later] = 20e-12 - 1e-9 * 0.7 ** np.arange(later.sum())
-    largest = corner_run.step_figures(edges, errors, step_at, "test")
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert largest == pytest.approx(abs(errors[-10:]).max())
-    assert float(printed["prestep_error_test_ps"]) == pytest.approx(20.0)
-    # 1 ns decaying by 0.7 a cycle leaves the 50 ps band after 9 cycles
-    assert float(printed["settle_test_ns"]) == pytest.approx(1.0 + 9 * 20.0, abs=0.01)
+    references, dividers, errors, step_at = stepped()
+    settle, peak = corner_run.step_figures(references, dividers, errors, step_at, "test")
+    figures = printed(capsys)
+    assert figures["prestep_error_test_ps"] == pytest.approx(20.0)
+    # 1 ns decaying by 0.7 a cycle stays outside the 50 ps band for 9 cycles
+    assert settle == pytest.approx(dividers[39] - step_at, rel=1e-9)
+    assert settle == pytest.approx(REF / 2 + 1e-9 + 9 * REF, abs=30e-12)
+    # the first divided period after the step is 0.3 ns longer
+    assert peak == pytest.approx(16 * (50e6 - 1 / (REF + 0.3e-9)), rel=1e-6)
+
+
+def test_step_on_a_reference_edge_keeps_the_pre_step_mean(capsys):
+    references, dividers, errors, _ = stepped()
+    step_at = references[30] - 1e-9
+    corner_run.step_figures(references, dividers, errors, step_at, "test")
+    assert printed(capsys)["prestep_error_test_ps"] == pytest.approx(20.0)
 
 
 def test_step_figures_need_edges_before_the_step():
-    edges = 2e-9 + np.arange(20) * REF
+    references, dividers, errors, _ = stepped()
     with pytest.raises(corner_run.BenchError):
-        corner_run.step_figures(edges, np.zeros(20), edges[2], "test")
+        corner_run.step_figures(references, dividers, errors, references[5], "test")
 
 
 def test_step_figures_report_a_loop_that_never_settles(capsys):
-    edges = 2e-9 + np.arange(40) * REF
-    step_at = edges[20] - 1e-9
-    errors = np.where(edges < step_at, 0.0, -1e-9)
-    corner_run.step_figures(edges, errors, step_at, "test")
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["settled_test"]) == 0
-    assert "settle_test_ns" not in printed
-    assert float(printed["lock_error_test_ps"]) == pytest.approx(1000.0)
+    references, dividers, errors, step_at = stepped(decay=1.0)
+    settle, _ = corner_run.step_figures(references, dividers, errors, step_at, "test")
+    figures = printed(capsys)
+    assert settle is None
+    assert figures["settled_test"] == 0
+    assert "settle_test_ns" not in figures

@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, crossings, edge_errors, frequency, largest_abs, mean_power,
-                           peak_deviation, periods, read_wrdata, settling_time)
+from model.measure import (MeasureError, crossings, frequency, largest_abs, lock_figures, mean_power,
+                           paired_errors, peak_deviation, periods, read_wrdata, regression,
+                           settling_time, split_at_step, window_means)
 
 
 # ----------------------------------------------------------------------------
@@ -121,45 +122,161 @@ def test_frequency_too_few_periods_raises():
 
 
 # ----------------------------------------------------------------------------
-# edge_errors
+# paired_errors
 # ----------------------------------------------------------------------------
 
 REFERENCE = np.arange(10) * 20e-9
 
 
-def test_edge_errors_divider_lags_positive():
-    assert edge_errors(REFERENCE, REFERENCE + 30e-12) == pytest.approx(np.full(10, 30e-12))
+def test_paired_divider_lags_positive():
+    _, _, errors = paired_errors(REFERENCE, REFERENCE + 30e-12, 0.0)
+    assert errors == pytest.approx(np.full(10, 30e-12))
 
 
-def test_edge_errors_divider_leads_negative():
-    assert edge_errors(REFERENCE, REFERENCE - 30e-12) == pytest.approx(np.full(10, -30e-12))
+def test_paired_divider_leads_negative():
+    _, _, errors = paired_errors(REFERENCE, REFERENCE - 30e-12, 0.0)
+    assert errors == pytest.approx(np.full(10, -30e-12))
 
 
-def test_edge_errors_unequal_in_both_orders():
-    divider = REFERENCE[[2, 5]] + np.array([10e-12, -40e-12])
-    assert edge_errors(REFERENCE, divider) == pytest.approx([10e-12, -40e-12])
-    divider = REFERENCE[[2, 5]] + np.array([-40e-12, 10e-12])
-    assert edge_errors(REFERENCE, divider) == pytest.approx([-40e-12, 10e-12])
+@pytest.mark.parametrize("first, second", [(10e-12, -40e-12), (-40e-12, 10e-12)])
+def test_paired_unequal_in_both_orders(first, second):
+    offsets = np.full(10, first)
+    offsets[5:] = second
+    _, _, errors = paired_errors(REFERENCE, REFERENCE + offsets, 0.0)
+    assert errors[:5] == pytest.approx(np.full(5, first))
+    assert errors[5:] == pytest.approx(np.full(5, second))
 
 
-def test_edge_errors_single_divider_edge():
-    assert edge_errors(REFERENCE, [REFERENCE[3] + 5e-12]) == pytest.approx([5e-12])
+def test_paired_starts_at_the_first_reference_edge_after_start():
+    references, dividers, errors = paired_errors(REFERENCE, REFERENCE + 1e-9, REFERENCE[3] - 1e-9)
+    assert references[0] == REFERENCE[3]
+    assert dividers[0] == pytest.approx(REFERENCE[3] + 1e-9)
+    assert errors.size == 7
 
 
-def test_edge_errors_takes_nearest_reference():
-    assert edge_errors(REFERENCE, [REFERENCE[3] + 15e-9]) == pytest.approx([-5e-9])
-    assert edge_errors(REFERENCE, [REFERENCE[3] + 5e-9]) == pytest.approx([5e-9])
+def test_paired_by_index_keeps_a_slipped_cycle():
+    # A divider that slips a whole cycle pairs by index, so the slip shows
+    # as a 20 ns error where nearest-edge pairing would read 3 ns.
+    divider = np.concatenate([REFERENCE[:5] + 3e-9, REFERENCE[6:] + 3e-9])
+    _, _, errors = paired_errors(REFERENCE, divider, 0.0)
+    assert errors[:5] == pytest.approx(np.full(5, 3e-9))
+    assert errors[5] == pytest.approx(23e-9)
 
 
-def test_edge_errors_beyond_the_ends():
-    assert edge_errors(REFERENCE, [-1e-9, REFERENCE[-1] + 2e-9]) == pytest.approx([-1e-9, 2e-9])
+def test_paired_record_ending_between_edges():
+    # the last divider edge falls past the last reference edge by more than half a period
+    divider = np.append(REFERENCE[:9] + 2e-9, REFERENCE[-1] + 12e-9)
+    references, dividers, errors = paired_errors(REFERENCE, divider, 0.0)
+    assert errors.size == 9
+    assert errors == pytest.approx(np.full(9, 2e-9))
 
 
-def test_edge_errors_missing_edges_raise():
+def test_paired_record_ending_before_the_last_divider_edge():
+    references, _, errors = paired_errors(REFERENCE, REFERENCE[:7] - 4e-9, 0.0)
+    assert errors.size == 7
+    assert references[-1] == REFERENCE[6]
+
+
+def test_paired_without_a_divider_edge_near_the_first_reference_fails():
     with pytest.raises(MeasureError):
-        edge_errors([], [1.0])
+        paired_errors(REFERENCE, REFERENCE[2:] + 1e-9, REFERENCE[1] - 1e-9 + 0.5e-9)
+
+
+@pytest.mark.parametrize("reference, divider", [
+    ([], [1.0]),
+    (REFERENCE, []),
+    (REFERENCE[::-1], REFERENCE),
+    (REFERENCE, np.where(np.arange(10) == 4, np.nan, REFERENCE)),
+])
+def test_paired_garbled_input_fails(reference, divider):
     with pytest.raises(MeasureError):
-        edge_errors(REFERENCE, [])
+        paired_errors(reference, divider, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# split_at_step
+# ----------------------------------------------------------------------------
+
+def test_split_step_on_a_reference_edge():
+    # The step delays the reference edge at which it falls, so that edge and
+    # the divider edge paired with it belong after the step, even though the
+    # divider edge comes before the step time.
+    step_at = REFERENCE[5]
+    references = np.where(REFERENCE >= step_at, REFERENCE + 1e-9, REFERENCE)
+    dividers = REFERENCE + 20e-12
+    errors = dividers - references
+    assert dividers[5] < step_at + 1e-9
+    before, after = split_at_step(references, errors, step_at)
+    assert before == pytest.approx(np.full(5, 20e-12))
+    assert after == pytest.approx(np.full(5, 20e-12 - 1e-9))
+
+
+def test_split_mismatched_input_fails():
+    with pytest.raises(MeasureError):
+        split_at_step(REFERENCE, REFERENCE[:-1], REFERENCE[3])
+
+
+# ----------------------------------------------------------------------------
+# lock_figures
+# ----------------------------------------------------------------------------
+
+def test_lock_figures_settled():
+    errors = np.concatenate([np.full(20, 500e-12), np.tile([30e-12, -10e-12, 10e-12, 0.0, -5e-12], 2)])
+    largest, drift = lock_figures(errors, 10)
+    assert largest == pytest.approx(30e-12)
+    assert drift == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_figures_still_moving(sign):
+    errors = sign * 400e-12 * 0.8 ** np.arange(30)
+    largest, drift = lock_figures(errors, 10)
+    assert largest == pytest.approx(400e-12 * 0.8 ** 20)
+    expected = 400e-12 * (np.mean(0.8 ** np.arange(25, 30)) - np.mean(0.8 ** np.arange(20, 25)))
+    assert drift == pytest.approx(sign * expected)
+
+
+def test_lock_figures_too_short_fails():
+    with pytest.raises(MeasureError):
+        lock_figures(np.zeros(9), 10)
+
+
+# ----------------------------------------------------------------------------
+# window_means and regression
+# ----------------------------------------------------------------------------
+
+def test_window_means_of_a_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    means = window_means(time, 2e6 * time, [0.0, 0.5e-6], [0.1e-6, 0.9e-6])
+    assert means == pytest.approx([0.1, 1.4])
+
+
+def test_window_means_outside_fails():
+    with pytest.raises(MeasureError):
+        window_means(np.linspace(0, 1, 11), np.zeros(11), [0.5], [1.5])
+
+
+@pytest.mark.parametrize("gain", [100e6, -100e6])
+def test_regression_reads_gain_and_sign(gain):
+    generator = np.random.default_rng(3)
+    vp = generator.uniform(0.8, 1.0, 40)
+    codes = generator.uniform(490, 510, 40)
+    frequency = 800e6 + gain * (vp - 0.9) + 0.16e6 * (codes - 500)
+    (kp, kdac), _ = regression(frequency, vp, codes)
+    assert kp == pytest.approx(gain, rel=1e-6)
+    assert kdac == pytest.approx(0.16e6, rel=1e-6)
+
+
+def test_regression_without_spread_fails():
+    with pytest.raises(MeasureError):
+        regression(np.arange(10.0), np.full(10, 0.9))
+
+
+def test_regression_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        regression(np.arange(10.0), np.arange(9.0))
+    with pytest.raises(MeasureError):
+        regression(np.append(np.arange(9.0), np.nan), np.arange(10.0))
 
 
 # ----------------------------------------------------------------------------
