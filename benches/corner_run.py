@@ -33,16 +33,19 @@ COARSE_STEP    = 96           # codes between coarse open-loop points
 FINE_STEP      = 8
 EDGE           = 100e-12      # source edge ahead of the kit buffer
 RING_STEP      = 25e-12       # 1/50 of an 800 MHz ring cycle
-MODEL_STEP     = 100e-12
+MODEL_STEP     = 200e-12
+CAL_STEP       = 1e-9
 PRESET_OFFSET  = 8            # codes below the interpolated preset
 START_ERROR    = 1e-9         # aimed start error when the probe lands too close
 START_MARGIN   = 0.6e-9       # probe start errors at least this large are kept
-RESET_TIME     = 40e-9
-FAST_PERIOD    = 2e-9         # logic clock through reset and the start wait
-FOLLOW_CYCLES  = 2            # reference cycles before the one that starts the pump
-LOCK_CYCLES    = 60           # transistor lock run, reference cycles after the start
+FAST_PERIOD    = 1e-9         # logic clock through reset and the start wait
+FIRST_EDGE     = 0.5e-9
+RESET_CYCLES   = 20
+FAST_LIMIT     = 160          # logic clock edges of the start sequence run
+FOLLOW_CYCLES  = 1            # reference cycles before the one that starts the pump
+LOCK_CYCLES    = 45           # transistor lock run, reference cycles after the start
 SETTLE_CYCLES  = 60           # settling run, reference cycles before the step
-STEP_CYCLES    = 60           # settling run, reference cycles after the step
+STEP_CYCLES    = 50           # settling run, reference cycles after the step
 REF_STEP       = 1e-9
 SETTLE_BAND    = 50e-12
 LOCK_WINDOW    = 10
@@ -61,6 +64,8 @@ LOGIC_DRIVES = (["band2", "band1", "band0"]
                 + [f"ratio{bit}" for bit in range(4, -1, -1)]
                 + ["ratio_load", "pump_en", "bias_en", "bias_fast", "sel_ring"])
 DAC_BITS = [f"dac{bit}" for bit in range(9, -1, -1)]
+RESET_BAND = 4
+RESET_CODE = 512
 
 
 class BenchError(RuntimeError):
@@ -237,7 +242,8 @@ def clock(vdd, rises, stop):
     rises = np.asarray(rises, dtype=float)
     points = [(0.0, 0.0)]
     for index, rise in enumerate(rises):
-        width = 0.5 * ((rises[index + 1] - rise) if index + 1 < rises.size else PERIOD)
+        gaps = np.diff(rises)
+        width = 0.5 * (gaps[min(index, gaps.size - 1)] if gaps.size else PERIOD)
         if rise < EDGE or rise + width + EDGE > stop:
             continue
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + width, vdd), (rise + width + EDGE, 0.0)]
@@ -414,17 +420,25 @@ class Schedule:
     bench shortcut that saves about a microsecond of ring time. From the edge
     FOLLOW_CYCLES before the one that starts the pump, the logic clock and the
     reference are the same 50 MHz edges, and all of them move by `shift`.
+    Without a pump cycle the clock stays fast for FAST_LIMIT edges.
+
+    The first edge comes at FIRST_EDGE, inside reset, because d_cosim shows
+    the logic's reset outputs (bias on, mid code) only once it is clocked.
     """
 
     def __init__(self, pump_cycle, cycles_after, shift=0.0, step_at_cycle=None):
-        self.pump_cycle = pump_cycle
+        self.release = FIRST_EDGE + (RESET_CYCLES - 0.5) * FAST_PERIOD
         self.shift = shift
+        if pump_cycle is None:
+            self.logic = FIRST_EDGE + FAST_PERIOD * np.arange(FAST_LIMIT)
+            self.reference = np.array([])
+            self.step_at = None
+            self.stop = self.logic[-1] + FAST_PERIOD
+            return
         first_slow = pump_cycle - FOLLOW_CYCLES
-        if first_slow < 8:
+        if first_slow < RESET_CYCLES + 8:
             raise BenchError(f"the pump starts on logic clock edge {pump_cycle}, too early")
-        self.release = RESET_TIME
-        fast = self.release + FAST_PERIOD / 2 + FAST_PERIOD * np.arange(first_slow)
-        self.last_fast = fast[-1]
+        fast = FIRST_EDGE + FAST_PERIOD * np.arange(first_slow)
         self.switch = fast[-1] + PERIOD + shift
         slow = self.switch + PERIOD * np.arange(FOLLOW_CYCLES + cycles_after + 1)
         if step_at_cycle is not None:
@@ -434,21 +448,21 @@ class Schedule:
             self.step_at = None
         self.logic = np.concatenate([fast, slow])
         self.reference = slow
-        self.start = slow[FOLLOW_CYCLES]
-        self.stop = slow[-1] + PERIOD / 2
+        self.stop = slow[-1] + 0.75 * PERIOD
 
     def bus(self, vdd, writes):
         """Reset and register writes, changed between logic clock edges."""
         edges = self.logic
         changes = {}
+        first = RESET_CYCLES + 4
         for index, (address, value) in enumerate(writes):
-            when = edges[4 + index] + FAST_PERIOD / 2
+            when = edges[first + index] + FAST_PERIOD / 2
             for name, width, field in (("reg_we", 1, 1), ("reg_addr", 3, address),
                                        ("reg_wdata", 8, value)):
                 for bit in range(width):
                     node = f"{name}{bit}" if width > 1 else name
                     changes.setdefault(node, []).append((when, (field >> bit) & 1))
-        done = edges[4 + len(writes)] + FAST_PERIOD / 2
+        done = edges[first + len(writes)] + FAST_PERIOD / 2
         for name, width in (("reg_we", 1), ("reg_addr", 3), ("reg_wdata", 8)):
             for bit in range(width):
                 node = f"{name}{bit}" if width > 1 else name
@@ -484,7 +498,19 @@ def logic_deck(vdd, schedule, band, code):
     deck += "adac [" + " ".join(f"d_{n}" for n in driven) + "] [" + \
         " ".join(f"{n}_n" for n in driven) + "] dac\n"
     for node in driven:
-        deck += kit_inverter(f"{node}_n", node)
+        deck += kit_inverter(f"{node}_n", node if node != "bias_en" else "bias_en_logic")
+
+    # d_cosim shows no output before the logic is first clocked, so the
+    # operating point would see the bias off, and the bias core then takes
+    # about a microsecond to start. The logic holds bias_en high through reset
+    # and never lowers it, so the bench holds the bias on from time zero and
+    # the logic's own bias_en is only checked.
+    deck += f"vbias_hold bias_hold_n 0 0\n" + kit_inverter("bias_hold_n", "bias_en")
+
+    # operating point at the logic's reset outputs, which it shows at the first edge
+    reset = code_levels(RESET_BAND, RESET_CODE)
+    reset.update({"ratio_load": [0], "pump_en": [0], "bias_fast": [1], "sel_ring": [0]})
+    deck += ".ic " + " ".join(f"v({node})={vdd * values[0]:g}" for node, values in reset.items()) + "\n"
     for node in ("cal_fail", "lor", "lock"):
         deck += f"adac_{node} [d_{node}] [{node}] dac_status\n"
     deck += f""".model adc adc_bridge(in_low={vdd * 0.4:.3f} in_high={vdd * 0.6:.3f} rise_delay=1p fall_delay=1p)
@@ -498,9 +524,7 @@ def logic_deck(vdd, schedule, band, code):
 def pump_cycle(env, band, code):
     """Logic clock edge on which pump_en rises, from the logic alone."""
     vdd = env["vdd"]
-    schedule = Schedule(150, 4)
-    schedule.logic = RESET_TIME + FAST_PERIOD / 2 + FAST_PERIOD * np.arange(160)
-    schedule.stop = schedule.logic[-1] + FAST_PERIOD
+    schedule = Schedule(None, 0)
     cells, kit = own_netlist(env)
     deck = f"* logic start sequence at {env['corner']}\n"
     deck += f".include {env['header']}\n.include {cells}\n.include {kit}\n"
@@ -518,8 +542,17 @@ def pump_cycle(env, band, code):
         raise BenchError(f"logic alone: pump_en rose {rises.size} times")
     clocks = measure.crossings(t, w["v_logic_clk_"], vdd / 2, "rise")
     cycle = int(np.searchsorted(clocks, rises[0])) - 1
+    if clocks.size != FAST_LIMIT:
+        raise BenchError(f"logic alone: {clocks.size} clock edges, {FAST_LIMIT} placed")
     log(f"logic alone: pump_en rises after logic clock edge {cycle}")
     return cycle
+
+
+def bias_held(t, w, vdd):
+    """The logic's own bias_en stays high once it has been clocked."""
+    late = t > FIRST_EDGE + 2 * FAST_PERIOD
+    if np.any(w["v_bias_en_logic_"][late] < vdd / 2):
+        raise BenchError("the logic lowered bias_en, which the bench holds high")
 
 
 def pump_start(t, pump_en, vdd):
@@ -553,7 +586,7 @@ def placed(env, name, make_deck, vectors, step, fast_edges):
     start = pump_start(t, w["v_pump_en_"], vdd)
     reference = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
     divider = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
-    _, _, errors = measure.paired_errors(reference, divider, start)
+    _, _, errors = measure.paired_errors(reference, divider, start, PERIOD)
     error = errors[0]
     first = reference[reference >= start][0]
     shift = 0.0
@@ -565,6 +598,7 @@ def placed(env, name, make_deck, vectors, step, fast_edges):
     log(f"{name} probe: start error {error * 1e12:.0f} ps, events moved by {shift * 1e12:.0f} ps")
     deck, schedule = make_deck(shift, False)
     t, w, counts = simulate(env, name, deck, schedule.stop, vectors, step, cosim=True)
+    bias_held(t, w, vdd)
     counts["probe_wall"] = probe["wall"]
     return t, w, counts, schedule
 
@@ -584,7 +618,7 @@ def code_waveform(t, w, vdd):
 def loop_edges(t, w, vdd, start):
     reference = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
     divider = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
-    return measure.paired_errors(reference, divider, start)
+    return measure.paired_errors(reference, divider, start, PERIOD)
 
 
 def lock_figures(errors, suffix=""):
@@ -626,7 +660,7 @@ def correction_figures(t, w, vdd, divider, preset, suffix=""):
 # ----------------------------------------------------------------------------
 
 LOCK_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.ring_out)", "v(lead)",
-                 "v(xtop.vp)", "v(lock)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
+                 "v(xtop.vp)", "v(lock)", "v(bias_en_logic)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
 
 
 def count_errors(ring_edges, div_edges):
@@ -643,7 +677,7 @@ def lock_run(env, band, code, pump, step_cycle=None, name="lock"):
     cycles = LOCK_CYCLES if step_cycle is None else step_cycle + STEP_CYCLES
 
     def make_deck(shift, probe):
-        schedule = Schedule(pump, 2 if probe else cycles, shift, None if probe else step_cycle)
+        schedule = Schedule(pump, 1 if probe else cycles, shift, None if probe else step_cycle)
         deck = preamble(env, f"lock run at {env['corner']}") + top_instance()
         reference = pwl(clock(vdd, schedule.reference, schedule.stop))
         deck += f"vref_src ref_src 0 {reference}\n" + kit_buffer("ref_src", "ref_in")
@@ -710,7 +744,7 @@ def settling_calibration(env, band, code, gain):
         levels["rst_n"] = [1] * 2
     deck += controls(vdd, levels, CAL_TIME)
     t, w, _ = simulate(env, "settling_cal", deck, 2 * CAL_TIME, ["v(xtop.xvcodiv.total)"],
-                       step=MODEL_STEP)
+                       step=CAL_STEP)
     total = w["v_xtop_xvcodiv_total_"]
     means = [np.mean(total[(t > end - 100e-9) & (t <= end)]) for end in (CAL_TIME, 2 * CAL_TIME)]
     drift = np.mean(total[(t > CAL_TIME - 300e-9) & (t <= CAL_TIME - 200e-9)])
@@ -720,6 +754,7 @@ def settling_calibration(env, band, code, gain):
 
 
 SETTLING_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.vp)", "v(lead)", "v(lock)",
+                     "v(bias_en_logic)",
                      "v(xtop.xvcodiv.phase)"] + [f"v({name})" for name in DAC_BITS])
 
 
@@ -756,7 +791,7 @@ def settling_run(env, band, code, gain, pump):
     figure("settling_total_ref_v", total_ref)
 
     def make_deck(shift, probe):
-        cycles = 2 if probe else SETTLE_CYCLES + STEP_CYCLES
+        cycles = 1 if probe else SETTLE_CYCLES + STEP_CYCLES
         schedule = Schedule(pump, cycles, shift, None if probe else SETTLE_CYCLES)
         model = {"ratio": RATIO, "f_target": f"{TARGET:.6e}", "gain": f"{gain:.5f}",
                  "total_ref": f"{total_ref:.6e}", "phase0": "0"}

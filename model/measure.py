@@ -98,20 +98,23 @@ def frequency(time, value, level, edge="rise", last=None):
     return 1.0 / np.mean(period)
 
 
-def paired_errors(reference_edges, divider_edges, start):
+def paired_errors(reference_edges, divider_edges, start, period):
     """Edge errors paired by cycle index from the first reference edge at or after start.
 
     The first pair is the divider edge within half a reference period of that
     reference edge, and pair k takes the k-th edge of each after it. Divider
-    edges past the last reference edge are dropped. Positive when the divider
-    lags. Returns the paired reference edges, divider edges and errors.
+    edges more than half a period past the last reference edge are dropped.
+    Positive when the divider lags. Returns the paired reference edges,
+    divider edges and errors.
     """
     reference_edges = _edges(reference_edges, "reference")
     divider_edges = _edges(divider_edges, "divider")
+    if not period > 0:
+        raise MeasureError(f"reference period {period} is not positive")
     reference_edges = reference_edges[reference_edges >= start]
-    if reference_edges.size < 2:
-        raise MeasureError(f"fewer than two reference edges after {start:.4e} s")
-    half = 0.5 * float(np.median(np.diff(reference_edges)))
+    if reference_edges.size < 1:
+        raise MeasureError(f"no reference edge after {start:.4e} s")
+    half = 0.5 * period
 
     first = reference_edges[0]
     near = np.nonzero(np.abs(divider_edges - first) < half)[0]

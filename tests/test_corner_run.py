@@ -50,20 +50,24 @@ def test_count_without_periods_fails():
 
 def test_schedule_follows_the_reference_before_the_pump():
     schedule = corner_run.Schedule(53, 10)
-    fast = np.diff(schedule.logic[:50])
-    assert fast == pytest.approx(np.full(49, corner_run.FAST_PERIOD))
-    # the edge that starts the pump and the two before it are reference edges
+    slow = corner_run.FOLLOW_CYCLES + 11
+    fast = np.diff(schedule.logic[:-slow])
+    assert fast == pytest.approx(np.full(fast.size, corner_run.FAST_PERIOD))
+    # the edge that starts the pump and those FOLLOW_CYCLES before it are reference edges
     follow = schedule.logic[53 - corner_run.FOLLOW_CYCLES:54]
     assert follow == pytest.approx(schedule.reference[:corner_run.FOLLOW_CYCLES + 1])
-    assert np.diff(schedule.reference) == pytest.approx(np.full(12, REF))
+    assert schedule.logic[-slow:] == pytest.approx(schedule.reference)
+    assert np.diff(schedule.reference) == pytest.approx(np.full(slow - 1, REF))
 
 
 @pytest.mark.parametrize("shift", [0.7e-9, -0.7e-9])
 def test_schedule_shift_moves_only_the_reference_edges(shift):
     still = corner_run.Schedule(53, 10)
     moved = corner_run.Schedule(53, 10, shift)
-    assert moved.logic[:51] == pytest.approx(still.logic[:51])
-    assert moved.reference - still.reference == pytest.approx(np.full(13, shift))
+    fast = 53 - corner_run.FOLLOW_CYCLES
+    assert moved.logic[:fast] == pytest.approx(still.logic[:fast])
+    slow = corner_run.FOLLOW_CYCLES + 11
+    assert moved.reference - still.reference == pytest.approx(np.full(slow, shift))
 
 
 def test_schedule_step_delays_later_edges_only():

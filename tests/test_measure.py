@@ -129,12 +129,12 @@ REFERENCE = np.arange(10) * 20e-9
 
 
 def test_paired_divider_lags_positive():
-    _, _, errors = paired_errors(REFERENCE, REFERENCE + 30e-12, 0.0)
+    _, _, errors = paired_errors(REFERENCE, REFERENCE + 30e-12, 0.0, 20e-9)
     assert errors == pytest.approx(np.full(10, 30e-12))
 
 
 def test_paired_divider_leads_negative():
-    _, _, errors = paired_errors(REFERENCE, REFERENCE - 30e-12, 0.0)
+    _, _, errors = paired_errors(REFERENCE, REFERENCE - 30e-12, 0.0, 20e-9)
     assert errors == pytest.approx(np.full(10, -30e-12))
 
 
@@ -142,13 +142,13 @@ def test_paired_divider_leads_negative():
 def test_paired_unequal_in_both_orders(first, second):
     offsets = np.full(10, first)
     offsets[5:] = second
-    _, _, errors = paired_errors(REFERENCE, REFERENCE + offsets, 0.0)
+    _, _, errors = paired_errors(REFERENCE, REFERENCE + offsets, 0.0, 20e-9)
     assert errors[:5] == pytest.approx(np.full(5, first))
     assert errors[5:] == pytest.approx(np.full(5, second))
 
 
 def test_paired_starts_at_the_first_reference_edge_after_start():
-    references, dividers, errors = paired_errors(REFERENCE, REFERENCE + 1e-9, REFERENCE[3] - 1e-9)
+    references, dividers, errors = paired_errors(REFERENCE, REFERENCE + 1e-9, REFERENCE[3] - 1e-9, 20e-9)
     assert references[0] == REFERENCE[3]
     assert dividers[0] == pytest.approx(REFERENCE[3] + 1e-9)
     assert errors.size == 7
@@ -158,7 +158,7 @@ def test_paired_by_index_keeps_a_slipped_cycle():
     # A divider that slips a whole cycle pairs by index, so the slip shows
     # as a 20 ns error where nearest-edge pairing would read 3 ns.
     divider = np.concatenate([REFERENCE[:5] + 3e-9, REFERENCE[6:] + 3e-9])
-    _, _, errors = paired_errors(REFERENCE, divider, 0.0)
+    _, _, errors = paired_errors(REFERENCE, divider, 0.0, 20e-9)
     assert errors[:5] == pytest.approx(np.full(5, 3e-9))
     assert errors[5] == pytest.approx(23e-9)
 
@@ -166,20 +166,20 @@ def test_paired_by_index_keeps_a_slipped_cycle():
 def test_paired_record_ending_between_edges():
     # the last divider edge falls past the last reference edge by more than half a period
     divider = np.append(REFERENCE[:9] + 2e-9, REFERENCE[-1] + 12e-9)
-    references, dividers, errors = paired_errors(REFERENCE, divider, 0.0)
+    references, dividers, errors = paired_errors(REFERENCE, divider, 0.0, 20e-9)
     assert errors.size == 9
     assert errors == pytest.approx(np.full(9, 2e-9))
 
 
 def test_paired_record_ending_before_the_last_divider_edge():
-    references, _, errors = paired_errors(REFERENCE, REFERENCE[:7] - 4e-9, 0.0)
+    references, _, errors = paired_errors(REFERENCE, REFERENCE[:7] - 4e-9, 0.0, 20e-9)
     assert errors.size == 7
     assert references[-1] == REFERENCE[6]
 
 
 def test_paired_without_a_divider_edge_near_the_first_reference_fails():
     with pytest.raises(MeasureError):
-        paired_errors(REFERENCE, REFERENCE[2:] + 1e-9, REFERENCE[1] - 1e-9 + 0.5e-9)
+        paired_errors(REFERENCE, REFERENCE[2:] + 1e-9, REFERENCE[1] - 0.5e-9, 20e-9)
 
 
 @pytest.mark.parametrize("reference, divider", [
@@ -190,7 +190,7 @@ def test_paired_without_a_divider_edge_near_the_first_reference_fails():
 ])
 def test_paired_garbled_input_fails(reference, divider):
     with pytest.raises(MeasureError):
-        paired_errors(reference, divider, 0.0)
+        paired_errors(reference, divider, 0.0, 20e-9)
 
 
 # ----------------------------------------------------------------------------
