@@ -821,6 +821,35 @@ def settling_run(env, band, code, gain, pump):
 
 
 # ----------------------------------------------------------------------------
+# Comparison with the fitted model
+# ----------------------------------------------------------------------------
+
+def fitted_step(code):
+    """Settling time and peak error of the model fitted to this corner's blocks."""
+    try:
+        from model import blocks
+    except ImportError:
+        log("no block measurements to fit the model to, so no agreement figures")
+        return None
+    from model.loop import step_response
+
+    fitted = blocks.measure_blocks(blocks.Environment.from_signoff())
+    step = step_response(fitted.loop(RATIO, code=code), step_s=REF_STEP, band=SETTLE_BAND)
+    figure("settle_model_ns", step.settle_s * 1e9)
+    figure("peak_model_mhz", step.peak_hz * RATIO / 1e6)
+    return step.settle_s, step.peak_hz * RATIO
+
+
+def agreement(measured, model):
+    settle, peak = measured
+    if settle is None:
+        log("the settling run did not settle, so settling time has no agreement figure")
+    else:
+        figure("settle_agree_pct", abs(model[0] - settle) / settle * 100)
+    figure("peak_agree_pct", abs(model[1] - peak) / peak * 100)
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -842,7 +871,10 @@ def loop(env):
     band, code, slope, gain = preset(env)
     pump = pump_cycle(env, band, int(np.floor(code)) - PRESET_OFFSET)
     lock_run(env, band, code, pump)
-    settling_run(env, band, code, gain, pump)
+    measured = settling_run(env, band, code, gain, pump)
+    model = fitted_step(code)
+    if model is not None:
+        agreement(measured, model)
 
 
 def full(env):

@@ -193,3 +193,25 @@ Each entry gives what failed, its cause and the fix.
    2-LSB tracking step needs tens of microseconds to remove it. This is
    the mechanism of second-review cases SR3 and SR4 and stays open with
    them. No row takes its figure from this run yet.
+
+5.8 Settling-run calibration moved to settled currents
+   The static error of 5.7 came from calibrating the fitted oscillator
+   through a hold with a 1 ns lag while the DAC current was still rising.
+   The hold is gone. Before the settling run the bias, DAC and
+   transconductor run as transistors for 1.5 us at each of the two whole
+   codes around the preset, with the pump off, and the fitted oscillator
+   runs at N x fref exactly at the control current interpolated between
+   them. The bench fails if that current still moves by 0.1% over the last
+   200 ns of the first code.
+
+5.9 Ring stayed stopped with the logic in d_cosim
+   In the first lock probe with the logic acting, the ring never started
+   and the divider gave no edge in 250 ns. d_cosim shows no output before
+   the logic is first clocked, so the operating point saw the bias
+   disabled, the band, code and ratio at zero and the filters open. Once
+   enabled in the transient, the bias core takes about a microsecond to
+   start through its long start-up device, and the ring waits for it. The
+   bench now holds bias_en high from time zero and checks that the logic's
+   own bias_en stays high, which it does from reset on. The operating point
+   takes the logic's reset outputs on the other lines, and the logic is
+   first clocked at 0.5 ns so that it drives them from then on.
