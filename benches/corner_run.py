@@ -36,8 +36,8 @@ RING_STEP      = 25e-12       # 1/50 of an 800 MHz ring cycle
 MODEL_STEP     = 200e-12
 CAL_STEP       = 1e-9
 PRESET_OFFSET  = 8            # codes below the interpolated preset
-START_ERROR    = 1e-9         # aimed start error when the probe lands too close
-START_MARGIN   = 0.6e-9       # probe start errors at least this large are kept
+START_ERROR    = 1e-9         # aimed start error when the probe lands outside the span below
+START_KEPT     = (0.6e-9, 2e-9)
 FAST_PERIOD    = 1e-9         # logic clock through reset and the start wait
 FIRST_EDGE     = 0.5e-9
 RESET_CYCLES   = 20
@@ -571,14 +571,16 @@ def rate(edges, end, span):
 
 
 def placed(env, name, make_deck, vectors, step, fast_edges):
-    """Probe a start, then run it with the reference at least START_MARGIN off.
+    """Probe a start, then run it with the reference placed off the divider.
 
     make_deck(shift, probe) gives a deck and its schedule. The probe ends
-    after the first reference edge that follows pump_en. If the divider lies
-    closer than START_MARGIN to that edge, the 50 MHz edges are moved so that
-    the error becomes START_ERROR. The ring then spends the shift in its state
-    before the first slow edge, so the divider moves by the shift times the
-    ratio of that frequency to the one at the start, both read in the probe.
+    after the first reference edge that follows pump_en. If the error there
+    lies outside START_KEPT, the 50 MHz edges are moved so that it becomes
+    START_ERROR: too small an error would not show a pull-in, and a large one
+    costs tens of cycles of phase slewing on transistors. The ring spends the
+    shift in its state before the first slow edge, so the divider moves by the
+    shift times the ratio of that frequency to the one at the start, both
+    read in the probe.
     """
     vdd = env["vdd"]
     deck, schedule = make_deck(0.0, True)
@@ -590,7 +592,7 @@ def placed(env, name, make_deck, vectors, step, fast_edges):
     error = errors[0]
     first = reference[reference >= start][0]
     shift = 0.0
-    if abs(error) < START_MARGIN:
+    if not START_KEPT[0] <= abs(error) <= START_KEPT[1]:
         edges = fast_edges(t, w)
         ratio = rate(edges, schedule.switch, PERIOD) / rate(edges, first, PERIOD)
         aim = START_ERROR if error >= 0 else -START_ERROR
@@ -632,8 +634,12 @@ def lock_figures(errors, suffix=""):
     return largest
 
 
-def correction_figures(t, w, vdd, divider, preset, suffix=""):
-    """Oscillator gain from the divided periods, and the code's travel."""
+def correction_figures(t, w, vdd, first, divider, preset, suffix=""):
+    """Oscillator gain from the divided periods, and the code's travel.
+
+    The code at the start is the one loaded when the pump starts, read just
+    before the first compared reference edge.
+    """
     code = code_waveform(t, w, vdd)
     starts, stops = divider[:-1], divider[1:]
     frequency = RATIO / (stops - starts)
@@ -647,11 +653,12 @@ def correction_figures(t, w, vdd, divider, preset, suffix=""):
     figure(f"kp_loop{suffix}_sigma_mhz_per_v", kp_error / 1e6)
     figure(f"kp_positive{suffix}", int(kp > 3 * kp_error and kp > 0))
 
-    first = abs(codes[0] - preset)
-    last = abs(np.mean(codes[-LOCK_WINDOW:]) - preset)
-    figure(f"code_distance_start{suffix}_codes", first)
-    figure(f"code_distance_end{suffix}_codes", last)
-    figure(f"code_distance_ratio{suffix}", last / first)
+    loaded = code[np.searchsorted(t, first - 1e-9)]
+    start = abs(loaded - preset)
+    end = abs(np.mean(codes[-LOCK_WINDOW:]) - preset)
+    figure(f"code_distance_start{suffix}_codes", start)
+    figure(f"code_distance_end{suffix}_codes", end)
+    figure(f"code_distance_ratio{suffix}", end / start)
     return kp
 
 
@@ -701,7 +708,7 @@ def lock_run(env, band, code, pump, step_cycle=None, name="lock"):
     figure("lock_flag", int(w["v_lock_"][-1] > vdd / 2))
     ring = ring_edges(t, w)
     figure("count_errors", count_errors(ring, divider))
-    correction_figures(t, w, vdd, divider, code)
+    correction_figures(t, w, vdd, reference[0], divider, code)
 
     window = (t[-1] - 5 * PERIOD, t[-1])
     core = measure.mean_power(t, w["i_vvdd_"], vdd, *window)
@@ -814,7 +821,7 @@ def settling_run(env, band, code, gain, pump):
     before, _ = measure.split_at_step(reference, errors, schedule.step_at)
     lock_figures(before, "_settling")
     before_divider, _ = measure.split_at_step(reference, divider, schedule.step_at)
-    correction_figures(t, w, vdd, before_divider, code, "_settling")
+    correction_figures(t, w, vdd, reference[0], before_divider, code, "_settling")
     settle, peak = step_figures(reference, divider, errors, schedule.step_at, "settling")
     figure("settling_wall_s", counts["wall"])
     return settle, peak
