@@ -408,9 +408,9 @@ def choose_preset(env):
 
 def register_writes(band, code):
     # band override and code preset both set: the search is skipped and
-    # acquisition starts from the preset
+    # acquisition starts from the preset; the ratio stays at its reset value
     control = (1 << 0) | (1 << 1) | (band << 5)
-    return [(0, RATIO), (1, control), (2, code & 0xFF), (3, code >> 8)]
+    return [(1, control), (2, code & 0xFF), (3, code >> 8)]
 
 
 class Schedule:
@@ -535,11 +535,16 @@ def pump_cycle(env, band, code):
     deck += logic_deck(vdd, schedule, band, code)
     for node in LOGIC_DRIVES:
         deck += f"rload_{node} {node} 0 1meg\n"
-    t, w, _ = simulate(env, "logic_start", deck, schedule.stop, ["v(pump_en)", "v(logic_clk)"],
+    t, w, _ = simulate(env, "logic_start", deck, schedule.stop,
+                       ["v(pump_en)", "v(logic_clk)", "v(lor)", "v(ratio4)"],
                        step=FAST_PERIOD / 20, cosim=True)
+    # after the pump starts the bench's fast clocks alias in the watchdog, so
+    # only the start sequence is judged here
     rises = measure.crossings(t, w["v_pump_en_"], vdd / 2, "rise")
-    if rises.size != 1:
-        raise BenchError(f"logic alone: pump_en rose {rises.size} times")
+    if rises.size < 1:
+        raise BenchError("logic alone: pump_en never rose")
+    if np.any(w["v_lor_"][t < rises[0]] > vdd / 2):
+        raise BenchError("logic alone: lor rose during the start sequence")
     clocks = measure.crossings(t, w["v_logic_clk_"], vdd / 2, "rise")
     cycle = int(np.searchsorted(clocks, rises[0])) - 1
     if clocks.size != FAST_LIMIT:
@@ -667,7 +672,7 @@ def correction_figures(t, w, vdd, first, divider, preset, suffix=""):
 # ----------------------------------------------------------------------------
 
 LOCK_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.ring_out)", "v(lead)",
-                 "v(xtop.vp)", "v(lock)", "v(bias_en_logic)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
+                 "v(xtop.vp)", "v(lock)", "v(lor)", "v(bias_en_logic)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
 
 
 def count_errors(ring_edges, div_edges):
@@ -706,6 +711,7 @@ def lock_run(env, band, code, pump, step_cycle=None, name="lock"):
 
     largest = lock_figures(errors)
     figure("lock_flag", int(w["v_lock_"][-1] > vdd / 2))
+    figure("lor_seen", int(np.any(w["v_lor_"][t > start] > vdd / 2)))
     ring = ring_edges(t, w)
     figure("count_errors", count_errors(ring, divider))
     correction_figures(t, w, vdd, reference[0], divider, code)
@@ -761,7 +767,7 @@ def settling_calibration(env, band, code, gain):
 
 
 SETTLING_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.vp)", "v(lead)", "v(lock)",
-                     "v(bias_en_logic)",
+                     "v(lor)", "v(bias_en_logic)",
                      "v(xtop.xvcodiv.phase)"] + [f"v({name})" for name in DAC_BITS])
 
 
