@@ -650,13 +650,20 @@ def correction_figures(t, w, vdd, first, divider, preset, suffix=""):
     frequency = RATIO / (stops - starts)
     vp = measure.window_means(t, w["v_xtop_vp_"], starts, stops)
     codes = measure.window_means(t, code, starts, stops)
-    if np.ptp(codes) > 0:
-        (kp, kdac), (kp_error, _) = measure.regression(frequency, vp, codes)
+    # A loop whose vp never moves has no gain to show, which fails the row
+    kp = None
+    try:
+        if np.ptp(codes) > 0:
+            (kp, _), (kp_error, _) = measure.regression(frequency, vp, codes)
+        else:
+            (kp,), (kp_error,) = measure.regression(frequency, vp)
+    except measure.MeasureError as error:
+        log(f"oscillator gain{suffix}: {error}")
+        figure(f"kp_positive{suffix}", 0)
     else:
-        (kp,), (kp_error,) = measure.regression(frequency, vp)
-    figure(f"kp_loop{suffix}_mhz_per_v", kp / 1e6)
-    figure(f"kp_loop{suffix}_sigma_mhz_per_v", kp_error / 1e6)
-    figure(f"kp_positive{suffix}", int(kp > 3 * kp_error and kp > 0))
+        figure(f"kp_loop{suffix}_mhz_per_v", kp / 1e6)
+        figure(f"kp_loop{suffix}_sigma_mhz_per_v", kp_error / 1e6)
+        figure(f"kp_positive{suffix}", int(kp > 3 * kp_error and kp > 0))
 
     loaded = code[np.searchsorted(t, first - 1e-9)]
     start = abs(loaded - preset)
