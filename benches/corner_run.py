@@ -575,6 +575,19 @@ def rate(edges, end, span):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def start_shift(error, ratio):
+    """Move of the 50 MHz edges that turns a start error into START_ERROR.
+
+    Moving them later by the shift makes the reference later by the shift and
+    the divider later by the shift times (1 - ratio), where ratio is the
+    ring's frequency before the first slow edge over that at the start.
+    """
+    if START_KEPT[0] <= abs(error) <= START_KEPT[1]:
+        return 0.0
+    aim = START_ERROR if error >= 0 else -START_ERROR
+    return (error - aim) / ratio
+
+
 def placed(env, name, make_deck, vectors, step, fast_edges):
     """Probe a start, then run it with the reference placed off the divider.
 
@@ -599,9 +612,7 @@ def placed(env, name, make_deck, vectors, step, fast_edges):
     shift = 0.0
     if not START_KEPT[0] <= abs(error) <= START_KEPT[1]:
         edges = fast_edges(t, w)
-        ratio = rate(edges, schedule.switch, PERIOD) / rate(edges, first, PERIOD)
-        aim = START_ERROR if error >= 0 else -START_ERROR
-        shift = (error - aim) / ratio
+        shift = start_shift(error, rate(edges, schedule.switch, PERIOD) / rate(edges, first, PERIOD))
     log(f"{name} probe: start error {error * 1e12:.0f} ps, events moved by {shift * 1e12:.0f} ps")
     deck, schedule = make_deck(shift, False)
     t, w, counts = simulate(env, name, deck, schedule.stop, vectors, step, cosim=True)

@@ -147,3 +147,38 @@ def test_step_figures_report_a_loop_that_never_settles(capsys):
     assert settle is None
     assert figures["settled_test"] == 0
     assert "settle_test_ns" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Start placement and code readback
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("error", [0.6e-9, -1.5e-9, 2e-9])
+def test_start_kept_inside_the_span(error):
+    assert corner_run.start_shift(error, 1.02) == 0.0
+
+
+@pytest.mark.parametrize("error, ratio", [(0.1e-9, 1.0), (-0.2e-9, 0.97), (8.5e-9, 1.006), (-9.7e-9, 1.1)])
+def test_start_shift_lands_on_the_aim(error, ratio):
+    shift = corner_run.start_shift(error, ratio)
+    # the reference moves by the shift, the divider by shift * (1 - ratio)
+    placed = error + shift * (1 - ratio) - shift
+    assert abs(placed) == pytest.approx(corner_run.START_ERROR, rel=1e-9)
+    assert np.sign(placed) == (1 if error >= 0 else -1)
+
+
+def test_code_waveform_reads_each_bit_in_place():
+    time = np.array([0.0, 1e-9])
+    waves = {f"v_dac{bit}_": np.zeros(2) for bit in range(10)}
+    waves["v_dac9_"] = np.array([1.8, 0.0])
+    waves["v_dac0_"] = np.array([0.0, 1.8])
+    waves["v_dac3_"] = np.array([1.8, 1.8])
+    code = corner_run.code_waveform(time, waves, 1.8)
+    assert list(code) == [512 + 8, 1 + 8]
+
+
+def test_rate_reads_the_edges_before_the_end():
+    edges = np.arange(100) * 1.25e-9
+    assert corner_run.rate(edges, 50e-9, 20e-9) == pytest.approx(800e6)
+    with pytest.raises(corner_run.BenchError):
+        corner_run.rate(edges, 50e-9, 1e-9)
