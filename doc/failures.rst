@@ -256,3 +256,22 @@ Each entry gives what failed, its cause and the fix.
    own bias_en stays high, which it does from reset on. The operating point
    takes the logic's reset outputs on the other lines, and the logic is
    first clocked at 0.5 ns so that it drives them from then on.
+
+5.10 Logic-alone pass flagged loss of reference
+   The pass that finds the logic clock edge on which pump_en rises runs the
+   logic at 1 GHz against a bench divided clock of 125 MHz. Once the pump
+   had started the watchdog was armed, its two-bit count of reference edges
+   advanced by a multiple of four between samples, and lor rose. In the
+   loop runs the logic clock follows the 50 MHz reference from before the
+   pump starts, so this cannot happen there. The pass now judges lor only
+   before pump_en rises, and the loop runs print lor_seen.
+
+5.11 Settling run did not settle in 60 cycles on the first analog top
+   With the logic's acquisition (16 codes a step, halved on each change of
+   lead) and the analog top before its pump and filter repairs, the
+   settling run at tt started 650 ps and 8.9 codes off and was still
+   swinging by 124 ps over five cycles after 60 cycles. The proportional
+   path moved vp by about 50 mV for 870 ps of error, so the phase swung
+   with a period of about 50 cycles, lead changed sign about every 25
+   cycles, and each halving waited that long. The run was repeated on the
+   repaired analog top (see the loop bench's results).
