@@ -714,23 +714,29 @@ def lock_run(env, band, code, pump, step_cycle=None, name="lock"):
         deck += logic_deck(vdd, schedule, band, start_code)
         return deck, schedule
 
-    def ring_edges(t, w):
-        return measure.crossings(t, w["v_xtop_ring_out_"], vdd / 2, "rise")
+    t, w, counts, schedule = placed(env, name, make_deck, LOCK_VECTORS, RING_STEP,
+                                    lambda t, w: ring_edges(t, w, vdd))
+    return lock_results(t, w, vdd, code, counts, cycles, schedule.step_at, name)
 
-    t, w, counts, schedule = placed(env, name, make_deck, LOCK_VECTORS, RING_STEP, ring_edges)
+
+def ring_edges(t, w, vdd):
+    return measure.crossings(t, w["v_xtop_ring_out_"], vdd / 2, "rise")
+
+
+def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock"):
     start = pump_start(t, w["v_pump_en_"], vdd)
     reference, divider, errors = loop_edges(t, w, vdd, start)
     if errors.size < cycles - 1:
         raise BenchError(f"{name} run: {errors.size} paired edges, {cycles} expected")
-    if step_cycle is not None:
-        step_figures(reference, divider, errors, schedule.step_at, name)
-        errors, _ = measure.split_at_step(reference, errors, schedule.step_at)
-        divider, _ = measure.split_at_step(reference, divider, schedule.step_at)
+    if step_at is not None:
+        step_figures(reference, divider, errors, step_at, name)
+        errors, _ = measure.split_at_step(reference, errors, step_at)
+        divider, _ = measure.split_at_step(reference, divider, step_at)
 
     largest = lock_figures(errors)
     figure("lock_flag", int(w["v_lock_"][-1] > vdd / 2))
     figure("lor_seen", int(np.any(w["v_lor_"][t > start] > vdd / 2)))
-    ring = ring_edges(t, w)
+    ring = ring_edges(t, w, vdd)
     figure("count_errors", count_errors(ring, divider))
     correction_figures(t, w, vdd, reference[0], divider, code)
 
@@ -742,7 +748,7 @@ def lock_run(env, band, code, pump, step_cycle=None, name="lock"):
     print_counts(counts, ring.size)
     figure("lock_cycles", errors.size)
     figure(f"{name}_wall_s", counts["wall"])
-    figure(f"{name}_probe_wall_s", counts["probe_wall"])
+    figure(f"{name}_probe_wall_s", counts.get("probe_wall", 0))
     return largest
 
 
