@@ -809,13 +809,14 @@ def step_figures(reference, divider, errors, step_at, suffix):
     periods = np.diff(np.concatenate([[divider[before.size - 1]], after_divider]))
     peak = measure.peak_deviation(periods, FREF) * RATIO
     figure(f"peak_{suffix}_mhz", peak / 1e6)
+    # timed from the first stepped reference edge, as the model times it
+    _, after_reference = measure.split_at_step(reference, reference, step_at)
     try:
-        settle = measure.settling_time(after_divider, after, SETTLE_BAND, quiet)
+        settle = measure.settling_time(after_reference, after, SETTLE_BAND, quiet)
     except measure.MeasureError as error:
         log(f"{suffix}: {error}")
         figure(f"settled_{suffix}", 0)
         return None, peak
-    settle += after_divider[0] - step_at
     figure(f"settled_{suffix}", 1)
     figure(f"settle_{suffix}_ns", settle * 1e9)
     return settle, peak
@@ -920,10 +921,16 @@ def full(env):
     lock_run(env, band, code, pump, step_cycle=SETTLE_CYCLES, name="full")
 
 
+def model(env):
+    import model_bench
+    return model_bench.run(env)
+
+
 MODES = {
     "loop":   loop,
     "full":   full,
     "preset": preset,
+    "model":  model,
 }
 
 
@@ -931,6 +938,8 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
         raise BenchError(f"usage: corner_run.py {'|'.join(MODES)}")
     env = environment()
+    if argv[1] == "model":
+        return model(env)
     started = time.time()
     MODES[argv[1]](env)
     figure("wall_s", time.time() - started)

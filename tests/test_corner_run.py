@@ -121,8 +121,7 @@ def test_step_figures_read_the_step(capsys):
     figures = printed(capsys)
     assert figures["prestep_error_test_ps"] == pytest.approx(20.0)
     # 1 ns decaying by 0.7 a cycle stays outside the 50 ps band for 9 cycles
-    assert settle == pytest.approx(dividers[39] - step_at, rel=1e-9)
-    assert settle == pytest.approx(REF / 2 + 1e-9 + 9 * REF, abs=30e-12)
+    assert settle == pytest.approx(9 * REF, rel=1e-9)
     # the first divided period after the step is 0.3 ns longer
     assert peak == pytest.approx(16 * (50e6 - 1 / (REF + 0.3e-9)), rel=1e-6)
 
