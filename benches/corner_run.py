@@ -690,7 +690,7 @@ def correction_figures(t, w, vdd, first, divider, preset, suffix=""):
 # ----------------------------------------------------------------------------
 
 LOCK_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.ring_out)", "v(lead)",
-                 "v(xtop.vp)", "v(lock)", "v(lor)", "v(bias_en_logic)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
+                 "v(xtop.vp)", "v(lock)", "v(lor)", "v(sel_ring)", "v(bias_en_logic)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
 
 
 def count_errors(ring_edges, div_edges):
@@ -740,11 +740,17 @@ def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock"):
     figure("count_errors", count_errors(ring, divider))
     correction_figures(t, w, vdd, reference[0], divider, code)
 
+    # The logic selects the ring on the first lock, and until then the output
+    # buffer carries the 50 MHz reference, which is no 800 MHz power figure.
     window = (t[-1] - 5 * PERIOD, t[-1])
     core = measure.mean_power(t, w["i_vvdd_"], vdd, *window)
     output = measure.mean_power(t, w["i_vvddo_"], vdd, *window)
-    figure("analog_power_mw", (core + output) * 1e3)
-    figure("outbuf_power_mw", output * 1e3)
+    if np.all(w["v_sel_ring_"][t >= window[0]] > vdd / 2):
+        figure("analog_power_mw", (core + output) * 1e3)
+        figure("outbuf_power_mw", output * 1e3)
+    else:
+        figure("core_power_unselected_mw", core * 1e3)
+        log("the ring was not selected at the end of the run, so no power figure at 800 MHz")
     print_counts(counts, ring.size)
     figure("lock_cycles", errors.size)
     figure(f"{name}_wall_s", counts["wall"])
