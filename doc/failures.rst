@@ -305,3 +305,21 @@ Each entry gives what failed, its cause and the fix.
    with a period of about 50 cycles, lead changed sign about every 25
    cycles, and each halving waited that long. The run was repeated on the
    repaired analog top (see the loop bench's results).
+
+5.12 Divider held ratio 31 through the typical lock run
+   In the loop bench's lock run at tt on the repaired analog top, every
+   divided period held 31 ring cycles, so the loop ran at the wrong ratio
+   and the run gives no lock figure (count_errors 21 of 21 periods). The
+   divider's reload flops have no reset and came out of the operating point
+   at 31. The logic toggles ratio_load once, two cycles after the reset
+   release, to load its reset word of 16, and the divider did not take it
+   in this run. The same deck at ss divided by 16 throughout. The cause is
+   not found yet. The lock run does not record ratio_load or the divider's
+   sync flops, which is the next step.
+
+5.13 Power read with the reference on the output
+   The logic selects the ring for the output only on the first lock. In the
+   ss lock run lock never rose, so the output buffer carried the 50 MHz
+   reference and the power window read 2.47 mW, far below the loop's power
+   at 800 MHz. The bench now prints analog_power_mw only when sel_ring is
+   high over the window.
