@@ -478,6 +478,9 @@ def logic_deck(vdd, schedule, band, code):
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; run make cosim")
     deck = schedule.bus(vdd, register_writes(band, code))
+    deck += ("* Bench shortcut: the logic clock runs fast through reset and the start\n"
+             "* wait to save about a microsecond of ring time, and carries exactly the\n"
+             "* reference edges from one cycle before the pump starts.\n")
     deck += f"vlogic_src logic_src 0 {pwl(clock(vdd, schedule.logic, schedule.stop))}\n"
     deck += kit_buffer("logic_src", "logic_clk")
 
@@ -505,6 +508,8 @@ def logic_deck(vdd, schedule, band, code):
     # about a microsecond to start. The logic holds bias_en high through reset
     # and never lowers it, so the bench holds the bias on from time zero and
     # the logic's own bias_en is only checked.
+    deck += ("* Bench shortcut: bias_en is held high from time zero, since d_cosim shows\n"
+             "* no output before its first clock; the logic holds it high from reset on.\n")
     deck += f"vbias_hold bias_hold_n 0 0\n" + kit_inverter("bias_hold_n", "bias_en")
 
     # operating point at the logic's reset outputs, which it shows at the first edge

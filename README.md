@@ -43,7 +43,11 @@ The model bench measures the bias block, pump, transconductor, DAC and ring toge
 
 The ring figures were made with bench stand-ins for the bias and DAC currents, and the divider and mux figures with a kit-buffered clock at 1.4 GHz and 800 MHz in place of the ring. The loop bench runs all of them together.
 
-The loop bench has two runs, because the whole transistor loop with the logic takes hours in ngspice. The settling run keeps every block as transistors except the ring and the divider, which are one phase-domain model fitted at the corner from the assembled top's open-loop points, and it runs the logic in d_cosim through start, tracking and a 1 ns reference step. The lock run has every block as transistors, without the logic, from the interpolated preset code with the reference placed 80 ps ahead of the divider, and shows fourteen reference cycles with the right count and a correction of the right sign. The lock row takes its figure from this run, the only one with every block as transistors. Before both runs the assembled top is run open loop at six codes to interpolate the preset. `make loop-full` runs the whole transistor loop with the logic and is not part of CI, since it takes hours a corner.
+The loop bench makes three runs at each corner, all from schematic netlists. First the assembled transistor top runs open loop with the pump off, at two bands at mid code, then three codes 96 apart and three codes 8 apart in the chosen band, and the code for 800 MHz is interpolated to half a code. The lock run then has every analog block as transistors and the logic in d_cosim. The band override and a code preset 8 codes below the interpolated code are written through the register bus, so the band search is skipped and acquisition starts from the preset as it would after a search. A probe of the same deck, stopped just after the first reference edge that follows pump_en, reads the divider there through the kit buffer at the corner. Where the error lies outside 0.6 to 2 ns, the 50 MHz edges are moved so that it becomes 1 ns. The run goes on for 40 reference cycles and prints the start error, the largest error and the drift of the mean over the last ten cycles, the count, the oscillator gain regressed from the divided periods on vp, the code's distance from the preset at the start and the end, the power once the ring drives the output, and the solver, time points and seconds a point. A run that ends while the error still moves prints its drift and fails lock_settled. The settling run keeps every block as transistors except the ring and the divider, which are one phase-domain model fitted at the corner and calibrated on the bias, DAC and transconductor currents at the preset after they have settled. It starts off in the same way, settles for 60 cycles, takes a 1 ns reference step and runs 50 cycles more, and its settling time and peak error are compared with the model fitted to the corner's block benches.
+
+Two shortcuts of the lock and settling runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the 50-cycle start wait, which saves about a microsecond of ring time in each of the probe and the run, over an hour a corner, and from one cycle before the pump starts it carries exactly the reference edges. The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it.
+
+`make loop-full` runs the transistor lock run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row fails. None of them is part of CI.
 
 The plots `doc/plots/ring_tuning.png` (ring bench, all corners) and `doc/plots/lock_transient.png` (loop bench at tt, both runs) were made from the same CI run by `make plots`.
 
