@@ -309,13 +309,20 @@ Each entry gives what failed, its cause and the fix.
 5.12 Divider held ratio 31 through the typical lock run
    In the loop bench's lock run at tt on the repaired analog top, every
    divided period held 31 ring cycles, so the loop ran at the wrong ratio
-   and the run gives no lock figure (count_errors 21 of 21 periods). The
-   divider's reload flops have no reset and came out of the operating point
-   at 31. The logic toggles ratio_load once, two cycles after the reset
-   release, to load its reset word of 16, and the divider did not take it
-   in this run. The same deck at ss divided by 16 throughout. The cause is
-   not found yet. The lock run does not record ratio_load or the divider's
-   sync flops, which is the next step.
+   and the run gives no lock figure (count_errors 21 of 21 periods). A
+   120 ns rerun of the probe deck with the divider's nodes recorded showed
+   the cause. The divider has no reset, and its operating point put the
+   reload bits at 31 and all three synchroniser flops at 1 while ratio_load
+   was 0. The logic toggled ratio_load to 1 at 24.6 ns, two fast cycles
+   after the reset release, and the divider's first edge came at 26.7 ns,
+   so the synchroniser never saw a 0 and never loaded the reset word. The
+   same deck at ss came out of its operating point at 16. The bench's fast
+   logic clock brings the toggle forward, but a divider that powers up this
+   way misses the reset word whenever the toggle comes before its first
+   edge, for example while the bias is still starting. A reset of the
+   divider's synchroniser and reload bits from rst_n, or a toggle issued
+   only after the divider has clocked, would remove it. Neither is in the
+   design yet.
 
 5.13 Power read with the reference on the output
    The logic selects the ring for the output only on the first lock. In the
