@@ -40,7 +40,7 @@ START_ERROR    = 1e-9         # aimed start error when the probe lands outside t
 START_KEPT     = (0.6e-9, 2e-9)
 FAST_PERIOD    = 1e-9         # logic clock through reset and the start wait
 FIRST_EDGE     = 0.5e-9
-RESET_CYCLES   = 20
+RESET_CYCLES   = 80           # past the divider's first edges, see below
 FAST_LIMIT     = 160          # logic clock edges of the start sequence run
 FOLLOW_CYCLES  = 1            # reference cycles before the one that starts the pump
 LOCK_CYCLES    = 40           # transistor lock run, reference cycles after the start
@@ -424,6 +424,9 @@ class Schedule:
 
     The first edge comes at FIRST_EDGE, inside reset, because d_cosim shows
     the logic's reset outputs (bias on, mid code) only once it is clocked.
+    Reset lasts RESET_CYCLES edges so that the divider, which has no reset,
+    clocks its ratio synchroniser before the logic toggles ratio_load for its
+    reset word. With a shorter reset the divider can miss that word.
     """
 
     def __init__(self, pump_cycle, cycles_after, shift=0.0, step_at_cycle=None):
@@ -695,7 +698,7 @@ def correction_figures(t, w, vdd, first, divider, preset, suffix=""):
 # ----------------------------------------------------------------------------
 
 LOCK_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.ring_out)", "v(lead)",
-                 "v(xtop.vp)", "v(lock)", "v(lor)", "v(sel_ring)", "v(bias_en_logic)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
+                 "v(xtop.vp)", "v(lock)", "v(lor)", "v(sel_ring)", "v(ratio_load)", "v(bias_en_logic)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
 
 
 def count_errors(ring_edges, div_edges):

@@ -15,6 +15,7 @@ SPEC.loader.exec_module(corner_run)
 
 RING = 1 / 800e6
 REF = 1 / 50e6
+PUMP = corner_run.RESET_CYCLES + 53
 
 
 # ----------------------------------------------------------------------------
@@ -49,12 +50,12 @@ def test_count_without_periods_fails():
 # ----------------------------------------------------------------------------
 
 def test_schedule_follows_the_reference_before_the_pump():
-    schedule = corner_run.Schedule(53, 10)
+    schedule = corner_run.Schedule(PUMP, 10)
     slow = corner_run.FOLLOW_CYCLES + 11
     fast = np.diff(schedule.logic[:-slow])
     assert fast == pytest.approx(np.full(fast.size, corner_run.FAST_PERIOD))
     # the edge that starts the pump and those FOLLOW_CYCLES before it are reference edges
-    follow = schedule.logic[53 - corner_run.FOLLOW_CYCLES:54]
+    follow = schedule.logic[PUMP - corner_run.FOLLOW_CYCLES:PUMP + 1]
     assert follow == pytest.approx(schedule.reference[:corner_run.FOLLOW_CYCLES + 1])
     assert schedule.logic[-slow:] == pytest.approx(schedule.reference)
     assert np.diff(schedule.reference) == pytest.approx(np.full(slow - 1, REF))
@@ -62,16 +63,16 @@ def test_schedule_follows_the_reference_before_the_pump():
 
 @pytest.mark.parametrize("shift", [0.7e-9, -0.7e-9])
 def test_schedule_shift_moves_only_the_reference_edges(shift):
-    still = corner_run.Schedule(53, 10)
-    moved = corner_run.Schedule(53, 10, shift)
-    fast = 53 - corner_run.FOLLOW_CYCLES
+    still = corner_run.Schedule(PUMP, 10)
+    moved = corner_run.Schedule(PUMP, 10, shift)
+    fast = PUMP - corner_run.FOLLOW_CYCLES
     assert moved.logic[:fast] == pytest.approx(still.logic[:fast])
     slow = corner_run.FOLLOW_CYCLES + 11
     assert moved.reference - still.reference == pytest.approx(np.full(slow, shift))
 
 
 def test_schedule_step_delays_later_edges_only():
-    schedule = corner_run.Schedule(53, 30, step_at_cycle=10)
+    schedule = corner_run.Schedule(PUMP, 30, step_at_cycle=10)
     period = np.diff(schedule.reference)
     assert np.count_nonzero(np.abs(period - REF) > 1e-15) == 1
     assert period[np.argmax(period)] == pytest.approx(REF + 1e-9)
