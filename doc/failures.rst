@@ -322,7 +322,9 @@ Each entry gives what failed, its cause and the fix.
    edge, for example while the bias is still starting. A reset of the
    divider's synchroniser and reload bits from rst_n, or a toggle issued
    only after the divider has clocked, would remove it. Neither is in the
-   design yet.
+   design yet. The bench now holds reset for 80 fast cycles, past the
+   divider's first edges, as a real reset would be, and the hazard stays
+   open for the divider and the logic.
 
 5.13 Power read with the reference on the output
    The logic selects the ring for the output only on the first lock. In the
