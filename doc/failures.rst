@@ -516,3 +516,71 @@ Each entry gives what failed, its cause and the fix.
    2-LSB tracking step needs tens of microseconds to remove it. This is
    the mechanism of second-review cases SR3 and SR4 and stays open with
    them. No row takes its figure from this run yet.
+
+5.8 Settling-run calibration moved to settled currents
+   The static error of 5.7 came from calibrating the fitted oscillator
+   through a hold with a 1 ns lag while the DAC current was still rising.
+   The hold is gone. Before the settling run the bias, DAC and
+   transconductor run as transistors for 1.5 us at each of the two whole
+   codes around the preset, with the pump off, and the fitted oscillator
+   runs at N x fref exactly at the control current interpolated between
+   them. The bench fails if that current still moves by 0.1% over the last
+   200 ns of the first code.
+
+5.9 Ring stayed stopped with the logic in d_cosim
+   In the first lock probe with the logic acting, the ring never started
+   and the divider gave no edge in 250 ns. d_cosim shows no output before
+   the logic is first clocked, so the operating point saw the bias
+   disabled, the band, code and ratio at zero and the filters open. Once
+   enabled in the transient, the bias core takes about a microsecond to
+   start through its long start-up device, and the ring waits for it. The
+   bench now holds bias_en high from time zero and checks that the logic's
+   own bias_en stays high, which it does from reset on. The operating point
+   takes the logic's reset outputs on the other lines, and the logic is
+   first clocked at 0.5 ns so that it drives them from then on.
+
+5.10 Logic-alone pass flagged loss of reference
+   The pass that finds the logic clock edge on which pump_en rises runs the
+   logic at 1 GHz against a bench divided clock of 125 MHz. Once the pump
+   had started the watchdog was armed, its two-bit count of reference edges
+   advanced by a multiple of four between samples, and lor rose. In the
+   loop runs the logic clock follows the 50 MHz reference from before the
+   pump starts, so this cannot happen there. The pass now judges lor only
+   before pump_en rises, and the loop runs print lor_seen.
+
+5.11 Settling run did not settle in 60 cycles on the first analog top
+   With the logic's acquisition (16 codes a step, halved on each change of
+   lead) and the analog top before its pump and filter repairs, the
+   settling run at tt started 650 ps and 8.9 codes off and was still
+   swinging by 124 ps over five cycles after 60 cycles. The proportional
+   path moved vp by about 50 mV for 870 ps of error, so the phase swung
+   with a period of about 50 cycles, lead changed sign about every 25
+   cycles, and each halving waited that long. The run was repeated on the
+   repaired analog top (see the loop bench's results).
+
+5.12 Divider held ratio 31 through the typical lock run
+   In the loop bench's lock run at tt on the repaired analog top, every
+   divided period held 31 ring cycles, so the loop ran at the wrong ratio
+   and the run gives no lock figure (count_errors 21 of 21 periods). A
+   120 ns rerun of the probe deck with the divider's nodes recorded showed
+   the cause. The divider has no reset, and its operating point put the
+   reload bits at 31 and all three synchroniser flops at 1 while ratio_load
+   was 0. The logic toggled ratio_load to 1 at 24.6 ns, two fast cycles
+   after the reset release, and the divider's first edge came at 26.7 ns,
+   so the synchroniser never saw a 0 and never loaded the reset word. The
+   same deck at ss came out of its operating point at 16. The bench's fast
+   logic clock brings the toggle forward, but a divider that powers up this
+   way misses the reset word whenever the toggle comes before its first
+   edge, for example while the bias is still starting. A reset of the
+   divider's synchroniser and reload bits from rst_n, or a toggle issued
+   only after the divider has clocked, would remove it. Neither is in the
+   design yet. The bench now holds reset for 80 fast cycles, past the
+   divider's first edges, as a real reset would be, and the hazard stays
+   open for the divider and the logic.
+
+5.13 Power read with the reference on the output
+   The logic selects the ring for the output only on the first lock. In the
+   ss lock run lock never rose, so the output buffer carried the 50 MHz
+   reference and the power window read 2.47 mW, far below the loop's power
+   at 800 MHz. The bench now prints analog_power_mw only when sel_ring is
+   high over the window.
