@@ -43,8 +43,8 @@ FIRST_EDGE     = 0.5e-9
 RESET_CYCLES   = 80           # past the divider's first edges, see below
 FAST_LIMIT     = 160          # logic clock edges of the start sequence run
 FOLLOW_CYCLES  = 1            # reference cycles before the one that starts the pump
-LOCK_CYCLES    = 40           # transistor lock run, reference cycles after the start
-SETTLE_CYCLES  = 60           # settling run, reference cycles before the step
+LOCK_CYCLES    = 30           # transistor lock run, reference cycles after the start
+SETTLE_CYCLES  = 150          # settling run, reference cycles before the step
 STEP_CYCLES    = 50           # settling run, reference cycles after the step
 REF_STEP       = 1e-9
 SETTLE_BAND    = 50e-12
@@ -56,6 +56,7 @@ ANALOG_TOP     = ROOT / "spice" / "enkfab_analog.spice"
 BEHAVIOURAL    = [name for name in os.environ.get("ENKFAB_BEHAVIOURAL", "").split(",") if name]
 PRESET_GIVEN   = os.environ.get("ENKFAB_PRESET", "")
 STAND_INS      = ROOT / "benches" / "design" / "behavioural.spice"
+OPEN_POWER     = {}           # output buffer power at the preset code, open loop
 KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -333,34 +334,46 @@ def print_counts(counts, ring_cycles=None):
 # Open loop
 # ----------------------------------------------------------------------------
 
-def open_loop(env, name, settings):
-    """Ring frequency at each (band, code) with the pump off, one segment each."""
+def open_loop(env, name, settings, selected=False):
+    """Ring frequency at each (band, code) with the pump off, one segment each.
+
+    With selected, the reference runs and the mux carries the ring, so the
+    supplies' power in each segment is that of the output at the ring's rate.
+    """
     vdd = env["vdd"]
     count = len(settings)
+    stop = count * SEGMENT
     deck = preamble(env, f"open loop {name} at {env['corner']}") + top_instance()
-    deck += "vref_src ref_src 0 0\n" + kit_buffer("ref_src", "ref_in")
+    rises = 2e-9 + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    source = pwl(clock(vdd, rises, stop)) if selected else "0"
+    deck += f"vref_src ref_src 0 {source}\n" + kit_buffer("ref_src", "ref_in")
 
     levels = {}
     for band, code in settings:
         for node, value in code_levels(band, code).items():
             levels.setdefault(node, []).extend(value)
-    for node, value in (("pump_en", 0), ("bias_fast", 1), ("sel_ring", 0),
+    for node, value in (("pump_en", 0), ("bias_fast", 1), ("sel_ring", int(selected)),
                         ("bias_en", 1), ("ratio_load", 1)):
         levels[node] = [value] * count
     if has_reset_port():
         levels["rst_n"] = [1] * count
     deck += controls(vdd, levels, SEGMENT)
 
-    t, waves, counts = simulate(env, name, deck, count * SEGMENT, ["v(xtop.ring_out)"])
+    vectors = ["v(xtop.ring_out)", "i(vvdd)", "i(vvddo)"]
+    t, waves, counts = simulate(env, name, deck, stop, vectors)
     edges = measure.crossings(t, waves["v_xtop_ring_out_"], vdd / 2, "rise")
-    frequencies = []
+    frequencies, power = [], []
     for index in range(count):
         lo, hi = index * SEGMENT + SEGMENT_SKIP, (index + 1) * SEGMENT
         inside = edges[(edges >= lo) & (edges <= hi)]
         if inside.size < 5:
             raise BenchError(f"{name}: ring stopped in segment {index}")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        window = (inside[0], inside[-1])
+        power.append((measure.mean_power(t, waves["i_vvdd_"], vdd, *window),
+                      measure.mean_power(t, waves["i_vvddo_"], vdd, *window)))
     counts["ring_cycles"] = edges.size
+    counts["power"] = power
     return np.array(frequencies), counts
 
 
@@ -386,9 +399,14 @@ def choose_preset(env):
     centre = int(np.clip(round(preset_code(coarse, freqs, TARGET)), FINE_STEP, DAC_FULL - FINE_STEP))
 
     codes = [centre - FINE_STEP, centre, centre + FINE_STEP]
-    freqs, _ = open_loop(env, "open_preset", [(band, code) for code in codes])
+    freqs, fine = open_loop(env, "open_preset", [(band, code) for code in codes], selected=True)
     for code, frequency in zip(codes, freqs):
         log(f"open loop band {band} code {code}: {frequency / 1e6:.3f} MHz")
+    core, output = fine["power"][1]
+    figure("open_core_power_mw", core * 1e3)
+    figure("open_outbuf_power_mw", output * 1e3)
+    figure("open_power_mhz", freqs[1] / 1e6)
+    OPEN_POWER["outbuf"] = output
     code = preset_code(codes, freqs, TARGET)
     if not 0 <= code <= DAC_FULL:
         raise BenchError(f"preset code {code:.1f} outside the DAC")
@@ -741,7 +759,8 @@ def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock"):
         errors, _ = measure.split_at_step(reference, errors, step_at)
         divider, _ = measure.split_at_step(reference, divider, step_at)
 
-    largest = lock_figures(errors)
+    # the two-run form takes the lock rows from the settling run
+    largest = lock_figures(errors, "_transistor")
     figure("lock_flag", int(w["v_lock_"][-1] > vdd / 2))
     figure("lor_seen", int(np.any(w["v_lor_"][t > start] > vdd / 2)))
     ring = ring_edges(t, w, vdd)
@@ -756,6 +775,14 @@ def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock"):
     if np.all(w["v_sel_ring_"][t >= window[0]] > vdd / 2):
         figure("analog_power_mw", (core + output) * 1e3)
         figure("outbuf_power_mw", output * 1e3)
+    elif "outbuf" in OPEN_POWER:
+        # The run ends before the first lock selects the ring, so the output
+        # buffer's share is taken from the open-loop run at the preset code,
+        # where the bench selects the ring.
+        figure("core_power_mw", core * 1e3)
+        figure("outbuf_power_mw", OPEN_POWER["outbuf"] * 1e3)
+        figure("analog_power_mw", (core + OPEN_POWER["outbuf"]) * 1e3)
+        log("output buffer power from the open-loop run, the ring not being selected in the lock run")
     else:
         figure("core_power_unselected_mw", core * 1e3)
         log("the ring was not selected at the end of the run, so no power figure at 800 MHz")
@@ -864,7 +891,7 @@ def settling_run(env, band, code, gain, pump):
     start = pump_start(t, w["v_pump_en_"], vdd)
     reference, divider, errors = loop_edges(t, w, vdd, start)
     before, _ = measure.split_at_step(reference, errors, schedule.step_at)
-    lock_figures(before, "_settling")
+    lock_figures(before)
     before_divider, _ = measure.split_at_step(reference, divider, schedule.step_at)
     correction_figures(t, w, vdd, reference[0], before_divider, code, "_settling")
     settle, peak = step_figures(reference, divider, errors, schedule.step_at, "settling")
