@@ -173,3 +173,128 @@ the plan as written. The table below gives their state in this design.
        with the reference ahead and the error shrinks, and the logic tests
        fix the integrator's sign. The two runs with the code preset 8 codes
        off are listed in signoff/pending.
+
+3. Review of the first closed loop
+----------------------------------
+
+The first closed loop was read block by block, with its waveforms from one
+whole CI run, and fifteen more findings were raised. The table below gives
+each one with its fix in this design and the test or run that covers it.
+Where a run still misses its row, the row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR14
+     - The lock row passed on 14 cycles started 80 ps from lock with no
+       logic, still moving 4.6 ps a cycle; an open loop would pass it.
+     - high
+     - The lock figures come from a run with the logic in d_cosim that
+       starts at least 300 ps and 8 codes from lock and runs until the mean
+       error stops moving. The transistor run of the whole loop takes about
+       45 ms a time point, so the specification's two-run form serves: the
+       settling run gives lock_error_ps, start_error_ps and lock_drift_ps.
+     - Loop bench at tt, ss and ff (lock, lock_start, lock_settled). The
+       pump-disabled and lead-reversed patches are make targets
+       (loop-fault-pump, loop-fault-lead) and have not been run.
+   * - DR15
+     - correction_ok passed on an open loop.
+     - medium
+     - The transistor run regresses the divided frequency on vp and the
+       code, and measures the code's distance from the interpolated preset
+       at its start and end.
+     - Project rows lock_gain_sign and lock_code_travel at every corner.
+   * - DR16
+     - Icp·R was set from the hand oscillator gain, so fc sat near 0.76 MHz.
+     - high
+     - Filter resistor 34.5 kΩ and capacitor for a ripple pole near 9 MHz
+       at tt, from Kp measured on the transconductor and ring.
+     - Model bench prints Kp, fc, bandwidth_mhz and peaking_db at ratios
+       10 and 16 and the lowest and highest code at every corner.
+   * - DR17
+     - The tracking step needed 30 µs to remove 12 codes, and the settling
+       run calibrated its oscillator on an unsettled DAC.
+     - high
+     - Acquisition from the code interpolated from the search counts, at
+       32 codes a cycle, moving to the midpoint of the last two turning
+       points and halving on each change of lead. The tracking step is the
+       model sweep's choice, shift 2. The settling run calibrates the
+       fitted oscillator after the currents settle.
+     - tb_acquire (within 100 cycles), model bench lock_us and its step
+       sweep, loop bench settling run.
+   * - DR18
+     - vcm absorbed the pump's idle current difference.
+     - medium
+     - The idle currents go to their own node, held at vcm by a follower.
+     - vcm bench at ss with ten mismatch samples (design-time
+       configuration benches/design/blocks.toml).
+   * - DR19
+     - The PFD's reset path had no delay.
+     - medium
+     - A kit delay cell in the reset path.
+     - Skew bench at every corner, rows pump_offset and pump_dead_zone.
+   * - DR20
+     - At ss the pump gave down charge while the reference led.
+     - medium
+     - The dnb pass gate resized, so DN's switch and steer no longer turn
+       off together at its edges.
+     - Skew bench prints the null at every corner. One of two mismatch
+       samples at ss puts it beyond 20 ps (doc/failures.rst 4.31).
+   * - DR21
+     - Lock watched the code, not the phase.
+     - high
+     - Lock from runs of equal leads, no cal_fail, no lor and the code away
+       from the DAC ends.
+     - tb_lock, and the logic bench cases with lead stuck either way.
+   * - DR22
+     - The clock mux followed lock both ways.
+     - high
+     - sel_ring is set on the first lock and cleared only by reset.
+     - tb_lock, tb_watchdog and the logic bench's ratio-change cases.
+   * - DR23
+     - No ratio was loaded after reset, and a second write could change
+       the word under the divider.
+     - high
+     - The reset ratio is loaded in the start wait, each word is held 34
+       cycles, and busy shows in status.
+     - tb_ratio, logic bench writes 2 to 20 cycles apart. The divider's
+       own power-up state is still open (divider-power-up in
+       signoff/pending).
+   * - DR24
+     - The code readback tore.
+     - medium
+     - A shadow of the accumulator's integer part.
+     - tb_readback and the logic bench readback case.
+   * - DR25
+     - Tests that could not fail on real bugs.
+     - medium
+     - Both clamps, negative lock cases, a co-simulation deck that drives
+       every input bit with its own pattern, and planted-bug patches.
+     - tests/test_logic_faults.py applies each patch under tests/faults
+       to a copy and expects its bench to fail. The lead-reversed fault is
+       a [[fault]] on logic_failures.
+   * - DR26
+     - Step figures and edge pairing misled at the ends of a record.
+     - medium
+     - Edges paired by cycle index, split by the reference edge, and late
+       divider edges dropped.
+     - tests/test_measure.py cases with a step on an edge and a record
+       ending between edges.
+   * - DR27
+     - The reference placement used the tt buffer delay.
+     - low
+     - The probe pass reads the divider through the kit buffer at the
+       corner and moves the reference edges.
+     - Loop bench prints start_error_ps at every corner.
+   * - DR28
+     - The transistor loop ran at 40 ms a time point.
+     - medium
+     - KLU for every transient, xtrtol 7 under d_cosim, no device bypass.
+     - The loop log prints the solver, points per ring cycle and seconds a
+       point.
