@@ -14,7 +14,7 @@ from model import cold_start, noise  # noqa: E402
 from model.loop import bandwidth_peaking, crossover, integral_zero, limit_cycle  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
-STEP_SHIFT      = 1          # reset value of the STEP register
+STEP_SHIFT      = 2          # reset value of the STEP register
 STEP_SHIFTS     = range(0, 5)
 SWEEP_RATIOS    = (10, 16)
 INTEGRAL_BUDGET = 4e-12      # rms, integral path line of the jitter budget

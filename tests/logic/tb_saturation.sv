@@ -31,6 +31,10 @@ module tb_saturation;
     lead = 1'b1;
     reset_and_release();
 
+    // The known answers below are for a 2 LSB step, so STEP is set to 1
+    // rather than left at its reset value of 2.
+    write_reg(3'd7, 8'h01);
+
     // Manual start from code 1021 in band 5
     write_reg(3'd2, 8'hFD);
     write_reg(3'd3, 8'h03);
@@ -88,6 +92,7 @@ module tb_saturation;
     // Manual start from code 2 in band 2, lead held low
     lead = 1'b0;
     reset_and_release();
+    write_reg(3'd7, 8'h01);
     write_preset(2);
     write_reg(3'd1, {3'd2, 5'b00100});
     wait_count = 0;

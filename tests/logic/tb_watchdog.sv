@@ -12,6 +12,7 @@ module tb_watchdog;
   localparam int  WATCH_CYCLES = 400;
   localparam int  SEARCH_LIMIT = 600;
   localparam real REF_PERIOD   = 2.0 * REF_HALF_NS;
+  localparam int  TRACK_STEP   = 4;              // reset STEP of 2, in LSB
 
   int          cycles;
   int          false_flags;
@@ -118,14 +119,14 @@ module tb_watchdog;
     check(!pump_leak, "track_1x: pump off with lor, before any reference edge");
     check(!lock_leak, "track_1x: lock low with lor");
     check(sel_ring, "track_1x: mux stays on the ring with lor");
-    restore_reference("track_1x", 2);
+    restore_reference("track_1x", TRACK_STEP);
 
     // Dropout at twice the reference rate
     div_rate = 2.0;
     repeat (10) next_cycle();
     drop_reference("track_2x", missing);
     $display("track_2x_missing_edges = %0d", missing);
-    restore_reference("track_2x", 2);
+    restore_reference("track_2x", TRACK_STEP);
 
     // Whole search at five times the reference rate
     div_rate = 5.0;
