@@ -257,7 +257,7 @@ module enkfab_sequencer (
             hold          <= 1'b0;
           end else if (recentre) begin
             acquire_shift <= MOVE_SHIFT;
-            halve_wait    <= '0;
+            halve_wait    <= HALVE_GAP;
             turned        <= 1'b0;
             moved         <= 1'b1;
           end else if (running) begin
@@ -281,7 +281,7 @@ module enkfab_sequencer (
         TRACK: begin
           if (near_step && track_shift < MOVE_SHIFT) begin
             acquire_shift <= MOVE_SHIFT;
-            halve_wait    <= '0;
+            halve_wait    <= HALVE_GAP;
             turned        <= 1'b0;
             moved         <= 1'b1;
             hold          <= 1'b1;
