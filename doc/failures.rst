@@ -125,6 +125,27 @@ Each entry gives what failed, its cause and the fix.
     for 144 cycles again. Acquisition now ends only on a midpoint, after two
     turning points at least.
 
+1.17 Unit benches failed at the STEP reset of 2
+    tb_saturation and tb_watchdog held known answers for a 2 LSB tracking
+    step, and the port deck of the co-simulation read STEP back as 1. With
+    the reset STEP at 2 (4 LSB), tb_saturation writes STEP to 1 before each
+    manual start so that its known answers still hold, tb_watchdog expects a
+    resume of 4 LSB, and the port deck expects 2.
+
+1.18 Lock after 17 to 18.6 us when acquisition moved the band
+    On the saved plant cases of the redesigned ring, band b + 1 at code 227
+    runs at the frequency of band b near code 770, not 796. A target there
+    is found in band b + 1 below code 228, and the end of acquisition moves
+    it to band b at 569 codes up, 25 codes above its lock code (band 1 at
+    about 775 for 750 at tt, ratio 12). The lead dither of the centred code
+    gave a change of lead on the cycle after the move, which was taken as the
+    first turning point. The next midpoint then fell 12 codes high, the
+    acquisition ended 5 codes above the lock code, and tracking needed 5 to
+    7 us to remove the rest. Changes of lead are now ignored for five cycles
+    after every band move into acquisition, as after a halving, and the
+    worst lock on the saved cases fell to 9.64 us at tt, 9.66 us at ss and
+    10.08 us at ff.
+
 2. Measurements and model
 -------------------------
 

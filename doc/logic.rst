@@ -189,7 +189,7 @@ edge of ref_clk while reg_we is high, and reads are combinational.
    * - 7
      - STEP
      - read, write
-     - 0x01
+     - 0x02
      - bits 3:0, the tracking step as a power of two in accumulator LSB
 
 The divider has no reset and no acknowledge. The reset ratio of 16 therefore
@@ -265,8 +265,8 @@ moved to the midpoint of the present value and the mark, that midpoint
 becomes the mark, and the step halves. After each halving, changes of lead
 are ignored for 5 cycles, because a centred code dithers lead at once and a
 second midpoint taken there is wrong. Acquisition ends on the first
-centring at which the step is at most 16 times the tracking step (32 LSB, an
-eighth of a code, with the reset STEP of 1), and tracking starts from that
+centring at which the step is at most 16 times the tracking step (64 LSB, a
+quarter of a code, with the reset STEP of 2), and tracking starts from that
 midpoint. Because it ends on a centring, it has seen at least two turning
 points.
 
@@ -414,6 +414,75 @@ bench at tt, from reset release.
      - 13.49
      - 9.54
 
+The plant cases that the model bench fitted to the schematic at tt, ss and
+ff were run again through the lock cases of ``model/cold_start.py`` after the ring was
+redesigned. The worst lock time over the four start phases is given for each
+ratio in the table below, before (STEP reset 1, no wait after a band move)
+and after (STEP reset 2, the wait of section 6). Every case locked in the
+expected band. These are model figures, from the logic in cocotb around
+the fitted plant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Ratio
+     - tt before (µs)
+     - tt after (µs)
+     - ss before (µs)
+     - ss after (µs)
+     - ff before (µs)
+     - ff after (µs)
+   * - 10
+     - 9.45
+     - 8.75
+     - 8.92
+     - 8.78
+     - 10.24
+     - 10.08
+   * - 11
+     - 8.77
+     - 8.61
+     - 9.00
+     - 9.49
+     - 18.59
+     - 9.58
+   * - 12
+     - 17.16
+     - 9.64
+     - 9.39
+     - 9.17
+     - 9.96
+     - 8.74
+   * - 13
+     - 9.82
+     - 8.92
+     - 9.09
+     - 8.91
+     - 8.91
+     - 8.77
+   * - 14
+     - 10.08
+     - 9.14
+     - 9.52
+     - 9.46
+     - 18.35
+     - 9.55
+   * - 15
+     - 9.04
+     - 8.90
+     - 9.51
+     - 9.46
+     - 9.08
+     - 8.84
+   * - 16
+     - 9.38
+     - 9.20
+     - 10.02
+     - 9.66
+     - 9.18
+     - 9.06
+
 The DAC takes the upper 10 bits of the accumulator through a first-order
 sigma-delta on the lower 8. The accumulator clamps at 0 and at all ones, and
 the code plus carry saturates at 1023.
@@ -476,7 +545,7 @@ sigma-delta pattern wanders the phase by a few picoseconds. On the bench's
 phase plant the longest run in 200 tracking cycles after lock was 30 cycles
 with the target at code 300.0 of band 0, and 2 to 4 cycles for the other
 targets (tb_acquire). A small frequency error left by acquisition also holds
-lead until the tracking step removes it, which takes 128 cycles a code at the
+lead until the tracking step removes it, which takes 64 cycles a code at the
 reset STEP. The limits are to be confirmed on the model with logic.
 
 A lock is held through the short acquisition that follows a band step in
@@ -510,6 +579,14 @@ of acquisition, a code above 796 therefore steps the band up and subtracts 569
 codes, and a code below 228 steps the band down and adds 569 codes. A second
 acquisition from 256 LSB follows in the new band, for the reason above, and
 it never moves the band again on its end, so the band cannot alternate.
+
+Changes of lead are ignored for the first 5 cycles of the acquisition after
+any band move, as after a halving. The move is taken at a centred code whose
+lead dithers, so the next change would otherwise be marked as a turning point
+at the shifted code, and the midpoint after it would fall far from the lock
+code. On the redesigned ring, band b + 1 at code 227 runs with band b near
+code 770 rather than 796, so a move down lands about 25 codes above the lock
+code, and that midpoint ended acquisition 5 codes high.
 
 A new ratio word issued while the loop acquires or tracks scales the current
 by N_new/N_old. The current is (3 + band)·569 + code in DAC codes. The new
@@ -595,8 +672,8 @@ transistor loop, not here.
      - no unknown output during and after reset, reset values, reset ratio
        toggle, bias_fast until the band is chosen
    * - tb_saturation
-     - lead held high from code 1021 and low from code 2 for 600 cycles, the
-       code never wraps, cal_fail after 64 cycles at each clamp
+     - lead held high from code 1021 and low from code 2 for 600 cycles at a
+       STEP of 1, the code never wraps, cal_fail after 64 cycles at each clamp
    * - tb_search
      - bands 5 and 2 from count tables, the recounts at bands 0 and 7, cal_fail
        above and below the range, a 300 ns dropout in the third window, a
