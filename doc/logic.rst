@@ -415,12 +415,12 @@ bench at tt, from reset release.
      - 9.54
 
 The plant cases that the model bench fitted to the schematic at tt, ss and
-ff were run again through the lock cases of ``model/cold_start.py`` after the ring was
-redesigned. The worst lock time over the four start phases is given for each
-ratio in the table below, before (STEP reset 1, no wait after a band move)
-and after (STEP reset 2, the wait of section 6). Every case locked in the
-expected band. These are model figures, from the logic in cocotb around
-the fitted plant.
+ff were run again through the lock cases of ``model/cold_start.py`` after
+the ring was redesigned. The worst lock time over the four start phases is
+given for each ratio in the table below, before (STEP reset 1, no wait after
+a band move) and after (STEP reset 2, the wait of section 6). Every case
+locked in the expected band. These are model figures, from the logic in
+cocotb around the fitted plant.
 
 .. list-table::
    :header-rows: 1
