@@ -142,9 +142,14 @@ Each entry gives what failed, its cause and the fix.
     first turning point. The next midpoint then fell 12 codes high, the
     acquisition ended 5 codes above the lock code, and tracking needed 5 to
     7 us to remove the rest. Changes of lead are now ignored for five cycles
-    after every band move into acquisition, as after a halving, and the
-    worst lock on the saved cases fell to 9.64 us at tt, 9.66 us at ss and
-    10.08 us at ff.
+    after this move, as after a halving, and the worst lock on the saved
+    cases fell to 9.64 us at tt, 9.66 us at ss and 10.08 us at ff.
+
+1.19 Lock fell at a band step on drift with the wait after the move
+    The same five-cycle wait, applied also to the acquisition after a band
+    step in tracking, let lock fall for 55 cycles in the drift case of the
+    logic bench (STEP 4, band 4 to 5). The wait is kept only for the move at
+    the end of acquisition.
 
 2. Measurements and model
 -------------------------

@@ -580,13 +580,15 @@ codes, and a code below 228 steps the band down and adds 569 codes. A second
 acquisition from 256 LSB follows in the new band, for the reason above, and
 it never moves the band again on its end, so the band cannot alternate.
 
-Changes of lead are ignored for the first 5 cycles of the acquisition after
-any band move, as after a halving. The move is taken at a centred code whose
+Changes of lead are ignored for the first 5 cycles of this second
+acquisition, as after a halving. The move is taken at a centred code whose
 lead dithers, so the next change would otherwise be marked as a turning point
 at the shifted code, and the midpoint after it would fall far from the lock
 code. On the redesigned ring, band b + 1 at code 227 runs with band b near
 code 770 rather than 796, so a move down lands about 25 codes above the lock
-code, and that midpoint ended acquisition 5 codes high.
+code, and that midpoint ended acquisition 5 codes high. The acquisition after
+a band step in tracking has no such wait. With it, lock fell for 55 cycles
+in the drift case of the logic bench.
 
 A new ratio word issued while the loop acquires or tracks scales the current
 by N_new/N_old. The current is (3 + band)·569 + code in DAC codes. The new

@@ -256,6 +256,8 @@ module enkfab_sequencer (
             turned        <= 1'b0;
             hold          <= 1'b0;
           end else if (recentre) begin
+            // The move is taken at a centred code whose lead dithers, so the
+            // first cycles after it are ignored as after a halving.
             acquire_shift <= MOVE_SHIFT;
             halve_wait    <= HALVE_GAP;
             turned        <= 1'b0;
@@ -281,7 +283,7 @@ module enkfab_sequencer (
         TRACK: begin
           if (near_step && track_shift < MOVE_SHIFT) begin
             acquire_shift <= MOVE_SHIFT;
-            halve_wait    <= HALVE_GAP;
+            halve_wait    <= '0;
             turned        <= 1'b0;
             moved         <= 1'b1;
             hold          <= 1'b1;
