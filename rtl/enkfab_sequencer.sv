@@ -256,8 +256,10 @@ module enkfab_sequencer (
             turned        <= 1'b0;
             hold          <= 1'b0;
           end else if (recentre) begin
+            // The move is taken at a centred code whose lead dithers, so the
+            // first cycles after it are ignored as after a halving.
             acquire_shift <= MOVE_SHIFT;
-            halve_wait    <= '0;
+            halve_wait    <= HALVE_GAP;
             turned        <= 1'b0;
             moved         <= 1'b1;
           end else if (running) begin
