@@ -29,7 +29,6 @@ TARGET         = RATIO * FREF
 DAC_FULL       = 1023
 SEGMENT        = 50e-9        # one open-loop point
 SEGMENT_SKIP   = 20e-9        # settling before the frequency is read
-LEAD_IN        = 1e-9         # open loop: operating point at band 0, code 512
 COARSE_STEP    = 96           # codes between coarse open-loop points
 FINE_STEP      = 8
 EDGE           = 100e-12      # source edge ahead of the kit buffer
@@ -338,11 +337,8 @@ def print_counts(counts, ring_cycles=None):
 def open_loop(env, name, settings, selected=False):
     """Ring frequency at each (band, code) with the pump off, one segment each.
 
-    With selected, the reference runs and the mux is switched to the ring at
-    the end of the first segment, so the supplies' power in the later segments
-    is that of the output at the ring's rate. The switch is not made at time
-    zero, because at ss the operating point then failed both gmin and source
-    stepping.
+    With selected, the reference runs and the mux carries the ring, so the
+    supplies' power in each segment is that of the output at the ring's rate.
     """
     vdd = env["vdd"]
     count = len(settings)
@@ -356,23 +352,12 @@ def open_loop(env, name, settings, selected=False):
     for band, code in settings:
         for node, value in code_levels(band, code).items():
             levels.setdefault(node, []).extend(value)
-    for node, value in (("pump_en", 0), ("bias_fast", 1), ("sel_ring", 0),
+    for node, value in (("pump_en", 0), ("bias_fast", 1), ("sel_ring", int(selected)),
                         ("bias_en", 1), ("ratio_load", 1)):
         levels[node] = [value] * count
     if has_reset_port():
         levels["rst_n"] = [1] * count
-    if selected:
-        levels["sel_ring"] = [0] + [1] * (count - 1)
-
-    # Every run starts from the operating point of band 0 at code 512 and
-    # steps to its first setting after LEAD_IN, because at ss the operating
-    # point at some settings failed gmin and source stepping.
-    for node, value in code_levels(0, 512).items():
-        levels[node] = value + levels[node]
-    for node in levels:
-        if len(levels[node]) == count:
-            levels[node] = levels[node][:1] + levels[node]
-    deck += controls(vdd, levels, SEGMENT, start=LEAD_IN - SEGMENT)
+    deck += controls(vdd, levels, SEGMENT)
 
     vectors = ["v(xtop.ring_out)", "i(vvdd)", "i(vvddo)"]
     t, waves, counts = simulate(env, name, deck, stop, vectors)
@@ -417,10 +402,10 @@ def choose_preset(env):
     freqs, fine = open_loop(env, "open_preset", [(band, code) for code in codes], selected=True)
     for code, frequency in zip(codes, freqs):
         log(f"open loop band {band} code {code}: {frequency / 1e6:.3f} MHz")
-    core, output = fine["power"][-1]
+    core, output = fine["power"][1]
     figure("open_core_power_mw", core * 1e3)
     figure("open_outbuf_power_mw", output * 1e3)
-    figure("open_power_mhz", freqs[-1] / 1e6)
+    figure("open_power_mhz", freqs[1] / 1e6)
     OPEN_POWER["outbuf"] = output
     code = preset_code(codes, freqs, TARGET)
     if not 0 <= code <= DAC_FULL:
