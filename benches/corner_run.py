@@ -337,8 +337,10 @@ def print_counts(counts, ring_cycles=None):
 def open_loop(env, name, settings, selected=False):
     """Ring frequency at each (band, code) with the pump off, one segment each.
 
-    With selected, the reference runs and the mux carries the ring, so the
-    supplies' power in each segment is that of the output at the ring's rate.
+    With selected, the reference runs and the mux is switched to the ring at
+    the end of the first segment, so that the operating point is that of the
+    other open-loop runs, and the supplies' power in the later segments is
+    that of the output at the ring's rate.
     """
     vdd = env["vdd"]
     count = len(settings)
@@ -352,11 +354,13 @@ def open_loop(env, name, settings, selected=False):
     for band, code in settings:
         for node, value in code_levels(band, code).items():
             levels.setdefault(node, []).extend(value)
-    for node, value in (("pump_en", 0), ("bias_fast", 1), ("sel_ring", int(selected)),
+    for node, value in (("pump_en", 0), ("bias_fast", 1), ("sel_ring", 0),
                         ("bias_en", 1), ("ratio_load", 1)):
         levels[node] = [value] * count
     if has_reset_port():
         levels["rst_n"] = [1] * count
+    if selected:
+        levels["sel_ring"] = [0] + [1] * (count - 1)
     deck += controls(vdd, levels, SEGMENT)
 
     vectors = ["v(xtop.ring_out)", "i(vvdd)", "i(vvddo)"]
@@ -402,10 +406,10 @@ def choose_preset(env):
     freqs, fine = open_loop(env, "open_preset", [(band, code) for code in codes], selected=True)
     for code, frequency in zip(codes, freqs):
         log(f"open loop band {band} code {code}: {frequency / 1e6:.3f} MHz")
-    core, output = fine["power"][1]
+    core, output = fine["power"][-1]
     figure("open_core_power_mw", core * 1e3)
     figure("open_outbuf_power_mw", output * 1e3)
-    figure("open_power_mhz", freqs[1] / 1e6)
+    figure("open_power_mhz", freqs[-1] / 1e6)
     OPEN_POWER["outbuf"] = output
     code = preset_code(codes, freqs, TARGET)
     if not 0 <= code <= DAC_FULL:
