@@ -48,7 +48,8 @@ def main(saved, output):
     axis.set_xlabel("offset from 800 MHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(f"Phase noise by source at {result['corner']}, an estimate from the ISF and .noise\n"
-                   f"jitter bench, schematic, {result['loop']} loop, 10 kHz to 25 MHz shaded", fontsize=9)
+                   f"{'model bench, fitted' if result['loop'] == 'given' else 'jitter bench, development'} loop, "
+                   f"schematic, 10 kHz to 25 MHz shaded", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
