@@ -610,3 +610,28 @@ Each entry gives what failed, its cause and the fix.
    reference and the power window read 2.47 mW, far below the loop's power
    at 800 MHz. The bench now prints analog_power_mw only when sel_ring is
    high over the window.
+
+5.14 Lock rows out of reach of the transistor run
+   With the acquisition schedule of the present logic, the loop from 8
+   codes and 300 ps off needs about 80 reference cycles to end acquisition
+   and more to settle. At 35 to 60 ms a time point and 50 points a ring
+   cycle that is over an hour and a half a corner on transistors. The loop
+   bench now uses the two-run form: the lock rows come from a settling run
+   of 150 cycles with the logic in d_cosim, and the transistor run of 30
+   cycles shows the count, the oscillator gain's sign and the code's
+   travel. The output buffer's power at 800 MHz is read in the open-loop
+   preset run with the ring selected, because the transistor run ends
+   before the first lock selects it.
+
+5.15 Operating point of the ss open-loop preset run did not converge
+   In the CI run the ss open-loop run at band 5, codes 214 to 230, with the
+   mux already selecting the ring at time zero, failed gmin and source
+   stepping and stayed in ngspice's transient operating point for the rest
+   of the bench's time. The run now selects the ring only after its first
+   segment, so that its operating point has the same control levels as the
+   other open-loop runs. A trial that also started every open-loop run from
+   band 0 at code 512 and switched after 1 ns moved the measured
+   frequencies by about 2%, because the ring's band reference settles for
+   over a microsecond after a band change, and it was reverted. Whether
+   the operating point at those codes now converges at ss has not been
+   checked by a run.

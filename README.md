@@ -20,59 +20,60 @@ Analog blocks are in capitals and the logic is in brackets. Leaf cells are xsche
 
 ## 2. Results
 
-Every figure below names the bench and corner that made it. All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. The table is the state of the first cut, and `signoff/pending` lists every row not yet met or not yet built.
+Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "Pending list after the model bench with the noise estimate and the logic fixes" (`.ci/run`, 8 cores). All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
 
-| Figure | Value | Limit | Bench, corner, kind |
-|---|---|---|---|
-| Lock error, last ten reference cycles | 59.6 ps | ≤ 100 ps | loop lock run, tt, schematic |
-| Analog power at 800 MHz, in lock | 6.06 mW | < 14 mW | loop lock run, tt, schematic |
-| Output buffer power into 1 pF | 3.76 mW | budget 4.0 mW | loop lock run, tt, schematic |
-| Ring range, lowest band at code 0 | 301.7 / 297.5 / 298.9 MHz | ≤ 500 MHz | ring, tt / ss / ff, schematic |
-| Ring range, highest band at full scale | 1267 / 1096 / 1455 MHz | ≥ 800 MHz | ring, tt / ss / ff, schematic |
-| Smallest band overlap | 7.18 / 6.03 / 8.89 % | ≥ 5 % | ring, tt / ss / ff, schematic |
-| Ring power nearest 800 MHz | 1.32 / 1.26 / 1.50 mW | budget 1.5 mW at tt | ring, tt / ss / ff, schematic |
-| Ratios 8 to 31 not dividing exactly | 0 / 0 / 0 | 0 | divider, tt / ss / ff, schematic, 1.4 GHz input |
-| Period during 15 to 16 and back | 15 to 16 cycles | 15 to 16 | divider, tt / ss / ff, schematic |
-| Shortest mux output phase | 49.2 / 48.9 / 49.3 % | ≥ 40 % | mux, tt / ss / ff, schematic |
-| Retimer decision point | -3 ps | project aim under 20 ps | retimer, tt / ss / ff, schematic, no mismatch |
-| Oscillator gain Kp at 800 MHz | 102.7 / 82.2 / 127.7 MHz/V | set by the loop | model bench blocks, tt / ss / ff, schematic |
-| Pump current, mean of UP and DN | 37.5 / 40.5 / 38.0 µA | set by the loop | model bench blocks, tt / ss / ff, schematic |
-| Ripple node R and C | 34.5 / 40.3 / 29.6 kΩ, 0.64 / 0.72 / 0.57 pF | set by the loop | model bench blocks, tt / ss / ff, schematic |
-| Ripple pole | 7.2 / 5.5 / 9.4 MHz | plan 6.8 to 12 MHz | model bench blocks, tt / ss / ff, schematic |
-| Proportional crossover fc, ratios 10 to 16 | 1.32–1.53 / 1.33–1.64 / 1.43–1.57 MHz | plan 0.85 to 2.2 MHz | model bench, tt / ss / ff, schematic |
-| Random jitter at 800 MHz, 10 kHz to 25 MHz, estimate | 16.1 / 15.6 / 17.8 ps | < 12 ps | jitter, tt / ss / ff, schematic, development loop |
+### 2.1 Rows of the specification
 
-The model bench measures the bias block, pump, transconductor, DAC and ring together at each corner and fits the sampled loop to them. Its bandwidth and peaking are printed as design figures until the noise estimate supplies the edge error at which the bang-bang gain is linearised.
+The table below gives each binding figure at tt, ss and ff.
 
-| Retimer decision point | -15 ps | project aim under 20 ps | retimer, tt, schematic, no mismatch, after the PFD changes of doc/failures.rst 4.28 and 4.29; ss and ff not re-run |
-| Pump null, skew of zero net charge | 0.1 / 1.5 / 6.0 ps | project aim under 20 ps | skew, tt / ss / ff, schematic, no mismatch |
-| Pump charge slope at zero over end slope | 1.00 / 0.96 / 0.87 | project aim at least 0.5 | skew, tt / ss / ff, schematic |
-| Proportional crossover, N = 16 and 10 | 1.33 and 1.51 / 1.39 and 1.67 / 1.33 and 1.42 MHz | plan 0.85 to 2.2 MHz | gm, skew and pump benches, tt / ss / ff, schematic |
+| Figure | tt | ss | ff | Limit | Bench, kind |
+|---|---|---|---|---|---|
+| Ring, lowest band at code 0 | 301.7 | 297.5 | 298.9 MHz | ≤ 500 MHz | ring, schematic |
+| Ring, highest band at full scale | 1267 | 1096 | 1455 MHz | ≥ 800 MHz | ring, schematic |
+| Smallest band overlap | 7.18 | 6.03 | 8.89 % | ≥ 5 % | ring, schematic |
+| Closed-loop bandwidth, ratios 10 and 16, lowest and highest code | 2.15 to 2.81 | 2.04 to 3.07 | 2.30 to 2.66 MHz | 1 to 3.5 MHz | model |
+| Peaking, same cases | 0.89 to 1.14 | 0.79 to 1.05 | 0.88 to 1.15 dB | < 1.5 dB | model |
+| Random jitter at 800 MHz, 10 kHz to 25 MHz, estimate | 11.85 | 11.48 | 13.44 ps | < 12 ps (stretch 9) | model, estimate |
+| Lock time from reset release, worst of ratios 10 to 16 and four phases | 9.64 | 9.62 | 9.86 µs | ≤ 15 µs | model with the logic |
+| Missing reference edges before lor | 4 | 4 | 4 | ≤ 4 | model with the logic |
+| Largest period deviation for 20 µs after lor | 1.50 | 1.52 | 1.51 % | ≤ 2 % | model with the logic |
+| Pump null, skew of zero net charge | 0.49 | 1.51 | 5.82 ps | project row ≤ 20 ps | skew, schematic, no mismatch |
+| Pump charge slope at zero over end slope | 1.08 | 0.96 | 0.78 | project row ≥ 0.5 | skew, schematic |
+| Logic bench failures, cases, unknowns after reset | 0, 20, 0 | | | 0, ≥ 6, 0 | logic, RTL in Icarus |
 
-The ring figures were made with bench stand-ins for the bias and DAC currents, and the divider and mux figures with a kit-buffered clock at 1.4 GHz and 800 MHz in place of the ring. The loop bench runs all of them together.
+The loop bench's rows are given in section 2.2. The mux, divider and retimer rows are met at every corner in the same run, as signoff/pending shows by not listing them.
 
-The loop bench makes three runs at each corner, all from schematic netlists. First the assembled transistor top runs open loop with the pump off, at two bands at mid code, then three codes 96 apart and three codes 8 apart in the chosen band, and the code for 800 MHz is interpolated to half a code. The lock run then has every analog block as transistors and the logic in d_cosim. The band override and a code preset 8 codes below the interpolated code are written through the register bus, so the band search is skipped and acquisition starts from the preset as it would after a search. A probe of the same deck, stopped just after the first reference edge that follows pump_en, reads the divider there through the kit buffer at the corner. Where the error lies outside 0.6 to 2 ns, the 50 MHz edges are moved so that it becomes 1 ns. The run goes on for 40 reference cycles and prints the start error, the largest error and the drift of the mean over the last ten cycles, the count, the oscillator gain regressed from the divided periods on vp, the code's distance from the preset at the start and the end, the power once the ring drives the output, and the solver, time points and seconds a point. A run that ends while the error still moves prints its drift and fails lock_settled. The settling run keeps every block as transistors except the ring and the divider, which are one phase-domain model fitted at the corner and calibrated on the bias, DAC and transconductor currents at the preset after they have settled. It starts off in the same way, settles for 60 cycles, takes a 1 ns reference step and runs 50 cycles more, and its settling time and peak error are compared with the model fitted to the corner's block benches.
+### 2.2 Closed loop
 
-Two shortcuts of the lock and settling runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the 50-cycle start wait, which saves about a microsecond of ring time in each of the probe and the run, over an hour a corner, and from one cycle before the pump starts it carries exactly the reference edges. The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it.
+LOOP_FIGURES
 
-`make loop-full` runs the transistor lock run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row fails. None of them is part of CI.
+The loop bench uses the specification's two-run form, because the whole transistor loop runs at about 35 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim and start in the same way. The band override and a code preset 8 codes below the interpolated code are written through the register bus, so the band search is skipped and acquisition starts from the preset as it would after a search. A probe of the same deck, stopped just after the first reference edge that follows pump_en, reads the divider there through the kit buffer at the corner, and where the error lies outside 0.6 to 2 ns the 50 MHz edges are moved so that it becomes 1 ns.
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `model/noise.py` takes the ring's impulse sensitivity from 32 charge kicks of 1 fC in one transient at 800 MHz, and each stage's noise current from .noise at 16 frozen points of the cycle. The control current, the proportional path and the DAC come from .noise of the loop without its clocks, referred to the ring's summing node and turned into frequency noise by the ring's measured gain. The sigma-delta and the bang-bang limit cycle come from the sampled model. Each source is shaped by the closed loop and integrated from 10 kHz to 25 MHz. The ring runs take the bias and DAC as their measured currents, the three stages are taken as equal, and the NMOS and PMOS starving gates are weighted equally. The reference, divider and PFD add no noise in the estimate. `make jitter` runs the estimate at one corner in about a minute, with a loop built from the gains that it measures itself (Kp, DAC step, Icp, R and C), and writes `doc/plots/phase_noise.png`. The model bench is to call the same estimate with its fitted loop. The table below gives the estimate by source, in ps rms, from the jitter bench with that development loop.
+1. Open loop. The assembled transistor top runs with the pump off, at two bands at mid code, then three codes 96 apart and three codes 8 apart in the chosen band, and the code for 800 MHz is interpolated to half a code. In the last of these runs the reference runs and the bench selects the ring at the mux, so the output buffer's power at 800 MHz is read there.
+2. Settling run. Every block is transistors except the ring and the divider, which are one phase-domain model fitted at the corner and calibrated on the bias, DAC and transconductor currents at the preset after they have settled. It runs 150 reference cycles from the start, takes a 1 ns reference step and runs 50 cycles more. The lock rows (lock_error_ps, start_error_ps and lock_drift_ps) take their figures from the ten cycles before the step, and its settling time and peak error are compared with the model fitted to the corner's block benches.
+3. Transistor run. Every analog block is transistors, from the same start, for 30 reference cycles. It prints the count of divided periods, the oscillator gain regressed from the divided periods on vp and the code, the code's distance from the preset at the start and the end, the same lock figures under a `_transistor` suffix, the core power, and the solver, time points and seconds a point. The output buffer's share of analog_power_mw is the open-loop figure, because the logic selects the ring only on its first lock, which this run does not reach.
+
+Two shortcuts of the settling and transistor runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the 50-cycle start wait, which saves about a microsecond of ring time in each of the probe and the run, and from one cycle before the pump starts it carries exactly the reference edges. The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it.
+
+`make loop-full` runs the transistor run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row fails. None of them is part of CI, and none has been run.
+
+### 2.3 Jitter estimate
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `model/noise.py` takes the ring's impulse sensitivity from 32 charge kicks of 1 fC in one transient at 800 MHz, and each stage's noise current from .noise at 16 frozen points of the cycle. The control current, the proportional path and the DAC come from .noise of the loop without its clocks, referred to the ring's summing node and turned into frequency noise by the ring's measured gain. The sigma-delta and the bang-bang limit cycle come from the sampled model. Each source is shaped by the fitted closed loop and integrated from 10 kHz to 25 MHz, and the bang-bang gain is linearised at the rms edge error that the same estimate gives, iterated to agreement. The ring runs take the bias and DAC as their measured currents, the three stages are taken as equal, and the NMOS and PMOS starving gates are weighted equally. The reference, divider and PFD add no noise in the estimate. The table below gives the model bench's estimate by source, in ps rms.
 
 | Source | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| ring stages | 5 | 9.0 | 9.2 | 9.1 |
-| control current | 6 | 13.1 | 12.5 | 14.5 |
-| proportional path | 3 | 1.5 | 1.4 | 1.6 |
-| integral path | 4 | 1.6 | 1.6 | 4.8 |
-| total | 12 | 16.1 | 15.6 | 17.8 |
-| rms edge error at the detector | | 16.1 | 15.6 | 17.8 |
+| ring stages | 5 | 6.77 | 6.97 | 6.87 |
+| control current | 6 | 9.49 | 8.92 | 10.86 |
+| proportional path | 3 | 1.32 | 1.28 | 1.38 |
+| integral path | 4 | 1.66 | 1.42 | 3.69 |
+| total | 12 | 11.85 | 11.48 | 13.44 |
 
-The largest device sources left at tt are the control diode XM16 (6.6 ps), the bias block's Iunit output XMOI (6.0 ps), the PMOS gate line's copy XM17 (4.8 ps) and the control mirror XM14 and XM15 (4.0 ps each), mostly thermal noise. The ring stages' share comes from the starving devices. At ff, 800 MHz falls at band 2 and code 541, where the DAC gives 4.2 ps of the integral path. The 3.6 pF on the ring's band reference node delays the band current, which reaches 1% of its final value 1.2, 1.5 and 0.9 us after the bias output starts at tt, ss and ff (a transient of the ring with its stages held, not a bench in signoff/).
+The control current is over its line at every corner, mostly thermal noise of the ring's control diode and mirrors and of the bias block's Iunit output (doc/failures.rst 4.18 to 4.23). At ff, 800 MHz falls at band 2 near code 541, where the DAC adds most of the integral path's share. `make jitter` runs the estimate alone at one corner with a loop built from the gains that it measures itself.
 
-The plots `doc/plots/ring_tuning.png` (ring bench, all corners) and `doc/plots/lock_transient.png` (loop bench at tt, both runs) were made from the same CI run by `make plots`.
+### 2.4 Plots
 
-The ring's mirrors were changed after that run to lower the control-current noise (failure 4.18). The ring, jitter, lock error and power rows above come from single-corner runs of the ring, jitter and loop benches on the new ring, and `doc/plots/phase_noise.png` from the tt jitter run. Both plots of the CI run still show the earlier ring. On the new ring the tt lock run counts no wrong period, corrects with the right sign and ends 59.6 ps from lock (43.6 ps on the earlier ring). The tt settling run still holds the static error of failure 5.7, now 0.86 ns before the step, and does not settle within its record. The ring's measured gain rose, so Kp at 800 MHz is 119 MHz/V at tt (101 MHz/V before) and the DAC step 202 kHz a code (154 kHz), both from the jitter bench.
+`doc/plots/phase_noise.png` (phase noise by source at tt) and the tuning curves and lock transient are written by `make plots` from a whole sign-off run. The committed `ring_tuning.png` and `lock_transient.png` are from the earlier ring and loop bench and have not been remade from this run.
 
 ## 3. Set-up and use
 
