@@ -41,11 +41,28 @@ The table below gives each binding figure at tt, ss and ff.
 | Pump charge slope at zero over end slope | 1.08 | 0.96 | 0.78 | project row ≥ 0.5 | skew, schematic |
 | Logic bench failures, cases, unknowns after reset | 0, 20, 0 | | | 0, ≥ 6, 0 | logic, RTL in Icarus |
 
-The loop bench's rows are given in section 2.2. The mux, divider and retimer rows are met at every corner in the same run, as signoff/pending shows by not listing them.
+The loop bench's rows are given in section 2.2. The mux and divider rows, met in earlier runs, were run again at every corner in the same CI run and are not on signoff/pending. The retimer bench was not run, as no row uses it.
 
 ### 2.2 Closed loop
 
-LOOP_FIGURES
+The table below gives the loop bench's figures. At ss the bench did not finish in the CI run: its open-loop preset run stayed in ngspice's transient operating point (doc/failures.rst 5.15) until the 75-minute limit, so ss has no loop figure.
+
+| Figure | tt | ff | Limit | Run |
+|---|---|---|---|---|
+| Edge error at the first reference edge after the loop closes | 1008 | 1032 ps | ≥ 300 ps | settling run |
+| Largest edge error, last ten cycles before the step | 46.6 | 32.1 ps | ≤ 100 ps | settling run |
+| Drift of the mean edge error over five cycles | 1.57 | 1.63 ps | ≤ 20 ps | settling run |
+| Code distance from the preset, end over start | 0.36 | 0.27 | | settling run |
+| Settling time after the 1 ns step, run and model | 260 and 260 | 200 and 240 ns | agree within 20 % | settling run, model |
+| Peak frequency error after the step, run and model | 6.52 and 5.64 | 7.22 and 6.30 MHz | agree within 20 % | settling run, model |
+| Divided periods not holding 16 ring cycles | 0 | 0 | 0 | transistor run |
+| Oscillator gain regressed from divided periods on vp | 77.4 ± 5.8 | 92.7 ± 6.6 MHz/V | project row: positive | transistor run |
+| Code distance from the preset after 30 cycles, end over start | 1.11 | 0.03 | project row ≤ 0.5 | transistor run |
+| Analog power at 800 MHz, core and output buffer | 2.30 + 3.76 = 6.05 | 2.57 + 4.11 = 6.68 mW | < 14 mW at tt | transistor run, open-loop run |
+| Time points a ring cycle, seconds a point | 53.0, 0.053 | 51.7, 0.050 | | transistor run, KLU |
+| Wall time of the whole bench | 69 | 73 min | | CI log |
+
+The settling times are read at reference edges, so the run and the model can agree exactly at tt. The transistor run ends inside acquisition, whose first steps of 32 codes carry the code past the preset and back, so at tt the code is farther from the preset after 30 cycles than at the start.
 
 The loop bench uses the specification's two-run form, because the whole transistor loop runs at about 35 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim and start in the same way. The band override and a code preset 8 codes below the interpolated code are written through the register bus, so the band search is skipped and acquisition starts from the preset as it would after a search. A probe of the same deck, stopped just after the first reference edge that follows pump_en, reads the divider there through the kit buffer at the corner, and where the error lies outside 0.6 to 2 ns the 50 MHz edges are moved so that it becomes 1 ns.
 
