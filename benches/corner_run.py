@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.blocks import subcircuits  # noqa: E402
 from model.preset import preset_code  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -98,20 +99,6 @@ def environment():
         }
     except KeyError as missing:
         raise BenchError(f"signoff variable {missing} is not set") from None
-
-
-def subcircuits(text, keep):
-    """Lines of text without the subcircuits for which keep(name) is false."""
-    kept, skip = [], False
-    for line in text.splitlines():
-        match = re.match(r"\.subckt\s+(\S+)", line, re.I)
-        if match:
-            skip = not keep(match.group(1))
-        if not skip:
-            kept.append(line)
-        if re.match(r"\.ends", line, re.I):
-            skip = False
-    return "\n".join(kept) + "\n"
 
 
 def top_ports(text):
