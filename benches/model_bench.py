@@ -81,8 +81,10 @@ def run(env):
     noise_started = time.time()
     measured = noise.measure_corner(env, workdir / "noise")
 
+    estimates = {}
     for label, ratio in cases(blocks):
         result, value = estimate(measured, blocks.loop(ratio, step_shift=STEP_SHIFT))
+        estimates[ratio] = result, value
         params = blocks.loop(ratio, step_shift=STEP_SHIFT, sigma=value)
         bandwidth, peaking = bandwidth_peaking(params)
         case = blocks.cases[ratio]
@@ -101,7 +103,7 @@ def run(env):
         figure("zero_khz", integral_zero(params) / 1e3)
 
     # jitter at 800 MHz with the fitted loop
-    result, value = estimate(measured, blocks.loop(16, step_shift=STEP_SHIFT))
+    result, value = estimates[16]
     result.update(corner=env["corner"], wall_s=time.time() - noise_started)
     noise.save(result, workdir / "noise_estimate.json")
     for line in noise.report(result):
