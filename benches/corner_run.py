@@ -30,21 +30,22 @@ TARGET         = RATIO * FREF
 DAC_FULL       = 1023
 SEGMENT        = 50e-9        # one open-loop point
 SEGMENT_SKIP   = 20e-9        # settling before the frequency is read
-COARSE_STEP    = 96           # codes between coarse open-loop points
-FINE_STEP      = 8
+PRESET_SPAN    = 12           # codes either side of the model's code, open loop
 EDGE           = 100e-12      # source edge ahead of the kit buffer
 RING_STEP      = 25e-12       # 1/50 of an 800 MHz ring cycle
 MODEL_STEP     = 200e-12
 CAL_STEP       = 1e-9
 PRESET_OFFSET  = 8            # codes below the interpolated preset
 START_ERROR    = 1e-9         # aimed start error when the probe lands outside the span below
+START_AIM      = 300e-12      # first compared edges of the transistor run
+PLACE_AFTER    = 2e-9         # stop after the last fast logic clock edge
 START_KEPT     = (0.6e-9, 2e-9)
 FAST_PERIOD    = 1e-9         # logic clock through reset and the start wait
 FIRST_EDGE     = 0.5e-9
 RESET_CYCLES   = 80           # past the divider's first edges, see below
 FAST_LIMIT     = 160          # logic clock edges of the start sequence run
 FOLLOW_CYCLES  = 1            # reference cycles before the one that starts the pump
-LOCK_CYCLES    = 30           # transistor lock run, reference cycles after the start
+TRANSISTOR_CYCLES = 14        # transistor run, reference cycles after the start
 SETTLE_CYCLES  = 150          # settling run, reference cycles before the step
 STEP_CYCLES    = 50           # settling run, reference cycles after the step
 REF_STEP       = 1e-9
@@ -279,17 +280,21 @@ def run_counts(text):
     return int(accepted.group(1)), int(rejected.group(1)), solver
 
 
-def simulate(env, name, deck, stop, vectors, step=RING_STEP, cosim=False):
-    """Run a deck to `stop`, writing `vectors`; returns waveforms and counts."""
+def simulate(env, name, deck, stop, vectors, step=RING_STEP, cosim=False, before=None):
+    """Run a deck to `stop`, writing `vectors`; returns waveforms and counts.
+
+    `before` replaces the plain run with control lines that stop and resume it.
+    """
     data = env["dir"] / f"{name}.dat"
     # Under d_cosim ngspice drops trtol to 1, which costs time and no accuracy here
     trtol = "set xtrtol=7\n" if cosim else ""
+    running = "\n".join(before) if before else "run"
     deck += f"""
 .tran {step:.3e} {stop:.6e}
 .control
 set num_threads=1
 {trtol}option noinit
-run
+{running}
 wrdata {data} {' '.join(vectors)}
 rusage all
 .endc
@@ -368,46 +373,45 @@ def open_loop(env, name, settings, selected=False):
     return np.array(frequencies), counts
 
 
-def choose_preset(env):
-    """Band and code for RATIO x FREF, measured on the assembled top."""
-    (low, high), counts = open_loop(env, "open_bands", [(0, 512), (7, 512)])
-    log(f"open loop at code 512: band 0 {low / 1e6:.1f} MHz, band 7 {high / 1e6:.1f} MHz")
+def choose_preset(env, fitted):
+    """Band and code for RATIO x FREF, measured on the assembled top.
 
-    # period as a/I + b through both points, I in units of Iunit
-    units = np.array([3.9, 10.9])
-    a = (1 / low - 1 / high) / (1 / units[0] - 1 / units[1])
-    b = 1 / high - a / units[1]
-    wanted = a / (1 / TARGET - b)
-    band = int(np.clip(round(wanted - 3.9), 0, 7))
-    code_per_unit = (DAC_FULL + 1) / 1.8
-    guess = int(np.clip(round(512 + (wanted - 3.9 - band) * code_per_unit),
-                        COARSE_STEP, DAC_FULL - COARSE_STEP))
+    The model's tuning map of this corner gives the band and a first code;
+    one open-loop run at that code and PRESET_SPAN either side interpolates
+    the preset, and a second run follows only if the preset lies outside twice
+    that span.
+    """
+    band, guess = fitted.lock_point(RATIO)
+    figure("preset_model_code", guess)
+    centre = int(np.clip(round(guess), PRESET_SPAN, DAC_FULL - PRESET_SPAN))
+    for attempt in range(2):
+        codes = [centre - PRESET_SPAN, centre, centre + PRESET_SPAN]
+        freqs, fine = open_loop(env, "open_preset" if attempt == 0 else "open_again",
+                                [(band, code) for code in codes], selected=True)
+        for code, frequency in zip(codes, freqs):
+            log(f"open loop band {band} code {code}: {frequency / 1e6:.3f} MHz")
+        code = preset_code(codes, freqs, TARGET)
+        if not 0 <= code <= DAC_FULL:
+            raise BenchError(f"preset code {code:.1f} outside the DAC")
+        if abs(code - centre) <= 2 * PRESET_SPAN:
+            break
+        centre = int(np.clip(round(code), PRESET_SPAN, DAC_FULL - PRESET_SPAN))
+    else:
+        raise BenchError(f"preset code {code:.1f} still outside the open-loop span")
 
-    coarse = [guess - COARSE_STEP, guess, guess + COARSE_STEP]
-    freqs, _ = open_loop(env, "open_coarse", [(band, code) for code in coarse])
-    for code, frequency in zip(coarse, freqs):
-        log(f"open loop band {band} code {code}: {frequency / 1e6:.3f} MHz")
-    centre = int(np.clip(round(preset_code(coarse, freqs, TARGET)), FINE_STEP, DAC_FULL - FINE_STEP))
-
-    codes = [centre - FINE_STEP, centre, centre + FINE_STEP]
-    freqs, fine = open_loop(env, "open_preset", [(band, code) for code in codes], selected=True)
-    for code, frequency in zip(codes, freqs):
-        log(f"open loop band {band} code {code}: {frequency / 1e6:.3f} MHz")
     core, output = fine["power"][-1]
     figure("open_core_power_mw", core * 1e3)
     figure("open_outbuf_power_mw", output * 1e3)
     figure("open_power_mhz", freqs[-1] / 1e6)
     OPEN_POWER["outbuf"] = output
-    code = preset_code(codes, freqs, TARGET)
-    if not 0 <= code <= DAC_FULL:
-        raise BenchError(f"preset code {code:.1f} outside the DAC")
 
     # log-log gain of frequency against Iband + Idac, in units of Iunit
-    slope = (freqs[2] - freqs[0]) / (2 * FINE_STEP)
+    slope = (freqs[2] - freqs[0]) / (2 * PRESET_SPAN)
+    code_per_unit = (DAC_FULL + 1) / 1.8
     units = 3 + band + 1.8 * code / (DAC_FULL + 1)
     gain = slope * code_per_unit * units / TARGET
-    figure("open_points_per_ring_cycle", counts["accepted"] / counts["ring_cycles"])
-    figure("open_seconds_per_point", counts["wall"] / counts["accepted"])
+    figure("open_points_per_ring_cycle", fine["accepted"] / fine["ring_cycles"])
+    figure("open_seconds_per_point", fine["wall"] / fine["accepted"])
     return band, code, slope, gain
 
 
@@ -415,11 +419,30 @@ def choose_preset(env):
 # Logic, register bus and clock schedule
 # ----------------------------------------------------------------------------
 
-def register_writes(band, code):
+def register_writes(band, code, fine=False):
     # band override and code preset both set: the search is skipped and
     # acquisition starts from the preset; the ratio stays at its reset value
-    control = (1 << 0) | (1 << 1) | (band << 5)
+    control = (1 << 0) | (1 << 1) | (band << 5) | (int(fine) << 3)
     return [(1, control), (2, code & 0xFF), (3, code >> 8)]
+
+
+def start_code(code, offset):
+    """Whole code `offset` codes from the interpolated preset."""
+    return int(np.floor(code) if offset < 0 else np.ceil(code)) + offset
+
+
+def direction(env):
+    """Side of the preset that the transistor run starts on, -1 below or +1 above.
+
+    The slow corner starts above and the others below, so that a whole run
+    sees the integral path correct both ways; ENKFAB_DIRECTION overrides.
+    """
+    given = os.environ.get("ENKFAB_DIRECTION", "")
+    if given:
+        if given not in ("below", "above"):
+            raise BenchError(f"ENKFAB_DIRECTION is {given!r}, not below or above")
+        return -1 if given == "below" else 1
+    return 1 if env["corner"] == "ss" else -1
 
 
 class Schedule:
@@ -485,15 +508,24 @@ class Schedule:
         return deck + kit_inverter("rst_n_n", "rst_n")
 
 
-def logic_deck(vdd, schedule, band, code):
-    """Reset, register writes and the logic in d_cosim, driving the top."""
+def logic_deck(vdd, schedule, band, code, fine=False, pulsed=False):
+    """Reset, register writes and the logic in d_cosim, driving the top.
+
+    With pulsed, the 50 MHz part of the logic clock is a pulse source in
+    series with the fast edges, so that a stop can move it (placement_lines).
+    """
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; run make cosim")
-    deck = schedule.bus(vdd, register_writes(band, code))
+    deck = schedule.bus(vdd, register_writes(band, code, fine))
     deck += ("* Bench shortcut: the logic clock runs fast through reset and the start\n"
              "* wait to save about a microsecond of ring time, and carries exactly the\n"
              "* reference edges from one cycle before the pump starts.\n")
-    deck += f"vlogic_src logic_src 0 {pwl(clock(vdd, schedule.logic, schedule.stop))}\n"
+    if pulsed:
+        fast = schedule.logic[:schedule.logic.size - schedule.reference.size]
+        deck += f"vlogic_fast logic_fast 0 {pwl(clock(vdd, fast, schedule.switch))}\n"
+        deck += f"vlogic_slow logic_src logic_fast {reference_pulse(vdd, schedule.switch)}\n"
+    else:
+        deck += f"vlogic_src logic_src 0 {pwl(clock(vdd, schedule.logic, schedule.stop))}\n"
     deck += kit_buffer("logic_src", "logic_clk")
 
     # one input and one output vector, most significant bit first
@@ -718,22 +750,94 @@ def count_errors(ring_edges, div_edges):
     return int(np.sum(counts != RATIO))
 
 
-def lock_run(env, band, code, pump, step_cycle=None, name="lock"):
+def lock_run(env, band, code, pump, step_cycle, name):
+    """Every block transistors through the settling and the 1 ns step (make loop-full)."""
     vdd = env["vdd"]
-    start_code = int(np.floor(code)) - PRESET_OFFSET
-    cycles = LOCK_CYCLES if step_cycle is None else step_cycle + STEP_CYCLES
+    first_code = start_code(code, -PRESET_OFFSET)
+    cycles = step_cycle + STEP_CYCLES
 
     def make_deck(shift, probe):
         schedule = Schedule(pump, 1 if probe else cycles, shift, None if probe else step_cycle)
         deck = preamble(env, f"lock run at {env['corner']}") + top_instance()
         reference = pwl(clock(vdd, schedule.reference, schedule.stop))
         deck += f"vref_src ref_src 0 {reference}\n" + kit_buffer("ref_src", "ref_in")
-        deck += logic_deck(vdd, schedule, band, start_code)
+        deck += logic_deck(vdd, schedule, band, first_code)
         return deck, schedule
 
     t, w, counts, schedule = placed(env, name, make_deck, LOCK_VECTORS, RING_STEP,
                                     lambda t, w: ring_edges(t, w, vdd))
     return lock_results(t, w, vdd, code, counts, cycles, schedule.step_at, name)
+
+
+def reference_pulse(vdd, start):
+    return f"pulse(0 {vdd} {start:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e})"
+
+
+def placement_lines(vdd, schedule, aim, period):
+    """Control lines that place the first compared reference edge `aim` from the divider.
+
+    The run stops after the last fast logic clock edge, while the pump is
+    still off. The next divider edges follow from the last one and the
+    divided period, read there, or `period` when the reading is more than 2%
+    off it, as when the ratio word loaded between the two edges read. The
+    50 MHz pulses of the reference and the logic clock then move by less than
+    half a divided period, so that the reference edge after the one that
+    starts the pump comes `aim` before the divider edge (positive when the
+    divider lags), and the run resumes. The kit buffer's delay is read on
+    the logic clock's last fast edge.
+    """
+    fast = schedule.logic[schedule.logic.size - schedule.reference.size - 1]
+    compared = schedule.switch + (FOLLOW_CYCLES + 1) * PERIOD
+    moved = f"[ 0 {vdd} $&place_at {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e} ]"
+    return [
+        f"stop when time > {fast + PLACE_AFTER:.6e}",
+        "run",
+        f"meas tran place_last WHEN v(div_clk)={vdd / 2:g} RISE=LAST",
+        "let place_cut = place_last - 1n",
+        f"meas tran place_prev WHEN v(div_clk)={vdd / 2:g} RISE=LAST TO=$&place_cut",
+        f"meas tran place_source WHEN v(logic_src)={vdd / 2:g} RISE=LAST",
+        f"meas tran place_buffered WHEN v(logic_clk)={vdd / 2:g} RISE=LAST",
+        f"let place_delay = place_buffered - place_source + {EDGE / 2:.4e}",
+        "let place_period = place_last - place_prev",
+        f"if abs(place_period - {period:.6e}) > {0.02 * period:.6e}",
+        f"  let place_period = {period:.6e}",
+        "end",
+        f"let place_target = {compared:.6e} + place_delay + {aim:.4e}",
+        "let place_cycles = floor((place_target - place_last) / place_period + 0.5)",
+        "let place_move = place_last + place_cycles * place_period - place_target",
+        f"let place_at = {schedule.switch:.6e} + place_move",
+        'echo "placement: divided period $&place_period, buffer delay $&place_delay, move $&place_move"',
+        f"alter @vref_src[pulse] = {moved}",
+        f"alter @vlogic_slow[pulse] = {moved}",
+        "delete all",
+        "resume",
+    ]
+
+
+def transistor_run(env, band, code, offset, pump, slope):
+    """Every block transistors, the logic in d_cosim, from a code preset and near lock.
+
+    The code starts `offset` codes from the interpolated preset, in a warm
+    start whose acquisition steps one code a cycle, and the first compared
+    edges START_AIM apart, on the side that the code's error drives them to.
+    """
+    vdd = env["vdd"]
+    first_code = start_code(code, offset)
+    aim = -np.sign(offset) * START_AIM
+    schedule = Schedule(pump, TRANSISTOR_CYCLES)
+    divided = RATIO / (TARGET + (first_code - code) * slope)
+
+    deck = preamble(env, f"transistor run at {env['corner']}") + top_instance()
+    deck += f"vref_src ref_src 0 {reference_pulse(vdd, schedule.switch)}\n"
+    deck += kit_buffer("ref_src", "ref_in")
+    deck += logic_deck(vdd, schedule, band, first_code, fine=True, pulsed=True)
+    stop = schedule.stop + PERIOD / 2
+    t, w, counts = simulate(env, "lock", deck, stop, LOCK_VECTORS, RING_STEP, cosim=True,
+                            before=placement_lines(vdd, schedule, aim, divided))
+    bias_held(t, w, vdd)
+    log(f"transistor run: code {first_code} against the preset {code:.1f}, "
+        f"aimed start error {aim * 1e12:.0f} ps")
+    return lock_results(t, w, vdd, code, counts, TRANSISTOR_CYCLES, None, "lock")
 
 
 def ring_edges(t, w, vdd):
@@ -780,7 +884,8 @@ def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock"):
     print_counts(counts, ring.size)
     figure("lock_cycles", errors.size)
     figure(f"{name}_wall_s", counts["wall"])
-    figure(f"{name}_probe_wall_s", counts.get("probe_wall", 0))
+    if "probe_wall" in counts:
+        figure(f"{name}_probe_wall_s", counts["probe_wall"])
     return largest
 
 
@@ -856,7 +961,7 @@ def step_figures(reference, divider, errors, step_at, suffix):
 
 def settling_run(env, band, code, gain, pump):
     vdd = env["vdd"]
-    start_code = int(np.floor(code)) - PRESET_OFFSET
+    first_code = start_code(code, -PRESET_OFFSET)
     total_ref = settling_calibration(env, band, code, gain)
     figure("settling_total_ref_v", total_ref)
 
@@ -869,7 +974,7 @@ def settling_run(env, band, code, gain, pump):
         deck += top_instance("enkfab_settling")
         reference = pwl(clock(vdd, schedule.reference, schedule.stop))
         deck += f"vref_src ref_src 0 {reference}\n" + kit_buffer("ref_src", "ref_in")
-        deck += logic_deck(vdd, schedule, band, start_code)
+        deck += logic_deck(vdd, schedule, band, first_code)
         return deck, schedule
 
     def phase_edges(t, w):
@@ -894,16 +999,10 @@ def settling_run(env, band, code, gain, pump):
 # Comparison with the fitted model
 # ----------------------------------------------------------------------------
 
-def fitted_step(code):
+def fitted_step(fitted, code):
     """Settling time and peak error of the model fitted to this corner's blocks."""
-    try:
-        from model import blocks
-    except ImportError:
-        log("no block measurements to fit the model to, so no agreement figures")
-        return None
     from model.loop import step_response
 
-    fitted = blocks.measure_blocks(blocks.Environment.from_signoff())
     step = step_response(fitted.loop(RATIO, code=code), step_s=REF_STEP, band=SETTLE_BAND)
     figure("settle_model_ns", step.settle_s * 1e9)
     figure("peak_model_mhz", step.peak_hz * RATIO / 1e6)
@@ -923,12 +1022,17 @@ def agreement(measured, model):
 # Main
 # ----------------------------------------------------------------------------
 
-def preset(env):
+def fitted_blocks():
+    from model import blocks
+    return blocks.measure_blocks(blocks.Environment.from_signoff())
+
+
+def preset(env, fitted=None):
     if PRESET_GIVEN:
         band, code, slope, gain = (float(value) for value in PRESET_GIVEN.split(","))
         band = int(band)
     else:
-        band, code, slope, gain = choose_preset(env)
+        band, code, slope, gain = choose_preset(env, fitted or fitted_blocks())
     figure("preset_band", band)
     figure("preset_code", code)
     figure("preset_residual_codes", abs(code - round(code)))
@@ -938,18 +1042,25 @@ def preset(env):
 
 
 def loop(env):
-    band, code, slope, gain = preset(env)
-    pump = pump_cycle(env, band, int(np.floor(code)) - PRESET_OFFSET)
-    lock_run(env, band, code, pump)
+    fitted = fitted_blocks()
+    band, code, slope, gain = preset(env, fitted)
+    offset = direction(env) * PRESET_OFFSET
+    pump = pump_cycle(env, band, start_code(code, offset))
+    transistor_run(env, band, code, offset, pump, slope)
     measured = settling_run(env, band, code, gain, pump)
-    model = fitted_step(code)
-    if model is not None:
-        agreement(measured, model)
+    agreement(measured, fitted_step(fitted, code))
+
+
+def transistor(env):
+    band, code, slope, gain = preset(env)
+    offset = direction(env) * PRESET_OFFSET
+    pump = pump_cycle(env, band, start_code(code, offset))
+    transistor_run(env, band, code, offset, pump, slope)
 
 
 def full(env):
     band, code, slope, gain = preset(env)
-    pump = pump_cycle(env, band, int(np.floor(code)) - PRESET_OFFSET)
+    pump = pump_cycle(env, band, start_code(code, -PRESET_OFFSET))
     lock_run(env, band, code, pump, step_cycle=SETTLE_CYCLES, name="full")
 
 
@@ -959,10 +1070,11 @@ def model(env):
 
 
 MODES = {
-    "loop":   loop,
-    "full":   full,
-    "preset": preset,
-    "model":  model,
+    "loop":       loop,
+    "transistor": transistor,
+    "full":       full,
+    "preset":     preset,
+    "model":      model,
 }
 
 

@@ -182,3 +182,88 @@ def test_rate_reads_the_edges_before_the_end():
     assert corner_run.rate(edges, 50e-9, 20e-9) == pytest.approx(800e6)
     with pytest.raises(corner_run.BenchError):
         corner_run.rate(edges, 50e-9, 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Transistor run start
+# ----------------------------------------------------------------------------
+
+def test_start_code_lies_whole_codes_off_on_its_side():
+    assert corner_run.start_code(582.3, -8) == 574
+    assert corner_run.start_code(582.3, 8) == 591
+
+
+@pytest.mark.parametrize("corner, side", [("tt", -1), ("ff", -1), ("ss", 1)])
+def test_direction_by_corner(monkeypatch, corner, side):
+    monkeypatch.delenv("ENKFAB_DIRECTION", raising=False)
+    assert corner_run.direction({"corner": corner}) == side
+
+
+def test_direction_given_and_garbled(monkeypatch):
+    monkeypatch.setenv("ENKFAB_DIRECTION", "above")
+    assert corner_run.direction({"corner": "tt"}) == 1
+    monkeypatch.setenv("ENKFAB_DIRECTION", "sideways")
+    with pytest.raises(corner_run.BenchError):
+        corner_run.direction({"corner": "tt"})
+
+
+def test_fine_start_sets_control_bit_three_only():
+    plain = dict(corner_run.register_writes(3, 574))
+    fine = dict(corner_run.register_writes(3, 574, fine=True))
+    assert fine[1] ^ plain[1] == 1 << 3
+    assert fine[2] == plain[2] == 574 & 0xFF and fine[3] == plain[3] == 574 >> 8
+
+
+def placement_deck(tmp_path, schedule, divider, aim, period):
+    vdd = 1.8
+    fast = schedule.logic[:schedule.logic.size - schedule.reference.size]
+    data = tmp_path / "placed.dat"
+    lines = corner_run.placement_lines(vdd, schedule, aim, period)
+    deck = f"""* placement of the first compared edge
+vdiv div_clk 0 {corner_run.pwl(corner_run.clock(vdd, divider, schedule.stop))}
+vlogic_fast logic_fast 0 {corner_run.pwl(corner_run.clock(vdd, fast, schedule.switch))}
+vlogic_slow logic_src logic_fast {corner_run.reference_pulse(vdd, schedule.switch)}
+elogic logic_clk 0 logic_src 0 1
+vref_src ref_src 0 {corner_run.reference_pulse(vdd, schedule.switch)}
+eref ref_in 0 ref_src 0 1
+rdiv div_clk 0 1k
+rlogic logic_clk 0 1k
+rref ref_in 0 1k
+.tran 10p {schedule.stop:.6e}
+.control
+set num_threads=1
+{chr(10).join(lines)}
+wrdata {data} v(ref_in) v(div_clk)
+.endc
+.end
+"""
+    (tmp_path / "placed.sp").write_text(deck)
+    import subprocess
+    result = subprocess.run(["ngspice", "-b", "placed.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    t, waves = corner_run.measure.read_wrdata(data, ["ref", "div"])
+    reference = corner_run.measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    divider = corner_run.measure.crossings(t, waves["div"], vdd / 2, "rise")
+    compared = reference[corner_run.FOLLOW_CYCLES + 1]
+    return divider[np.argmin(np.abs(divider - compared))] - compared
+
+
+@pytest.mark.parametrize("aim, phase", [(300e-12, 3.1e-9), (-300e-12, 11.7e-9), (300e-12, 17.9e-9)])
+def test_placement_lands_on_the_aim(tmp_path, aim, phase):
+    schedule = corner_run.Schedule(PUMP, 3)
+    # the period read on the divider wins over a given one 1.5% off
+    period = REF * 1.004
+    divider = phase + period * np.arange(int(schedule.stop / period))
+    error = placement_deck(tmp_path, schedule, divider, aim, period * 1.015)
+    assert error == pytest.approx(aim, abs=5e-12)
+
+
+def test_placement_falls_back_on_the_given_period(tmp_path):
+    # the last two edges before the stop are 30 ns apart, as before a ratio load
+    schedule = corner_run.Schedule(PUMP, 3)
+    stop_at = schedule.logic[schedule.logic.size - schedule.reference.size - 1]
+    last = stop_at - 4e-9
+    divider = np.concatenate([[last - 60e-9, last - 30e-9], last + REF * np.arange(12)])
+    divider = divider[divider > 1e-9]
+    error = placement_deck(tmp_path, schedule, divider, 300e-12, REF)
+    assert error == pytest.approx(300e-12, abs=5e-12)
