@@ -28,6 +28,7 @@ module enkfab_logic (
   logic       band_override_en;
   logic       preset_en;
   logic       manual;
+  logic       warm_en;
   logic [2:0] band_override;
   logic [9:0] preset_code;
   logic [3:0] track_shift;
@@ -102,6 +103,7 @@ module enkfab_logic (
       .band_override_en (band_override_en),
       .preset_en        (preset_en),
       .manual           (manual),
+      .warm_en          (warm_en),
       .band_override    (band_override),
       .preset_code      (preset_code),
       .step_shift       (track_shift)
@@ -114,6 +116,7 @@ module enkfab_logic (
       .manual            (manual),
       .override_en       (band_override_en),
       .preset_en         (preset_en),
+      .warm_en           (warm_en),
       .override_band     (band_override),
       .preset_code       (preset_code),
       .track_shift       (track_shift),

@@ -22,6 +22,7 @@ module enkfab_regs (
     output logic       band_override_en,
     output logic       preset_en,
     output logic       manual,
+    output logic       warm_en,
     output logic [2:0] band_override,
     output logic [9:0] preset_code,
     output logic [3:0] step_shift
@@ -58,6 +59,7 @@ module enkfab_regs (
       band_override_en <= 1'b0;
       preset_en        <= 1'b0;
       manual           <= 1'b0;
+      warm_en          <= 1'b0;
       band_override    <= '0;
       preset_code      <= PRESET_RESET;
       step_shift       <= STEP_RESET;
@@ -67,6 +69,7 @@ module enkfab_regs (
           band_override_en <= reg_wdata[0];
           preset_en        <= reg_wdata[1];
           manual           <= reg_wdata[2];
+          warm_en          <= reg_wdata[3];
           band_override    <= reg_wdata[7:5];
         end
         ADDR_PRESET_LO: preset_code[7:0] <= reg_wdata;
@@ -126,7 +129,7 @@ module enkfab_regs (
   always_comb begin
     case (reg_addr)
       ADDR_RATIO:     reg_rdata = {3'd0, ratio};
-      ADDR_CONTROL:   reg_rdata = {band_override, 2'd0, manual, preset_en, band_override_en};
+      ADDR_CONTROL:   reg_rdata = {band_override, 1'b0, warm_en, manual, preset_en, band_override_en};
       ADDR_PRESET_LO: reg_rdata = preset_code[7:0];
       ADDR_PRESET_HI: reg_rdata = {6'd0, preset_code[9:8]};
       ADDR_STATUS:    reg_rdata = {tracking, holding || pending, band, cal_fail, lor, lock};

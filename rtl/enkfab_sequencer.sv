@@ -8,6 +8,7 @@ module enkfab_sequencer (
     input  logic       manual,
     input  logic       override_en,
     input  logic       preset_en,
+    input  logic       warm_en,
     input  logic [2:0] override_band,
     input  logic [9:0] preset_code,
     input  logic [3:0] track_shift,
@@ -88,6 +89,7 @@ module enkfab_sequencer (
   logic       turned;
   logic       turning;
   logic       hold;
+  logic       warm;
   logic       preset_start;
   logic       start_done;
   logic       running;
@@ -108,6 +110,7 @@ module enkfab_sequencer (
   logic       near_step;
   logic       capture_start;
   logic       scale_live;
+  logic [3:0] first_shift;
   logic [2:0] start_band;
   logic [9:0] start_code;
 
@@ -116,6 +119,7 @@ module enkfab_sequencer (
   // --------------------------------------------------------------------------
 
   assign preset_start = override_en && preset_en;
+  assign first_shift  = warm ? MOVE_SHIFT : ACQUIRE_SHIFT;
   assign start_done   = (phase == START) && (start_count == START_CYCLES);
   assign running      = (phase == ACQUIRE || phase == TRACK) && !freeze;
   assign sign_change  = lead_sampled != lead_previous;
@@ -179,6 +183,7 @@ module enkfab_sequencer (
       moved         <= 1'b0;
       turned        <= 1'b0;
       hold          <= 1'b0;
+      warm          <= 1'b0;
       capture_start <= 1'b0;
       start_band    <= 3'd4;
       start_code    <= MID_CODE;
@@ -221,6 +226,7 @@ module enkfab_sequencer (
             end else if (override_en) begin
               bias_fast <= 1'b0;
               pump_on   <= 1'b1;
+              warm      <= preset_start && warm_en;
               phase     <= SETTLE;
             end else begin
               phase     <= SEARCH;
@@ -238,13 +244,18 @@ module enkfab_sequencer (
           end
         end
 
+        // A warm start begins at one code a cycle and ignores lead on its
+        // first cycle, because the lead before it was taken with the code at
+        // rest and a change there is no turning point. The flag is cleared
+        // here, so the settle after a ratio change takes the full step.
         SETTLE: begin
-          acquire_shift <= ACQUIRE_SHIFT;
-          halve_wait    <= '0;
+          acquire_shift <= first_shift;
+          halve_wait    <= {2'b00, warm};
           moved         <= 1'b0;
           turned        <= 1'b0;
           hold          <= 1'b0;
-          phase         <= (track_shift >= ACQUIRE_SHIFT) ? TRACK : ACQUIRE;
+          warm          <= 1'b0;
+          phase         <= (track_shift >= first_shift) ? TRACK : ACQUIRE;
         end
 
         // Step halves on a change of lead, with a short wait after each

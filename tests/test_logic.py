@@ -107,6 +107,20 @@ def test_band_steps_and_ratio_changes():
     assert 0 < values["ratio_up_lock_cycles"][0] <= 750
 
 
+def test_warm_start_from_a_stored_code():
+    values = bench("tb_warm")
+    assert values["control_readback"] == [0xEF]
+    assert values["warm_below_first_step_lsb"] == [256]
+    assert values["warm_above_first_step_lsb"] == [-256]
+    assert values["preset_below_first_step_lsb"] == [8192]
+    assert values["override_warm_first_step_lsb"] == [8192]
+    assert values["ratio_change_shift"] == [13]
+    for side in ("below", "above"):
+        assert 0 < values[f"warm_{side}_acquire_cycles"][0] <= 60
+        assert abs(values[f"warm_{side}_end_error_milli"][0]) < 500
+        assert values[f"warm_{side}_overshoot_codes"][0] < values["preset_below_overshoot_codes"][0]
+
+
 # ----------------------------------------------------------------------------
 # Runner
 # ----------------------------------------------------------------------------
