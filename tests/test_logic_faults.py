@@ -23,6 +23,7 @@ CASES = [
     ("logic_scale_live_code",       "tb_band_step"),
     ("logic_hold_ignores_loss",     "tb_band_step"),
     ("logic_no_centre",             "tb_acquire"),
+    ("logic_warm_ignored",          "tb_warm"),
 ]
 
 

@@ -3,11 +3,13 @@
 # ============================================================================
 
 import cocotb
+import numpy as np
 
-from checks import LOR_EDGES, LOR_HOLD, US, WRITE_SETTLE, lock_check, lose_reference, report, settle_lock, start
+from checks import (CHECK_SPAN, LOR_EDGES, LOR_HOLD, US, WRITE_SETTLE, lock_check, lose_reference, report,
+                    settle_lock, start)
 from harness import (ADDR_CODE_HI, ADDR_CODE_LO, ADDR_CONTROL, ADDR_PRESET_HI, ADDR_PRESET_LO,
                      ADDR_RATIO, ADDR_STATUS, ADDR_STEP, ROOT, Harness, HarnessError, acceptable_bands,
-                     plant_setup)
+                     expected_band, plant_setup)
 from model.plant import load_case
 
 
@@ -337,3 +339,88 @@ async def drift_band_step(dut):
     report("drift_band_step", True,
            f"drift {100 * amount:.1f} %, band {band} to {h.outputs['band']}, code {code} to {h.outputs['dac']}, "
            f"lock low {lock_low} cycles, largest period error {100 * swing:.2f} %", problems)
+
+
+
+# ----------------------------------------------------------------------------
+# Warm start from a stored code
+# ----------------------------------------------------------------------------
+
+WARM_OFFSET  = -8              # preset from the lock code at the start, codes
+WARM_BEHIND  = 300e-12         # reference behind the divider at the first edge pair
+WARM_LIMIT   = 10              # largest code excursion from the settled code
+PLACE_TOL    = 20e-12
+PLACE_PASSES = 5
+SHIFT_CYCLES = 20
+
+
+def lock_code(tuning, band, target):
+    table = np.array([tuning.frequency(band, code) for code in range(1024)])
+    if not table[0] <= target <= table[-1]:
+        raise HarnessError(f"{target / 1e6:.1f} MHz lies outside band {band}")
+    return float(np.interp(target, table, np.arange(1024)))
+
+
+async def warm_run(dut, band, preset, shift):
+    """One warm start, with the reference moved by shift inside the start wait.
+
+    Returns the harness, the tuning map, the time of pump_en, and the
+    reference less the divider at the first edge pair after pump_en.
+    """
+    h, tuning = await start(dut, 16, writes=((ADDR_PRESET_LO, preset & 0xFF), (ADDR_PRESET_HI, preset >> 8),
+                                             (ADDR_CONTROL, (band << 5) | 0b01011)))
+    h.reference.phase_step(h.release + SHIFT_CYCLES * h.reference.period, shift)
+    if not await h.run_until(lambda: h.outputs["pump_en"] == 1, 3 * US):
+        raise HarnessError("pump_en did not rise")
+    pump = h.plant.time
+    await h.run(1.5 * h.reference.period)
+    reference = next(t for t in h.plant.ref_rises if t > pump)
+    divider = next(t for t in h.plant.div_rises if t > pump)
+    return h, tuning, pump, reference - divider
+
+
+@cocotb.test()
+async def warm_start_16(dut):
+    # The stored code is taken as the lock code at the bias level of the pump
+    # start, which a calibration under the same conditions would have read.
+    # The divider runs free until pump_en, so the reference is moved in the
+    # start wait and the first edge pair is placed from the run before.
+    loop, tuning, _ = plant_setup()
+    target = 16 * loop.fref
+    band = expected_band(tuning, target)
+    h, tuning, pump, error = await warm_run(dut, band, int(round(lock_code(tuning, band, target))), 0.0)
+    stored = lock_code(tuning, band, target / h.plant.bias)
+    preset = int(round(stored)) + WARM_OFFSET
+
+    shift = 0.0
+    for _ in range(PLACE_PASSES):
+        h, tuning, pump, error = await warm_run(dut, band, preset, shift)
+        if abs(error - WARM_BEHIND) <= PLACE_TOL:
+            break
+        after = next(t for t in h.plant.div_rises if t > pump + 0.5 * h.reference.period)
+        shift += after + WARM_BEHIND - pump - h.reference.period
+    else:
+        raise HarnessError(f"start error {error * 1e12:.0f} ps, wanted {WARM_BEHIND * 1e12:.0f} ps")
+
+    # Acquisition and lock
+    problems = []
+    await h.run_until(lambda: int(dut.sequencer.phase.value) == 3, 4 * h.reference.period)
+    first_shift = int(dut.sequencer.acquire_shift.value)
+    if first_shift != 8:
+        problems.append(f"first step 2^{first_shift} LSB")
+    await settle_lock(h, pump)
+    lock_time, figure, issues = lock_check(h, tuning, 16, pump)
+    problems += issues
+    if h.outputs["band"] != band:
+        problems.append(f"band moved from {band} to {h.outputs['band']}")
+
+    settled = h.codes(h.plant.time - CHECK_SPAN, h.plant.time)
+    final = sum(settled) / len(settled)
+    codes = h.codes(pump, h.plant.time)
+    excursion = max(abs(code - final) for code in codes)
+    if not excursion < WARM_LIMIT:
+        problems.append(f"code excursion {excursion:.1f} codes")
+    report("warm_start_16", True,
+           f"preset {preset - stored:+.1f} codes from {stored:.1f}, reference {error * 1e12:+.0f} ps behind, "
+           f"code {min(codes)} to {max(codes)}, settled {final:.1f}, largest excursion {excursion:.1f} codes; "
+           f"{figure} from pump_en", problems, lock_us=lock_time / US, excursion_codes=excursion)
