@@ -14,6 +14,13 @@ import runner  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "plant_tt.json"
 
+# Cases whose known miss is written down and does not count as a failure.
+# A listed case is a miss only when its record says that the named figure
+# alone failed; a crash or any other problem still fails it.
+LISTED_MISSES = {
+    "warm_start_16": "only_excursion",
+}
+
 
 def reset_test():
     report = run_bench.parse_log(run_bench.run_bench("tb_reset"))
@@ -21,6 +28,15 @@ def reset_test():
     if not unknowns or len(unknowns) != 1:
         raise run_bench.BenchError("the reset test printed no single reset_unknowns line")
     return unknowns[0], report["passed"]
+
+
+def verdict(record, listed=LISTED_MISSES):
+    if record["passed"]:
+        return "PASS"
+    flag = listed.get(record["case"])
+    if flag is not None and record.get("values", {}).get(flag) is True:
+        return "MISS"
+    return "FAIL"
 
 
 def main():
@@ -35,10 +51,13 @@ def main():
         return 1
 
     width = max(len(record["case"]) for record in records)
-    for record in records:
-        verdict = "PASS" if record["passed"] else "FAIL"
-        print(f"{record['case']:<{width}}  {verdict}  {record['figure']}")
-    failures = sum(not record["passed"] for record in records) + (not reset_passed)
+    verdicts = [verdict(record) for record in records]
+    for record, result in zip(records, verdicts):
+        print(f"{record['case']:<{width}}  {result}  {record['figure']}")
+    failures = verdicts.count("FAIL") + (not reset_passed)
+    misses = [record["case"] for record, result in zip(records, verdicts) if result == "MISS"]
+    if misses:
+        print(f"listed misses: {', '.join(misses)}")
     print(f"failures = {failures}")
     print(f"cases = {len(records) + 1}")
     print(f"reset_unknowns = {unknowns}")

@@ -151,6 +151,24 @@ Each entry gives what failed, its cause and the fix.
     logic bench (STEP 4, band 4 to 5). The wait is kept only for the move at
     the end of acquisition.
 
+1.20 Warm start halved on its first cycle
+    In tb_warm the first acquisition cycle compared lead with the lead taken
+    in the settle cycle, while the code was still at rest. A preset whose
+    first decision differed from that lead was marked as a turning point,
+    and the step fell to half a code after one step. The warm start now
+    ignores lead on its first cycle.
+
+1.21 Warm start excursion of 13.9 codes
+    In the logic bench case warm_start_16 the preset is 8.2 codes below the
+    lock code and the reference 300 ps behind the divider. Lead stayed low
+    for the first 6 cycles while that phase was pulled in, so the code fell
+    6 codes before it turned, and the largest excursion from the settled code
+    was 13.9 codes against the case's 10. The travel comes from the start
+    phase and not from the step, since a one-code step with two cycles from
+    lead to the DAC moves at least 3 codes before it can turn. It is not
+    fixed. The logic bench prints the case as a listed miss, which does not
+    count among its failures, and signoff/pending holds it.
+
 2. Measurements and model
 -------------------------
 

@@ -158,8 +158,8 @@ edge of ref_clk while reg_we is high, and reads are combinational.
      - CONTROL
      - read, write
      - 0x00
-     - bit 0 band override, bit 1 code preset, bit 2 manual mode, bits 7:5
-       override band
+     - bit 0 band override, bit 1 code preset, bit 2 manual mode, bit 3 warm
+       start, bits 7:5 override band
    * - 2
      - PRESET_LO
      - read, write
@@ -496,6 +496,54 @@ chooses the band and acquisition starts from the preset. Manual mode goes
 from the start wait straight to tracking at the preset code in the override
 band, and never changes band.
 
+The warm start bit (CONTROL bit 3) is meant for a code stored by an earlier
+calibration, which is known to within a few codes. With the band override
+and the code preset also set, acquisition from the preset starts at 256 LSB
+(one code) a cycle instead of 8192 LSB, and halves and ends as above. Lead is
+ignored on its first cycle, because the lead before it was taken with the
+code at rest and a change there is no turning point. Without the preset the
+bit has no effect, the search path is unchanged, and the acquisition after a
+ratio change starts from 8192 LSB whatever the bit. A code interpolated by
+the search, or one that may be tens of codes off, should be started with the
+bit clear, since one code a cycle then takes tens of cycles to arrive.
+
+The warm start on the bench's phase plant, with the target at code 600.3 of
+band 3 and the phase aligned at the start, gave the figures in the table below
+(tb_warm, Icarus Verilog 13.0, RTL). Overshoot is the farthest the code went
+past the target's integer code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Start
+     - Acquisition (cycles)
+     - End (codes)
+     - Overshoot (codes)
+   * - warm, preset 592
+     - 46
+     - -0.05
+     - 6
+   * - warm, preset 608
+     - 44
+     - +0.20
+     - 5
+   * - bit clear, preset 592
+     - 57
+     - -0.18
+     - 40
+
+The bit does not remove the travel that the start phase causes. While the
+first phase error is pulled in, lead drives the code at one code a cycle
+whichever way the code error lies. In the logic bench case warm_start_16
+(model with the logic, plant at tt, ratio 16), the preset was 8.2 codes below
+the lock code and the reference 300 ps behind the divider at the first edge
+pair. The code first fell 6 codes, then rose past the lock code by 5, so its
+largest excursion from the settled code was 13.9 codes against the case's
+limit of 10, and lock came 3.52 µs after pump_en. The logic bench prints the
+case as a listed miss (MISS), which is not counted among its failures. A
+crash of the case, or any problem besides the excursion, still fails it.
+
 The acquisition on the bench's phase plant took the cycles given in the table
 below (tb_acquire, Icarus Verilog 13.0, RTL). The plant is a type-1 phase model
 with a proportional share of 0.163 a cycle and two cycles from lead to phase,
@@ -706,15 +754,20 @@ transistor loop, not here.
    * - cosim_ports.sp
      - every wrapper input driven with its own pattern, every output bit
        checked at eight times in ngspice d_cosim
+   * - tb_warm
+     - CONTROL reset and readback, warm starts from 8 codes below and above
+       the target with one-code first steps and an end within half a code,
+       32-code first steps without the bit or without the preset, the search
+       with the preset alone, 8192 LSB after a ratio change
    * - preset_cases.py
      - cocotb on the plant at tt, band 4 at ratio 16 from a preset 8 codes
        above and below the lock code with the reference 300 ps behind the
        divider, acquisition within 100 cycles and ending within half a code
 
-Nine deliberate RTL bugs under ``tests/faults/logic_*.patch`` are applied to a
+Ten deliberate RTL bugs under ``tests/faults/logic_*.patch`` are applied to a
 copy of the tree by ``tests/test_logic_faults.py``, and the bench named for each
 must fail. They remove the bottom clamp and the code shadow, let long runs
 lock, make sel_ring follow lock, give the watchdog its tracking limit in the
 search, shorten the ratio hold to 4 cycles, scale a second ratio word from
-the moving code, let a held lock ignore the loss run and remove the midpoints
-of acquisition.
+the moving code, let a held lock ignore the loss run, remove the midpoints
+of acquisition and ignore the warm start bit.

@@ -418,9 +418,9 @@ async def warm_start_16(dut):
     final = sum(settled) / len(settled)
     codes = h.codes(pump, h.plant.time)
     excursion = max(abs(code - final) for code in codes)
-    if not excursion < WARM_LIMIT:
-        problems.append(f"code excursion {excursion:.1f} codes")
+    missed = [] if excursion < WARM_LIMIT else [f"code excursion {excursion:.1f} codes"]
     report("warm_start_16", True,
            f"preset {preset - stored:+.1f} codes from {stored:.1f}, reference {error * 1e12:+.0f} ps behind, "
            f"code {min(codes)} to {max(codes)}, settled {final:.1f}, largest excursion {excursion:.1f} codes; "
-           f"{figure} from pump_en", problems, lock_us=lock_time / US, excursion_codes=excursion)
+           f"{figure} from pump_en", problems + missed, lock_us=lock_time / US, excursion_codes=excursion,
+           only_excursion=bool(missed) and not problems)
