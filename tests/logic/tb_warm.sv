@@ -14,8 +14,7 @@ module tb_warm;
   localparam real LOCK_CODE     = 600.3;
 
   int   cycles;
-  int   edge_count = 0;
-  int   acquire_edges;
+  int   acquire_cycles;
   int   steps_seen;
   int   step_lsb [FIRST_MOVES];
   int   shift_seen [FIRST_MOVES];
@@ -32,14 +31,13 @@ module tb_warm;
   // The first acquisition steps are recorded in accumulator LSB with the
   // step shift in force, and the code's span is kept until tracking starts.
   always @(posedge ref_clk) begin
-    edge_count++;
     previous_acc = dut.integrator.accumulator;
     shift_before = dut.sequencer.acquire_shift;
     sign_change  = dut.sequencer.sign_change;
     in_acquire   = dut.sequencer.phase == PHASE_ACQUIRE && !dut.freeze;
     #0.5;
     if (in_acquire) begin
-      acquire_edges++;
+      acquire_cycles++;
       if (steps_seen < FIRST_MOVES) begin
         step_lsb[steps_seen]   = dut.integrator.accumulator - previous_acc;
         shift_seen[steps_seen] = shift_before;
@@ -52,7 +50,7 @@ module tb_warm;
   end
 
   task automatic clear_monitor();
-    acquire_edges  = 0;
+    acquire_cycles  = 0;
     steps_seen     = 0;
     halving_errors = 0;
     lowest_code    = 1023;
@@ -89,7 +87,7 @@ module tb_warm;
     end
     error = dut.integrator.accumulator / 256.0 - LOCK_CODE;
     $display("%s: acquisition %0d cycles, end %0.3f codes from the lock code, span %0d to %0d",
-             label, acquire_edges, error, lowest_code, highest_code);
+             label, acquire_cycles, error, lowest_code, highest_code);
   endtask
 
   // Warm start 8 codes off the lock code in either direction
@@ -106,14 +104,14 @@ module tb_warm;
       if (step_lsb[k] != direction * 256 || shift_seen[k] != 8) first_step_ok = 0;
     end
     $display("%s_first_step_lsb = %0d", label, step_lsb[0]);
-    $display("%s_acquire_cycles = %0d", label, acquire_edges);
+    $display("%s_acquire_cycles = %0d", label, acquire_cycles);
     $display("%s_end_error_milli = %0d", label, int'(error * 1000.0));
     $display("%s_overshoot_codes = %0d", label,
              offset < 0 ? highest_code - 600 : 600 - lowest_code);
     check(first_step_ok == 1, $sformatf("%s: first %0d steps are one code toward the lock code", label, FIRST_MOVES));
     check(halving_errors == 0, {label, ": step halves only after lead changes sign"});
     check(dut.sequencer.phase == PHASE_TRACK, {label, ": acquisition ends"});
-    check(acquire_edges <= ACQUIRE_LIMIT, $sformatf("%s: acquisition within %0d cycles", label, ACQUIRE_LIMIT));
+    check(acquire_cycles <= ACQUIRE_LIMIT, $sformatf("%s: acquisition within %0d cycles", label, ACQUIRE_LIMIT));
     check(error < 0.5 && error > -0.5, {label, ": acquisition ends within half a code"});
     cycles = 0;
     while (!lock && cycles < LOCK_LIMIT) begin
