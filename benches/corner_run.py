@@ -37,7 +37,7 @@ MODEL_STEP     = 200e-12
 CAL_STEP       = 1e-9
 PRESET_OFFSET  = 8            # codes below the interpolated preset
 START_ERROR    = 1e-9         # aimed start error when the probe lands outside the span below
-START_AIM      = 300e-12      # first compared edges of the transistor run
+START_AIM      = 100e-12      # first compared edges of the transistor run, near lock
 PLACE_AFTER    = 2e-9         # stop after the last fast logic clock edge
 START_KEPT     = (0.6e-9, 2e-9)
 FAST_PERIOD    = 1e-9         # logic clock through reset and the start wait
@@ -820,6 +820,9 @@ def transistor_run(env, band, code, offset, pump, slope):
     The code starts `offset` codes from the interpolated preset, in a warm
     start whose acquisition steps one code a cycle, and the first compared
     edges START_AIM apart, on the side that the code's error drives them to.
+    The aim is kept small because the PFD is released a few hundred ps after
+    the reference edge that starts the pump, and a divider lagging by more
+    would reach it first and open a down pulse of nearly a whole period.
     """
     vdd = env["vdd"]
     first_code = start_code(code, offset)
