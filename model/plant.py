@@ -75,9 +75,42 @@ class Drift:
         if not math.isfinite(self.start) or not -0.5 < self.amount < 0.5:
             raise PlantError("drift start must be finite and its amount within +-50%")
 
-    def scale(self, times):
+    def scale(self, times, band=None, code=None):
         ramp = np.clip((np.asarray(times) - self.start) / self.length, 0.0, 1.0)
         return 1.0 + self.amount * ramp
+
+
+class MapDrift:
+    """Tuning map moved through a list of maps, linearly in time between them.
+
+    times are offsets from start, the first 0 and rising, and maps are
+    objects with frequency(band, code). The plant's own map is the first.
+    """
+
+    def __init__(self, start, times, maps):
+        self.start = float(start)
+        self.times = np.asarray(times, dtype=float)
+        if (self.times.ndim != 1 or self.times.size < 2 or self.times[0] != 0
+                or not np.all(np.isfinite(self.times)) or np.any(np.diff(self.times) <= 0)):
+            raise PlantError("map drift times must start at 0 and rise")
+        if len(maps) != self.times.size or not all(hasattr(m, "frequency") for m in maps):
+            raise PlantError("map drift needs one map with frequency(band, code) for each time")
+        if not math.isfinite(self.start):
+            raise PlantError("map drift start must be finite")
+        self.maps = list(maps)
+        self._ratios = {}
+
+    def ratios(self, band, code):
+        key = (band, code)
+        if key not in self._ratios:
+            values = np.array([m.frequency(band, code) for m in self.maps], dtype=float)
+            if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+                raise PlantError(f"map drift holds a bad frequency at band {band} code {code}")
+            self._ratios[key] = values / values[0]
+        return self._ratios[key]
+
+    def scale(self, times, band, code):
+        return np.interp(np.asarray(times, dtype=float) - self.start, self.times, self.ratios(band, code))
 
 
 # ----------------------------------------------------------------------------
@@ -261,7 +294,7 @@ class Plant:
         vp, bias = self._states(h)
         center = self._center() * bias
         if self.drift is not None:
-            center = center * self.drift.scale(self.time + h)
+            center = center * self.drift.scale(self.time + h, self.controls.band, self.controls.code)
         return center * (1.0 + self.loop.share * np.tanh(vp / self.knee))
 
     def frequency(self):
@@ -443,6 +476,9 @@ class Plant:
 
     def set_drift(self, length, amount):
         self.drift = Drift(self.time, length, amount)
+
+    def set_map_drift(self, times, maps):
+        self.drift = MapDrift(self.time, times, maps)
 
 
 # ----------------------------------------------------------------------------
