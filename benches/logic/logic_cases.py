@@ -2,13 +2,18 @@
 # logic_cases.py   self-checking cases of the logic around the plant
 # ============================================================================
 
+import math
+
 import cocotb
 
-from checks import LOR_EDGES, LOR_HOLD, US, WRITE_SETTLE, lock_check, lose_reference, report, settle_lock, start
+from checks import (LOCK_LIMIT, LOR_EDGES, LOR_HOLD, US, WRITE_SETTLE, lock_check, lose_reference, report,
+                    settle_lock, start)
 from harness import (ADDR_CODE_HI, ADDR_CODE_LO, ADDR_CONTROL, ADDR_PRESET_HI, ADDR_PRESET_LO,
                      ADDR_RATIO, ADDR_STATUS, ADDR_STEP, ROOT, Harness, HarnessError, acceptable_bands,
                      plant_setup)
-from model.plant import load_case
+from model.drift import NEAR_HIGH, NEAR_LOW, MapTuning, band_step, blend, load_maps
+from model.drift import shift as drift_shift
+from model.plant import TuningTable, load_case
 
 
 # ----------------------------------------------------------------------------
@@ -337,3 +342,120 @@ async def drift_band_step(dut):
     report("drift_band_step", True,
            f"drift {100 * amount:.1f} %, band {band} to {h.outputs['band']}, code {code} to {h.outputs['dac']}, "
            f"lock low {lock_low} cycles, largest period error {100 * swing:.2f} %", problems)
+
+
+# ----------------------------------------------------------------------------
+# Supply and temperature drift from block runs
+# ----------------------------------------------------------------------------
+
+# The supply falls from 1.80 to 1.71 V in three steps of 30 mV, and the die
+# then cools or heats to the end of its range. A packaged die is taken to need
+# at least 100 ms for that swing. The bench compresses the ramp 250 times and
+# raises the tracking step 4 times through the step register, to 16 LSB a
+# cycle, so that the drift still asks for about half of what tracking follows.
+DRIFT_MAPS       = ROOT / "tests" / "cases" / "drift_tt.json"
+SUPPLY_STEPS     = 3
+SUPPLY_EDGE      = 1 * US
+SUPPLY_SPACING   = 20 * US
+TEMPERATURE_TIME = 100e-3
+TEMPERATURE_RAMP = 400 * US
+DRIFT_SETTLE     = 20 * US
+DRIFT_STEP       = 4
+TRACK_CODES_US   = 2**DRIFT_STEP / 256 * 50
+
+
+def drift_path(codes, maps, supply, final):
+    """Times and maps of the supply steps and then the temperature ramp."""
+    times, tables = [0.0], [maps["lock"]]
+    for step in range(1, SUPPLY_STEPS + 1):
+        tables.append(blend(maps["lock"], maps[supply], step / SUPPLY_STEPS))
+        times.append(times[-1] + SUPPLY_EDGE)
+        tables.append(tables[-1])
+        times.append(times[-1] + SUPPLY_SPACING)
+    tables.append(maps[final])
+    times.append(times[-1] + TEMPERATURE_RAMP)
+    return times, [MapTuning(table, codes) for table in tables]
+
+
+def outages(samples, begin):
+    """(fall, length) of each span with lock low after a time, and whether lock is low at the end."""
+    spans, fell = [], None
+    for sample in samples:
+        if sample.time <= begin:
+            continue
+        if not sample.outputs["lock"] and fell is None:
+            fell = sample.time
+        elif sample.outputs["lock"] and fell is not None:
+            spans.append((fell - begin, sample.time - fell))
+            fell = None
+    return spans, fell is not None
+
+
+async def drift_case(dut, test, ratio, supply, final, expect):
+    codes, maps = load_maps(DRIFT_MAPS)
+    loop, _, bias_tau = plant_setup()
+    target = ratio * loop.fref
+    band, lock_code, needed, due = band_step(codes, maps["lock"], maps[final], target)
+    _, _, after_supply, _ = band_step(codes, maps["lock"], maps[supply], target)
+    low, high = drift_shift(maps["lock"], maps[final])
+    if due != expect:
+        report(test, False, f"band {band} needs code {needed:.0f} after the drift, so the step due is {due}, "
+                            f"not {expect}")
+        return
+    times, path = drift_path(codes, maps, supply, final)
+    tuning = TuningTable.sample(path[0])
+
+    h = Harness(dut, loop, tuning, bias_tau)
+    await h.start()
+    h.write(ADDR_RATIO, ratio, wait=WRITE_SETTLE)
+    h.write(ADDR_STEP, DRIFT_STEP)
+    await settle_lock(h, h.release)
+    _, _, issues = lock_check(h, tuning, ratio, h.release)
+    problems = [f"before the drift: {issue}" for issue in issues]
+    start_band, start_code = h.outputs["band"], h.outputs["dac"]
+
+    begin = h.plant.time
+    h.plant.set_map_drift(times, path)
+    await h.run(times[-1] + DRIFT_SETTLE)
+    _, _, issues = lock_check(h, tuning, ratio, begin, limit=math.inf, band_check=False)
+    problems += [issue for issue in issues if issue != "lock low at the end"]
+
+    spans, low_at_end = outages(h.samples, begin)
+    if low_at_end:
+        problems.append("lock low at the end")
+    longest = max((length for _, length in spans), default=0.0)
+    if longest > LOCK_LIMIT:
+        problems.append(f"relock after {longest / US:.2f} us")
+    final_band, final_code = h.outputs["band"], h.outputs["dac"]
+    if final_band != start_band + due:
+        problems.append(f"band {start_band} to {final_band}, expected {start_band + due}")
+    seen = h.codes(begin, h.plant.time)
+    if min(seen) <= 0 or max(seen) >= 1023:
+        problems.append(f"code reached a clamp ({min(seen)} to {max(seen)})")
+    if not NEAR_LOW < final_code < NEAR_HIGH:
+        problems.append(f"final code {final_code} at a band end")
+
+    stepped = next((s.time - begin for s in h.samples if s.time > begin and s.outputs["band"] != start_band),
+                   None)
+    swing = h.period_deviation(begin, h.plant.time, 1 / target)
+    rate = abs(needed - after_supply) / TEMPERATURE_RAMP / 1e6
+    falls = ", ".join(f"{fall / US:.1f}" for fall, _ in spans)
+    held = "lock held" if not spans else f"lock fell at {falls} us, longest {longest / US:.2f} us"
+    when = f" at {stepped / US:.1f} us" if stepped is not None else ""
+    report(test, True,
+           f"ratio {ratio}, map {100 * low:+.1f} to {100 * high:+.1f} %, band {start_band} to {final_band}{when}, "
+           f"code {start_code} to {final_code}, {held}, largest period error {100 * swing:.2f} %, "
+           f"ramp {rate:.2f} codes/us against tracking {TRACK_CODES_US:.2f}, compressed "
+           f"{TEMPERATURE_TIME / TEMPERATURE_RAMP:.0f} times", problems,
+           band_step_us=None if stepped is None else stepped / US,
+           relock_us=longest / US, period_error_pct=100 * swing)
+
+
+@cocotb.test()
+async def drift_cold_band_step(dut):
+    await drift_case(dut, "drift_cold_band_step", 16, "low", "low_cold", 1)
+
+
+@cocotb.test()
+async def drift_hot_in_band(dut):
+    await drift_case(dut, "drift_hot_in_band", 15, "low", "low_hot", 0)
