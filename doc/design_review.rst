@@ -131,8 +131,10 @@ the plan as written. The table below gives their state in this design.
      - high
      - When the tracked code nears an end of the DAC, the logic steps to the
        adjacent band and shifts the code by one Iunit (about 568 codes).
-     - Not built yet. The band stepping and a model case that sweeps supply
-       and temperature after lock are listed in signoff/pending.
+     - tb_band_step for steps both ways, and the logic bench cases
+       drift_cold_band_step and drift_hot_in_band, which move the ring maps
+       measured at tt from 1.80 V and 25 °C to 1.71 V at -40 and 125 °C
+       after lock (doc/logic.rst, section 9).
    * - SR2
      - A ratio change scales the integral target and picks a band by mid
        code that cannot reach the new frequency when part of the ring's

@@ -718,3 +718,146 @@ lock, make sel_ring follow lock, give the watchdog its tracking limit in the
 search, shorten the ratio hold to 4 cycles, scale a second ratio word from
 the moving code, let a held lock ignore the loss run and remove the midpoints
 of acquisition.
+
+9. Supply and temperature drift
+-------------------------------
+
+The band step of section 6 keeps the loop in lock when supply and
+temperature move the ring after lock. Two cases of the logic bench show it on
+ring maps measured at the tt process at seven points of supply and
+temperature. Each map is made by the model bench's ring runs
+(``model.blocks.measure_ring``), in which the bias block, DAC and ring of the
+analog top run as schematics with junction areas and estimated wire loads.
+``tests/cases/generate_drift.py`` writes the kit header of each point in the
+form of the sign-off header and saves the maps in
+``tests/cases/drift_tt.json``. Each point took 60 to 93 s of one ngspice
+process on the shared machine.
+
+The maps are given in the table below as the range of their change from the
+lock point over every band and map code, with the change of Iunit, the step
+of the band current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 28 24
+
+   * - Point
+     - Supply (V)
+     - Temperature (°C)
+     - Map change (%)
+     - Iunit change (%)
+   * - lock
+     - 1.80
+     - 25
+     - 0
+     - 0 (9.71 µA)
+   * - low
+     - 1.71
+     - 25
+     - -4.4 to +3.4
+     - -2.5
+   * - high
+     - 1.89
+     - 25
+     - -4.2 to +3.2
+     - +2.3
+   * - low_hot
+     - 1.71
+     - 125
+     - +1.6 to +9.2
+     - -0.2
+   * - low_cold
+     - 1.71
+     - -40
+     - -15.3 to -9.3
+     - -4.5
+   * - high_hot
+     - 1.89
+     - 125
+     - -8.8 to +7.5
+     - +4.6
+   * - high_cold
+     - 1.89
+     - -40
+     - -12.8 to -5.9
+     - +0.7
+
+Cold slows the ring and heat speeds it up in every band. A lower supply
+speeds up the lowest bands and slows the highest ones, because Iunit falls
+with the supply while the ring's frequency for a given current rises. The
+points at 1.71 V move the ring most each way, by -15.3 to -9.3 % at -40 °C
+and by +1.6 to +9.2 % at 125 °C.
+
+In each case the logic locks at the lock point, and the plant's map is then
+moved in time. The supply falls from 1.80 to 1.71 V in three steps of 30 mV,
+each taking 1 µs and followed by 20 µs at its new level. The temperature then
+ramps to its end over 400 µs. Between measured points the map is
+interpolated linearly, point by point. A packaged die is taken to need at
+least 100 ms for such a swing, so the ramp is compressed 250 times. The STEP
+register is set to 4 (16 LSB, 3.12 codes a µs) in place of its reset value of
+2, so that tracking can follow the compressed ramp, which asks for 1.64 codes
+a µs at ratio 16 and 0.79 at ratio 15. Uncompressed, the ramp at ratio 16
+would ask for about 0.007 codes a µs, under a hundredth of the reset
+tracking rate.
+
+The step that the maps call for is found from the lock band's curve,
+extended past the DAC, at the end point (``model.drift.band_step``). It is
+one band up where the band would need code 991 or more, one band down where
+it would need 32 or less, and none otherwise. A case passes when the loop is
+locked before the drift and at its end, every loss of lock ends within
+15 µs, the band ends at the lock band plus that step, the code never reaches
+0 or 1023 and ends between 32 and 991, the ring ends within 0.05 % of N·fref,
+and cal_fail and lor stay low. The results are given in the table below. They
+come from the model with the logic (RTL in Icarus Verilog 13.0) on maps from
+schematic block runs, in the run ``python3 benches/logic/runner.py
+logic_cases drift_hot_in_band drift_cold_band_step``, which took 156 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 15 17 12 16 10
+
+   * - Case
+     - Ratio
+     - End point
+     - Band
+     - Code
+     - Loss of lock
+     - Period error (%)
+   * - drift_cold_band_step
+     - 16
+     - 1.71 V, -40 °C
+     - 3 to 4, 271.9 µs after the drift starts
+     - 595 to 774
+     - at each supply step, longest 7.72 µs
+     - 0.44
+   * - drift_hot_in_band
+     - 15
+     - 1.71 V, 125 °C
+     - 3, no step due
+     - 355 to 89
+     - at each supply step, longest 5.14 µs
+     - 0.24
+
+Lock falls at every 30 mV step and returns before the next. Each step moves
+the lock code by about 25 codes at ratio 16, and lead stays on one side until
+tracking has moved the code that far, about 400 cycles at 16 LSB a cycle,
+which is longer than the 80-cycle loss run. At the reset STEP the same step
+would hold lead four times as long. That setting was not run with the supply
+steps. Lock was held through the temperature ramp and through the band step.
+
+The cold case was run once on a copy of the RTL with the near-end band step
+removed, and it failed there: the code ran into the top clamp, and the rail
+rule stepped the band after it. That copy is not part of CI.
+
+Only the tt process was mapped. With the 50 MHz reference no ratio from 10
+to 16 needs code 32 or less at any of the seven points, because the search
+and acquisition leave the code between 228 and 796. The lowest is code 89, at
+ratio 15 at 1.71 V and 125 °C. The step down is therefore not shown on a
+measured drift here, and is covered by tb_band_step on the phase plant. Steps
+up are due at ratios 12, 14, 15 and 16 at 1.71 V and -40 °C, and at ratios 12,
+14 and 16 at 1.89 V and -40 °C.
+
+The two cases add about two and a half minutes to the logic bench. The
+whole bench, 22 cases with the reset test, took 3 min 22 s under ``signoff sim
+signoff/enkfab.toml logic`` on the shared machine, and its time limit in the
+sign-off configuration is 8 minutes.

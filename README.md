@@ -108,7 +108,7 @@ The tests, as CI runs them:
 python3 -m pip install numpy scipy control cocotb matplotlib pytest && make test
 ```
 
-The logic bench, `python3 benches/logic_bench.py` or `make bench-logic`, runs the RTL in cocotb under Icarus around an event-driven model of the analog loop (`model/plant.py`). The model's tuning map is fitted to the ring bench at tt and committed as `tests/cases/plant_tt.json`, which `tests/cases/generate_plant.py` regenerates. Each case prints PASS or FAIL with the figure that decided it.
+The logic bench, `python3 benches/logic_bench.py` or `make bench-logic`, runs the RTL in cocotb under Icarus around an event-driven model of the analog loop (`model/plant.py`). The model's tuning map is fitted to the ring bench at tt and committed as `tests/cases/plant_tt.json`, which `tests/cases/generate_plant.py` regenerates. The two drift cases take ring maps at seven points of supply and temperature around tt from `tests/cases/drift_tt.json`, which `tests/cases/generate_drift.py` regenerates from the model bench's ring runs in about ten minutes (doc/logic.rst, section 9). Each case prints PASS or FAIL with the figure that decided it.
 
 `.ci/run` installs the packages, builds the netlists and the logic's co-simulation library from source, runs the tests, runs `signoff run signoff/enkfab.toml` whole and prints `signoff/pending`. `make bench-NAME CORNER=ss` runs one bench at one corner.
 
