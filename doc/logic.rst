@@ -792,7 +792,9 @@ In each case the logic locks at the lock point, and the plant's map is then
 moved in time. The supply falls from 1.80 to 1.71 V in three steps of 30 mV,
 each taking 1 µs and followed by 20 µs at its new level. The temperature then
 ramps to its end over 400 µs. Between measured points the map is
-interpolated linearly, point by point. A packaged die is taken to need at
+interpolated linearly, point by point. Only the map moves. The pump, filter
+and transconductor figures are those of the logic bench's plant case
+(``tests/cases/plant_tt.json``) and stay at their tt values. A packaged die is taken to need at
 least 100 ms for such a swing, so the ramp is compressed 250 times. The STEP
 register is set to 4 (16 LSB, 3.12 codes a µs) in place of its reset value of
 2, so that tracking can follow the compressed ramp, which asks for 1.64 codes

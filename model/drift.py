@@ -20,7 +20,7 @@ CELLS     = ("bias", "pfd", "retimer", "chargepump", "gm", "ring", "idac",
              "div23_tspc", "div23_static", "clkmux", "outbuf")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
-# Same ngspice settings as the sign-off runs; hsa is needed to read the kit
+# The sign-off runs' ngspice settings. The kit's models parse only in hsa mode.
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa")
 
