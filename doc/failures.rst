@@ -156,8 +156,10 @@ Each entry gives what failed, its cause and the fix.
     moves the lock code by about 25 codes at ratio 16. Lead then stays on
     one side for about 400 cycles at a STEP of 4 while tracking moves the
     code, which is longer than the 80-cycle loss run, so lock falls for up
-    to 7.72 us at each step. No change was made to the logic. The cases
-    accept a loss of lock that ends within 15 us and print each one.
+    to 7.72 us at each step. At the reset STEP of 2 it fell for up to
+    32.98 us in a run of the supply steps alone. No change was made to the
+    logic. The cases accept a loss of lock that ends within 15 us and print
+    each one.
 
 2. Measurements and model
 -------------------------

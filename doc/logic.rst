@@ -843,9 +843,12 @@ logic_cases drift_hot_in_band drift_cold_band_step``, which took 156 s.
 Lock falls at every 30 mV step and returns before the next. Each step moves
 the lock code by about 25 codes at ratio 16, and lead stays on one side until
 tracking has moved the code that far, about 400 cycles at 16 LSB a cycle,
-which is longer than the 80-cycle loss run. At the reset STEP the same step
-would hold lead four times as long. That setting was not run with the supply
-steps. Lock was held through the temperature ramp and through the band step.
+which is longer than the 80-cycle loss run. Lock was held through the
+temperature ramp and through the band step. The supply steps alone were also
+run once at the reset STEP of 2, at ratio 16 and 60 µs apart, in a copy of
+the cold case that is not part of CI. Lock then fell for up to 32.98 µs at
+each step, with a largest period error of 0.34 %. No row of the
+specification sets a relock time after a supply step.
 
 The cold case was run once on a copy of the RTL with the near-end band step
 removed, and it failed there: the code ran into the top clamp, and the rail
