@@ -70,6 +70,19 @@ def test_netlist_missing_or_wrong_fails(tmp_path):
         cell_netlist(tmp_path, ("cell",))
 
 
+def test_run_folder_is_absolute_with_its_files(tmp_path, monkeypatch):
+    (tmp_path / "netlists").mkdir()
+    for cell in drift.CELLS:
+        (tmp_path / "netlists" / f"{cell}.spice").write_text(f"**.subckt {cell} a\n**.ends\n")
+    monkeypatch.chdir(tmp_path)
+    env = drift.environment(Point("cold", 1.71, -40), "run", tmp_path / "netlists")
+    assert env.dir == tmp_path / "run" and env.dir.is_absolute()
+    assert env.vdd == 1.71 and env.corner == "cold"
+    assert ".temp -40\n" in Path(env.header).read_text()
+    assert ".subckt ring a\n" in Path(env.netlist).read_text()
+    assert "set ngbehavior=hsa" in (env.dir / ".spiceinit").read_text()
+
+
 # ----------------------------------------------------------------------------
 # Maps
 # ----------------------------------------------------------------------------
