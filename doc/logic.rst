@@ -794,13 +794,14 @@ each taking 1 µs and followed by 20 µs at its new level. The temperature then
 ramps to its end over 400 µs. Between measured points the map is
 interpolated linearly, point by point. Only the map moves. The pump, filter
 and transconductor figures are those of the logic bench's plant case
-(``tests/cases/plant_tt.json``) and stay at their tt values. A packaged die is taken to need at
-least 100 ms for such a swing, so the ramp is compressed 250 times. The STEP
-register is set to 4 (16 LSB, 3.12 codes a µs) in place of its reset value of
-2, so that tracking can follow the compressed ramp, which asks for 1.64 codes
-a µs at ratio 16 and 0.79 at ratio 15. Uncompressed, the ramp at ratio 16
-would ask for about 0.007 codes a µs, under a hundredth of the reset
-tracking rate.
+(``tests/cases/plant_tt.json``) and stay at their tt values.
+
+A packaged die is taken to need at least 100 ms for such a swing of
+temperature, so the ramp is compressed 250 times. The STEP register is set
+to 4 (16 LSB, 3.12 codes a µs) in place of its reset value of 2, so that
+tracking can follow the compressed ramp, which asks for 1.64 codes a µs at
+ratio 16 and 0.79 at ratio 15. Uncompressed, the ramp at ratio 16 would ask
+for about 0.007 codes a µs, under a hundredth of the reset tracking rate.
 
 The step that the maps call for is found from the lock band's curve,
 extended past the DAC, at the end point (``model.drift.band_step``). It is
