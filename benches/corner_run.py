@@ -38,7 +38,8 @@ CAL_STEP       = 1e-9
 PRESET_OFFSET  = 8            # codes below the interpolated preset
 START_ERROR    = 1e-9         # aimed start error when the probe lands outside the span below
 START_AIM      = 100e-12      # first compared edges of the transistor run, near lock
-PLACE_AFTER    = 2e-9         # stop after the last fast logic clock edge
+MOVE_EARLIEST  = 7e-9         # placement moves the next reference edge by -7 to +13 ns
+LATE_NEVER     = 1.0          # start of the late pulses before placement
 START_KEPT     = (0.6e-9, 2e-9)
 FAST_PERIOD    = 1e-9         # logic clock through reset and the start wait
 FIRST_EDGE     = 0.5e-9
@@ -523,7 +524,7 @@ def logic_deck(vdd, schedule, band, code, fine=False, pulsed=False):
     if pulsed:
         fast = schedule.logic[:schedule.logic.size - schedule.reference.size]
         deck += f"vlogic_fast logic_fast 0 {pwl(clock(vdd, fast, schedule.switch))}\n"
-        deck += f"vlogic_slow logic_src logic_fast {reference_pulse(vdd, schedule.switch)}\n"
+        deck += placed_pulses(vdd, "logic", "logic_src", "logic_fast", schedule.switch)
     else:
         deck += f"vlogic_src logic_src 0 {pwl(clock(vdd, schedule.logic, schedule.stop))}\n"
     deck += kit_buffer("logic_src", "logic_clk")
@@ -769,46 +770,56 @@ def lock_run(env, band, code, pump, step_cycle, name):
     return lock_results(t, w, vdd, code, counts, cycles, schedule.step_at, name)
 
 
-def reference_pulse(vdd, start):
-    return f"pulse(0 {vdd} {start:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e})"
+def reference_pulse(vdd, start, count=None):
+    """50 MHz pulses from `start`, endless or `count` of them."""
+    pulses = "" if count is None else f" {count}"
+    return f"pulse(0 {vdd} {start:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e}{pulses})"
+
+
+def placed_pulses(vdd, name, node, ground, switch):
+    """A 50 MHz source in two parts, early and late, that placement_lines can move."""
+    return (f"v{name}_early {name}_mid {ground} {reference_pulse(vdd, switch)}\n"
+            f"v{name}_late {node} {name}_mid {reference_pulse(vdd, LATE_NEVER)}\n")
 
 
 def placement_lines(vdd, schedule, aim, period):
     """Control lines that place the first compared reference edge `aim` from the divider.
 
-    The run stops after the last fast logic clock edge, while the pump is
-    still off. The next divider edges follow from the last one and the
-    divided period, read there, or `period` when the reading is more than 2%
-    off it, as when the ratio word loaded between the two edges read. The
-    50 MHz pulses of the reference and the logic clock then move by less than
-    half a divided period, so that the reference edge after the one that
-    starts the pump comes `aim` before the divider edge (positive when the
-    divider lags), and the run resumes. The kit buffer's delay is read on
-    the logic clock's last fast edge.
+    The run stops when pump_en rises, about a nanosecond after the reference
+    edge that starts the pump, and before the PFD compares an edge. The next
+    divider edges follow from the last one and the divided period, read
+    there, or `period` when the reading is more than 2% off it, as when the
+    ratio word loaded between the two edges read. The early pulses of the
+    reference and the logic clock then end with the one in progress, and
+    the late ones start MOVE_EARLIEST to a divided period after the next
+    unmoved edge, so that their first edge comes `aim` before a divider edge
+    (positive when the divider lags), and the run resumes. The edge that
+    started the pump and the compared one pass the same kit buffer, so its
+    delay drops out.
     """
-    fast = schedule.logic[schedule.logic.size - schedule.reference.size - 1]
-    compared = schedule.switch + (FOLLOW_CYCLES + 1) * PERIOD
-    moved = f"[ 0 {vdd} $&place_at {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e} ]"
+    early = f"[ 0 {vdd} {schedule.switch:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e} $&place_count ]"
+    late = f"[ 0 {vdd} $&place_at {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e} ]"
     return [
-        f"stop when time > {fast + PLACE_AFTER:.6e}",
+        f"stop when v(pump_en) > {vdd / 2:g}",
         "run",
+        f"meas tran place_cause WHEN v(ref_in)={vdd / 2:g} RISE=LAST",
         f"meas tran place_last WHEN v(div_clk)={vdd / 2:g} RISE=LAST",
         "let place_cut = place_last - 1n",
         f"meas tran place_prev WHEN v(div_clk)={vdd / 2:g} RISE=LAST TO=$&place_cut",
-        f"meas tran place_source WHEN v(logic_src)={vdd / 2:g} RISE=LAST",
-        f"meas tran place_buffered WHEN v(logic_clk)={vdd / 2:g} RISE=LAST",
-        f"let place_delay = place_buffered - place_source + {EDGE / 2:.4e}",
         "let place_period = place_last - place_prev",
         f"if abs(place_period - {period:.6e}) > {0.02 * period:.6e}",
         f"  let place_period = {period:.6e}",
         "end",
-        f"let place_target = {compared:.6e} + place_delay + {aim:.4e}",
-        "let place_cycles = floor((place_target - place_last) / place_period + 0.5)",
-        "let place_move = place_last + place_cycles * place_period - place_target",
-        f"let place_at = {schedule.switch:.6e} + place_move",
-        'echo "placement: divided period $&place_period, buffer delay $&place_delay, move $&place_move"',
-        f"alter @vref_src[pulse] = {moved}",
-        f"alter @vlogic_slow[pulse] = {moved}",
+        f"let place_count = floor((place_cause - {schedule.switch:.6e}) / {PERIOD:.6e} + 0.5) + 1",
+        f"let place_next = place_cause + {PERIOD:.6e}",
+        f"let place_cycles = -floor((place_last - place_next - {aim:.4e} + {MOVE_EARLIEST:.4e}) / place_period)",
+        f"let place_move = place_last + place_cycles * place_period - {aim:.4e} - place_next",
+        f"let place_at = {schedule.switch:.6e} + place_count * {PERIOD:.6e} + place_move",
+        'echo "placement: divided period $&place_period, move $&place_move"',
+        f"alter @vref_early[pulse] = {early}",
+        f"alter @vlogic_early[pulse] = {early}",
+        f"alter @vref_late[pulse] = {late}",
+        f"alter @vlogic_late[pulse] = {late}",
         "delete all",
         "resume",
     ]
@@ -831,7 +842,7 @@ def transistor_run(env, band, code, offset, pump, slope):
     divided = RATIO / (TARGET + (first_code - code) * slope)
 
     deck = preamble(env, f"transistor run at {env['corner']}") + top_instance()
-    deck += f"vref_src ref_src 0 {reference_pulse(vdd, schedule.switch)}\n"
+    deck += placed_pulses(vdd, "ref", "ref_src", "0", schedule.switch)
     deck += kit_buffer("ref_src", "ref_in")
     deck += logic_deck(vdd, schedule, band, first_code, fine=True, pulsed=True)
     stop = schedule.stop + PERIOD / 2

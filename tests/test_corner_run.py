@@ -214,21 +214,24 @@ def test_fine_start_sets_control_bit_three_only():
     assert fine[2] == plain[2] == 574 & 0xFF and fine[3] == plain[3] == 574 >> 8
 
 
-def placement_deck(tmp_path, schedule, divider, aim, period):
+def placement_deck(tmp_path, schedule, divider, aim, period, cause=1):
+    """First compared edge error of a stand-in start whose pump starts on slow edge `cause`."""
     vdd = 1.8
     fast = schedule.logic[:schedule.logic.size - schedule.reference.size]
+    pump = schedule.reference[cause] + 0.96e-9
     data = tmp_path / "placed.dat"
     lines = corner_run.placement_lines(vdd, schedule, aim, period)
     deck = f"""* placement of the first compared edge
 vdiv div_clk 0 {corner_run.pwl(corner_run.clock(vdd, divider, schedule.stop))}
 vlogic_fast logic_fast 0 {corner_run.pwl(corner_run.clock(vdd, fast, schedule.switch))}
-vlogic_slow logic_src logic_fast {corner_run.reference_pulse(vdd, schedule.switch)}
+{corner_run.placed_pulses(vdd, "logic", "logic_src", "logic_fast", schedule.switch)}
 elogic logic_clk 0 logic_src 0 1
-vref_src ref_src 0 {corner_run.reference_pulse(vdd, schedule.switch)}
-eref ref_in 0 ref_src 0 1
+{corner_run.placed_pulses(vdd, "ref", "ref_src", "0", schedule.switch)}
+rref_src ref_src ref_in 1k
+cref_in ref_in 0 50f
+vpump pump_en 0 pwl(0 0 {pump:.6e} 0 {pump + 0.1e-9:.6e} {vdd})
 rdiv div_clk 0 1k
 rlogic logic_clk 0 1k
-rref ref_in 0 1k
 .tran 10p {schedule.stop:.6e}
 .control
 set num_threads=1
@@ -244,26 +247,30 @@ wrdata {data} v(ref_in) v(div_clk)
     t, waves = corner_run.measure.read_wrdata(data, ["ref", "div"])
     reference = corner_run.measure.crossings(t, waves["ref"], vdd / 2, "rise")
     divider = corner_run.measure.crossings(t, waves["div"], vdd / 2, "rise")
-    compared = reference[corner_run.FOLLOW_CYCLES + 1]
+    # one rising edge per pulse, and none added by the move
+    assert np.all(np.diff(reference) > 12e-9)
+    assert np.max(waves["ref"]) < 1.1 * vdd
+    compared = reference[reference > pump][0]
     return divider[np.argmin(np.abs(divider - compared))] - compared
 
 
-@pytest.mark.parametrize("aim, phase", [(300e-12, 3.1e-9), (-300e-12, 11.7e-9), (300e-12, 17.9e-9)])
-def test_placement_lands_on_the_aim(tmp_path, aim, phase):
-    schedule = corner_run.Schedule(PUMP, 3)
+@pytest.mark.parametrize("aim, phase, cause", [(100e-12, 3.1e-9, 1), (-100e-12, 11.7e-9, 1),
+                                               (100e-12, 17.9e-9, 0), (-300e-12, 6.2e-9, 0),
+                                               (100e-12, 9.0e-9, 0), (-100e-12, 14.0e-9, 1)])
+def test_placement_lands_on_the_aim(tmp_path, aim, phase, cause):
     # the period read on the divider wins over a given one 1.5% off
+    schedule = corner_run.Schedule(PUMP, 3)
     period = REF * 1.004
     divider = phase + period * np.arange(int(schedule.stop / period))
-    error = placement_deck(tmp_path, schedule, divider, aim, period * 1.015)
+    error = placement_deck(tmp_path, schedule, divider, aim, period * 1.015, cause)
     assert error == pytest.approx(aim, abs=5e-12)
 
 
 def test_placement_falls_back_on_the_given_period(tmp_path):
     # the last two edges before the stop are 30 ns apart, as before a ratio load
     schedule = corner_run.Schedule(PUMP, 3)
-    stop_at = schedule.logic[schedule.logic.size - schedule.reference.size - 1]
-    last = stop_at - 4e-9
+    last = schedule.reference[1] - 4e-9
     divider = np.concatenate([[last - 60e-9, last - 30e-9], last + REF * np.arange(12)])
     divider = divider[divider > 1e-9]
-    error = placement_deck(tmp_path, schedule, divider, 300e-12, REF)
-    assert error == pytest.approx(300e-12, abs=5e-12)
+    error = placement_deck(tmp_path, schedule, divider, 100e-12, REF)
+    assert error == pytest.approx(100e-12, abs=5e-12)
