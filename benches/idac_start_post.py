@@ -69,24 +69,38 @@ def start_error(time, waves, vdd, lsb):
 # Code steps
 # ----------------------------------------------------------------------------
 
-def code_steps(time, code):
-    """Times where the code moves from one whole value to another, at its midpoint."""
+def code_steps(time, code, hold=1e-9):
+    """Times where the code moves from one held whole value to another, at its midpoint.
+
+    A value counts as held when the code stays within 0.01 of it for at least
+    hold, so that a ramp sample which happens to land on a whole value is not
+    taken for a step of its own.
+    """
     whole = np.round(code)
-    flat = np.nonzero(np.abs(code - whole) < 0.01)[0]
-    if flat.size < 2:
-        raise MeasureError("code never holds a whole value")
-    moves = np.nonzero(np.diff(whole[flat]))[0]
-    if moves.size == 0:
-        raise MeasureError("code never steps")
+    flat = np.abs(code - whole) < 0.01
+    runs = []
+    start = None
+    for index in range(time.size + 1):
+        same = index < time.size and flat[index] and start is not None and whole[index] == whole[start]
+        if same:
+            continue
+        if start is not None and time[index - 1] - time[start] >= hold:
+            runs.append((start, index - 1))
+        start = index if index < time.size and flat[index] else None
+    if len(runs) < 2:
+        raise MeasureError("code never steps between held values")
 
     steps = []
-    for move in moves:
-        first, last = flat[move], flat[move + 1]
-        before, after = whole[first], whole[last]
-        window = slice(first, last + 1)
+    for (_, last), (first, _) in zip(runs[:-1], runs[1:]):
+        before, after = whole[last], whole[first]
+        if before == after:
+            continue
+        window = slice(last, first + 1)
         edge = "rise" if after > before else "fall"
         found = crossings(time[window], code[window], 0.5 * (before + after), edge)
         steps.append((float(found[0]), int(before), int(after)))
+    if not steps:
+        raise MeasureError("code never steps between held values")
     return steps
 
 

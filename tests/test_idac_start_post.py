@@ -189,3 +189,14 @@ def test_script_fails_on_a_missing_file(tmp_path):
     (tmp_path / "idac_step.txt").unlink()
     result = run_script(tmp_path)
     assert result.returncode != 0
+
+
+def test_ramp_sample_on_a_whole_value_is_not_a_step():
+    time, iout, code = step_run()
+    ramp = np.nonzero(np.diff(code) != 0)[0][3]
+    before, after = code[ramp], code[ramp + 1]
+    time = np.insert(time, ramp + 1, time[ramp] + 25e-12)
+    code = np.insert(code, ramp + 1, 0.5 * (before + after))
+    iout = np.insert(iout, ramp + 1, iout[ramp])
+    results = step_errors(time, iout, code, LSB)
+    assert [(first, second) for first, second, _ in results] == [(511, 512), (512, 511), (511, 544), (544, 496)]
