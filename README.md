@@ -41,7 +41,7 @@ The table below gives each binding figure at tt, ss and ff.
 | Pump charge slope at zero over end slope | 1.08 | 0.96 | 0.78 | project row ≥ 0.5 | skew, schematic |
 | Logic bench failures, cases, unknowns after reset | 0, 20, 0 | | | 0, ≥ 6, 0 | logic, RTL in Icarus |
 
-The loop bench's rows are given in section 2.2. The mux and divider rows, met in earlier runs, were run again at every corner in the same CI run and are not on signoff/pending. The retimer bench was not run, as no row uses it.
+The loop bench's rows are given in section 2.2. The DAC start bench (idac_start, the DAC with the bias block) was run with `signoff sim` at each corner and not yet in a CI run. Its row idac_step_lsb is met, with 0.086, 0.022 and 0.033 LSB one reference cycle after code steps at tt, ss and ff, and its row idac_start_lsb is pending in `signoff/pending`. The mux and divider rows, met in earlier runs, were run again at every corner in the same CI run and are not on signoff/pending. The retimer bench was not run, as no row uses it.
 
 ### 2.2 Closed loop
 
