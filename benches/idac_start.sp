@@ -30,7 +30,8 @@ vfast  fast_src  0  dc 0      pwl(0 {vdd*start}  {t_en + t_wait} {vdd*start}  {t
 xen    en_src    vss vss vdrv vdrv  en    sky130_fd_sc_hd__buf_2
 xfast  fast_src  vss vss vdrv vdrv  fast  sky130_fd_sc_hd__buf_2
 
-xbias  en fast iunit icp_ref idac_ref vcm vbn vbp vdd vss  bias
+xbias  en fast iunit icp_ref idac_ref_out vcm vbn vbp vdd vss  bias
+vm_ref  idac_ref_out  idac_ref  0
 
 * bias outputs the DAC does not use, into NMOS diodes
 xunit_load  iunit    iunit    vss vss  sky130_fd_pr__nfet_01v8  W=4 L=2 nf=1
@@ -105,9 +106,11 @@ foreach value 0 31 511 512 1023
   reset
   op
   set settled = $&i(vm_out)
+  set reference = $&i(vm_ref)
   tran 1n 2.5u 0 2n
   let final = 0 * time + $settled
-  wrdata idac_start_{$value}.txt i(vm_out) v(en) v(fast) final
+  let final_ref = 0 * time + $reference
+  wrdata idac_start_{$value}.txt i(vm_out) v(en) v(fast) final i(vm_ref) final_ref
 end
 
 * code steps with the bias settled and released from time zero

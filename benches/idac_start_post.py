@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 CODES            = (0, 31, 511, 512, 1023)
-START_NAMES      = ("iout", "en", "fast", "settled")
+START_NAMES      = ("iout", "en", "fast", "settled", "iref", "ref_settled")
 STEP_NAMES       = ("iout", "code")
 REFERENCE_PERIOD = 20e-9
 
@@ -45,24 +45,33 @@ def lsb_of(settled):
 
 
 def start_error(time, waves, vdd, lsb):
-    """Error in LSB where fast falls, and the time from enable to the last sample outside 1 LSB."""
+    """Errors where fast falls, the DAC in LSB and its reference in percent.
+
+    Also the time from enable to the last sample outside 1 LSB, or None
+    where the run ends outside.
+    """
     enable = single_edge(time, waves["en"], 0.5 * vdd, "rise", "en")
     release = single_edge(time, waves["fast"], 0.5 * vdd, "fall", "fast")
     if release <= enable:
         raise MeasureError("fast falls before the bias is enabled")
 
+    for name in ("settled", "ref_settled"):
+        if not np.all(waves[name] == waves[name][0]):
+            raise MeasureError(f"{name} current is not one value")
     settled = waves["settled"][0]
-    if not np.all(waves["settled"] == settled):
-        raise MeasureError("settled current is not one value")
+    reference = waves["ref_settled"][0]
+    if not reference > 0:
+        raise MeasureError(f"settled reference current {reference:.4g} A is not positive")
 
     error = (np.interp(release, time, waves["iout"]) - settled) / lsb
+    reference_error = 100.0 * (np.interp(release, time, waves["iref"]) / reference - 1.0)
     outside = np.nonzero(np.abs(waves["iout"] - settled) > lsb)[0]
     if outside.size and outside[-1] == time.size - 1:
         settle = None
     else:
         last = time[outside[-1]] if outside.size else time[0]
         settle = max(0.0, float(last - enable))
-    return float(error), settle
+    return float(error), float(reference_error), settle
 
 
 # ----------------------------------------------------------------------------
@@ -149,18 +158,20 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     lsb, starts, steps = analyse(folder, vdd)
 
-    for code, (error, settle) in starts.items():
+    for code, (error, reference, settle) in starts.items():
         when = f"within 1 LSB {settle * 1e9:.0f} ns after enable" if settle is not None \
             else "not within 1 LSB by the end of the run"
-        print(f"code {code}: {error:+.2f} LSB at the end of the start wait, {when}")
+        print(f"code {code}: {error:+.2f} LSB and reference {reference:+.3f} % at the end of "
+              f"the start wait, {when}")
     for before, after, error in steps:
         print(f"step {before} to {after}: {error:+.3f} LSB one reference cycle later")
 
     print(f"lsb_na = {lsb * 1e9:.4f}")
-    print(f"start_error_lsb = {worst([error for error, _ in starts.values()]):.3f}")
+    print(f"start_error_lsb = {worst([error for error, _, _ in starts.values()]):.3f}")
+    print(f"ref_start_error_pct = {worst([reference for _, reference, _ in starts.values()]):.4f}")
     print(f"step_error_lsb = {worst([error for _, _, error in steps]):.4f}")
-    if all(settle is not None for _, settle in starts.values()):
-        print(f"start_settle_ns = {max(settle for _, settle in starts.values()) * 1e9:.1f}")
+    if all(settle is not None for _, _, settle in starts.values()):
+        print(f"start_settle_ns = {max(settle for _, _, settle in starts.values()) * 1e9:.1f}")
     return 0
 
 

@@ -35,14 +35,19 @@ def edge(time, at, rising):
     return high if rising else VDD - high
 
 
-def start_run(code, shortfall, tau=TAU, wait=T_WAIT):
-    """DAC current rising from zero at enable towards its settled value with one time constant."""
+def start_run(code, shortfall, tau=TAU, wait=T_WAIT, reference_low=0.0):
+    """DAC current rising from zero at enable towards its settled value with one time constant.
+
+    The reference sits reference_low percent under its settled 10 uA once enabled.
+    """
     time = np.arange(0.0, 2.5e-6, STEP)
     settled = code * LSB + 1e-12
     age = np.clip(time - T_EN, 0.0, None)
     iout = np.where(time < T_EN, 0.0, settled - shortfall * LSB * np.exp(-age / tau))
+    iref = np.where(time < T_EN, 0.0, 10e-6 * (1.0 - 0.01 * reference_low))
     waves = {"iout": iout, "en": edge(time, T_EN, True), "fast": edge(time, T_EN + wait, False),
-             "settled": np.full(time.size, settled)}
+             "settled": np.full(time.size, settled), "iref": iref,
+             "ref_settled": np.full(time.size, 10e-6)}
     return time, waves
 
 
@@ -69,7 +74,7 @@ def write_folder(folder, shortfalls, tau=TAU):
     for code in CODES:
         time, waves = start_run(code, shortfalls.get(code, 0.0), tau)
         write_wrdata(folder / f"idac_start_{code}.txt", time,
-                     [waves["iout"], waves["en"], waves["fast"], waves["settled"]])
+                     [waves[name] for name in ("iout", "en", "fast", "settled", "iref", "ref_settled")])
     time, iout, code = step_run()
     write_wrdata(folder / "idac_step.txt", time, [iout, code])
 
@@ -79,15 +84,16 @@ def write_folder(folder, shortfalls, tau=TAU):
 # ----------------------------------------------------------------------------
 
 def test_error_at_end_of_wait_has_known_value():
-    time, waves = start_run(511, 40.0)
-    error, settle = start_error(time, waves, VDD, LSB)
+    time, waves = start_run(511, 40.0, reference_low=0.25)
+    error, reference, settle = start_error(time, waves, VDD, LSB)
     assert error == pytest.approx(-40.0 * np.exp(-T_WAIT / TAU), rel=0.01)
+    assert reference == pytest.approx(-0.25, rel=1e-6)
     assert settle == pytest.approx(TAU * np.log(40.0), rel=0.01)
 
 
 def test_error_follows_the_fall_of_fast():
-    early, _ = start_error(*start_run(511, 40.0, wait=0.5e-6), VDD, LSB)
-    late, _ = start_error(*start_run(511, 40.0, wait=1.0e-6), VDD, LSB)
+    early, _, _ = start_error(*start_run(511, 40.0, wait=0.5e-6), VDD, LSB)
+    late, _, _ = start_error(*start_run(511, 40.0, wait=1.0e-6), VDD, LSB)
     assert early == pytest.approx(late * np.exp(0.5e-6 / TAU), rel=0.01)
 
 
@@ -98,9 +104,16 @@ def test_fast_that_rises_fails():
         start_error(time, waves, VDD, LSB)
 
 
+def test_zero_settled_reference_fails():
+    time, waves = start_run(511, 40.0)
+    waves["ref_settled"] = waves["ref_settled"] * 0.0
+    with pytest.raises(MeasureError):
+        start_error(time, waves, VDD, LSB)
+
+
 def test_run_that_never_settles_has_no_settling_time():
     time, waves = start_run(511, 40.0, tau=5e-6)
-    error, settle = start_error(time, waves, VDD, LSB)
+    error, _, settle = start_error(time, waves, VDD, LSB)
     assert error < -1.0
     assert settle is None
 
@@ -152,7 +165,7 @@ def test_folder_picks_the_worst_code(tmp_path):
     write_folder(tmp_path, {31: 20.0, 511: -60.0})
     lsb, starts, steps = analyse(tmp_path, VDD)
     assert lsb == pytest.approx(LSB, rel=1e-6)
-    assert worst([error for error, _ in starts.values()]) == pytest.approx(60.0 * np.exp(-T_WAIT / TAU), rel=0.01)
+    assert worst([error for error, _, _ in starts.values()]) == pytest.approx(60.0 * np.exp(-T_WAIT / TAU), rel=0.01)
     assert len(steps) == 4
 
 
@@ -182,6 +195,7 @@ def test_script_prints_the_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["start_error_lsb"]) == pytest.approx(40.0 * np.exp(-T_WAIT / TAU), rel=0.01)
     assert float(figures["lsb_na"]) == pytest.approx(LSB * 1e9, rel=1e-4)
+    assert float(figures["ref_start_error_pct"]) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_script_fails_on_a_missing_file(tmp_path):
