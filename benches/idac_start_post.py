@@ -16,6 +16,7 @@ CODES            = (0, 31, 511, 512, 1023)
 START_NAMES      = ("iout", "en", "fast", "settled", "iref", "ref_settled")
 STEP_NAMES       = ("iout", "code")
 REFERENCE_PERIOD = 20e-9
+EDGE_MARGIN      = 1e-9
 
 
 # ----------------------------------------------------------------------------
@@ -45,10 +46,11 @@ def lsb_of(settled):
 
 
 def start_error(time, waves, vdd, lsb):
-    """Errors where fast falls, the DAC in LSB and its reference in percent.
+    """Errors at the end of the start wait, the DAC in LSB and its reference in percent.
 
-    Also the time from enable to the last sample outside 1 LSB, or None
-    where the run ends outside.
+    Both are read EDGE_MARGIN before fast falls, because the bias's release
+    switch kicks its output at the edge itself. Also the time from enable to
+    the last sample outside 1 LSB, or None where the run ends outside.
     """
     enable = single_edge(time, waves["en"], 0.5 * vdd, "rise", "en")
     release = single_edge(time, waves["fast"], 0.5 * vdd, "fall", "fast")
@@ -63,8 +65,11 @@ def start_error(time, waves, vdd, lsb):
     if not reference > 0:
         raise MeasureError(f"settled reference current {reference:.4g} A is not positive")
 
-    error = (np.interp(release, time, waves["iout"]) - settled) / lsb
-    reference_error = 100.0 * (np.interp(release, time, waves["iref"]) / reference - 1.0)
+    end = release - EDGE_MARGIN
+    if end <= enable:
+        raise MeasureError("start wait is shorter than the edge margin")
+    error = (np.interp(end, time, waves["iout"]) - settled) / lsb
+    reference_error = 100.0 * (np.interp(end, time, waves["iref"]) / reference - 1.0)
     outside = np.nonzero(np.abs(waves["iout"] - settled) > lsb)[0]
     if outside.size and outside[-1] == time.size - 1:
         settle = None

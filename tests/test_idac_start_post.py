@@ -97,6 +97,14 @@ def test_error_follows_the_fall_of_fast():
     assert early == pytest.approx(late * np.exp(0.5e-6 / TAU), rel=0.01)
 
 
+def test_reference_kick_at_the_release_edge_is_not_read():
+    time, waves = start_run(511, 40.0)
+    edge_index = np.nonzero(np.diff(waves["fast"]) < 0)[0][0]
+    waves["iref"][edge_index + 1:edge_index + 3] = 5e-6
+    _, reference, _ = start_error(time, waves, VDD, LSB)
+    assert reference == pytest.approx(0.0, abs=1e-9)
+
+
 def test_fast_that_rises_fails():
     time, waves = start_run(511, 40.0)
     waves["fast"] = VDD - waves["fast"]
