@@ -503,18 +503,18 @@ Each entry gives what failed, its cause and the fix.
 4.32 DAC lines too slow for the start wait
    The idac_start bench enables the bias with its filters shorted, opens
    them 1 us later and compares the DAC current then with its settled
-   value. The DAC is 51.9, 106.2 and 34.2 LSB short at tt, ss and ff, worst
-   at code 1023. About 31 LSB of that is the low five bits at every corner.
-   Their gate line vps carries MPSD and the 31 cell gates, all W=0.5 L=20
-   units at 17 nA, and is charged by the 67.5 nA of MNSC. In a run of the
-   idac bench's start-up deck with the line printed, vps was still at
-   1.70 V at the end of the wait at tt, against 1.18 V settled. Near its
-   settled level the line's time constant, from the diode's transconductance
-   and the line's gate area, is about 2 us. One such unit
-   run alone as a diode reached 98% of its current 3 us after its current
-   started, so more diode units at the same current density, a larger
-   standing current or a precharge cannot bring the line within 1 LSB in
-   1 us. Its gate has to be driven.
+   value, 1 ns before the release. The DAC is 52.0, 106.6 and 34.2 LSB
+   short at tt, ss and ff, worst at code 1023. About 31 LSB of that is the
+   low five bits at every corner. Their gate line vps carries MPSD and the
+   31 cell gates, all W=0.5 L=20 units at 17 nA, and is charged by the 67.5
+   nA of MNSC. In a run of the idac bench's start-up deck with the line
+   printed, vps was still at 1.70 V at the end of the wait at tt, against
+   1.18 V settled. Near its settled level the line's time constant, from
+   the diode's transconductance and the line's gate area, is about 2 us.
+   One such unit run alone as a diode reached 98% of its current 3 us after
+   its current started, so more diode units at the same current density, a
+   larger standing current or a precharge cannot bring the line within 1
+   LSB in 1 us. Its gate has to be driven.
 
    Two fast-mode helper loops were tried on modified DAC netlists. Each
    drove the line through a follower from the drain of the split diode,
@@ -525,10 +525,12 @@ Each entry gives what failed, its cause and the fix.
    gate-to-drain transcapacitance, and the node then moves at the same slow
    rate from its rest level.
 
-   At ss the main bits are also 38.6 LSB short at code 512, so the main
-   line vpm and the bias output are still settling there as well. Not
-   fixed yet, listed in signoff/pending. Code steps of 1 and 32 codes
-   settle to within 0.09 LSB one reference cycle later at every corner.
+   At ss the main bits are also 38.9 LSB short at code 512, and the bias
+   reference is 0.19% under its settled value, about 2 LSB at full scale,
+   so the main line vpm and the bias output are still settling there as
+   well. Not fixed yet, listed in signoff/pending. Code steps of 1 and 32
+   codes settle to within 0.09 LSB one reference cycle later at every
+   corner.
 
 5. Loop bench
 -------------
