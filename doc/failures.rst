@@ -511,10 +511,13 @@ Each entry gives what failed, its cause and the fix.
    printed, vps was still at 1.70 V at the end of the wait at tt, against
    1.18 V settled. Near its settled level the line's time constant, from
    the diode's transconductance and the line's gate area, is about 2 us.
-   One such unit run alone as a diode reached 98% of its current 3 us after
-   its current started, so more diode units at the same current density, a
-   larger standing current or a precharge cannot bring the line within 1
-   LSB in 1 us. Its gate has to be driven.
+   One such unit run alone as a diode, loading only its own gate, came
+   within 3% of its current 1 us after its current started, and a line that
+   also carries the cells can only be slower. The current reaches the line
+   only after vpm and vns have started, so more diode units at the same
+   current density or a larger standing current cannot bring it within 1
+   LSB within 1 us of enable, and a precharge would have to land within 1
+   LSB by itself. Its gate has to be driven.
 
    Two fast-mode helper loops were tried on modified DAC netlists. Each
    drove the line through a follower from the drain of the split diode,
