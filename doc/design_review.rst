@@ -208,9 +208,13 @@ Where a run still misses its row, the row stands in signoff/pending.
    * - DR15
      - correction_ok passed on an open loop.
      - medium
-     - The transistor run regresses the divided frequency on vp and the
-       code, and measures the code's distance from the interpolated preset
-       at its start and end.
+     - The transistor run starts 8 codes from the interpolated preset in a
+       warm start (CONTROL bit 3), whose acquisition steps one code a cycle,
+       and 100 ps from lock on the side the code's error drives the phase
+       to. It regresses the divided frequency on vp and the code, and
+       measures the code's distance from the preset at its start and over
+       its last ten cycles. The code starts below the preset at tt and ff
+       and above it at ss, so a whole run sees both directions.
      - Project rows lock_gain_sign and lock_code_travel at every corner.
    * - DR16
      - Icp·R was set from the hand oscillator gain, so fc sat near 0.76 MHz.
@@ -291,8 +295,11 @@ Where a run still misses its row, the row stands in signoff/pending.
    * - DR27
      - The reference placement used the tt buffer delay.
      - low
-     - The probe pass reads the divider through the kit buffer at the
-       corner and moves the reference edges.
+     - The settling run's probe pass reads the divider through the kit
+       buffer at the corner and moves the reference edges. The transistor
+       run stops when pump_en rises, reads the divider there and moves the
+       later reference edges, so the edge that starts the pump and the
+       compared one pass the same buffer.
      - Loop bench prints start_error_ps at every corner.
    * - DR28
      - The transistor loop ran at 40 ms a time point.

@@ -709,3 +709,27 @@ Each entry gives what failed, its cause and the fix.
    over a microsecond after a band change, and it was reverted. Whether
    the operating point at those codes now converges at ss has not been
    checked by a run.
+
+5.16 Transistor run ended inside acquisition
+   The transistor run of 30 cycles started from a code preset 8 codes off
+   with acquisition's first step of 32 codes, which carried the code 24
+   codes past the preset, so at tt the code was farther from the preset
+   after 30 cycles than at the start (1.11). The run also took about 40
+   minutes a corner with its probe pass and three open-loop runs. The
+   transistor run now starts from a warm start, whose acquisition steps one
+   code a cycle, runs 14 cycles, and places its start by stopping the run
+   when pump_en rises, so the probe pass is gone. The open-loop preset runs
+   once, around the code from the model's tuning map of the corner. On the
+   first trial the placement took the reference edge after the one that
+   starts the pump to be the second slow edge, but at 1 GHz the logic's
+   output delay of about 1 ns made the logic-alone pass count one edge
+   late, and the compared edge was the first. The run landed 108 ps on the
+   wrong side, lead changed on the second cycle and halved the step. The
+   placement now reads the edge that started the pump at the stop.
+
+5.17 Reference edge added by a moved pulse
+   Moving the start of an endless 50 MHz pulse source later at the stop
+   put a pulse back in front of the resumed run, an edge one period early,
+   in the test deck of the placement. The reference and logic clock each
+   have an early pulse source, which at the stop ends with the pulse in
+   progress, and a late one, which starts at the placed edge.
