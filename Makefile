@@ -77,7 +77,7 @@ loop-fault-pump loop-fault-lead: loop-fault-%:
 	$(MAKE) -C build/fault/$* build
 	-cd build/fault/$* && signoff sim $(CONFIG) loop --corner $(CORNER) >$(CURDIR)/build/fault/$*.log 2>&1
 	cat build/fault/$*.log
-	@grep -E '^row ($(LOCK_ROWS)), ' build/fault/$*.log \
+	@grep -E '^row ($(LOCK_ROWS)), missed' build/fault/$*.log \
 	    && echo "loop fault $*: a lock row failed, as it must" \
 	    || { echo "loop fault $*: every lock row passed"; exit 1; }
 
