@@ -54,7 +54,7 @@ xidac  idac_ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 isum
 xgm    vp vcm gmtrack gmprop vdd vss gm
 vprop  gmprop ctl 0
 vtrack gmtrack itrack 0
-xring  iunit band2 band1 band0 isum ctl itrack out vdd vss ring
+xring  iunit fast band2 band1 band0 isum ctl itrack out vdd vss ring
 cw_isum isum vss 5f
 cw_ctl  ctl  vss 4f
 

@@ -43,7 +43,7 @@ xbuf0 b0in vss vss vdd vdd band0 sky130_fd_sc_hd__buf_2
 * The zero-volt source reads the sum current that the ring mirrors to itrack.
 xgm    vcm vcm gmtrack ctl vdd vss gm
 vtrack gmtrack itrack 0
-xring  iunit band2 band1 band0 isum ctl itrack out vddr vss ring
+xring  iunit vss band2 band1 band0 isum ctl itrack out vddr vss ring
 
 * Stand-in for the first divider cell, the mux input and the wire.
 xload out vss vss vdd vdd load sky130_fd_sc_hd__inv_4

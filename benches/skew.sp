@@ -60,7 +60,7 @@ xpfd     ref_in div_clk pump_en up upb dn dnb vdd vss  pfd
 xretimer up dn lead vdd vss                           retimer
 xpump    up upb dn dnb icp_ref vcm vp vdd vss          chargepump
 xgm      vp_hold vcm itrack iprop vdd vss              gm
-xring    iunit band2 band1 band0 isum iprop itrack ring_out vdd vss ring
+xring    iunit fast band2 band1 band0 isum iprop itrack ring_out vdd vss ring
 
 * first divider cell and mux input on the ring
 xring_load ring_out vss vss vdd vdd ring_load sky130_fd_sc_hd__inv_4

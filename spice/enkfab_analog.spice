@@ -21,7 +21,7 @@ xgm vp vcm itrack iprop vdd vss gm
 xidac idac_ref dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 isum vdd vss idac
 
 * oscillator
-xring iunit band2 band1 band0 isum iprop itrack ring_out vdd vss ring
+xring iunit bias_fast band2 band1 band0 isum iprop itrack ring_out vdd vss ring
 
 * feedback divider
 xdivider ring_out ratio4 ratio3 ratio2 ratio1 ratio0 ratio_load div_clk vdd vss divider

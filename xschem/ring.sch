@@ -4,8 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {ring.sch   current-starved three-stage ring with band mirrors} -400 -600 0 0 0.4 0.4 {}
+T {============================================================
+ring.sch   current-starved three-stage ring with band mirrors
+============================================================} -600 -700 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -500 0 0 {name=p_iunit lab=iunit}
+C {ipin.sym} -400 -480 0 0 {name=p_fast lab=fast}
 C {ipin.sym} -400 -460 0 0 {name=p_band2 lab=band2}
 C {ipin.sym} -400 -420 0 0 {name=p_band1 lab=band1}
 C {ipin.sym} -400 -380 0 0 {name=p_band0 lab=band0}
@@ -24,25 +27,25 @@ C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vss}
 T {L=2: flicker and mismatch; iunit near 1.1 V with R1} 60 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=2 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=pc}
-C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=iunit}
+C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=ub}
 C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=s2}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
 T {three always-on units of M1} 60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=x0}
-C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=iunit}
+C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=ub}
 C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=s3}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=vss}
 T {band0 leg, one unit} 460 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M4 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l13 lab=x1}
-C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=iunit}
+C {lab_pin.sym} 780 -200 0 0 {name=l14 lab=ub}
 C {lab_pin.sym} 820 -170 0 0 {name=l15 lab=s4}
 C {lab_pin.sym} 820 -200 0 0 {name=l16 lab=vss}
 T {band1 leg, two units} 860 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=M5 L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l17 lab=x2}
-C {lab_pin.sym} 1180 -200 0 0 {name=l18 lab=iunit}
+C {lab_pin.sym} 1180 -200 0 0 {name=l18 lab=ub}
 C {lab_pin.sym} 1220 -170 0 0 {name=l19 lab=s5}
 C {lab_pin.sym} 1220 -200 0 0 {name=l20 lab=vss}
 T {band2 leg, four units} 1260 -160 0 0 0.2 0.2 {}
@@ -287,10 +290,47 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 4900 -800 0 0 {name=R5D L=70 model=res_hig
 C {lab_pin.sym} 4900 -830 0 0 {name=l213 lab=s5}
 C {lab_pin.sym} 4900 -770 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} 4880 -800 0 0 {name=l215 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -800 0 0 {name=CU model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 5000 -830 0 0 {name=l178 lab=iunit}
-C {lab_pin.sym} 5000 -770 0 0 {name=l179 lab=vss}
-T {3.6 pF on the diode node: a pole near 1 MHz on the bias and M1 noise; the band current settles to 1% in 1.2 us} 5060 -760 0 0 0.2 0.2 {}
+T {band gate line filter} 5000 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5000 -800 0 0 {name=RF1 L=327 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5000 -830 0 0 {name=l216 lab=iunit}
+C {lab_pin.sym} 5000 -770 0 0 {name=l217 lab=uf}
+C {lab_pin.sym} 4980 -800 0 0 {name=l218 lab=vss}
+T {2 x L=327: 3.7 MOhm with CF, a pole near 24 kHz on the bias and M1 noise} 5060 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5400 -800 0 0 {name=RF2 L=327 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -830 0 0 {name=l219 lab=uf}
+C {lab_pin.sym} 5400 -770 0 0 {name=l220 lab=ub}
+C {lab_pin.sym} 5380 -800 0 0 {name=l221 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -800 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5800 -830 0 0 {name=l222 lab=ub}
+C {lab_pin.sym} 5800 -770 0 0 {name=l223 lab=vss}
+T {1.8 pF to vss, the legs' source side} 5860 -760 0 0 0.2 0.2 {}
+C {capa.sym} 6200 -800 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire"}
+C {lab_pin.sym} 6200 -830 0 0 {name=l224 lab=ub}
+C {lab_pin.sym} 6200 -770 0 0 {name=l225 lab=vss}
+T {wire to the band legs} 6220 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -400 0 0 {name=MFN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 -430 0 0 {name=l226 lab=iunit}
+C {lab_pin.sym} 4980 -400 0 0 {name=l227 lab=fast}
+C {lab_pin.sym} 5020 -370 0 0 {name=l228 lab=ub}
+C {lab_pin.sym} 5020 -400 0 0 {name=l229 lab=vss}
+T {bypass while fast is high; small, so that opening it moves ub by well under a millivolt} 5060 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -400 0 0 {name=MFP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5420 -430 0 0 {name=l230 lab=ub}
+C {lab_pin.sym} 5380 -400 0 0 {name=l231 lab=fastb}
+C {lab_pin.sym} 5420 -370 0 0 {name=l232 lab=iunit}
+C {lab_pin.sym} 5420 -400 0 0 {name=l233 lab=vdd}
+T {low VT: the NMOS alone is weak with ub near 1 V at ss} 5460 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -400 0 0 {name=MFIP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820 -430 0 0 {name=l234 lab=vdd}
+C {lab_pin.sym} 5780 -400 0 0 {name=l235 lab=fast}
+C {lab_pin.sym} 5820 -370 0 0 {name=l236 lab=fastb}
+C {lab_pin.sym} 5820 -400 0 0 {name=l237 lab=vdd}
+T {minimum inverter} 5860 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 -400 0 0 {name=MFIN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6220 -430 0 0 {name=l238 lab=fastb}
+C {lab_pin.sym} 6180 -400 0 0 {name=l239 lab=fast}
+C {lab_pin.sym} 6220 -370 0 0 {name=l240 lab=vss}
+C {lab_pin.sym} 6220 -400 0 0 {name=l241 lab=vss}
 T {tail copy} 3000 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -200 0 0 {name=M39 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l180 lab=vdd}

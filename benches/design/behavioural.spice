@@ -83,7 +83,7 @@ bdac    vdd iout i = 18u / 1024 * (512 * (v(code9, vss) > 0.9) + 256 * (v(code8,
 * Current is sensed as a voltage across a resistor, and the phase is the
 * charge of a 1 F capacitor, one volt a cycle.
 .param ring_hz_per_amp = 10.0e12
-.subckt ring iunit band2 band1 band0 isum iprop itrack out vdd vss
+.subckt ring iunit fast band2 band1 band0 isum iprop itrack out vdd vss
 runit   iunit vss 60k
 rsum    isum vss 30k
 vprop   prop_ref vss 0.6

@@ -119,7 +119,7 @@ xidac idac_ref {code_pins()} idac_out vdd vss idac
 vidac idac_out isum 0
 xpump up upb dn dnb icp_ref vcm vp vdd vss chargepump
 xgm   vp vcm itrack iprop vdd vss gm
-xring iunit band2 band1 band0 isum iprop itrack ring_out vdd vss ring
+xring iunit fast band2 band1 band0 isum iprop itrack ring_out vdd vss ring
 {ring_load()}vhold1 xring.r1 0 {vdd / 2}
 vhold2 xring.r2 0 {vdd / 2}
 vhold3 xring.r3 0 {vdd / 2}
@@ -200,7 +200,7 @@ isource_dac  vdd isum  dc {idac:.6e}
 vcm   vcm 0 {vcm:.6f}
 vdelta vp vcm 0
 xgm   vp vcm itrack iprop vdd vss gm
-xring iunit band2 band1 band0 isum iprop itrack ring_out vdd vss ring
+xring iunit vss band2 band1 band0 isum iprop itrack ring_out vdd vss ring
 {ring_load()}.ic v(xring.r1)=0
 """
 
