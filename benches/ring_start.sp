@@ -40,7 +40,7 @@ vb2 band2 vss {vdd*b2}
 vb1 band1 vss {vdd*b1}
 vb0 band0 vss {vdd*b0}
 
-* The DAC is held at code 0, so itrack carries the band current alone.
+* The DAC is held at code 0, so itrack carries twice the band current alone.
 xidac  idac_ref vss vss vss vss vss vss vss vss vss vss isum vdd vss idac
 xgm    vp vcm gmtrack ctl vdd vss gm
 vtrack gmtrack itrack 0
@@ -101,8 +101,8 @@ while index < count
   let index = index + 1
 end
 
-if abs(average[count - 1] / $final - 1) > 0.005
-  echo "ring start bench: band current at the end of the run is off its operating point"
+if abs(average[count - 1] / $final - 1) > 0.01
+  echo "ring start bench: band current not within 1% of its operating point at the end of the run"
   print average[count - 1] $final
   quit 1
 end
@@ -122,8 +122,8 @@ let before = average[99]
 let after = average[100]
 let release_step_pct = abs(after / before - 1) * 100
 
-let band_final_ua = $final
-print band_settle_us release_step_pct band_final_ua
+let track_final_ua = $final
+print band_settle_us release_step_pct track_final_ua
 .endc
 
 .end

@@ -293,17 +293,25 @@ C {lab_pin.sym} 4880 -800 0 0 {name=l215 lab=vss}
 T {band gate line filter} 5000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5000 -800 0 0 {name=RF1 L=327 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 -830 0 0 {name=l216 lab=iunit}
-C {lab_pin.sym} 5000 -770 0 0 {name=l217 lab=uf}
+C {lab_pin.sym} 5000 -770 0 0 {name=l217 lab=uf1}
 C {lab_pin.sym} 4980 -800 0 0 {name=l218 lab=vss}
-T {2 x L=327: 3.7 MOhm with CF, a pole near 24 kHz on the bias and M1 noise} 5060 -760 0 0 0.2 0.2 {}
+T {4 x L=327: 7.5 MOhm with CF and the leg gates, a pole near 27 kHz on the bias and M1 noise} 5060 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5400 -800 0 0 {name=RF2 L=327 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 5400 -830 0 0 {name=l219 lab=uf}
-C {lab_pin.sym} 5400 -770 0 0 {name=l220 lab=ub}
+C {lab_pin.sym} 5400 -830 0 0 {name=l219 lab=uf1}
+C {lab_pin.sym} 5400 -770 0 0 {name=l220 lab=uf2}
 C {lab_pin.sym} 5380 -800 0 0 {name=l221 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -800 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5000 -600 0 0 {name=RF3 L=327 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5000 -630 0 0 {name=l242 lab=uf2}
+C {lab_pin.sym} 5000 -570 0 0 {name=l243 lab=uf3}
+C {lab_pin.sym} 4980 -600 0 0 {name=l244 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5400 -600 0 0 {name=RF4 L=327 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -630 0 0 {name=l245 lab=uf3}
+C {lab_pin.sym} 5400 -570 0 0 {name=l246 lab=ub}
+C {lab_pin.sym} 5380 -600 0 0 {name=l247 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -800 0 0 {name=CF model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5800 -830 0 0 {name=l222 lab=ub}
 C {lab_pin.sym} 5800 -770 0 0 {name=l223 lab=vss}
-T {1.8 pF to vss, the legs' source side} 5860 -760 0 0 0.2 0.2 {}
+T {0.45 pF beside 0.35 pF of leg gates: small, so that the line charges within the start wait at ss} 5860 -760 0 0 0.2 0.2 {}
 C {capa.sym} 6200 -800 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire"}
 C {lab_pin.sym} 6200 -830 0 0 {name=l224 lab=ub}
 C {lab_pin.sym} 6200 -770 0 0 {name=l225 lab=vss}
