@@ -73,7 +73,7 @@ if final_ua <= 0
   echo "ring start bench: no band current at the operating point"
   quit 1
 end
-set final = "$&final_ua"
+echo "$&final_ua" > ring_start_op.txt
 alter ven_dc dc=0
 alter vfast_dc dc=0
 destroy all
@@ -85,45 +85,7 @@ destroy all
 * No step limit is set: the ring's edges set the step, and only window
 * averages of its current are read.
 tran 100p 2.52u
-
-* Window averages take out the ring's ripple on the copy.
-let window = 10n
-let t_enable = 20n
-let count = 250
-let average = vector(count)
-let index = 0
-while index < count
-  let t_from = t_enable + index * window
-  let t_to = t_from + window
-  let window_mean = 0
-  meas tran window_mean avg i(vtrack) from=$&t_from to=$&t_to
-  let average[index] = window_mean * 1e6
-  let index = index + 1
-end
-
-if abs(average[count - 1] / $final - 1) > 0.01
-  echo "ring start bench: band current not within 1% of its operating point at the end of the run"
-  print average[count - 1] $final
-  quit 1
-end
-
-let last_out = -1
-let index = 0
-while index < count
-  if abs(average[index] / $final - 1) > 0.01
-    let last_out = index
-  end
-  let index = index + 1
-end
-let band_settle_us = (last_out + 1) * window * 1e6
-
-* Step at release, from the windows either side of the falling edge.
-let before = average[99]
-let after = average[100]
-let release_step_pct = abs(after / before - 1) * 100
-
-let track_final_ua = $final
-print band_settle_us release_step_pct track_final_ua
+wrdata ring_start.txt i(vtrack) v(en) v(fast)
 .endc
 
 .end

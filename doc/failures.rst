@@ -494,6 +494,39 @@ Each entry gives what failed, its cause and the fix.
    every switch change. Not fixed yet. The nominal rows hold, and the
    figures are kept in doc/proportional_path.rst.
 
+4.32 Band reference filter inside the loop bandwidth
+   The 3.6 pF on the diode node of M1 filtered the Iunit output device
+   XMOI and M1 only above about 1 MHz, inside the loop bandwidth, and a
+   larger capacitor there would have settled more slowly still. The band
+   legs now take their gates from a line of their own, ub, behind a
+   res_xhigh_po filter, and the diode node has no capacitor. A
+   transmission gate on the new fast port shorts the resistors while
+   bias_fast is high, so the line charges with the diode node. With 3.7
+   MOhm and 1.8 pF the jitter bench at ff gave 9.80 ps from the control
+   current against 10.81 ps before, and 12.60 ps in all against 13.41 ps,
+   and XMOI left the list of the largest devices. The ring start bench
+   gave 0.88 us at tt, but at ss the band current was still 2.8% short
+   when bias_fast fell at 1 us, and the held line then follows with a
+   time constant near 7 us, so it was still 2.3% short 2.5 us after
+   enable. The filter is now 7.5 MOhm and 0.45 pF beside the 0.35 pF of
+   leg gates, the same pole near 27 kHz with under half the charge. It
+   settles in 0.63 us at ss, and the jitter bench at ff is unchanged at
+   11.39 ps with 4.33 in place. Kept.
+
+4.33 Control diodes noisy for their current
+   With XMOI filtered, the control diodes M16, M17 and M18 and the copy
+   M15 gave 5.73, 4.11, 2.46 and 3.46 ps at ff on the jitter bench. M15 now
+   copies M14 2:1, and M16, M17 and M18 have twice their units, so the
+   starving gates sit where they did and each diode carries twice the
+   current at half the relative noise power. The proportional current
+   would have lost half its share of the control node, so M12 now copies
+   M40 2:1 and the transconductor's tail doubles with it. Kp at ff went
+   from 156.6 to 148.2 MHz/V. The four devices fell to 4.13, 2.96, 1.77 and
+   2.49 ps, the control current to 8.03 ps and the estimate to 11.39 ps at
+   ff. The ring bench at ff gave 1.90 mW at 810 MHz against 1.50 mW in the
+   CI run, and its range and overlap rows are unchanged at ss and ff.
+   Kept.
+
 5. Loop bench
 -------------
 
