@@ -272,6 +272,13 @@ Each entry gives what failed, its cause and the fix.
    one 5 ps step of the sweep. The running charge is now averaged over 5 ns,
    four ring periods, at each end of the cycle.
 
+3.9 Ring start bench took 16 minutes at tt
+   With a 25 ps step limit the 3.5 us transient of the bias, DAC and
+   running ring took 16 minutes at tt beside one other run. Only 10 ns
+   means of the band current are read, so the limit was dropped and the
+   run ends 2.5 us after enable, which brought it to about 7 minutes with
+   another run beside it. Its settling figure at tt stayed at 0.88 us.
+
 4. Circuits
 -----------
 
@@ -523,9 +530,16 @@ Each entry gives what failed, its cause and the fix.
    M40 2:1 and the transconductor's tail doubles with it. Kp at ff went
    from 156.6 to 148.2 MHz/V. The four devices fell to 4.13, 2.96, 1.77 and
    2.49 ps, the control current to 8.03 ps and the estimate to 11.39 ps at
-   ff. The ring bench at ff gave 1.90 mW at 810 MHz against 1.50 mW in the
-   CI run, and its range and overlap rows are unchanged at ss and ff.
-   Kept.
+   ff. The ring bench gave 1.70 and 1.90 mW near 800 MHz at tt and ff,
+   against 1.32 and 1.50 mW in the CI run, and its range and overlap rows
+   are unchanged at every corner. The model bench with 4.32 and this
+   change gives 9.82, 9.92 and 11.48 ps at tt, ss and ff. The lower edge
+   error raises the linearised bang-bang gain, so the integral zero moved
+   from 170 to 360 kHz up to 220 to 430 kHz over the corners and cases,
+   and the largest peaking rose
+   to 1.44, 1.37 and 1.38 dB at tt, ss and ff, against 1.14, 1.05 and
+   1.15 dB in the CI run. The peaking row still holds, with 0.06 dB to
+   spare at tt. Kept.
 
 5. Loop bench
 -------------
