@@ -243,7 +243,7 @@ C {lab_pin.sym} 1220 2170 0 0 {name=l159 lab=d2}
 C {lab_pin.sym} 1180 2200 0 0 {name=l160 lab=r2}
 C {lab_pin.sym} 1220 2230 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1220 2200 0 0 {name=l162 lab=vss}
-T {band reference filter and source resistors} 3000 -1000 0 0 0.3 0.3 {}
+T {band source resistors} 3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3000 -800 0 0 {name=R1 L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 -830 0 0 {name=l163 lab=s1}
 C {lab_pin.sym} 3000 -770 0 0 {name=l164 lab=vss}
