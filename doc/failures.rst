@@ -527,19 +527,25 @@ Each entry gives what failed, its cause and the fix.
    starving gates sit where they did and each diode carries twice the
    current at half the relative noise power. The proportional current
    would have lost half its share of the control node, so M12 now copies
-   M40 2:1 and the transconductor's tail doubles with it. Kp at ff went
-   from 156.6 to 148.2 MHz/V. The four devices fell to 4.13, 2.96, 1.77 and
-   2.49 ps, the control current to 8.03 ps and the estimate to 11.39 ps at
-   ff. The ring bench gave 1.70 and 1.90 mW near 800 MHz at tt and ff,
-   against 1.32 and 1.50 mW in the CI run, and its range and overlap rows
-   are unchanged at every corner. The model bench with 4.32 and this
-   change gives 9.82, 9.92 and 11.48 ps at tt, ss and ff. The lower edge
-   error raises the linearised bang-bang gain, so the integral zero moved
-   from 170 to 360 kHz up to 220 to 430 kHz over the corners and cases,
-   and the largest peaking rose
-   to 1.44, 1.37 and 1.38 dB at tt, ss and ff, against 1.14, 1.05 and
-   1.15 dB in the CI run. The peaking row still holds, with 0.06 dB to
-   spare at tt. Kept.
+   M40 2:1 and the transconductor's tail doubles with it. The four devices
+   fell to 4.13, 2.96, 1.77 and 2.49 ps, the control current to 8.03 ps and
+   the estimate to 11.39 ps at ff on the jitter bench.
+
+   The model bench's direct Kp went from 113.6, 85.4 and 149.4 to 107.4,
+   76.8 and 141.6 MHz/V at tt, ss and ff, and the tail copy's gain at ss
+   from 0.99 to 0.95, most likely because the transconductor's input
+   diode now takes twice the current and lowers the drain of M12. The
+   ring bench gave 1.70 and 1.90 mW near 800 MHz at tt and ff, against
+   1.32 and 1.50 mW in the CI run, and its range and overlap rows are
+   unchanged at every corner. The model bench with 4.32 and this change
+   gives 9.82, 9.92 and 11.48 ps at tt, ss and ff.
+
+   The lower edge error raises the linearised bang-bang gain, so the
+   integral zero moved from 170 to 360 kHz up to 220 to 430 kHz over the
+   corners and cases, and the largest peaking rose to 1.44, 1.37 and
+   1.38 dB at tt, ss and ff, against 1.14, 1.05 and 1.15 dB in the CI run.
+   The peaking row still holds, with 0.06 dB to spare at tt, so a further
+   cut in jitter needs a smaller tracking step as well. Kept.
 
 5. Loop bench
 -------------
