@@ -545,7 +545,7 @@ Each entry gives what failed, its cause and the fix.
    corners and cases, and the largest peaking rose to 1.44, 1.37 and
    1.38 dB at tt, ss and ff, against 1.14, 1.05 and 1.15 dB in the CI run.
    The peaking row still holds, with 0.06 dB to spare at tt, so a further
-   cut in jitter needs a smaller tracking step as well. Kept.
+   cut in jitter would need a smaller tracking step as well. Kept.
 
 5. Loop bench
 -------------
