@@ -311,6 +311,13 @@ Each entry gives what failed, its cause and the fix.
    and it then stopped on a dwell of zero length. A code value now counts
    only where it is held for 1 ns.
 
+3.10 Ring start bench took 16 minutes at tt
+   With a 25 ps step limit the 3.5 us transient of the bias, DAC and
+   running ring took 16 minutes at tt beside one other run. Only 10 ns
+   means of the band current are read, so the limit was dropped and the
+   run ends 2.5 us after enable, which brought it to about 7 minutes with
+   another run beside it. Its settling figure at tt stayed at 0.88 us.
+
 4. Circuits
 -----------
 
@@ -567,6 +574,52 @@ Each entry gives what failed, its cause and the fix.
    well. Not fixed yet, listed in signoff/pending. Code steps of 1 and 32
    codes settle to within 0.09 LSB one reference cycle later at every
    corner.
+
+4.33 Band reference filter inside the loop bandwidth
+   The 3.6 pF on the diode node of M1 filtered the Iunit output device
+   XMOI and M1 only above about 1 MHz, inside the loop bandwidth, and a
+   larger capacitor there would have settled more slowly still. The band
+   legs now take their gates from a line of their own, ub, behind a
+   res_xhigh_po filter, and the diode node has no capacitor. A
+   transmission gate on the new fast port shorts the resistors while
+   bias_fast is high, so the line charges with the diode node. With 3.7
+   MOhm and 1.8 pF the jitter bench at ff gave 9.80 ps from the control
+   current against 10.81 ps before, and 12.60 ps in all against 13.41 ps,
+   and XMOI left the list of the largest devices. The ring start bench
+   gave 0.88 us at tt, but at ss the band current was still 2.8% short
+   when bias_fast fell at 1 us, and the held line then follows with a
+   time constant near 7 us, so it was still 2.3% short 2.5 us after
+   enable. The filter is now 7.5 MOhm and 0.45 pF beside the 0.35 pF of
+   leg gates, the same pole near 27 kHz with under half the charge. It
+   settles in 0.63 us at ss, and the jitter bench at ff is unchanged at
+   11.39 ps with 4.33 in place. Kept.
+
+4.34 Control diodes noisy for their current
+   With XMOI filtered, the control diodes M16, M17 and M18 and the copy
+   M15 gave 5.73, 4.11, 2.46 and 3.46 ps at ff on the jitter bench. M15 now
+   copies M14 2:1, and M16, M17 and M18 have twice their units, so the
+   starving gates sit where they did and each diode carries twice the
+   current at half the relative noise power. The proportional current
+   would have lost half its share of the control node, so M12 now copies
+   M40 2:1 and the transconductor's tail doubles with it. The four devices
+   fell to 4.13, 2.96, 1.77 and 2.49 ps, the control current to 8.03 ps and
+   the estimate to 11.39 ps at ff on the jitter bench.
+
+   The model bench's direct Kp went from 113.6, 85.4 and 149.4 to 107.4,
+   76.8 and 141.6 MHz/V at tt, ss and ff, and the tail copy's gain at ss
+   from 0.99 to 0.95, most likely because the transconductor's input
+   diode now takes twice the current and lowers the drain of M12. The
+   ring bench gave 1.70 and 1.90 mW near 800 MHz at tt and ff, against
+   1.32 and 1.50 mW in the CI run, and its range and overlap rows are
+   unchanged at every corner. The model bench with 4.32 and this change
+   gives 9.82, 9.92 and 11.48 ps at tt, ss and ff.
+
+   The lower edge error raises the linearised bang-bang gain, so the
+   integral zero moved from 170 to 360 kHz up to 220 to 430 kHz over the
+   corners and cases, and the largest peaking rose to 1.44, 1.37 and
+   1.38 dB at tt, ss and ff, against 1.14, 1.05 and 1.15 dB in the CI run.
+   The peaking row still holds, with 0.06 dB to spare at tt, so a further
+   cut in jitter would need a smaller tracking step as well. Kept.
 
 5. Loop bench
 -------------
