@@ -1017,7 +1017,12 @@ def fitted_step(fitted, code):
     """Settling time and peak error of the model fitted to this corner's blocks."""
     from model.loop import step_response
 
-    step = step_response(fitted.loop(RATIO, code=code), step_s=REF_STEP, band=SETTLE_BAND)
+    # A fitted loop that never settles leaves the agreement rows without a figure
+    try:
+        step = step_response(fitted.loop(RATIO, code=code), step_s=REF_STEP, band=SETTLE_BAND)
+    except measure.MeasureError as error:
+        log(f"fitted model: {error}")
+        return None
     figure("settle_model_ns", step.settle_s * 1e9)
     figure("peak_model_mhz", step.peak_hz * RATIO / 1e6)
     return step.settle_s, step.peak_hz * RATIO
@@ -1062,7 +1067,9 @@ def loop(env):
     pump = pump_cycle(env, band, start_code(code, offset))
     transistor_run(env, band, code, offset, pump, slope)
     measured = settling_run(env, band, code, gain, pump)
-    agreement(measured, fitted_step(fitted, code))
+    model = fitted_step(fitted, code)
+    if model is not None:
+        agreement(measured, model)
 
 
 def transistor(env):
