@@ -1,0 +1,1 @@
+cd root && python3 benches/divider_post.py

@@ -1,0 +1,1 @@
+cd root && python3 benches/corner_run.py model

@@ -1,0 +1,1 @@
+cd run && stdbuf -oL ngspice -b run.sp
