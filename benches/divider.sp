@@ -10,6 +10,7 @@ divider bench: every ratio, then 15/16 changes across the reload edge
 
 .include $ROOT/spice/divider.spice
 .option method=trap
+.options klu
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -22,8 +23,12 @@ vss  vss  0  0
 * Input clock, stand-in for the ring at its top setting
 * ----------------------------------------------------------------------------
 
-vclock  clock_source  0  PULSE(0 {vdd} {2*tin} 80p 80p {tin/2-80p} {tin})
-xfin1   clock_source  vss vss vdd vdd  fin_b  sky130_fd_sc_hd__clkinv_4
+* A sine from ground is used rather than a PULSE, whose four breakpoints a
+* cycle each cut the time step and cost 40% of the points. The clkinv_8 in
+* front gives fin_b the edges that the PULSE gave it.
+vclock  clock_source  0  SIN({vdd/2} {vdd/2} {1e9*fin_ghz} 0 0 -90)
+xfin0   clock_source  vss vss vdd vdd  fin_a  sky130_fd_sc_hd__clkinv_8
+xfin1   fin_a         vss vss vdd vdd  fin_b  sky130_fd_sc_hd__clkinv_4
 xfin2   fin_b         vss vss vdd vdd  fin    sky130_fd_sc_hd__clkinv_4
 
 * ----------------------------------------------------------------------------
@@ -63,7 +68,9 @@ set num_threads=1
 * Settings
 * ----------------------------------------------------------------------------
 
-let step    = tin/50
+* The truncation error sets the step on every edge. The bound only stretches
+* the flat parts, and tin/20 kept every period and load of the tin/50 run.
+let step    = tin/20
 let vmid    = vhigh/2
 let edge    = 80p
 let ratio   = 8
@@ -80,6 +87,8 @@ let total       = first_sweep + length(offsets)
 * Start-up
 * ----------------------------------------------------------------------------
 
+save v(fin) v(div_clk) v(ratio_load) v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(ratio4)
+save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 stop when time > 20n
 tran $&step 5u 0 $&step
 let tries = 0
@@ -184,6 +193,7 @@ stop when time > $&tend
 resume
 wrdata divider.txt v(fin) v(div_clk) v(ratio_load) v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(ratio4) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 echo "divider bench: waveforms written"
+rusage all
 .endc
 
 .end
