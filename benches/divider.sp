@@ -23,12 +23,8 @@ vss  vss  0  0
 * Input clock, stand-in for the ring at its top setting
 * ----------------------------------------------------------------------------
 
-* A sine from ground is used rather than a PULSE, whose four breakpoints a
-* cycle each cut the time step and cost 40% of the points. The clkinv_8 in
-* front gives fin_b the edges that the PULSE gave it.
-vclock  clock_source  0  SIN({vdd/2} {vdd/2} {1e9*fin_ghz} 0 0 -90)
-xfin0   clock_source  vss vss vdd vdd  fin_a  sky130_fd_sc_hd__clkinv_8
-xfin1   fin_a         vss vss vdd vdd  fin_b  sky130_fd_sc_hd__clkinv_4
+vclock  clock_source  0  PULSE(0 {vdd} {2*tin} 80p 80p {tin/2-80p} {tin})
+xfin1   clock_source  vss vss vdd vdd  fin_b  sky130_fd_sc_hd__clkinv_4
 xfin2   fin_b         vss vss vdd vdd  fin    sky130_fd_sc_hd__clkinv_4
 
 * ----------------------------------------------------------------------------
@@ -68,9 +64,9 @@ set num_threads=1
 * Settings
 * ----------------------------------------------------------------------------
 
-* The truncation error sets the step on every edge. The bound only stretches
-* the flat parts, and tin/20 kept every period and load of the tin/50 run.
-let step    = tin/20
+* The step stays at tin/50. At ss a bound of tin/20 or tin/30 turned the
+* first period after a 15 to 16 load into 17 or 2 input cycles.
+let step    = tin/50
 let vmid    = vhigh/2
 let edge    = 80p
 let ratio   = 8
