@@ -62,6 +62,10 @@ def test_span_runs_from_first_command_to_last_log(spec):
     stamp(run / "post.log", 1795)
     assert file_span(run) == pytest.approx(812)
 
+    stamp(run / "run.log.cmd", 1800)
+    stamp(run / "post.log.cmd", 1000)
+    assert file_span(run) == pytest.approx(812)
+
 
 def test_table_prints_both_columns(spec, capsys):
     run = spec / "divider" / "tt"
