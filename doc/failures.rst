@@ -277,10 +277,11 @@ Each entry gives what failed, its cause and the fix.
    place of the PULSE, every ratio and change read as before at tt with a
    third of the time points. At ss the first period after every 15 to 16
    load lasted 17 input cycles, which fails ratio_switch_high. Short runs
-   of one change at ss gave 17 cycles at tin/20 with the PULSE clock, and
-   with the sine clock 2 and then 15 cycles at tin/30 and 16 cycles at
-   tin/50. That period therefore turns on the few picoseconds by which the
-   step moves the edges. The cause inside the divider was not traced. The
+   of one change at ss gave 17 cycles at tin/20 and 16 at tin/100 with the
+   PULSE clock, and with the sine clock 2 and then 15 cycles at tin/30 and
+   16 at tin/50. That period therefore turns on the few picoseconds by
+   which a longer step moves the edges. The cause inside the divider was
+   not traced. The
    bench keeps the PULSE clock and tin/50, and the margin stands in
    signoff/pending (divider-ss-release).
 
