@@ -281,9 +281,8 @@ Each entry gives what failed, its cause and the fix.
    PULSE clock, and with the sine clock 2 and then 15 cycles at tin/30 and
    16 at tin/50. That period therefore turns on the few picoseconds by
    which a longer step moves the edges. The cause inside the divider was
-   not traced. The
-   bench keeps the PULSE clock and tin/50, and the margin stands in
-   signoff/pending (divider-ss-release).
+   not traced. The bench keeps the PULSE clock and tin/50, and the margin
+   stands in signoff/pending (divider-ss-release).
 
 4. Circuits
 -----------
