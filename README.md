@@ -92,6 +92,40 @@ The control current is over its line at every corner, mostly thermal noise of th
 
 `doc/plots/phase_noise.png` (phase noise by source at tt) and the tuning curves and lock transient are written by `make plots` from a whole sign-off run. The committed `ring_tuning.png` and `lock_transient.png` are from the earlier ring and loop bench and have not been remade from this run.
 
+### 2.5 Divider bench run time
+
+The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient of about 1.5 µs at 1.4 GHz, with a stop before each change. It took 3,404 to 3,569 s a corner in the CI run. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
+
+Each change in the table below was tried on the first 102 ns of the deck at tt (start-up and ratios 9 to 11), outside signoff with the sign-off header. The machine's load varied between runs, so the counts are firmer than the times.
+
+| Change | Points | Rejected | Iterations | Analysis (s) | Kept |
+|---|---|---|---|---|---|
+| none: Sparse, step bound tin/50, PULSE clock | 8,867 | 0 | 35,300 | 164 | |
+| `.options klu` | 8,867 | 0 | 35,300 | 126 | yes |
+| only the 13 written vectors saved | 8,867 | 0 | 35,300 | 154 | yes |
+| KLU, one transient with no stops | 8,842 | 0 | 35,128 | 135 | |
+| KLU, step bound tin/20 | 4,722 | 140 | 22,313 | 82 | no |
+| KLU, step bound tin/10 | 4,189 | 297 | 21,520 | 77 | no |
+| KLU, step bound tin/5 | 4,127 | 288 | 21,441 | 66 | no |
+| KLU, tin/20, sine into the same two inverters | 2,769 | 0 | 15,606 | 51 | no |
+
+KLU gave the same time points and edges as Sparse. Saving only the vectors that the deck reads and writes leaves the waveforms unchanged and lowers the resident memory of a whole run from 2.5 GB to about 0.4 GB. The stops cost 25 points in 102 ns. The waits between stops cannot be cut, because every word is already held for exactly three divided periods, the two synchroniser edges and the loading edge, and the post script measures the last two. Beyond tin/20 the truncation error sets the step, and the PULSE source's four breakpoints a cycle then cost about 40% of the points. With KLU, tin/20 and the sine through a clkinv_8 ahead of the two inverters, which kept the edges at fin within 2 ps of the PULSE's, a whole run at tt read every ratio and change as before, with toggle offsets within 13 ps of the present run, on 42,082 points and 246,046 iterations in 1,126 s. At ss the same deck gave a 17-cycle period after every 15 to 16 load (doc/failures.rst 3.9), so the step bound and the clock stay as they were.
+
+Running the ratio sweep and the 15/16 changes as two halves in parallel has not been built. The four divider rows are locked on figures of the one bench named divider, so the halves would have to run inside one command bench that merges their figures, and that would shorten the wall time but not the CPU time.
+
+The table below gives the bench as committed (KLU and the saved vectors), from `signoff sim` at each corner on the shared machine, on schematic netlists. Every ratio and change, with its toggle offset, reads exactly as in the CI run at every corner.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| ratios from 8 to 31 with errors | 0 | 0 | 0 | 0 |
+| shortest and longest period in 15/16 changes | 15, 16 | 15, 16 | 15, 16 | 15, 16 |
+| changes missed, of all changes | 0 of 12 | 0 of 12 | 0 of 12 | 0 |
+| time points | 130,096 | 129,859 | 129,846 | |
+| Newton iterations | 520,583 | 493,079 | 540,413 | |
+| ngspice elapsed time (s) | 1,827 | 1,747 | 1,890 | |
+
+The bench therefore keeps its time points and iterations, and its time fell from 2,182 to 1,827 s at tt on the shared machine, well short of the third that the CI run needs (divider-bench-time in signoff/pending). `python3 benches/run_times.py DIR` prints each bench run's wall time from the file times of its run folder and the times that its logs print.
+
 ## 3. Set-up and use
 
 The machine needs ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs: it runs every bench at its corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
