@@ -10,6 +10,7 @@ divider bench: every ratio, then 15/16 changes across the reload edge
 
 .include $ROOT/spice/divider.spice
 .option method=trap
+.options klu
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -63,6 +64,8 @@ set num_threads=1
 * Settings
 * ----------------------------------------------------------------------------
 
+* The step stays at tin/50. At ss a bound of tin/20 or tin/30 turned the
+* first period after a 15 to 16 load into 17 or 2 input cycles.
 let step    = tin/50
 let vmid    = vhigh/2
 let edge    = 80p
@@ -80,6 +83,8 @@ let total       = first_sweep + length(offsets)
 * Start-up
 * ----------------------------------------------------------------------------
 
+save v(fin) v(div_clk) v(ratio_load) v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(ratio4)
+save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 stop when time > 20n
 tran $&step 5u 0 $&step
 let tries = 0
@@ -184,6 +189,7 @@ stop when time > $&tend
 resume
 wrdata divider.txt v(fin) v(div_clk) v(ratio_load) v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(ratio4) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 echo "divider bench: waveforms written"
+rusage all
 .endc
 
 .end
