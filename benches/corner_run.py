@@ -173,7 +173,10 @@ def preamble(env, title, settling=None):
 .include {kit}
 {divider}
 {top}
-.options method=trap klu
+* A 1 Tohm shunt on every node lets the operating point converge at ss, where
+* the ring's filter chain, shorted by bias_fast, left KLU's gmin and source
+* stepping with a singular matrix. It draws 1.8 pA at most.
+.options method=trap klu rshunt=1e12
 vvdd    vdd    0 {env['vdd']}
 vvddo   vddo   0 {env['vdd']}
 vbench  vbench 0 {env['vdd']}

@@ -798,3 +798,13 @@ Each entry gives what failed, its cause and the fix.
    in the test deck of the placement. The reference and logic clock each
    have an early pulse source, which at the stop ends with the pulse in
    progress, and a late one, which starts at the placed edge.
+
+5.18 Operating point of the ss open-loop run failed with the filtered ring
+   With the ring's band reference behind 7.5 MOhm, shorted by a
+   transmission gate while bias_fast is high, the ss open-loop preset run
+   at band 4, codes 738 to 762, failed dynamic and true gmin stepping and
+   source stepping with a singular matrix inside the filter's resistors,
+   and stayed in ngspice's transient operating point. Trials of the same
+   deck converged with Sparse in place of KLU, with bias_fast low, without
+   the ring's start condition, or with rshunt of 1 TOhm. The loop bench
+   decks now carry rshunt=1e12, which draws at most 1.8 pA from any node.
