@@ -167,16 +167,18 @@ def preamble(env, title, settling=None):
         divider = f".include {LOOP_MODELS}"
         top = f".include {top_path}"
     unused = "" if settling is None else "rclk_out clk_out 0 1meg\n"
+    # A 1 Tohm shunt on every node lets the transistor ring's operating point
+    # converge at ss, where its filter chain, shorted by bias_fast, left KLU's
+    # gmin and source stepping with a singular matrix. It draws 1.8 pA at most.
+    # The fitted phase model stalls its time step with it, and needs none.
+    shunt = " rshunt=1e12" if settling is None else ""
     return f"""* {title}
 .include {env['header']}
 .include {cells}
 .include {kit}
 {divider}
 {top}
-* A 1 Tohm shunt on every node lets the operating point converge at ss, where
-* the ring's filter chain, shorted by bias_fast, left KLU's gmin and source
-* stepping with a singular matrix. It draws 1.8 pA at most.
-.options method=trap klu rshunt=1e12
+.options method=trap klu{shunt}
 vvdd    vdd    0 {env['vdd']}
 vvddo   vddo   0 {env['vdd']}
 vbench  vbench 0 {env['vdd']}

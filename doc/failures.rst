@@ -807,4 +807,8 @@ Each entry gives what failed, its cause and the fix.
    and stayed in ngspice's transient operating point. Trials of the same
    deck converged with Sparse in place of KLU, with bias_fast low, without
    the ring's start condition, or with rshunt of 1 TOhm. The loop bench
-   decks now carry rshunt=1e12, which draws at most 1.8 pA from any node.
+   decks with the transistor ring now carry rshunt=1e12, which draws at most
+   1.8 pA from any node. The same option in the settling run's calibration
+   deck, whose ring and divider are the fitted phase model, stopped it at
+   33 ns with the time step too small at tt and ss, so the decks of the
+   settling run carry none.
