@@ -204,7 +204,8 @@ Where a run still misses its row, the row stands in signoff/pending.
        settling run gives lock_error_ps, start_error_ps and lock_drift_ps.
      - Loop bench at tt, ss and ff (lock, lock_start, lock_settled). The
        pump-disabled and lead-reversed patches are make targets
-       (loop-fault-pump, loop-fault-lead) and have not been run.
+       (loop-fault-pump, loop-fault-lead). Both were run at tt and each
+       missed lock rows.
    * - DR15
      - correction_ok passed on an open loop.
      - medium
@@ -216,6 +217,8 @@ Where a run still misses its row, the row stands in signoff/pending.
        its last ten cycles. The code starts below the preset at tt and ff
        and above it at ss, so a whole run sees both directions.
      - Project rows lock_gain_sign and lock_code_travel at every corner.
+       With the pump disabled, lock_gain_sign was still met at tt, so it
+       does not show the proportional path on its own (signoff/pending).
    * - DR16
      - Icp·R was set from the hand oscillator gain, so fc sat near 0.76 MHz.
      - high

@@ -812,3 +812,18 @@ Each entry gives what failed, its cause and the fix.
    deck, whose ring and divider are the fitted phase model, stopped it at
    33 ns with the time step too small at tt and ss, so the decks of the
    settling run carry none.
+
+5.19 Transistor run at ff placed 1.27 ns off
+   In the CI run the ff transistor run started 1268 ps from lock against
+   its aim of 100 ps, the code first moved away from the preset, and the
+   code's distance ratio read 2.02. Before the pump started, the divided
+   periods read 20.71, 20.40 and 20.89 ns where the open-loop run at the
+   same corner gives 20.06 ns, so the ring ran about 2.5% slow and moved by
+   over 1% from one period to the next about 150 ns after the bias started.
+   The placement took the given period, since the one it read was more than
+   2% off, and placed the reference for a divider edge that came 1.3 ns
+   later. The bench's fast logic clock leaves only about 150 ns between the
+   bias start and the pump start, against the product's 1 us start wait,
+   and the ring_start bench gives 0.34 us at ff for the band current to
+   settle to 1% after the bias starts, so the ring is likely still
+   settling there. No run has checked that cause, and it is not fixed.

@@ -20,7 +20,7 @@ Analog blocks are in capitals and the logic is in brackets. Leaf cells are xsche
 
 ## 2. Results
 
-Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "Pending list after the model bench with the noise estimate and the logic fixes" (`.ci/run`, 8 cores). All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
+Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "Node shunt only in the loop bench decks with the transistor ring; the settling run's fitted model stalls with it" (`.ci/run`, 8 cores, 3,313 s). That run ended SIGNOFF FAIL, because lock_code_travel missed at ff and was not on `signoff/pending`; the pending list now holds it. All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
 
 ### 2.1 Rows of the specification
 
@@ -28,41 +28,45 @@ The table below gives each binding figure at tt, ss and ff.
 
 | Figure | tt | ss | ff | Limit | Bench, kind |
 |---|---|---|---|---|---|
-| Ring, lowest band at code 0 | 301.7 | 297.5 | 298.9 MHz | ≤ 500 MHz | ring, schematic |
-| Ring, highest band at full scale | 1267 | 1096 | 1455 MHz | ≥ 800 MHz | ring, schematic |
-| Smallest band overlap | 7.18 | 6.03 | 8.89 % | ≥ 5 % | ring, schematic |
-| Closed-loop bandwidth, ratios 10 and 16, lowest and highest code | 2.15 to 2.81 | 2.04 to 3.07 | 2.30 to 2.66 MHz | 1 to 3.5 MHz | model |
-| Peaking, same cases | 0.89 to 1.14 | 0.79 to 1.05 | 0.88 to 1.15 dB | < 1.5 dB | model |
-| Random jitter at 800 MHz, 10 kHz to 25 MHz, estimate | 11.85 | 11.48 | 13.44 ps | < 12 ps (stretch 9) | model, estimate |
-| Lock time from reset release, worst of ratios 10 to 16 and four phases | 9.64 | 9.62 | 9.86 µs | ≤ 15 µs | model with the logic |
+| Ring, lowest band at code 0 | 301.4 | 297.3 | 298.9 MHz | ≤ 500 MHz | ring, schematic |
+| Ring, highest band at full scale | 1265 | 1096 | 1454 MHz | ≥ 800 MHz | ring, schematic |
+| Smallest band overlap | 7.17 | 6.04 | 8.90 % | ≥ 5 % | ring, schematic |
+| Closed-loop bandwidth, ratios 10 and 16, lowest and highest code | 2.09 to 2.71 | 1.88 to 2.82 | 2.24 to 2.55 MHz | 1 to 3.5 MHz | model |
+| Peaking, same cases | 1.16 to 1.44 | 1.05 to 1.37 | 1.11 to 1.38 dB | < 1.5 dB | model |
+| Random jitter at 800 MHz, 10 kHz to 25 MHz, estimate | 9.82 | 9.92 | 11.48 ps | < 12 ps (stretch 9) | model, estimate |
+| Lock time from reset release, worst of ratios 10 to 16 and four phases | 9.49 | 9.87 | 9.94 µs | ≤ 15 µs | model with the logic |
 | Missing reference edges before lor | 4 | 4 | 4 | ≤ 4 | model with the logic |
-| Largest period deviation for 20 µs after lor | 1.50 | 1.52 | 1.51 % | ≤ 2 % | model with the logic |
-| Pump null, skew of zero net charge | 0.49 | 1.51 | 5.82 ps | project row ≤ 20 ps | skew, schematic, no mismatch |
-| Pump charge slope at zero over end slope | 1.08 | 0.96 | 0.78 | project row ≥ 0.5 | skew, schematic |
-| Logic bench failures, cases, unknowns after reset | 0, 20, 0 | | | 0, ≥ 6, 0 | logic, RTL in Icarus |
+| Largest period deviation for 20 µs after lor | 1.53 | 1.52 | 1.53 % | ≤ 2 % | model with the logic |
+| Pump null, skew of zero net charge | -0.89 | -1.51 | 7.65 ps | project row ≤ 20 ps | skew, schematic, no mismatch |
+| Pump charge slope at zero over end slope | 1.12 | 0.96 | 0.98 | project row ≥ 0.5 | skew, schematic |
+| Band current within 1% after bias enable | 0.47 | 0.63 | 0.34 µs | project row ≤ 1 µs | ring_start, schematic |
+| Band current step at the fall of bias_fast | 0.042 | 0.047 | 0.040 % | project row ≤ 0.5 % | ring_start, schematic |
+| DAC error at the end of the 1 µs start wait, worst code | 52.0 | 106.6 | 34.2 LSB | project row ≤ 1 LSB, pending | idac_start, schematic |
+| DAC error one cycle after a code step | 0.086 | 0.022 | 0.033 LSB | project row ≤ 1 LSB | idac_start, schematic |
+| Logic bench failures, cases, unknowns after reset | 0, 23, 0 | | | 0, ≥ 6, 0 | logic, RTL in Icarus |
 
-The loop bench's rows are given in section 2.2. The DAC start bench (idac_start, the DAC with the bias block) was run with `signoff sim` at each corner and not yet in a CI run. Its row idac_step_lsb is met, with 0.086, 0.022 and 0.033 LSB one reference cycle after code steps at tt, ss and ff, and its row idac_start_lsb is pending in `signoff/pending`. The mux and divider rows, met in earlier runs, were run again at every corner in the same CI run and are not on signoff/pending. The retimer bench was not run, as no row uses it.
+The loop bench's rows are given in section 2.2. The mux and divider rows were run at every corner in the same CI run and met. The retimer bench was not run, as no row uses it. The logic bench lists one miss, warm_start_16, in `signoff/pending`.
 
 ### 2.2 Closed loop
 
-The table below gives the loop bench's figures. At ss the bench did not finish in the CI run: its open-loop preset run stayed in ngspice's transient operating point (doc/failures.rst 5.15) until the 75-minute limit, so ss has no loop figure.
+The table below gives the loop bench's figures from the same CI run.
 
-| Figure | tt | ff | Limit | Run |
-|---|---|---|---|---|
-| Edge error at the first reference edge after the loop closes | 1008 | 1032 ps | ≥ 300 ps | settling run |
-| Largest edge error, last ten cycles before the step | 46.6 | 32.1 ps | ≤ 100 ps | settling run |
-| Drift of the mean edge error over five cycles | 1.57 | 1.63 ps | ≤ 20 ps | settling run |
-| Code distance from the preset, end over start | 0.36 | 0.27 | | settling run |
-| Settling time after the 1 ns step, run and model | 260 and 260 | 200 and 240 ns | agree within 20 % | settling run, model |
-| Peak frequency error after the step, run and model | 6.52 and 5.64 | 7.22 and 6.30 MHz | agree within 20 % | settling run, model |
-| Divided periods not holding 16 ring cycles | 0 | 0 | 0 | transistor run |
-| Oscillator gain regressed from divided periods on vp | 77.4 ± 5.8 | 92.7 ± 6.6 MHz/V | project row: positive | transistor run |
-| Code distance from the preset after 30 cycles, end over start | 1.11 | 0.03 | project row ≤ 0.5 | transistor run |
-| Analog power at 800 MHz, core and output buffer | 2.30 + 3.76 = 6.05 | 2.57 + 4.11 = 6.68 mW | < 14 mW at tt | transistor run, open-loop run |
-| Time points a ring cycle, seconds a point | 53.0, 0.053 | 51.7, 0.050 | | transistor run, KLU |
-| Wall time of the whole bench | 69 | 73 min | | CI log |
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Edge error at the first reference edge after the loop closes | 996 | 1044 | 1039 ps | ≥ 300 ps | settling run |
+| Largest edge error, last ten cycles before the step | 54.2 | 38.2 | 35.6 ps | ≤ 100 ps | settling run |
+| Drift of the mean edge error over five cycles | 0.08 | 0.42 | 3.32 ps | ≤ 20 ps | settling run |
+| Settling time after the 1 ns step, run and model | 220 and 280 | 300 and 300 | 200 and 260 ns | agree within 20 %, pending | settling run, model |
+| Peak frequency error after the step, run and model | 6.67 and 5.28 | 5.63 and 4.60 | 6.91 and 5.91 MHz | agree within 20 %, pending | settling run, model |
+| Start of the transistor run, code and first edge error | 8 below, 17 ps | 8 above, 111 ps | 8 below, 1268 ps | aim 100 ps | transistor run |
+| Divided periods not holding 16 ring cycles | 0 | 0 | 0 | 0 | transistor run |
+| Oscillator gain regressed from divided periods on vp | 99.4 ± 2.5 | 87.2 ± 17.4 | 221.9 ± 41.7 MHz/V | project row: positive | transistor run |
+| Code distance from the preset, last ten cycles over start | 0.16 | 0.06 | 2.02 | project row ≤ 0.5, pending | transistor run |
+| Analog power at 800 MHz, core and output buffer | 2.80 + 3.78 = 6.58 | 2.67 + 3.43 = 6.10 | 3.01 + 4.14 = 7.15 mW | < 14 mW at tt | transistor run, open-loop run |
+| Time points a ring cycle, seconds a point | 53.8, 0.050 | 55.3, 0.047 | 52.6, 0.054 | | transistor run, KLU |
+| Wall time of the whole bench | 36 | 35 | 41 min | | CI log |
 
-The settling times are read at reference edges, so the run and the model can agree exactly at tt. The transistor run ends inside acquisition, whose first steps of 32 codes carry the code past the preset and back, so at tt the code is farther from the preset after 30 cycles than at the start.
+The ff transistor run started 1.27 ns off, against its aim of 100 ps, because its divider ran about 2.5% slow and moved by over 1% a period before the pump started (doc/failures.rst 5.19), and the code first moved away from the preset.
 
 The loop bench uses the specification's two-run form, because the whole transistor loop runs at about 40 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim, and the band override and a code preset 8 codes from the interpolated code are written through the register bus, so the band search is skipped.
 
@@ -72,7 +76,7 @@ The loop bench uses the specification's two-run form, because the whole transist
 
 Two shortcuts of the settling and transistor runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the 50-cycle start wait, which saves about a microsecond of ring time in each run, and from one cycle before the pump starts it carries exactly the reference edges. The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it.
 
-`make loop-full` runs the transistor run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row fails. None of them is part of CI, and none has been run.
+`make loop-full` runs the transistor run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row is missed. None of them is part of CI, and `make loop-full` has not been run. Both fault targets were run at tt on the ring before its filtered band reference. With lead reversed, lock_settled (35,680 ps) and lock_code_travel (2.14) were missed. With the pump disabled, lock (105.5 ps) and lock_settled (60.1 ps) were missed, but lock_gain_sign was met, because vp still moved with the code's ramp (`signoff/pending`, lock-gain-dead-pump).
 
 ### 2.3 Jitter estimate
 
