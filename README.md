@@ -94,7 +94,7 @@ The control current is over its line at every corner, mostly thermal noise of th
 
 ### 2.4 Plots
 
-`doc/plots/phase_noise.png` (phase noise by source at tt) and the tuning curves and lock transient are written by `make plots` from a whole sign-off run. The committed `ring_tuning.png` and `lock_transient.png` are from the earlier ring and loop bench and have not been remade from this run.
+`doc/plots/phase_noise.png` (phase noise by source at tt, an estimate), `ring_tuning.png` and `lock_transient.png` (the tt transistor and settling runs) are written by the plot scripts in `benches/` from a whole sign-off run, as `make plots` does. The committed plots were made from the CI run named above.
 
 ### 2.5 Divider bench run time
 
