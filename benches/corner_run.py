@@ -775,10 +775,17 @@ def lock_run(env, band, code, pump, step_cycle, name):
     return lock_results(t, w, vdd, code, counts, cycles, schedule.step_at, name)
 
 
-def reference_pulse(vdd, start, count=None):
-    """50 MHz pulses from `start`, endless or `count` of them."""
-    pulses = "" if count is None else f" {count}"
-    return f"pulse(0 {vdd} {start:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e}{pulses})"
+def pulse_parameters(vdd, start, count=""):
+    """PULSE parameters of 50 MHz edges from `start`, endless or `count` of them.
+
+    start and count may be control-language substitutions such as $&place_at.
+    """
+    start = start if isinstance(start, str) else f"{start:.6e}"
+    return f"0 {vdd} {start} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e} {count}".rstrip()
+
+
+def reference_pulse(vdd, start):
+    return f"pulse({pulse_parameters(vdd, start)})"
 
 
 def placed_pulses(vdd, name, node, ground, switch):
@@ -802,8 +809,8 @@ def placement_lines(vdd, schedule, aim, period):
     started the pump and the compared one pass the same kit buffer, so its
     delay drops out.
     """
-    early = f"[ 0 {vdd} {schedule.switch:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e} $&place_count ]"
-    late = f"[ 0 {vdd} $&place_at {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e} ]"
+    early = f"[ {pulse_parameters(vdd, schedule.switch, '$&place_count')} ]"
+    late = f"[ {pulse_parameters(vdd, '$&place_at')} ]"
     return [
         f"stop when v(pump_en) > {vdd / 2:g}",
         "run",

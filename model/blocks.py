@@ -201,12 +201,8 @@ def check_map(codes, table):
     return codes, table
 
 
-def band_lock(codes, freqs, target):
-    """Code at which one band runs at target, or None outside the band."""
-    curve = _curve(codes, freqs)
-    if not curve(0) <= target <= curve(CODE_MAX):
-        return None
-    low, high = 0.0, float(CODE_MAX)
+def rising_crossing(curve, target, low, high):
+    """Code between low and high at which a rising curve meets target, by bisection."""
     for _ in range(60):
         middle = 0.5 * (low + high)
         if curve(middle) < target:
@@ -214,6 +210,14 @@ def band_lock(codes, freqs, target):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def band_lock(codes, freqs, target):
+    """Code at which one band runs at target, or None outside the band."""
+    curve = _curve(codes, freqs)
+    if not curve(0) <= target <= curve(CODE_MAX):
+        return None
+    return rising_crossing(curve, target, 0.0, float(CODE_MAX))
 
 
 def nearest_band(codes, table, target, code):

@@ -168,13 +168,7 @@ def needed_code(codes, freqs, target, reach=REACH):
         raise DriftError("band curve does not rise over the extended codes")
     if not span[0] <= target <= span[-1]:
         raise DriftError(f"{target / 1e6:.1f} MHz lies beyond codes {low} to {high} of the band")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if curve(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return blocks.rising_crossing(curve, target, low, high)
 
 
 def band_step(codes, before, after, target):
