@@ -827,3 +827,15 @@ Each entry gives what failed, its cause and the fix.
    and the ring_start bench gives 0.34 us at ff for the band current to
    settle to 1% after the bias starts, so the ring is likely still
    settling there. No run has checked that cause, and it is not fixed.
+
+5.20 Loop fault target passed on a met row
+   The loop fault targets searched the bench's output for any printed lock
+   row, met or missed, so they could not fail. They now pass only on a row
+   printed as missed.
+
+5.21 Pump fault run stopped in the fitted model
+   With the pump disabled, the block runs measured no pump current, the
+   fitted model never settled after its step, and the loop bench exited
+   before printing its lock figures. The fitted step now logs the error and
+   returns no figure, so the lock rows are printed and judged, and the
+   agreement rows stand without a figure.
