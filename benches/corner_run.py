@@ -41,7 +41,9 @@ START_AIM      = 100e-12      # first compared edges of the transistor run, near
 MOVE_EARLIEST  = 7e-9         # placement moves the next reference edge by -7 to +13 ns
 LATE_NEVER     = 1.0          # start of the late pulses before placement
 START_KEPT     = (0.6e-9, 2e-9)
-FAST_PERIOD    = 1e-9         # logic clock through reset and the start wait
+FAST_PERIOD    = 1e-9         # logic clock through reset and the register writes
+WAIT_PERIOD    = 10e-9        # logic clock through the rest of the start wait
+WAIT_FROM      = 8            # edges after reset release before the wait period
 FIRST_EDGE     = 0.5e-9
 RESET_CYCLES   = 80           # past the divider's first edges, see below
 FAST_LIMIT     = 160          # logic clock edges of the start sequence run
@@ -230,6 +232,13 @@ def level_at(changes, vdd, initial=0):
             points += [(when, vdd * level), (when + EDGE, vdd * value)]
             level = value
     return points
+
+
+def start_edges(count):
+    """Logic clock edges through reset and the start wait, before the reference takes over."""
+    index = np.arange(count)
+    waited = np.maximum(index - (RESET_CYCLES + WAIT_FROM), 0)
+    return FIRST_EDGE + FAST_PERIOD * (index - waited) + WAIT_PERIOD * waited
 
 
 def clock(vdd, rises, stop):
@@ -454,11 +463,16 @@ def direction(env):
 class Schedule:
     """Logic clock and reference edges of one start.
 
-    The logic clock runs at FAST_PERIOD through reset and the start wait, a
-    bench shortcut that saves about a microsecond of ring time. From the edge
-    FOLLOW_CYCLES before the one that starts the pump, the logic clock and the
-    reference are the same 50 MHz edges, and all of them move by `shift`.
-    Without a pump cycle the clock stays fast for FAST_LIMIT edges.
+    The logic clock runs at FAST_PERIOD through reset and the register
+    writes, and at WAIT_PERIOD through the rest of the start wait, a bench
+    shortcut that saves about half a microsecond of ring time. The wait
+    period still leaves the ring and the DAC half a microsecond after the
+    band and code written through the bus, because at 1 ns the ring ran
+    2.5% slow at ff when the pump started. From the edge FOLLOW_CYCLES
+    before the one that starts the pump, the logic clock and the reference
+    are the same 50 MHz edges, and all of them move by `shift`. Without a
+    pump cycle the clock stays fast for FAST_LIMIT edges, since the start
+    wait counts edges and the logic alone only has to find the pump's edge.
 
     The first edge comes at FIRST_EDGE, inside reset, because d_cosim shows
     the logic's reset outputs (bias on, mid code) only once it is clocked.
@@ -477,9 +491,9 @@ class Schedule:
             self.stop = self.logic[-1] + FAST_PERIOD
             return
         first_slow = pump_cycle - FOLLOW_CYCLES
-        if first_slow < RESET_CYCLES + 8:
+        if first_slow < RESET_CYCLES + WAIT_FROM:
             raise BenchError(f"the pump starts on logic clock edge {pump_cycle}, too early")
-        fast = FIRST_EDGE + FAST_PERIOD * np.arange(first_slow)
+        fast = start_edges(first_slow)
         self.switch = fast[-1] + PERIOD + shift
         slow = self.switch + PERIOD * np.arange(FOLLOW_CYCLES + cycles_after + 1)
         if step_at_cycle is not None:
@@ -496,6 +510,8 @@ class Schedule:
         edges = self.logic
         changes = {}
         first = RESET_CYCLES + 4
+        if first + len(writes) >= RESET_CYCLES + WAIT_FROM:
+            raise BenchError(f"{len(writes)} register writes do not fit before the wait period")
         for index, (address, value) in enumerate(writes):
             when = edges[first + index] + FAST_PERIOD / 2
             for name, width, field in (("reg_we", 1, 1), ("reg_addr", 3, address),
@@ -524,8 +540,8 @@ def logic_deck(vdd, schedule, band, code, fine=False, pulsed=False):
         raise BenchError(f"{COSIM} is missing; run make cosim")
     deck = schedule.bus(vdd, register_writes(band, code, fine))
     deck += ("* Bench shortcut: the logic clock runs fast through reset and the start\n"
-             "* wait to save about a microsecond of ring time, and carries exactly the\n"
-             "* reference edges from one cycle before the pump starts.\n")
+             "* wait to save about half a microsecond of ring time, and carries exactly\n"
+             "* the reference edges from one cycle before the pump starts.\n")
     if pulsed:
         fast = schedule.logic[:schedule.logic.size - schedule.reference.size]
         deck += f"vlogic_fast logic_fast 0 {pwl(clock(vdd, fast, schedule.switch))}\n"

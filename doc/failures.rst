@@ -839,3 +839,19 @@ Each entry gives what failed, its cause and the fix.
    before printing its lock figures. The fitted step now logs the error and
    returns no figure, so the lock rows are printed and judged, and the
    agreement rows stand without a figure.
+
+5.22 Transistor run started before the ring had settled
+   The cause suspected in 5.19 was checked by a rerun of the transistor
+   run at ff with the same preset (bench transistor of
+   benches/long/full_loop.toml, schematic). With the logic clock at 1 GHz through the
+   whole start wait, the band and code written through the bus reached the
+   ring 64 ns before the pump started, and the ring then ran at 769 to 782
+   MHz against 797 MHz settled, wobbling by about 1% a period as it
+   switched from the reset band. The placement fell back on the given
+   period, the first edges were 1268 ps apart, a down pulse took vp to 0.16
+   V and the code moved away from the preset. The logic clock now runs at
+   100 MHz after the register writes, so the ring has about 450 ns after
+   the write, where it came within 0.1% of its settled frequency in about
+   160 ns. The rerun then started 92.9 ps off against its aim of 100 ps and
+   the code's distance ratio was 0.070. The transistor run took 1108 s
+   against 602 s before, for 864 ns of ring time against 476 ns.

@@ -52,8 +52,11 @@ def test_count_without_periods_fails():
 def test_schedule_follows_the_reference_before_the_pump():
     schedule = corner_run.Schedule(PUMP, 10)
     slow = corner_run.FOLLOW_CYCLES + 11
-    fast = np.diff(schedule.logic[:-slow])
-    assert fast == pytest.approx(np.full(fast.size, corner_run.FAST_PERIOD))
+    # fast through reset and the writes, then the wait period, then the reference
+    start = np.diff(schedule.logic[:-slow])
+    writes = corner_run.RESET_CYCLES + corner_run.WAIT_FROM
+    assert start[:writes] == pytest.approx(np.full(writes, corner_run.FAST_PERIOD))
+    assert start[writes:] == pytest.approx(np.full(start.size - writes, corner_run.WAIT_PERIOD))
     # the edge that starts the pump and those FOLLOW_CYCLES before it are reference edges
     follow = schedule.logic[PUMP - corner_run.FOLLOW_CYCLES:PUMP + 1]
     assert follow == pytest.approx(schedule.reference[:corner_run.FOLLOW_CYCLES + 1])
@@ -77,6 +80,13 @@ def test_schedule_step_delays_later_edges_only():
     assert np.count_nonzero(np.abs(period - REF) > 1e-15) == 1
     assert period[np.argmax(period)] == pytest.approx(REF + 1e-9)
     assert schedule.reference[corner_run.FOLLOW_CYCLES + 10] > schedule.step_at
+
+
+def test_schedule_with_writes_past_the_fast_edges_fails():
+    schedule = corner_run.Schedule(PUMP, 3)
+    assert "vreg_we" in schedule.bus(1.8, corner_run.register_writes(2, 540, True))
+    with pytest.raises(corner_run.BenchError):
+        schedule.bus(1.8, [(1, 0)] * corner_run.WAIT_FROM)
 
 
 def test_schedule_with_the_pump_too_early_fails():
