@@ -38,7 +38,8 @@ CAL_STEP       = 1e-9
 PRESET_OFFSET  = 8            # codes below the interpolated preset
 START_ERROR    = 1e-9         # aimed start error when the probe lands outside the span below
 START_AIM      = 100e-12      # first compared edges of the transistor run, near lock
-MOVE_EARLIEST  = 7e-9         # placement moves the next reference edge by -7 to +13 ns
+CUT_WIDTH      = 1.2e-9       # high phase of the pulse in progress at the placement stop
+EARLIEST       = 2e-9         # placed edge after the one that started the pump, at least
 LATE_NEVER     = 1.0          # start of the late pulses before placement
 START_KEPT     = (0.6e-9, 2e-9)
 FAST_PERIOD    = 1e-9         # logic clock through reset and the register writes
@@ -791,13 +792,13 @@ def lock_run(env, band, code, pump, step_cycle, name):
     return lock_results(t, w, vdd, code, counts, cycles, schedule.step_at, name)
 
 
-def pulse_parameters(vdd, start, count=""):
+def pulse_parameters(vdd, start, count="", width=PERIOD / 2):
     """PULSE parameters of 50 MHz edges from `start`, endless or `count` of them.
 
     start and count may be control-language substitutions such as $&place_at.
     """
     start = start if isinstance(start, str) else f"{start:.6e}"
-    return f"0 {vdd} {start} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.6e} {count}".rstrip()
+    return f"0 {vdd} {start} {EDGE:.3e} {EDGE:.3e} {width - EDGE:.4e} {PERIOD:.6e} {count}".rstrip()
 
 
 def reference_pulse(vdd, start):
@@ -814,22 +815,25 @@ def placement_lines(vdd, schedule, aim, period):
     """Control lines that place the first compared reference edge `aim` from the divider.
 
     The run stops when pump_en rises, about a nanosecond after the reference
-    edge that starts the pump, and before the PFD compares an edge. The next
+    edge that starts the pump, when the PFD has just been enabled. The next
     divider edges follow from the last one and the divided period, read
     there, or `period` when the reading is more than 2% off it, as when the
-    ratio word loaded between the two edges read. The early pulses of the
-    reference and the logic clock then end with the one in progress, and
-    the late ones start MOVE_EARLIEST to a divided period after the next
-    unmoved edge, so that their first edge comes `aim` before a divider edge
-    (positive when the divider lags), and the run resumes. The edge that
+    ratio word loaded between the two edges read. The PFD compares the first
+    divider edge after the stop, so the first reference edge it sees is
+    placed `aim` before that one (positive when the divider lags). The early
+    pulses of the reference and the logic clock end with the one in
+    progress, cut to CUT_WIDTH, and the late ones start at the placed edge,
+    no sooner than EARLIEST after the edge that started the pump; a divider
+    edge sooner than that meets the earliest edge instead. The edge that
     started the pump and the compared one pass the same kit buffer, so its
     delay drops out.
     """
-    early = f"[ {pulse_parameters(vdd, schedule.switch, '$&place_count')} ]"
+    early = f"[ {pulse_parameters(vdd, schedule.switch, '$&place_count', CUT_WIDTH)} ]"
     late = f"[ {pulse_parameters(vdd, '$&place_at')} ]"
     return [
         f"stop when v(pump_en) > {vdd / 2:g}",
         "run",
+        "let place_stop = time[length(time) - 1]",
         f"meas tran place_cause WHEN v(ref_in)={vdd / 2:g} RISE=LAST",
         f"meas tran place_last WHEN v(div_clk)={vdd / 2:g} RISE=LAST",
         "let place_cut = place_last - 1n",
@@ -839,11 +843,13 @@ def placement_lines(vdd, schedule, aim, period):
         f"  let place_period = {period:.6e}",
         "end",
         f"let place_count = floor((place_cause - {schedule.switch:.6e}) / {PERIOD:.6e} + 0.5) + 1",
-        f"let place_next = place_cause + {PERIOD:.6e}",
-        f"let place_cycles = -floor((place_last - place_next - {aim:.4e} + {MOVE_EARLIEST:.4e}) / place_period)",
-        f"let place_move = place_last + place_cycles * place_period - {aim:.4e} - place_next",
-        f"let place_at = {schedule.switch:.6e} + place_count * {PERIOD:.6e} + place_move",
-        'echo "placement: divided period $&place_period, move $&place_move"',
+        f"let place_source = {schedule.switch:.6e} + (place_count - 1) * {PERIOD:.6e}",
+        "let place_first = place_last - floor((place_last - place_stop) / place_period) * place_period",
+        f"let place_at = place_first - place_cause + place_source - {aim:.4e}",
+        f"if place_at < place_source + {EARLIEST:.4e}",
+        f"  let place_at = place_source + {EARLIEST:.4e}",
+        "end",
+        'echo "placement: divided period $&place_period, first compared divider edge $&place_first"',
         f"alter @vref_early[pulse] = {early}",
         f"alter @vlogic_early[pulse] = {early}",
         f"alter @vref_late[pulse] = {late}",

@@ -258,14 +258,20 @@ wrdata {data} v(ref_in) v(div_clk)
     reference = corner_run.measure.crossings(t, waves["ref"], vdd / 2, "rise")
     divider = corner_run.measure.crossings(t, waves["div"], vdd / 2, "rise")
     # one rising edge per pulse, and none added by the move
-    assert np.all(np.diff(reference) > 12e-9)
     assert np.max(waves["ref"]) < 1.1 * vdd
-    compared = reference[reference > pump][0]
-    return divider[np.argmin(np.abs(divider - compared))] - compared
+    first = int(np.searchsorted(reference, pump))
+    gaps = np.diff(reference)
+    assert gaps[first - 1] > corner_run.EARLIEST - 20e-12
+    assert np.delete(gaps, first - 1) == pytest.approx(np.full(gaps.size - 1, REF), abs=1e-12)
+    # the PFD's first divider edge is the one paired with the compared edge
+    compared = reference[first]
+    paired = divider[np.argmin(np.abs(divider - compared))]
+    assert paired == divider[divider > pump][0]
+    return paired - compared
 
 
 @pytest.mark.parametrize("aim, phase, cause", [(100e-12, 3.1e-9, 1), (-100e-12, 11.7e-9, 1),
-                                               (100e-12, 17.9e-9, 0), (-300e-12, 6.2e-9, 0),
+                                               (-300e-12, 6.2e-9, 0),
                                                (100e-12, 9.0e-9, 0), (-100e-12, 14.0e-9, 1)])
 def test_placement_lands_on_the_aim(tmp_path, aim, phase, cause):
     # the period read on the divider wins over a given one 1.5% off
@@ -274,6 +280,21 @@ def test_placement_lands_on_the_aim(tmp_path, aim, phase, cause):
     divider = phase + period * np.arange(int(schedule.stop / period))
     error = placement_deck(tmp_path, schedule, divider, aim, period * 1.015, cause)
     assert error == pytest.approx(aim, abs=5e-12)
+
+
+@pytest.mark.parametrize("aim, offset, cause", [(100e-12, 1.44e-9, 0), (-100e-12, 1.44e-9, 0),
+                                                (100e-12, 1.3e-9, 1)])
+def test_placement_meets_an_early_divider_edge_at_the_earliest(tmp_path, aim, offset, cause):
+    # the first divider edge after the pump comes sooner than EARLIEST after its edge
+    schedule = corner_run.Schedule(PUMP, 3)
+    start = schedule.reference[cause]
+    divider = start + offset + REF * 1.004 * np.arange(-int(start / REF), 12)
+    divider = divider[divider > 1e-9]
+    first = divider[divider > start + 0.96e-9][0]
+    assert first - start < corner_run.EARLIEST
+    error = placement_deck(tmp_path, schedule, divider, aim, REF, cause)
+    # the reference path is about 35 ps slower than the divider's in this deck
+    assert error == pytest.approx(first - start - corner_run.EARLIEST - 35e-12, abs=15e-12)
 
 
 def test_placement_falls_back_on_the_given_period(tmp_path):
