@@ -65,7 +65,7 @@ xb0  c0_src  vss vss vdrv vdrv  code0  sky130_fd_sc_hd__buf_2
 * DAC and ring stand-in
 * ----------------------------------------------------------------------------
 
-xdut  idac_ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss  idac
+xdut  idac_ref fast code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss  idac
 
 * Stand-in for the ring's isum diode, which also carries the band current.
 vm_out   iout  isum  0

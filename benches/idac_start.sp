@@ -81,7 +81,7 @@ xb0  c0_src  vss vss vdrv vdrv  code0  sky130_fd_sc_hd__buf_2
 * DAC into the ring's sum diode
 * ----------------------------------------------------------------------------
 
-xdut  idac_ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss  idac
+xdut  idac_ref fast code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss  idac
 
 * Copies of the ring's sum diode XM11 and the gate of its mirror XM13.
 vm_out  iout  isum  0

@@ -41,7 +41,7 @@ vb1 band1 vss {vdd*b1}
 vb0 band0 vss {vdd*b0}
 
 * The DAC is held at code 0, so itrack carries twice the band current alone.
-xidac  idac_ref vss vss vss vss vss vss vss vss vss vss isum vdd vss idac
+xidac  idac_ref fast vss vss vss vss vss vss vss vss vss vss isum vdd vss idac
 xgm    vp vcm gmtrack ctl vdd vss gm
 vtrack gmtrack itrack 0
 xring  iunit fast band2 band1 band0 isum ctl itrack out vdd vss ring

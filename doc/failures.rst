@@ -633,6 +633,58 @@ Each entry gives what failed, its cause and the fix.
    The peaking row still holds, with 0.06 dB to spare at tt, so a further
    cut in jitter would need a smaller tracking step as well. Kept.
 
+4.35 DAC low bits still short with a start helper on the main line
+   The DAC has a fast input, driven by bias_fast at the analog top. While
+   it is high, a helper pair at the density of the main mirror joins vpm:
+   MPRF, 40 units of MPR as a diode, and MNMF, 36 units of MNM whose gate
+   line is switched to idac_ref. The pair meets at its own node, which a
+   transmission gate connects to vpm, so the gate carries only the pair's
+   mismatch and vpm settles where MPR alone holds it, with five times the
+   current and gm. At release the gate opens and MNMF's gate line is pulled
+   to vss, so the pair stops away from vpm. Two earlier layouts, with the
+   switches in the helpers' drains or at their gates and the drains on vpm,
+   moved vpm by 12 to 20 mV at release, because MPRF either coupled its
+   drain swing into the line or kept feeding it while it turned off.
+
+   In the idac_start bench (schematic) the main bits now settle within the
+   wait. Code 512 ends 0.00, 1.15 and 0.01 LSB short at tt, ss and ff,
+   against 10.9 and 38.9 LSB before at tt and ss. The worst code is still
+   30.9, 33.4 and 31.0 LSB short, which at tt and ff is the low five bits
+   alone. The code steps are unchanged at 0.086, 0.022 and 0.033 LSB. The
+   release adds a spike of up to 19 LSB for 0.3 ns at code 512 at tt and a
+   tail of 0.6 LSB that decays within 30 ns, far below the steering spikes
+   of a code step. The idac bench gives the same transfer at tt as before
+   (full scale 18.1608 uA, DNL -0.006 to +0.128 LSB, INL 0.115 LSB). At ss
+   its full scale is 0.016% lower (16.2627 against 16.2653 uA), from the
+   off helper's leakage into vpm at 125 °C, and its DNL and INL move by
+   under 0.001 LSB. The model bench at tt gives the same DAC step
+   (17.7547 nA) and the same DAC share of the jitter estimate (0.359 ps,
+   an estimate).
+
+   The rest at ss is the bias. With its filters shorted it gives 0.19% less
+   idac_ref current than with them in, in the operating point as well, so
+   this part is no settling error. In the filtered operating point vlu sits
+   0.34 mV below vpu, the drop of the 46 pA drain leakage of the bypass
+   switch MFU at 125 °C across the 8 MOhm filter. After release the
+   reference moves to its filtered value with the filter's time constant
+   of about 40 us. That part needs a change in the bias block.
+
+   Two starts for the low bits were tried on modified netlists and dropped.
+   Replicas at the same density (eight times MPSD and MNSC, switched onto
+   vps) did not help, because the units themselves are slow. A W=0.5 L=20
+   unit at 17.6 nA has a gm of 0.163 uS and 42.9 fF of gate, a time
+   constant of 263 ns, and one such diode fed from rest came within 3% of
+   its current only after 3.0 us. The W=1 L=8 unit of vns at 22.5 nA took
+   1.4 us. The extra MNSC gates slowed vns further, to 0.39 V at the end of
+   the wait against 0.54 V settled. Buffers that drove vns and vps from the
+   drains of split diodes oscillated, as in 4.32. In fast mode MNSD has a
+   drain transcapacitance of 292 fF against a gm of 12.2 uS, so its drain
+   node needs about 0.6 pF to keep that path below unity, and the 562.5 nA
+   of MPS then slews it at about 1 V/us. The low segment can settle within
+   the wait only with units of a higher current density or with a
+   structure that has no slow gate line, and both change its matching.
+   Not fixed.
+
 5. Loop bench
 -------------
 

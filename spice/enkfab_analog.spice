@@ -18,7 +18,7 @@ xpump up upb dn dnb icp_ref vcm vp vdd vss chargepump
 xgm vp vcm itrack iprop vdd vss gm
 
 * integral path
-xidac idac_ref dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 isum vdd vss idac
+xidac idac_ref bias_fast dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 isum vdd vss idac
 
 * oscillator
 xring iunit bias_fast band2 band1 band0 isum iprop itrack ring_out vdd vss ring

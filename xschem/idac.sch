@@ -8,6 +8,7 @@ T {============================================================
 idac.sch   ten-bit integral current DAC
 ============================================================} -600 -700 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -400 0 0 {name=p0 lab=idac_ref}
+C {ipin.sym} -400 -440 0 0 {name=p14 lab=fast}
 C {ipin.sym} -400 -360 0 0 {name=p1 lab=code9}
 C {ipin.sym} -400 -320 0 0 {name=p2 lab=code8}
 C {ipin.sym} -400 -280 0 0 {name=p3 lab=code7}
@@ -335,3 +336,58 @@ C {capa.sym} 0 2100 0 0 {name=CWO value=10f m=1}
 C {lab_pin.sym} 0 2070 0 0 {name=l229 lab=iout}
 C {lab_pin.sym} 0 2130 0 0 {name=l230 lab=vss}
 T {wire} 60 2140 0 0 0.18 0.18 {}
+T {start helper for the main line} -80 2280 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MFIP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} -20 2400 0 1 {name=l302 lab=fast}
+C {lab_pin.sym} 20 2430 0 0 {name=l303 lab=fastb}
+C {lab_pin.sym} 20 2400 0 0 {name=l304 lab=vdd}
+T {minimum inverter} 60 2440 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2400 0 0 {name=MFIN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2370 0 0 {name=l305 lab=fastb}
+C {lab_pin.sym} 500 2400 0 1 {name=l306 lab=fast}
+C {lab_pin.sym} 540 2430 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 540 2400 0 0 {name=l308 lab=vss}
+T {minimum inverter} 580 2440 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2400 0 0 {name=MPRF L=10 W=2 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 2370 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 1020 2400 0 1 {name=l310 lab=helper}
+C {lab_pin.sym} 1060 2430 0 0 {name=l311 lab=helper}
+C {lab_pin.sym} 1060 2400 0 0 {name=l312 lab=vdd}
+T {40 units of MPR at its density: vpm lands where MPR alone holds it, with five times the diode gm} 1100 2440 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2400 0 0 {name=MNMF L=8 W=1 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2370 0 0 {name=l313 lab=helper}
+C {lab_pin.sym} 1540 2400 0 1 {name=l314 lab=helper_gate}
+C {lab_pin.sym} 1580 2430 0 0 {name=l315 lab=vss}
+C {lab_pin.sym} 1580 2400 0 0 {name=l316 lab=vss}
+T {36 MNM units, 22.5 uA, so MPRF runs at the density of MPR} 1620 2440 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2400 0 0 {name=MTLN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 2370 0 0 {name=l317 lab=helper}
+C {lab_pin.sym} 2060 2400 0 1 {name=l318 lab=fast}
+C {lab_pin.sym} 2100 2430 0 0 {name=l319 lab=vpm}
+C {lab_pin.sym} 2100 2400 0 0 {name=l320 lab=vss}
+T {W=2 keeps the line switch drop small while vpm slews; it carries only the pair mismatch when settled} 2140 2440 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 2400 0 0 {name=MTLP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 2370 0 0 {name=l321 lab=vpm}
+C {lab_pin.sym} 2580 2400 0 1 {name=l322 lab=fastb}
+C {lab_pin.sym} 2620 2430 0 0 {name=l323 lab=helper}
+C {lab_pin.sym} 2620 2400 0 0 {name=l324 lab=vdd}
+T {as MTLN} 2660 2440 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MTRN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l325 lab=idac_ref}
+C {lab_pin.sym} -20 2700 0 1 {name=l326 lab=fast}
+C {lab_pin.sym} 20 2730 0 0 {name=l327 lab=helper_gate}
+C {lab_pin.sym} 20 2700 0 0 {name=l328 lab=vss}
+T {W=2: the gate line of MNMF follows idac_ref within a few ns} 60 2740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2700 0 0 {name=MTRP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2670 0 0 {name=l329 lab=helper_gate}
+C {lab_pin.sym} 500 2700 0 1 {name=l330 lab=fastb}
+C {lab_pin.sym} 540 2730 0 0 {name=l331 lab=idac_ref}
+C {lab_pin.sym} 540 2700 0 0 {name=l332 lab=vdd}
+T {as MTRN} 580 2740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2700 0 0 {name=MOFF L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2670 0 0 {name=l333 lab=helper_gate}
+C {lab_pin.sym} 1020 2700 0 1 {name=l334 lab=fastb}
+C {lab_pin.sym} 1060 2730 0 0 {name=l335 lab=vss}
+C {lab_pin.sym} 1060 2700 0 0 {name=l336 lab=vss}
+T {L=1: a weak pull-down draws little from idac_ref while the gate switch opens} 1100 2740 0 0 0.18 0.18 {}

@@ -69,7 +69,7 @@ bgm     vss iprop i = 0.015 * (v(vdd, itrack) / 10k) * tanh(v(vp, vcm) / 0.0728)
 * ----------------------------------------------------------------------------
 * Current DAC
 * ----------------------------------------------------------------------------
-.subckt idac idac_ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss
+.subckt idac idac_ref fast code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout vdd vss
 rref    idac_ref vss 60k
 bdac    vdd iout i = 18u / 1024 * (512 * (v(code9, vss) > 0.9) + 256 * (v(code8, vss) > 0.9)
 +  + 128 * (v(code7, vss) > 0.9) + 64 * (v(code6, vss) > 0.9) + 32 * (v(code5, vss) > 0.9)
