@@ -50,7 +50,7 @@ vc0 code0 vss {vdd*bit(code, 0)}
 * ----------------------------------------------------------------------------
 
 * Zero-volt sources are ammeters on the two gm to ring nets.
-xidac  idac_ref vss code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 isum vdd vss idac
+xidac  idac_ref fast code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 isum vdd vss idac
 xgm    vp vcm gmtrack gmprop vdd vss gm
 vprop  gmprop ctl 0
 vtrack gmtrack itrack 0

@@ -34,7 +34,7 @@ vc0 code0 vss {vdd*bit(code, 0)}
 vb2 band2 vss {vdd}
 vb1 band1 vss 0
 vb0 band0 vss {vdd}
-xidac  idac_ref vss code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 isum vdd vss idac
+xidac  idac_ref fast code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 isum vdd vss idac
 
 * ----------------------------------------------------------------------------
 * Proportional path as in the analog top, pump idle

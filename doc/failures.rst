@@ -650,24 +650,27 @@ Each entry gives what failed, its cause and the fix.
    wait. Code 512 ends 0.00, 1.15 and 0.01 LSB short at tt, ss and ff,
    against 10.9 and 38.9 LSB before at tt and ss. The worst code is still
    30.9, 33.4 and 31.0 LSB short, which at tt and ff is the low five bits
-   alone. The code steps are unchanged at 0.086, 0.022 and 0.033 LSB. The
-   release adds a spike of up to 19 LSB for 0.3 ns at code 512 at tt and a
-   tail of 0.6 LSB that decays within 30 ns, far below the steering spikes
-   of a code step. The idac bench gives the same transfer at tt as before
-   (full scale 18.1608 uA, DNL -0.006 to +0.128 LSB, INL 0.115 LSB). At ss
-   its full scale is 0.016% lower (16.2627 against 16.2653 uA), from the
-   off helper's leakage into vpm at 125 °C, and its DNL and INL move by
-   under 0.001 LSB. The model bench at tt gives the same DAC step
-   (17.7547 nA) and the same DAC share of the jitter estimate (0.359 ps,
-   an estimate).
+   alone. The code steps are unchanged at 0.086, 0.022 and 0.033 LSB. At
+   code 512 the release adds a spike of 13 to 29 LSB over the corners that
+   lasts about 0.3 ns, far below the steering spikes of a code step, and a
+   tail of up to 0.8 LSB that decays within 30 ns. The idac bench gives the same transfer as before at tt
+   and ff (full scale 18.1608 and 21.0883 uA, INL 0.115 and 0.091 LSB).
+   At ss its full scale is 0.016% lower (16.2627 against 16.2653 uA), from
+   the off helper's leakage into vpm at 125 °C, and its DNL and INL move by
+   under 0.001 LSB. The model bench gives the same DAC step at tt and ff
+   (17.7547 and 20.6173 nA) and the same DAC share of the jitter estimate
+   (0.359 and 2.986 ps, an estimate). The ring start bench at tt, with the
+   DAC at code 0, gives the same 0.47 us and a release step of 0.044%
+   against 0.042%.
 
-   The rest at ss is the bias. With its filters shorted it gives 0.19% less
-   idac_ref current than with them in, in the operating point as well, so
-   this part is no settling error. In the filtered operating point vlu sits
-   0.34 mV below vpu, the drop of the 46 pA drain leakage of the bypass
-   switch MFU at 125 °C across the 8 MOhm filter. After release the
-   reference moves to its filtered value with the filter's time constant
-   of about 40 us. That part needs a change in the bias block.
+   At ss about 2 LSB more at code 1023 come from the bias. With its
+   filters shorted it gives 0.19% less idac_ref current than with them in,
+   in the operating point as well, so this part is no settling error. In
+   the filtered operating point vlu sits 0.34 mV below vpu, the drop of the
+   46 pA drain leakage of the bypass switch MFU at 125 °C across the
+   8 MOhm filter. After release the reference moves to its filtered value
+   with the filter's time constant of about 40 us. That part needs a change
+   in the bias block.
 
    Two starts for the low bits were tried on modified netlists and dropped.
    Replicas at the same density (eight times MPSD and MNSC, switched onto
@@ -675,15 +678,15 @@ Each entry gives what failed, its cause and the fix.
    unit at 17.6 nA has a gm of 0.163 uS and 42.9 fF of gate, a time
    constant of 263 ns, and one such diode fed from rest came within 3% of
    its current only after 3.0 us. The W=1 L=8 unit of vns at 22.5 nA took
-   1.4 us. The extra MNSC gates slowed vns further, to 0.39 V at the end of
+   1.4 us. The extra MNSC gates slowed vns further, to 0.40 V at the end of
    the wait against 0.54 V settled. Buffers that drove vns and vps from the
    drains of split diodes oscillated, as in 4.32. In fast mode MNSD has a
-   drain transcapacitance of 292 fF against a gm of 12.2 uS, so its drain
-   node needs about 0.6 pF to keep that path below unity, and the 562.5 nA
-   of MPS then slews it at about 1 V/us. The low segment can settle within
-   the wait only with units of a higher current density or with a
-   structure that has no slow gate line, and both change its matching.
-   Not fixed.
+   drain transcapacitance of 292 fF against a gm of 12.3 uS. Its drain
+   node needs well over 0.3 pF to keep that path below unity, and with
+   0.6 pF the 562.5 nA of MPS slews it at about 1 V/us. The low segment
+   can settle within the wait only with units of a higher current density
+   or with a structure that has no slow gate line, and both change its
+   matching. Not fixed.
 
 5. Loop bench
 -------------

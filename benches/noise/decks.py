@@ -115,7 +115,7 @@ vdn   dn   0 0
 vdnb  dnb  0 {vdd}
 xbias en fast iunit_bias icp_ref idac_ref vcm vbn vbp vdd vss bias
 viunit iunit_bias iunit 0
-xidac idac_ref vss {code_pins()} idac_out vdd vss idac
+xidac idac_ref fast {code_pins()} idac_out vdd vss idac
 vidac idac_out isum 0
 xpump up upb dn dnb icp_ref vcm vp vdd vss chargepump
 xgm   vp vcm itrack iprop vdd vss gm
