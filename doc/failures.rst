@@ -653,15 +653,15 @@ Each entry gives what failed, its cause and the fix.
    alone. The code steps are unchanged at 0.086, 0.022 and 0.033 LSB. At
    code 512 the release adds a spike of 13 to 29 LSB over the corners that
    lasts about 0.3 ns, far below the steering spikes of a code step, and a
-   tail of up to 0.8 LSB that decays within 30 ns. The idac bench gives the same transfer as before at tt
-   and ff (full scale 18.1608 and 21.0883 uA, INL 0.115 and 0.091 LSB).
-   At ss its full scale is 0.016% lower (16.2627 against 16.2653 uA), from
-   the off helper's leakage into vpm at 125 °C, and its DNL and INL move by
-   under 0.001 LSB. The model bench gives the same DAC step at tt and ff
-   (17.7547 and 20.6173 nA) and the same DAC share of the jitter estimate
-   (0.359 and 2.986 ps, an estimate). The ring start bench at tt, with the
-   DAC at code 0, gives the same 0.47 us and a release step of 0.044%
-   against 0.042%.
+   tail of up to 0.8 LSB that decays within 30 ns. The idac bench gives the
+   same transfer as before at tt and ff (full scale 18.1608 and 21.0883 uA,
+   INL 0.115 and 0.091 LSB). At ss its full scale is 0.016% lower (16.2627
+   against 16.2653 uA), from the off helper's leakage into vpm at 125 °C,
+   and its DNL and INL move by under 0.001 LSB. The model bench gives the
+   same DAC step at tt and ff (17.7547 and 20.6173 nA) and the same DAC
+   share of the jitter estimate (0.359 and 2.986 ps, an estimate). The ring
+   start bench at tt, with the DAC at code 0, gives the same 0.47 us and a
+   release step of 0.044% against 0.042%.
 
    At ss about 2 LSB more at code 1023 come from the bias. With its
    filters shorted it gives 0.19% less idac_ref current than with them in,
@@ -686,7 +686,10 @@ Each entry gives what failed, its cause and the fix.
    0.6 pF the 562.5 nA of MPS slews it at about 1 V/us. The low segment
    can settle within the wait only with units of a higher current density
    or with a structure that has no slow gate line, and both change its
-   matching. Not fixed.
+   matching. At 17.6 nA a W=0.5 L=5 unit has a time constant of 31 ns,
+   with about three times the current mismatch of the W=0.5 L=20 unit
+   judged from gm/I and gate area, and at 22.5 nA a W=1 L=4 vns unit has
+   34 ns with 1.5 times the mismatch of the W=1 L=8 unit. Not fixed.
 
 5. Loop bench
 -------------
