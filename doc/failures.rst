@@ -672,7 +672,7 @@ Each entry gives what failed, its cause and the fix.
    with the filter's time constant of about 40 us. That part needs a change
    in the bias block.
 
-   Two starts for the low bits were tried on modified netlists and dropped.
+   Starts for the low bits were tried on modified netlists and dropped.
    Replicas at the same density (eight times MPSD and MNSC, switched onto
    vps) did not help, because the units themselves are slow. A W=0.5 L=20
    unit at 17.6 nA has a gm of 0.163 uS and 42.9 fF of gate, a time
@@ -683,13 +683,16 @@ Each entry gives what failed, its cause and the fix.
    drains of split diodes oscillated, as in 4.32. In fast mode MNSD has a
    drain transcapacitance of 292 fF against a gm of 12.3 uS. Its drain
    node needs well over 0.3 pF to keep that path below unity, and with
-   0.6 pF the 562.5 nA of MPS slews it at about 1 V/us. The low segment
-   can settle within the wait only with units of a higher current density
-   or with a structure that has no slow gate line, and both change its
-   matching. At 17.6 nA a W=0.5 L=5 unit has a time constant of 31 ns,
-   with about three times the current mismatch of the W=0.5 L=20 unit
-   judged from gm/I and gate area, and at 22.5 nA a W=1 L=4 vns unit has
-   34 ns with 1.5 times the mismatch of the W=1 L=8 unit. Not fixed.
+   0.6 pF the 562.5 nA of MPS slews it at about 1 V/us.
+
+   Faster units alone do not close the gap either. At 17.6 nA a W=0.5 L=5
+   unit has a time constant of 31 ns, and at 22.5 nA a W=1 L=4 vns unit has
+   34 ns, with about three and 1.5 times the current mismatch of the
+   present units, judged from gm/I and gate area. With those units and a
+   replica of 16 times MPSD and MNSC on vps, vns still stood at 0.45 V
+   against 0.52 V settled at the end of the wait and the low bits had not
+   started, because vns rises from rest on the 562.5 nA of MPS. The low
+   segment needs a structure without a slow gate line. Not fixed.
 
 5. Loop bench
 -------------
