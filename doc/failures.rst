@@ -916,3 +916,21 @@ Each entry gives what failed, its cause and the fix.
    160 ns. The rerun then started 92.9 ps off against its aim of 100 ps and
    the code's distance ratio was 0.070. The transistor run took 1108 s
    against 602 s before, for 864 ns of ring time against 476 ns.
+
+5.23 Full-period down pulse at the pump start
+   With the longer start wait of 5.22, the ss transistor run (bench
+   transistor of benches/long/full_loop.toml, schematic) placed its first
+   compared reference edge 106 ps before the second divider edge after
+   pump_en, because the first one came 8.2 ns before the next unmoved
+   reference edge and the placement could move that edge by no more than
+   7 ns earlier. The PFD, enabled with pump_en, took the first divider edge
+   and held a down pulse of 20 ns until the compared reference edge, vp fell
+   to 0.14 V, and the code's distance ratio read 1.29. The placement now
+   pairs the compared edge with the first divider edge after the stop. The
+   pulse in progress at the stop is cut to 1.2 ns, so the placed edge can
+   come as soon as 2 ns after the one that started the pump, and a divider
+   edge sooner than that meets the earliest edge, which leaves a start
+   error below 1 ns where the old placement left a whole period. The
+   reruns, with the DAC's start helper of 4.35 in, gave start errors of
+   89.4, 106.1 and 88.3 ps and distance ratios of 0.0068, 0.060 and 0.071
+   at tt, ss and ff.

@@ -41,7 +41,7 @@ The table below gives each binding figure at tt, ss and ff.
 | Pump charge slope at zero over end slope | 1.12 | 0.96 | 0.98 | project row ≥ 0.5 | skew, schematic |
 | Band current within 1% after bias enable | 0.47 | 0.63 | 0.34 µs | project row ≤ 1 µs | ring_start, schematic |
 | Band current step at the fall of bias_fast | 0.042 | 0.047 | 0.040 % | project row ≤ 0.5 % | ring_start, schematic |
-| DAC error at the end of the 1 µs start wait, worst code | 52.0 | 106.6 | 34.2 LSB | project row ≤ 1 LSB, pending | idac_start, schematic |
+| DAC error at the end of the 1 µs start wait, worst code | 30.9 | 33.4 | 31.0 LSB | project row ≤ 1 LSB, pending | idac_start, schematic |
 | DAC error one cycle after a code step | 0.086 | 0.022 | 0.033 LSB | project row ≤ 1 LSB | idac_start, schematic |
 | Logic bench failures, cases, unknowns after reset | 0, 23, 0 | | | 0, ≥ 6, 0 | logic, RTL in Icarus |
 
@@ -71,7 +71,7 @@ The ff transistor run started 1.27 ns off, against its aim of 100 ps, because it
 The loop bench uses the specification's two-run form, because the whole transistor loop runs at about 40 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim, and the band override and a code preset 8 codes from the interpolated code are written through the register bus, so the band search is skipped.
 
 1. Block runs and open loop. The model's block decks measure the ring, DAC, transconductor, pump and filter at the corner, and the tuning map gives the band and a first code for 800 MHz. The assembled transistor top then runs with the pump off at that code and 12 codes either side, and the code for 800 MHz is interpolated to half a code. In this run the reference runs and the bench selects the ring at the mux after the first segment, so the output buffer's power at 800 MHz is read there.
-2. Transistor run. Every analog block is transistors. The preset is a warm start (CONTROL bit 3), whose acquisition steps one code a cycle, 8 codes below the interpolated code at tt and ff and 8 above it at ss. The run stops when pump_en rises, reads the divider there and moves the later 50 MHz edges so that the first compared edge lies 100 ps from the divider's, on the side that the code's error drives the phase to, then runs 14 reference cycles. It prints the count of divided periods, the oscillator gain regressed from the divided periods on vp and the code, the code's distance from the preset at the start and over the last ten cycles, the same edge figures under a `_transistor` suffix, the core power, and the solver, time points and seconds a point. The output buffer's share of analog_power_mw is the open-loop figure, because the logic selects the ring only on its first lock, which this run does not reach.
+2. Transistor run. Every analog block is transistors. The preset is a warm start (CONTROL bit 3), whose acquisition steps one code a cycle, 8 codes below the interpolated code at tt and ff and 8 above it at ss. The run stops when pump_en rises, reads the divider there and moves the later 50 MHz edges so that the first reference edge the PFD compares lies 100 ps from the first divider edge after the stop, on the side that the code's error drives the phase to, then runs 14 reference cycles. It prints the count of divided periods, the oscillator gain regressed from the divided periods on vp and the code, the code's distance from the preset at the start and over the last ten cycles, the same edge figures under a `_transistor` suffix, the core power, and the solver, time points and seconds a point. The output buffer's share of analog_power_mw is the open-loop figure, because the logic selects the ring only on its first lock, which this run does not reach.
 3. Settling run. Every block is transistors except the ring and the divider, which are one phase-domain model fitted at the corner and calibrated on the bias, DAC and transconductor currents at the preset after they have settled. It starts as acquisition after a band search does, with 32-code first steps, from 8 codes below the preset, and a probe of the same deck, stopped just after the first reference edge that follows pump_en, reads the divider there; where the error lies outside 0.6 to 2 ns the 50 MHz edges are moved so that it becomes 1 ns. It runs 150 reference cycles from the start, takes a 1 ns reference step and runs 50 cycles more. The lock rows (lock_error_ps, start_error_ps and lock_drift_ps) take their figures from the ten cycles before the step, and its settling time and peak error are compared with the model fitted to the corner's block runs.
 
 Two shortcuts of the settling and transistor runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the register writes and at 100 MHz through the rest of the 50-cycle start wait, which saves about half a microsecond of ring time in each run, and from one cycle before the pump starts it carries exactly the reference edges. The 100 MHz part leaves the ring about 450 ns after the band and code are written, where it needs about 200 ns at ff to come within 0.1% (doc/failures.rst 5.22). The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it.
