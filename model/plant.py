@@ -199,8 +199,9 @@ _NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
 class Plant:
     """PFD, pump, transconductor, ring and divider in time, edge by edge."""
 
-    def __init__(self, loop, tuning, reference, divider_ratio=RATIO_MAX, bias_tau=160e-9,
-                 filter_tau=40e-6, retimer_delay=0.3e-9, longest_step=5e-9, record=False):
+    def __init__(self, loop, tuning, reference, divider_ratio=RATIO_MAX, divider_sync=0,
+                 bias_tau=160e-9, filter_tau=40e-6, retimer_delay=0.3e-9, longest_step=5e-9,
+                 record=False):
         if not isinstance(loop, Loop):
             raise PlantError("loop must be a model.loop.Loop")
         for name in ("icp", "r", "c", "share", "fref"):
@@ -214,6 +215,8 @@ class Plant:
             _finite_positive(f"tuning frequency at band {band} code {code}", tuning.frequency(band, code))
         if not RATIO_MIN <= divider_ratio <= RATIO_MAX:
             raise PlantError(f"divider ratio {divider_ratio} outside {RATIO_MIN} to {RATIO_MAX}")
+        if divider_sync not in (0, 1):
+            raise PlantError(f"divider synchroniser level {divider_sync!r} is not 0 or 1")
 
         self.loop = loop
         self.tuning = tuning
@@ -244,9 +247,9 @@ class Plant:
         self.ref_clk = 0
         self.ref_fall_at = None
 
-        # Divider, with no reset
+        # Divider, with no reset, its synchroniser flops at one power-up level
         self.ratio_active = int(divider_ratio)
-        self.sync = [0, 0, 0]
+        self.sync = [int(divider_sync)] * 3
         self.div_clk = 0
         self.to_transition = self.ratio_active - self.ratio_active // 2
         self.cycles = 0.0

@@ -33,6 +33,7 @@ module enkfab_logic (
   logic [9:0] preset_code;
   logic [3:0] track_shift;
   logic       ratio_issue;
+  logic       ratio_repeat;
   logic [4:0] ratio_next;
   logic       tracking;
   logic       holding;
@@ -56,6 +57,7 @@ module enkfab_logic (
   logic [9:0] search_start_code;
   logic       search_fail;
   logic [8:0] edges;
+  logic       div_counting;
 
   logic       retarget_start;
   logic [2:0] scale_band;
@@ -96,9 +98,11 @@ module enkfab_logic (
       .band             (band),
       .tracking         (tracking),
       .code             (code),
+      .div_counting     (div_counting),
       .ratio            (ratio),
       .ratio_load       (ratio_load),
       .ratio_issue      (ratio_issue),
+      .ratio_repeat     (ratio_repeat),
       .ratio_next       (ratio_next),
       .band_override_en (band_override_en),
       .preset_en        (preset_en),
@@ -126,6 +130,7 @@ module enkfab_logic (
       .at_top            (at_top),
       .at_bottom         (at_bottom),
       .ratio_issue       (ratio_issue),
+      .ratio_repeat      (ratio_repeat),
       .ratio_old         (ratio),
       .ratio_new         (ratio_next),
       .search_active     (search_active),
@@ -170,6 +175,8 @@ module enkfab_logic (
       .ref_rst_n (ref_rst_n),
       .edges     (edges)
   );
+
+  assign div_counting = edges != '0;
 
   enkfab_band_search band_search (
       .ref_clk     (ref_clk),

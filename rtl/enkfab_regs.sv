@@ -15,9 +15,11 @@ module enkfab_regs (
     input  logic [2:0] band,
     input  logic       tracking,
     input  logic [9:0] code,
+    input  logic       div_counting,
     output logic [4:0] ratio,
     output logic       ratio_load,
     output logic       ratio_issue,
+    output logic       ratio_repeat,
     output logic [4:0] ratio_next,
     output logic       band_override_en,
     output logic       preset_en,
@@ -51,6 +53,9 @@ module enkfab_regs (
   logic       holding;
   logic       pending;
   logic [4:0] pending_ratio;
+  logic       div_started;
+  logic       reloaded;
+  logic       busy;
   logic [9:0] code_shadow;
 
   // Writable registers
@@ -92,6 +97,15 @@ module enkfab_regs (
   assign ratio_issue = !holding && (ratio_write || pending);
   assign ratio_next  = ratio_write ? reg_wdata[4:0] : pending_ratio;
 
+  // The divider has no reset, and a synchroniser that powers up at the level
+  // a toggle drives misses that toggle if it comes before the first div_clk
+  // edge, which leaves the power-up ratio in place. The present word is
+  // therefore toggled once more when the edge counter has seen div_clk, unless
+  // a word has been toggled since. The repeat waits out the hold like any
+  // word, and where the first toggle was taken it reloads the same bits.
+  assign ratio_repeat = div_started && !reloaded && !holding && !ratio_issue;
+  assign busy         = holding || pending || ratio_repeat;
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       ratio         <= RATIO_RESET;
@@ -99,9 +113,16 @@ module enkfab_regs (
       hold_count    <= '0;
       pending       <= 1'b0;
       pending_ratio <= RATIO_RESET;
+      div_started   <= 1'b0;
+      reloaded      <= 1'b0;
     end else begin
+      if (div_counting) div_started <= 1'b1;
+
       if (holding) hold_count <= hold_count + 6'd1;
-      if (hold_count == TOGGLE_AT) ratio_load <= ~ratio_load;
+      if (hold_count == TOGGLE_AT) begin
+        ratio_load <= ~ratio_load;
+        if (div_started) reloaded <= 1'b1;
+      end
 
       if (ratio_issue) begin
         ratio      <= ratio_next;
@@ -110,6 +131,8 @@ module enkfab_regs (
       end else if (ratio_write) begin
         pending_ratio <= reg_wdata[4:0];
         pending       <= 1'b1;
+      end else if (ratio_repeat) begin
+        hold_count <= '0;
       end
     end
   end
@@ -132,7 +155,7 @@ module enkfab_regs (
       ADDR_CONTROL:   reg_rdata = {band_override, 1'b0, warm_en, manual, preset_en, band_override_en};
       ADDR_PRESET_LO: reg_rdata = preset_code[7:0];
       ADDR_PRESET_HI: reg_rdata = {6'd0, preset_code[9:8]};
-      ADDR_STATUS:    reg_rdata = {tracking, holding || pending, band, cal_fail, lor, lock};
+      ADDR_STATUS:    reg_rdata = {tracking, busy, band, cal_fail, lor, lock};
       ADDR_CODE_LO:   reg_rdata = code_shadow[7:0];
       ADDR_CODE_HI:   reg_rdata = {6'd0, code_shadow[9:8]};
       default:        reg_rdata = {4'd0, step_shift};

@@ -18,6 +18,7 @@ module enkfab_sequencer (
     input  logic       at_top,
     input  logic       at_bottom,
     input  logic       ratio_issue,
+    input  logic       ratio_repeat,
     input  logic [4:0] ratio_old,
     input  logic [4:0] ratio_new,
     input  logic       search_active,
@@ -157,7 +158,7 @@ module enkfab_sequencer (
   assign band_down = rail_down || near_down || recentre_down;
 
   assign search_start   = start_done && !manual && !override_en;
-  assign search_restart = (phase == SEARCH) && (freeze || ratio_issue);
+  assign search_restart = (phase == SEARCH) && (freeze || ratio_issue || ratio_repeat);
   assign retarget_start = ratio_issue && !manual && ratio_new != ratio_old
                        && (phase == SETTLE || phase == ACQUIRE || phase == TRACK);
 

@@ -86,6 +86,17 @@ def test_ratio_handshake():
     assert values["write_gaps_checked"] == [4]
 
 
+def test_reset_ratio_reaches_a_divider_powered_up_at_31():
+    values = bench("tb_power_up")
+    for case in ("late_ring", "running_ring", "search_ring"):
+        assert values[f"{case}_word"] == [16], case
+        assert values[f"{case}_toggles"] == [2], case
+    assert values["late_ring_start_word"] == [16]
+    assert values["late_ring_loads"] == [1]
+    assert values["search_ring_restart_cycle"][0] > 70
+    assert values["start_wait_ring_limit"] == [35]
+
+
 def test_code_readback_not_torn():
     values = bench("tb_readback")
     assert values["torn_reads"] == [0]

@@ -24,6 +24,7 @@ CASES = [
     ("logic_hold_ignores_loss",     "tb_band_step"),
     ("logic_no_centre",             "tb_acquire"),
     ("logic_warm_ignored",          "tb_warm"),
+    ("logic_no_ratio_repeat",       "tb_power_up"),
 ]
 
 

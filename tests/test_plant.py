@@ -127,6 +127,30 @@ def test_divider_loads_the_word_present_at_the_load_edge():
     assert plant.loaded == [15, 31]
 
 
+@pytest.mark.parametrize("sync, loaded", [(1, [31]), (0, [31, 16])])
+def test_toggle_before_the_first_edge_is_lost_only_with_the_synchroniser_at_its_level(sync, loaded):
+    plant = running(Plant(Loop(), Flat(), Reference(FREF, stop=0.0), divider_ratio=31, divider_sync=sync),
+                    ratio=16, pump_en=0, ratio_load=1)
+    run_to(plant, "div_rise", 4)
+    assert plant.loaded == loaded
+    assert plant.ratio_active == loaded[-1]
+
+
+def test_toggle_after_the_first_edge_reaches_a_synchroniser_powered_up_high():
+    plant = running(Plant(Loop(), Flat(), Reference(FREF, stop=0.0), divider_ratio=31, divider_sync=1),
+                    ratio=16, pump_en=0, ratio_load=1)
+    run_to(plant, "div_rise", 2)
+    plant.set_controls(0, 0, 0, 1, 1, 16, 0)
+    run_to(plant, "div_rise", 3)
+    assert plant.loaded == [31, 16]
+
+
+@pytest.mark.parametrize("sync", [2, -1, None])
+def test_divider_synchroniser_level_other_than_0_or_1_fails(sync):
+    with pytest.raises(PlantError, match="synchroniser"):
+        Plant(Loop(), Flat(), Reference(FREF), divider_sync=sync)
+
+
 def test_divider_refuses_a_word_below_eight():
     plant = running(Plant(Loop(), Flat(), Reference(FREF, stop=0.0), divider_ratio=16), ratio=3, pump_en=0)
     plant.set_controls(0, 0, 0, 1, 1, 3, 1)

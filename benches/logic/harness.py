@@ -96,16 +96,18 @@ def record_result(test, name, passed, figure, **values):
 class Harness:
     """One run of the logic around a fresh plant.
 
-    phase places the reference's first edge as a fraction of its period, and
-    divider_ratio is the divider's word at power-up, since it has no reset.
+    phase places the reference's first edge as a fraction of its period.
+    divider_ratio and divider_sync are the divider's word and synchroniser
+    level at power-up, since it has no reset.
     """
 
-    def __init__(self, dut, loop, tuning, bias_tau, phase=0.0, fref=None, divider_ratio=31):
+    def __init__(self, dut, loop, tuning, bias_tau, phase=0.0, fref=None, divider_ratio=31,
+                 divider_sync=0):
         self.dut = dut
         fref = loop.fref if fref is None else fref
         self.reference = Reference(fref, phase=phase * (1.0 / fref))
         self.plant = Plant(loop, tuning, self.reference, divider_ratio=divider_ratio,
-                           bias_tau=bias_tau, record=True)
+                           divider_sync=divider_sync, bias_tau=bias_tau, record=True)
         self.handles = {name: getattr(dut, name) for name in OUTPUTS}
         self.outputs = {name: 0 for name in OUTPUTS}
         self.unknown = set()

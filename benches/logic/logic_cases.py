@@ -42,6 +42,31 @@ async def cold_start_16(dut):
 
 
 @cocotb.test()
+async def power_up_31_sync_high(dut):
+    # The divider powers up at 31 with its synchroniser at 1. Reset lasts one
+    # cycle and the bias starts at four times its fitted time constant, so
+    # the reset word's toggle comes before the ring has made a divided edge.
+    # No ratio is written.
+    loop, tuning, bias_tau = plant_setup()
+    h = Harness(dut, loop, tuning, 4 * bias_tau, divider_ratio=31, divider_sync=1)
+    await h.start(reset_cycles=1)
+    await settle_lock(h, h.release)
+    lock_time, figure, problems = lock_check(h, tuning, 16, h.release)
+    toggle = next((s.time for s in h.samples if s.outputs["ratio_load"]), None)
+    first_edge = h.plant.div_rises[0] if h.plant.div_rises else None
+    if toggle is None or first_edge is None:
+        problems.append("no ratio_load toggle or no divided edge")
+    elif first_edge <= toggle:
+        problems.append("the first divided edge came before the toggle, so the power-up state was not tested")
+    if h.plant.loaded[:2] != [31, 16]:
+        problems.append(f"divider words {h.plant.loaded}, 31 and then 16 expected")
+    if toggle is not None and first_edge is not None:
+        figure += (f", toggle {(toggle - h.release) * 1e9:.0f} ns and first divided edge "
+                   f"{(first_edge - h.release) * 1e9:.0f} ns after release")
+    report("power_up_31_sync_high", True, figure, problems, lock_us=lock_time / US)
+
+
+@cocotb.test()
 async def ratio_11_count_phases(dut):
     for phase in (0.0, 0.5):
         await cold_case(dut, "ratio_11_count_phases", 11, phase=phase, name=f"ratio_11_phase_{phase:.1f}")

@@ -7,6 +7,7 @@ localparam real  IUNIT_CODES = 1024.0 / 1.8;
 
 logic       clock_run = 1'b1;
 logic       ref_run   = 1'b1;
+logic       div_run   = 1'b1;
 logic       ref_clk   = 1'b0;
 logic       div_clk   = 1'b0;
 logic       rst_n     = 1'b0;
@@ -62,7 +63,7 @@ initial begin
   #0.3;
   forever begin
     #(REF_HALF_NS / divided_rate());
-    if (clock_run) div_clk = ~div_clk;
+    if (clock_run && div_run) div_clk = ~div_clk;
   end
 end
 

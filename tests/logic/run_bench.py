@@ -12,7 +12,7 @@ ROOT      = pathlib.Path(__file__).resolve().parents[2]
 BENCH_DIR = ROOT / "tests" / "logic"
 BUILD_DIR = ROOT / "build" / "logic"
 BENCHES   = ["tb_reset", "tb_saturation", "tb_search", "tb_acquire", "tb_lock",
-             "tb_watchdog", "tb_ratio", "tb_readback", "tb_band_step", "tb_warm"]
+             "tb_watchdog", "tb_ratio", "tb_readback", "tb_band_step", "tb_warm", "tb_power_up"]
 
 RESULT_LINE = re.compile(r"^bench_result = (\S+)$", re.M)
 VALUE_LINE  = re.compile(r"^(\w+) = (-?\d+)$", re.M)

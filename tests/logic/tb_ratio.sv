@@ -12,9 +12,10 @@ module tb_ratio;
   localparam int WATCH_CYCLES = 120;
 
   int         edge_count = 0;
-  int         change_edge [$];
-  int         toggle_edge [$];
-  int         words       [$];
+  int         change_edge  [$];
+  int         toggle_edge  [$];
+  logic [2:0] toggle_phase [$];
+  int         words        [$];
   logic       previous_load;
   logic [4:0] previous_ratio;
   logic [7:0] status;
@@ -25,7 +26,10 @@ module tb_ratio;
   always @(posedge ref_clk) begin
     edge_count++;
     #0.5;
-    if (rst_n && ratio_load !== previous_load) toggle_edge.push_back(edge_count);
+    if (rst_n && ratio_load !== previous_load) begin
+      toggle_edge.push_back(edge_count);
+      toggle_phase.push_back(dut.sequencer.phase);
+    end
     if (rst_n && ratio !== previous_ratio) begin
       change_edge.push_back(edge_count);
       words.push_back(ratio);
@@ -37,6 +41,7 @@ module tb_ratio;
   task automatic clear_log();
     change_edge.delete();
     toggle_edge.delete();
+    toggle_phase.delete();
     words.delete();
   endtask
 
@@ -80,17 +85,27 @@ module tb_ratio;
   initial begin
     logic [7:0] readback;
 
-    // Reset word inside the start wait
+    // Reset word inside the start wait, repeated once div_clk has been counted
     lead          = 1'b0;
     previous_load = 1'b0;
     reset_and_release();
     read_reg(3'd4, status);
     check(status[6], "busy after reset while the reset word is held");
-    repeat (40) next_cycle();
-    check(ratio == 5'd16 && ratio_load == 1'b1, "reset word 16 with one toggle");
-    check(dut.sequencer.phase == PHASE_START, "reset word toggled inside the start wait");
-    read_reg(3'd4, status);
-    check(!status[6], "busy clears 34 cycles after reset");
+    busy_low_edge = -1;
+    for (int k = 0; k < 2 * HOLD_CYCLES + 10 && busy_low_edge < 0; k++) begin
+      next_cycle();
+      read_reg(3'd4, status);
+      if (!status[6]) busy_low_edge = edge_count;
+    end
+    check(ratio == 5'd16 && toggle_edge.size() == 2, "reset word 16 with two toggles");
+    if (toggle_edge.size() == 2) begin
+      $display("reset word: toggles at edges %0d and %0d, busy low at edge %0d",
+               toggle_edge[0], toggle_edge[1], busy_low_edge);
+      check(toggle_edge[1] - toggle_edge[0] == HOLD_CYCLES, "reset word repeated when its hold ends");
+      check(busy_low_edge == toggle_edge[1] + HOLD_CYCLES - 3, "busy clears when the repeat is released");
+    end
+    foreach (toggle_phase[i])
+      check(toggle_phase[i] == PHASE_START, "reset word and its repeat toggled inside the start wait");
     read_reg(3'd0, readback);
     check(readback == 8'd16, "RATIO reads back 16");
 
