@@ -179,6 +179,26 @@ Each entry gives what failed, its cause and the fix.
     logic. The cases accept a loss of lock that ends within 15 us and print
     each one.
 
+1.23 Reset ratio lost by a divider powered up at 31
+    The divider has no reset. With its reload bits at 31 and its three
+    synchroniser flops at 1, it sees no change when ratio_load rises for the
+    reset word before its first edge (5.12), and it divides by 31 until the
+    first RATIO write. The loop bench avoided it with a reset of 80 fast
+    cycles. The logic now toggles the reset word a second time once the edge
+    counter has counted div_clk, unless a word has been toggled since, and
+    the repeat restarts a band search in progress. tb_power_up and the logic
+    bench case power_up_31_sync_high start a divider model in that state,
+    with the ring starting after the first toggle, and both failed on the
+    logic before the change. In the case the search then ended at band 7
+    with cal_fail. The divider_power_up bench runs the same start on the
+    divider's schematic with the logic in d_cosim, the first toggle 78 ns
+    before the input starts. It divided by 31 and then by 16, with no other
+    period, at tt, ss and ff. The same deck at tt with the logic before the
+    change divided by 31 to the end of the run. The loop
+    bench cannot shorten its reset on this account, because its logic clock
+    runs at 1 ns through the start wait and the repeat would come after the
+    pump starts.
+
 2. Measurements and model
 -------------------------
 

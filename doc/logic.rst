@@ -199,6 +199,44 @@ cycles after its toggle, and busy reads 1 while a word is held or waiting. A
 RATIO write while busy is held and issued when the present word is released.
 Of several writes in that time, the last one is issued.
 
+A divider that powers up with its synchroniser flops at the level that the
+reset word's toggle drives sees no change if the toggle comes before its first
+edge, and keeps its power-up ratio. The reset word is therefore toggled a
+second time once the edge counter has counted div_clk, unless a word has been
+toggled since. The repeat waits for the end of the hold and is held like any
+word, so busy stays high through it. Where the divider took the first toggle,
+the repeat reloads the bits it already holds, and the division does not
+change. With div_clk running from reset the repeat toggles 34 cycles after the
+first toggle, inside the start wait. A repeat during the band search restarts
+the search, as a ratio word does.
+
+The divider_power_up bench runs such a start on the divider's schematic with
+the logic in d_cosim. The reload bits and synchroniser flops are set to 31 and
+1, no register is written, and an 800 MHz input starts 78 ns after the first
+toggle. The divided periods of its signoff sim runs are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 36 24
+
+   * - Corner
+     - Periods of 31
+     - First period of 16 after release (ns)
+     - Other periods
+   * - tt
+     - 18
+     - 853
+     - 0
+   * - ss
+     - 17
+     - 834
+     - 0
+   * - ff
+     - 17
+     - 834
+     - 0
+
 The code shadow follows the integer part of the accumulator while neither
 CODE_LO nor CODE_HI is addressed, and holds while either is. Both bytes of one
 read therefore come from the same cycle, in either order.
@@ -207,7 +245,12 @@ read therefore come from the same cycle, in either order.
 ---------------------------
 
 Reset holds bias_en and bias_fast high and pump_en low. After release the
-sequencer waits 50 reference cycles, then searches for the band. Each search
+sequencer waits 50 reference cycles, then searches for the band. The reset
+ratio reaches the divider inside this wait, through its toggle or the repeat
+of section 2, when an 800 MHz ring starts within 35 cycles of release on a
+divider powered up at 31 (tb_power_up, Icarus Verilog 13.0, RTL with a
+divider model). A ring that starts later is loaded by the repeat once its
+edges are counted. Each search
 step sets the trial band at DAC code 227, waits 8 cycles and counts rising
 edges of div_clk over 64 reference cycles. A count of 64 or less keeps the
 band, since the target N·fref gives one divided edge a reference cycle. Three
@@ -740,8 +783,15 @@ transistor loop, not here.
      - false flags and missing edges as above, pump_en and lock gated without
        a reference edge, resume from the frozen code
    * - tb_ratio
-     - writes 2, 5, 10 and 20 cycles apart, three writes while busy, busy
+     - the reset word and its repeat 34 cycles later inside the start wait,
+       writes 2, 5, 10 and 20 cycles apart, three writes while busy, busy
        status
+   * - tb_power_up
+     - a divider model powered up at 31 with its synchroniser at 1, with the
+       ring starting 10 cycles after release, running through reset and
+       starting in the search, ends at 16 with periods of 31 and then 16 only
+       and toggles at least 32 cycles apart, and the search restarts once;
+       the latest ring start that leaves 16 in place when the start wait ends
    * - tb_readback
      - 200 code reads while the code changes between 511 and 512 every cycle
    * - tb_band_step
@@ -764,13 +814,13 @@ transistor loop, not here.
        above and below the lock code with the reference 300 ps behind the
        divider, acquisition within 100 cycles and ending within half a code
 
-Ten deliberate RTL bugs under ``tests/faults/logic_*.patch`` are applied to a
-copy of the tree by ``tests/test_logic_faults.py``, and the bench named for each
-must fail. They remove the bottom clamp and the code shadow, let long runs
+Eleven deliberate RTL bugs under ``tests/faults/logic_*.patch`` are applied to
+a copy of the tree by ``tests/test_logic_faults.py``, and the bench named for
+each must fail. They remove the bottom clamp and the code shadow, let long runs
 lock, make sel_ring follow lock, give the watchdog its tracking limit in the
 search, shorten the ratio hold to 4 cycles, scale a second ratio word from
 the moving code, let a held lock ignore the loss run, remove the midpoints
-of acquisition and ignore the warm start bit.
+of acquisition, ignore the warm start bit and never repeat the reset word.
 
 9. Supply and temperature drift
 -------------------------------
