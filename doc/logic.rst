@@ -210,6 +210,12 @@ change. With div_clk running from reset the repeat toggles 34 cycles after the
 first toggle, inside the start wait. A repeat during the band search restarts
 the search, as a ratio word does.
 
+The logic bench case power_up_31_sync_high starts the plant's divider at 31
+with its synchroniser at 1, with a reset of one cycle and the bias slowed so
+that the first toggle comes 65 ns before the first divided edge. In the
+signoff sim run of the logic bench it locked at 16 in band 4, 10.08 µs after
+release (model with the RTL in Icarus).
+
 The divider_power_up bench runs such a start on the divider's schematic with
 the logic in d_cosim. The reload bits and synchroniser flops are set to 31 and
 1, no register is written, and an 800 MHz input starts 78 ns after the first
@@ -250,12 +256,14 @@ ratio reaches the divider inside this wait, through its toggle or the repeat
 of section 2, when an 800 MHz ring starts within 35 cycles of release on a
 divider powered up at 31 (tb_power_up, Icarus Verilog 13.0, RTL with a
 divider model). A ring that starts later is loaded by the repeat once its
-edges are counted. Each search
-step sets the trial band at DAC code 227, waits 8 cycles and counts rising
-edges of div_clk over 64 reference cycles. A count of 64 or less keeps the
-band, since the target N·fref gives one divided edge a reference cycle. Three
-steps (bands 4, then 2 or 6, then the odd band between) find the highest band
-whose count is not above 64, which is the band whose mid code is nearest.
+edges are counted.
+
+Each search step sets the trial band at DAC code 227, waits 8 cycles and
+counts rising edges of div_clk over 64 reference cycles. A count of 64 or less
+keeps the band, since the target N·fref gives one divided edge a reference
+cycle. Three steps (bands 4, then 2 or 6, then the odd band between) find the
+highest band whose count is not above 64, which is the band whose mid code is
+nearest.
 
 The start code is interpolated between the count of the chosen band at code
 227 and the count of the band above it. Band b + 1 at code 227 carries the
@@ -790,8 +798,9 @@ transistor loop, not here.
      - a divider model powered up at 31 with its synchroniser at 1, with the
        ring starting 10 cycles after release, running through reset and
        starting in the search, ends at 16 with periods of 31 and then 16 only
-       and toggles at least 32 cycles apart, and the search restarts once;
-       the latest ring start that leaves 16 in place when the start wait ends
+       and toggles at least 32 cycles apart, and the search restarts once.
+       It also finds the latest ring start that leaves 16 in place when the
+       start wait ends.
    * - tb_readback
      - 200 code reads while the code changes between 511 and 512 every cycle
    * - tb_band_step
