@@ -100,7 +100,8 @@ dout[33:0].
    * - ratio_load
      - out
      - dout[18]
-     - toggles once for each ratio word
+     - toggles once for each ratio word, and a second time for the reset
+       word once div_clk has been counted
    * - pump_en
      - out
      - dout[19]
