@@ -194,10 +194,17 @@ Each entry gives what failed, its cause and the fix.
     divider's schematic with the logic in d_cosim, the first toggle 78 ns
     before the input starts. It divided by 31 and then by 16, with no other
     period, at tt, ss and ff. The same deck at tt with the logic before the
-    change divided by 31 to the end of the run. The loop
-    bench cannot shorten its reset on this account, because its logic clock
-    runs at 1 ns through the start wait and the repeat would come after the
-    pump starts.
+    change divided by 31 to the end of the run, and a copy of the deck with
+    the input started before release took 16 in reset and divided by 16
+    through both toggles. In the loop bench at tt (signoff sim, schematic)
+    the repeat came 252 ns into the transistor run, 100 ns after the pump
+    started, and every divided edge lay within 1.2 ps of a run with the
+    logic before the change. The settling run's figures moved
+    (drift 0.08 to 5.26 ps, peak frequency 6.67 to 6.24 MHz) although its
+    fitted divider does not read ratio_load, so that change is taken to be
+    numerical. The loop bench cannot shorten its reset on this account,
+    because its logic clock runs at 1 ns through the start wait and the
+    repeat would come after the pump starts.
 
 2. Measurements and model
 -------------------------
