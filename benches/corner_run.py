@@ -478,8 +478,10 @@ class Schedule:
     The first edge comes at FIRST_EDGE, inside reset, because d_cosim shows
     the logic's reset outputs (bias on, mid code) only once it is clocked.
     Reset lasts RESET_CYCLES edges so that the divider, which has no reset,
-    clocks its ratio synchroniser before the logic toggles ratio_load for its
-    reset word. With a shorter reset the divider can miss that word.
+    clocks its ratio synchroniser before the logic's first toggle of
+    ratio_load. The logic repeats the reset word once it has counted divided
+    edges, but on the bench's fast logic clock that repeat can come after
+    the pump starts.
     """
 
     def __init__(self, pump_cycle, cycles_after, shift=0.0, step_at_cycle=None):

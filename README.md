@@ -43,9 +43,10 @@ The table below gives each binding figure at tt, ss and ff.
 | Band current step at the fall of bias_fast | 0.042 | 0.047 | 0.040 % | project row ≤ 0.5 % | ring_start, schematic |
 | DAC error at the end of the 1 µs start wait, worst code | 30.9 | 33.4 | 31.0 LSB | project row ≤ 1 LSB, pending | idac_start, schematic |
 | DAC error one cycle after a code step | 0.086 | 0.022 | 0.033 LSB | project row ≤ 1 LSB | idac_start, schematic |
-| Logic bench failures, cases, unknowns after reset | 0, 23, 0 | | | 0, ≥ 6, 0 | logic, RTL in Icarus |
+| Divider powered up at 31, reset ratio missed and other periods | 0, 0 | 0, 0 | 0, 0 | project rows 0, 0 | divider_power_up, schematic |
+| Logic bench failures, cases, unknowns after reset | 0, 24, 0 | | | 0, ≥ 6, 0 | logic, RTL in Icarus |
 
-The loop bench's rows are given in section 2.2. The mux and divider rows were run at every corner in the same CI run and met. The retimer bench was not run, as no row uses it. The logic bench lists one miss, warm_start_16, in `signoff/pending`.
+The divider_power_up bench sets the divider's reload bits to 31 and its synchroniser flops to 1, runs the logic in d_cosim with no register write, and starts an 800 MHz input after the logic's first toggle of ratio_load; the divider must hold 31 until the logic repeats the reset word and then divide by 16 with no other period. The loop bench's rows are given in section 2.2. The mux and divider rows were run at every corner in the same CI run and met. The retimer bench was not run, as no row uses it. The logic bench lists one miss, warm_start_16, in `signoff/pending`.
 
 ### 2.2 Closed loop
 
