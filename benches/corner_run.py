@@ -52,6 +52,8 @@ STEP_CYCLES    = 50           # settling run, reference cycles after the step
 REF_STEP       = 1e-9
 SETTLE_BAND    = 50e-12
 LOCK_WINDOW    = 10
+PUMP_BEFORE    = 0.3e-9       # vp read ahead of the earlier compared edge
+PUMP_AFTER     = 1.5e-9       # and past the later one, once both pump pulses have ended
 CAL_TIME       = 1.5e-6       # settling-run calibration, per code
 COSIM          = ROOT / "build" / "cosim" / "enkfab_cosim.so"
 LOOP_MODELS    = ROOT / "benches" / "loop_models.spice"
@@ -740,12 +742,49 @@ def correction_figures(t, w, vdd, first, divider, preset, suffix=""):
     return kp
 
 
+def pump_figures(t, w, reference, divider, suffix=""):
+    """Step of vp across each cycle's PFD pulses, against that cycle's edge error.
+
+    A lagging divider widens UP, whose source charges vp above vcm, so the
+    step rises with the error (divider less reference). The step is read
+    on vp less vcm, so that a move of vcm with the code is not taken for
+    pump charge, and is regressed on the error and on vp's offset before
+    the pulses, which the filter decays across the window. The null is the
+    error at which the step vanishes with vp at vcm.
+    """
+    if "v_xtop_vp_" not in w or "v_xtop_vcm_" not in w:
+        raise BenchError("pump answer: vp or vcm was not written")
+    try:
+        errors = divider - reference
+        before = np.minimum(reference, divider) - PUMP_BEFORE
+        after = np.maximum(reference, divider) + PUMP_AFTER
+        held = w["v_xtop_vp_"] - w["v_xtop_vcm_"]
+        level = measure.values_at(t, held, before)
+        steps = measure.values_at(t, held, after) - level
+        intercept, (answer, _), (answer_error, _) = measure.linear_fit(steps, errors, level)
+    except measure.MeasureError as error:
+        log(f"pump answer{suffix}: {error}")
+        figure(f"pump_positive{suffix}", 0)
+        return None
+    figure(f"pump_answer{suffix}_mv_per_ns", answer * 1e-6)
+    figure(f"pump_answer{suffix}_sigma_mv_per_ns", answer_error * 1e-6)
+    positive = answer > 3 * answer_error and answer > 0
+    figure(f"pump_positive{suffix}", int(positive))
+
+    # A step that does not rise with the error has no null to speak of
+    if positive:
+        null = -intercept / answer
+        log(f"pump answer{suffix}: nil at an edge error of {null * 1e12:.1f} ps")
+        figure(f"pump_null{suffix}_ps", abs(null) * 1e12)
+    return answer
+
+
 # ----------------------------------------------------------------------------
 # Lock run: every block transistors, logic in d_cosim
 # ----------------------------------------------------------------------------
 
 LOCK_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.ring_out)", "v(lead)",
-                 "v(xtop.vp)", "v(lock)", "v(lor)", "v(sel_ring)", "v(ratio_load)", "v(bias_en_logic)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
+                 "v(xtop.vp)", "v(xtop.vcm)", "v(lock)", "v(lor)", "v(sel_ring)", "v(ratio_load)", "v(bias_en_logic)", "i(vvdd)", "i(vvddo)"] + [f"v({name})" for name in DAC_BITS])
 
 
 def count_errors(ring_edges, div_edges):
@@ -887,6 +926,7 @@ def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock"):
     ring = ring_edges(t, w, vdd)
     figure("count_errors", count_errors(ring, divider))
     correction_figures(t, w, vdd, reference[0], divider, code)
+    pump_figures(t, w, reference[:divider.size], divider)
 
     # The logic selects the ring on the first lock, and until then the output
     # buffer carries the 50 MHz reference, which is no 800 MHz power figure.

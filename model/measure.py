@@ -167,10 +167,21 @@ def window_means(time, value, starts, stops):
     return (np.interp(stops, time, area) - np.interp(starts, time, area)) / (stops - starts)
 
 
-def regression(response, *regressors):
-    """Least-squares slopes of response on the regressors, with an offset.
+def values_at(time, value, instants):
+    """Waveform value at each instant, linearly interpolated."""
+    time, value = _check(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise MeasureError("instants must be a finite 1-D array of one or more times")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("instant outside the waveform")
+    return np.interp(instants, time, value)
 
-    Returns the slopes and their standard errors.
+
+def linear_fit(response, *regressors):
+    """Least-squares offset and slopes of response on the regressors.
+
+    Returns the offset, the slopes and the slopes' standard errors.
     """
     response = np.asarray(response, dtype=float)
     columns = [np.asarray(column, dtype=float) for column in regressors]
@@ -187,7 +198,16 @@ def regression(response, *regressors):
     residual = response - matrix @ solution
     variance = residual @ residual / (response.size - matrix.shape[1])
     covariance = variance * np.linalg.inv(matrix.T @ matrix)
-    return solution[1:], np.sqrt(np.diag(covariance))[1:]
+    return float(solution[0]), solution[1:], np.sqrt(np.diag(covariance))[1:]
+
+
+def regression(response, *regressors):
+    """Least-squares slopes of response on the regressors, with an offset.
+
+    Returns the slopes and their standard errors.
+    """
+    _, slopes, errors = linear_fit(response, *regressors)
+    return slopes, errors
 
 
 def largest_abs(values):

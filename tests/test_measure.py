@@ -5,9 +5,9 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, crossings, frequency, largest_abs, lock_figures, mean_power,
-                           paired_errors, peak_deviation, periods, read_wrdata, regression,
-                           settling_time, split_at_step, window_means)
+from model.measure import (MeasureError, crossings, frequency, largest_abs, linear_fit, lock_figures,
+                           mean_power, paired_errors, peak_deviation, periods, read_wrdata,
+                           regression, settling_time, split_at_step, values_at, window_means)
 
 
 # ----------------------------------------------------------------------------
@@ -256,6 +256,17 @@ def test_window_means_outside_fails():
         window_means(np.linspace(0, 1, 11), np.zeros(11), [0.5], [1.5])
 
 
+def test_values_at_on_a_ramp():
+    time = np.linspace(0, 1e-6, 11)
+    assert values_at(time, 2e6 * time, [0.05e-6, 0.0, 1e-6]) == pytest.approx([0.1, 0.0, 2.0])
+
+
+@pytest.mark.parametrize("instants", [[1.5], [], [np.nan], [[0.5]]])
+def test_values_at_bad_instants_fail(instants):
+    with pytest.raises(MeasureError):
+        values_at(np.linspace(0, 1, 11), np.zeros(11), instants)
+
+
 @pytest.mark.parametrize("gain", [100e6, -100e6])
 def test_regression_reads_gain_and_sign(gain):
     generator = np.random.default_rng(3)
@@ -265,6 +276,14 @@ def test_regression_reads_gain_and_sign(gain):
     (kp, kdac), _ = regression(frequency, vp, codes)
     assert kp == pytest.approx(gain, rel=1e-6)
     assert kdac == pytest.approx(0.16e6, rel=1e-6)
+
+
+def test_linear_fit_reads_the_offset():
+    vp = np.linspace(0.8, 1.0, 12)
+    offset, (kp,), (kp_error,) = linear_fit(790e6 + 100e6 * vp, vp)
+    assert offset == pytest.approx(790e6, rel=1e-9)
+    assert kp == pytest.approx(100e6, rel=1e-9)
+    assert kp_error < 1e-3
 
 
 def test_regression_without_spread_fails():
