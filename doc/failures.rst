@@ -839,3 +839,49 @@ Each entry gives what failed, its cause and the fix.
    before printing its lock figures. The fitted step now logs the error and
    returns no figure, so the lock rows are printed and judged, and the
    agreement rows stand without a figure.
+
+5.22 Oscillator gain row met with the pump disabled
+   With the charge pump's reference line tied to vss, the transistor run's
+   regression of the divided frequency on vp and the code still gave
+   198.7 +- 15.8 MHz/V at tt and met lock_gain_sign, because vp moved with
+   the code's ramp. That row shows the sign from vp to the ring, and no
+   row of the transistor run showed the sign from the edge error to vp.
+   Nor was vp quiet with the pump dead. In the transistor bench at tt and
+   ss on a copy with the pump disabled (schematic, runs pumpsign_dead_tt
+   and pumpsign_dead_ss), vp less vcm stepped up by 14 to 32 mV in every
+   cycle, 0.4 to 0.7 ns after the reference edge, whichever edge came
+   first, and the step shrank over the run. Its source is not traced.
+   Charge shared by the UP switch with a node whose follower is dead as
+   well is likely. Regressed on an error that moves one way, such a step
+   takes the sign of the two trends. It read -13.0 +- 0.2 mV/ns at tt,
+   where the error grows, and +11.2 +- 0.2 mV/ns at ss, where the run
+   starts above the preset and the error falls, so a sign test alone
+   passes a dead pump at ss.
+
+   The transistor run now reads vp less vcm 0.3 ns before the earlier
+   compared edge and 1.5 ns after the later one, and fits the step of each
+   cycle to the edge error and to vp's offset before the pulses, which
+   the filter decays across the window. Row lock_pump_sign needs the
+   error's coefficient positive by three standard errors, and row
+   lock_pump_null needs the error at which the fitted step vanishes, with
+   vp at vcm, within the 20 ps of the pump offset budget. A live pump gave
+   60.8 +- 0.4 mV/ns with a null of 2.6 ps at tt and 60.9 +- 0.3 mV/ns
+   with 1.5 ps at ss (runs pumpsign_tt and pumpsign_ss). The dead pump
+   missed lock_pump_sign at tt and lock_pump_null at ss, with a null of
+   2796 ps. At ff the block fits of the patched copy stopped the bench on
+   pump currents of -0.20 uA up and 0.06 uA down, and with the preset of
+   the live ff run given (run pumpsign_dead_ff_preset, design-time
+   figures) lock_pump_sign read -5.4 +- 0.4 mV/ns and was missed. In the
+   whole loop bench at tt on the patched copy (make loop-fault-pump),
+   lock_pump_sign was missed beside lock_tt, lock and lock_settled.
+
+5.23 Pump sign row missed in the ff transistor run
+   In the transistor bench at ff (schematic, run pumpsign_ff) the pump's
+   answer read 27.7 +- 15.3 mV/ns, under three standard errors, and
+   lock_pump_sign was missed. The run started 1268 ps off (5.19), and the
+   divider edge came 1.7 ns after pump_en, after the PFD's release, so it
+   opened a DN pulse of 19.6 ns that the next reference edge ended. From
+   then on each reference edge ended a DN pulse opened by the divider edge
+   before it, vp stayed 0.59 to 0.77 V below vcm, and the paired error
+   grew from 1.27 to 11.07 ns over the run. The miss comes from the start
+   placement, which is not fixed.

@@ -252,3 +252,53 @@ ring needs code 994 of band 7 for 800 MHz, and the transconductor tail has
 saturation. The null at that crossing is 16 ps without mismatch. The mux,
 retimer, bias, DAC and output buffer benches were not run at the crossings.
 
+
+6. Answer in the closed loop
+----------------------------
+
+The transistor run of the loop bench reads the pump's answer to the edge
+error in each of its reference cycles. vp less vcm is read 0.3 ns before
+the earlier of the two compared edges and 1.5 ns after the later one, when
+both pulses have ended. The step between the two readings is fitted, with
+an offset, to the cycle's edge error (divider less reference) and to vp's
+offset before the pulses, which the filter decays across the window. A
+lagging divider widens UP, whose source charges vp, so the error's
+coefficient must be positive by more than three standard errors (project
+row lock_pump_sign). The null is the error at which the fitted step
+vanishes with vp at vcm, and it must lie within the 20 ps that pump_offset
+holds on the skew bench (project row lock_pump_null).
+
+The coefficient is near Icp/C (75 mV/ns at tt from section 2) less the
+decay between the charge and the second reading. The figures below come
+from the transistor bench (schematic), in runs pumpsign_tt, pumpsign_ss
+and pumpsign_ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Coefficient (mV/ns)
+     - Standard error (mV/ns)
+     - Null (ps)
+     - Edge errors of the run (ps)
+   * - tt
+     - 60.8
+     - 0.4
+     - 2.6
+     - +17 to +747
+   * - ss
+     - 60.9
+     - 0.3
+     - 1.5
+     - -205 to -55
+   * - ff
+     - 27.7
+     - 15.3
+     - none
+     - +1269 to +11074
+
+At ff the run started 1268 ps off (Design failures, 5.19). The divider
+edge reached the PFD after its release and opened a DN pulse of 19.6 ns,
+and from then on each reference edge ended the DN pulse that the divider
+edge before it had opened. vp stayed 0.59 to 0.77 V below vcm while the
+paired error grew, so the row is missed there and the null has no figure.
