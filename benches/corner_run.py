@@ -148,7 +148,8 @@ def settling_top():
         "* oscillator",
         "* oscillator and divider, fitted\n"
         "xvcodiv iunit band2 band1 band0 isum iprop itrack div_clk vdd vss vcodiv\n"
-        "+ ratio={ratio} f_target={f_target} gain={gain} total_ref={total_ref} phase0={phase0}")
+        "+ ratio={ratio} f_target={f_target} sum_gain={sum_gain} copy={copy} track={track}\n"
+        "+ total_ref={total_ref} phase0={phase0}")
 
 
 def preamble(env, title, settling=None):
@@ -919,7 +920,14 @@ def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock"):
 # Settling run: fitted ring and divider, every other block transistors
 # ----------------------------------------------------------------------------
 
-def settling_calibration(env, band, code, gain):
+def oscillator_model(gains, total_ref):
+    """Parameters of the fitted ring and divider."""
+    return {"ratio": RATIO, "f_target": f"{TARGET:.6e}", "sum_gain": f"{gains.sum_gain:.6e}",
+            "copy": f"{gains.copy:.6f}", "track": f"{gains.track:.6f}", "total_ref": total_ref,
+            "phase0": "0"}
+
+
+def settling_calibration(env, band, code, gains):
     """Control current of the fitted oscillator at the preset, settled.
 
     The bias, DAC and transconductor run as transistors with the pump off,
@@ -928,8 +936,7 @@ def settling_calibration(env, band, code, gain):
     """
     vdd = env["vdd"]
     low = int(np.floor(code))
-    model = {"ratio": RATIO, "f_target": f"{TARGET:.6e}", "gain": f"{gain:.5f}",
-             "total_ref": "1e6", "phase0": "0"}
+    model = oscillator_model(gains, "1e6")
     deck = preamble(env, f"settling-run calibration at {env['corner']}", settling=model)
     deck += top_instance("enkfab_settling")
     deck += "vref_src ref_src 0 0\n" + kit_buffer("ref_src", "ref_in")
@@ -985,17 +992,24 @@ def step_figures(reference, divider, errors, step_at, suffix):
     return settle, peak
 
 
-def settling_run(env, band, code, gain, pump):
+def settling_run(env, band, code, gains, pump):
+    """Step response of the loop with the ring and divider as the fitted phase model.
+
+    The model takes the ring's gains from the block runs at the corner, as the
+    fitted loop does, so that the two differ only in the other blocks.
+    """
     vdd = env["vdd"]
     first_code = start_code(code, -PRESET_OFFSET)
-    total_ref = settling_calibration(env, band, code, gain)
+    figure("settling_sum_gain_mhz_per_ua", gains.sum_gain / 1e12)
+    figure("settling_copy", gains.copy)
+    figure("settling_track", gains.track)
+    total_ref = settling_calibration(env, band, code, gains)
     figure("settling_total_ref_v", total_ref)
 
     def make_deck(shift, probe):
         cycles = 1 if probe else SETTLE_CYCLES + STEP_CYCLES
         schedule = Schedule(pump, cycles, shift, None if probe else SETTLE_CYCLES)
-        model = {"ratio": RATIO, "f_target": f"{TARGET:.6e}", "gain": f"{gain:.5f}",
-                 "total_ref": f"{total_ref:.6e}", "phase0": "0"}
+        model = oscillator_model(gains, f"{total_ref:.6e}")
         deck = preamble(env, f"settling run at {env['corner']}", settling=model)
         deck += top_instance("enkfab_settling")
         reference = pwl(clock(vdd, schedule.reference, schedule.stop))
@@ -1075,10 +1089,11 @@ def preset(env, fitted=None):
 def loop(env):
     fitted = fitted_blocks()
     band, code, slope, gain = preset(env, fitted)
+    gains = fitted.ring_gains(RATIO, code)
     offset = direction(env) * PRESET_OFFSET
     pump = pump_cycle(env, band, start_code(code, offset))
     transistor_run(env, band, code, offset, pump, slope)
-    measured = settling_run(env, band, code, gain, pump)
+    measured = settling_run(env, band, code, gains, pump)
     model = fitted_step(fitted, code)
     if model is not None:
         agreement(measured, model)

@@ -107,6 +107,14 @@ class Case:
 
 
 @dataclass
+class RingGains:
+    """Ring gains for a phase-domain stand-in, at one ratio and code."""
+    sum_gain: float          # Hz/A of Iband + Idac
+    copy:     float          # gain for the transconductor current over sum_gain
+    track:    float          # itrack over Iband + Idac
+
+
+@dataclass
 class Blocks:
     corner:    str
     codes:     np.ndarray                 # codes of the tuning map
@@ -175,6 +183,23 @@ class Blocks:
         params = Loop(fref=FREF, ratio=ratio, icp=self.icp, r=self.r, c=self.c, kp=case.kp,
                       saturation=case.saturation, kdac=kdac, step=2**step_shift, lock_code=lock)
         return params if sigma is None else replace(params, sigma=sigma)
+
+    def ring_gains(self, ratio, code):
+        """Gains of the ring at a ratio and code, as loop() takes them.
+
+        The DAC slope over the DAC step gives the gain for Iband + Idac, and
+        the case's ring gain that for the transconductor current. The band's
+        ring runs give the tracking copy.
+        """
+        if ratio not in self.cases:
+            raise MeasureError(f"ratio {ratio} was not measured")
+        band, lock = nearest_band(self.codes, self.table, ratio * FREF, code)
+        kdac = float(_curve(self.codes, self.table[band]).deriv()(lock))
+        sum_gain = kdac / self.dac_step
+        if not (math.isfinite(sum_gain) and sum_gain > 0):
+            raise MeasureError(f"ring gain {sum_gain:.3g} Hz/A for Iband + Idac")
+        return RingGains(sum_gain=sum_gain, copy=self.cases[ratio].kf / sum_gain,
+                         track=tracking_copy(self.ring_isum[band], self.idac, codes=self.codes))
 
 
 # ----------------------------------------------------------------------------
@@ -633,6 +658,24 @@ def sum_table(ring_isum, dac, ring_codes=RING_CODES, codes=MAP_CODES):
         raise MeasureError("DAC current does not rise with the code")
     shape = (dac - np.interp(low, codes, dac)) / span
     return ring_isum[:, :1] + shape[None, :] * (ring_isum[:, 1:] - ring_isum[:, :1])
+
+
+def tracking_copy(ends, dac, ring_codes=RING_CODES, codes=MAP_CODES):
+    """itrack over Iband + Idac in one band, from its runs at the two end codes."""
+    ends = np.asarray(ends, dtype=float)
+    dac = np.asarray(dac, dtype=float)
+    if ends.shape != (2,) or dac.shape != (len(codes),):
+        raise MeasureError("need itrack at two end codes and the DAC at every code")
+    if not (np.all(np.isfinite(ends)) and np.all(np.isfinite(dac)) and np.all(ends > 0)):
+        raise MeasureError("missing or non-positive current")
+    low, high = ring_codes
+    span = np.interp(high, codes, dac) - np.interp(low, codes, dac)
+    if not span > 0:
+        raise MeasureError("DAC current does not rise with the code")
+    copy = (ends[1] - ends[0]) / span
+    if not copy > 0:
+        raise MeasureError("itrack does not rise with the DAC current")
+    return float(copy)
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ import pytest
 from model import blocks
 from model.blocks import (BlockError, Blocks, Case, Transfer, band_lock, charge, check_map, fit_rc,
                           fit_tanh, lock_point, mean_value, measurement_top, nearest_band, pump_currents,
-                          ring_frequency, ring_gain, sum_table)
+                          ring_frequency, ring_gain, sum_table, tracking_copy)
 from model.measure import MeasureError
 
 SPEC = importlib.util.spec_from_file_location(
@@ -295,6 +295,50 @@ def test_blocks_loop():
     assert other.lock_code == pytest.approx(params.lock_code - 1024 / 1.8, abs=1e-6)
     with pytest.raises(MeasureError):
         result.loop(13)
+
+
+def tracked_blocks(track=2.0, kf=5.5e12):
+    """Made-up blocks whose ring runs read itrack at `track` times Iband + Idac."""
+    result = made_up_blocks()
+    band_current = 10e-6 * (3 + np.arange(8))[:, None]
+    result.ring_isum = track * (band_current + result.idac[[0, -1]][None, :])
+    for case in result.cases.values():
+        case.kf = kf
+    return result
+
+
+def test_ring_gains_from_the_map_and_the_runs():
+    result = tracked_blocks()
+    gains = result.ring_gains(16, result.cases[16].code)
+    sum_gain = (110e6 * 1.8 / 1024) / (18e-6 / 1023)
+    assert gains.sum_gain == pytest.approx(sum_gain, rel=1e-6)
+    assert gains.copy == pytest.approx(5.5e12 / sum_gain, rel=1e-6)
+    assert gains.track == pytest.approx(2.0, rel=1e-9)
+    # a 1:1 tracking copy, and twice the gain for the transconductor current
+    other = tracked_blocks(track=1.0, kf=11e12).ring_gains(16, result.cases[16].code)
+    assert other.track == pytest.approx(1.0, rel=1e-9)
+    assert other.copy == pytest.approx(2 * gains.copy, rel=1e-9)
+    with pytest.raises(MeasureError):
+        result.ring_gains(13, 500)
+
+
+def test_tracking_copy_of_two_end_codes():
+    dac = 18e-6 * CODES / 1023
+    assert tracking_copy([60e-6, 96e-6], dac) == pytest.approx(2.0, rel=1e-9)
+    assert tracking_copy([60e-6, 78e-6], dac) == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("ends, dac", [
+    ([60e-6, 96e-6], 18e-6 * CODES[::-1] / 1023),
+    ([96e-6, 60e-6], 18e-6 * CODES / 1023),
+    ([60e-6, math.nan], 18e-6 * CODES / 1023),
+    ([0.0, 96e-6], 18e-6 * CODES / 1023),
+    ([60e-6], 18e-6 * CODES / 1023),
+    ([60e-6, 96e-6], 18e-6 * CODES[:3] / 1023),
+])
+def test_tracking_copy_garbled_fails(ends, dac):
+    with pytest.raises(MeasureError):
+        tracking_copy(ends, dac)
 
 
 def test_measurement_top_splits_and_drops():

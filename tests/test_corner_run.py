@@ -274,3 +274,59 @@ def test_placement_falls_back_on_the_given_period(tmp_path):
     divider = divider[divider > 1e-9]
     error = placement_deck(tmp_path, schedule, divider, 100e-12, REF)
     assert error == pytest.approx(100e-12, abs=5e-12)
+
+
+# ----------------------------------------------------------------------------
+# Fitted ring and divider
+# ----------------------------------------------------------------------------
+
+def fitted_ring(tmp_path, iprop, copy, track):
+    """Frequency before and after a step of the transconductor current, and itrack."""
+    data = tmp_path / "fitted.dat"
+    model = {"ratio": 16, "f_target": "8e8", "sum_gain": "1.2e13", "copy": f"{copy}",
+             "track": f"{track}", "total_ref": "7", "phase0": "0"}
+    deck = f"""* fitted ring and divider
+.include {corner_run.LOOP_MODELS}
+xvcodiv iunit band2 band1 band0 isum iprop itrack div_clk vdd 0 vcodiv
++ ratio={{ratio}} f_target={{f_target}} sum_gain={{sum_gain}} copy={{copy}} track={{track}}
++ total_ref={{total_ref}} phase0={{phase0}}
+vvdd vdd 0 1.8
+vband0 band0 0 1.8
+vband1 band1 0 1.8
+vband2 band2 0 0
+iunit 0 iunit 10u
+isum 0 isum 10u
+iprop 0 iprop pwl(0 0 200n 0 201n {iprop:.4e})
+vtrack itrack 0 0.9
+.tran 1n 400n
+.control
+set num_threads=1
+run
+wrdata {data} v(xvcodiv.phase) i(vtrack)
+.endc
+.end
+""".format(**model)
+    (tmp_path / "fitted.sp").write_text(deck)
+    import subprocess
+    result = subprocess.run(["ngspice", "-b", "fitted.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    t, waves = corner_run.measure.read_wrdata(data, ["phase", "track"])
+    rates = []
+    for start, stop in ((100e-9, 190e-9), (300e-9, 390e-9)):
+        inside = (t >= start) & (t <= stop)
+        rates.append(16 * np.polyfit(t[inside], waves["phase"][inside], 1)[0])
+    return rates[0], rates[1] - rates[0], -np.mean(waves["track"][t > 300e-9])
+
+
+def test_fitted_ring_takes_the_copies_apart(tmp_path):
+    # band 3 at 10 uA a unit and 10 uA from the DAC: 70 uA, the total_ref
+    frequency, shift, track = fitted_ring(tmp_path, 1e-6, 0.5, 2.0)
+    assert frequency == pytest.approx(800e6, rel=1e-4)
+    assert shift == pytest.approx(1.2e13 * 0.5 * 1e-6, rel=0.01)
+    assert track == pytest.approx(140e-6, rel=1e-3)
+
+
+def test_fitted_ring_slows_as_the_current_falls(tmp_path):
+    _, shift, track = fitted_ring(tmp_path, -1e-6, 1.0, 1.0)
+    assert shift == pytest.approx(-1.2e13 * 1e-6, rel=0.01)
+    assert track == pytest.approx(70e-6, rel=1e-3)
