@@ -166,7 +166,7 @@ def print_blocks(blocks):
     figure("filter_r_kohm", blocks.r / 1e3)
     figure("filter_c_pf", blocks.c * 1e12)
     for ratio, case in blocks.cases.items():
-        log(f"ratio {ratio}: band {case.band}, code {case.code:.1f}, Iband + Idac {case.isum * 1e6:.2f} uA, "
+        log(f"ratio {ratio}: band {case.band}, code {case.code:.1f}, itrack {case.isum * 1e6:.2f} uA, "
             f"ring {case.kf * 1e-12:.3f} MHz/uA, gm {case.transfer.gm * 1e6:.3f} uA/V, "
             f"limit {case.transfer.limit * 1e6:.3f} uA, offset {case.transfer.offset * 1e3:.1f} mV, "
             f"Kp {case.kp / 1e6:.1f} MHz/V, DAC {case.kdac / 1e3:.1f} kHz/code")

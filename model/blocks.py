@@ -92,7 +92,7 @@ class Case:
     ratio:    int
     band:     int
     code:     float          # lock code, fractional
-    isum:     float          # Iband + Idac at the lock point, A
+    isum:     float          # itrack at the lock point, A
     kf:       float          # ring gain for the transconductor current, Hz/A
     kdac:     float          # Hz per code
     transfer: Transfer
@@ -129,7 +129,7 @@ class Blocks:
     c:         float
     cases:     dict = field(default_factory=dict)
     kp_direct: float | None = None        # Hz/V, ring run at vp off vcm, highest ratio
-    copy:      float = 1.0                # ring gain for the transconductor current over that for the sum
+    copy:      float = 1.0                # ring gain for the transconductor current over that for itrack
     seconds:   dict = field(default_factory=dict)
 
     @property
@@ -265,7 +265,7 @@ def lock_point(codes, table, target):
 
 
 def ring_gain(isum, table):
-    """Frequency against Iband + Idac over every band, as one curve."""
+    """Frequency against itrack over every band, as one curve."""
     isum = np.asarray(isum, dtype=float).ravel()
     freqs = np.asarray(table, dtype=float).ravel()
     if isum.shape != freqs.shape or isum.size < 4:
@@ -598,7 +598,7 @@ def simulate(env, name, deck, lines, files):
 # ----------------------------------------------------------------------------
 
 def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
-    """Ring frequency and sum current at the end codes, the DAC current at each
+    """Ring frequency and itrack at the end codes, the DAC current at each
     code, and the filter node's impedance with vp at vcm."""
     vdd = env.vdd
     deck = quiet_deck(env, f"enkfab ring runs at {env.corner}", "enkfab_quiet")
@@ -645,7 +645,7 @@ def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
 
 
 def sum_table(ring_isum, dac, ring_codes=RING_CODES, codes=MAP_CODES):
-    """Iband + Idac at every band and code: each band's end points, shaped by the DAC."""
+    """itrack at every band and code: each band's end points, shaped by the DAC."""
     ring_isum = np.asarray(ring_isum, dtype=float)
     dac = np.asarray(dac, dtype=float)
     if dac.shape != (len(codes),) or ring_isum.ndim != 2 or ring_isum.shape[1] != 2:
@@ -828,8 +828,8 @@ def measure_blocks(env):
     kp_direct, prop_gain, seconds["kp"] = measure_kp(env, *settings[max(RATIOS)])
     icp_up, icp_dn, _, seconds["pump"] = measure_pump(env)
 
-    # The ring's gain for the transconductor current is its gain for Iband +
-    # Idac times the copy between them, measured at the highest ratio.
+    # The ring's gain for the transconductor current is its gain for itrack
+    # times the copy between them, measured at the highest ratio.
     gain = curve.deriv()
     currents = {ratio: float(_curve(codes, isum[band])(code)) for ratio, (band, code) in points.items()}
     copy = prop_gain / float(gain(currents[max(RATIOS)]))
