@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model.blocks import RingGains
+
 SPEC = importlib.util.spec_from_file_location(
     "corner_run", Path(__file__).resolve().parent.parent / "benches" / "corner_run.py")
 corner_run = importlib.util.module_from_spec(SPEC)
@@ -283,8 +285,7 @@ def test_placement_falls_back_on_the_given_period(tmp_path):
 def fitted_ring(tmp_path, iprop, copy, track):
     """Frequency before and after a step of the transconductor current, and itrack."""
     data = tmp_path / "fitted.dat"
-    model = {"ratio": 16, "f_target": "8e8", "sum_gain": "1.2e13", "copy": f"{copy}",
-             "track": f"{track}", "total_ref": "7", "phase0": "0"}
+    model = corner_run.oscillator_model(RingGains(sum_gain=1.2e13, copy=copy, track=track), "7")
     deck = f"""* fitted ring and divider
 .include {corner_run.LOOP_MODELS}
 xvcodiv iunit band2 band1 band0 isum iprop itrack div_clk vdd 0 vcodiv
@@ -330,3 +331,39 @@ def test_fitted_ring_slows_as_the_current_falls(tmp_path):
     _, shift, track = fitted_ring(tmp_path, -1e-6, 1.0, 1.0)
     assert shift == pytest.approx(-1.2e13 * 1e-6, rel=0.01)
     assert track == pytest.approx(70e-6, rel=1e-3)
+
+
+def test_fitted_divider_edges_follow_its_phase(tmp_path):
+    # 50.3 MHz, so that the edges walk across the time steps of the run
+    data = tmp_path / "edges.dat"
+    model = corner_run.oscillator_model(RingGains(sum_gain=1.2e13, copy=1.0, track=1.0), "7")
+    deck = f"""* fitted divider edges at the settling run's step
+.include {corner_run.LOOP_MODELS}
+xvcodiv iunit band2 band1 band0 isum iprop itrack div_clk vdd 0 vcodiv
++ ratio={{ratio}} f_target={{f_target}} sum_gain={{sum_gain}} copy={{copy}} track={{track}}
++ total_ref={{total_ref}} phase0={{phase0}}
+vvdd vdd 0 1.8
+vband0 band0 0 1.8
+vband1 band1 0 1.8
+vband2 band2 0 0
+iunit 0 iunit 10u
+isum 0 isum 10u
+iprop 0 iprop 0.4u
+vtrack itrack 0 0.9
+.tran {corner_run.MODEL_STEP:.3e} 1u
+.control
+set num_threads=1
+run
+wrdata {data} v(xvcodiv.phase) v(div_clk)
+.endc
+.end
+""".format(**model)
+    (tmp_path / "edges.sp").write_text(deck)
+    import subprocess
+    result = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    t, waves = corner_run.measure.read_wrdata(data, ["phase", "div"])
+    edges = corner_run.measure.crossings(t, waves["div"], 0.9, "rise")
+    whole = np.interp(np.arange(1, np.floor(waves["phase"][-1]) + 1), waves["phase"], t)
+    assert edges.size == whole.size > 40
+    assert np.max(np.abs(edges - whole)) < 1e-12
