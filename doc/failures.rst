@@ -839,3 +839,56 @@ Each entry gives what failed, its cause and the fix.
    before printing its lock figures. The fitted step now logs the error and
    returns no figure, so the lock rows are printed and judged, and the
    agreement rows stand without a figure.
+
+5.22 Settling run's fitted ring ran a stronger loop than the ring
+   In the CI run the settling run settled sooner and peaked higher than the
+   fitted model at every corner (at tt 220 against 280 ns and 6.67 against
+   5.28 MHz), so agree_settle and agree_peak were missed. Short decks at tt
+   in band 3 at code 601 found the fitted ring's gains off in two ways.
+
+   Since the control diodes run at twice the band current, the ring copies
+   Iband + Idac 2:1 into its control node and 2:1 into itrack. A current step
+   into the control node moved the ring by 5.77 MHz/uA and one into the sum
+   input by 11.50 MHz/uA, and each read the same within 0.2% 50 ns and
+   1.4 us after the step, so the band reference filter plays no part. The
+   fitted ring still added the transconductor current to Iband + Idac 1:1
+   and drew a 1:1 itrack, which halved the transconductor's tail. Its gain
+   follows the tail in weak inversion (10.0 against 19.6 uA/V), so the two
+   errors nearly cancel.
+
+   The larger error was the fitted ring's gain, which came from the slope of
+   the open-loop preset run, 226 kHz/code. That run switches the mux to the
+   ring after its first segment, and the ring runs about 0.5 MHz faster once
+   selected, so the slope read 10% high. The same codes with the mux held
+   either way read 204.6 and 207.8 kHz/code, and the block runs give 206.1.
+   With both errors the fitted ring's Kp read 126 MHz/V, against 112.7 MHz/V
+   in the fitted model and 107.4 MHz/V measured on the ring through vp.
+
+   The fitted ring now takes its gains from the block runs at the corner, as
+   the fitted model does. Its gain for Iband + Idac is the tuning map's DAC
+   slope over the DAC step, the transconductor current enters at the ratio
+   of the case's ring gain to that gain, and itrack is Iband + Idac times
+   the rise of itrack over the DAC span in the band's ring runs. At tt it
+   reads 106.9 MHz/V and 206.6 kHz/code. The loop bench then gave 260
+   against 280 ns and 5.97 against 5.28 MHz at tt, 340 against 300 ns and
+   4.84 against 4.60 MHz at ss, and 220 against 260 ns and 6.44 against
+   5.91 MHz at ff (schematic). The fitted model does not change. The
+   open-loop run's slope still reads high. It now sets only the printed
+   ring_mhz_per_code and the preset code, which can lie up to three codes
+   off, and it is not fixed.
+
+5.23 Fitted divider's edge read up to 17 ps off after the step
+   After the fix of 5.22 the settling run at tt still peaked 13% above the
+   model. Its divided periods after the step alternated by about 1 MHz from
+   one to the next, while those taken from the fitted divider's phase ran
+   smoothly and peaked at 5.40 MHz. The divider's edge rises in about
+   200 ps. While it leads the reference by more than a few hundred ps the
+   PFD is quiet before it, and ngspice takes the run's largest step, 200 ps,
+   across it. The edge on div_clk, which the PFD also takes, then lay up to
+   17 ps from the phase's crossing, as linear interpolation of the edge
+   predicts. In lock the PFD's switching keeps the step near 10 ps and the
+   error below 0.2 ps. The settling run now takes steps of at most 50 ps,
+   which leaves 0.4 ps and makes the run 3 to 6 minutes longer. The loop
+   bench then gave 280 against 280 ns and 5.21 against 5.28 MHz at tt, 320
+   against 300 ns and 4.44 against 4.60 MHz at ss, and 260 against 260 ns
+   and 5.96 against 5.91 MHz at ff (schematic).
