@@ -92,7 +92,7 @@ class Case:
     ratio:    int
     band:     int
     code:     float          # lock code, fractional
-    isum:     float          # Iband + Idac at the lock point, A
+    isum:     float          # itrack at the lock point, A
     kf:       float          # ring gain for the transconductor current, Hz/A
     kdac:     float          # Hz per code
     transfer: Transfer
@@ -104,6 +104,14 @@ class Case:
     @property
     def saturation(self):
         return self.kf * self.transfer.limit
+
+
+@dataclass
+class RingGains:
+    """Ring gains for a phase-domain stand-in, at one ratio and code."""
+    sum_gain: float          # Hz/A of Iband + Idac
+    copy:     float          # gain for the transconductor current over sum_gain
+    track:    float          # itrack over Iband + Idac
 
 
 @dataclass
@@ -121,7 +129,7 @@ class Blocks:
     c:         float
     cases:     dict = field(default_factory=dict)
     kp_direct: float | None = None        # Hz/V, ring run at vp off vcm, highest ratio
-    copy:      float = 1.0                # ring gain for the transconductor current over that for the sum
+    copy:      float = 1.0                # ring gain for the transconductor current over that for itrack
     seconds:   dict = field(default_factory=dict)
 
     @property
@@ -175,6 +183,23 @@ class Blocks:
         params = Loop(fref=FREF, ratio=ratio, icp=self.icp, r=self.r, c=self.c, kp=case.kp,
                       saturation=case.saturation, kdac=kdac, step=2**step_shift, lock_code=lock)
         return params if sigma is None else replace(params, sigma=sigma)
+
+    def ring_gains(self, ratio, code):
+        """Gains of the ring at a ratio and code, as loop() takes them.
+
+        The DAC slope over the DAC step gives the gain for Iband + Idac, and
+        the case's ring gain that for the transconductor current. The band's
+        ring runs give the tracking copy.
+        """
+        if ratio not in self.cases:
+            raise MeasureError(f"ratio {ratio} was not measured")
+        band, lock = nearest_band(self.codes, self.table, ratio * FREF, code)
+        kdac = float(_curve(self.codes, self.table[band]).deriv()(lock))
+        sum_gain = kdac / self.dac_step
+        if not (math.isfinite(sum_gain) and sum_gain > 0):
+            raise MeasureError(f"ring gain {sum_gain:.3g} Hz/A for Iband + Idac")
+        return RingGains(sum_gain=sum_gain, copy=self.cases[ratio].kf / sum_gain,
+                         track=tracking_copy(self.ring_isum[band], self.idac, codes=self.codes))
 
 
 # ----------------------------------------------------------------------------
@@ -240,7 +265,7 @@ def lock_point(codes, table, target):
 
 
 def ring_gain(isum, table):
-    """Frequency against Iband + Idac over every band, as one curve."""
+    """Frequency against itrack over every band, as one curve."""
     isum = np.asarray(isum, dtype=float).ravel()
     freqs = np.asarray(table, dtype=float).ravel()
     if isum.shape != freqs.shape or isum.size < 4:
@@ -573,7 +598,7 @@ def simulate(env, name, deck, lines, files):
 # ----------------------------------------------------------------------------
 
 def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
-    """Ring frequency and sum current at the end codes, the DAC current at each
+    """Ring frequency and itrack at the end codes, the DAC current at each
     code, and the filter node's impedance with vp at vcm."""
     vdd = env.vdd
     deck = quiet_deck(env, f"enkfab ring runs at {env.corner}", "enkfab_quiet")
@@ -620,7 +645,7 @@ def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
 
 
 def sum_table(ring_isum, dac, ring_codes=RING_CODES, codes=MAP_CODES):
-    """Iband + Idac at every band and code: each band's end points, shaped by the DAC."""
+    """itrack at every band and code: each band's end points, shaped by the DAC."""
     ring_isum = np.asarray(ring_isum, dtype=float)
     dac = np.asarray(dac, dtype=float)
     if dac.shape != (len(codes),) or ring_isum.ndim != 2 or ring_isum.shape[1] != 2:
@@ -633,6 +658,24 @@ def sum_table(ring_isum, dac, ring_codes=RING_CODES, codes=MAP_CODES):
         raise MeasureError("DAC current does not rise with the code")
     shape = (dac - np.interp(low, codes, dac)) / span
     return ring_isum[:, :1] + shape[None, :] * (ring_isum[:, 1:] - ring_isum[:, :1])
+
+
+def tracking_copy(ends, dac, ring_codes=RING_CODES, codes=MAP_CODES):
+    """itrack over Iband + Idac in one band, from its runs at the two end codes."""
+    ends = np.asarray(ends, dtype=float)
+    dac = np.asarray(dac, dtype=float)
+    if ends.shape != (2,) or dac.shape != (len(codes),):
+        raise MeasureError("need itrack at two end codes and the DAC at every code")
+    if not (np.all(np.isfinite(ends)) and np.all(np.isfinite(dac)) and np.all(ends > 0)):
+        raise MeasureError("missing or non-positive current")
+    low, high = ring_codes
+    span = np.interp(high, codes, dac) - np.interp(low, codes, dac)
+    if not span > 0:
+        raise MeasureError("DAC current does not rise with the code")
+    copy = (ends[1] - ends[0]) / span
+    if not copy > 0:
+        raise MeasureError("itrack does not rise with the DAC current")
+    return float(copy)
 
 
 # ----------------------------------------------------------------------------
@@ -785,8 +828,8 @@ def measure_blocks(env):
     kp_direct, prop_gain, seconds["kp"] = measure_kp(env, *settings[max(RATIOS)])
     icp_up, icp_dn, _, seconds["pump"] = measure_pump(env)
 
-    # The ring's gain for the transconductor current is its gain for Iband +
-    # Idac times the copy between them, measured at the highest ratio.
+    # The ring's gain for the transconductor current is its gain for itrack
+    # times the copy between them, measured at the highest ratio.
     gain = curve.deriv()
     currents = {ratio: float(_curve(codes, isum[band])(code)) for ratio, (band, code) in points.items()}
     copy = prop_gain / float(gain(currents[max(RATIOS)]))
