@@ -66,7 +66,7 @@ jitter: build
 # passes only if a lock row fails there.
 LOOP_FAULT_pump := tests/faults/pump_disabled.patch
 LOOP_FAULT_lead := tests/faults/lead_reversed.patch
-LOCK_ROWS       := lock_tt|lock|lock_start|lock_settled|lock_count|lock_gain_sign|lock_code_travel
+LOCK_ROWS       := lock_tt|lock|lock_start|lock_settled|lock_count|lock_gain_sign|lock_pump_sign|lock_pump_null|lock_code_travel
 
 loop-fault-pump loop-fault-lead: loop-fault-%:
 	@test -f $(LOOP_FAULT_$*) || { echo "no patch for loop fault $*"; exit 1; }

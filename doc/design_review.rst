@@ -214,11 +214,14 @@ Where a run still misses its row, the row stands in signoff/pending.
        and 100 ps from lock on the side the code's error drives the phase
        to. It regresses the divided frequency on vp and the code, and
        measures the code's distance from the preset at its start and over
-       its last ten cycles. The code starts below the preset at tt and ff
-       and above it at ss, so a whole run sees both directions.
-     - Project rows lock_gain_sign and lock_code_travel at every corner.
-       With the pump disabled, lock_gain_sign was still met at tt, so it
-       does not show the proportional path on its own (signoff/pending).
+       its last ten cycles. The step of vp across each cycle's PFD pulses
+       is fitted to the edge error, for the pump's sign and null. The code
+       starts below the preset at tt and ff and above it at ss, so a whole
+       run sees both directions.
+     - Project rows lock_gain_sign, lock_pump_sign, lock_pump_null and
+       lock_code_travel at every corner. With the pump disabled,
+       lock_gain_sign was still met at tt, and lock_pump_sign or
+       lock_pump_null was missed at tt, ss and ff (transistor bench).
    * - DR16
      - Icp·R was set from the hand oscillator gain, so fc sat near 0.76 MHz.
      - high

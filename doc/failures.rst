@@ -1004,7 +1004,10 @@ Each entry gives what failed, its cause and the fix.
    then on each reference edge ended a DN pulse opened by the divider edge
    before it, vp stayed 0.59 to 0.77 V below vcm, and the paired error
    grew from 1.27 to 11.07 ns over the run. The miss came from the start
-   placement, which 5.22 and 5.23 repair.
+   placement, which 5.22 and 5.23 repair. The ff rerun after them started
+   88.0 ps off and gave 68.8 +- 0.8 mV/ns with a null of 12.5 ps, and tt
+   and ss gave 62.5 +- 0.7 and 60.3 +- 0.3 mV/ns with 4.6 and 2.3 ps
+   (transistor bench, schematic).
 
 5.26 Settling run's fitted ring ran a stronger loop than the ring
    In the CI run the settling run settled sooner and peaked higher than the

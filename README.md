@@ -72,12 +72,12 @@ The ff transistor run started 1.27 ns off, against its aim of 100 ps, because it
 The loop bench uses the specification's two-run form, because the whole transistor loop runs at about 40 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim, and the band override and a code preset 8 codes from the interpolated code are written through the register bus, so the band search is skipped.
 
 1. Block runs and open loop. The model's block decks measure the ring, DAC, transconductor, pump and filter at the corner, and the tuning map gives the band and a first code for 800 MHz. The assembled transistor top then runs with the pump off at that code and 12 codes either side, and the code for 800 MHz is interpolated to half a code. In this run the reference runs and the bench selects the ring at the mux after the first segment, so the output buffer's power at 800 MHz is read there.
-2. Transistor run. Every analog block is transistors. The preset is a warm start (CONTROL bit 3), whose acquisition steps one code a cycle, 8 codes below the interpolated code at tt and ff and 8 above it at ss. The run stops when pump_en rises, reads the divider there and moves the later 50 MHz edges so that the first reference edge the PFD compares lies 100 ps from the first divider edge after the stop, on the side that the code's error drives the phase to, then runs 14 reference cycles. It prints the count of divided periods, the oscillator gain regressed from the divided periods on vp and the code, the code's distance from the preset at the start and over the last ten cycles, the same edge figures under a `_transistor` suffix, the core power, and the solver, time points and seconds a point. The output buffer's share of analog_power_mw is the open-loop figure, because the logic selects the ring only on its first lock, which this run does not reach.
-3. Settling run. Every block is transistors except the ring and the divider, which are one phase-domain model fitted at the corner and calibrated on the bias, DAC and transconductor currents at the preset after they have settled. It starts as acquisition after a band search does, with 32-code first steps, from 8 codes below the preset, and a probe of the same deck, stopped just after the first reference edge that follows pump_en, reads the divider there; where the error lies outside 0.6 to 2 ns the 50 MHz edges are moved so that it becomes 1 ns. It runs 150 reference cycles from the start, takes a 1 ns reference step and runs 50 cycles more. The lock rows (lock_error_ps, start_error_ps and lock_drift_ps) take their figures from the ten cycles before the step, and its settling time and peak error are compared with the model fitted to the corner's block runs.
+2. Transistor run. Every analog block is transistors. The preset is a warm start (CONTROL bit 3), whose acquisition steps one code a cycle, 8 codes below the interpolated code at tt and ff and 8 above it at ss. The run stops when pump_en rises, reads the divider there and moves the later 50 MHz edges so that the first reference edge the PFD compares lies 100 ps from the first divider edge after the stop, on the side that the code's error drives the phase to, then runs 14 reference cycles. It prints the count of divided periods, the oscillator gain regressed from the divided periods on vp and the code, the pump's answer (the step of vp less vcm across each cycle's PFD pulses, fitted to the edge error and to vp's offset before them) with its null, the code's distance from the preset at the start and over the last ten cycles, the same edge figures under a `_transistor` suffix, the core power, and the solver, time points and seconds a point. The output buffer's share of analog_power_mw is the open-loop figure, because the logic selects the ring only on its first lock, which this run does not reach.
+3. Settling run. Every block is transistors except the ring and the divider, which are one phase-domain model that takes the ring's gains and current copies from the corner's block runs, as the fitted model does, and is calibrated on the bias, DAC and transconductor currents at the preset after they have settled. It runs at steps of at most 50 ps, so that the fitted divider's edge lies within 0.4 ps of its phase. It starts as acquisition after a band search does, with 32-code first steps, from 8 codes below the preset, and a probe of the same deck, stopped just after the first reference edge that follows pump_en, reads the divider there; where the error lies outside 0.6 to 2 ns the 50 MHz edges are moved so that it becomes 1 ns. It runs 150 reference cycles from the start, takes a 1 ns reference step and runs 50 cycles more. The lock rows (lock_error_ps, start_error_ps and lock_drift_ps) take their figures from the ten cycles before the step, and its settling time and peak error are compared with the model fitted to the corner's block runs.
 
 Two shortcuts of the settling and transistor runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the register writes and at 100 MHz through the rest of the 50-cycle start wait, which saves about half a microsecond of ring time in each run, and from one cycle before the pump starts it carries exactly the reference edges. The 100 MHz part leaves the ring about 450 ns after the band and code are written, where it needs about 200 ns at ff to come within 0.1% (doc/failures.rst 5.22). The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it.
 
-`make loop-full` runs the transistor run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row is missed. None of them is part of CI, and `make loop-full` has not been run. Both fault targets were run at tt on the ring before its filtered band reference. With lead reversed, lock_settled (35,680 ps) and lock_code_travel (2.14) were missed. With the pump disabled, lock (105.5 ps) and lock_settled (60.1 ps) were missed, but lock_gain_sign was met, because vp still moved with the code's ramp (`signoff/pending`, lock-gain-dead-pump).
+`make loop-full` runs the transistor run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row is missed. None of them is part of CI. With lead reversed (loop bench at tt, on the ring before its filtered band reference), lock_settled (35,680 ps) and lock_code_travel (2.14) were missed. With the pump disabled (loop bench at tt), lock_tt, lock, lock_settled (105.5, 105.5 and 60.1 ps) and lock_pump_sign were missed, and lock_gain_sign was met, because vp still moved with the code's ramp. In the transistor bench with the pump disabled, lock_pump_sign was missed at tt and ff and lock_pump_null at ss, with a null of 2796 ps (doc/failures.rst 5.24).
 
 ### 2.3 Jitter estimate
 
