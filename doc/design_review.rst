@@ -171,10 +171,11 @@ the plan as written. The table below gives their state in this design.
      - A short transistor run for each direction, preset 8 codes off with a
        one-code step, that fails unless lead has the right sign and the
        code moves back.
-     - Partly covered. The transistor lock run fails unless lead reads 1
-       with the reference ahead and the error shrinks, and the logic tests
-       fix the integrator's sign. The two runs with the code preset 8 codes
-       off are listed in signoff/pending.
+     - The loop bench's transistor run starts 8 codes below the preset at
+       tt and ff and 8 above it at ss, in a warm start with a one-code
+       step, and lock_code_travel fails unless the code moves back. The
+       logic tests fix the integrator's sign, and the lead-reversed patch
+       missed lock_code_travel at tt (make loop-fault-lead).
 
 3. Review of the first closed loop
 ----------------------------------
