@@ -439,9 +439,9 @@ def test_pump_answer_on_garbled_input_fails(capsys, garble):
 # Fitted ring and divider
 # ----------------------------------------------------------------------------
 
-def fitted_ring(tmp_path, iprop, copy, track):
-    """Frequency before and after a step of the transconductor current, and itrack."""
-    data = tmp_path / "fitted.dat"
+def run_fitted(tmp_path, name, copy, track, iprop, tran, vectors):
+    """Waveforms of the fitted ring and divider alone, fed by fixed currents."""
+    data = tmp_path / f"{name}.dat"
     model = corner_run.oscillator_model(RingGains(sum_gain=1.2e13, copy=copy, track=track), "7")
     deck = f"""* fitted ring and divider
 .include {corner_run.LOOP_MODELS}
@@ -454,26 +454,32 @@ vband1 band1 0 1.8
 vband2 band2 0 0
 iunit 0 iunit 10u
 isum 0 isum 10u
-iprop 0 iprop pwl(0 0 200n 0 201n {iprop:.4e})
+iprop 0 iprop {iprop}
 vtrack itrack 0 0.9
-.tran 1n 400n
+.tran {tran}
 .control
 set num_threads=1
 run
-wrdata {data} v(xvcodiv.phase) i(vtrack)
+wrdata {data} {" ".join(vectors)}
 .endc
 .end
 """.format(**model)
-    (tmp_path / "fitted.sp").write_text(deck)
+    (tmp_path / f"{name}.sp").write_text(deck)
     import subprocess
-    result = subprocess.run(["ngspice", "-b", "fitted.sp"], cwd=tmp_path, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    t, waves = corner_run.measure.read_wrdata(data, ["phase", "track"])
+    return corner_run.measure.read_wrdata(data, [f"w{index}" for index in range(len(vectors))])
+
+
+def fitted_ring(tmp_path, iprop, copy, track):
+    """Frequency before and after a step of the transconductor current, and itrack."""
+    t, waves = run_fitted(tmp_path, "fitted", copy, track, f"pwl(0 0 200n 0 201n {iprop:.4e})",
+                          "1n 400n", ["v(xvcodiv.phase)", "i(vtrack)"])
     rates = []
     for start, stop in ((100e-9, 190e-9), (300e-9, 390e-9)):
         inside = (t >= start) & (t <= stop)
-        rates.append(16 * np.polyfit(t[inside], waves["phase"][inside], 1)[0])
-    return rates[0], rates[1] - rates[0], -np.mean(waves["track"][t > 300e-9])
+        rates.append(16 * np.polyfit(t[inside], waves["w0"][inside], 1)[0])
+    return rates[0], rates[1] - rates[0], -np.mean(waves["w1"][t > 300e-9])
 
 
 def test_fitted_ring_takes_the_copies_apart(tmp_path):
@@ -492,35 +498,9 @@ def test_fitted_ring_slows_as_the_current_falls(tmp_path):
 
 def test_fitted_divider_edges_follow_its_phase(tmp_path):
     # 50.3 MHz, so that the edges walk across the time steps of the run
-    data = tmp_path / "edges.dat"
-    model = corner_run.oscillator_model(RingGains(sum_gain=1.2e13, copy=1.0, track=1.0), "7")
-    deck = f"""* fitted divider edges at the settling run's step
-.include {corner_run.LOOP_MODELS}
-xvcodiv iunit band2 band1 band0 isum iprop itrack div_clk vdd 0 vcodiv
-+ ratio={{ratio}} f_target={{f_target}} sum_gain={{sum_gain}} copy={{copy}} track={{track}}
-+ total_ref={{total_ref}} phase0={{phase0}}
-vvdd vdd 0 1.8
-vband0 band0 0 1.8
-vband1 band1 0 1.8
-vband2 band2 0 0
-iunit 0 iunit 10u
-isum 0 isum 10u
-iprop 0 iprop 0.4u
-vtrack itrack 0 0.9
-.tran {corner_run.MODEL_STEP:.3e} 1u
-.control
-set num_threads=1
-run
-wrdata {data} v(xvcodiv.phase) v(div_clk)
-.endc
-.end
-""".format(**model)
-    (tmp_path / "edges.sp").write_text(deck)
-    import subprocess
-    result = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    t, waves = corner_run.measure.read_wrdata(data, ["phase", "div"])
-    edges = corner_run.measure.crossings(t, waves["div"], 0.9, "rise")
-    whole = np.interp(np.arange(1, np.floor(waves["phase"][-1]) + 1), waves["phase"], t)
+    t, waves = run_fitted(tmp_path, "edges", 1.0, 1.0, "0.4u", f"{corner_run.MODEL_STEP:.3e} 1u",
+                          ["v(xvcodiv.phase)", "v(div_clk)"])
+    edges = corner_run.measure.crossings(t, waves["w1"], 0.9, "rise")
+    whole = np.interp(np.arange(1, np.floor(waves["w0"][-1]) + 1), waves["w0"], t)
     assert edges.size == whole.size > 40
     assert np.max(np.abs(edges - whole)) < 1e-12
