@@ -1061,3 +1061,20 @@ Each entry gives what failed, its cause and the fix.
    bench then gave 280 against 280 ns and 5.21 against 5.28 MHz at tt, 320
    against 300 ns and 4.44 against 4.60 MHz at ss, and 260 against 260 ns
    and 5.96 against 5.91 MHz at ff (schematic).
+
+
+5.28 Ring kicked by its selection at the mux
+   The whole transistor loop was run once at tt (make loop-full,
+   schematic), from 1007 ps and 8.8 codes below the preset, through 150
+   cycles, the 1 ns reference step and 50 cycles more. Before the step the
+   largest error of the last ten cycles was 4.2 ps and the mean moved by
+   0.8 ps over five cycles. After the step the error came within 50 ps in
+   about 15 cycles and the frequency peaked 5.17 MHz off, against 5.28 MHz
+   in the fitted model. The logic's first lock came 32 cycles after the
+   step, and sel_ring rose 20 ns later. Within 60 ns the ring ran 0.49 MHz
+   fast, and the error walked to -74 ps over 12 cycles before the loop
+   pulled it back, so the bench read the run as never settling within its
+   50 ps band. The open-loop preset run shows the same 0.5 MHz between the
+   ring unselected and selected. The coupling from the mux's selection
+   into the ring is not traced and not fixed. The excursion stays inside
+   the 100 ps of the lock row.

@@ -20,7 +20,7 @@ Analog blocks are in capitals and the logic is in brackets. Leaf cells are xsche
 
 ## 2. Results
 
-Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "Node shunt only in the loop bench decks with the transistor ring; the settling run's fitted model stalls with it" (`.ci/run`, 8 cores, 3,313 s). That run ended SIGNOFF FAIL, because lock_code_travel missed at ff and was not on `signoff/pending`; the pending list now holds it. All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
+Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "One runner for the fitted ring and divider test decks" (`.ci/run`, 8 cores, 3,379 s), which ended SIGNOFF OPEN. All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
 
 ### 2.1 Rows of the specification
 
@@ -31,22 +31,22 @@ The table below gives each binding figure at tt, ss and ff.
 | Ring, lowest band at code 0 | 301.4 | 297.3 | 298.9 MHz | ≤ 500 MHz | ring, schematic |
 | Ring, highest band at full scale | 1265 | 1096 | 1454 MHz | ≥ 800 MHz | ring, schematic |
 | Smallest band overlap | 7.17 | 6.04 | 8.90 % | ≥ 5 % | ring, schematic |
-| Closed-loop bandwidth, ratios 10 and 16, lowest and highest code | 2.09 to 2.71 | 1.88 to 2.82 | 2.24 to 2.55 MHz | 1 to 3.5 MHz | model |
+| Closed-loop bandwidth, ratios 10 and 16, lowest and highest code | 2.09 to 2.71 | 1.89 to 2.82 | 2.24 to 2.55 MHz | 1 to 3.5 MHz | model |
 | Peaking, same cases | 1.16 to 1.44 | 1.05 to 1.37 | 1.11 to 1.38 dB | < 1.5 dB | model |
 | Random jitter at 800 MHz, 10 kHz to 25 MHz, estimate | 9.82 | 9.92 | 11.48 ps | < 12 ps (stretch 9) | model, estimate |
 | Lock time from reset release, worst of ratios 10 to 16 and four phases | 9.49 | 9.87 | 9.94 µs | ≤ 15 µs | model with the logic |
 | Missing reference edges before lor | 4 | 4 | 4 | ≤ 4 | model with the logic |
 | Largest period deviation for 20 µs after lor | 1.53 | 1.52 | 1.53 % | ≤ 2 % | model with the logic |
-| Pump null, skew of zero net charge | -0.89 | -1.51 | 7.65 ps | project row ≤ 20 ps | skew, schematic, no mismatch |
-| Pump charge slope at zero over end slope | 1.12 | 0.96 | 0.98 | project row ≥ 0.5 | skew, schematic |
+| Pump null, skew of zero net charge | 0.90 | 1.51 | 7.61 ps | project row ≤ 20 ps | skew, schematic, no mismatch |
+| Pump charge slope at zero over end slope | 1.12 | 0.95 | 0.97 | project row ≥ 0.5 | skew, schematic |
 | Band current within 1% after bias enable | 0.47 | 0.63 | 0.34 µs | project row ≤ 1 µs | ring_start, schematic |
-| Band current step at the fall of bias_fast | 0.042 | 0.047 | 0.040 % | project row ≤ 0.5 % | ring_start, schematic |
+| Band current step at the fall of bias_fast | 0.044 | 0.047 | 0.040 % | project row ≤ 0.5 % | ring_start, schematic |
 | DAC error at the end of the 1 µs start wait, worst code | 30.9 | 33.4 | 31.0 LSB | project row ≤ 1 LSB, pending | idac_start, schematic |
 | DAC error one cycle after a code step | 0.086 | 0.022 | 0.033 LSB | project row ≤ 1 LSB | idac_start, schematic |
 | Divider powered up at 31, reset ratio missed and other periods | 0, 0 | 0, 0 | 0, 0 | project rows 0, 0 | divider_power_up, schematic |
 | Logic bench failures, cases, unknowns after reset | 0, 24, 0 | | | 0, ≥ 6, 0 | logic, RTL in Icarus |
 
-The divider_power_up bench sets the divider's reload bits to 31 and its synchroniser flops to 1, runs the logic in d_cosim with no register write, and starts an 800 MHz input after the logic's first toggle of ratio_load; the divider must hold 31 until the logic repeats the reset word and then divide by 16 with no other period. The loop bench's rows are given in section 2.2. The mux and divider rows were run at every corner in the same CI run and met. The retimer bench was not run, as no row uses it. The logic bench lists one miss, warm_start_16, in `signoff/pending`.
+The divider_power_up bench sets the divider's reload bits to 31 and its synchroniser flops to 1, runs the logic in d_cosim with no register write, and starts an 800 MHz input after the logic's first toggle of ratio_load. The divider must hold 31 until the logic repeats the reset word and then divide by 16 with no other period. The loop bench's rows are given in section 2.2. The mux and divider rows were run at every corner in the same CI run and met. The retimer bench was not run, as no row uses it. The logic bench lists one miss, warm_start_16, in `signoff/pending`.
 
 ### 2.2 Closed loop
 
@@ -54,20 +54,20 @@ The table below gives the loop bench's figures from the same CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Edge error at the first reference edge after the loop closes | 996 | 1044 | 1039 ps | ≥ 300 ps | settling run |
-| Largest edge error, last ten cycles before the step | 54.2 | 38.2 | 35.6 ps | ≤ 100 ps | settling run |
-| Drift of the mean edge error over five cycles | 0.08 | 0.42 | 3.32 ps | ≤ 20 ps | settling run |
-| Settling time after the 1 ns step, run and model | 220 and 280 | 300 and 300 | 200 and 260 ns | agree within 20 %, pending | settling run, model |
-| Peak frequency error after the step, run and model | 6.67 and 5.28 | 5.63 and 4.60 | 6.91 and 5.91 MHz | agree within 20 %, pending | settling run, model |
-| Start of the transistor run, code and first edge error | 8 below, 17 ps | 8 above, 111 ps | 8 below, 1268 ps | aim 100 ps | transistor run |
+| Edge error at the first reference edge after the loop closes | 1021 | 820 | 1074 ps | ≥ 300 ps | settling run |
+| Largest edge error, last ten cycles before the step | 42.2 | 45.0 | 35.1 ps | ≤ 100 ps | settling run |
+| Drift of the mean edge error over five cycles | 0.38 | 1.29 | 0.10 ps | ≤ 20 ps | settling run |
+| Settling time after the 1 ns step, run and model | 280 and 280 | 320 and 320 | 260 and 260 ns | agree within 20 % | settling run, model |
+| Peak frequency error after the step, run and model | 5.25 and 5.28 | 4.46 and 4.63 | 5.97 and 6.18 MHz | agree within 20 % | settling run, model |
+| Start of the transistor run, code and first edge error | 8 below, 89.8 ps | 8 above, 106.0 ps | 8 below, 88.0 ps | aim 100 ps | transistor run |
 | Divided periods not holding 16 ring cycles | 0 | 0 | 0 | 0 | transistor run |
-| Oscillator gain regressed from divided periods on vp | 99.4 ± 2.5 | 87.2 ± 17.4 | 221.9 ± 41.7 MHz/V | project row: positive | transistor run |
-| Code distance from the preset, last ten cycles over start | 0.16 | 0.06 | 2.02 | project row ≤ 0.5, pending | transistor run |
-| Analog power at 800 MHz, core and output buffer | 2.80 + 3.78 = 6.58 | 2.67 + 3.43 = 6.10 | 3.01 + 4.14 = 7.15 mW | < 14 mW at tt | transistor run, open-loop run |
-| Time points a ring cycle, seconds a point | 53.8, 0.050 | 55.3, 0.047 | 52.6, 0.054 | | transistor run, KLU |
-| Wall time of the whole bench | 36 | 35 | 41 min | | CI log |
-
-The ff transistor run started 1.27 ns off, against its aim of 100 ps, because its divider ran about 2.5% slow and moved by over 1% a period before the pump started (doc/failures.rst 5.19), and the code first moved away from the preset.
+| Oscillator gain regressed from divided periods on vp | 89.7 ± 5.7 | 87.6 ± 18.3 | 111.7 ± 9.2 MHz/V | project row: positive | transistor run |
+| Pump answer, step of vp less vcm per ns of edge error | 62.5 ± 0.7 | 60.3 ± 0.3 | 68.8 ± 0.8 mV/ns | project row: positive | transistor run |
+| Pump null, edge error at which the step vanishes | 4.6 | 2.3 | 12.5 ps | project row ≤ 20 ps | transistor run |
+| Code distance from the preset, last ten cycles over start | 0.0068 | 0.060 | 0.071 | project row ≤ 0.5 | transistor run |
+| Analog power at 800 MHz, core and output buffer | 2.80 + 3.78 = 6.58 | 2.67 + 3.43 = 6.10 | 3.10 + 4.15 = 7.24 mW | < 14 mW at tt | transistor run, open-loop run |
+| Time points a ring cycle, seconds a point | 52.1, 0.036 | 52.9, 0.036 | 51.0, 0.041 | | transistor run, KLU |
+| Wall time of the whole bench | 43 | 42 | 48 min | | CI log |
 
 The loop bench uses the specification's two-run form, because the whole transistor loop runs at about 40 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim, and the band override and a code preset 8 codes from the interpolated code are written through the register bus, so the band search is skipped.
 
@@ -77,7 +77,7 @@ The loop bench uses the specification's two-run form, because the whole transist
 
 Two shortcuts of the settling and transistor runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the register writes and at 100 MHz through the rest of the 50-cycle start wait, which saves about half a microsecond of ring time in each run, and from one cycle before the pump starts it carries exactly the reference edges. The 100 MHz part leaves the ring about 450 ns after the band and code are written, where it needs about 200 ns at ff to come within 0.1% (doc/failures.rst 5.22). The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it.
 
-`make loop-full` runs the transistor run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row is missed. None of them is part of CI. With lead reversed (loop bench at tt, on the ring before its filtered band reference), lock_settled (35,680 ps) and lock_code_travel (2.14) were missed. With the pump disabled (loop bench at tt), lock_tt, lock, lock_settled (105.5, 105.5 and 60.1 ps) and lock_pump_sign were missed, and lock_gain_sign was met, because vp still moved with the code's ramp. In the transistor bench with the pump disabled, lock_pump_sign was missed at tt and ff and lock_pump_null at ss, with a null of 2796 ps (doc/failures.rst 5.24).
+`make loop-full` runs the transistor run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row is missed. None of them is part of CI. `make loop-full` was run once at tt (schematic, 5754 s). Before the step the largest error of the last ten cycles was 4.2 ps and the drift 0.8 ps, with the code 0.81 codes from the preset, and after the step the frequency peaked 5.17 MHz off, against 5.28 MHz in the fitted model. The first lock, 32 cycles after the step, then selected the ring at the mux, which ran it 0.49 MHz fast and moved the error to -74 ps (doc/failures.rst 5.28). With lead reversed (`make loop-fault-lead` at tt, on the design of the CI run above, schematic), lock_tt and lock (604,109 ps), lock_settled (34,346 ps), lock_gain_sign and lock_code_travel (2.07) were missed. With the pump disabled (`make loop-fault-pump` at tt, before the start changes of doc/failures.rst 5.22 and 5.23), lock_tt, lock, lock_settled (105.5, 105.5 and 60.1 ps) and lock_pump_sign were missed, and lock_gain_sign was met, because vp still moved with the code's ramp. In the transistor bench with the pump disabled, lock_pump_sign was missed at tt and ff and lock_pump_null at ss, with a null of 2796 ps (doc/failures.rst 5.24).
 
 ### 2.3 Jitter estimate
 
@@ -99,7 +99,7 @@ The control current is over its line at every corner, mostly thermal noise of th
 
 ### 2.5 Divider bench run time
 
-The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient of about 1.5 µs at 1.4 GHz, with a stop before each change. It took 3,404 to 3,569 s a corner in the CI run. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
+The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient of about 1.5 µs at 1.4 GHz, with a stop before each change. It took 1,301 to 1,385 s a corner in the CI run named in section 2. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
 
 Each change in the table below was tried on the first 102 ns of the deck at tt (start-up and ratios 9 to 11), outside signoff with the sign-off header. The machine's load varied between runs, so the counts are firmer than the times.
 
