@@ -9,6 +9,7 @@ CELLS     := bias pfd retimer chargepump gm ring idac div23_tspc div23_static cl
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIG    := signoff/enkfab.toml
 CORNER    ?= tt
+RUN       ?= the last whole sign-off run
 
 .PHONY: all build netlists test loop loop-full jitter bench-% signoff plots clean
 
@@ -87,11 +88,12 @@ bench-%: build
 signoff: build
 	signoff run $(CONFIG)
 
-# plots from the last whole sign-off run
+# plots and the README jitter table from the last whole sign-off run
 plots:
 	$(PYTHON) benches/plot_ring.py build/signoff/enkfab/spec/ring doc/plots/ring_tuning.png
 	$(PYTHON) benches/plot_lock.py build/signoff/enkfab/spec/loop/tt doc/plots/lock_transient.png
 	$(PYTHON) benches/plot_noise.py build/signoff/enkfab/spec/model/tt/noise_estimate.json doc/plots/phase_noise.png
+	$(PYTHON) benches/jitter_table.py build/signoff/enkfab README.md --run "$(RUN)"
 
 clean:
 	rm -rf build
