@@ -42,3 +42,19 @@ cphase   phase vss 1n
 
 bdiv     div_clk vss v = 0.5 * v(vdd, vss) * (1 + tanh(30 * sin(6.283185307 * v(phase, vss))))
 .ends vcodiv
+
+* The fitted divider's edge takes about 150 ps, which delays a kit flop by 30
+* to 55 ps against a buffered edge, so it reaches div_clk as the real one
+* does: through the divider's clkbuf_4, loaded by its eight flops and wire.
+.subckt vcodiv_output mod div_clk vdd vss
+xclock   mod      vss vss vdd vdd  div_clk  sky130_fd_sc_hd__clkbuf_4
+xload1   div_clk  vss vss vss vdd vdd  load1  sky130_fd_sc_hd__dfxtp_1
+xload2   div_clk  vss vss vss vdd vdd  load2  sky130_fd_sc_hd__dfxtp_1
+xload3   div_clk  vss vss vss vdd vdd  load3  sky130_fd_sc_hd__dfxtp_1
+xload4   div_clk  vss vss vss vdd vdd  load4  sky130_fd_sc_hd__dfxtp_1
+xload5   div_clk  vss vss vss vdd vdd  load5  sky130_fd_sc_hd__dfxtp_1
+xload6   div_clk  vss vss vss vdd vdd  load6  sky130_fd_sc_hd__dfxtp_1
+xload7   div_clk  vss vss vss vdd vdd  load7  sky130_fd_sc_hd__dfxtp_1
+xload8   div_clk  vss vss vss vdd vdd  load8  sky130_fd_sc_hd__dfxtp_1
+cclock   div_clk  vss  6f
+.ends vcodiv_output

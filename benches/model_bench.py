@@ -10,11 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks as block_runs  # noqa: E402
-from model import cold_start, noise  # noqa: E402
+from benches.logic import cold_start  # noqa: E402
+from model import noise  # noqa: E402
 from model.loop import bandwidth_peaking, crossover, integral_zero, limit_cycle  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
+from model.registers import STEP_SHIFT  # noqa: E402
 
-STEP_SHIFT      = 2          # reset value of the STEP register
 STEP_SHIFTS     = range(0, 5)
 SWEEP_RATIOS    = (10, 16)
 INTEGRAL_BUDGET = 4e-12      # rms, integral path line of the jitter budget
@@ -184,3 +185,13 @@ def print_blocks(blocks):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    from benches.loop.settings import BenchError, environment
+
+    try:
+        sys.exit(run(environment()))
+    except (BenchError, MeasureError, ValueError) as error:
+        log(f"model bench: {error}")
+        sys.exit(1)

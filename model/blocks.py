@@ -14,6 +14,7 @@ import numpy as np
 
 from model import measure
 from model.loop import CODE_MAX, Loop
+from model.registers import STEP_SHIFT
 from model.measure import MeasureError
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -166,7 +167,7 @@ class Blocks:
     def lock_point(self, ratio):
         return lock_point(self.codes, self.table, ratio * FREF)
 
-    def loop(self, ratio, code=None, sigma=None, step_shift=1):
+    def loop(self, ratio, code=None, sigma=None, step_shift=STEP_SHIFT):
         """Loop at a ratio, on the fitted block figures of this corner.
 
         Without a code the loop sits where the band search leaves it. With a

@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
 from model.measure import MeasureError, largest_abs, peak_deviation, settling_time
+from model.registers import STEP_SHIFT
 
 
 ACCUMULATOR_BITS = 18
@@ -33,7 +34,7 @@ class Loop:
     kp:             float | None = None
     saturation:     float | None = None                      # Hz, largest proportional shift
     kdac:           float = 18e-6 / 1024 * 7.5e6 / 1e-6      # Hz per code at the output, placeholder ring slope
-    step:           int   = 2
+    step:           int   = 2**STEP_SHIFT
     sigma:          float = 2e-12                            # rms edge error, assumed until a noise estimate exists
     delay:          float = 0.5                              # integral path, in reference periods
     lock_code:      float = 500.37                           # off a whole code so that the sigma-delta dithers

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.noise import decks
+from model import noise_decks as decks
 from model.loop import Loop, closed_loop, simulate
 from model.measure import MeasureError, crossings
 

@@ -74,7 +74,7 @@ def test_crossover_is_the_first_order_bandwidth():
 
 
 def test_integral_zero_meets_the_proportional_path():
-    params = replace(Loop(), c=0.0, delay=0.0, kp=96e6, sigma=5e-12)
+    params = replace(Loop(), c=0.0, delay=0.0, kp=96e6, sigma=5e-12, step=2)
     zero = integral_zero(params)
     proportional = abs(open_loop(replace(params, step=0), zero))
     integral = abs(open_loop(replace(params, icp=0.0), zero))
@@ -148,7 +148,7 @@ def test_lead_is_reference_first():
 
 
 def test_slow_ring_raises_code_by_the_step():
-    params = replace(Loop(), icp=0.0, lock_code=520.0)
+    params = replace(Loop(), icp=0.0, lock_code=520.0, step=2)
     run = simulate(params, 400, preset_code=500.0, initial_error_s=1e-12)
     assert np.all(run.lead[:-1] == 1)
     accumulator = 500 * 256 + params.step * np.arange(400)
@@ -158,7 +158,7 @@ def test_slow_ring_raises_code_by_the_step():
 
 
 def test_fast_ring_lowers_code():
-    params = replace(Loop(), icp=0.0, lock_code=480.0)
+    params = replace(Loop(), icp=0.0, lock_code=480.0, step=2)
     run = simulate(params, 400, preset_code=500.0, initial_error_s=-1e-12)
     assert np.all(run.lead[:-1] == 0)
     assert run.code[-1] in (496, 497)

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
 
 from harness import HarnessError, acceptable_bands, expected_band, period_deviation  # noqa: E402
-from model.cold_start import ColdStartError, worst_lock  # noqa: E402
+from benches.logic.cold_start import ColdStartError, worst_lock  # noqa: E402
 
 
 class Steps:

@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
 
 import runner  # noqa: E402
-from model import cold_start  # noqa: E402
+from benches.logic import cold_start  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.plant import load_case  # noqa: E402
 

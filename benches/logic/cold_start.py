@@ -10,8 +10,8 @@ from pathlib import Path
 
 from model.plant import PlantError, TuningTable
 
-ROOT      = Path(__file__).resolve().parents[1]
-BENCH_DIR = ROOT / "benches" / "logic"
+ROOT      = Path(__file__).resolve().parents[2]
+BENCH_DIR = Path(__file__).resolve().parent
 PHASES    = (0.0, 0.25, 0.5, 0.75)
 BIAS_TAU  = 160e-9
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# decks.py   ngspice decks of the noise estimate
+# noise_decks.py   ngspice decks of the noise estimate
 # ============================================================================
 
 import os
