@@ -9,9 +9,10 @@ CELLS     := bias pfd retimer chargepump gm ring idac div23_tspc div23_static cl
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIG    := signoff/enkfab.toml
 CORNER    ?= tt
+RATIO     ?=
 RUN       ?= the last whole sign-off run
 
-.PHONY: all build netlists test loop loop-full jitter bench-% signoff plots clean
+.PHONY: all build netlists test loop loop-ratio10 loop-full jitter bench-% signoff plots clean
 
 all: build
 
@@ -44,10 +45,15 @@ test: build
 # Benches
 # ----------------------------------------------------------------------------
 
-# closed loop at one corner, with the lock-transient plot
+# closed loop at one corner, with the lock-transient plot; RATIO=10 runs it at 500 MHz
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py build/signoff/enkfab.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	ENKFAB_RATIO=$(RATIO) signoff sim $(CONFIG) loop --corner $(CORNER)
+	ENKFAB_RATIO=$(RATIO) $(PYTHON) benches/plot_lock.py build/signoff/enkfab.sim.loop/spec/loop/$(CORNER) \
+		doc/plots/lock_transient.png
+
+# loop bench at ratio 10 (500 MHz, the bottom of the range), outside CI
+loop-ratio10: build
+	ENKFAB_RATIO=10 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop_ratio10_$(CORNER)
 
 # every block transistors with the logic, hours a corner, outside CI
 loop-full: build

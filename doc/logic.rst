@@ -330,7 +330,7 @@ remove the swing. A halving costs about half a period of the bang-bang limit
 cycle, 20 to 25 cycles on the plant, so without the midpoints the schedule
 was set by the number of halvings.
 
-The schedule was chosen on the plant at tt with ``model/cold_start.py``
+The schedule was chosen on the plant at tt with ``benches/logic/cold_start.py``
 (ratios 10 to 16, reference start phases 0, 0.25, 0.5 and 0.75 of a period)
 and ``tests/logic/preset_cases.py`` (band 4 at ratio 16, preset 8 codes above
 and below the lock code at the bias level of the pump start, reference 300 ps
@@ -434,7 +434,7 @@ and locks 113 and 124 cycles after pump_en.
 
 The worst lock time over the four start phases is given for each ratio in
 the table below, for the first row (before) and the last row (the design).
-Both come from ``model/cold_start.py`` on the plant case fitted to the ring
+Both come from ``benches/logic/cold_start.py`` on the plant case fitted to the ring
 bench at tt, from reset release.
 
 .. list-table::
@@ -467,7 +467,7 @@ bench at tt, from reset release.
      - 9.54
 
 The plant cases that the model bench fitted to the schematic at tt, ss and
-ff were run again through the lock cases of ``model/cold_start.py`` after
+ff were run again through the lock cases of ``benches/logic/cold_start.py`` after
 the ring was redesigned. The worst lock time over the four start phases is
 given for each ratio in the table below, before (STEP reset 1, no wait after
 a band move) and after (STEP reset 2, the wait of section 6). Every case
