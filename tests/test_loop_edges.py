@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches.loop.edges import code_waveform, count_errors, held_kept, rate
+from benches.loop.edges import code_waveform, count_errors, held_kept, rate, segment_figures
 from benches.loop.settings import BenchError
 
 RING = 1 / 800e6
@@ -102,3 +102,41 @@ def test_release_after_the_pump_fails():
     time = np.linspace(0, 100e-9, 101)
     with pytest.raises(BenchError):
         held_kept(time, control_lines(lambda t: 601, lambda t: 3, time), 1.8, 3, 601, 95e-9, 90e-9)
+
+
+# ----------------------------------------------------------------------------
+# Open-loop segments
+# ----------------------------------------------------------------------------
+
+def segments(frequencies, switch_at, core=2e-3, before=0.2e-3, after=2.0e-3):
+    """Ring edges, and supply currents at 1.8 V with the output's rising at switch_at."""
+    edges = np.concatenate([index * 50e-9 + 1e-9 + np.arange(0, 49e-9, 1 / f)
+                            for index, f in enumerate(frequencies)])
+    time = np.linspace(0, 50e-9 * len(frequencies), 20001)
+    waves = {"i_vvdd_": np.full_like(time, -core / 1.8),
+             "i_vvddo_": np.where(time < switch_at, -before / 1.8, -after / 1.8)}
+    return time, waves, edges
+
+
+def test_segments_read_frequency_and_power_in_place():
+    time, waves, edges = segments([790e6, 800e6, 810e6, 803e6], 175e-9)
+    frequencies, power = segment_figures(time, waves, edges, [False, False, False, True], 1.8, "test")
+    assert frequencies == pytest.approx([790e6, 800e6, 810e6, 803e6], rel=1e-9)
+    assert [core for core, _ in power] == pytest.approx([2e-3] * 4, rel=1e-9)
+    # before the mux passes the ring the output draws little; read after it
+    assert power[1][1] == pytest.approx(0.2e-3, rel=1e-9)
+    assert power[3][1] == pytest.approx(2.0e-3, rel=1e-9)
+
+
+def test_selected_segment_before_the_switch_reads_low_without_the_skip():
+    time, waves, edges = segments([800e6, 800e6], 82e-9)
+    _, plain = segment_figures(time, waves, edges, [False, False], 1.8, "test")
+    _, skipped = segment_figures(time, waves, edges, [False, True], 1.8, "test")
+    assert plain[1][1] < 1.5e-3 and skipped[1][1] == pytest.approx(2.0e-3, rel=1e-9)
+
+
+def test_stopped_ring_in_a_segment_fails():
+    time, waves, edges = segments([800e6, 800e6], 75e-9)
+    edges = edges[edges < 60e-9]
+    with pytest.raises(BenchError):
+        segment_figures(time, waves, edges, [False, False], 1.8, "test")

@@ -4,7 +4,8 @@
 
 import numpy as np
 
-from benches.loop.settings import BAND_BITS, DAC_BITS, FAST_PERIOD, FIRST_EDGE, PERIOD, BenchError
+from benches.loop.settings import (BAND_BITS, DAC_BITS, FAST_PERIOD, FIRST_EDGE, PERIOD, SEGMENT,
+                                   SEGMENT_SKIP, SELECT_SKIP, BenchError)
 from model import measure
 
 
@@ -36,6 +37,31 @@ def count_errors(ring_edges, div_edges, ratio):
     if counts.size == 0:
         raise BenchError("no divided period to count")
     return int(np.sum(counts != ratio))
+
+
+def segment_figures(t, waves, edges, selected, vdd, name):
+    """Ring frequency and (core, output) power in each open-loop segment.
+
+    The frequency is read from SEGMENT_SKIP into each segment. The mux passes
+    the ring only after its enable flops have taken sel_ring on up to two
+    reference edges, so in a segment with the ring selected the power is
+    read from SELECT_SKIP.
+    """
+    frequencies, power = [], []
+    for index, chosen in enumerate(selected):
+        lo, hi = index * SEGMENT + SEGMENT_SKIP, (index + 1) * SEGMENT
+        inside = edges[(edges >= lo) & (edges <= hi)]
+        if inside.size < 5:
+            raise BenchError(f"{name}: ring stopped in segment {index}")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        if chosen:
+            inside = edges[(edges >= index * SEGMENT + SELECT_SKIP) & (edges <= hi)]
+            if inside.size < 5:
+                raise BenchError(f"{name}: too few ring edges after the selection in segment {index}")
+        window = (inside[0], inside[-1])
+        power.append((measure.mean_power(t, waves["i_vvdd_"], vdd, *window),
+                      measure.mean_power(t, waves["i_vvddo_"], vdd, *window)))
+    return np.array(frequencies), power
 
 
 def pump_start(t, pump_en, vdd):

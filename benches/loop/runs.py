@@ -13,12 +13,13 @@ import numpy as np
 from benches.loop.deck import (clock, code_levels, controls, has_reset_port, kit_buffer, logic_deck,
                                oscillator_model, own_netlist, placed_pulses, preamble, pwl,
                                register_writes, top_instance)
-from benches.loop.edges import bias_held, held_kept, loop_edges, pump_start, rate, ring_edges
+from benches.loop.edges import (bias_held, held_kept, loop_edges, pump_start, rate, ring_edges,
+                                segment_figures)
 from benches.loop.figures import correction_figures, lock_figures, lock_results, step_figures
 from benches.loop.settings import (CAL_STEP, CAL_TIME, DAC_BITS, DAC_FULL, FAST_PERIOD, FAST_LIMIT,
                                    HANDSHAKE_FROM, LOGIC_DRIVES, MODEL_STEP, PERIOD, PERIOD_CHECK,
                                    PRESET_OFFSET, PRESET_SPAN, RATIO, RING_STEP, SEGMENT,
-                                   SEGMENT_SKIP, SETTLE_CYCLES, START_AIM, START_KEPT, STEP_CYCLES, TARGET,
+                                   SETTLE_CYCLES, START_AIM, START_KEPT, STEP_CYCLES, TARGET,
                                    TRANSISTOR_CYCLES, BenchError, figure, log)
 from benches.loop.start import Schedule, placement_lines, start_code, start_shift
 from model import measure
@@ -133,19 +134,11 @@ def open_loop(env, name, settings):
     vectors = ["v(xtop.ring_out)", "i(vvdd)", "i(vvddo)"]
     t, waves, counts = simulate(env, name, deck, stop, vectors)
     edges = measure.crossings(t, waves["v_xtop_ring_out_"], vdd / 2, "rise")
-    frequencies, power = [], []
-    for index in range(count):
-        lo, hi = index * SEGMENT + SEGMENT_SKIP, (index + 1) * SEGMENT
-        inside = edges[(edges >= lo) & (edges <= hi)]
-        if inside.size < 5:
-            raise BenchError(f"{name}: ring stopped in segment {index}")
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-        window = (inside[0], inside[-1])
-        power.append((measure.mean_power(t, waves["i_vvdd_"], vdd, *window),
-                      measure.mean_power(t, waves["i_vvddo_"], vdd, *window)))
+    frequencies, power = segment_figures(t, waves, edges, [selected for _, _, selected in settings],
+                                         vdd, name)
     counts["ring_cycles"] = edges.size
     counts["power"] = power
-    return np.array(frequencies), counts
+    return frequencies, counts
 
 
 def choose_preset(env, fitted):

@@ -47,6 +47,7 @@ RESET_CODE     = 512
 
 SEGMENT        = 50e-9        # one open-loop point
 SEGMENT_SKIP   = 20e-9        # settling before the frequency is read
+SELECT_SKIP    = 35e-9        # the same before the power with the ring selected
 PRESET_SPAN    = 12           # codes either side of the model's code, open loop
 PRESET_OFFSET  = 8            # codes from the interpolated preset at the start
 
