@@ -314,3 +314,74 @@ Where a run still misses its row, the row stands in signoff/pending.
      - KLU for every transient, xtrtol 7 under d_cosim, no device bypass.
      - The loop log prints the solver, points per ring cycle and seconds a
        point.
+
+4. Third review
+---------------
+
+The third review read the leaf schematics, the analog top, the loop bench and
+its models, the fitted model and noise estimate, and the logic and its bench,
+and ran the ring and model benches at the crossings of the supply and
+temperature ranges. The findings taken up so far are listed in the table
+below. The others (DR29 to DR31, DR34 to DR39, DR42, DR43, DR45, DR46 and
+DR48) are not in this table yet. The crossing rows they bear on stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR32
+     - The settling run's lock error was mostly its fitted divider's slow
+       edge into the PFD's kit flop.
+     - medium
+     - The fitted divider drives div_clk through the divider's clkbuf_4,
+       loaded by eight kit flops and the divider's wire, as the real
+       divider does (vcodiv_output in benches/loop_models.spice).
+     - lock_error_ps of the settling run at every corner, printed beside
+       the transistor run's lock_mean_transistor_ps.
+   * - DR33
+     - The preset was measured with the ring selected at the mux and used
+       with the reference selected.
+     - medium
+     - The three preset segments hold the mux on the reference, as the
+       transistor run does. A fourth segment selects the ring, and the
+       output buffer's power is read there once the mux has passed it.
+     - lock_code_travel at every corner. The loop bench prints
+       open_select_shift_mhz. tests/test_loop_edges.py reads the power of a
+       selected segment after the switch.
+   * - DR40
+     - The README's jitter table by source was typed in from an older run.
+     - medium
+     - benches/jitter_table.py writes the table from the cited run's noise
+       estimates, and make plots runs it.
+     - tests/test_jitter_table.py.
+   * - DR41
+     - The agreement model ran at half the logic's tracking step.
+     - low
+     - model/registers.py reads STEP_RESET and RATIO_RESET from the
+       register block, and the fitted loop, the settling run's model and
+       the model bench all take the step from it.
+     - tests/test_registers.py. agree_settle and agree_peak at every corner.
+   * - DR44
+     - The loop bench ran its independent runs one after another, and CI
+       took 56 minutes.
+     - medium
+     - The loop bench is the package benches/loop. Its transistor run and
+       settling chain run side by side after the preset, and the
+       transistor run starts from the operating point at the written band
+       and code, held by the bench until the logic drives them.
+     - The bench wall times that CI prints (benches/run_times.py). The
+       loop bench prints start_period_pct and fails if the held band or
+       code moves before the pump starts.
+   * - DR47
+     - The loop bench ran at ratio 16 only, and at ff its settling
+       calibration stopped at band 0.
+     - low
+     - ENKFAB_RATIO sets the loop bench's ratio, written through the
+       register bus when it is not the reset ratio.
+     - make loop-ratio10 at ss and ff, recorded in doc/failures.rst.

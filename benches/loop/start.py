@@ -55,9 +55,10 @@ class Schedule:
     microsecond. The settling run waits from WAIT_FROM, so that the DAC has
     about half a microsecond after the write. The transistor run starts from
     the operating point at the written band and code and waits only from
-    HANDSHAKE_FROM, past the last toggle of the ratio handshake, so that the
-    divider has three divided periods to load its word before the pump
-    starts. From the edge FOLLOW_CYCLES before the one that starts the pump,
+    HANDSHAKE_FROM, past the last toggle of the ratio handshake (the reset
+    word's repeat, 35 edges after the release), so that the divider has
+    about 140 ns, three divided periods even at ratio 31, to load its word
+    before the pump starts. From the edge FOLLOW_CYCLES before the one that starts the pump,
     the logic clock and the reference are the same 50 MHz edges, and all of
     them move by `shift`. Without a pump cycle the clock stays fast for
     FAST_LIMIT edges, since the start wait counts edges and the logic alone
