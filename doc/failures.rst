@@ -1078,3 +1078,74 @@ Each entry gives what failed, its cause and the fix.
    ring unselected and selected. The coupling from the mux's selection
    into the ring is not traced and not fixed. The excursion stays inside
    the 100 ps of the lock row.
+
+5.29 Settling-run calibration stopped on an operating-point error at ff
+   In a run of make loop-ratio10 at ff (schematic), where 500 MHz falls in
+   band 0, the settling run's calibration deck stopped on the ngspice line
+   "Error: -inf out of range for abs", and the run made no settling figure.
+   The operating point of each deck with the fitted ring starts with a
+   direct Newton solve, which does not converge at ss or ff, and ngspice
+   then falls back on gmin or source stepping. At ff the solve meets a
+   singular matrix in the bias filter chains (XRFU1 to XRFU4 and XRFC1 to
+   XRFC4, kit xhigh_po resistors behind the bias_fast switches), and on
+   some DAC codes its iterates run past 1e150 V. The voltage-dependent body
+   expression of the kit resistor then overflows and ngspice prints an
+   error. Gmin stepping still finds the operating point, but the bench
+   fails a run on any error line. The first 20 ns of the calibration deck
+   at ff gave the error at codes 566, 571 and 575 of the 41 codes from 555
+   to 595 in band 0, and at code 566 or 571 in each of bands 1 to 4 (the
+   abs error at band 2, code 566). Band 0 therefore matters only through
+   the codes it brings. The circuits are not at fault. At the failing codes
+   gmin stepping reached the same control total, to ten digits, after the
+   error as without it.
+
+   The decks with the fitted ring now set noopiter and start the operating
+   point from gmin stepping. The same 41 codes in band 0 and the failing
+   codes of bands 1 to 4 then reached their operating points without an
+   error, with the control total unchanged (4.6942 V at code 574). The full
+   calibration deck at codes 571 and 575 settled to within 3e-10 of its
+   final total, against the bench's 0.1%. The transistor decks keep rshunt
+   and do not change.
+
+   The reruns of make loop-ratio10 at ss and ff (schematic) gave the
+   figures below, the same to the last digit as runs at both corners just
+   before the change, whose ff preset (code 574) was one that did not
+   fail. The settling run gives the lock and agreement rows, and the
+   transistor run the rest.
+
+   =================================  ==============  ==============  ==========
+   Figure                             ss              ff              Limit
+   =================================  ==============  ==============  ==========
+   preset band and code               1, 605.5        0, 574.5
+   start_error_ps                     1047.9          630.8           >= 300
+   lock_error_ps                      31.1            16.8            <= 100
+   lock_drift_ps                      3.09            2.69            <= 20
+   settle_settling_ns, model          220, 200        600, 240
+   peak_settling_mhz, model           3.66, 3.82      4.09, 4.12
+   settle_agree_pct                   9.1             60.0            <= 20
+   peak_agree_pct                     4.3             0.66            <= 20
+   start_error_transistor_ps          114.0           87.3
+   lock_error_transistor_ps           207.8           273.2
+   lock_drift_transistor_ps           142.7           220.2
+   count_errors                       0               0               <= 0
+   kp_loop_mhz_per_v                  71.0 +- 8.6     77.7 +- 3.8
+   kp_positive                        1               1               >= 1
+   pump_answer_mv_per_ns              60.9 +- 0.2     68.1 +- 0.8
+   pump_positive                      1               1               >= 1
+   pump_null_ps                       1.6             13.3            <= 20
+   code_distance_ratio                0.107           0.086           <= 0.5
+   analog_power_mw                    3.72            4.36
+   =================================  ==============  ==============  ==========
+
+   Every row was met at both corners except agree_settle at ff, which was
+   missed. After the 1 ns step at ff the error came within 50 ps of its
+   pre-step mean of -15 ps in 200 ns, near the fitted model's 240 ns, but
+   the code then dropped from 576 to 575 for one cycle at a time, and each
+   drop moved the divider by 34 to 43 ps. The error left the band four
+   times, up to 52 ps, and stayed inside only from 600 ns. One code held
+   for one period accounts for 10.8 ps at 0.271 MHz a code. The drop
+   crosses the DAC's carry from bits 0 to 5 into bit 6, and the cause of
+   the larger kick is not traced and not fixed. The transistor run ends
+   still pulling in at both corners (drift of 143 and 220 ps), which no row
+   judges at 14 cycles. The reruns took 49 and 57 minutes at ss and ff,
+   side by side.

@@ -7,7 +7,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches.loop.deck import held_lines, oscillator_model, register_writes, top_ports
+from benches.loop import deck as loop_deck
+from benches.loop.deck import held_lines, oscillator_model, preamble, register_writes, top_ports
 from benches.loop.edges import word
 from benches.loop.settings import LOOP_MODELS, MODEL_STEP, BenchError, ratio_from
 from model import measure
@@ -96,6 +97,38 @@ def test_fitted_divider_edges_follow_its_phase(tmp_path):
     whole = np.interp(np.arange(1, np.floor(waves["w0"][-1]) + 1), waves["w0"], t)
     assert edges.size == whole.size > 40
     assert np.max(np.abs(edges - whole)) < 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Deck options
+# ----------------------------------------------------------------------------
+
+def options_line(tmp_path, monkeypatch, settling):
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".subckt kit_cell a b\nr1 a b 1k\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt cell a b\nr1 a b 1k\n.ends\n")
+    monkeypatch.setattr(loop_deck, "KIT_CELLS", kit)
+    env = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": cells, "vdd": 1.8}
+    model = oscillator_model(RingGains(sum_gain=1.2e13, copy=0.5, track=2.0), "7") if settling else None
+    text = preamble(env, "options", settling=model)
+    return next(line for line in text.splitlines() if line.startswith(".options"))
+
+
+def test_transistor_decks_carry_the_shunt(tmp_path, monkeypatch):
+    assert options_line(tmp_path, monkeypatch, False).split()[1:] == ["method=trap", "klu", "rshunt=1e12"]
+
+
+def test_fitted_ring_decks_start_from_gmin_stepping(tmp_path, monkeypatch):
+    options = options_line(tmp_path, monkeypatch, True)
+    assert options.split()[1:] == ["method=trap", "klu", "noopiter"]
+
+    # a divider that the direct solve would take in one step
+    deck = f"* operating point from gmin stepping\n{options}\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end\n"
+    (tmp_path / "op.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Starting dynamic gmin stepping" in result.stdout + result.stderr
 
 
 # ----------------------------------------------------------------------------

@@ -99,14 +99,19 @@ def preamble(env, title, settling=None):
     # converge at ss, where its filter chain, shorted by bias_fast, left KLU's
     # gmin and source stepping with a singular matrix. It draws 1.8 pA at most.
     # The fitted phase model stalls its time step with it, and needs none.
-    shunt = " rshunt=1e12" if settling is None else ""
+    # Its decks go straight to gmin stepping for the operating point. Their
+    # direct Newton solve does not converge at ss or ff, and at ff on some DAC
+    # codes it throws the bias filter's kit resistors out of the range of
+    # their expression, an error that ngspice prints before gmin stepping
+    # recovers.
+    options = " rshunt=1e12" if settling is None else " noopiter"
     return f"""* {title}
 .include {env['header']}
 .include {cells}
 .include {kit}
 {divider}
 {top}
-.options method=trap klu{shunt}
+.options method=trap klu{options}
 vvdd    vdd    0 {env['vdd']}
 vvddo   vddo   0 {env['vdd']}
 vbench  vbench 0 {env['vdd']}
