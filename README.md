@@ -77,7 +77,7 @@ The loop bench (`python3 -m benches.loop loop`, the package `benches/loop`) uses
 
 Three shortcuts of the settling and transistor runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the register writes, and from one cycle before the pump starts it carries exactly the reference edges. In the settling run it runs at 100 MHz through the rest of the 50-cycle start wait, which leaves the DAC about 450 ns after the code is written (doc/failures.rst 5.22). In the transistor run it stays at 1 GHz for 40 cycles after the reset's release, past the ratio handshake's last toggle, and runs at 100 MHz only for the last 12 cycles of the start wait, which leaves the divider about 140 ns, three divided periods even at ratio 31, to load its word. The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it. In the transistor run the band and code lines are held as described above.
 
-`make loop-full` runs the transistor run on through the 1 ns step, and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row is missed. None of them is part of CI. `make loop-full` was run once at tt (schematic, 5754 s). Before the step the largest error of the last ten cycles was 4.2 ps and the drift 0.8 ps, with the code 0.81 codes from the preset, and after the step the frequency peaked 5.17 MHz off, against 5.28 MHz in the fitted model. The first lock, 32 cycles after the step, then selected the ring at the mux, which ran it 0.49 MHz fast and moved the error to -74 ps (doc/failures.rst 5.28). With lead reversed (`make loop-fault-lead` at tt, on the design of the CI run above, schematic), lock_tt and lock (604,109 ps), lock_settled (34,346 ps), lock_gain_sign and lock_code_travel (2.07) were missed. With the pump disabled (`make loop-fault-pump` at tt, before the start changes of doc/failures.rst 5.22 and 5.23), lock_tt, lock, lock_settled (105.5, 105.5 and 60.1 ps) and lock_pump_sign were missed, and lock_gain_sign was met, because vp still moved with the code's ramp. In the transistor bench with the pump disabled, lock_pump_sign was missed at tt and ff and lock_pump_null at ss, with a null of 2796 ps (doc/failures.rst 5.24).
+`make loop-full` runs the transistor run on through the 1 ns step, `make loop-ratio10` runs the loop bench at ratio 10 (500 MHz), and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row is missed. None of them is part of CI. `make loop-full` was run once at tt, before the bench was split (schematic, 5754 s). Before the step the largest error of the last ten cycles was 4.2 ps and the drift 0.8 ps, with the code 0.81 codes from the preset, and after the step the frequency peaked 5.17 MHz off, against 5.28 MHz in the fitted model. The first lock, 32 cycles after the step, then selected the ring at the mux, which ran it 0.49 MHz fast and moved the error to -74 ps (doc/failures.rst 5.28). `make loop-ratio10` at ss and ff (schematic) met every lock row at both corners except agree_settle at ff (60.0%), where single-cycle code drops across the DAC's carry into bit 6 kicked the error out of its 50 ps band (doc/failures.rst 5.29). On the split bench at tt (schematic), both fault targets passed. With lead reversed, lock_tt and lock (604,199 ps), lock_settled (34,348 ps), lock_gain_sign, lock_code_travel (2.12) and agree_peak (99.0%) were missed. With the pump disabled, lock_pump_null (1,444 ps) and lock_code_travel (0.97) were missed, while lock_tt and lock (62.5 ps), lock_settled (6.6 ps) and lock_pump_sign (20.6 ± 0.8 mV/ns) were met and the agreement rows had no figure, because the fitted model without pump current never settles. The integral path alone holds the settling run within the lock row, so with the pump dead only the transistor run's pump rows and the code's travel show the fault.
 
 ### 2.3 Jitter estimate
 
