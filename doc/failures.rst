@@ -1149,3 +1149,39 @@ Each entry gives what failed, its cause and the fix.
    still pulling in at both corners (drift of 143 and 220 ps), which no row
    judges at 14 cycles. The reruns took 49 and 57 minutes at ss and ff,
    side by side.
+
+5.30 Output buffer power read before the mux passed the ring
+   With the three preset segments held on the reference and a fourth
+   segment that selects the ring, the first loop bench run at tt on the
+   split bench (schematic) read 3.14 mW for the output buffer, where the
+   run before the change read 3.78 mW. The mux's enable flops take
+   sel_ring on reference edges, so the output still carried the reference
+   for the first 20 to 35 ns of the segment, inside the window from which
+   the frequency is read. The power of a selected segment is now read from
+   35 ns into it, which gives 3.77 mW on the same waveform. Its frequency is
+   still read from 20 ns, since the ring's load changes with sel_ring at
+   once.
+
+5.31 Longer time steps with the buffered fitted divider
+   With the fitted divider's edge behind the divider's clkbuf_4, the tt
+   settling deck of the split bench was rerun outside the bench with its
+   largest step at 200 ps in place of 50 ps, to shorten the run. It took
+   32,498 time points against 96,954, but the delay from each whole cycle
+   of the fitted phase to its div_clk edge spread over 83.5 ps against
+   10.4 ps, the drift of the last five cycles before the step rose from
+   0.31 to 8.0 ps, and the peak after the step from 5.30 to 5.85 MHz. A
+   fitted edge six times slower (tanh factor 5 in place of 30) at 200 ps
+   spread over 51.8 ps with a drift of 14.4 ps. The step stays at 50 ps.
+
+5.32 Settling run's lock error after the buffered fitted divider
+   The fitted divider's edge now reaches div_clk through the divider's
+   clkbuf_4 and its eight flop loads. At tt the settling run's lock error
+   fell from 42.2 to 26.9 ps (runs of the loop bench before and after the
+   change, schematic), not to the few ps of the whole transistor loop in
+   5.28. The code then dithers between 589 and 590 with the error steady
+   at -26 to -29 ps from cycle 80 on, so the loop sits where lead changes,
+   at the detector's own threshold. The retimer bench at tt (schematic,
+   buf_2 on both inputs) puts that threshold at -15 ps. What sets the
+   remaining difference between the settling run and the whole transistor
+   loop is not traced. The error lies within the 100 ps of the lock row
+   and within the 75 ps of its budget.

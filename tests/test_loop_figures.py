@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches.loop.figures import pump_figures, step_figures
+from benches.loop.figures import power_figures, pump_figures, step_figures
 from benches.loop.settings import BenchError
 
 REF = 1 / 50e6
@@ -188,3 +188,23 @@ def test_pump_answer_on_garbled_input_fails(capsys, garble):
     assert "pump_answer_mv_per_ns" not in figures
 
 
+
+
+# ----------------------------------------------------------------------------
+# Analog power
+# ----------------------------------------------------------------------------
+
+def test_power_of_a_selected_run_is_its_own(capsys):
+    power_figures({"core": 2.8e-3, "output": 3.7e-3, "selected": True}, 9e-3)
+    figures = printed(capsys)
+    assert figures["analog_power_mw"] == pytest.approx(6.5)
+    assert figures["outbuf_power_mw"] == pytest.approx(3.7)
+    assert "core_power_mw" not in figures
+
+
+def test_power_of_an_unselected_run_takes_the_open_loop_output(capsys):
+    power_figures({"core": 2.8e-3, "output": 0.3e-3, "selected": False}, 3.7e-3)
+    figures = printed(capsys)
+    assert figures["analog_power_mw"] == pytest.approx(6.5)
+    assert figures["core_power_mw"] == pytest.approx(2.8)
+    assert figures["outbuf_power_mw"] == pytest.approx(3.7)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from benches.loop.deck import clock, placed_pulses, pwl, register_writes
-from benches.loop.settings import (EARLIEST, FAST_PERIOD, FOLLOW_CYCLES, RESET_CYCLES, START_ERROR,
+from benches.loop.settings import (DIVIDER_GAP, EARLIEST, FAST_PERIOD, FOLLOW_CYCLES, RESET_CYCLES, START_ERROR,
                                    WAIT_FROM, WAIT_PERIOD, BenchError)
 from benches.loop.start import Schedule, direction, placement_lines, start_code, start_shift
 from model import measure
@@ -114,11 +114,14 @@ def test_fine_start_sets_control_bit_three_only():
     assert fine[2] == plain[2] == 574 & 0xFF and fine[3] == plain[3] == 574 >> 8
 
 
-def placement_deck(tmp_path, schedule, divider, aim, period, cause=1):
-    """First compared edge error of a stand-in start whose pump starts on slow edge `cause`."""
+def placement_deck(tmp_path, schedule, divider, aim, period):
+    """Reference and divider edges of a stand-in start, with the pump's edge.
+
+    pump_en rises 0.96 ns after the second slow reference edge, as the logic
+    raises it, so that it follows the edges that the placement moves.
+    """
     vdd = 1.8
     fast = schedule.logic[:schedule.logic.size - schedule.reference.size]
-    pump = schedule.reference[cause] + 0.96e-9
     data = tmp_path / "placed.dat"
     lines = placement_lines(vdd, schedule, aim, period)
     deck = f"""* placement of the first compared edge
@@ -129,70 +132,91 @@ elogic logic_clk 0 logic_src 0 1
 {placed_pulses(vdd, "ref", "ref_src", "0", schedule.switch)}
 rref_src ref_src ref_in 1k
 cref_in ref_in 0 50f
-vpump pump_en 0 pwl(0 0 {pump:.6e} 0 {pump + 0.1e-9:.6e} {vdd})
+aref [ref_in] [d_ref] edge_adc
+apull d_one one
+afirst d_one d_ref NULL NULL d_first NULL count
+asecond d_first d_ref NULL NULL d_pump NULL count
+apump [d_pump] [pump_en] edge_dac
+.model edge_adc adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
+.model one d_pullup
+.model count d_dff(clk_delay=0.96n set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model edge_dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 rdiv div_clk 0 1k
 rlogic logic_clk 0 1k
 .tran 10p {schedule.stop:.6e}
 .control
 set num_threads=1
 {chr(10).join(lines)}
-wrdata {data} v(ref_in) v(div_clk)
+wrdata {data} v(ref_in) v(div_clk) v(pump_en)
 .endc
 .end
 """
     (tmp_path / "placed.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "placed.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    t, waves = measure.read_wrdata(data, ["ref", "div"])
+    t, waves = measure.read_wrdata(data, ["ref", "div", "pump"])
     reference = measure.crossings(t, waves["ref"], vdd / 2, "rise")
     divider = measure.crossings(t, waves["div"], vdd / 2, "rise")
-    # one rising edge per pulse, and none added by the move
+    pump = measure.crossings(t, waves["pump"], vdd / 2, "rise")
+    assert pump.size == 1
+    # one rising edge per pulse, and none added by the moves
     assert np.max(waves["ref"]) < 1.1 * vdd
-    first = int(np.searchsorted(reference, pump))
+    first = int(np.searchsorted(reference, pump[0]))
     gaps = np.diff(reference)
     assert gaps[first - 1] > EARLIEST - 20e-12
     assert np.delete(gaps, first - 1) == pytest.approx(np.full(gaps.size - 1, REF), abs=1e-12)
-    # the PFD's first divider edge is the one paired with the compared edge
-    compared = reference[first]
-    paired = divider[np.argmin(np.abs(divider - compared))]
-    assert paired == divider[divider > pump][0]
-    return paired - compared
+    return reference[first - 1], reference[first], pump[0], divider
 
 
-@pytest.mark.parametrize("aim, phase, cause", [(100e-12, 3.1e-9, 1), (-100e-12, 11.7e-9, 1),
-                                               (-300e-12, 6.2e-9, 0),
-                                               (100e-12, 9.0e-9, 0), (-100e-12, 14.0e-9, 1)])
-def test_placement_lands_on_the_aim(tmp_path, aim, phase, cause):
+def compared_error(reference, divider, pump):
+    """Error of the first compared pair: the first divider edge after pump_en."""
+    paired = divider[divider > pump][0]
+    return paired - reference
+
+
+@pytest.mark.parametrize("aim", [100e-12, -100e-12, -300e-12])
+@pytest.mark.parametrize("phase", [3.1e-9, 11.7e-9, 14.0e-9, 17.0e-9])
+def test_placement_lands_on_the_aim(tmp_path, aim, phase):
     # the period read on the divider wins over a given one 1.5% off
     schedule = Schedule(PUMP, 3)
     period = REF * 1.004
     divider = phase + period * np.arange(int(schedule.stop / period))
-    error = placement_deck(tmp_path, schedule, divider, aim, period * 1.015, cause)
-    assert error == pytest.approx(aim, abs=5e-12)
+    started, compared, pump, divider = placement_deck(tmp_path, schedule, divider, aim, period * 1.015)
+    assert compared_error(compared, divider, pump) == pytest.approx(aim, abs=5e-12)
+    # the divider edges keep clear of the PFD's release
+    assert np.min(np.abs(divider - pump)) > 5e-9
+    # the reference source's edge and its RC put ref_in about 90 ps late
+    assert divider[divider > started][0] - started == pytest.approx(DIVIDER_GAP - 90e-12, abs=30e-12)
 
 
-@pytest.mark.parametrize("aim, offset, cause", [(100e-12, 1.44e-9, 0), (-100e-12, 1.44e-9, 0),
-                                                (100e-12, 1.3e-9, 1)])
-def test_placement_meets_an_early_divider_edge_at_the_earliest(tmp_path, aim, offset, cause):
-    # the first divider edge after the pump comes sooner than EARLIEST after its edge
+def test_placement_moves_a_divider_edge_off_the_pump_release(tmp_path):
+    # unmoved, a divider edge would come 28 ps after pump_en rises, as in one
+    # transistor run at ss, and the PFD would take it or miss it by chance
     schedule = Schedule(PUMP, 3)
-    start = schedule.reference[cause]
-    divider = start + offset + REF * 1.004 * np.arange(-int(start / REF), 12)
+    race = schedule.reference[1] + 0.96e-9 + 28e-12 + 50e-12
+    divider = race + REF * np.arange(-int(race / REF), 12)
     divider = divider[divider > 1e-9]
-    first = divider[divider > start + 0.96e-9][0]
-    assert first - start < EARLIEST
-    error = placement_deck(tmp_path, schedule, divider, aim, REF, cause)
-    # the reference path is about 35 ps slower than the divider's in this deck
-    assert error == pytest.approx(first - start - EARLIEST - 35e-12, abs=15e-12)
+    started, compared, pump, divider = placement_deck(tmp_path, schedule, divider, -100e-12, REF)
+    assert compared_error(compared, divider, pump) == pytest.approx(-100e-12, abs=5e-12)
+    assert np.min(np.abs(divider - pump)) > 5e-9
+
+
+def test_placement_meets_a_far_aim_at_the_earliest(tmp_path):
+    # an aim longer than the divider's gap puts the reference at the earliest edge
+    schedule = Schedule(PUMP, 3)
+    divider = 6.3e-9 + REF * np.arange(int(schedule.stop / REF))
+    started, compared, pump, divider = placement_deck(tmp_path, schedule, divider, 9e-9, REF)
+    assert compared - started == pytest.approx(EARLIEST, abs=20e-12)
+    assert compared_error(compared, divider, pump) == pytest.approx(DIVIDER_GAP - EARLIEST - 90e-12, abs=30e-12)
 
 
 def test_placement_falls_back_on_the_given_period(tmp_path):
-    # the last two edges before the stop are 30 ns apart, as before a ratio load
+    # the last two edges before each stop are 30 ns apart, as before a ratio load
     schedule = Schedule(PUMP, 3)
-    last = schedule.reference[1] - 4e-9
+    last = schedule.switch - 4e-9
     divider = np.concatenate([[last - 60e-9, last - 30e-9], last + REF * np.arange(12)])
     divider = divider[divider > 1e-9]
-    error = placement_deck(tmp_path, schedule, divider, 100e-12, REF)
-    assert error == pytest.approx(100e-12, abs=5e-12)
-
-
+    started, compared, pump, divider = placement_deck(tmp_path, schedule, divider, 100e-12, REF)
+    assert compared_error(compared, divider, pump) == pytest.approx(100e-12, abs=5e-12)
+    # the reference source's edge and its RC put ref_in about 90 ps late
+    assert divider[divider > started][0] - started == pytest.approx(DIVIDER_GAP - 90e-12, abs=30e-12)

@@ -7,8 +7,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from benches.loop.deck import own_netlist
-from benches.loop.figures import agreement, fitted_step
-from benches.loop.runs import Preset, choose_preset, lock_run, pump_cycle, settling_run, transistor_run
+from benches.loop.figures import agreement, fitted_step, power_figures
+from benches.loop.runs import (Preset, choose_preset, lock_run, pump_cycle, selected_power, settling_run,
+                               transistor_run)
 from benches.loop.settings import (PRESET_GIVEN, PRESET_OFFSET, RATIO, SETTLE_CYCLES, BenchError,
                                    environment, figure, log)
 from benches.loop.start import direction, start_code
@@ -23,7 +24,7 @@ def fitted_blocks():
 def preset(env, fitted=None):
     if PRESET_GIVEN:
         band, code, slope, gain = (float(value) for value in PRESET_GIVEN.split(","))
-        chosen = Preset(int(band), code, slope, gain, None)
+        chosen = Preset(int(band), code, slope, gain)
     else:
         chosen = choose_preset(env, fitted or fitted_blocks())
     figure("ratio", RATIO)
@@ -43,7 +44,10 @@ def settling_chain(env, chosen, gains, pump, fitted):
 
 
 def side_by_side(*jobs):
-    """Run each (function, arguments) on a worker of its own; raise the first error once all end."""
+    """Run each (function, arguments) on a worker of its own.
+
+    Returns their results, or raises the first error once all have ended.
+    """
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
     errors = [future.exception() for future in futures if future.exception() is not None]
@@ -51,12 +55,14 @@ def side_by_side(*jobs):
         log(f"loop bench: {error}")
     if errors:
         raise errors[0]
+    return [future.result() for future in futures]
 
 
 def loop(env):
     """Preset, then the transistor run beside the settling run and its comparison.
 
-    The two share only the band, code, gains and the pump's start cycle.
+    The two share only the band, code, gains and the pump's start cycle. The
+    output buffer's power with the ring selected is read on a third worker.
     """
     own_netlist(env)
     fitted = fitted_blocks()
@@ -64,21 +70,24 @@ def loop(env):
     gains = fitted.ring_gains(RATIO, chosen.code)
     offset = direction(env) * PRESET_OFFSET
     pump = pump_cycle(env, chosen.band, start_code(chosen.code, offset))
-    side_by_side((transistor_run, (env, chosen, offset, pump)),
-                 (settling_chain, (env, chosen, gains, pump, fitted)))
+    run, _, output = side_by_side((transistor_run, (env, chosen, offset, pump)),
+                                  (settling_chain, (env, chosen, gains, pump, fitted)),
+                                  (selected_power, (env, chosen)))
+    power_figures(run, output)
 
 
 def transistor(env):
     chosen = preset(env)
     offset = direction(env) * PRESET_OFFSET
     pump = pump_cycle(env, chosen.band, start_code(chosen.code, offset))
-    transistor_run(env, chosen, offset, pump)
+    power_figures(transistor_run(env, chosen, offset, pump), selected_power(env, chosen))
 
 
 def full(env):
     chosen = preset(env)
     pump = pump_cycle(env, chosen.band, start_code(chosen.code, -PRESET_OFFSET))
-    lock_run(env, chosen, pump, step_cycle=SETTLE_CYCLES, name="full")
+    power_figures(lock_run(env, chosen, pump, step_cycle=SETTLE_CYCLES, name="full"),
+                  selected_power(env, chosen))
 
 
 MODES = {

@@ -165,7 +165,8 @@ def agreement(measured, model):
 # Transistor run
 # ----------------------------------------------------------------------------
 
-def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock", outbuf_power=None):
+def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock"):
+    """Figures of a run with every block transistors; returns its power at the end."""
     start = pump_start(t, w["v_pump_en_"], vdd)
     reference, divider, errors = loop_edges(t, w, vdd, start)
     if errors.size < cycles - 1:
@@ -176,37 +177,37 @@ def lock_results(t, w, vdd, code, counts, cycles, step_at=None, name="lock", out
         divider, _ = measure.split_at_step(reference, divider, step_at)
 
     # the two-run form takes the lock rows from the settling run
-    largest = lock_figures(errors, "_transistor")
+    lock_figures(errors, "_transistor")
     figure("lock_flag", int(w["v_lock_"][-1] > vdd / 2))
     figure("lor_seen", int(np.any(w["v_lor_"][t > start] > vdd / 2)))
     ring = ring_edges(t, w, vdd)
     figure("count_errors", count_errors(ring, divider, RATIO))
     correction_figures(t, w, vdd, reference[0], divider, code)
     pump_figures(t, w, reference[:divider.size], divider)
-
-    # The logic selects the ring on the first lock, and until then the output
-    # buffer carries the 50 MHz reference, which is no power figure at the
-    # ring's rate.
-    window = (t[-1] - 5 * PERIOD, t[-1])
-    core = measure.mean_power(t, w["i_vvdd_"], vdd, *window)
-    output = measure.mean_power(t, w["i_vvddo_"], vdd, *window)
-    if np.all(w["v_sel_ring_"][t >= window[0]] > vdd / 2):
-        figure("analog_power_mw", (core + output) * 1e3)
-        figure("outbuf_power_mw", output * 1e3)
-    elif outbuf_power is not None:
-        # The run ends before the first lock selects the ring, so the output
-        # buffer's share is taken from the open-loop run's power segment,
-        # where the bench selects the ring.
-        figure("core_power_mw", core * 1e3)
-        figure("outbuf_power_mw", outbuf_power * 1e3)
-        figure("analog_power_mw", (core + outbuf_power) * 1e3)
-        log("output buffer power from the open-loop run, the ring not being selected in the lock run")
-    else:
-        figure("core_power_unselected_mw", core * 1e3)
-        log("the ring was not selected at the end of the run, so no power figure at the ring's rate")
     print_counts(counts, ring.size)
     figure("lock_cycles", errors.size)
     figure(f"{name}_wall_s", counts["wall"])
     if "probe_wall" in counts:
         figure(f"{name}_probe_wall_s", counts["probe_wall"])
-    return largest
+
+    window = (t[-1] - 5 * PERIOD, t[-1])
+    return {"core": measure.mean_power(t, w["i_vvdd_"], vdd, *window),
+            "output": measure.mean_power(t, w["i_vvddo_"], vdd, *window),
+            "selected": bool(np.all(w["v_sel_ring_"][t >= window[0]] > vdd / 2))}
+
+
+def power_figures(run, selected_output):
+    """Analog power at the ring's rate, from a run's last five cycles.
+
+    The logic selects the ring on the first lock, and until then the output
+    buffer carries the 50 MHz reference, so a run that ends unselected takes
+    the output buffer's share from the open-loop run with the ring selected.
+    """
+    if run["selected"]:
+        figure("outbuf_power_mw", run["output"] * 1e3)
+        figure("analog_power_mw", (run["core"] + run["output"]) * 1e3)
+        return
+    figure("core_power_mw", run["core"] * 1e3)
+    figure("outbuf_power_mw", selected_output * 1e3)
+    figure("analog_power_mw", (run["core"] + selected_output) * 1e3)
+    log("output buffer power from the open-loop run, the ring not being selected in the lock run")

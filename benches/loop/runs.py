@@ -30,17 +30,16 @@ LOCK_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.ring_out)", "v
                  "v(bias_en_logic)", "i(vvdd)", "i(vvddo)", "v(band2)", "v(band1)", "v(band0)"]
                 + [f"v({name})" for name in DAC_BITS])
 SETTLING_VECTORS = (["v(ref_in)", "v(div_clk)", "v(pump_en)", "v(xtop.vp)", "v(lead)", "v(lock)",
-                     "v(lor)", "v(bias_en_logic)",
-                     "v(xtop.xvcodiv.phase)"] + [f"v({name})" for name in DAC_BITS])
+                     "v(lor)", "v(bias_en_logic)", "v(xtop.xvcodiv.phase)", "v(band2)", "v(band1)",
+                     "v(band0)"] + [f"v({name})" for name in DAC_BITS])
 
 
 @dataclass
 class Preset:
-    band:         int
-    code:         float          # interpolated code for RATIO x FREF
-    slope:        float          # Hz per code about it
-    gain:         float          # log-log gain against Iband + Idac
-    outbuf_power: float | None   # W, output buffer at the ring's rate
+    band:  int
+    code:  float          # interpolated code for RATIO x FREF
+    slope: float          # Hz per code about it
+    gain:  float          # log-log gain against Iband + Idac
 
 
 # ----------------------------------------------------------------------------
@@ -76,7 +75,9 @@ def simulate(env, name, deck, stop, vectors, step=RING_STEP, cosim=False, before
     # Under d_cosim ngspice drops trtol to 1, which costs time and no accuracy here
     trtol = "set xtrtol=7\n" if cosim else ""
     running = "\n".join(before) if before else "run"
+    # Only the written vectors are kept, which saves about 2 GB a run
     deck += f"""
+.save {' '.join(vectors)}
 .tran {step:.3e} {stop:.6e}
 .control
 set num_threads=1
@@ -148,28 +149,18 @@ def choose_preset(env, fitted):
     one open-loop run at that code and PRESET_SPAN either side interpolates
     the preset, with the mux held on the reference as the transistor run
     holds it, and a second run follows only if the preset lies outside twice
-    that span. The first run ends with a segment at the middle code with the
-    ring selected, whose output buffer power is that of the ring's rate.
+    that span.
     """
     band, guess = fitted.lock_point(RATIO)
     figure("preset_model_code", guess)
     centre = int(np.clip(round(guess), PRESET_SPAN, DAC_FULL - PRESET_SPAN))
-    power = None
     for attempt in range(2):
         codes = [centre - PRESET_SPAN, centre, centre + PRESET_SPAN]
-        settings = [(band, code, False) for code in codes]
-        if attempt == 0:
-            settings.append((band, centre, True))
-        freqs, counts = open_loop(env, "open_preset" if attempt == 0 else "open_again", settings)
+        freqs, counts = open_loop(env, "open_preset" if attempt == 0 else "open_again",
+                                  [(band, code, False) for code in codes])
         for code, frequency in zip(codes, freqs):
             log(f"open loop band {band} code {code}: {frequency / 1e6:.3f} MHz")
-        if attempt == 0:
-            power = counts["power"][-1]
-            figure("open_selected_mhz", freqs[-1] / 1e6)
-            figure("open_select_shift_mhz", (freqs[-1] - freqs[1]) / 1e6)
-            figure("open_points_per_ring_cycle", counts["accepted"] / counts["ring_cycles"])
-            figure("open_seconds_per_point", counts["wall"] / counts["accepted"])
-        code = preset_code(codes, freqs[:3], TARGET)
+        code = preset_code(codes, freqs, TARGET)
         if not 0 <= code <= DAC_FULL:
             raise BenchError(f"preset code {code:.1f} outside the DAC")
         if abs(code - centre) <= 2 * PRESET_SPAN:
@@ -177,16 +168,32 @@ def choose_preset(env, fitted):
         centre = int(np.clip(round(code), PRESET_SPAN, DAC_FULL - PRESET_SPAN))
     else:
         raise BenchError(f"preset code {code:.1f} still outside the open-loop span")
-
-    figure("open_core_power_mw", power[0] * 1e3)
-    figure("open_outbuf_power_mw", power[1] * 1e3)
+    figure("open_points_per_ring_cycle", counts["accepted"] / counts["ring_cycles"])
+    figure("open_seconds_per_point", counts["wall"] / counts["accepted"])
 
     # log-log gain of frequency against Iband + Idac, in units of Iunit
     slope = (freqs[2] - freqs[0]) / (2 * PRESET_SPAN)
     code_per_unit = (DAC_FULL + 1) / 1.8
     units = 3 + band + 1.8 * code / (DAC_FULL + 1)
     gain = slope * code_per_unit * units / TARGET
-    return Preset(band, code, slope, gain, power[1])
+    return Preset(band, code, slope, gain)
+
+
+def selected_power(env, preset):
+    """Output buffer power with the ring selected at the mux, at the preset.
+
+    The transistor run ends before the logic's first lock selects the ring,
+    so the output buffer's power at the ring's rate comes from this open-loop
+    run, whose second segment selects the ring.
+    """
+    code = int(round(preset.code))
+    freqs, counts = open_loop(env, "open_power", [(preset.band, code, False), (preset.band, code, True)])
+    core, output = counts["power"][1]
+    figure("open_selected_mhz", freqs[1] / 1e6)
+    figure("open_select_shift_mhz", (freqs[1] - freqs[0]) / 1e6)
+    figure("open_core_power_mw", core * 1e3)
+    figure("open_outbuf_power_mw", output * 1e3)
+    return output
 
 
 # ----------------------------------------------------------------------------
@@ -308,8 +315,7 @@ def transistor_run(env, preset, offset, pump):
     start_period(t, w, vdd, start, divided)
     log(f"transistor run: code {first_code} against the preset {preset.code:.1f}, "
         f"aimed start error {aim * 1e12:.0f} ps")
-    return lock_results(t, w, vdd, preset.code, counts, TRANSISTOR_CYCLES, None, "lock",
-                        preset.outbuf_power)
+    return lock_results(t, w, vdd, preset.code, counts, TRANSISTOR_CYCLES, None, "lock")
 
 
 def lock_run(env, preset, pump, step_cycle, name):
@@ -328,8 +334,7 @@ def lock_run(env, preset, pump, step_cycle, name):
 
     t, w, counts, schedule = placed(env, name, make_deck, LOCK_VECTORS, RING_STEP,
                                     lambda t, w: ring_edges(t, w, vdd))
-    return lock_results(t, w, vdd, preset.code, counts, cycles, schedule.step_at, name,
-                        preset.outbuf_power)
+    return lock_results(t, w, vdd, preset.code, counts, cycles, schedule.step_at, name)
 
 
 # ----------------------------------------------------------------------------
@@ -373,7 +378,9 @@ def settling_run(env, band, code, gains, pump):
     """Step response of the loop with the ring and divider as the fitted phase model.
 
     The model takes the ring's gains from the block runs at the corner, as the
-    fitted loop does, so that the two differ only in the other blocks.
+    fitted loop does, so that the two differ only in the other blocks. Like
+    the transistor run, it starts from the operating point at the written
+    band and code, held by the bench until the logic drives them.
     """
     vdd = env["vdd"]
     first_code = start_code(code, -PRESET_OFFSET)
@@ -385,13 +392,14 @@ def settling_run(env, band, code, gains, pump):
 
     def make_deck(shift, probe):
         cycles = 1 if probe else SETTLE_CYCLES + STEP_CYCLES
-        schedule = Schedule(pump, cycles, shift, None if probe else SETTLE_CYCLES)
+        schedule = Schedule(pump, cycles, shift, None if probe else SETTLE_CYCLES,
+                            wait_from=HANDSHAKE_FROM)
         model = oscillator_model(gains, f"{total_ref:.6e}")
         deck = preamble(env, f"settling run at {env['corner']}", settling=model)
         deck += top_instance("enkfab_settling")
         reference = pwl(clock(vdd, schedule.reference, schedule.stop))
         deck += f"vref_src ref_src 0 {reference}\n" + kit_buffer("ref_src", "ref_in")
-        deck += logic_deck(vdd, schedule, band, first_code)
+        deck += logic_deck(vdd, schedule, band, first_code, release=schedule.written(writes))
         return deck, schedule
 
     def phase_edges(t, w):
@@ -399,9 +407,11 @@ def settling_run(env, band, code, gains, pump):
         phase = np.maximum.accumulate(w["v_xtop_xvcodiv_phase_"] * RATIO)
         return np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1])), phase, t)
 
+    writes = register_writes(band, first_code)
     t, w, counts, schedule = placed(env, "settling", make_deck, SETTLING_VECTORS, MODEL_STEP,
                                     phase_edges)
     start = pump_start(t, w["v_pump_en_"], vdd)
+    held_kept(t, w, vdd, band, first_code, schedule.written(writes), start)
     reference, divider, errors = loop_edges(t, w, vdd, start)
     before, _ = measure.split_at_step(reference, errors, schedule.step_at)
     lock_figures(before)

@@ -59,7 +59,7 @@ EDGE           = 100e-12      # source edge ahead of the kit buffer
 RING_STEP      = 25e-12       # 1/50 of an 800 MHz ring cycle
 MODEL_STEP     = 50e-12       # fitted divider edge within 0.4 ps of its phase, 17 ps at 200 ps
 CAL_STEP       = 1e-9
-CAL_TIME       = 1.5e-6       # settling-run calibration, per code
+CAL_TIME       = 0.5e-6       # settling-run calibration, per code
 
 # ----------------------------------------------------------------------------
 # Start schedule and placement
@@ -80,14 +80,16 @@ CUT_WIDTH      = 1.2e-9       # high phase of the pulse in progress at the place
 EARLIEST       = 2e-9         # placed edge after the one that started the pump, at least
 LATE_NEVER     = 1.0          # start of the late pulses before placement
 PERIOD_CHECK   = 0.02         # divided period read at the stop, largest part off
+PHASE_STOP     = 2e-9         # first stop, ahead of the slow edges
+DIVIDER_GAP    = 10e-9        # from the edge that starts the pump to the next divider edge
 
 # ----------------------------------------------------------------------------
 # Runs and figures
 # ----------------------------------------------------------------------------
 
 TRANSISTOR_CYCLES = 14        # transistor run, reference cycles after the start
-SETTLE_CYCLES  = 150          # settling run, reference cycles before the step
-STEP_CYCLES    = 50           # settling run, reference cycles after the step
+SETTLE_CYCLES  = 110          # settling run, reference cycles before the step
+STEP_CYCLES    = 40           # settling run, reference cycles after the step
 REF_STEP       = 1e-9
 SETTLE_BAND    = 50e-12
 LOCK_WINDOW    = 10

@@ -7,8 +7,9 @@ import os
 import numpy as np
 
 from benches.loop.deck import kit_inverter, level_at, pulse_parameters, pwl
-from benches.loop.settings import (CUT_WIDTH, EARLIEST, EDGE, FAST_LIMIT, FAST_PERIOD, FIRST_EDGE,
-                                   FOLLOW_CYCLES, PERIOD, PERIOD_CHECK, REF_STEP, RESET_CYCLES,
+from benches.loop.settings import (CUT_WIDTH, DIVIDER_GAP, EARLIEST, EDGE, FAST_LIMIT, FAST_PERIOD,
+                                   FIRST_EDGE, FOLLOW_CYCLES, PERIOD, PERIOD_CHECK, PHASE_STOP,
+                                   REF_STEP, RESET_CYCLES,
                                    START_ERROR, START_KEPT, WAIT_FROM, WAIT_PERIOD, BenchError)
 
 
@@ -145,36 +146,64 @@ def start_shift(error, ratio):
 def placement_lines(vdd, schedule, aim, period):
     """Control lines that place the first compared reference edge `aim` from the divider.
 
-    The run stops when pump_en rises, about a nanosecond after the reference
-    edge that starts the pump, when the PFD has just been enabled. The next
-    divider edges follow from the last one and the divided period, read
-    there, or `period` when the reading is more than PERIOD_CHECK off it, as
-    when the ratio word loaded between the two edges read. The PFD compares
-    the first divider edge after the stop, so the first reference edge it
-    sees is placed `aim` before that one (positive when the divider lags).
-    The early pulses of the reference and the logic clock end with the one
-    in progress, cut to CUT_WIDTH, and the late ones start at the placed
-    edge, no sooner than EARLIEST after the edge that started the pump; a
-    divider edge sooner than that meets the earliest edge instead. The edge
-    that started the pump and the compared one pass the same kit buffer, so
-    its delay drops out.
+    The run first stops PHASE_STOP before the slow 50 MHz edges begin, reads
+    the divider's last edge and period there, and delays the slow edges of
+    the reference and the logic clock so that the first divider edge after
+    the one that will start the pump comes DIVIDER_GAP after it. Otherwise a
+    divider edge can land within a few ps of the PFD's release, which it
+    then takes or misses by chance, and a miss slips the detector by a whole
+    period.
+
+    The run then stops when pump_en rises, about a nanosecond after the
+    reference edge that starts the pump, when the PFD has just been enabled.
+    The next divider edges follow from the last one and the divided period,
+    read there, or `period` when a reading is more than PERIOD_CHECK off it,
+    as when the ratio word loaded between the two edges read. The PFD
+    compares the first divider edge after the stop, so the first reference
+    edge it sees is placed `aim` before that one (positive when the divider
+    lags). The early pulses of the reference and the logic clock end with
+    the one in progress, cut to CUT_WIDTH, and the late ones start at the
+    placed edge, no sooner than EARLIEST after the edge that started the
+    pump; a divider edge sooner than that meets the earliest edge instead.
+    The edge that started the pump and the compared one pass the same kit
+    buffer, so its delay drops out.
     """
-    early = f"[ {pulse_parameters(vdd, schedule.switch, '$&place_count', CUT_WIDTH)} ]"
+    level = f"{vdd / 2:g}"
+    pump_edge = schedule.switch + FOLLOW_CYCLES * PERIOD
+    rephased = f"[ {pulse_parameters(vdd, '$&place_switch')} ]"
+    early = f"[ {pulse_parameters(vdd, '$&place_switch', '$&place_count', CUT_WIDTH)} ]"
     late = f"[ {pulse_parameters(vdd, '$&place_at')} ]"
+
+    def divided_period(prefix):
+        return [
+            f"meas tran {prefix}_last WHEN v(div_clk)={level} RISE=LAST",
+            f"let {prefix}_cut = {prefix}_last - 1n",
+            f"meas tran {prefix}_prev WHEN v(div_clk)={level} RISE=LAST TO=$&{prefix}_cut",
+            f"let {prefix}_period = {prefix}_last - {prefix}_prev",
+            f"if abs({prefix}_period - {period:.6e}) > {PERIOD_CHECK * period:.6e}",
+            f"  let {prefix}_period = {period:.6e}",
+            "end",
+        ]
+
     return [
-        f"stop when v(pump_en) > {vdd / 2:g}",
+        f"stop when time > {schedule.switch - PHASE_STOP:.6e}",
         "run",
+        *divided_period("phase"),
+        f"let phase_next = phase_last + (floor(({pump_edge:.6e} - phase_last) / phase_period) + 1) * phase_period",
+        f"let phase_move = phase_next - {pump_edge:.6e} - {DIVIDER_GAP:.6e}",
+        "let phase_move = phase_move - floor(phase_move / phase_period) * phase_period",
+        f"let place_switch = {schedule.switch:.6e} + phase_move",
+        'echo "placement: slow edges delayed by $&phase_move"',
+        f"alter @vref_early[pulse] = {rephased}",
+        f"alter @vlogic_early[pulse] = {rephased}",
+        "delete all",
+        f"stop when v(pump_en) > {level}",
+        "resume",
         "let place_stop = time[length(time) - 1]",
-        f"meas tran place_cause WHEN v(ref_in)={vdd / 2:g} RISE=LAST",
-        f"meas tran place_last WHEN v(div_clk)={vdd / 2:g} RISE=LAST",
-        "let place_cut = place_last - 1n",
-        f"meas tran place_prev WHEN v(div_clk)={vdd / 2:g} RISE=LAST TO=$&place_cut",
-        "let place_period = place_last - place_prev",
-        f"if abs(place_period - {period:.6e}) > {PERIOD_CHECK * period:.6e}",
-        f"  let place_period = {period:.6e}",
-        "end",
-        f"let place_count = floor((place_cause - {schedule.switch:.6e}) / {PERIOD:.6e} + 0.5) + 1",
-        f"let place_source = {schedule.switch:.6e} + (place_count - 1) * {PERIOD:.6e}",
+        f"meas tran place_cause WHEN v(ref_in)={level} RISE=LAST",
+        *divided_period("place"),
+        f"let place_count = floor((place_cause - place_switch) / {PERIOD:.6e} + 0.5) + 1",
+        f"let place_source = place_switch + (place_count - 1) * {PERIOD:.6e}",
         "let place_first = place_last - floor((place_last - place_stop) / place_period) * place_period",
         f"let place_at = place_first - place_cause + place_source - {aim:.4e}",
         f"if place_at < place_source + {EARLIEST:.4e}",
