@@ -372,9 +372,11 @@ signoff/pending.
        took 56 minutes.
      - medium
      - The loop bench is the package benches/loop. Its transistor run and
-       settling chain run side by side after the preset, and the
-       transistor run starts from the operating point at the written band
-       and code, held by the bench until the logic drives them.
+       settling chain run side by side after the preset, with the output
+       buffer's power on a third worker. Both runs start from the operating
+       point at the written band and code, held by the bench until the
+       logic drives them, the decks keep only the vectors they write, and
+       the settling run is 150 cycles long in place of 200.
      - The bench wall times that CI prints (benches/run_times.py). The
        loop bench prints start_period_pct and fails if the held band or
        code moves before the pump starts.
@@ -383,5 +385,7 @@ signoff/pending.
        calibration stopped at band 0.
      - low
      - ENKFAB_RATIO sets the loop bench's ratio, written through the
-       register bus when it is not the reset ratio.
+       register bus when it is not the reset ratio. The decks with the
+       fitted ring start their operating point from gmin stepping, whose
+       direct solve had overflowed a kit resistor at ff.
      - make loop-ratio10 at ss and ff, recorded in doc/failures.rst.

@@ -1185,3 +1185,37 @@ Each entry gives what failed, its cause and the fix.
    remaining difference between the settling run and the whole transistor
    loop is not traced. The error lies within the 100 ps of the lock row
    and within the 75 ps of its budget.
+
+5.33 PFD slipped a period at the start of the ss transistor run
+   In the first CI run of the split bench (schematic) the ss transistor
+   run started 1003 ps off against its aim of 100 ps, and its error ran
+   away to -5.5 ns, so lock_gain_sign (-5.2 +- 2.3 MHz/V), lock_pump_null
+   (3943 ps) and lock_code_travel (1.49) were missed. The operating-point
+   start had moved the divider's phase against the 50 MHz schedule, and a
+   divider edge came 28 ps after pump_en rose, within the PFD's release.
+   The placement took that edge as the compared one and met it at the
+   earliest reference edge, 1 ns later, but the PFD missed it. The
+   reference edge then set UP, and the next divider edge, 19 ns later,
+   reset it, so every cycle pumped up while the divider led. The
+   transistor run now stops 2 ns before the slow 50 MHz edges begin, reads
+   the divider's last edge and period, and delays the slow edges of the
+   reference and the logic clock so that the first divider edge after the
+   edge that starts the pump comes 10 ns after it. The placement at
+   pump_en then finds that edge far from the PFD's release. A placement
+   test drives the same 28 ps case.
+
+5.34 CI took 92 minutes with the loop bench split in two workers
+   The first CI run of the split bench ended in 5541 s. The loop bench
+   started 19 minutes in, behind the ring and model runs at the corners
+   and crossings, and took 3842 to 4051 s a corner. Its two workers put
+   eleven simulations on the eight cores for most of the run, and the
+   settling run, 96,954 time points at steps of at most 50 ps, took 2624
+   to 2840 s against about 1470 s on a lightly loaded machine, with 1.9 GB
+   of saved vectors. The transistor run took 1640 to 1933 s. The decks now
+   keep only the vectors they write, the settling run starts from the
+   held operating point as the transistor run does and runs 110 cycles
+   before the step and 40 after it (every corner was within 5 ps of its
+   final error by cycle 76), its calibration runs 0.5 us a code, and the
+   output buffer's power is read on a third worker, so the preset run has
+   three segments again. A longer time step did not hold the fitted
+   divider's edge (5.31).
