@@ -10,6 +10,7 @@ import pytest
 from benches.loop import deck as loop_deck
 from benches.loop.deck import held_lines, oscillator_model, preamble, register_writes, top_ports
 from benches.loop.edges import word
+from benches.loop.runs import control_total, spanned
 from benches.loop.settings import LOOP_MODELS, MODEL_STEP, BenchError, ratio_from
 from model import measure
 from model.blocks import RingGains
@@ -201,3 +202,31 @@ def test_ratio_given(text, ratio):
 def test_ratio_outside_the_range_or_garbled_fails(text):
     with pytest.raises(BenchError):
         ratio_from(text)
+
+
+# ----------------------------------------------------------------------------
+# Open-loop and calibration codes
+# ----------------------------------------------------------------------------
+
+def test_codes_span_the_guess_inside_the_dac():
+    assert spanned(601.4) == [589, 601, 613]
+    assert spanned(3.0) == [0, 12, 24]
+    assert spanned(1020.0) == [999, 1011, 1023]
+
+
+def test_control_total_between_calibrated_codes():
+    codes, totals = [589, 601, 613], [7.0, 7.12, 7.30]
+    assert control_total(codes, totals, 601) == pytest.approx(7.12)
+    assert control_total(codes, totals, 595.5) == pytest.approx(7.065)
+    assert control_total(codes, totals, 610) == pytest.approx(7.255)
+
+
+@pytest.mark.parametrize("code", [588.9, 613.1])
+def test_control_total_outside_the_calibrated_codes_fails(code):
+    with pytest.raises(BenchError):
+        control_total([589, 601, 613], [7.0, 7.12, 7.30], code)
+
+
+def test_control_total_on_unordered_codes_fails():
+    with pytest.raises(BenchError):
+        control_total([601, 589, 613], [7.12, 7.0, 7.30], 600)

@@ -8,8 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 from benches.loop.deck import own_netlist
 from benches.loop.figures import agreement, fitted_step, power_figures
-from benches.loop.runs import (Preset, choose_preset, lock_run, pump_cycle, selected_power, settling_run,
-                               transistor_run)
+from benches.loop.runs import (Preset, choose_preset, first_codes, lock_run, pump_cycle, selected_power,
+                               settling_calibration, settling_run, transistor_run)
 from benches.loop.settings import (PRESET_GIVEN, PRESET_OFFSET, RATIO, SETTLE_CYCLES, BenchError,
                                    environment, figure, log)
 from benches.loop.start import direction, start_code
@@ -36,11 +36,15 @@ def preset(env, fitted=None):
     return chosen
 
 
-def settling_chain(env, chosen, gains, pump, fitted):
-    measured = settling_run(env, chosen.band, chosen.code, gains, pump)
+def settling_chain(env, chosen, gains, pump, fitted, calibrated):
+    measured = settling_run(env, chosen.band, chosen.code, gains, pump, calibrated)
     model = fitted_step(fitted, chosen.code)
     if model is not None:
         agreement(measured, model)
+
+
+def transistor_chain(env, chosen, offset, pump):
+    return transistor_run(env, chosen, offset, pump), selected_power(env, chosen)
 
 
 def side_by_side(*jobs):
@@ -61,18 +65,21 @@ def side_by_side(*jobs):
 def loop(env):
     """Preset, then the transistor run beside the settling run and its comparison.
 
-    The two share only the band, code, gains and the pump's start cycle. The
-    output buffer's power with the ring selected is read on a third worker.
+    The fitted ring is calibrated at the preset run's codes while that runs.
+    The two runs then share only the band, code, gains and the pump's start
+    cycle; the transistor run's worker goes on to the output buffer's power
+    with the ring selected.
     """
     own_netlist(env)
     fitted = fitted_blocks()
-    chosen = preset(env, fitted)
-    gains = fitted.ring_gains(RATIO, chosen.code)
+    band, codes = first_codes(fitted)
+    gains = fitted.ring_gains(RATIO, codes[1])
+    chosen, totals = side_by_side((preset, (env, fitted)),
+                                  (settling_calibration, (env, band, codes, gains)))
     offset = direction(env) * PRESET_OFFSET
     pump = pump_cycle(env, chosen.band, start_code(chosen.code, offset))
-    run, _, output = side_by_side((transistor_run, (env, chosen, offset, pump)),
-                                  (settling_chain, (env, chosen, gains, pump, fitted)),
-                                  (selected_power, (env, chosen)))
+    (run, output), _ = side_by_side((transistor_chain, (env, chosen, offset, pump)),
+                                    (settling_chain, (env, chosen, gains, pump, fitted, (codes, totals))))
     power_figures(run, output)
 
 

@@ -17,7 +17,7 @@ from benches.loop.edges import (bias_held, held_kept, loop_edges, pump_start, ra
                                 segment_figures)
 from benches.loop.figures import correction_figures, lock_figures, lock_results, step_figures
 from benches.loop.settings import (CAL_STEP, CAL_TIME, DAC_BITS, DAC_FULL, FAST_PERIOD, FAST_LIMIT,
-                                   HANDSHAKE_FROM, LOGIC_DRIVES, MODEL_STEP, PERIOD, PERIOD_CHECK,
+                                   HANDSHAKE_FROM, LOGIC_DRIVES, MODEL_STEP, PERIOD, PERIOD_CHECK, PROBE_STEP,
                                    PRESET_OFFSET, PRESET_SPAN, RATIO, RING_STEP, SEGMENT,
                                    SETTLE_CYCLES, START_AIM, START_KEPT, STEP_CYCLES, TARGET,
                                    TRANSISTOR_CYCLES, BenchError, figure, log)
@@ -142,6 +142,18 @@ def open_loop(env, name, settings):
     return frequencies, counts
 
 
+def spanned(code):
+    """Open-loop codes: `code`, whole and inside the DAC, and PRESET_SPAN either side."""
+    centre = int(np.clip(round(code), PRESET_SPAN, DAC_FULL - PRESET_SPAN))
+    return [centre - PRESET_SPAN, centre, centre + PRESET_SPAN]
+
+
+def first_codes(fitted):
+    """Band and open-loop codes for RATIO x FREF from the model's tuning map."""
+    band, guess = fitted.lock_point(RATIO)
+    return band, spanned(guess)
+
+
 def choose_preset(env, fitted):
     """Band and code for RATIO x FREF, measured on the assembled top.
 
@@ -151,11 +163,9 @@ def choose_preset(env, fitted):
     holds it, and a second run follows only if the preset lies outside twice
     that span.
     """
-    band, guess = fitted.lock_point(RATIO)
-    figure("preset_model_code", guess)
-    centre = int(np.clip(round(guess), PRESET_SPAN, DAC_FULL - PRESET_SPAN))
+    band, codes = first_codes(fitted)
+    figure("preset_model_code", fitted.lock_point(RATIO)[1])
     for attempt in range(2):
-        codes = [centre - PRESET_SPAN, centre, centre + PRESET_SPAN]
         freqs, counts = open_loop(env, "open_preset" if attempt == 0 else "open_again",
                                   [(band, code, False) for code in codes])
         for code, frequency in zip(codes, freqs):
@@ -163,9 +173,9 @@ def choose_preset(env, fitted):
         code = preset_code(codes, freqs, TARGET)
         if not 0 <= code <= DAC_FULL:
             raise BenchError(f"preset code {code:.1f} outside the DAC")
-        if abs(code - centre) <= 2 * PRESET_SPAN:
+        if abs(code - codes[1]) <= 2 * PRESET_SPAN:
             break
-        centre = int(np.clip(round(code), PRESET_SPAN, DAC_FULL - PRESET_SPAN))
+        codes = spanned(code)
     else:
         raise BenchError(f"preset code {code:.1f} still outside the open-loop span")
     figure("open_points_per_ring_cycle", counts["accepted"] / counts["ring_cycles"])
@@ -232,7 +242,7 @@ def pump_cycle(env, band, code):
     return cycle
 
 
-def placed(env, name, make_deck, vectors, step, fast_edges):
+def placed(env, name, make_deck, vectors, step, fast_edges, probe_step=None):
     """Probe a start, then run it with the reference placed off the divider.
 
     make_deck(shift, probe) gives a deck and its schedule. The probe ends
@@ -242,11 +252,12 @@ def placed(env, name, make_deck, vectors, step, fast_edges):
     costs tens of cycles of phase slewing on transistors. The ring spends the
     shift in its state before the first slow edge, so the divider moves by the
     shift times the ratio of that frequency to the one at the start, both
-    read in the probe.
+    read in the probe, which may take longer steps than the run.
     """
     vdd = env["vdd"]
     deck, schedule = make_deck(0.0, True)
-    t, w, probe = simulate(env, f"{name}_probe", deck, schedule.stop, vectors, step, cosim=True)
+    t, w, probe = simulate(env, f"{name}_probe", deck, schedule.stop, vectors, probe_step or step,
+                           cosim=True)
     start = pump_start(t, w["v_pump_en_"], vdd)
     reference = measure.crossings(t, w["v_ref_in_"], vdd / 2, "rise")
     divider = measure.crossings(t, w["v_div_clk_"], vdd / 2, "rise")
@@ -341,40 +352,48 @@ def lock_run(env, preset, pump, step_cycle, name):
 # Settling run: fitted ring and divider, every other block transistors
 # ----------------------------------------------------------------------------
 
-def settling_calibration(env, band, code, gains):
-    """Control current of the fitted oscillator at the preset, settled.
+def settling_calibration(env, band, codes, gains):
+    """Control current of the fitted oscillator at each of `codes`, settled.
 
     The bias, DAC and transconductor run as transistors with the pump off,
-    at the two whole codes around the preset, so the fitted oscillator is
-    calibrated on the currents it will see, long after the DAC has settled.
+    from the operating point at the first code, so the fitted oscillator is
+    calibrated on the currents it will see with the DAC settled.
     """
     vdd = env["vdd"]
-    low = int(np.floor(code))
     model = oscillator_model(gains, "1e6")
     deck = preamble(env, f"settling-run calibration at {env['corner']}", settling=model)
     deck += top_instance("enkfab_settling")
     deck += "vref_src ref_src 0 0\n" + kit_buffer("ref_src", "ref_in")
     levels = {}
-    for value in (low, low + 1):
+    for value in codes:
         for node, bits in code_levels(band, value).items():
             levels.setdefault(node, []).extend(bits)
     for node, value in (("pump_en", 0), ("bias_fast", 1), ("sel_ring", 0),
                         ("bias_en", 1), ("ratio_load", 1)):
-        levels[node] = [value] * 2
+        levels[node] = [value] * len(codes)
     if has_reset_port():
-        levels["rst_n"] = [1] * 2
+        levels["rst_n"] = [1] * len(codes)
     deck += controls(vdd, levels, CAL_TIME)
-    t, w, _ = simulate(env, "settling_cal", deck, 2 * CAL_TIME, ["v(xtop.xvcodiv.total)"],
+    t, w, _ = simulate(env, "settling_cal", deck, len(codes) * CAL_TIME, ["v(xtop.xvcodiv.total)"],
                        step=CAL_STEP)
     total = w["v_xtop_xvcodiv_total_"]
-    means = [np.mean(total[(t > end - 100e-9) & (t <= end)]) for end in (CAL_TIME, 2 * CAL_TIME)]
-    drift = np.mean(total[(t > CAL_TIME - 300e-9) & (t <= CAL_TIME - 200e-9)])
-    if abs(drift - means[0]) > 1e-3 * abs(means[0]):
+    ends = CAL_TIME * np.arange(1, len(codes) + 1)
+    means = np.array([np.mean(total[(t > end - 100e-9) & (t <= end)]) for end in ends])
+    drift = np.array([np.mean(total[(t > end - 300e-9) & (t <= end - 200e-9)]) for end in ends])
+    if np.any(np.abs(drift - means) > 1e-3 * np.abs(means)):
         raise BenchError("settling-run calibration: the control current had not settled")
-    return means[0] + (code - low) * (means[1] - means[0])
+    return means
 
 
-def settling_run(env, band, code, gains, pump):
+def control_total(codes, totals, code):
+    """Control total at `code`, between the two calibrated codes around it."""
+    codes = np.asarray(codes, dtype=float)
+    if not codes[0] <= code <= codes[-1] or np.any(np.diff(codes) <= 0):
+        raise BenchError(f"code {code:.2f} lies outside the calibrated codes {codes[0]:g} to {codes[-1]:g}")
+    return float(np.interp(code, codes, totals))
+
+
+def settling_run(env, band, code, gains, pump, calibrated=None):
     """Step response of the loop with the ring and divider as the fitted phase model.
 
     The model takes the ring's gains from the block runs at the corner, as the
@@ -387,7 +406,12 @@ def settling_run(env, band, code, gains, pump):
     figure("settling_sum_gain_mhz_per_ua", gains.sum_gain / 1e12)
     figure("settling_copy", gains.copy)
     figure("settling_track", gains.track)
-    total_ref = settling_calibration(env, band, code, gains)
+    # calibrated at codes around the model's guess while the preset ran
+    codes, totals = calibrated or ((), ())
+    if not (len(codes) and codes[0] <= code <= codes[-1]):
+        codes = [int(np.floor(code)), int(np.floor(code)) + 1]
+        totals = settling_calibration(env, band, codes, gains)
+    total_ref = control_total(codes, totals, code)
     figure("settling_total_ref_v", total_ref)
 
     def make_deck(shift, probe):
@@ -408,8 +432,10 @@ def settling_run(env, band, code, gains, pump):
         return np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1])), phase, t)
 
     writes = register_writes(band, first_code)
+    # The probe's edges may lie up to about 100 ps off at its longer steps,
+    # well inside the span of start errors that the run keeps.
     t, w, counts, schedule = placed(env, "settling", make_deck, SETTLING_VECTORS, MODEL_STEP,
-                                    phase_edges)
+                                    phase_edges, probe_step=PROBE_STEP)
     start = pump_start(t, w["v_pump_en_"], vdd)
     held_kept(t, w, vdd, band, first_code, schedule.written(writes), start)
     reference, divider, errors = loop_edges(t, w, vdd, start)

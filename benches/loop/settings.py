@@ -58,6 +58,7 @@ PRESET_OFFSET  = 8            # codes from the interpolated preset at the start
 EDGE           = 100e-12      # source edge ahead of the kit buffer
 RING_STEP      = 25e-12       # 1/50 of an 800 MHz ring cycle
 MODEL_STEP     = 50e-12       # fitted divider edge within 0.4 ps of its phase, 17 ps at 200 ps
+PROBE_STEP     = 200e-12      # settling run's probe, which only finds the start error
 CAL_STEP       = 1e-9
 CAL_TIME       = 0.5e-6       # settling-run calibration, per code
 
@@ -88,8 +89,8 @@ DIVIDER_GAP    = 10e-9        # from the edge that starts the pump to the next d
 # ----------------------------------------------------------------------------
 
 TRANSISTOR_CYCLES = 14        # transistor run, reference cycles after the start
-SETTLE_CYCLES  = 110          # settling run, reference cycles before the step
-STEP_CYCLES    = 40           # settling run, reference cycles after the step
+SETTLE_CYCLES  = 100          # settling run, reference cycles before the step
+STEP_CYCLES    = 30           # settling run, reference cycles after the step
 REF_STEP       = 1e-9
 SETTLE_BAND    = 50e-12
 LOCK_WINDOW    = 10
