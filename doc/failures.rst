@@ -1219,3 +1219,14 @@ Each entry gives what failed, its cause and the fix.
    output buffer's power is read on a third worker, so the preset run has
    three segments again. A longer time step did not hold the fitted
    divider's edge (5.31).
+
+   The next CI run, with those changes, ended in 3483 s, the loop bench
+   taking 2032 to 2186 s a corner and the divider bench 1956 to 2165 s.
+   Every corner was within 5 ps of its final error by cycle 82. The
+   settling chain (calibration 42 to 136 s, probe 190 to 246 s at 50 ps
+   steps, settling run about 1400 s) was the loop bench's longest worker.
+   The calibration now runs beside the preset, at the preset run's three
+   codes, the probe takes 200 ps steps, since it only finds the start
+   error, the settling run runs 100 cycles before the step and 30 after
+   it, and the output buffer's power follows the transistor run on its
+   worker.

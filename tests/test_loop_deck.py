@@ -34,10 +34,10 @@ def test_top_ports_without_a_subcircuit_fail():
 # Fitted ring and divider
 # ----------------------------------------------------------------------------
 
-def run_fitted(tmp_path, name, copy, track, iprop, tran, vectors):
+def run_fitted(tmp_path, name, copy, track, iprop, tran, vectors, phase0="0"):
     """Waveforms of the fitted ring and divider alone, fed by fixed currents."""
     data = tmp_path / f"{name}.dat"
-    model = oscillator_model(RingGains(sum_gain=1.2e13, copy=copy, track=track), "7")
+    model = oscillator_model(RingGains(sum_gain=1.2e13, copy=copy, track=track), "7", phase0=phase0)
     deck = f"""* fitted ring and divider
 .include {LOOP_MODELS}
 xvcodiv iunit band2 band1 band0 isum iprop itrack div_clk vdd 0 vcodiv
@@ -98,6 +98,14 @@ def test_fitted_divider_edges_follow_its_phase(tmp_path):
     whole = np.interp(np.arange(1, np.floor(waves["w0"][-1]) + 1), waves["w0"], t)
     assert edges.size == whole.size > 40
     assert np.max(np.abs(edges - whole)) < 1e-12
+
+
+@pytest.mark.parametrize("phase0, start", [("0", 0.9), ("0.25", 1.8), ("0.75", 0.0)])
+def test_fitted_divider_starts_at_its_phase(tmp_path, phase0, start):
+    t, waves = run_fitted(tmp_path, "start", 1.0, 1.0, "0", "10p 100p",
+                          ["v(xvcodiv.phase)", "v(div_clk)"], phase0=phase0)
+    assert waves["w0"][0] == pytest.approx(float(phase0), abs=1e-6)
+    assert waves["w1"][0] == pytest.approx(start, abs=0.01)
 
 
 # ----------------------------------------------------------------------------

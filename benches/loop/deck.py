@@ -128,11 +128,11 @@ def has_reset_port():
     return "rst_n" in top_ports(ANALOG_TOP.read_text())
 
 
-def oscillator_model(gains, total_ref):
+def oscillator_model(gains, total_ref, phase0="0"):
     """Parameters of the fitted ring and divider."""
     return {"ratio": RATIO, "f_target": f"{TARGET:.6e}", "sum_gain": f"{gains.sum_gain:.6e}",
             "copy": f"{gains.copy:.6f}", "track": f"{gains.track:.6f}", "total_ref": total_ref,
-            "phase0": "0"}
+            "phase0": phase0}
 
 
 # ----------------------------------------------------------------------------

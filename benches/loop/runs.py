@@ -352,7 +352,7 @@ def lock_run(env, preset, pump, step_cycle, name):
 # Settling run: fitted ring and divider, every other block transistors
 # ----------------------------------------------------------------------------
 
-def settling_calibration(env, band, codes, gains):
+def settling_calibration(env, band, codes, gains, name="settling_cal"):
     """Control current of the fitted oscillator at each of `codes`, settled.
 
     The bias, DAC and transconductor run as transistors with the pump off,
@@ -360,7 +360,11 @@ def settling_calibration(env, band, codes, gains):
     calibrated on the currents it will see with the DAC settled.
     """
     vdd = env["vdd"]
-    model = oscillator_model(gains, "1e6")
+
+    # The divider's output starts high: at phase 0 it sits at half the
+    # supply, and the kit flops it clocks, resolving slowly from that
+    # operating point, stalled the time step at tt.
+    model = oscillator_model(gains, "1e6", phase0="0.25")
     deck = preamble(env, f"settling-run calibration at {env['corner']}", settling=model)
     deck += top_instance("enkfab_settling")
     deck += "vref_src ref_src 0 0\n" + kit_buffer("ref_src", "ref_in")
@@ -374,7 +378,7 @@ def settling_calibration(env, band, codes, gains):
     if has_reset_port():
         levels["rst_n"] = [1] * len(codes)
     deck += controls(vdd, levels, CAL_TIME)
-    t, w, _ = simulate(env, "settling_cal", deck, len(codes) * CAL_TIME, ["v(xtop.xvcodiv.total)"],
+    t, w, _ = simulate(env, name, deck, len(codes) * CAL_TIME, ["v(xtop.xvcodiv.total)"],
                        step=CAL_STEP)
     total = w["v_xtop_xvcodiv_total_"]
     ends = CAL_TIME * np.arange(1, len(codes) + 1)
@@ -410,7 +414,7 @@ def settling_run(env, band, code, gains, pump, calibrated=None):
     codes, totals = calibrated or ((), ())
     if not (len(codes) and codes[0] <= code <= codes[-1]):
         codes = [int(np.floor(code)), int(np.floor(code)) + 1]
-        totals = settling_calibration(env, band, codes, gains)
+        totals = settling_calibration(env, band, codes, gains, "settling_cal_preset")
     total_ref = control_total(codes, totals, code)
     figure("settling_total_ref_v", total_ref)
 

@@ -69,11 +69,11 @@ The table below gives the loop bench's figures from the same CI run.
 | Time points a ring cycle, seconds a point | 52.1, 0.036 | 52.9, 0.036 | 51.0, 0.041 | | transistor run, KLU |
 | Wall time of the whole bench | 43 | 42 | 48 min | | CI log |
 
-The loop bench (`python3 -m benches.loop loop`, the package `benches/loop`) uses the specification's two-run form, because the whole transistor loop runs at about 40 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim, and the band override and a code preset 8 codes from the interpolated code are written through the register bus, so the band search is skipped. The ratio is 16 (800 MHz) unless ENKFAB_RATIO gives another, which is then written through the bus as well (`make loop RATIO=10`, `make loop-ratio10`). After the preset the transistor run and the settling run go side by side on two workers, since they share only the band, the code, the ring's gains and the logic clock edge on which the pump starts, and a third worker reads the output buffer's power with the ring selected.
+The loop bench (`python3 -m benches.loop loop`, the package `benches/loop`) uses the specification's two-run form, because the whole transistor loop runs at about 40 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim, and the band override and a code preset 8 codes from the interpolated code are written through the register bus, so the band search is skipped. The ratio is 16 (800 MHz) unless ENKFAB_RATIO gives another, which is then written through the bus as well (`make loop RATIO=10`, `make loop-ratio10`). While the preset's open-loop run goes, a second worker calibrates the settling run's fitted ring at the three codes that run measures. After the preset the transistor run and the settling run go side by side on two workers, since they share only the band, the code, the ring's gains and the logic clock edge on which the pump starts; the transistor run's worker then reads the output buffer's power with the ring selected.
 
 1. Block runs and open loop. The model's block decks measure the ring, DAC, transconductor, pump and filter at the corner, and the tuning map gives the band and a first code for the target frequency. The assembled transistor top then runs with the pump off at that code and 12 codes either side, with the reference running and the mux held on it as in the transistor run, and the code for the target is interpolated to half a code. A second open-loop run at the preset selects the ring in its second segment, and the output buffer's power at the ring's rate is read there once the mux has passed the ring.
 2. Transistor run. Every analog block is transistors. It starts from the operating point at the written band and code, which the bench holds on the band and code lines until the logic has taken the register writes and drives the same values, and the bench fails if either line moves before the pump starts. The preset is a warm start (CONTROL bit 3), whose acquisition steps one code a cycle, 8 codes below the interpolated code at tt and ff and 8 above it at ss. The run first stops just before the 50 MHz edges begin, reads the divider and delays those edges so that the first divider edge after the one that starts the pump comes 10 ns after it, clear of the PFD's release (doc/failures.rst 5.33). It stops again when pump_en rises, reads the divider there and moves the later 50 MHz edges so that the first reference edge the PFD compares lies 100 ps from the first divider edge after the stop, on the side that the code's error drives the phase to, then runs 14 reference cycles. The divided period read at the stop must lie within 2% of the open-loop one, or the placement takes the open-loop period; the bench prints how far it lay (start_period_pct). It prints the count of divided periods, the oscillator gain regressed from the divided periods on vp and the code, the pump's answer (the step of vp less vcm across each cycle's PFD pulses, fitted to the edge error and to vp's offset before them) with its null, the code's distance from the preset at the start and over the last ten cycles, the same edge figures under a `_transistor` suffix, the core power, and the solver, time points and seconds a point. The output buffer's share of analog_power_mw is the open-loop figure, because the logic selects the ring only on its first lock, which this run does not reach.
-3. Settling run. Every block is transistors except the ring and the divider, which are one phase-domain model that takes the ring's gains and current copies from the corner's block runs, as the fitted model does, and is calibrated on the bias, DAC and transconductor currents at the preset after they have settled. Its edge reaches div_clk through the divider's own clkbuf_4, loaded by eight kit flops and the divider's wire, as the real divider's does. It runs at steps of at most 50 ps, so that the fitted divider's edge lies within 0.4 ps of its phase. Like the transistor run it starts from the operating point at the written band and code. It starts as acquisition after a band search does, with 32-code first steps, from 8 codes below the preset, and a probe of the same deck, stopped just after the first reference edge that follows pump_en, reads the divider there; where the error lies outside 0.6 to 2 ns the 50 MHz edges are moved so that it becomes 1 ns. It runs 110 reference cycles from the start, takes a 1 ns reference step and runs 40 cycles more. Every corner was within 5 ps of its final error by cycle 76 in the CI run with 150 cycles (doc/failures.rst 5.34). The lock rows (lock_error_ps, start_error_ps and lock_drift_ps) take their figures from the ten cycles before the step, and its settling time and peak error are compared with the model fitted to the corner's block runs, at the tracking step that the register block resets to.
+3. Settling run. Every block is transistors except the ring and the divider, which are one phase-domain model that takes the ring's gains and current copies from the corner's block runs, as the fitted model does, and is calibrated on the bias, DAC and transconductor currents after they have settled, at the preset's three open-loop codes (12 codes apart, interpolated to the preset; the two whole codes around the preset when it lies outside them). Its edge reaches div_clk through the divider's own clkbuf_4, loaded by eight kit flops and the divider's wire, as the real divider's does. It runs at steps of at most 50 ps, so that the fitted divider's edge lies within 0.4 ps of its phase. Like the transistor run it starts from the operating point at the written band and code. It starts as acquisition after a band search does, with 32-code first steps, from 8 codes below the preset, and a probe of the same deck at steps of 200 ps, stopped just after the first reference edge that follows pump_en, reads the divider there; where the error lies outside 0.6 to 2 ns the 50 MHz edges are moved so that it becomes 1 ns. It runs 100 reference cycles from the start, takes a 1 ns reference step and runs 30 cycles more. Every corner was within 5 ps of its final error by cycle 76 in the CI run with 150 cycles, and by cycle 82 in the one with 110 and 40 (doc/failures.rst 5.34). The lock rows (lock_error_ps, start_error_ps and lock_drift_ps) take their figures from the ten cycles before the step, and its settling time and peak error are compared with the model fitted to the corner's block runs, at the tracking step that the register block resets to.
 
 Three shortcuts of the settling and transistor runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the register writes, and from one cycle before the pump starts it carries exactly the reference edges. In both runs it stays at 1 GHz for 40 cycles after the reset's release, past the ratio handshake's last toggle, and runs at 100 MHz only for the last 12 cycles of the start wait, which leaves the divider about 140 ns, three divided periods even at ratio 31, to load its word. The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it. In both runs the band and code lines are held at their written values until the logic drives them.
 
