@@ -1230,3 +1230,14 @@ Each entry gives what failed, its cause and the fix.
    error, the settling run runs 100 cycles before the step and 30 after
    it, and the output buffer's power follows the transistor run on its
    worker.
+
+5.35 Settling calibration stalled at tt with the fitted divider at mid-rail
+   Once the calibration ran at the preset run's codes (589, 601 and 613
+   at tt), its deck stopped at 21.5 ns with the time step too small. The
+   fitted divider started at phase 0, where its output sits at half the
+   supply, and with the calibration's floor of 5% of the target frequency
+   it stayed near there for nanoseconds, so the kit flops on div_clk
+   resolved slowly from a mid-rail operating point. The calibration now
+   starts the divider at a quarter cycle, with its output high, and the
+   same deck runs to its end in 45 s. The settling run itself starts at
+   800 MHz, which crosses mid-rail within picoseconds, and keeps phase 0.
