@@ -77,7 +77,7 @@ The loop bench (`python3 -m benches.loop loop`, the package `benches/loop`) uses
 
 Three shortcuts of the settling and transistor runs differ from the product. The logic's clock input has its own kit-buffered source that runs at 1 GHz through reset and the register writes, and from one cycle before the pump starts it carries exactly the reference edges. In both runs it stays at 1 GHz for 40 cycles after the reset's release, past the ratio handshake's last toggle, and runs at 100 MHz only for the last 12 cycles of the start wait, which leaves the divider about 140 ns, three divided periods even at ratio 31, to load its word. The bias enable is held high by the bench from time zero, because d_cosim shows no output until the logic is first clocked and the bias core then needs about a microsecond to start. The logic itself holds bias_en high from reset on, and the bench fails if it ever lowers it. In both runs the band and code lines are held at their written values until the logic drives them.
 
-`make loop-full` runs the transistor run on through the 1 ns step, `make loop-ratio10` runs the loop bench at ratio 10 (500 MHz), and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row is missed. None of them is part of CI. `make loop-full` was run once at tt, before the bench was split (schematic, 5754 s). Before the step the largest error of the last ten cycles was 4.2 ps and the drift 0.8 ps, with the code 0.81 codes from the preset, and after the step the frequency peaked 5.17 MHz off, against 5.28 MHz in the fitted model. The first lock, 32 cycles after the step, then selected the ring at the mux, which ran it 0.49 MHz fast and moved the error to -74 ps (doc/failures.rst 5.28). `make loop-ratio10` at ss and ff (schematic) met every lock row at both corners except agree_settle at ff (60.0%), where single-cycle code drops across the DAC's carry into bit 6 kicked the error out of its 50 ps band (doc/failures.rst 5.29). On the split bench at tt (schematic), both fault targets passed. With lead reversed, lock_tt and lock (604,199 ps), lock_settled (34,348 ps), lock_gain_sign, lock_code_travel (2.12) and agree_peak (99.0%) were missed. With the pump disabled, lock_pump_null (1,444 ps) and lock_code_travel (0.97) were missed, while lock_tt and lock (62.5 ps), lock_settled (6.6 ps) and lock_pump_sign (20.6 ± 0.8 mV/ns) were met and the agreement rows had no figure, because the fitted model without pump current never settles. The integral path alone holds the settling run within the lock row, so with the pump dead only the transistor run's pump rows and the code's travel show the fault.
+`make loop-full` runs the transistor run on through the 1 ns step, `make loop-ratio10` runs the loop bench at ratio 10 (500 MHz), and `make loop-fault-pump` and `make loop-fault-lead` run the loop bench at one corner on a copy with a planted fault, passing only if a lock row is missed. None of them is part of CI. `make loop-full` was run once at tt, before the bench was split (schematic, 5754 s). Before the step the largest error of the last ten cycles was 4.2 ps and the drift 0.8 ps, with the code 0.81 codes from the preset, and after the step the frequency peaked 5.17 MHz off, against 5.28 MHz in the fitted model. The first lock, 32 cycles after the step, then selected the ring at the mux, which ran it 0.49 MHz fast and moved the error to -74 ps (doc/failures.rst 5.28). `make loop-ratio10` at ss and ff (schematic) met every lock row at both corners except agree_settle at ff (60.0%), where single-cycle code drops across the DAC's carry into bit 6 kicked the error out of its 50 ps band (doc/failures.rst 5.29). On the split bench at tt (schematic), both fault targets passed. With lead reversed, lock_tt and lock (604,199 ps), lock_settled (34,348 ps), lock_gain_sign, lock_code_travel (2.12) and agree_peak (99.0%) were missed, and again with the settling run at 100 cycles before the step (302,467 ps, 26,970 ps, 2.12 and 98.5%). With the pump disabled, lock_pump_null (1,444 ps) and lock_code_travel (0.97) were missed, while lock_tt and lock (62.5 ps), lock_settled (6.6 ps) and lock_pump_sign (20.6 ± 0.8 mV/ns) were met and the agreement rows had no figure, because the fitted model without pump current never settles. With the settling run at 100 cycles before the step, the same target at tt also missed lock_tt and lock (112.4 ps) and lock_settled (42.9 ps), besides lock_pump_null (1,532 ps) and lock_code_travel (0.92), since the integral path alone had not settled by then.
 
 ### 2.3 Jitter estimate
 
