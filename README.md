@@ -20,7 +20,7 @@ Analog blocks are in capitals and the logic is in brackets. Leaf cells are xsche
 
 ## 2. Results
 
-Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "One runner for the fitted ring and divider test decks" (`.ci/run`, 8 cores, 3,379 s), which ended SIGNOFF OPEN. All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
+Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "README: the two loop fault targets on the shorter settling run" (`.ci/run`, 8 cores, 3,634 s), which ended SIGNOFF OPEN. All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
 
 ### 2.1 Rows of the specification
 
@@ -54,20 +54,20 @@ The table below gives the loop bench's figures from the same CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Edge error at the first reference edge after the loop closes | 1021 | 820 | 1074 ps | ≥ 300 ps | settling run |
-| Largest edge error, last ten cycles before the step | 42.2 | 45.0 | 35.1 ps | ≤ 100 ps | settling run |
-| Drift of the mean edge error over five cycles | 0.38 | 1.29 | 0.10 ps | ≤ 20 ps | settling run |
-| Settling time after the 1 ns step, run and model | 280 and 280 | 320 and 320 | 260 and 260 ns | agree within 20 % | settling run, model |
-| Peak frequency error after the step, run and model | 5.25 and 5.28 | 4.46 and 4.63 | 5.97 and 6.18 MHz | agree within 20 % | settling run, model |
-| Start of the transistor run, code and first edge error | 8 below, 89.8 ps | 8 above, 106.0 ps | 8 below, 88.0 ps | aim 100 ps | transistor run |
+| Edge error at the first reference edge after the loop closes | 1000 | 1040 | 999 ps | ≥ 300 ps | settling run |
+| Largest edge error, last ten cycles before the step | 30.1 | 30.9 | 16.2 ps | ≤ 100 ps | settling run |
+| Drift of the mean edge error over five cycles | 0.99 | 0.97 | 1.58 ps | ≤ 20 ps | settling run |
+| Settling time after the 1 ns step, run and model | 300 and 280 | 320 and 300 | 260 and 260 ns | agree within 20 % | settling run, model |
+| Peak frequency error after the step, run and model | 5.31 and 5.41 | 4.55 and 4.63 | 5.95 and 6.19 MHz | agree within 20 % | settling run, model |
+| Start of the transistor run, code and first edge error | 8 below, 88.9 ps | 8 above, 106.4 ps | 8 below, 94.4 ps | aim 100 ps | transistor run |
 | Divided periods not holding 16 ring cycles | 0 | 0 | 0 | 0 | transistor run |
-| Oscillator gain regressed from divided periods on vp | 89.7 ± 5.7 | 87.6 ± 18.3 | 111.7 ± 9.2 MHz/V | project row: positive | transistor run |
-| Pump answer, step of vp less vcm per ns of edge error | 62.5 ± 0.7 | 60.3 ± 0.3 | 68.8 ± 0.8 mV/ns | project row: positive | transistor run |
-| Pump null, edge error at which the step vanishes | 4.6 | 2.3 | 12.5 ps | project row ≤ 20 ps | transistor run |
-| Code distance from the preset, last ten cycles over start | 0.0068 | 0.060 | 0.071 | project row ≤ 0.5 | transistor run |
-| Analog power at 800 MHz, core and output buffer | 2.80 + 3.78 = 6.58 | 2.67 + 3.43 = 6.10 | 3.10 + 4.15 = 7.24 mW | < 14 mW at tt | transistor run, open-loop run |
-| Time points a ring cycle, seconds a point | 52.1, 0.036 | 52.9, 0.036 | 51.0, 0.041 | | transistor run, KLU |
-| Wall time of the whole bench | 43 | 42 | 48 min | | CI log |
+| Oscillator gain regressed from divided periods on vp | 107.4 ± 7.6 | 94.0 ± 20.9 | 116.0 ± 8.5 MHz/V | project row: positive | transistor run |
+| Pump answer, step of vp less vcm per ns of edge error | 61.4 ± 0.6 | 60.6 ± 0.3 | 70.6 ± 0.9 mV/ns | project row: positive | transistor run |
+| Pump null, edge error at which the step vanishes | 4.9 | 2.2 | 13.2 ps | project row ≤ 20 ps | transistor run |
+| Code distance from the preset, last ten cycles over start | 0.092 | 0.142 | 0.069 | project row ≤ 0.5 | transistor run |
+| Analog power at 800 MHz, core and output buffer | 2.80 + 3.75 = 6.56 | 2.67 + 3.42 = 6.10 | 3.10 + 4.11 = 7.21 mW | < 14 mW at tt | transistor run, open-loop run |
+| Time points a ring cycle, seconds a point | 54.1, 0.059 | 53.9, 0.058 | 54.2, 0.062 | | transistor run, KLU |
+| Wall time of the whole bench | 37 | 36 | 41 min | | CI log |
 
 The loop bench (`python3 -m benches.loop loop`, the package `benches/loop`) uses the specification's two-run form, because the whole transistor loop runs at about 40 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim, and the band override and a code preset 8 codes from the interpolated code are written through the register bus, so the band search is skipped. The ratio is 16 (800 MHz) unless ENKFAB_RATIO gives another, which is then written through the bus as well (`make loop RATIO=10`, `make loop-ratio10`). While the preset's open-loop run goes, a second worker calibrates the settling run's fitted ring at the three codes that run measures. After the preset the transistor run and the settling run go side by side on two workers, since they share only the band, the code, the ring's gains and the logic clock edge on which the pump starts; the transistor run's worker then reads the output buffer's power with the ring selected.
 
@@ -84,19 +84,19 @@ Three shortcuts of the settling and transistor runs differ from the product. The
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `model/noise.py` takes the ring's impulse sensitivity from 32 charge kicks of 1 fC in one transient at 800 MHz, and each stage's noise current from .noise at 16 frozen points of the cycle. The control current, the proportional path and the DAC come from .noise of the loop without its clocks, referred to the ring's summing node and turned into frequency noise by the ring's measured gain. The sigma-delta and the bang-bang limit cycle come from the sampled model. Each source is shaped by the fitted closed loop and integrated from 10 kHz to 25 MHz, and the bang-bang gain is linearised at the rms edge error that the same estimate gives, iterated to agreement. The ring runs take the bias and DAC as their measured currents, the three stages are taken as equal, and the NMOS and PMOS starving gates are weighted equally. The reference, divider and PFD add no noise in the estimate.
 
 <!-- jitter table, generated by benches/jitter_table.py; do not edit -->
-The table below gives the model bench's estimate by source, in ps rms.
+The table below gives the model bench's estimate by source, in ps rms, from the CI run named in section 2.
 
 | Source | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| ring stages | 5 | 6.77 | 6.97 | 6.87 |
-| control current | 6 | 9.49 | 8.92 | 10.86 |
-| proportional path | 3 | 1.32 | 1.28 | 1.38 |
-| integral path | 4 | 1.66 | 1.42 | 3.69 |
-| total | 12 | 11.85 | 11.48 | 13.44 |
+| ring stages | 5 | 6.97 | 7.19 | 7.08 |
+| control current | 6 | 6.63 | 6.57 | 8.14 |
+| proportional path | 3 | 1.05 | 1.07 | 1.08 |
+| integral path | 4 | 1.65 | 1.50 | 3.78 |
+| total | 12 | 9.82 | 9.91 | 11.48 |
 
 <!-- end of jitter table -->
 
-The control current is over its line at every corner, mostly thermal noise of the ring's control diode and mirrors and of the bias block's Iunit output (doc/failures.rst 4.18 to 4.23). At ff, 800 MHz falls at band 2 near code 541, where the DAC adds most of the integral path's share. `make jitter` runs the estimate alone at one corner with a loop built from the gains that it measures itself.
+The ring stages and the control current are over their lines at every corner, while the total stays under 12 ps. The control current is mostly thermal noise of the ring's control diode and mirrors and of the bias block's Iunit output (doc/failures.rst 4.18 to 4.23). At ff, 800 MHz falls at band 2 near code 541, where the DAC adds most of the integral path's share. `make jitter` runs the estimate alone at one corner with a loop built from the gains that it measures itself.
 
 ### 2.4 Plots
 
@@ -104,7 +104,7 @@ The control current is over its line at every corner, mostly thermal noise of th
 
 ### 2.5 Divider bench run time
 
-The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient of about 1.5 µs at 1.4 GHz, with a stop before each change. It took 1,301 to 1,385 s a corner in the CI run named in section 2. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
+The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient of about 1.5 µs at 1.4 GHz, with a stop before each change. It took 2,421 to 2,617 s a corner in the CI run named in section 2, where eleven or twelve simulations shared the eight cores for most of the run. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
 
 Each change in the table below was tried on the first 102 ns of the deck at tt (start-up and ratios 9 to 11), outside signoff with the sign-off header. The machine's load varied between runs, so the counts are firmer than the times.
 
