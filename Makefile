@@ -12,13 +12,13 @@ CORNER    ?= tt
 RATIO     ?=
 RUN       ?= the last whole sign-off run
 
-.PHONY: all build netlists test loop loop-ratio10 loop-full jitter bench-% signoff plots clean
+.PHONY: all build netlists layout layout-plot test loop loop-ratio10 loop-full jitter bench-% signoff plots clean
 
 all: build
 
 include rtl/rtl.mk
 
-build: netlists cosim
+build: netlists cosim layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -33,6 +33,23 @@ build/netlist/%.spice: xschem/%.sch
 
 netlist-%: build/netlist/%.spice
 	@true
+
+# ----------------------------------------------------------------------------
+# Layout from Magic
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ring.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
+	@grep -q '^$*: .* drawn to $@' build/layout/$*.log || { cat build/layout/$*.log; exit 1; }
+
+# PNG of the drawn ring for the datasheet
+layout-plot: build/layout/ring.gds
+	$(PYTHON) layout/plot_layout.py $< doc/plots/ring_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests

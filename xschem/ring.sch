@@ -117,14 +117,6 @@ C {lab_pin.sym} 780 600 0 0 {name=l70 lab=pgate}
 C {lab_pin.sym} 820 630 0 0 {name=l71 lab=pgate}
 C {lab_pin.sym} 820 600 0 0 {name=l72 lab=vdd}
 T {eight units at four times the band current; L=2 W=24: 24 times the gate area of M19 against flicker at its gate drop within 15 mV} 860 640 0 0 0.2 0.2 {}
-C {capa.sym} 1200 600 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire"}
-C {lab_pin.sym} 1200 570 0 0 {name=l73 lab=iprop}
-C {lab_pin.sym} 1200 630 0 0 {name=l74 lab=vss}
-T {wire to three stages} 1220 640 0 0 0.2 0.2 {}
-C {capa.sym} 1400 600 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire"}
-C {lab_pin.sym} 1400 570 0 0 {name=l75 lab=pgate}
-C {lab_pin.sym} 1400 630 0 0 {name=l76 lab=vss}
-T {wire to three stages} 1420 640 0 0 0.2 0.2 {}
 T {ring stages} 0 840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M19 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l77 lab=vdd}
@@ -149,10 +141,6 @@ C {lab_pin.sym} 20 1570 0 0 {name=l89 lab=n1}
 C {lab_pin.sym} -20 1600 0 0 {name=l90 lab=iprop}
 C {lab_pin.sym} 20 1630 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l92 lab=vss}
-C {capa.sym} 400 1300 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire"}
-C {lab_pin.sym} 400 1270 0 0 {name=l93 lab=r1}
-C {lab_pin.sym} 400 1330 0 0 {name=l94 lab=vss}
-T {wire} 420 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M23 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l96 lab=pgate}
@@ -173,9 +161,6 @@ C {lab_pin.sym} 1220 1570 0 0 {name=l107 lab=n2}
 C {lab_pin.sym} 1180 1600 0 0 {name=l108 lab=iprop}
 C {lab_pin.sym} 1220 1630 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1220 1600 0 0 {name=l110 lab=vss}
-C {capa.sym} 1600 1300 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire"}
-C {lab_pin.sym} 1600 1270 0 0 {name=l111 lab=r2}
-C {lab_pin.sym} 1600 1330 0 0 {name=l112 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1000 0 0 {name=M27 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 2380 1000 0 0 {name=l114 lab=pgate}
@@ -196,9 +181,6 @@ C {lab_pin.sym} 2420 1570 0 0 {name=l125 lab=n3}
 C {lab_pin.sym} 2380 1600 0 0 {name=l126 lab=iprop}
 C {lab_pin.sym} 2420 1630 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 2420 1600 0 0 {name=l128 lab=vss}
-C {capa.sym} 2800 1300 0 0 {name=C5 m=1 value=2f footprint=1206 device="wire"}
-C {lab_pin.sym} 2800 1270 0 0 {name=l129 lab=r3}
-C {lab_pin.sym} 2800 1330 0 0 {name=l130 lab=vss}
 T {output buffer} 0 1840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M31 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l131 lab=vdd}
@@ -312,10 +294,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 -800 0 0 {name=CF model=cap_mim_m3_1 W=15
 C {lab_pin.sym} 5800 -830 0 0 {name=l222 lab=ub}
 C {lab_pin.sym} 5800 -770 0 0 {name=l223 lab=vss}
 T {0.45 pF beside 0.35 pF of leg gates: small, so that the line charges within the start wait at ss} 5860 -760 0 0 0.2 0.2 {}
-C {capa.sym} 6200 -800 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire"}
-C {lab_pin.sym} 6200 -830 0 0 {name=l224 lab=ub}
-C {lab_pin.sym} 6200 -770 0 0 {name=l225 lab=vss}
-T {wire to the band legs} 6220 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 -400 0 0 {name=MFN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5020 -430 0 0 {name=l226 lab=iunit}
 C {lab_pin.sym} 4980 -400 0 0 {name=l227 lab=fast}
