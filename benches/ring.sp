@@ -69,16 +69,7 @@ foreach bit2 0 1
         alterparam code = $code
         reset
         tran 16p 55n 0 16p
-
-        let half = v(vdd)[0] / 2
-        let tstart = 0
-        let tstop = 0
-        meas tran tstart when v(out)=$&half rise=4
-        meas tran tstop when v(out)=$&half rise=14
-        if tstart <= 0 | tstop <= tstart
-          echo "ring bench: period measurement failed at point $point"
-          quit 1
-        end
+.include $ROOT/benches/ring_period.inc
         let iring = 0
         meas tran iring avg i(vring) from=$&tstart to=$&tstop
         let itrack = 0
@@ -89,7 +80,6 @@ foreach bit2 0 1
         end
 
         let band = 4 * $bit2 + 2 * $bit1 + $bit0
-        let f_mhz = 10 / (tstop - tstart) / 1e6
         let p_mw = -iring * v(vddr)[0] * 1e3
         let idac_ua = 18 * $code / 4
         let itrack_ua = itrack * 1e6

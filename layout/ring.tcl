@@ -510,10 +510,11 @@ wire pmirror b8 b9 b8
 
 # r1 to r3 each run the full width of the stages on metal 4, so that every
 # ring node carries the same wire.
-set bus_y(r1) [expr {$band_base(b5) + 1.0}]
+# They stand 2 um apart, since each pair of them swings in opposite senses.
+set bus_y(r1) [expr {$band_base(b5) + 0.0}]
 set bus_y(r2) [expr {$band_base(b5) + 2.0}]
-set bus_y(r3) [expr {$band_base(b5) + 3.0}]
-foreach net {r1 r2 r3} { hwire m4 [expr {$X1 - 2.8}] [expr {$X3 + 2.0}] $bus_y($net) 0.4 }
+set bus_y(r3) [expr {$band_base(b5) + 4.0}]
+foreach net {r1 r2 r3} { hwire m4 [expr {$X1 - 2.6}] [expr {$X3 + 1.8}] $bus_y($net) 0.46 }
 
 foreach k {1 2 3} {
     set X [set X$k]
