@@ -13,7 +13,7 @@ import klayout.lay as lay
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def main(gds, output, width=1200):
+def main(gds, output, width=800):
     if not Path(gds).is_file():
         sys.exit(f"plot_layout: no layout at {gds}")
     view = lay.LayoutView()
