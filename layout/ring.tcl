@@ -101,7 +101,8 @@ proc place {name x y} {
     dict set device($name) y $y
 }
 
-# geometry of a placed transistor, from the generator's rules
+# Geometry of a placed transistor. The offsets are those of the kit
+# generator's drawing (sky130A, Magic 8.3); LVS finds any that move.
 proc geometry {name} {
     global device
     set d $device($name)
@@ -242,11 +243,11 @@ proc wire {name sd gate bulk {slots {}} {over {}} {bulkx {}}} {
     # source and drain strips
     set index 0
     foreach net [dict get $d strips] {
-        set name_ [expr {[dict exists $slots $net] ? [dict get $slots $net] : $net}]
+        set track [expr {[dict exists $slots $net] ? [dict get $slots $net] : $net}]
         set x [strip_x $name $index]
         switch $style {
-            up   { drop $sd $name_ $net $x [expr {[dict get $g top] - 0.1}] }
-            down { drop $sd $name_ $net $x [expr {[dict get $g bottom] + 0.1}] }
+            up   { drop $sd $track $net $x [expr {[dict get $g top] - 0.1}] }
+            down { drop $sd $track $net $x [expr {[dict get $g bottom] + 0.1}] }
             over {
                 foreach {track offset} $over {
                     if {$track eq $net} {
@@ -272,9 +273,9 @@ proc wire {name sd gate bulk {slots {}} {over {}} {bulkx {}}} {
         over { set rows [list below [list 0 $nf 2] [lindex $gate 0] above [list 1 $nf 2] [lindex $gate 1]] }
     }
     set net [dict get $d gate]
-    set name_ $net
-    if {[dict exists $slots $net]} { set name_ [dict get $slots $net] }
-    if {[dict exists $slots g:$net]} { set name_ [dict get $slots g:$net] }
+    set track $net
+    if {[dict exists $slots $net]} { set track [dict get $slots $net] }
+    if {[dict exists $slots g:$net]} { set track [dict get $slots g:$net] }
     foreach {side fingers band} $rows {
         lassign $fingers first end step
         set xs {}
@@ -283,10 +284,10 @@ proc wire {name sd gate bulk {slots {}} {over {}} {bulkx {}}} {
         set x2 [expr {[lindex $xs end] + $half}]
         if {$side eq "below"} {
             rect m1 $x1 [expr {$bottom - $far}] $x2 [expr {$bottom - $near}]
-            drop $band $name_ $net [lindex $xs 0] [expr {$bottom - $near - 0.05}]
+            drop $band $track $net [lindex $xs 0] [expr {$bottom - $near - 0.05}]
         } else {
             rect m1 $x1 [expr {$top + $near}] $x2 [expr {$top + $far}]
-            drop $band $name_ $net [lindex $xs 0] [expr {$top + $near + 0.05}]
+            drop $band $track $net [lindex $xs 0] [expr {$top + $near + 0.05}]
         }
     }
 
@@ -360,6 +361,7 @@ mos M33 pfet_01v8 6 0.15 1 down {vdd out} o1
 mos MFP pfet_01v8_lvt 1 0.35 1 down {ub iunit} fastb
 mos MFIP pfet_01v8 1 0.15 1 down {vdd fastb} fast
 
+# PMOS gate line diode
 mos M18 pfet_01v8_lvt 12 2 16 down [concat [lrepeat 8 vdd pgate] vdd] pgate
 
 # PMOS mirror: pc diode, iprop 2:1 and tail reference 1:1, interdigitated
@@ -386,8 +388,8 @@ foreach name {rband rfilter cfilter} {
 # Rows from the bottom: N0 band legs and switches, N1 DAC sum and tail copy,
 # A current sources, B ring NMOS, C load NMOS, D load PMOS, E ring PMOS,
 # F current sources, G PMOS mirror. The ring stages stand in columns at
-# X1 to X3, with their loads below the ring PMOS; the resistors and the
-# filter capacitor lie to the left of a channel of vertical trunks.
+# X1 to X3, with their loads between the ring NMOS and PMOS; the resistors
+# and the filter capacitor lie to the left of a channel of vertical trunks.
 set slots(b0) {{vss 2} ub iunit band0 band1 band2}
 set slots(b1) {s1 s2 s3 s4 s5 x0 x1 x2 iunit pc ub {vss 2} isum tr fast}
 set slots(b2) {isum pc itrack tr iunit ub fastb {vss 2} iprop}
