@@ -48,6 +48,8 @@ cwire out vss 5f
 
 .control
 set num_threads=1
+
+* the ring bench's point 39: band 7 at full scale
 set point = 39
 
 tran 16p 55n 0 16p
