@@ -349,13 +349,14 @@ foreach k {1 2 3} {
     mos M19_$k pfet_01v8_lvt 4 0.5 7 down [list vdd p$k vdd p$k vdd p$k vdd p$k] pgate
 }
 
-# ring loads: a dummy inverter on r1 and r2, the output inverter on r3
+# ring loads: a dummy inverter on r1 and r2, the output inverter on r3,
+# with their gates toward the band between the switch rows
 foreach {n p input output} {M36 M35 r1 d1 M38 M37 r2 d2 M32 M31 r3 o1} {
-    mos $n nfet_01v8 1 0.15 1 up [list vss $output] $input
-    mos $p pfet_01v8 2 0.15 1 down [list vdd $output] $input
+    mos $n nfet_01v8 1 0.15 1 down [list vss $output] $input
+    mos $p pfet_01v8 2 0.15 1 up [list vdd $output] $input
 }
-mos M34 nfet_01v8 3 0.15 1 up {vss out} o1
-mos M33 pfet_01v8 6 0.15 1 down {vdd out} o1
+mos M34 nfet_01v8 3 0.15 1 down {vss out} o1
+mos M33 pfet_01v8 6 0.15 1 up {vdd out} o1
 
 # bias bypass
 mos MFP pfet_01v8_lvt 1 0.35 1 down {ub iunit} fastb
@@ -386,31 +387,30 @@ foreach name {rband rfilter cfilter} {
 # ----------------------------------------------------------------------------
 
 # Rows from the bottom: N0 band legs and switches, N1 DAC sum and tail copy,
-# A current sources, B ring NMOS, C load NMOS, D load PMOS, E ring PMOS,
-# F current sources, G PMOS mirror. The ring stages stand in columns at
-# X1 to X3, with their loads between the ring NMOS and PMOS; the resistors
-# and the filter capacitor lie to the left of a channel of vertical trunks.
+# A current sources, B ring NMOS and load NMOS, C ring PMOS and load PMOS,
+# D current sources, E bias bypass and PMOS mirror. The ring stages stand in
+# columns at X1 to X3, the first two with their dummy loads to the right;
+# the resistors and the filter capacitor lie to the left of a channel of
+# vertical trunks.
+# Band b4 between the switch rows holds only the ring's gate track, since
+# every slot there lengthens each ring node's riser.
 set slots(b0) {{vss 2} ub iunit band0 band1 band2}
 set slots(b1) {s1 s2 s3 s4 s5 x0 x1 x2 iunit pc ub {vss 2} isum tr fast}
 set slots(b2) {isum pc itrack tr iunit ub fastb {vss 2} iprop}
-set slots(b3) {n iprop pgate {vss 2} rin}
-set slots(b4) {rin rc}
-set slots(b5) {dd o1 {vss 2} {vdd 2} iunit ub fastb}
-set slots(b6) {rd fast fastb rin}
-set slots(b7) {rin {vdd 2} p pgate}
-set slots(b8) {pgate {vdd 2} pc iprop tr}
-set slots(b9) {pc}
+set slots(b3) {n iprop pgate {vss 2} dd rin}
+set slots(b4) {rin}
+set slots(b5) {rin dd {vdd 2} p pgate}
+set slots(b6) {pgate {vdd 2} pc iprop tr iunit ub fastb}
+set slots(b7) {pc fast fastb}
 
 set rows {
-    n0 b0 b1  n1 b1 b2  a b2 b3  b b3 b4  c b4 b5  d b5 b6  e b6 b7  f b7 b8  g b8 b9
+    n0 b0 b1  n1 b1 b2  a b2 b3  b b3 b4  c b4 b5  d b5 b6  e b6 b7
 }
 set row_a {control M22_1 M22_2 M22_3}
-set row_b {M21_1 M21_2 M21_3}
-set row_c {M36 M38 M32 M34}
-set row_d {MFP MFIP M35 M37 M31 M33}
-set row_e {M20_1 M20_2 M20_3}
-set row_f {M18 M19_1 M19_2 M19_3}
-set row_g {pmirror}
+set row_b {M21_1 M21_2 M21_3 M36 M38 M32 M34}
+set row_c {M20_1 M20_2 M20_3 M35 M37 M31 M33}
+set row_d {M18 M19_1 M19_2 M19_3}
+set row_e {MFP MFIP pmirror}
 
 set margin 0.45
 set y 0.5
@@ -439,10 +439,22 @@ set trunks {vss 0.8 vdd 3.0 iunit 4.6 ub 5.4 fast 6.2 fastb 7.0 band0 7.8 band1 
 foreach {net offset} $trunks { set trunk($net) [expr {$channel + $offset}] }
 set left [expr {$channel + 15.8}]
 
-# columns of the ring stages
-set column 9.0
+# Columns of the ring stages. Each stage's output riser stands to the right
+# of its switches and feeds the next stage's gates across the gap; the
+# source nodes' riser stands to the left. The output inverter lies to the
+# left of the first stage, beside the riser that r3 returns to.
+set column          8.4
+set output_riser    2.3
+set source_riser   -2.3
+set load            3.8
+set load_riser      5.2
+set return_riser   -3.3
+set inverter_o1    -4.8
+set riser_o1       -6.2
+set inverter_out   -7.6
+set riser_out      -9.0
 set X1 [expr {$left + [dict get $device(M18) width] + 0.5 + [dict get $device(M19_1) width] / 2.0}]
-foreach k {1 2 3 4} { set X$k [expr {$X1 + ($k - 1) * $column}] }
+foreach k {1 2 3} { set X$k [expr {$X1 + ($k - 1) * $column}] }
 
 # ----------------------------------------------------------------------------
 # Placement
@@ -462,27 +474,32 @@ proc place_row {row names gap} {
 place_row n0 $row_n0 0.5
 place_row n1 $row_n1 0.5
 place control [expr {$left + [dict get $device(control) width] / 2.0}] $row_y(a)
-place M18 [expr {$left + [dict get $device(M18) width] / 2.0}] $row_y(f)
-place pmirror [expr {$left + [dict get $device(pmirror) width] / 2.0}] $row_y(g)
-place MFP [expr {$left + [dict get $device(MFP) width] / 2.0}] $row_y(d)
-place MFIP [expr {$left + [dict get $device(MFP) width] + [dict get $device(MFIP) width] / 2.0}] $row_y(d)
+place M18 [expr {$left + [dict get $device(M18) width] / 2.0}] $row_y(d)
+place_row e {MFP MFIP pmirror} 0.5
 foreach k {1 2 3} {
     place M22_$k [set X$k] $row_y(a)
     place M21_$k [set X$k] $row_y(b)
-    place M20_$k [set X$k] $row_y(e)
-    place M19_$k [set X$k] $row_y(f)
+    place M20_$k [set X$k] $row_y(c)
+    place M19_$k [set X$k] $row_y(d)
 }
-foreach n {M36 M38 M32 M34} p {M35 M37 M31 M33} k {1 2 3 4} {
-    place $n [set X$k] $row_y(c)
-    place $p [set X$k] $row_y(d)
+
+# loads against the band between the switch rows
+proc place_load {n p x} {
+    global device row_top row_bottom
+    place $n $x [expr {$row_top(b) - [dict get $device($n) height] / 2.0}]
+    place $p $x [expr {$row_bottom(c) + [dict get $device($p) height] / 2.0}]
 }
+place_load M36 M35 [expr {$X1 + $load}]
+place_load M38 M37 [expr {$X2 + $load}]
+place_load M32 M31 [expr {$X1 + $inverter_o1}]
+place_load M34 M33 [expr {$X1 + $inverter_out}]
 place rfilter $rfilter_x [expr {$res_bottom + [dict get $device(rfilter) height] / 2.0}]
 place rband $rband_x [expr {$res_bottom + [dict get $device(rband) height] / 2.0}]
 
 # one well over every PMOS row
 set right 0
 foreach name $devices { set right [expr {max($right, [dict get $device($name) x] + [dict get $device($name) width] / 2.0)}] }
-rect nwell [expr {$left - 0.2}] [expr {$row_bottom(d) - 0.2}] [expr {$right + 0.2}] [expr {$row_top(g) + 0.2}]
+rect nwell [expr {$left - 0.2}] [expr {$row_bottom(c) - 0.2}] [expr {$right + 0.2}] [expr {$row_top(e) + 0.2}]
 
 # ----------------------------------------------------------------------------
 # Transistor wiring
@@ -491,45 +508,50 @@ rect nwell [expr {$left - 0.2}] [expr {$row_bottom(d) - 0.2}] [expr {$right + 0.
 foreach name $row_n0 { wire $name b1 b0 b1 }
 foreach name $row_n1 { wire $name b2 b1 b2 }
 wire control b3 b2 b3
+# One track over the channel for each net of a switch: the source node's
+# near its current source, the ring node's near the band between the rows.
 foreach k {1 2 3} {
     wire M22_$k b3 b2 b3 [list n$k n]
-    wire M21_$k {} {b3 b4} b3 {r1 rin r2 rin r3 rin} [list n$k -2.25 r$k -0.75 n$k 0.75 r$k 2.25]
+    wire M21_$k {} {b3 b4} b3 {r1 rin r2 rin r3 rin} [list n$k -2.25 r$k 2.25]
     # the ring's tie meets a supply strip of M19 above it, not beside it
-    wire M20_$k {} {b6 b7} b7 {r1 rin r2 rin r3 rin} [list p$k -2.25 r$k -0.75 p$k 0.75 r$k 2.25] \
-        [strip_x M19_$k 2]
-    wire M19_$k b7 b8 b7 [list p$k p]
+    wire M20_$k {} {b4 b5} b5 {r1 rin r2 rin r3 rin} [list r$k -2.25 p$k 2.25] [strip_x M19_$k 2]
+    wire M19_$k b5 b6 b5 [list p$k p]
 }
-foreach name {M36 M38 M32 M34} { wire $name b5 b4 b5 {d1 dd d2 dd out dd g:r1 rc g:r2 rc g:r3 rc g:o1 rc} }
-foreach name {M35 M37 M31 M33} { wire $name b5 b6 b5 {d1 dd d2 dd out dd g:r1 rd g:r2 rd g:r3 rd g:o1 rd} }
-wire MFP b5 b6 b5
-wire MFIP b5 b6 b5
-wire M18 b7 b8 b7
-wire pmirror b8 b9 b8
+set load_slots {d1 dd d2 dd o1 dd out dd g:r1 rin g:r2 rin g:r3 rin g:o1 rin}
+foreach name {M36 M38 M32 M34} { wire $name b3 b4 b3 $load_slots }
+foreach name {M35 M37 M31 M33} { wire $name b5 b4 b5 $load_slots }
+wire MFP b6 b7 b6
+wire MFIP b6 b7 b6
+wire M18 b5 b6 b5
+wire pmirror b6 b7 b6
 
 # ----------------------------------------------------------------------------
 # Ring nets
 # ----------------------------------------------------------------------------
 
-# r1 to r3 each run the full width of the stages on metal 4, so that every
-# ring node carries the same wire.
-# They stand 2 um apart, since each pair of them swings in opposite senses.
-set bus_y(r1) [expr {$band_base(b5) + 0.0}]
-set bus_y(r2) [expr {$band_base(b5) + 2.0}]
-set bus_y(r3) [expr {$band_base(b5) + 4.0}]
-foreach net {r1 r2 r3} { hwire m4 [expr {$X1 - 2.6}] [expr {$X3 + 1.8}] $bus_y($net) 0.46 }
-
 foreach k {1 2 3} {
     set X [set X$k]
-    set in [lindex {r3 r1 r2} [expr {$k - 1}]]
-    riser [expr {$X - 2.4}] $in {b3/rin b4/rin b6/rin b7/rin}
-    via3 [expr {$X - 2.4}] $bus_y($in)
-    riser [expr {$X + 1.6}] r$k [list over:M21_$k:-0.75 over:M21_$k:2.25 b4/rc b6/rd \
-        over:M20_$k:-0.75 over:M20_$k:2.25]
-    via3 [expr {$X + 1.6}] $bus_y(r$k)
-    riser [expr {$X + 2.4}] n$k [list b3/n over:M21_$k:-2.25 over:M21_$k:0.75]
-    riser [expr {$X + 2.4}] p$k [list over:M20_$k:-2.25 over:M20_$k:0.75 b7/p]
+    riser [expr {$X + $source_riser}] n$k [list b3/n over:M21_$k:-2.25]
+    riser [expr {$X + $source_riser}] p$k [list over:M20_$k:2.25 b5/p]
 }
-riser [expr {$X4 + 1.6}] o1 {b4/rc b5/o1 b6/rd}
+
+# r1 and r2 each reach the next stage's gates and their dummy load
+foreach k {1 2} {
+    set X [set X$k]
+    riser [expr {$X + $output_riser}] r$k [list b3/rin over:M21_$k:2.25 b4/rin over:M20_$k:-2.25 b5/rin]
+    riser [expr {$X + $load_riser}] d$k {b3/dd b5/dd}
+}
+
+# r3 returns on one metal 4 track to the first stage and the output inverter
+set return_y [track_y b4 rin]
+set return_x [expr {$X1 + $return_riser}]
+riser [expr {$X3 + $output_riser}] r3 [list over:M21_3:2.25 over:M20_3:-2.25]
+riser $return_x r3 {b3/rin b4/rin b5/rin}
+hwire m4 [expr {$return_x - 0.23}] [expr {$X3 + $output_riser + 0.23}] $return_y 0.46
+via3 $return_x $return_y
+via3 [expr {$X3 + $output_riser}] $return_y
+riser [expr {$X1 + $riser_o1}] o1 {b3/dd b4/rin b5/dd}
+riser [expr {$X1 + $riser_out}] out {b3/dd b5/dd}
 
 # ----------------------------------------------------------------------------
 # Resistors and filter capacitor
@@ -593,9 +615,9 @@ via3 $trunk(ub) $ub_y
 # ----------------------------------------------------------------------------
 
 foreach {net taps} {
-    iunit {b0 b1 b2 b5}   ub {b0 b1 b2 b5}   fast {b1 b6}   fastb {b2 b5 b6}
-    band0 {b0}   band1 {b0}   band2 {b0}   isum {b1 b2}   pc {b1 b2 b8 b9}
-    tr {b1 b2 b8}   itrack {b2}   iprop {b2 b3 b8}   pgate {b3 b7 b8}
+    iunit {b0 b1 b2 b6}   ub {b0 b1 b2 b6}   fast {b1 b7}   fastb {b2 b6 b7}
+    band0 {b0}   band1 {b0}   band2 {b0}   isum {b1 b2}   pc {b1 b2 b6 b7}
+    tr {b1 b2 b6}   itrack {b2}   iprop {b2 b3 b6}   pgate {b3 b5 b6}
 } {
     set span [riser $trunk($net) $net $taps]
     set extent($net) $span
@@ -603,7 +625,7 @@ foreach {net taps} {
 vwire m3 $trunk(ub) [lindex $extent(ub) 1] [expr {$ub_y + 0.23}] 0.4
 
 # supply trunks, three vias on each tap
-foreach {net taps} {vss {b0 b1 b2 b3 b5} vdd {b5 b7 b8}} {
+foreach {net taps} {vss {b0 b1 b2 b3} vdd {b5 b6}} {
     set ys {}
     foreach band $taps {
         set y [track_y $band $net]
@@ -632,7 +654,7 @@ foreach net {iunit fast band0 band1 band2 isum itrack iprop} {
     port $net m3 [expr {$trunk($net) - 0.2}] [expr {$y - 0.2}] [expr {$trunk($net) + 0.2}] [expr {$y + 0.2}]
 }
 set out_x [strip_x M34 1]
-port out m2 [expr {$out_x - 0.13}] [expr {[track_y b5 dd] - 0.13}] [expr {$out_x + 0.13}] [expr {[track_y b5 dd] + 0.13}]
+port out m2 [expr {$out_x - 0.13}] [expr {[track_y b3 dd] - 0.13}] [expr {$out_x + 0.13}] [expr {[track_y b3 dd] + 0.13}]
 
 # ----------------------------------------------------------------------------
 # Output
