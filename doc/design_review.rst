@@ -349,8 +349,9 @@ signoff/pending.
        with the reference selected.
      - medium
      - The three preset segments hold the mux on the reference, as the
-       transistor run does. A fourth segment selects the ring, and the
-       output buffer's power is read there once the mux has passed it.
+       transistor run does. A separate open-loop run at the preset selects
+       the ring in its second segment, and the output buffer's power is
+       read there once the mux has passed it.
      - lock_code_travel at every corner. The loop bench prints
        open_select_shift_mhz. tests/test_loop_edges.py reads the power of a
        selected segment after the switch.
@@ -371,12 +372,13 @@ signoff/pending.
      - The loop bench ran its independent runs one after another, and CI
        took 56 minutes.
      - medium
-     - The loop bench is the package benches/loop. Its transistor run and
-       settling chain run side by side after the preset, with the output
-       buffer's power on a third worker. Both runs start from the operating
-       point at the written band and code, held by the bench until the
-       logic drives them, the decks keep only the vectors they write, and
-       the settling run is 150 cycles long in place of 200.
+     - The loop bench is the package benches/loop. The settling run's
+       calibration runs beside the preset, and the transistor run (then
+       the output buffer's power) and the settling run go side by side
+       after it. Both runs start from the operating point at the written
+       band and code, held by the bench until the logic drives them, the
+       decks keep only the vectors they write, and the settling run is 130
+       cycles long in place of 200.
      - The bench wall times that CI prints (benches/run_times.py). The
        loop bench prints start_period_pct and fails if the held band or
        code moves before the pump starts.
