@@ -20,7 +20,7 @@ Analog blocks are in capitals and the logic is in brackets. Leaf cells are xsche
 
 ## 2. Results
 
-Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "README: the two loop fault targets on the shorter settling run" (`.ci/run`, 8 cores, 3,634 s), which ended SIGNOFF OPEN. All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
+Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "README: the two loop fault targets on the shorter settling run" (`.ci/run`, 8 cores, 3,203 s), which ended SIGNOFF OPEN. All come from schematic netlists (xschem with junction areas and estimated wire loads); nothing is extracted from a layout yet. Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
 
 ### 2.1 Rows of the specification
 
@@ -66,8 +66,8 @@ The table below gives the loop bench's figures from the same CI run.
 | Pump null, edge error at which the step vanishes | 4.9 | 2.2 | 13.2 ps | project row ≤ 20 ps | transistor run |
 | Code distance from the preset, last ten cycles over start | 0.092 | 0.142 | 0.069 | project row ≤ 0.5 | transistor run |
 | Analog power at 800 MHz, core and output buffer | 2.80 + 3.75 = 6.56 | 2.67 + 3.42 = 6.10 | 3.10 + 4.11 = 7.21 mW | < 14 mW at tt | transistor run, open-loop run |
-| Time points a ring cycle, seconds a point | 54.1, 0.059 | 53.9, 0.058 | 54.2, 0.062 | | transistor run, KLU |
-| Wall time of the whole bench | 37 | 36 | 41 min | | CI log |
+| Time points a ring cycle, seconds a point | 54.1, 0.053 | 53.9, 0.049 | 54.2, 0.055 | | transistor run, KLU |
+| Wall time of the whole bench | 33 | 31 | 35 min | | CI log |
 
 The loop bench (`python3 -m benches.loop loop`, the package `benches/loop`) uses the specification's two-run form, because the whole transistor loop runs at about 40 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim, and the band override and a code preset 8 codes from the interpolated code are written through the register bus, so the band search is skipped. The ratio is 16 (800 MHz) unless ENKFAB_RATIO gives another, which is then written through the bus as well (`make loop RATIO=10`, `make loop-ratio10`). While the preset's open-loop run goes, a second worker calibrates the settling run's fitted ring at the three codes that run measures. After the preset the transistor run and the settling run go side by side on two workers, since they share only the band, the code, the ring's gains and the logic clock edge on which the pump starts; the transistor run's worker then reads the output buffer's power with the ring selected.
 
@@ -104,7 +104,7 @@ The ring stages and the control current are over their lines at every corner, wh
 
 ### 2.5 Divider bench run time
 
-The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient of about 1.5 µs at 1.4 GHz, with a stop before each change. It took 2,421 to 2,617 s a corner in the CI run named in section 2, where eleven or twelve simulations shared the eight cores for most of the run. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
+The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient of about 1.5 µs at 1.4 GHz, with a stop before each change. It took 1,956 to 2,243 s a corner in the CI run named in section 2, where eleven or twelve simulations shared the eight cores for most of the run. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
 
 Each change in the table below was tried on the first 102 ns of the deck at tt (start-up and ratios 9 to 11), outside signoff with the sign-off header. The machine's load varied between runs, so the counts are firmer than the times.
 
