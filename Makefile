@@ -12,13 +12,13 @@ CORNER    ?= tt
 RATIO     ?=
 RUN       ?= the last whole sign-off run
 
-.PHONY: all build netlists layout layout-plot test loop loop-ratio10 loop-full jitter bench-% signoff plots clean
+.PHONY: all build netlists layout extracted layout-plot test loop loop-ratio10 loop-full jitter bench-% signoff plots clean
 
 all: build
 
 include rtl/rtl.mk
 
-build: netlists cosim layout
+build: netlists cosim layout extracted
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -46,6 +46,18 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
 	@grep -q '^$*: .* drawn to $@' build/layout/$*.log || { cat build/layout/$*.log; exit 1; }
+
+# The ring's extraction with its fingers merged, which the loop's benches
+# simulate; signoff checks it against the schematic and Magic's capacitance.
+extracted: build/extracted/ring_merged.spice
+
+build/extracted/ring.spice: build/layout/ring.gds build/netlist/ring.spice signoff/ring.toml
+	signoff extract signoff/ring.toml ring >build/layout/ring_extract.log 2>&1 \
+	    || { cat build/layout/ring_extract.log; exit 1; }
+	@test -s $@
+
+build/extracted/ring_merged.spice: build/extracted/ring.spice layout/merge_parallel.py
+	$(PYTHON) layout/merge_parallel.py $< $@
 
 # PNG of the drawn ring for the datasheet
 layout-plot: build/layout/ring.gds

@@ -322,7 +322,7 @@ The third review read the leaf schematics, the analog top, the loop bench and
 its models, the fitted model and noise estimate, and the logic and its bench,
 and ran the ring and model benches at the crossings of the supply and
 temperature ranges. The findings taken up so far are listed in the table
-below. The others (DR29 to DR31, DR34 to DR39, DR42, DR43, DR45, DR46 and
+below. The others (DR30, DR31, DR34 to DR39, DR42, DR43, DR45, DR46 and
 DR48) are not in this table yet. The crossing rows they bear on stand in
 signoff/pending.
 
@@ -335,6 +335,15 @@ signoff/pending.
      - Severity
      - Fix
      - Test or run
+   * - DR29
+     - The top band would not survive extraction at ss -40 C, where the
+       schematic ring reached only 907 MHz.
+     - high
+     - The ring is drawn (layout/ring.tcl) with short ring nets, one riser
+       a stage and one return track. Its extraction runs at 0.92 of the
+       schematic, and every bench that uses the ring simulates it.
+     - drawn_top in signoff/ring.toml, on the extracted ring at every
+       corner and both temperature ends.
    * - DR32
      - The settling run's lock error was mostly its fitted divider's slow
        edge into the PFD's kit flop.

@@ -1242,3 +1242,33 @@ Each entry gives what failed, its cause and the fix.
    starts the divider at a quarter cycle, with its output high, and the
    same deck runs to its end in 45 s. The settling run itself starts at
    800 MHz, which crosses mid-rail within picoseconds, and keeps phase 0.
+
+6. Layout
+---------
+
+6.1 First cut of the drawn ring 20% below its schematic at the top band
+   The first cut reached 758.8 MHz on drawn_top at ss -40 C against
+   937.4 MHz for the same bench on the schematic, 0.76 to 0.81 of the
+   schematic at every corner. Each ring node ran on its own metal 4 line
+   across all three stage columns, and its risers crossed the load rows
+   between the NMOS and PMOS switches, so each node carried 24 to 25 fF of
+   extracted capacitance against the 2 fF that the schematic estimated.
+   Moving the three lines from 1 to 2 um apart gave 746.9 to 758.8 MHz. The
+   loads now stand beside the switches, the two switch rows meet across one
+   band that holds only the gate track, each stage's output feeds the next
+   stage from one riser, and r3 returns to the first stage on one metal 4
+   track. The nodes carry 16.6 to 18.2 fF, about 6.5 fF of it between the
+   source and drain strips inside the switches, and drawn_top gives
+   863.5 MHz at ss -40 C, 0.92 of the schematic.
+
+6.2 Extracted ring three to four times slower to simulate
+   Magic's extraction lists every finger of the ring's mirrors and
+   switches as its own transistor, 166 against 47 in the schematic, and
+   the ring bench took about 18 minutes a corner on it against 3 on the
+   schematic. layout/merge_parallel.py merges fingers with the same
+   terminals, model and size into one transistor with m set to their
+   count and their diffusion averaged, and keeps every wiring capacitor.
+   The ring bench at tt gave the same frequency and power at every band
+   and code on both netlists, within 1e-5, and the enkfab benches
+   simulate the merged one, which signoff holds to the schematic and to
+   Magic's capacitance.
