@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 NAMES     = ("track", "en", "fast")
-WINDOW    = 10e-9       # about ten ring cycles at the lowest band
+WINDOW    = 10e-9       # the row's window, about three cycles of the lowest band
 TOLERANCE = 0.01
 
 

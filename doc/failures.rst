@@ -1272,3 +1272,15 @@ Each entry gives what failed, its cause and the fix.
    and code on both netlists, within 1e-5, and the enkfab benches
    simulate the merged one, which signoff holds to the schematic and to
    Magic's capacitance.
+
+6.3 Band current step at the release of bias_fast on the extracted ring
+   With the extracted ring, ring_start gives 0.65, 0.71 and 0.57 % at tt,
+   ss and ff for band_release_step, against 0.04 % on the schematic and
+   the 0.5 % row. At tt the tail copy's current dips 0.64 % in the first
+   10 ns after bias_fast falls and is back within 0.02 % over 40 ns
+   windows, and it carries 3.4 % peak to peak of ring ripple against
+   0.07 % on the schematic, which a 10 ns window, about three cycles of
+   the lowest band, does not average out. The extraction couples fast
+   and fastb to the filtered gate line ub by 6.7 and 7.1 fF, which nearly
+   cancel, and the ring nodes to the tail copy's mirror. The layout has
+   not been changed for it yet, and the row stands in signoff/pending.
