@@ -31,25 +31,30 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
+# rectangle of half-widths hx, hy about (x, y)
+proc centred {layer x y hx hy} {
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
 # Each via is drawn with the metal patches that its cut's enclosure needs.
 proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    centred m1   $x $y 0.13 0.18
+    centred m2   $x $y 0.18 0.13
+    centred via1 $x $y 0.13 0.13
 }
 proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    centred m2   $x $y 0.19 0.19
+    centred m3   $x $y 0.2  0.2
+    centred via2 $x $y 0.14 0.14
 }
 proc via3 {x y} {
-    rect m3 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    centred m3   $x $y 0.23 0.23
+    centred m4   $x $y 0.23 0.23
+    centred via3 $x $y 0.16 0.16
 }
 proc mcon {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    centred m1   $x $y 0.13  0.18
+    centred mcon $x $y 0.085 0.085
 }
 
 proc port {name layer x1 y1 x2 y2} {
