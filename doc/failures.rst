@@ -1274,13 +1274,35 @@ Each entry gives what failed, its cause and the fix.
    Magic's capacitance.
 
 6.3 Band current step at the release of bias_fast on the extracted ring
-   With the extracted ring, ring_start gives 0.65, 0.71 and 0.57 % at tt,
-   ss and ff for band_release_step, against 0.04 % on the schematic and
-   the 0.5 % row. At tt the tail copy's current dips 0.64 % in the first
-   10 ns after bias_fast falls and is back within 0.02 % over 40 ns
-   windows, and it carries 3.4 % peak to peak of ring ripple against
-   0.07 % on the schematic, which a 10 ns window, about three cycles of
-   the lowest band, does not average out. The extraction couples fast
-   and fastb to the filtered gate line ub by 6.7 and 7.1 fF, which nearly
-   cancel, and the ring nodes to the tail copy's mirror. The layout has
-   not been changed for it yet, and the row stands in signoff/pending.
+   With the extracted ring, ring_start gave 0.65, 0.71 and 0.57 % at tt,
+   ss and ff for band_release_step (CI run of commit 4ac7f43), against
+   0.04 % on the schematic and the 0.5 % row. At tt the tail copy's
+   current dipped 0.58 % in the first 10 ns window after bias_fast fell
+   and then sat 0.25 % above its level before the release.
+
+   Cause, found by running the tt deck with groups of the extracted
+   coupling capacitors removed: 2.5 fF from fast to the tail copy's gate
+   tr. fast falls 1.8 V, the diode at tr restores the 4.5 fC within a few
+   nanoseconds, and the 2:1 copy draws twice that charge less from itrack,
+   about 9 fC of the 1,400 fC that a 10 ns window carries at 140 uA.
+   Without that one capacitor the step was 0.006 %. The lasting 0.25 %
+   came from fast and fastb to the held gate line ub (6.7 and 7.1 fF,
+   which cancel only to 0.4 fF); without them it was 0.04 %. The ring's
+   ripple on itrack (3.4 % peak to peak) did not matter: removing the
+   couplings from iprop and pgate to pc, tr, itrack and isum left the
+   step at 0.66 %, and the 10 ns windows before the release agree within
+   0.001 %.
+
+   Fix: in layout/ring.tcl fast and fastb now lie beside a supply, each
+   other or an empty slot, never beside the band current's path or ub:
+   their trunks stand between the supply trunks and the static band lines,
+   fast sits above the vss track in its band, fastb two slots from ub, the
+   top band has an empty slot between fast and pc, and the bypass switch
+   and its inverter stand first in their row, so that their gate tracks
+   end before the tail copy's gate bar. Extracted couplings after the fix:
+   fast to tr 0.06 fF, fastb to tr 0.26, fast and fastb to ub 0.15 and
+   0.44, fast to pc 0.56. ring_start with the new extraction (single-corner
+   runs, one at a time): 0.223, 0.195 and 0.245 % at tt, ss and ff, with
+   0.15 % lasting at tt. DRC, LVS and drawn_top unchanged (signoff run of
+   the ring configuration; the ring's own nets and their capacitances did
+   not move). This was the first layout attempt at the row.

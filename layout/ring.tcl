@@ -338,7 +338,9 @@ foreach drain {itrack tr itrack itrack tr itrack itrack tr itrack} { lappend str
 mos tail_copy nfet_01v8_lvt 2 2 18 up $strips tr
 mos MFN nfet_01v8 1 0.15 1 up {ub iunit} fast
 mos MFIN nfet_01v8 0.5 0.15 1 up {vss fastb} fast
-set row_n1 {dac_sum tail_copy MFN MFIN}
+# the bypass switch and its inverter first, so that the fast and fastb
+# tracks end before the gate bars of the DAC sum and the tail copy
+set row_n1 {MFN MFIN dac_sum tail_copy}
 
 # control diodes 1:2 as G I G G I G
 set strips vss
@@ -399,14 +401,18 @@ foreach name {rband rfilter cfilter} {
 # vertical trunks.
 # Band b4 between the switch rows holds only the ring's gate track, since
 # every slot there lengthens each ring node's riser.
+# fast and fastb swing 1.8 V when the bias filter is released. They sit
+# beside a supply, their own pair or an empty slot (gap), never beside the
+# band current's path (pc, tr, isum, itrack) or the held gate line ub: 2.5 fF
+# from fast to the tail copy's gate tr once stepped itrack by 0.65 % there.
 set slots(b0) {{vss 2} ub iunit band0 band1 band2}
-set slots(b1) {s1 s2 s3 s4 s5 x0 x1 x2 iunit pc ub {vss 2} isum tr fast}
-set slots(b2) {isum pc itrack tr iunit ub fastb {vss 2} iprop}
+set slots(b1) {s1 s2 s3 s4 s5 x0 x1 x2 iunit pc ub isum tr {vss 2} fast}
+set slots(b2) {isum pc itrack tr ub iunit fastb {vss 2} iprop}
 set slots(b3) {n iprop pgate {vss 2} dd rin}
 set slots(b4) {rin}
 set slots(b5) {rin dd {vdd 2} p pgate}
-set slots(b6) {pgate {vdd 2} pc iprop tr iunit ub fastb}
-set slots(b7) {pc fast fastb}
+set slots(b6) {pgate {vdd 2} pc iprop tr ub iunit fastb}
+set slots(b7) {fastb fast gap pc}
 
 set rows {
     n0 b0 b1  n1 b1 b2  a b2 b3  b b3 b4  c b4 b5  d b5 b6  e b6 b7
@@ -439,7 +445,8 @@ set res_bottom [expr {[track_y b1 fast] + 0.6}]
 set rfilter_x [expr {1.0 + [dict get $device(rfilter) width] / 2.0}]
 set rband_x [expr {$rfilter_x + [dict get $device(rfilter) width] / 2.0 + 1.0 + [dict get $device(rband) width] / 2.0}]
 set channel [expr {$rband_x + [dict get $device(rband) width] / 2.0 + 1.5}]
-set trunks {vss 0.8 vdd 3.0 iunit 4.6 ub 5.4 fast 6.2 fastb 7.0 band0 7.8 band1 8.6 band2 9.4
+# fast and fastb stand between the supply and the static band lines
+set trunks {vss 0.8 vdd 3.0 fast 4.6 fastb 5.4 band0 6.2 band1 7.0 band2 7.8 iunit 8.6 ub 9.4
             isum 10.2 pc 11.0 tr 11.8 itrack 12.6 iprop 13.4 pgate 14.2}
 foreach {net offset} $trunks { set trunk($net) [expr {$channel + $offset}] }
 set left [expr {$channel + 15.8}]
