@@ -20,7 +20,7 @@ Analog blocks are in capitals and the logic is in brackets. Leaf cells are xsche
 
 ## 2. Results
 
-Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "The enkfab benches simulate the drawn ring's extraction, its fingers merged by layout/merge_parallel.py; pending and failure notes for the extracted ring; design review row DR29" (`.ci/run`, 8 cores, 3,786 s). Its ring configuration ended SIGNOFF PASS. Its enkfab configuration ended SIGNOFF FAIL on band_release_step alone, which the extracted ring misses and which now stands in `signoff/pending`. The ring is simulated from its extracted layout in every bench that uses it (section 2.6), and every other block from its schematic (xschem with junction areas and estimated wire loads). Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
+Every figure below names the bench that made it and comes from the CI run on a clean clone of the commit "Ring layout: fast and fastb kept off the tail copy's gate and the held gate line; band_release_step met on the extracted ring (failure note 6.3)" (`.ci/run`, 8 cores, 4,017 s). Its ring configuration ended SIGNOFF PASS, and its enkfab configuration SIGNOFF OPEN, with only rows of `signoff/pending` failing. The ring is simulated from its extracted layout in every bench that uses it (section 2.6), and every other block from its schematic (xschem with junction areas and estimated wire loads). Model figures come from the sampled loop fitted at each corner to block runs made in the same bench. `signoff/pending` lists every row not yet met or not yet built.
 
 ### 2.1 Rows of the specification
 
@@ -31,16 +31,16 @@ The table below gives each binding figure at tt, ss and ff.
 | Ring, lowest band at code 0 | 290.6 | 290.6 | 285.2 MHz | ≤ 500 MHz | ring, extracted ring |
 | Ring, highest band at full scale | 1205 | 1040 | 1403 MHz | ≥ 800 MHz | ring, extracted ring |
 | Smallest band overlap | 6.96 | 5.87 | 8.61 % | ≥ 5 % | ring, extracted ring |
-| Closed-loop bandwidth, ratios 10 and 16, lowest and highest code | 1.95 to 2.63 | 1.72 to 2.72 | 2.31 to 2.72 MHz | 1 to 3.5 MHz | model |
-| Peaking, same cases | 1.18 to 1.497 | 1.07 to 1.42 | 1.11 to 1.42 dB | < 1.5 dB | model |
-| Random jitter at 800 MHz, 10 kHz to 25 MHz, estimate | 10.04 | 9.81 | 10.66 ps | < 12 ps (stretch 9) | model, estimate |
-| Lock time from reset release, worst of ratios 10 to 16 and four phases | 9.69 | 9.98 | 10.14 µs | ≤ 15 µs | model with the logic |
+| Closed-loop bandwidth, ratios 10 and 16, lowest and highest code | 1.95 to 2.64 | 1.72 to 2.72 | 2.31 to 2.72 MHz | 1 to 3.5 MHz | model |
+| Peaking, same cases | 1.18 to 1.498 | 1.07 to 1.42 | 1.11 to 1.41 dB | < 1.5 dB | model |
+| Random jitter at 800 MHz, 10 kHz to 25 MHz, estimate | 10.03 | 9.81 | 10.67 ps | < 12 ps (stretch 9) | model, estimate |
+| Lock time from reset release, worst of ratios 10 to 16 and four phases | 9.69 | 9.98 | 10.29 µs | ≤ 15 µs | model with the logic |
 | Missing reference edges before lor | 4 | 4 | 4 | ≤ 4 | model with the logic |
 | Largest period deviation for 20 µs after lor | 1.52 | 1.52 | 1.51 % | ≤ 2 % | model with the logic |
 | Pump null, skew of zero net charge | 0.06 | 1.51 | 6.64 ps | project row ≤ 20 ps | skew, extracted ring, no mismatch |
 | Pump charge slope at zero over end slope | 1.03 | 0.96 | 0.82 | project row ≥ 0.5 | skew, extracted ring |
 | Band current within 1% after bias enable | 0.50 | 0.66 | 0.36 µs | project row ≤ 1 µs | ring_start, extracted ring |
-| Band current step at the fall of bias_fast | 0.65 | 0.71 | 0.57 % | project row ≤ 0.5 %, pending | ring_start, extracted ring |
+| Band current step at the fall of bias_fast | 0.22 | 0.20 | 0.24 % | project row ≤ 0.5 % | ring_start, extracted ring |
 | DAC error at the end of the 1 µs start wait, worst code | 30.9 | 33.4 | 31.0 LSB | project row ≤ 1 LSB, pending | idac_start, schematic |
 | DAC error one cycle after a code step | 0.086 | 0.022 | 0.033 LSB | project row ≤ 1 LSB | idac_start, schematic |
 | Divider powered up at 31, reset ratio missed and other periods | 0, 0 | 0, 0 | 0, 0 | project rows 0, 0 | divider_power_up, schematic |
@@ -54,20 +54,20 @@ The table below gives the loop bench's figures from the same CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Edge error at the first reference edge after the loop closes | 1027 | 1036 | 999 ps | ≥ 300 ps | settling run |
-| Largest edge error, last ten cycles before the step | 27.5 | 29.2 | 13.2 ps | ≤ 100 ps | settling run |
-| Drift of the mean edge error over five cycles | 2.83 | 0.63 | 0.45 ps | ≤ 20 ps | settling run |
-| Settling time after the 1 ns step, run and model | 320 and 300 | 360 and 340 | 260 and 260 ns | agree within 20 % | settling run, model |
-| Peak frequency error after the step, run and model | 4.79 and 5.01 | 4.24 and 4.26 | 6.22 and 6.41 MHz | agree within 20 % | settling run, model |
-| Start of the transistor run, code and first edge error | 8 below, 109.1 ps | 8 above, 94.7 ps | 8 below, 114.0 ps | aim 100 ps | transistor run |
+| Edge error at the first reference edge after the loop closes | 1027 | 1036 | 996 ps | ≥ 300 ps | settling run |
+| Largest edge error, last ten cycles before the step | 27.7 | 31.4 | 14.1 ps | ≤ 100 ps | settling run |
+| Drift of the mean edge error over five cycles | 2.82 | 1.56 | 0.04 ps | ≤ 20 ps | settling run |
+| Settling time after the 1 ns step, run and model | 320 and 300 | 360 and 340 | 260 and 240 ns | agree within 20 % | settling run, model |
+| Peak frequency error after the step, run and model | 4.79 and 5.03 | 4.25 and 4.26 | 6.24 and 6.15 MHz | agree within 20 % | settling run, model |
+| Start of the transistor run, code and first edge error | 8 below, 78.5 ps | 8 above, 110.0 ps | 8 below, 74.5 ps | aim 100 ps | transistor run |
 | Divided periods not holding 16 ring cycles | 0 | 0 | 0 | 0 | transistor run |
-| Oscillator gain regressed from divided periods on vp | 85.3 ± 8.5 | 54.2 ± 10.8 | 124.9 ± 8.9 MHz/V | project row: positive | transistor run |
-| Pump answer, step of vp less vcm per ns of edge error | 61.0 ± 0.6 | 59.4 ± 0.4 | 70.8 ± 1.2 mV/ns | project row: positive | transistor run |
-| Pump null, edge error at which the step vanishes | 4.9 | 4.3 | 12.1 ps | project row ≤ 20 ps | transistor run |
-| Code distance from the preset, last ten cycles over start | 0.214 | 0.096 | 0.267 | project row ≤ 0.5 | transistor run |
+| Oscillator gain regressed from divided periods on vp | 70.1 ± 8.7 | 83.9 ± 9.3 | 110.7 ± 5.1 MHz/V | project row: positive | transistor run |
+| Pump answer, step of vp less vcm per ns of edge error | 62.6 ± 0.6 | 59.7 ± 0.3 | 69.3 ± 0.9 mV/ns | project row: positive | transistor run |
+| Pump null, edge error at which the step vanishes | 4.9 | 3.9 | 12.5 ps | project row ≤ 20 ps | transistor run |
+| Code distance from the preset, last ten cycles over start | 0.057 | 0.098 | 0.025 | project row ≤ 0.5 | transistor run |
 | Analog power at 800 MHz, core and output buffer | 2.99 + 3.75 = 6.74 | 2.86 + 3.43 = 6.29 | 3.28 + 4.11 = 7.39 mW | < 14 mW at tt | transistor run, open-loop run |
-| Time points a ring cycle, seconds a point | 54.1, 0.059 | 53.9, 0.053 | 54.2, 0.059 | | transistor run, KLU |
-| Wall time of the whole bench | 36 | 32 | 37 min | | CI log |
+| Time points a ring cycle, seconds a point | 54.0, 0.061 | 53.9, 0.053 | 54.2, 0.059 | | transistor run, KLU |
+| Wall time of the whole bench | 37 | 34 | 39 min | | CI log |
 
 The loop bench (`python3 -m benches.loop loop`, the package `benches/loop`) uses the specification's two-run form, because the whole transistor loop runs at about 40 to 50 ms a time point and 50 points a ring cycle, so the 130 reference cycles that acquisition and settling take from the start below would cost over an hour and a half a corner. Both runs have the logic in d_cosim, and the band override and a code preset 8 codes from the interpolated code are written through the register bus, so the band search is skipped. The ratio is 16 (800 MHz) unless ENKFAB_RATIO gives another, which is then written through the bus as well (`make loop RATIO=10`, `make loop-ratio10`). While the preset's open-loop run goes, a second worker calibrates the settling run's fitted ring at the three codes that run measures. After the preset the transistor run and the settling run go side by side on two workers, since they share only the band, the code, the ring's gains and the logic clock edge on which the pump starts; the transistor run's worker then reads the output buffer's power with the ring selected.
 
@@ -89,10 +89,10 @@ The table below gives the model bench's estimate by source, in ps rms, from the 
 | Source | Budget | tt | ss | ff |
 |---|---|---|---|---|
 | ring stages | 5 | 7.11 | 7.00 | 7.55 |
-| control current | 6 | 6.76 | 6.47 | 7.12 |
+| control current | 6 | 6.76 | 6.47 | 7.11 |
 | proportional path | 3 | 1.05 | 1.05 | 1.03 |
-| integral path | 4 | 1.83 | 2.04 | 2.20 |
-| total | 12 | 10.04 | 9.81 | 10.66 |
+| integral path | 4 | 1.81 | 2.05 | 2.28 |
+| total | 12 | 10.03 | 9.81 | 10.67 |
 
 <!-- end of jitter table -->
 
@@ -104,7 +104,7 @@ The ring stages and the control current are over their lines at every corner, wh
 
 ### 2.5 Divider bench run time
 
-The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient of about 1.5 µs at 1.4 GHz, with a stop before each change. It took 1,951 to 2,132 s a corner in the CI run named in section 2, where eleven or twelve simulations shared the eight cores for most of the run. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
+The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient of about 1.5 µs at 1.4 GHz, with a stop before each change. It took 2,180 to 2,390 s a corner in the CI run named in section 2, where eleven or twelve simulations shared the eight cores for most of the run. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
 
 Each change in the table below was tried on the first 102 ns of the deck at tt (start-up and ratios 9 to 11), outside signoff with the sign-off header. The machine's load varied between runs, so the counts are firmer than the times.
 
@@ -138,7 +138,7 @@ The bench therefore keeps its time points and iterations, and its time fell from
 
 ### 2.6 Drawn ring
 
-The ring, with its band mirrors and switches, the DAC summing node, the transconductor's tail copy, the output inverters and the gate-line filters, is drawn by `layout/ring.tcl`, a Magic script that places the kit's device generators and wires them by computed coordinates (`make layout` writes build/layout/ring.gds). The three stages stand in columns, and the NMOS and PMOS switches of a stage face each other across one band that holds only the gate track. Each stage's output rises beside its switches and feeds the next stage's gates, and r3 returns to the first stage on one metal 4 track. The band legs and their resistors share one common-centroid order with a dummy at each end, the DAC sum mirror is ABBA, and the tail copy, control diodes and PMOS mirror are interdigitated. The cell covers 11,740 µm² (ring.area_um2) with 1,006 fF of extracted wiring (ring.wiring_fF), and each ring node carries 16.6 to 18.2 fF. `doc/plots/ring_layout.png` shows it.
+The ring, with its band mirrors and switches, the DAC summing node, the transconductor's tail copy, the output inverters and the gate-line filters, is drawn by `layout/ring.tcl`, a Magic script that places the kit's device generators and wires them by computed coordinates (`make layout` writes build/layout/ring.gds). The three stages stand in columns, and the NMOS and PMOS switches of a stage face each other across one band that holds only the gate track. Each stage's output rises beside its switches and feeds the next stage's gates, and r3 returns to the first stage on one metal 4 track. The band legs and their resistors share one common-centroid order with a dummy at each end, the DAC sum mirror is ABBA, and the tail copy, control diodes and PMOS mirror are interdigitated. The bias-release lines fast and fastb run beside the supplies, each other or an empty track, and away from the band current's path and the held gate line, because 2.5 fF from fast to the tail copy's gate once moved the band current 0.65 % when the bias filter was released (doc/failures.rst 6.3). The cell covers 11,740 µm² (ring.area_um2) with 982 fF of extracted wiring (ring.wiring_fF), and each ring node carries 16.6 to 18.2 fF. `doc/plots/ring_layout.png` shows it.
 
 `signoff/ring.toml` signs the ring off alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, the planted fault ring_switch_wrong_leg (the band-0 switch wired to the band-1 leg), which LVS must catch, and the row drawn_top on the extracted netlist. Its bench (`benches/ring_top.sp`) runs band 7 at full-scale DAC current, fed through kit PMOS mirrors and loaded by a kit inv_4. The table below gives it from the CI run named in section 2, with the same deck on the schematic from `signoff sim --schematic` outside CI.
 
@@ -149,7 +149,7 @@ The ring, with its band mirrors and switches, the DAC summing node, the transcon
 | Same, -40 °C, schematic | 1191.7 | 937.4 | 1511.5 MHz | |
 | Same, 125 °C, schematic | 1382.5 | 1137.8 | 1652.0 MHz | |
 
-The extracted ring runs at 0.92 to 0.93 of its schematic. The first cut, with each ring node on a line across all three columns, ran at 0.76 to 0.81 and missed drawn_top at ss -40 °C with 758.8 MHz (doc/failures.rst 6.1). Every enkfab bench in CI that uses the ring (ring, ring_start, skew, model and loop) simulates its extraction with the fingers of each device merged by `layout/merge_parallel.py`, which at tt gives the same frequency and power as the unmerged netlist at every band and code within 1e-5 (doc/failures.rst 6.2). On it the ring bench took 317 to 505 s a run in the CI run, against 158 to 186 s on the schematic in the run before and about 18 minutes at tt on the unmerged netlist outside CI.
+The extracted ring runs at 0.92 to 0.93 of its schematic. The first cut, with each ring node on a line across all three columns, ran at 0.76 to 0.81 and missed drawn_top at ss -40 °C with 758.8 MHz (doc/failures.rst 6.1). Every enkfab bench in CI that uses the ring (ring, ring_start, skew, model and loop) simulates its extraction with the fingers of each device merged by `layout/merge_parallel.py`, which at tt gives the same frequency and power as the unmerged netlist at every band and code within 1e-5 (doc/failures.rst 6.2). On it the ring bench took 386 to 438 s a run in the CI run, against 158 to 186 s on the schematic in the run before and about 18 minutes at tt on the unmerged netlist outside CI.
 
 ## 3. Set-up and use
 
