@@ -1307,8 +1307,8 @@ Each entry gives what failed, its cause and the fix.
    the ring configuration; the ring's own nets and their capacitances did
    not move). This was the first layout attempt at the row.
 
-   On the way, fast was first moved below the vss track in its band. The
-   gate drops of the bypass switch then crossed that track beside the via
-   of a band-leg guard ring and shorted fast to vss, which the extraction's
-   LVS reported. fast went back above the vss track, and the bypass switch
-   moved to the start of its row instead.
+   On the way, fast was first moved below the vss track in its band, so
+   that the bypass switch's gate drops crossed that track. The
+   extraction's LVS then reported fast shorted to vss; the overlap itself
+   was not traced. fast went back above the vss track, and the bypass
+   switch moved to the start of its row instead.
