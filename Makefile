@@ -12,7 +12,7 @@ CORNER    ?= tt
 RATIO     ?=
 RUN       ?= the last whole sign-off run
 
-.PHONY: all build netlists layout extracted layout-plot test loop loop-ratio10 loop-full jitter bench-% signoff plots clean
+.PHONY: all build netlists layout extracted layout-plot test loop loop-ratio10 loop-full jitter flow bench-% signoff plots clean
 
 all: build
 
@@ -93,6 +93,13 @@ jitter: build
 	signoff sim benches/noise/jitter.toml jitter --corner $(CORNER)
 	$(PYTHON) benches/plot_noise.py build/signoff/jitter.sim.jitter/spec/jitter/$(CORNER)/noise_estimate.json \
 		doc/plots/phase_noise.png
+
+# logic through the stock flow, then its violations, slack, area and power;
+# REUSE=1 judges the routed block already in build/flow
+REUSE ?=
+
+flow:
+	$(PYTHON) flow/run_flow.py $(if $(REUSE),--reuse)
 
 # ----------------------------------------------------------------------------
 # Planted loop faults, outside CI

@@ -206,6 +206,53 @@ Each entry gives what failed, its cause and the fix.
     because its logic clock runs at 1 ns through the start wait and the
     repeat would come after the pump starts.
 
+1.24 lor reached the status word and its own pin straight from div_clk
+    The first stock-flow run of the logic (flow/config.mk, slow and fast
+    corners, 5% derate) ended at -1.31 ns setup with two violations, from
+    the watchdog's lor flop (falling edge of div_clk) to reg_rdata[1]:
+    enkfab_regs put lor straight into the status word. A second run with
+    only the status bit synchronised left the lor pin itself at -0.33 ns at
+    slow: 1.63 ns of clock, clock-to-Q and output buffer against the 1.3 ns
+    that the 5.3 ns crossing bound leaves after the pin's 4 ns output delay
+    on ref_clk.
+
+    Cause: the readback and the pin are read on the reference's side, but
+    nothing of that side lay between them and a div_clk flop. A plain
+    two-flop synchroniser on ref_clk would not serve, because lor rises only
+    while reference edges are missing, so it would never show a loss of
+    reference (the co-simulation port test reads lor = 1 in status with the
+    reference stopped).
+
+    Fix: in enkfab_logic the watchdog's flag (now lor_flag) sets two
+    reference flops at once, as it sets the freeze, and their release takes
+    two reference edges; lor, the pin, is the second of them gated by the
+    reference-domain reset, and the status word reads that lor. The gate
+    keeps lor low from the start of reset, before the flops have seen an
+    edge, because read_slang takes no second asynchronous load (1.5). lor
+    now falls two reference edges after the flag, as the freeze is
+    released. The logic tests (58) passed, and every case of the logic bench
+    printed the same figure as before the change (lor_in_lock: lor after 4
+    edges, drift 1.522 %). Routed again, setup slack is 0.71 ns (slow) and
+    the lor pin has 12.25 ns.
+
+1.25 Four met3 violations at the die's right edge
+    The routed logic kept 4 DRC violations (two NS Metal, two Metal
+    Spacing) between the met3 pins lead and sel_ring and VDD on met3. The
+    grid puts a met4 stripe on the core's right edge, whose via stack to
+    met1 leaves met3 pads 0.12 um from pins at the die's edge with the
+    default 1 um core margin. CORE_MARGIN = 4 in flow/config.mk cleared
+    them (0 violations, 0 antenna violations, no unrouted net).
+
+1.26 Gate-level outputs unknown at the bench's first reference edge
+    The logic bench's cold_start_16 on the routed netlist with the kit's
+    functional models and UNIT_DELAY of 0.1 ns locked but failed on unknown
+    outputs. The bench asserts reset 1 ps before its first reference edge
+    and reads the outputs at that edge, and two flop delays (the reset
+    synchroniser, then the flops it resets) took 0.2 ns. With no delay at
+    all the flops race the clock tree's zero-delay buffers. The flow bench
+    now copies the models with their precision at 1 fs and gives flops and
+    latches 100 fs (UNIT_DELAY #0.0001), and the case passes on gates.
+
 2. Measurements and model
 -------------------------
 

@@ -43,6 +43,8 @@ module enkfab_logic (
   logic       searching;
   logic       pump_on;
   logic [1:0] lor_hold;
+  logic       lor_flag;
+  logic [1:0] lor_sync;
   logic       freeze_set;
   logic       freeze;
   logic       lock_held;
@@ -256,16 +258,16 @@ module enkfab_logic (
       .rst_n     (rst_n),
       .armed     (armed),
       .searching (searching),
-      .lor       (lor)
+      .lor       (lor_flag)
   );
 
   // Freeze on loss of reference
-  // lor sets the freeze asynchronously, because the reference-clocked logic
+  // The watchdog's flag sets the freeze asynchronously, because the reference-clocked logic
   // has no edge to act on while the reference is gone. The release is
   // synchronised, so the first reference edges after a dropout only clock the
   // synchroniser and never reach the accumulator. Reset sets it as well, which
   // is harmless while the pump is still off.
-  assign freeze_set = lor || !ref_rst_n;
+  assign freeze_set = lor_flag || !ref_rst_n;
 
   always_ff @(posedge ref_clk or posedge freeze_set) begin
     if (freeze_set) lor_hold <= '1;
@@ -274,5 +276,19 @@ module enkfab_logic (
 
   assign freeze  = lor_hold[1];
   assign pump_en = pump_on && !freeze;
+
+  // Loss of reference out
+  // lor leaves, and reaches the status word, through two reference flops,
+  // so neither has a path from the div_clk domain. The watchdog's flag rises
+  // only while reference edges are missing, so it sets them at once, as it
+  // sets the freeze, and the release takes two reference edges. The flag is
+  // low from the start of reset, whose two synchroniser edges clear the
+  // flops, and reset holds lor low until then.
+  always_ff @(posedge ref_clk or posedge lor_flag) begin
+    if (lor_flag) lor_sync <= '1;
+    else          lor_sync <= {lor_sync[0], 1'b0};
+  end
+
+  assign lor = lor_sync[1] && ref_rst_n;
 
 endmodule

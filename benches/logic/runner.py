@@ -25,7 +25,19 @@ def rtl_sources(root=ROOT):
     return sources
 
 
-def build(build_dir):
+def vcd_dumper(build_dir, vcd):
+    """A second root module that dumps the top and its instances (two levels,
+    the cells' pins in a gate netlist) to a VCD."""
+    path = Path(build_dir) / "enkfab_vcd_dump.v"
+    path.write_text("module enkfab_vcd_dump;\n"
+                    f"  initial begin\n    $dumpfile(\"{Path(vcd).resolve()}\");\n"
+                    f"    $dumpvars(2, {TOP});\n  end\nendmodule\n")
+    return path
+
+
+def build(build_dir, sources=None, defines=None, vcd=None):
+    """Build the top under Icarus: the RTL, or other sources (a gate netlist
+    with its cell models) with their defines; vcd names a dump of the top."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RunnerError(f"{tool} not found")
@@ -34,22 +46,31 @@ def build(build_dir):
     runner = get_runner("icarus")
     log = Path(build_dir) / "build.log"
     Path(build_dir).mkdir(parents=True, exist_ok=True)
+    sources = list(sources) if sources is not None else rtl_sources()
+    build_args = ["-g2012"]
+    if vcd is not None:
+        sources.append(vcd_dumper(build_dir, vcd))
+        build_args += ["-s", "enkfab_vcd_dump"]
     try:
-        runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=build_dir, always=True,
-                     timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=log)
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True,
+                     timescale=("1ps", "1fs"), build_args=build_args, defines=defines or {},
+                     log_file=log)
     except Exception as error:
         raise RunnerError(f"Icarus build failed, see {log}: {error}") from error
     return runner
 
 
-def run(module, build_dir, case, tests=None, extra=None):
+def run(module, build_dir, case, tests=None, extra=None, sources=None, defines=None, vcd=None):
     """Run the cocotb tests of a module and return their result records in order.
 
     A test that ends without a record, or a record whose test failed in
     cocotb, comes back as a failed record, so nothing is lost silently.
+    sources, defines and vcd go to build (the flow bench's gate-level run).
     """
     build_dir = Path(build_dir).resolve()
-    runner = build(build_dir)
+    runner = build(build_dir, sources, defines, vcd)
+    if vcd is not None:
+        _dump_vcd(runner)
     results = build_dir / f"{module}.results.jsonl"
     results.unlink(missing_ok=True)
     xml = build_dir / f"{module}.results.xml"
@@ -71,6 +92,19 @@ def run(module, build_dir, case, tests=None, extra=None):
     if results.is_file():
         records = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
     return _merge(records, xml, module)
+
+
+def _dump_vcd(runner):
+    """cocotb runs vvp with -none unless it records its own FST; ask for VCD instead."""
+    command = runner._test_command
+
+    def with_vcd():
+        commands = command()
+        if not any("-none" in line for line in commands):
+            raise RunnerError("cocotb's vvp command has no -none to turn into -vcd")
+        return [["-vcd" if arg == "-none" else arg for arg in line] for line in commands]
+
+    runner._test_command = with_vcd
 
 
 def _merge(records, xml, module):
