@@ -1359,3 +1359,81 @@ Each entry gives what failed, its cause and the fix.
    extraction's LVS then reported fast shorted to vss; the overlap itself
    was not traced. fast went back above the vss track, and the bypass
    switch moved to the start of its row instead.
+
+7. Spur bench
+-------------
+
+7.1 Ring gain read half its value right after the transconductor's step
+   The first form of benches/spur.sp stepped the transconductor's input by
+   +-15 mV about vp's mean within the hold's transient and read the ring's
+   mean frequency over windows that began 1.5 to 2 ns after each step. At
+   tt (no mismatch) it gave Kp = 52 MHz/V; with 9.5 ns between each step
+   and its window it gave 99 MHz/V, and from separate transients that each
+   start at their operating point 105.5 MHz/V. After a step the ring's
+   frequency moves at once by about half of its final change and then
+   creeps for over 10 ns (856.3 to 858.4 MHz over 15 ns after a 30 mV
+   step), with a time constant near 4.6 ns: half of the transconductor's
+   answer goes through its mirror (M5/M6, L = 4, about 0.5 uA a side),
+   whose pole is near 35 MHz. The bench now reads Kp in two short
+   transients of the same run, each from its own operating point with the
+   input held, so no window follows a step. The same pole means that the
+   static Kp the spur row uses overstates the transconductor's answer at
+   50 MHz (by a one-pole estimate about 0.7 of it passes, up to 3 dB).
+
+7.2 Ring gain and the retimer's decision depend on the time-step bound
+   With the windows 9.5 ns after the steps, Kp at tt was 88.5, 95.1 and
+   99.1 MHz/V at 30, 25 and 20 ps bounds; an earlier form gave 91 MHz/V at
+   both 10 and 15 ps and 88 at 20 ps. The ring-gain transients keep 20 ps
+   (about 55 points a ring cycle). The skew search and the hold run at
+   40 ps, which cut a run from about 40 to about 30 s: there the found
+   lock skew at tt without mismatch moved from -6.7 ps (20 ps bound) to
+   -10.4 ps, and the skew bench's 5 ps grid put lead's change between -12.6
+   and -7.9 ps. The change of the fref component from the cycle before the
+   DFT window, 0.3 to 4% at 20 ps, reads 20 to 70% at 40 ps when the ripple
+   is 0.3 mV (no fault; the figure is then near -70 dBc) and 0.6% with the
+   planted fault's 60 mV. With mismatch the two bounds gave spur_dbc -73.9
+   and -61.7 dBc (20 ps) against -71.0 and -60.0 dBc (40 ps) at tt.
+
+7.3 Skew search left the filter charged at five times the reference rate
+   The skew search runs its PFD edges 4 ns apart. Without a clamp, a fault
+   with 71 fC a cycle (the down cascode's gate tied to vss) left vp far
+   above its held mean when the hold began, and the component at fref still
+   moved by 12% from one cycle to the next in the DFT window. vp is now
+   clamped to vcm (100 ohm, bench only) through the search, and released
+   4 ns before the first 50 MHz edge; the change is then 5% for that fault
+   and 0.6% for the planted fault (tt, final deck).
+
+7.4 The example fault, a cascode's gate on the wrong bias, does not fail the row
+   With the down cascode's gate tied to vss (tt, no mismatch, final deck)
+   the pump gives 65 fC a cycle at the lock skew and vp sits 112 mV above
+   vcm, with 37 mV of ripple at fref; there the ring's gain is 50 MHz/V
+   against 106 at vcm, and spur_dbc is -34.8 dBc, inside the -33 dBc row
+   (the first form of the deck, with its gain read after the hold, gave
+   -37.5 and -44.8). Any net charge per cycle meets about the same bound:
+   with the 0.5 pF filter the component at fref is about 0.3 of vp's mean
+   offset, and the offset compresses the transconductor (88, 77 and
+   49 MHz/V at 0, 40 and 100 mV in the first form of the deck), so at tt
+   the figure stays near -35 dBc however large the charge. The planted
+   fault instead puts the filter capacitor's lower plate on upb: vp is
+   kicked through 0.5 pF at every UP pulse, with 60 to 80 mV at fref on a
+   50 to 70 mV offset, and spur_dbc is -25.4 and -24.6 dBc at tt, -26.8 and
+   -26.4 at ss and -22.2 and -21.7 at ff (two samples each). A filter
+   capacitor at a tenth or a third of its side alone gave -54.5 and
+   -57.9 dBc (tt, first form).
+
+7.5 ngspice control lines
+   In the control block, "let ld = v(lead)[n] > vh / 2" is an output
+   redirection, not a comparison: it wrote a file named vh and left ld at
+   lead's voltage, so the first search never moved towards the decision
+   point. Comparisons use gt and lt. ngspice has no sum(); the count of
+   leads is mean() times the length. signoff sim takes --samples 0 or 2 or
+   more, not 1.
+
+7.6 Operating point of the ring-gain transient voided a run at ss
+   With the planted fault at ss, sample 1, the operating point of the
+   second transient printed "Error: 9.19063e+161, 2 out of range for ^ in
+   line b.xbias.xrfc2.x0.brbody" during its direct Newton attempt (from the
+   end of the first transient) before gmin stepping found the point, and
+   the error voided the run. Every operating point of this deck ends in
+   gmin stepping anyway, so the deck sets option noopiter; the same run
+   then passed, and the figures of the other runs did not move.

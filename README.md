@@ -153,7 +153,7 @@ The extracted ring runs at 0.92 to 0.93 of its schematic. The first cut, with ea
 
 ## 3. Set-up and use
 
-The machine needs ngspice 45 with XSPICE, xschem, Magic, Netgen, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs: it runs every bench at its corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The machine needs ngspice 45 with XSPICE, xschem, Magic, Netgen, Verilator, Icarus Verilog, Yosys with its slang frontend, OpenROAD and KLayout, the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit under `$PDK_ROOT`. The sign-off command `signoff` is a tool the project needs: it runs every bench at its corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 The closed loop at the typical corner, which prints the lock error and writes `doc/plots/lock_transient.png`:
 
