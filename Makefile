@@ -12,7 +12,7 @@ CORNER    ?= tt
 RATIO     ?=
 RUN       ?= the last whole sign-off run
 
-.PHONY: all build netlists layout extracted layout-plot test loop loop-ratio10 loop-full jitter flow bench-% signoff plots clean
+.PHONY: all build netlists layout extracted layout-plot test loop loop-ratio10 loop-full jitter flow bench-% signoff plots datasheet clean
 
 all: build
 
@@ -136,6 +136,11 @@ plots:
 	$(PYTHON) benches/plot_lock.py build/signoff/enkfab/spec/loop/tt doc/plots/lock_transient.png
 	$(PYTHON) benches/plot_noise.py build/signoff/enkfab/spec/model/tt/noise_estimate.json doc/plots/phase_noise.png
 	$(PYTHON) benches/jitter_table.py build/signoff/enkfab README.md --run "$(RUN)"
+
+# datasheet and the README results table from the last whole sign-off run
+# (build/signoff/enkfab, and build/signoff/ring for the drawn ring)
+datasheet:
+	$(PYTHON) doc/make_datasheet.py build/signoff/enkfab doc/datasheet.rst --run "$(RUN)" --readme README.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,24 @@
+# ============================================================================
+# ring.toml   drawn ring configuration of the datasheet test case
+# ============================================================================
+
+kind = "analog"
+kit  = "sky130"
+
+[library]
+cells     = ["ring"]
+layout    = "build/layout/{cell}.gds"
+schematic = "tests/cases/datasheet/netlist/{cell}.spice"
+
+[[bench]]
+name = "ring"
+deck = "tests/cases/datasheet/ring_top.sp"
+
+[[spec]]
+name   = "drawn_top"
+figure = "ring.fmax_mhz"
+min    = 800
+unit   = "MHz"
+cell   = "ring"
+at     = {temp = [-40, 125]}
+about  = "highest frequency of the drawn ring"
