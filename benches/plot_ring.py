@@ -36,7 +36,7 @@ def main(spec_dir, output):
         axis.grid(True)
     axes[0].set_ylabel("ring frequency (MHz)")
     axes[-1].legend(fontsize=6, ncol=2)
-    figure.suptitle("Ring tuning curves, ring bench, schematic")
+    figure.suptitle("Ring tuning curves, ring bench, extracted ring")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
