@@ -2,6 +2,7 @@
 # model_bench.py   block figures, fitted loop, bandwidth and peaking
 # ============================================================================
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks as block_runs  # noqa: E402
+from model import bias_response  # noqa: E402
 from benches.logic import cold_start  # noqa: E402
 from model import noise  # noqa: E402
 from model.loop import bandwidth_peaking, crossover, integral_zero, limit_cycle  # noqa: E402
@@ -114,14 +116,34 @@ def run(env):
         log(f"jitter from {name}: {ps:.2f} ps")
 
     step_sweep(blocks, measured)
-    lock_figures(blocks, blocks.loop(16, step_shift=STEP_SHIFT, sigma=value), workdir)
+    lock_figures(blocks, blocks.loop(16, step_shift=STEP_SHIFT, sigma=value), workdir, env)
     figure("model_wall_s", time.time() - started)
     return 0
 
 
-def lock_figures(blocks, params, workdir):
-    """Cold start and loss of reference, the logic in cocotb around the plant."""
-    worst, rows = cold_start.lock_time_us(blocks, params, build_dir=workdir / "cold_start")
+def lock_start(env):
+    """Bias start for the lock run: the bias_release bench's measured response
+    where one is kept for the corner at its supply and temperature
+    (model/bias_release/), else the first-order start with instant band
+    switches."""
+    temp = os.environ.get("SIGNOFF_TEMP")
+    response = bias_response.for_corner(env["corner"], env["vdd"], float(temp) if temp else None)
+    if response is None:
+        log(f"lock run: no measured bias response at {env['corner']}, "
+            f"first-order start with {cold_start.BIAS_TAU * 1e9:.0f} ns")
+        return cold_start.BIAS_TAU
+    log(f"lock run: measured bias response from {response.source}")
+    return response.to_dict()
+
+
+def lock_figures(blocks, params, workdir, env):
+    """Cold start and loss of reference, the logic in cocotb around the plant.
+
+    Only the lock run takes the measured bias response; the loss of
+    reference keeps the first-order start, whose figures come long after it.
+    """
+    worst, rows = cold_start.lock_time_us(blocks, params, bias_tau=lock_start(env),
+                                          build_dir=workdir / "cold_start")
     log(cold_start.table(rows))
     figure("lock_us", worst)
     edges, drift = cold_start.loss_of_reference(blocks, params, build_dir=workdir / "reference_loss")

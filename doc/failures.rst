@@ -404,6 +404,41 @@ Each entry gives what failed, its cause and the fix.
    not traced. The bench keeps the PULSE clock and tin/50, and the margin
    stands in signoff/pending (divider-ss-release).
 
+3.12 Bias release bench took 7 minutes at tt
+   The first bench ran the logic's whole sequence, 6.76 us from the
+   enable, with a 100 ps print step and the band and code lines through
+   kit buffers, and took 416 s at tt. The print step also capped the time
+   step at 100 ps; with a 1 ns print step the ring's edges set the step,
+   and the 10 ns means agreed within 0.01%. Driving the band and code lines
+   from sources, whose loads are only the band switches and the DAC's
+   switch gates, and ending the run 0.6 us after the release brought it to
+   317 s. Shortening each search step from 72 to 24 cycles brought it to
+   160 s with the same start and switch figures, but after the release
+   the band current came out 0.2% lower and flat, where with the product's
+   72 cycles it kept rising 0.10% a microsecond (the DAC's output 0.84% a
+   microsecond), so the bench keeps the product's timing. On the final
+   search path it takes 271, 219 and 627 s at tt, ss and ff; ff at -40 C
+   takes 60% more time points and 40% more time a point than tt (1.6 us
+   trial runs).
+
+3.13 Bias release post found no band switch
+   The post first looked for band and code changes as steps of half a
+   unit between samples of the ideal band and code values. Their 50 ps
+   ramps were sampled at several points, so a band change from 4 to 6
+   moved by less than half a unit between any two, and the post read the
+   three switches as one 4.4 us segment. Changes are now found on the
+   rounded value, and those within 2 ns are one event.
+
+3.14 Bias release bench first ran a search that ratio 16 does not make
+   The first bench took its band path from the committed plant case
+   tests/cases/plant_tt.json, made before the ring was drawn, in which
+   800 MHz lies in band 4 (4, 6, 5, 4). In the model bench's lock run on
+   the extracted ring at tt, ratios 14 to 16 end in band 3 (4, 2, 3 with no
+   switch at the last step) and 12 and 13 in band 2. The bench now runs
+   the search that ends in band 2 (4, 2, 3, 2), which switches at every
+   step, with two band bits at once at the first; failure note 3.12's times
+   are from the first path, to band 4 at code 703.
+
 4. Circuits
 -----------
 

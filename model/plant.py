@@ -5,10 +5,12 @@
 import dataclasses
 import json
 import math
+from collections.abc import Mapping
 from dataclasses import dataclass
 
 import numpy as np
 
+from model.bias_response import BiasResponse, BiasResponseError
 from model.loop import CODE_MAX, Loop
 
 
@@ -197,7 +199,14 @@ _NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
 
 
 class Plant:
-    """PFD, pump, transconductor, ring and divider in time, edge by edge."""
+    """PFD, pump, transconductor, ring and divider in time, edge by edge.
+
+    bias_tau is the time constant of the bias start with the filters
+    shorted, in s; band switches are then instant. It may instead be a
+    measured response, the mapping of model.bias_response.BiasResponse.to_dict,
+    which scales the ring by the transistor bench's band current after the
+    enable, each band switch and the fall of bias_fast (see _respond).
+    """
 
     def __init__(self, loop, tuning, reference, divider_ratio=RATIO_MAX, divider_sync=0,
                  bias_tau=160e-9, filter_tau=40e-6, retimer_delay=0.3e-9, longest_step=5e-9,
@@ -223,7 +232,15 @@ class Plant:
         self.reference = reference
         self.tau = loop.r * loop.c
         self.knee = loop.share * loop.fout / loop.gain          # vp at which tanh bends, V
-        self.bias_tau = _finite_positive("bias_tau", bias_tau)
+        self.response = None
+        if isinstance(bias_tau, Mapping):
+            try:
+                self.response = BiasResponse.from_dict(bias_tau)
+            except BiasResponseError as error:
+                raise PlantError(f"bias response: {error}") from error
+            self.bias_tau = None
+        else:
+            self.bias_tau = _finite_positive("bias_tau", bias_tau)
         self.filter_tau = _finite_positive("filter_tau", filter_tau)
         self.retimer_delay = _finite_positive("retimer_delay", retimer_delay)
         self.longest_step = _finite_positive("longest_step", longest_step)
@@ -235,6 +252,13 @@ class Plant:
         self.vp = 0.0
         self.bias = 0.0
         self.controls = Controls()
+
+        # Measured response: enable time, and the last band switch or release
+        # with the ring's frequency over its new centre when it came
+        self.enabled_at = None
+        self.switch_at = None
+        self.switch_gain = 1.0
+        self.switch_release = False
         self.up = False
         self.down = False
 
@@ -283,10 +307,29 @@ class Plant:
             return 0.0, self.bias_tau
         return 1.0, self.bias_tau if self.controls.bias_fast else self.filter_tau
 
+    def _response_scale(self, at):
+        """Measured bias scale at absolute times at, over the present centre."""
+        at = np.asarray(at, dtype=float)
+        if self.enabled_at is None:
+            return np.zeros_like(at)
+        scale = self.response.start(at - self.enabled_at)
+        if self.switch_at is not None:
+            remaining = self.response.remaining(at - self.switch_at, self.switch_release)
+            scale = scale * (1.0 + (self.switch_gain - 1.0) * remaining)
+        return scale
+
+    def _response_settled(self):
+        if self.enabled_at is None or not self.response.start_done(self.time - self.enabled_at):
+            return False
+        return self.switch_at is None or self.response.switch_done(self.time - self.switch_at,
+                                                                   self.switch_release)
+
     def _states(self, h):
         """vp and bias scale at offsets h from the present time."""
         target = self._current() * self.loop.r
         vp = target + (self.vp - target) * np.exp(-h / self.tau)
+        if self.response is not None:
+            return vp, self._response_scale(self.time + h)
         level, tau = self._bias_target_tau()
         bias = level + (self.bias - level) * np.exp(-h / tau)
         return vp, bias
@@ -307,6 +350,8 @@ class Plant:
         """Ring frequency when nothing moves it between events, else None."""
         if self.up or self.down or self.vp != 0.0 or self.drift is not None:
             return None
+        if self.response is not None:
+            return self._center() if self._response_settled() else None
         level, _ = self._bias_target_tau()
         if abs(self.bias - level) > 1e-12:
             return None
@@ -351,6 +396,8 @@ class Plant:
         if not (0 <= band < BANDS and 0 <= code <= CODE_MAX and 0 <= ratio <= RATIO_MAX):
             raise PlantError(f"logic drove band {band}, code {code} or ratio {ratio} out of range")
         c = self.controls
+        if self.response is not None:
+            self._respond(int(band), int(code), int(bias_en), int(bias_fast))
         c.band, c.code, c.ratio, c.ratio_load = int(band), int(code), int(ratio), int(ratio_load)
         c.bias_en, c.bias_fast = int(bias_en), int(bias_fast)
         c.pump_en = int(pump_en)
@@ -358,6 +405,39 @@ class Plant:
         # The PFD flops are held in reset while the pump is disabled
         if not c.pump_en:
             self.up = self.down = False
+
+    def _respond(self, band, code, bias_en, bias_fast):
+        """Start the measured response that new controls set off.
+
+        The enable starts the start response. A band switch, or the fall of
+        bias_fast (on which the logic loads the start code), starts a switch
+        response from the frequency the ring has then: its scale over the new
+        centre falls from that ratio to 1 as the measured fraction of the step
+        still to go. A code change alone is instant, as the DAC settles within
+        a reference cycle. The logic never lowers bias_en; if it did, the
+        ring would stop at once.
+        """
+        c = self.controls
+        if not bias_en:
+            self.enabled_at = self.switch_at = None
+            return
+        if self.enabled_at is None:
+            self.enabled_at = self.time
+            self.switch_at = None
+            return
+        release = bool(c.bias_fast) and not bias_fast
+        if band == c.band and not release:
+            return
+        before = self._center()
+        if self.switch_at is not None:
+            remaining = float(self.response.remaining(self.time - self.switch_at, self.switch_release))
+            before *= 1.0 + (self.switch_gain - 1.0) * remaining
+        key = (band, code)
+        if key not in self._frequencies:
+            self._frequencies[key] = self.tuning.frequency(*key)
+        self.switch_gain = before / self._frequencies[key]
+        self.switch_at = self.time
+        self.switch_release = release
 
     # ------------------------------------------------------------------------
     # Events
