@@ -23,6 +23,12 @@
 * n_dwell sets the length of a search step; shorter steps changed the
 * current after the release (doc/failures.rst 3.12).
 
+.param tref=20n t_enable=20n n_dwell=72
+.param n_search=52 n_step1={n_search + n_dwell} n_step2={n_search + 2*n_dwell}
+.param n_step3={n_search + 3*n_dwell} n_release={n_step3 + 19}
+.param band_wait=4 band_1=2 band_2=3 band_3=2
+.param code_wait=512 code_search=227 code_final=607
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 

@@ -439,6 +439,14 @@ Each entry gives what failed, its cause and the fix.
    step, with two band bits at once at the first; failure note 3.12's times
    are from the first path, to band 4 at code 703.
 
+3.15 Bias release bench gave no figure in CI
+   A cut of the deck's opening comment took the .param lines of the
+   sequence with it (tref, t_enable, the search's edge counts, bands and
+   codes), and every corner's run stopped on undefined parameters in the CI
+   run that followed, with the unit tests passing. The lines were restored
+   from the deck of the last run by hand, and the bench at tt gave the same
+   figures as before (0.58 us, 10 ns, 80 to 100 ns, 20 ns, 0.0786 %).
+
 4. Circuits
 -----------
 
