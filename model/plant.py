@@ -289,9 +289,9 @@ class Plant:
     # Continuous part
     # ------------------------------------------------------------------------
 
-    def _center(self):
+    def _center(self, band=None, code=None):
         c = self.controls
-        key = (c.band, c.code)
+        key = (c.band if band is None else band, c.code if code is None else code)
         if key not in self._frequencies:
             self._frequencies[key] = self.tuning.frequency(*key)
         return self._frequencies[key]
@@ -314,9 +314,13 @@ class Plant:
             return np.zeros_like(at)
         scale = self.response.start(at - self.enabled_at)
         if self.switch_at is not None:
-            remaining = self.response.remaining(at - self.switch_at, self.switch_release)
-            scale = scale * (1.0 + (self.switch_gain - 1.0) * remaining)
+            scale = scale * self._switch_factor(at - self.switch_at)
         return scale
+
+    def _switch_factor(self, since):
+        """Scale over the new centre, since seconds after the last switch."""
+        remaining = self.response.remaining(since, self.switch_release)
+        return 1.0 + (self.switch_gain - 1.0) * remaining
 
     def _response_settled(self):
         if self.enabled_at is None or not self.response.start_done(self.time - self.enabled_at):
@@ -430,12 +434,8 @@ class Plant:
             return
         before = self._center()
         if self.switch_at is not None:
-            remaining = float(self.response.remaining(self.time - self.switch_at, self.switch_release))
-            before *= 1.0 + (self.switch_gain - 1.0) * remaining
-        key = (band, code)
-        if key not in self._frequencies:
-            self._frequencies[key] = self.tuning.frequency(*key)
-        self.switch_gain = before / self._frequencies[key]
+            before *= float(self._switch_factor(self.time - self.switch_at))
+        self.switch_gain = before / self._center(band, code)
         self.switch_at = self.time
         self.switch_release = release
 
