@@ -231,7 +231,7 @@ The bias_release bench (`benches/bias_release.sp`) runs the sequence that the lo
 | Settling after each band switch | 80 to 100 | 90 to 120 | 60 to 80 ns | project row ≤ 140 ns |
 | Settling after the release | 20 | 20 | 10 ns | project row ≤ 40 ns |
 | Largest deviation after the release | 0.079 | 0.062 | 0.063 % | project row ≤ 0.5 % |
-| Band current still rising at the end of the run | 0.15 | 0.10 | 0.12 %/µs | pending (bias-release-drift) |
+| Band current still rising at the end of the run | 0.15 | 0.10 | 0.12 %/µs | pending (idac-startup) |
 | Wall time, one thread | 295 | 220 | 559 s | |
 
 ## 3. Set-up and use
