@@ -12,7 +12,7 @@ CORNER    ?= tt
 RATIO     ?=
 RUN       ?= the last whole sign-off run
 
-.PHONY: all build netlists layout extracted layout-plot test loop loop-ratio10 loop-full jitter flow bench-% signoff plots datasheet clean
+.PHONY: all build netlists layout extracted extracted-rc layout-plot test loop loop-ratio10 loop-full jitter ring-ratio flow bench-% signoff plots datasheet clean
 
 all: build
 
@@ -42,7 +42,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/ring.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl build/netlist/%.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
 	@grep -q '^$*: .* drawn to $@' build/layout/$*.log || { cat build/layout/$*.log; exit 1; }
@@ -62,6 +62,15 @@ build/extracted/ring_merged.spice: build/extracted/ring.spice layout/merge_paral
 # PNG of the drawn ring for the datasheet
 layout-plot: build/layout/ring.gds
 	$(PYTHON) layout/plot_layout.py $< doc/plots/ring_layout.png
+
+# The ring extracted with wire resistance as well as capacitance, run once
+# at ss, -40 C, 1.71 V (band 7, full-scale DAC current) outside CI. The RC
+# netlist is slow to simulate, so the bench's time-out is tripled.
+extracted-rc: build/layout/ring.gds build/netlist/ring.spice signoff/ring.toml
+	@mkdir -p build/layout
+	sed -e 's/^schematic = .*/&\nparasitics = "rc"/' -e 's/^include = .*/&\npatience = 3/' \
+	    signoff/ring.toml >build/layout/ring_rc.toml
+	signoff sim build/layout/ring_rc.toml ring --corner ss --at temp=-40 --out build/signoff/ring_rc
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -89,10 +98,29 @@ loop-full: build
 	signoff sim benches/long/full_loop.toml full --corner $(CORNER)
 
 # noise estimate at one corner with its own measured loop, outside CI
+# AT="temp=125 vdd=1.71" runs it at a crossing
 jitter: build
-	signoff sim benches/noise/jitter.toml jitter --corner $(CORNER)
-	$(PYTHON) benches/plot_noise.py build/signoff/jitter.sim.jitter/spec/jitter/$(CORNER)/noise_estimate.json \
+	signoff sim benches/noise/jitter.toml jitter --corner $(CORNER) $(foreach change,$(AT),--at $(change))
+	$(PYTHON) benches/plot_noise.py \
+		$$(ls build/signoff/jitter.sim.jitter/spec/jitter/$(CORNER)*/noise_estimate.json) \
 		doc/plots/phase_noise.png
+
+# drawn ring's top on its extracted netlist and on its schematic, both fed
+# by the bias and DAC cells, and their ratio; ss at -40 C by default
+# signoff sim exits 1 on a missed row, which still prints its figure, so
+# only a missing figure stops the target
+RATIO_CORNER ?= ss
+RATIO_AT     ?= temp=-40
+ring-ratio: build
+	-signoff sim signoff/ring.toml ring --corner $(RATIO_CORNER) $(foreach change,$(RATIO_AT),--at $(change)) \
+		--out build/ring_ratio/extracted
+	-signoff sim signoff/ring.toml ring --corner $(RATIO_CORNER) $(foreach change,$(RATIO_AT),--at $(change)) \
+		--schematic --out build/ring_ratio/schematic
+	@extracted=$$(awk '/^fmax_mhz = / {print $$3}' build/ring_ratio/extracted/spec/ring/*/run.log); \
+	schematic=$$(awk '/^fmax_mhz = / {print $$3}' build/ring_ratio/schematic/spec/ring/*/run.log); \
+	test -n "$$extracted" -a -n "$$schematic" || { echo "ring-ratio: a run printed no fmax_mhz"; exit 1; }; \
+	awk -v x="$$extracted" -v s="$$schematic" \
+		'BEGIN { printf "fmax_mhz extracted %.2f, schematic %.2f, ratio %.4f\n", x, s, x / s }'
 
 # logic through the stock flow, then its violations, slack, area and power;
 # REUSE=1 judges the routed block already in build/flow

@@ -3,7 +3,9 @@ divider bench: every ratio, then 15/16 changes across the reload edge
 * divider.sp   ratio range and glitch-free 15/16 changes
 * ============================================================================
 
-.param fin_ghz = 1.4
+* The input runs 10% above the highest top that the ring reaches on the bias
+* and DAC cells, 1,846 MHz at ff, 125 C and 1.89 V (extracted ring).
+.param fin_ghz = 2.04
 .param tin     = {1e-9/fin_ghz}
 .csparam tin   = {1e-9/fin_ghz}
 .csparam vhigh = {vdd}

@@ -107,7 +107,8 @@ def run(env):
 
     # jitter at 800 MHz with the fitted loop
     result, value = estimates[16]
-    result.update(corner=env["corner"], wall_s=time.time() - noise_started)
+    result.update(corner=env["corner"], vdd=env["vdd"], temp_c=os.environ.get("SIGNOFF_TEMP", ""),
+                  wall_s=time.time() - noise_started)
     noise.save(result, workdir / "noise_estimate.json")
     for line in noise.report(result):
         if line.startswith(("jitter_", "isf_")):

@@ -47,9 +47,14 @@ def main(saved, output):
                   math.ceil(10 * np.log10(total.max() / 2) / 10) * 10 + 5)
     axis.set_xlabel("offset from 800 MHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Phase noise by source at {result['corner']}, an estimate from the ISF and .noise\n"
+    where = result["corner"]
+    if result.get("temp_c") not in (None, ""):
+        where += f", {float(result['temp_c']):g} °C"
+    if result.get("vdd") not in (None, ""):
+        where += f", {float(result['vdd']):g} V"
+    axis.set_title(f"Phase noise by source at {where}, an estimate from the ISF and .noise\n"
                    f"{'model bench, fitted' if result['loop'] == 'given' else 'jitter bench, development'} loop, "
-                   f"schematic, 10 kHz to 25 MHz shaded", fontsize=9)
+                   f"extracted ring, 10 kHz to 25 MHz shaded", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

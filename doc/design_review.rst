@@ -322,8 +322,8 @@ The third review read the leaf schematics, the analog top, the loop bench and
 its models, the fitted model and noise estimate, and the logic and its bench,
 and ran the ring and model benches at the crossings of the supply and
 temperature ranges. The findings taken up so far are listed in the table
-below. The others (DR30, DR31, DR34 to DR39, DR42, DR43, DR45, DR46 and
-DR48) are not in this table yet. The crossing rows they bear on stand in
+below. The others (DR30, DR31, DR34 to DR39, DR42, DR43, DR45 and DR48)
+are not in this table yet. The crossing rows they bear on stand in
 signoff/pending.
 
 .. list-table::
@@ -391,6 +391,18 @@ signoff/pending.
      - The bench wall times that CI prints (benches/run_times.py). The
        loop bench prints start_period_pct and fails if the held band or
        code moves before the pump starts.
+   * - DR46
+     - The ring bench and the noise estimate's band sweep stopped at ss
+       -40 C, where their fixed windows ended before the slowest band
+       gave its edges.
+     - medium
+     - Each ring point's window is sized from a short probe run
+       (benches/ring_period.inc, model/blocks.py and
+       model/noise_decks.py), and a point that still fails leaves out
+       only the figures that rest on it.
+     - The crossing rows of the ring and model benches at every point.
+       tests/test_ring_period.py, tests/test_ring_window.py and
+       tests/test_ring_bench.py.
    * - DR47
      - The loop bench ran at ratio 16 only, and at ff its settling
        calibration stopped at band 0.
@@ -400,3 +412,91 @@ signoff/pending.
        fitted ring start their operating point from gmin stepping, whose
        direct solve had overflowed a kit resistor at ff.
      - make loop-ratio10 at ss and ff, recorded in doc/failures.rst.
+
+5. Fourth review
+----------------
+
+The fourth review read the drawn ring, its extraction and its benches, the
+loop bench in parts and the list of unmet figures. The table below gives
+each finding with its fix in this design and the test or run that covers
+it. DR54, DR55 and DR56 are not taken up yet, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR49
+     - The range rows were measured on an ideal 10 µA unit and an ideal
+       18 µA DAC. On the bias and DAC cells the drawn ring's top at ss
+       -40 C 1.71 V was 781.5 MHz, under 800 MHz.
+     - high
+     - The ring bench, the drawn ring's bench and the noise estimate's
+       band sweep feed the ring from the bias and idac cells with the DAC
+       code on its bits. The ring was sized again on them (doc/failures.rst
+       section 8) and drawn again.
+     - range_bottom, range_top, band_overlap and their crossing rows, and
+       drawn_top, all on the extracted ring fed by the bias and DAC cells.
+       The divider bench runs 10% above the highest top that the drawn
+       ring's bench gives.
+   * - DR50
+     - The switches' gates were 7 µm poly fingers contacted at one end,
+       whose resistance no capacitance extraction sees.
+     - medium
+     - Every finger at L = 0.15 is at most 2 µm wide, and layout/ring.tcl
+       stops on a wider one. make extracted-rc extracts the ring with wire
+       resistance as well, outside CI.
+     - drawn_top at ss -40 C on the capacitance extraction, and the
+       recorded RC run against it (README section 2.6).
+   * - DR51
+     - The schematic gave each device one finger, so its junctions
+       over-stated the drain capacitance and hid the wiring.
+     - medium
+     - xschem/ring.sch carries the drawn width, finger count and
+       multiplier of every device, and the layout draws them from its
+       netlist.
+     - LVS with the same finger counts in signoff/ring.toml. make
+       ring-ratio prints the extracted-to-schematic ratio of the top.
+   * - DR52
+     - make loop-full and make jitter simulated the bare schematic ring.
+     - medium
+     - Both configurations take the ring's layout and merged extraction,
+       as the sign-off configuration does.
+     - The cells.spice of each run holds the extracted ring.
+   * - DR53
+     - The layout script carried a track router and offsets typed in from
+       one generator version.
+     - low
+     - layout/ring.tcl places the kit generators, reads every position back
+       from the generated cells and writes the wiring net by net, with no
+       router.
+     - DRC and LVS in signoff/ring.toml, and the planted layout fault.
+   * - DR54
+     - The settling time could be read on the record's last sample, over
+       windows that differ between run and model.
+     - high
+     - Not taken up yet.
+     - None yet.
+   * - DR55
+     - The code-travel row passed a code that ramps and never turns.
+     - medium
+     - Not taken up yet.
+     - None yet.
+   * - DR56
+     - The closed-loop oscillator gain was regressed on vp rather than
+       vp - vcm.
+     - medium
+     - Not taken up yet.
+     - None yet.
+   * - DR57
+     - The crossing rows were printed at five points and judged at none.
+     - low
+     - The windows of DR46 give every point a figure, and each crossing
+       row still in signoff/pending gives its figure at every point, its
+       cause and its attempts.
+     - The crossing rows at all six points in every sign-off run, and the
+       README's table of crossing points.

@@ -447,6 +447,44 @@ Each entry gives what failed, its cause and the fix.
    from the deck of the last run by hand, and the bench at tt gave the same
    figures as before (0.58 us, 10 ns, 80 to 100 ns, 20 ns, 0.0786 %).
 
+3.16 Ring bench on the bias and DAC cells voided its first run
+   The first run at ff 125 C 1.71 V measured all 40 points and then
+   stopped on "no such function as sum" in the summary that counts the
+   failed points, so signoff took the whole run as void and printed no
+   figure. ngspice's control language has no sum of a vector. The count
+   is now taken in a loop over the points' flags, and the same run gave
+   382.1 to 1,579.9 MHz with 5.59 % overlap (extracted ring).
+
+3.17 Ring bench windows ended before the slowest points
+   At ss -40 C 1.71 V every point of the ring bench on the bias and DAC
+   cells runs below 800 MHz (195.7 MHz at band 0, code 0, extracted
+   ring), so a fixed 55 ns window of 14 rising edges cannot serve every
+   corner. Each point now runs a 20 ns probe, longer by four times at most
+   twice while it shows fewer than four rising edges, and then a run that
+   ends two periods after the fourteenth edge expected from the probe,
+   left out where the probe already reaches that far. At ss -40 C all 40
+   points then gave a figure, with 80 transients in 344 s, and at ff 125 C
+   1.71 V 49 transients in 171 s.
+
+3.18 The wider ring left its DC point during the transfer ramp at ss -40 C
+   The model bench measures the transconductor's transfer with the ring
+   left at its DC point. With the resized ring the run at ss, -40 C,
+   1.71 V stopped on "the ring started during the transfer ramp", since
+   the stages' higher gain no longer kept ngspice at the unstable point
+   for the whole ramp. A 10 ohm hold from the first stage's output to
+   ground in that run keeps the ring stopped. The mirrors that set iprop
+   carry the same currents, and the bench then ran to its end there.
+
+3.19 The divider miscounts at ss above 1.4 GHz
+   With its input at 2.04 GHz, 10% above the drawn ring's highest top on
+   the bias and DAC cells, the divider bench at ss miscounted every ratio
+   and missed 8 of its 11 changes, and at tt every 15 to 16 change gave
+   one period of 17 cycles; ff met every row. At ss, 1.6, 1.74 and
+   1.86 GHz gave one period of 14 at every 16 to 15 change and one of 17
+   at every 15 to 16 change, while 1.4 GHz met every row. The ring's own
+   top at ss is 1,098 MHz. The cause is not traced, and the four divider
+   rows stand in signoff/pending.
+
 4. Circuits
 -----------
 
@@ -1403,6 +1441,109 @@ Each entry gives what failed, its cause and the fix.
    was not traced. fast went back above the vss track, and the bypass
    switch moved to the start of its row instead.
 
+6.4 Two-micron switch fingers first cost 12.6% at the top band
+   The first redraw with every L = 0.15 finger at most 2 um, at the sizes of
+   the time (PMOS switch 14 x 2 um, NMOS switch 7 x 2 um), reached 754.5 MHz
+   on drawn_top at ss -40 C against 863.5 MHz for the 7 um fingers, below
+   the 800 MHz row. Each ring node carried 22.2 to 23.3 fF of extracted
+   wiring against 16.6 to 18.2 fF. The switch stages were three times as
+   wide, so the gate bars of the next stage were about 20 um of metal 1
+   against 4 um, and both of each switch's gate bars were brought to a
+   band track. Trial extractions with parts of r1 left unconnected gave
+   10.5 fF without the next stage's gates and 15.9 fF with only the bars
+   facing the band between the switch rows, so the outer bars and their
+   tracks carried 6.4 fF. Metal 1 over every source and drain strip coupled
+   r1 to p1 by 5.5 fF.
+
+   Fix: in layout/ring.tcl the two gate bars of each switch are joined by a
+   metal 1 strap beside its first strip and reach the ring node only through
+   the band between the switch rows, and the switches' strips keep local
+   interconnect only (the generator's viasrc and viadrn at 0), with a
+   contact and via where the line over the channel crosses them. The nodes
+   then carried 14.8 to 17.3 fF (r1 to p1 2.4 fF) and drawn_top gave
+   815.8 MHz at ss -40 C, 0.82 of the schematic with the drawn fingering.
+   The rest of the loss against 863.5 MHz was not traced to the narrower
+   fingers or their junction perimeter separately.
+
+6.5 The output inverter's NMOS drawn at 1 um fingers
+   With the resized schematic, LVS reported XM34 at W = 2 in the layout
+   against 3 in the schematic. The script took the finger width as W / nf,
+   and Tcl divided the integers 3 and 2 to 1. Fix: the division is done in
+   floating point.
+
+6.6 The filter capacitor drew a tap ring through the resistors
+   The three kit cells of the resistors and the capacitor were first
+   generated with the same options, guard 1 among them. The MIM generator
+   then drew a substrate tap ring, which lies over the poly resistors below
+   the capacitor: 700 DRC errors (licon, poly.5, poly.9) and LVS with the
+   filter chain in three pieces. Fix: only the resistors get a guard ring.
+
+6.7 Two guard ring ties met in one band
+   With the switch gate straps in place, the ties of the NMOS switches'
+   guard rings moved from their left side to their right side, where they
+   dropped 0.275 um from a vss strip drop of the current source below into
+   the same track (m1.2 and via.2 at each stage). Fix: a switch ties its
+   ring at the strap's x, on the side facing its supply track, and every
+   other cell on the right side of its ring.
+
+6.8 Wire resistance cost the drawn ring 9% at the top band
+   With wire resistance extracted as well, drawn_top at ss -40 C gave
+   838.3 MHz against 922.2 MHz with capacitance alone. The same deck was
+   rerun on copies of the RC netlist with the resistors of one group of
+   nets shorted, which gave back the following of the 83.9 MHz. These runs
+   stopped the transient at 17 ns, after the last edge that the deck
+   measures; on the full netlist that gave the same 838.33 MHz.
+
+   =============================================  =========  =========
+   Nets shorted                                   drawn_top  Recovered
+   =============================================  =========  =========
+   none                                           838.3 MHz
+   vss and vdd                                    891.1 MHz  52.8 MHz
+   vss alone                                      876.0 MHz  37.7 MHz
+   vdd alone                                      851.6 MHz  13.3 MHz
+   p1 to p3 and n1 to n3 (stage source nodes)     863.4 MHz  25.1 MHz
+   r1 to r3 (ring nodes with their gate straps)   845.1 MHz   6.7 MHz
+   pgate and iprop (current-source gate lines)    834.4 MHz  -4.0 MHz
+   every other net                                839.0 MHz   0.7 MHz
+   every net                                      922.2 MHz  83.9 MHz
+   =============================================  =========  =========
+
+   The supplies reached the stages over 90 to 145 um of 0.76 um metal 2
+   from the trunks, each track tied to its trunk by three via2 cuts. From
+   the vss port the stages' NMOS current sources saw 18.2 ohm as a group,
+   the PMOS ones 19.0 ohm from the vdd port, and the bias mirrors that set
+   their gates 9.0 and 8.2 ohm. Each stage's source node crossed a single
+   via2 at each end of its riser.
+
+   Fix: in layout/ring.tcl the vss track of the band between the current
+   sources and the NMOS switches and both vdd tracks carry a metal 4
+   strap, 2 um wide and widened to about 5 um over the current sources,
+   tied to its trunk by nine via3 cuts and to the track every 2 um where
+   no riser stands. The source risers are 1 um wide with two cuts at each
+   end. The group resistances fell to 5.2 and 4.5 ohm (bias mirrors 4.2
+   and 2.4 ohm) and drawn_top with wire resistance gave 881.3 MHz at
+   ss -40 C, 923.3 MHz with capacitance alone.
+
+   Of what is left, the supplies hold 15.1 MHz and the stage source nodes
+   23.3 MHz. Of the 23 ohm between a stage's current source and its
+   switch, about four fifths lie in the resistance that the extraction
+   puts between each finger's terminal and its strip contact (about
+   130 ohm a finger at the current source and 280 ohm at the switch),
+   not in the wiring. Moving the switches' contact lines from 0.45 to
+   0.25 um off the strip centre changed that path by about 1%. Metal 1
+   over the switches' source strips (the generator's viasrc) fails m1.2
+   and m1.6 against the drain strips' contact pads, and metal 1 on every
+   strip had already cost 5.5 fF on each ring node (6.4).
+
+6.9 Supply strap vias below the metal 3 minimum area
+   The first straps were tied down by a via2 and a via3 stacked on their
+   own pads, 0.4 and 0.46 um square, which is under the 0.24 um2 of m3.6
+   (612 errors in the two decks). A three-by-three via3 array at each
+   trunk then left pads apart where the vdd trunk ends at the upper band
+   (m3.2, m4.2). Fix: each stack gets a 0.5 um metal 3 pad, and each trunk
+   junction one metal 3 plate under its via3 array, with the metal 4 strap
+   run out over it.
+
 7. Spur bench
 -------------
 
@@ -1480,3 +1621,120 @@ Each entry gives what failed, its cause and the fix.
    the error voided the run. Every operating point of this deck ends in
    gmin stepping anyway, so the deck sets option noopiter; the same run
    then passed, and the figures of the other runs did not move.
+
+8. Ring sizing on the real bias
+-------------------------------
+
+The ring was sized in a harness that feeds it from the bias and idac cells,
+with the band bits through kit buffers, the transconductor at balance and the
+output load of the ring bench. Its window is set from the first edges of the
+bottom band, and each later run's window from the frequency before it. Figures
+are on the schematic. Where a wire load is named, each ring node (r1, r2, r3)
+carries that capacitance to vss in the harness.
+
+8.1 Drawn fingering made the bare schematic 20% faster than the extraction
+   With the sizes unchanged and each device given the fingers that are drawn
+   (switches in 7 um fingers, the PMOS gate-line diode in 16 fingers of
+   12 um), band 7 at code 1023 ran at 938.1 MHz at ss, -40 C, 1.71 V, against
+   848.1 MHz with the single-finger schematic and 781.5 MHz on the
+   extraction. The schematic's junction excess had hidden about 11 fF of
+   wiring on each ring node: 10 and 20 fF gave 793.1 and 687.9 MHz. The
+   sizing runs carry 15 fF on each ring node, since the stages of twice the
+   width need longer wires than the drawn ring.
+
+8.2 Wider stages alone left the top band short at slow and cold
+   Stages (M19 to M30) and gate lines (M17, M18) at twice their width, with
+   2 um switch fingers and 15 fF of wiring, gave 818.9 MHz at band 7 code
+   1023 at ss, -40 C, 1.71 V, against the 880 MHz aimed at before
+   extraction. The fixed loads on the ring nodes no longer set the period,
+   but the wiring does. Sixteen-finger current sources (M19, M22) gave
+   931.2 MHz and 424.2 MHz at the bottom at ff, 125 C, 1.71 V; fifteen
+   fingers give 889.5 and 392.6 MHz.
+
+8.3 The top overlap fell to 6.2% at fast and hot
+   The faster ring spends a larger part of its period in the switches, so
+   band 6 at code 1023 over band 7 at code 0 fell from 6.5% to 6.2% at ff,
+   125 C, 1.71 V. M13 at 1.1 times M11 gave 7.4% there but raised the DAC's
+   gain by 12% at ss, -40 C. M13 at 1.05 times M11 gives 7.1% at ff, 125 C
+   (smallest overlap at any corner or crossing: 7.07%, ss, 125 C) and moves
+   the DAC's gain by less than 1% at tt.
+
+8.4 The model bench stopped on the kicked ring record
+   With the stages and gate lines at twice their width and the control diode
+   M16 unchanged, the noise estimate's impulse run stopped with "an edge is
+   missing or doubled in the kicked record" at ff, 125 C, 1.71 V. The ring's
+   period settled over six cycles after its start (1217 to 1248 ps) instead
+   of two, because the gates of M17 and M22 doubled the capacitance on iprop
+   while M16 kept its transconductance; the period read from the quiet cycles
+   was then 1% short, and the edge count slipped within 60 cycles. M16 and
+   its feed M15 now run at twice the current in twice the width, which keeps
+   the time constant on iprop, and the run passes.
+
+8.5 Kp fell by 13% with the transconductor's tail at 4:1
+   With M16 at four times the band current, the gain per uA of iprop halves,
+   so the transconductor's tail must double to keep Kp. At 4:1 (M12 to M40)
+   Kp read 100.7 MHz/V at tt against 115.3 MHz/V before, because the input
+   pair leaves weak inversion at twice the tail. At 5:1 it reads
+   118.5 MHz/V. The transconductor's input offset then rises from 0.3 to
+   1.7 mV to 4.3 to 11.5 mV at ff, 125 C, 1.71 V (model bench), since its
+   output mirror M5, M6 runs at 2.5 times the current.
+
+8.6 A lower Kp raised the peaking
+   With the transconductor's tail at 4.5:1 (M12 to M40) Kp read
+   109.6 MHz/V at tt on the harness, and the model bench with 15 fF on each
+   ring node gave 1.84 dB of peaking at tt against 1.66 dB at 5:1 (and
+   1.50 dB on today's extraction). The lower ring and control noise raises
+   the bang-bang gain, so the integral path gains on the proportional one;
+   a lower Kp adds to that. M12 stays at 5:1.
+
+8.7 Sweep table
+   The top is band 7 at code 1023 at ss, -40 C, 1.71 V, the bottom band 0
+   at code 0 and the overlap band 6 at code 1023 over band 7 at code 0,
+   both at ff, 125 C, 1.71 V. Unless stated, each ring node carries 15 fF.
+   The jitter is the ring stages and the control current together at ff,
+   125 C, 1.71 V, from the model bench on the schematic without wire loads.
+
+   ===========================================  ======  ======  =======  =======  ======================
+   Sizes                                        Top     Bottom  Overlap  Jitter   Kept or dropped
+                                                MHz     MHz     %        ps
+   ===========================================  ======  ======  =======  =======  ======================
+   First cut, single fingers, no wire           848.1   406.3   5.93     14.18    schematic excess (8.1)
+   First cut, drawn fingers, no wire            938.1   --      --       --       calibration
+   First cut, drawn fingers, 10 fF              793.1   --      --       --       calibration
+   First cut, drawn fingers, 20 fF              687.9   --      --       --       calibration
+   First cut, extracted                         781.5   --      --       --       reference
+   Stages x2, M11 and M13 at L=4                818.9   359.9   6.49     stopped  top short (8.2, 8.4)
+   Stages x2.29 (16 fingers), M11, M13 L=4      931.2   424.2   6.19     --       overlap (8.3)
+   Same, M13 at 1.1 times M11                   945.1   424.2   7.44     --       DAC gain +12%
+   Stages x2.14 (15 fingers), M13 x1.1, L=2     889.5   392.6   7.66     stopped  iprop settling (8.4)
+   Same, M15 and M16 x2, M12 4:1                889.1   392.7   7.79     10.87    Kp -13% (8.5)
+   Same, M13 x1.05                              882.7   392.7   7.14     --       Kp -13% (8.5)
+   Same, M12 5:1                                882.8   392.7   7.15     10.04    drawn: top short (8.8)
+   Same, M12 4.5:1                              --      --      --       --       peaking (8.6)
+   Same, stages of 16 fingers, drawn            887.9   434.5   6.37     --       kept (8.8)
+   ===========================================  ======  ======  =======  =======  ======================
+
+   M11 and M13 at L=4 were dropped without a run of their own, because
+   they quadruple the gate capacitance on isum that the DAC's low segment
+   charges at start.
+
+8.8 The drawn ring of fifteen-finger stages kept 4.6% above 800 MHz
+   Drawn and extracted, before the supply straps of 6.8, the ring of
+   8.7's kept row gave 836.7 MHz at band 7, code 1023 at ss, -40 C,
+   1.71 V on the bias and DAC cells, 4.6% above 800 MHz against the 5%
+   aimed at. Stages of 16 fingers (M19, M23, M27 at 64 um and M22, M26,
+   M30 at 24 um) gave 886.8 MHz there, and 887.9 MHz with the straps, on
+   the drawn ring's bench. The top at ff, 125 C, 1.89 V rose from 1,714
+   to 1,846 MHz, which sets the divider bench's input at 2.04 GHz. The
+   table's last row gives the ring bench's worst points on the drawn ring
+   with the straps.
+
+8.9 Peaking over its row at every corner after the noise cut
+   The model bench on the drawn ring of 8.8 gave 1.66, 1.58 and 1.59 dB of
+   peaking at tt, ss and ff against 1.5 dB, where the ring before its
+   resizing gave 1.50 dB at tt. The jitter estimate fell from 10.0 to
+   8.0 ps at tt, and the bang-bang gain of the integral path, which the
+   estimate linearises at that jitter, rose with it. A lower
+   proportional gain made it worse (8.6), and a higher one takes the
+   bandwidth at ss past 3.5 MHz. The loop's gains are not re-centred
+   here, and the row stands in signoff/pending.

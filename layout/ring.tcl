@@ -3,627 +3,516 @@
 # ============================================================================
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl
 
-set gds_path build/layout/ring.gds
-
-# ----------------------------------------------------------------------------
-# Units and primitives
-# ----------------------------------------------------------------------------
+set gds_path     build/layout/ring.gds
+set netlist_path build/netlist/ring.spice
 
 snap internal
 cellname rename (UNNAMED) ring
 load ring
 
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
+
 proc i {value} { return [expr {int(round($value * 200.0))}] }
+proc rect {layer x1 y1 x2 y2} { box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] { i $v }]; paint $layer }
+proc centred {layer x y hx hy} { rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] }
+proc hwire {layer x1 x2 y width} { rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
+proc vwire {layer x y1 y2 width} { rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 }
+proc mid {a b} { return [expr {($a + $b) / 2.0}] }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
-        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# horizontal and vertical wires by centre line
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# rectangle of half-widths hx, hy about (x, y)
-proc centred {layer x y hx hy} {
-    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-
-# Each via is drawn with the metal patches that its cut's enclosure needs.
-proc via1 {x y} {
-    centred m1   $x $y 0.13 0.18
-    centred m2   $x $y 0.18 0.13
-    centred via1 $x $y 0.13 0.13
-}
-proc via2 {x y} {
-    centred m2   $x $y 0.19 0.19
-    centred m3   $x $y 0.2  0.2
-    centred via2 $x $y 0.14 0.14
-}
-proc via3 {x y} {
-    centred m3   $x $y 0.23 0.23
-    centred m4   $x $y 0.23 0.23
-    centred via3 $x $y 0.16 0.16
-}
-proc mcon {x y} {
-    centred m1   $x $y 0.13  0.18
-    centred mcon $x $y 0.085 0.085
-}
-
-proc port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
-    label $name c $layer
-}
+# each via with the metal that its cut's enclosure needs
+proc mcon {x y} { centred m1 $x $y 0.13 0.18; centred mcon $x $y 0.085 0.085 }
+proc via1 {x y} { centred m1 $x $y 0.13 0.18; centred m2 $x $y 0.18 0.13; centred via1 $x $y 0.13 0.13 }
+proc via2 {x y} { centred m2 $x $y 0.19 0.19; centred m3 $x $y 0.2 0.2; centred via2 $x $y 0.14 0.14 }
+proc via3 {x y} { centred m3 $x $y 0.23 0.23; centred m4 $x $y 0.23 0.23; centred via3 $x $y 0.16 0.16 }
 
 # ----------------------------------------------------------------------------
-# Kit devices
+# Schematic sizes
 # ----------------------------------------------------------------------------
 
-# Every transistor is the kit generator's, with its own guard ring. Style up
-# has the gate contacts below the channel and takes source and drain up,
-# style down is its mirror, and style over contacts the gate at both ends
-# (the generator alternates them below L = 0.26) and picks source and drain
-# off over the channel.
-array set device {}
-set devices {}
+set text [read [open $netlist_path]]
+regsub -all {\n\+} $text { } text
+foreach line [split $text \n] {
+    if {![regexp {^X(\S+)\s+(.*)$} $line - name rest]} continue
+    set head [lindex [split $rest =] 0]
+    set schematic($name) [dict create model [string range [lindex $head end-1] 14 end] nets [lrange $head 0 end-2] nf 1 mult 1]
+    foreach {- key value} [regexp -all -inline {\m(W|L|nf|mult)=([0-9.]+)} $rest] { dict set schematic($name) $key $value }
+}
+proc sch {name key} { if {![info exists ::schematic($name)]} { error "no device $name in the netlist" }; return [dict get $::schematic($name) $key] }
+proc net {name terminal} { return [lindex [sch $name nets] [lsearch {d g s b} $terminal]] }
+proc finger {name} { return [expr {double([sch $name W]) / [sch $name nf]}] }
 
-proc mos {name gen w l nf style strips gate} {
-    global device devices
-    switch $style {
-        up   { set topc 0; set botc 1 }
-        down { set topc 1; set botc 0 }
-        over { set topc 1; set botc 1 }
+# ----------------------------------------------------------------------------
+# Generated cells
+# ----------------------------------------------------------------------------
+
+# rectangles of some layers in a generated cell, read back from the cell
+proc shapes {layers} {
+    select top cell
+    select area $layers
+    feedback clear
+    select feedback
+    set found {}
+    for {set k 1} {$k <= [feedback count]} {incr k} {
+        feedback find $k
+        set r [lmap v [box values] { expr {$v / 200.0} }]
+        if {$r ni $found} { lappend found $r }
     }
-    # spread out, since Magic will not place a copy on an identical one
-    box values 0 [i [expr {-50.0 * [llength $devices]}]] 0 [i [expr {-50.0 * [llength $devices]}]]
-    magic::gencell sky130::sky130_fd_pr__$gen $name w $w l $l nf $nf m 1 \
-        guard 1 topc $topc botc $botc
-    select cell $name
-    set b [box values]
-    set device($name) [dict create gen $gen w $w l $l nf $nf style $style \
-        strips $strips gate $gate \
-        width [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}] \
-        height [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]]
-    lappend devices $name
-    if {[llength $strips] != $nf + 1} { error "$name: $nf fingers need [expr {$nf + 1}] strip nets" }
+    feedback clear
+    return [lsort -real -index 0 $found]
+}
+
+# bounding box, diffusion contacts, gate contacts, guard ring, resistor
+# ends and capacitor plate of an instance, as the generator drew them
+proc read_cell {name args} {
+    load [instance list celldef $name]
+    set ::cell($name) [dict create dx 0 dy 0 {*}$args]
+    foreach {key layers} {diff ndiffc,pdiffc pads pcontact taps psubdiffc,nsubdiffc ends mcon plate mimcc} {
+        dict set ::cell($name) $key [shapes $layers]
+    }
+    select top cell
+    dict set ::cell($name) bbox [list [lmap v [box values] { expr {$v / 200.0} }]]
+    load ring
+    lappend ::cells $name
+}
+
+# A transistor cell holds the fingers of devices that share gate and
+# source; strips names the net of each source and drain strip from the
+# left. Style up puts the gate contacts below the channel, down above and
+# over at both ends; at L = 0.15 the generator alternates them between the
+# ends whatever is asked. The switches (over) keep local interconnect alone
+# on their strips, since metal 1 there added about 4 fF to each ring node.
+proc device {name model w l gate strips style} {
+    if {$l < 0.2 && $w > 2.0} { error "$name: finger of $w um at L = $l" }
+    set at [i [expr {-60.0 * [llength $::cells]}]]
+    box values 0 $at 0 $at
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf [expr {[llength $strips] - 1}] \
+        m 1 guard 1 topc [expr {$style ne "up"}] botc [expr {$style ne "down"}] {*}[expr {$style eq "over" ? "viasrc 0 viadrn 0" : ""}]
+    read_cell $name strips $strips gate $gate style $style pmos [string match p* $model]
+    return $name
+}
+
+# groups (key count ...) in one order that spreads each group evenly
+proc spread {groups} {
+    set order {}
+    foreach {key count} $groups {
+        for {set k 0} {$k < $count} {incr k} { lappend order [list [expr {($k + 0.5) / $count}] $key] }
+    }
+    return [lmap unit [lsort -real -index 0 $order] { lindex $unit 1 }]
+}
+
+# source and drain strips of count fingers of one device
+proc alternate {dev count} {
+    for {set k 0} {$k <= $count} {incr k} { lappend strips [net $dev [expr {$k % 2 ? "d" : "s"}]] }
+    return $strips
+}
+
+# All fingers of the devices in one cell, several devices interdigitated
+# in pairs about a shared drain strip
+proc block {name devices style} {
+    set first [lindex $devices 0]
+    set strips [alternate $first [expr {int([sch $first mult] * [sch $first nf])}]]
+    if {[llength $devices] > 1} {
+        set groups {}
+        foreach dev $devices {
+            if {[sch $dev model] ne [sch $first model] || [sch $dev L] != [sch $first L] || [finger $dev] != [finger $first]} {
+                error "$dev does not match $first in model, L or finger width"
+            }
+            lappend groups [net $dev d] [expr {int([sch $dev mult] * [sch $dev nf]) / 2}]
+        }
+        set strips [net $first s]
+        foreach drain [spread $groups] { lappend strips $drain [net $first s] }
+    }
+    return [device $name [sch $first model] [finger $first] [sch $first L] [net $first g] $strips $style]
+}
+
+# one cell of nf fingers for each of a device's mult units, or of fewer
+# fingers each where the cells are to be interleaved or contacted at one end
+proc units {dev style {fingers {}}} {
+    if {$fingers eq ""} { set fingers [sch $dev nf] }
+    for {set k 1} {$k <= [sch $dev mult] * [sch $dev nf] / $fingers} {incr k} {
+        lappend names [device ${dev}_$k [sch $dev model] [finger $dev] [sch $dev L] [net $dev g] [alternate $dev $fingers] $style]
+    }
+    return $names
 }
 
 proc place {name x y} {
-    global device
-    set width [dict get $device($name) width]
-    set height [dict get $device($name) height]
+    lassign [lindex [dict get $::cell($name) bbox] 0] x1 y1 x2 y2
     select cell $name
-    move to [i [expr {$x - $width / 2.0}]] [i [expr {$y - $height / 2.0}]]
-    dict set device($name) x $x
-    dict set device($name) y $y
+    move to [i [expr {$x - ($x2 - $x1) / 2.0}]] [i [expr {$y - ($y2 - $y1) / 2.0}]]
+    select cell $name
+    lassign [box values] left bottom
+    dict set ::cell($name) dx [expr {$left / 200.0 - $x1}]
+    dict set ::cell($name) dy [expr {$bottom / 200.0 - $y1}]
 }
 
-# Geometry of a placed transistor. The offsets are those of the kit
-# generator's drawing (sky130A, Magic 8.3); LVS finds any that move.
-proc geometry {name} {
-    global device
-    set d $device($name)
-    dict with d {}
-    set pmos [string match p* $gen]
-    if {$l < 0.26 && $nf > 1} { set pitch 0.48 } else { set pitch [expr {$l + 0.29}] }
-    set shift [expr {$pmos ? 0.18 : 0.155}]
-    switch $style {
-        up   { set dy $shift }
-        down { set dy [expr {-$shift}] }
-        over { set dy 0 }
-    }
-    set bottom [expr {$y - $w / 2.0 + $dy}]
-    set top [expr {$y + $w / 2.0 + $dy}]
-    set padnear [expr {$pmos ? 0.205 : 0.16}]
-    set ring 0.18
-    return [dict create pitch $pitch bottom $bottom top $top \
-        padnear $padnear padfar [expr {$padnear + 0.23}] \
-        padhalf [expr {max($l / 2.0 - 0.02, 0.145)}] \
-        ringleft [expr {$x - $width / 2.0 + $ring + 0.085}] \
-        ringbottom [expr {$y - $height / 2.0 + $ring + 0.085}] \
-        ringtop [expr {$y + $height / 2.0 - $ring - 0.085}]]
+# the cell's rectangles of one kind where it is placed
+proc get {name key} {
+    dict with ::cell($name) {}
+    return [lmap r [dict get $::cell($name) $key] { lassign $r x1 y1 x2 y2; list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}] }]
 }
+proc bounds {name} { return [lindex [get $name bbox] 0] }
+proc width {name} { lassign [bounds $name] x1 - x2; return [expr {$x2 - $x1}] }
+proc height {name} { lassign [bounds $name] - y1 - y2; return [expr {$y2 - $y1}] }
 
-proc strip_x {name index} {
-    global device
-    set g [geometry $name]
-    return [expr {[dict get $device($name) x] + ($index - [dict get $device($name) nf] / 2.0) * [dict get $g pitch]}]
-}
-proc finger_x {name index} {
-    return [expr {[strip_x $name $index] + [dict get [geometry $name] pitch] / 2.0}]
+# gate contacts or resistor ends below or above the centre, from the left
+proc side {name key where} {
+    lassign [bounds $name] - y1 - y2
+    return [lsort -real -index 0 [lmap r [get $name $key] { if {($where eq "below") != ([lindex $r 1] < [mid $y1 $y2])} continue; set r }]]
 }
 
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
 
-# A band is the routing space between two rows of devices. Its slots are
-# metal 2 tracks at a 0.5 um pitch, listed from the bottom; one slot can hold
-# several local nets whose spans do not meet. Supplies take two slots.
-set pitch 0.5
-array set slot {}
-array set points {}
-
-proc band {name base slots} {
-    global slot pitch
-    set y $base
-    foreach entry $slots {
-        set size [expr {[llength $entry] > 1 ? [lindex $entry 1] : 1}]
-        set slot($name,[lindex $entry 0]) \
-            [list [expr {$y + ($size - 1) * $pitch / 2.0}] [expr {0.26 + ($size - 1) * $pitch}]]
-        set y [expr {$y + $size * $pitch}]
+# A band is the space between two rows of cells, with metal 2 tracks at a
+# 0.5 um pitch from the bottom. A track may carry several local nets whose
+# spans do not meet; the supplies take two. Each track's metal is drawn
+# last, from the leftmost to the rightmost point that reached it.
+proc band {name base nets} {
+    foreach entry $nets {
+        set size [expr {$entry in {vss vdd} ? 2 : 1}]
+        lappend ::track($name) [list $entry [expr {$base + ($size - 1) * 0.25}] [expr {0.26 + ($size - 1) * 0.5}]]
+        set base [expr {$base + $size * 0.5}]
     }
+    return [expr {$base - 0.5}]
 }
 
-proc band_height {slots} {
-    global pitch
-    set count 0
-    foreach entry $slots { incr count [expr {[llength $entry] > 1 ? [lindex $entry 1] : 1}] }
-    return [expr {($count - 1) * $pitch}]
+# y and width of a net's track in a band, or of a line at a given y
+proc track {where net} {
+    if {[string is double $where]} { return [list $where 0.26] }
+    foreach entry $::track($where) { if {$net in [lindex $entry 0]} { return [lrange $entry 1 2] } }
+    error "no track for $net in $where"
 }
-
-# A track over a transistor's channel is named over:DEVICE:OFFSET.
-proc track_y {band name} {
-    global slot device
-    if {[string match over:* $band]} {
-        lassign [split $band :] - dev offset
-        return [expr {[dict get $device($dev) y] + $offset}]
-    }
-    if {![info exists slot($band,$name)]} { error "no slot $name in $band" }
-    return [lindex $slot($band,$name) 0]
-}
-
-proc track_width {band name} {
-    global slot
-    if {[string match over:* $band]} { return 0.26 }
-    return [lindex $slot($band,$name) 1]
-}
-
-# a point on a track, joined later by the track's metal 2
-proc reach {band name net x} {
-    global points
-    lappend points($band|$name|$net) $x
-}
+proc reach {where net x} { lappend ::points([join [concat [track $where $net] $net] |]) $x }
 
 # metal 1 from y1 to a via on the track
-proc drop {band name net x y1} {
-    set y [track_y $band $name]
-    if {$y > $y1} { vwire m1 $x $y1 [expr {$y + 0.18}] 0.26 } else { vwire m1 $x [expr {$y - 0.18}] $y1 0.26 }
+proc drop {where net x y1} {
+    set y [lindex [track $where $net] 0]
+    vwire m1 $x $y1 [expr {$y + ($y > $y1 ? 0.18 : -0.18)}] 0.26
     via1 $x $y
-    reach $band $name $net $x
+    reach $where $net $x
 }
 
-proc draw_tracks {} {
-    global points
-    foreach key [array names points] {
-        lassign [split $key |] band name net
-        set xs [lsort -real $points($key)]
-        hwire m2 [expr {[lindex $xs 0] - 0.19}] [expr {[lindex $xs end] + 0.19}] \
-            [track_y $band $name] [track_width $band $name]
+# a metal 3 line joining tracks, with vias at offsets dx on each
+proc riser {x net taps {width 0.4} {dx 0}} {
+    lappend ::risers [list $x $width]
+    foreach where $taps {
+        foreach d $dx { via2 [expr {$x + $d}] [lindex [track $where $net] 0] }
+        reach $where $net [expr {$x + [lindex $dx 0]}]
     }
+    set ys [lsort -real [lmap where $taps { lindex [track $where $net] 0 }]]
+    vwire m3 $x [expr {min([lindex $ys 0] - 0.2, [lindex $ys end] - 0.6)}] [expr {[lindex $ys end] + 0.2}] $width
+    return $ys
 }
 
-# a metal 3 line joining tracks, with a via on each
-proc riser {x net taps {width 0.4}} {
-    set ys {}
-    foreach tap $taps {
-        lassign [split $tap /] band name
-        if {$name eq ""} { set name $net }
-        set y [track_y $band $name]
-        via2 $x $y
-        reach $band $name $net $x
-        lappend ys $y
-    }
-    set ys [lsort -real $ys]
-    set y1 [expr {min([lindex $ys 0] - 0.2, [lindex $ys end] - 0.6)}]
-    vwire m3 $x $y1 [expr {[lindex $ys end] + 0.2}] $width
-    return [list [lindex $ys 0] [lindex $ys end]]
-}
-
-# ----------------------------------------------------------------------------
-# Wiring of one transistor to its bands
-# ----------------------------------------------------------------------------
-
-# Sources and drains go to band sd (over: to the tracks named in over), the
-# gate to band gate (over: a list of the bands below and above), and the
-# guard ring to its supply in band bulk. Local nets sit in the slot that
-# slots names for them (g:NET for a gate).
-proc wire {name sd gate bulk {slots {}} {over {}} {bulkx {}}} {
-    global device
-    set d $device($name)
-    set g [geometry $name]
-    set nf [dict get $d nf]
-    set style [dict get $d style]
-    set pmos [string match p* [dict get $d gen]]
-    set supply [expr {$pmos ? "vdd" : "vss"}]
-
-    # source and drain strips
-    set index 0
-    foreach net [dict get $d strips] {
-        set track [expr {[dict exists $slots $net] ? [dict get $slots $net] : $net}]
-        set x [strip_x $name $index]
-        switch $style {
-            up   { drop $sd $track $net $x [expr {[dict get $g top] - 0.1}] }
-            down { drop $sd $track $net $x [expr {[dict get $g bottom] + 0.1}] }
-            over {
-                foreach {track offset} $over {
-                    if {$track eq $net} {
-                        set band over:$name:$offset
-                        via1 $x [track_y $band $net]
-                        reach $band $net $net $x
-                    }
-                }
-            }
-        }
-        incr index
-    }
-
-    # gate contacts, one bar for each row of pads
-    set bottom [dict get $g bottom]
-    set top [dict get $g top]
-    set near [dict get $g padnear]
-    set far [dict get $g padfar]
-    set half [dict get $g padhalf]
-    switch $style {
-        up   { set rows [list below [list 0 $nf 1] $gate] }
-        down { set rows [list above [list 0 $nf 1] $gate] }
-        over { set rows [list below [list 0 $nf 2] [lindex $gate 0] above [list 1 $nf 2] [lindex $gate 1]] }
-    }
-    set net [dict get $d gate]
-    set track $net
-    if {[dict exists $slots $net]} { set track [dict get $slots $net] }
-    if {[dict exists $slots g:$net]} { set track [dict get $slots g:$net] }
-    foreach {side fingers band} $rows {
-        lassign $fingers first end step
-        set xs {}
-        for {set f $first} {$f < $end} {incr f $step} { lappend xs [finger_x $name $f] }
-        set x1 [expr {[lindex $xs 0] - $half}]
-        set x2 [expr {[lindex $xs end] + $half}]
-        if {$side eq "below"} {
-            rect m1 $x1 [expr {$bottom - $far}] $x2 [expr {$bottom - $near}]
-            drop $band $track $net [lindex $xs 0] [expr {$bottom - $near - 0.05}]
-        } else {
-            rect m1 $x1 [expr {$top + $near}] $x2 [expr {$top + $far}]
-            drop $band $track $net [lindex $xs 0] [expr {$top + $near + 0.05}]
+# Sources and drains drop to band sd, or for style over take vias onto the
+# lines over the channel that over gives for each net. The gate contacts on
+# each side are joined by a bar that drops to that side's band in gate; a
+# switch's two bars are joined by a strap left of its first strip instead.
+# The guard ring drops to its supply in band bulk from its right side, or
+# a switch's from the strap's x.
+proc wire {name sd gate bulk {over {}}} {
+    set d $::cell($name)
+    foreach strip [get $name diff] net [dict get $d strips] {
+        lassign $strip x1 y1 x2 y2
+        switch [dict get $d style] {
+            up   { drop $sd $net [mid $x1 $x2] [expr {$y2 - 0.1}] }
+            down { drop $sd $net [mid $x1 $x2] [expr {$y1 + 0.1}] }
+            over { mcon [mid $x1 $x2] [dict get $over $net]; via1 [mid $x1 $x2] [dict get $over $net]; reach [dict get $over $net] $net [mid $x1 $x2] }
         }
     }
-
-    # guard ring to its supply, from the left side of the ring, or from the
-    # side facing the supply track at bulkx
-    set x [dict get $g ringleft]
-    set upward [expr {$style eq "up" || ($style eq "over" && $pmos)}]
-    if {$upward} { set y [expr {[dict get $g ringtop] - 0.3}] } else { set y [expr {[dict get $g ringbottom] + 0.3}] }
-    if {$bulkx ne ""} {
-        set x $bulkx
-        set y [dict get $g [expr {$upward ? "ringtop" : "ringbottom"}]]
+    set strap [expr {[lindex [get $name diff] 0 0] - 0.265}]
+    set ends {}
+    foreach where {below above} band $gate {
+        set pads [side $name pads $where]
+        if {![llength $pads]} continue
+        lassign [lindex $pads 0] x1 y1 x0
+        lassign [lindex $pads end] - - x2 y2
+        set start [expr {[dict get $d style] eq "over" ? $strap - 0.07 : $x1 - 0.06}]
+        rect m1 $start [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+        if {$band ne ""} { drop $band [dict get $d gate] [mid $x1 $x0] [expr {$where eq "below" ? $y1 : $y2}] }
+        lappend ends $y1 $y2
+    }
+    if {[dict get $d style] eq "over"} { vwire m1 $strap [lindex $ends 0] [lindex $ends end] 0.14 }
+    set supply [expr {[dict get $d pmos] ? "vdd" : "vss"}]
+    lassign [lindex [get $name taps] end] x1 y1 x2 y2
+    set up [expr {[lindex [track $bulk $supply] 0] > $y2}]
+    set x [mid $x1 $x2]
+    set y [expr {$up ? $y2 - 0.3 : $y1 + 0.3}]
+    if {[dict get $d style] eq "over"} {
+        lassign [lindex [lsort -real -index 1 [get $name taps]] [expr {$up ? "end" : 0}]] - y1 - y2
+        set x $strap
+        set y [mid $y1 $y2]
     }
     mcon $x $y
-    drop $bulk $supply $supply $x $y
+    drop $bulk $supply $x $y
 }
 
 # ----------------------------------------------------------------------------
-# Devices
+# Cells
 # ----------------------------------------------------------------------------
 
-# band mirror units in the order of their resistors, a dummy at each end
-set units {
-    dummy_left vss vss vss
-    M5a s5 x2 ub   M4a s4 x1 ub   M2a s2 pc ub   M5b s5 x2 ub   M3 s3 x0 ub
-    M2b s2 pc ub   M1 s1 iunit iunit
-    M5c s5 x2 ub   M2c s2 pc ub   M4b s4 x1 ub   M5d s5 x2 ub
-    dummy_right vss vss vss
-}
-set row_n0 {}
-foreach {name source drain gate} $units {
-    mos $name nfet_01v8_lvt 2 2 1 up [list $source $drain] $gate
-    lappend row_n0 $name
-}
-foreach {name leg band} {M6 x0 band0 M7a x1 band1 M7b x1 band1 M8a x2 band2 M8b x2 band2 M8c x2 band2 M8d x2 band2} {
-    mos $name nfet_01v8 1 0.15 1 up [list $leg pc] $band
-    lappend row_n0 $name
+# Rows from the bottom: N0 band legs and switches, N1 bypass switch, DAC sum
+# and tail copy, A current sources, B ring NMOS and loads, C ring PMOS and
+# loads, D current sources, E bias bypass and PMOS mirror.
+# cells of several devices' units in the given order of device names
+proc interleave {order} {
+    foreach dev $order {
+        lappend cells [lindex $::unit($dev) 0]
+        set ::unit($dev) [lrange $::unit($dev) 1 end]
+    }
+    return $cells
 }
 
-# DAC sum 1:1 in ABBA, tail copy 2:1 interleaved about the centre
-mos dac_sum nfet_01v8_lvt 2 2 4 up {isum vss pc vss isum} isum
-set strips vss
-foreach drain {itrack tr itrack itrack tr itrack itrack tr itrack} { lappend strips $drain vss }
-mos tail_copy nfet_01v8_lvt 2 2 18 up $strips tr
-mos MFN nfet_01v8 1 0.15 1 up {ub iunit} fast
-mos MFIN nfet_01v8 0.5 0.15 1 up {vss fastb} fast
-# the bypass switch and its inverter first, so that the fast and fastb
-# tracks end before the gate bars of the DAC sum and the tail copy
-set row_n1 {MFN MFIN dac_sum tail_copy}
+# band legs in common centroid, a dummy at each end
+set cells {}
+set groups {}
+foreach dev {M1 M2 M3 M4 M5} { lappend groups $dev [llength [set unit($dev) [units $dev up]]] }
+set row(n0) [concat [device dummy_left [sch M1 model] [finger M1] [sch M1 L] vss {vss vss} up] [interleave [spread $groups]] \
+    [units M6 up] [units M7 up] [units M8 up] [device dummy_right [sch M1 model] [finger M1] [sch M1 L] vss {vss vss} up]]
 
-# control diodes 1:2 as G I G G I G
-set strips vss
-foreach drain {pgate iprop pgate pgate iprop pgate} { lappend strips $drain vss }
-mos control nfet_01v8_lvt 3.6 2 12 up $strips iprop
-
-# ring stages
-foreach k {1 2 3} {
-    set in [lindex {r3 r1 r2} [expr {$k - 1}]]
-    mos M22_$k nfet_01v8_lvt 1.5 0.5 7 up [list vss n$k vss n$k vss n$k vss n$k] iprop
-    mos M21_$k nfet_01v8_lvt 7 0.15 2 over [list n$k r$k n$k] $in
-    mos M20_$k pfet_01v8 7 0.15 4 over [list p$k r$k p$k r$k p$k] $in
-    mos M19_$k pfet_01v8_lvt 4 0.5 7 down [list vdd p$k vdd p$k vdd p$k vdd p$k] pgate
+# The bypass switch and its inverter come first, so that the fast and fastb
+# tracks end before the gate bars of the DAC sum and the tail copy. The DAC
+# sum mirror is drawn in single fingers, ABBA.
+foreach dev {M11 M13} { set unit($dev) [units $dev up 1] }
+set order [spread [list M11 [expr {[llength $unit(M11)] / 2}] M13 [expr {[llength $unit(M13)] / 2}]]]
+set row(n1) [concat [units MFN up] [units MFIN up] [interleave [concat $order [lreverse $order]]] [block tail_copy {M12 M40} up]]
+set row(e) [concat [units MFP down] [units MFIP down] [block pmirror {M15 M14 M39} down]]
+set row(a) [block control {M17 M16} up]
+set row(d) [block M18 M18 down]
+set stages {{M22 M21 M20 M19} {M26 M25 M24 M23} {M30 M29 M28 M27}}
+foreach stage $stages {
+    foreach dev $stage name {a b c d} style {up over over down} { lappend row($name) [block $dev $dev $style] }
 }
+foreach dev {M36 M38 M32 M34} { set unit($dev) [units $dev down 1]; lappend row(b) {*}$unit($dev) }
+foreach dev {M35 M37 M31 M33} { set unit($dev) [units $dev up 1]; lappend row(c) {*}$unit($dev) }
 
-# ring loads: a dummy inverter on r1 and r2, the output inverter on r3,
-# with their gates toward the band between the switch rows
-foreach {n p input output} {M36 M35 r1 d1 M38 M37 r2 d2 M32 M31 r3 o1} {
-    mos $n nfet_01v8 1 0.15 1 down [list vss $output] $input
-    mos $p pfet_01v8 2 0.15 1 up [list vdd $output] $input
+# band resistors in common centroid, the gate line filter in twenty
+# segments, and its capacitor
+set groups {}
+set length 0
+foreach name [lsort [array names schematic]] {
+    switch [sch $name model] {
+        res_high_po_0p69  { dict incr groups [lsearch -inline -not [lrange [sch $name nets] 0 1] vss]; set rband_l [sch $name L] }
+        res_xhigh_po_0p35 { set length [expr {$length + [sch $name L]}] }
+    }
 }
-mos M34 nfet_01v8 3 0.15 1 down {vss out} o1
-mos M33 pfet_01v8 6 0.15 1 up {vdd out} o1
-
-# bias bypass
-mos MFP pfet_01v8_lvt 1 0.35 1 down {ub iunit} fastb
-mos MFIP pfet_01v8 1 0.15 1 down {vdd fastb} fast
-
-# PMOS gate line diode
-mos M18 pfet_01v8_lvt 12 2 16 down [concat [lrepeat 8 vdd pgate] vdd] pgate
-
-# PMOS mirror: pc diode, iprop 2:1 and tail reference 1:1, interdigitated
-set strips vdd
-foreach drain {iprop pc tr iprop iprop pc tr iprop iprop tr pc iprop} { lappend strips $drain vdd }
-mos pmirror pfet_01v8_lvt 8 2 24 down $strips pc
-
-# band resistors and gate line filter
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 rband w 0.69 l 70 nx 11 m 1 guard 1
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 rfilter w 0.35 l 65.4 nx 20 m 1 guard 1
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cfilter w 15 l 15 m 1 nx 1 ny 1
-foreach name {rband rfilter cfilter} {
-    select cell $name
-    set b [box values]
-    set device($name) [dict create width [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}] \
-        height [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]]
+set rband_legs [spread $groups]
+foreach {name type size} [list rband res_high_po_0p69 "w 0.69 l $rband_l nx [llength $rband_legs] guard 1" \
+        rfilter res_xhigh_po_0p35 "w 0.35 l [expr {$length / 20.0}] nx 20 guard 1" cfilter cap_mim_m3_1 "w [sch CF W] l [sch CF L] nx 1 ny 1"] {
+    box values 0 [i [expr {-60.0 * [llength $cells]}]] 0 [i [expr {-60.0 * [llength $cells]}]]
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$size m 1
+    read_cell $name
 }
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Rows from the bottom: N0 band legs and switches, N1 DAC sum and tail copy,
-# A current sources, B ring NMOS and load NMOS, C ring PMOS and load PMOS,
-# D current sources, E bias bypass and PMOS mirror. The ring stages stand in
-# columns at X1 to X3, the first two with their dummy loads to the right;
-# the resistors and the filter capacitor lie to the left of a channel of
-# vertical trunks.
 # Band b4 between the switch rows holds only the ring's gate track, since
-# every slot there lengthens each ring node's riser.
+# every track there lengthens each ring node's riser.
 # fast and fastb swing 1.8 V when the bias filter is released. They sit
-# beside a supply, their own pair or an empty slot (gap), never beside the
-# band current's path (pc, tr, isum, itrack) or the held gate line ub: 2.5 fF
-# from fast to the tail copy's gate tr once stepped itrack by 0.65 % there.
-set slots(b0) {{vss 2} ub iunit band0 band1 band2}
-set slots(b1) {s1 s2 s3 s4 s5 x0 x1 x2 iunit pc ub isum tr {vss 2} fast}
-set slots(b2) {isum pc itrack tr ub iunit fastb {vss 2} iprop}
-set slots(b3) {n iprop pgate {vss 2} dd rin}
-set slots(b4) {rin}
-set slots(b5) {rin dd {vdd 2} p pgate}
-set slots(b6) {pgate {vdd 2} pc iprop tr ub iunit fastb}
-set slots(b7) {fastb fast gap pc}
-
-set rows {
-    n0 b0 b1  n1 b1 b2  a b2 b3  b b3 b4  c b4 b5  d b5 b6  e b6 b7
+# beside a supply, each other or an empty track, never beside the band
+# current's path (pc, tr, isum, itrack) or the held gate line ub: 2.5 fF
+# from fast to the tail copy's gate tr once stepped itrack by 0.65 %.
+set bands {
+    b0 {vss ub iunit band0 band1 band2}
+    n0 b1 {s1 s2 s3 s4 s5 x0 x1 x2 iunit pc ub isum tr vss fast}
+    n1 b2 {isum pc itrack tr ub iunit fastb vss iprop}
+    a  b3 {{n1 n2 n3} iprop pgate vss {d1 d2 o1 out}}
+    b  b4 {{r1 r2 r3 o1}}
+    c  b5 {{d1 d2 o1 out} vdd {p1 p2 p3} pgate}
+    d  b6 {pgate vdd pc iprop tr ub iunit fastb}
+    e  b7 {fastb fast gap pc}
 }
-set row_a {control M22_1 M22_2 M22_3}
-set row_b {M21_1 M21_2 M21_3 M36 M38 M32 M34}
-set row_c {M20_1 M20_2 M20_3 M35 M37 M31 M33}
-set row_d {M18 M19_1 M19_2 M19_3}
-set row_e {MFP MFIP pmirror}
-
-set margin 0.45
-set y 0.5
-band b0 $y $slots(b0)
-set y [expr {$y + [band_height $slots(b0)] + $margin}]
-foreach {row below above} $rows {
-    set height 0
-    foreach name [set row_$row] { set height [expr {max($height, [dict get $device($name) height])}] }
-    set row_y($row) [expr {$y + $height / 2.0}]
-    set row_top($row) [expr {$y + $height}]
-    set row_bottom($row) $y
-    set base [expr {$y + $height + $margin}]
-    band $above $base $slots($above)
-    set band_base($above) $base
-    set y [expr {$base + [band_height $slots($above)] + $margin}]
+set y [expr {[band b0 0.5 [lindex $bands 1]] + 0.45}]
+foreach {name above nets} [lrange $bands 2 end] {
+    set size [::tcl::mathfunc::max {*}[lmap c $row($name) { height $c }]]
+    set row_bottom($name) $y
+    set row_top($name) [expr {$y + $size}]
+    set y [expr {[band $above [expr {$y + $size + 0.45}] $nets] + 0.45}]
 }
 set top $y
 
-# resistors, the channel and the start of the rows
-set res_bottom [expr {[track_y b1 fast] + 0.6}]
-set rfilter_x [expr {1.0 + [dict get $device(rfilter) width] / 2.0}]
-set rband_x [expr {$rfilter_x + [dict get $device(rfilter) width] / 2.0 + 1.0 + [dict get $device(rband) width] / 2.0}]
-set channel [expr {$rband_x + [dict get $device(rband) width] / 2.0 + 1.5}]
-# fast and fastb stand between the supply and the static band lines
-set trunks {vss 0.8 vdd 3.0 fast 4.6 fastb 5.4 band0 6.2 band1 7.0 band2 7.8 iunit 8.6 ub 9.4
-            isum 10.2 pc 11.0 tr 11.8 itrack 12.6 iprop 13.4 pgate 14.2}
-foreach {net offset} $trunks { set trunk($net) [expr {$channel + $offset}] }
+# resistors, the channel of trunks, and the start of the rows
+set y [expr {[lindex [track b1 fast] 0] + 0.6}]
+place rfilter [expr {1.0 + [width rfilter] / 2.0}] [expr {$y + [height rfilter] / 2.0}]
+place rband [expr {[lindex [bounds rfilter] 2] + 1.0 + [width rband] / 2.0}] [expr {$y + [height rband] / 2.0}]
+set channel [expr {[lindex [bounds rband] 2] + 1.5}]
+foreach {net offset} {vss 0.8 vdd 3.0 fast 4.6 fastb 5.4 band0 6.2 band1 7.0 band2 7.8 iunit 8.6 ub 9.4
+                      isum 10.2 pc 11.0 tr 11.8 itrack 12.6 iprop 13.4 pgate 14.2} { set trunk($net) [expr {$channel + $offset}] }
 set left [expr {$channel + 15.8}]
 
-# Columns of the ring stages. Each stage's output riser stands to the right
-# of its switches and feeds the next stage's gates across the gap; the
-# source nodes' riser stands to the left. The output inverter lies to the
-# left of the first stage, beside the riser that r3 returns to.
-set column          8.4
-set output_riser    2.3
-set source_riser   -2.3
-set load            3.8
-set load_riser      5.2
-set return_riser   -3.3
-set inverter_o1    -4.8
-set riser_o1       -6.2
-set inverter_out   -7.6
-set riser_out      -9.0
-set X1 [expr {$left + [dict get $device(M18) width] + 0.5 + [dict get $device(M19_1) width] / 2.0}]
-foreach k {1 2 3} { set X$k [expr {$X1 + ($k - 1) * $column}] }
-
-# ----------------------------------------------------------------------------
-# Placement
-# ----------------------------------------------------------------------------
-
-proc place_row {row names gap} {
-    global device row_y left
-    set x $left
-    foreach name $names {
-        set width [dict get $device($name) width]
-        place $name [expr {$x + $width / 2.0}] $row_y($row)
-        set x [expr {$x + $width + $gap}]
+# cells side by side from x, centred in a row or against its top or bottom
+proc place_row {name cells x {align centre}} {
+    foreach c $cells {
+        set y [mid $::row_bottom($name) $::row_top($name)]
+        if {$align ne "centre"} { set y [expr {$align eq "top" ? $::row_top($name) - [height $c] / 2.0 : $::row_bottom($name) + [height $c] / 2.0}] }
+        place $c [expr {$x + [width $c] / 2.0}] $y
+        set x [expr {$x + [width $c] + 0.5}]
     }
     return $x
 }
+foreach name {n0 n1 e} { place_row $name $row($name) $left }
+place_row a control $left
+place_row d M18 $left
 
-place_row n0 $row_n0 0.5
-place_row n1 $row_n1 0.5
-place control [expr {$left + [dict get $device(control) width] / 2.0}] $row_y(a)
-place M18 [expr {$left + [dict get $device(M18) width] / 2.0}] $row_y(d)
-place_row e {MFP MFIP pmirror} 0.5
-foreach k {1 2 3} {
-    place M22_$k [set X$k] $row_y(a)
-    place M21_$k [set X$k] $row_y(b)
-    place M20_$k [set X$k] $row_y(c)
-    place M19_$k [set X$k] $row_y(d)
+# Stages stand in columns, the switches between their current sources and
+# each dummy load to the right of its stage. The output inverters stand to
+# the left of the first stage, beside the riser that r3 returns to.
+set half [expr {[::tcl::mathfunc::max {*}[lmap c [concat {*}$stages] { width $c }]] / 2.0}]
+set load [::tcl::mathfunc::max {*}[lmap c [concat $unit(M35) $unit(M36)] { width $c }]]
+set X(1) [expr {$left + max([width M18], [width control]) + 0.5 + $half}]
+foreach k {2 3} { set X($k) [expr {$X(1) + ($k - 1) * (2 * $half + $load + 1.9)}] }
+foreach k {1 2 3} stage $stages { foreach c $stage name {a b c d} { place $c $X($k) [mid $row_bottom($name) $row_top($name)] } }
+foreach k {1 2} nmos {M36 M38} pmos {M35 M37} {
+    set x [expr {$X($k) + $half + 0.4}]
+    place_row b $unit($nmos) $x top
+    place_row c $unit($pmos) $x bottom
+    set load_riser($k) [expr {$x + $load + 0.5}]
 }
-
-# loads against the band between the switch rows
-proc place_load {n p x} {
-    global device row_top row_bottom
-    place $n $x [expr {$row_top(b) - [dict get $device($n) height] / 2.0}]
-    place $p $x [expr {$row_bottom(c) + [dict get $device($p) height] / 2.0}]
+set x [expr {$X(1) - $half - 0.6}]
+set return_riser $x
+foreach nmos {M32 M34} pmos {M31 M33} name {o1 out} {
+    set x [expr {$x - 0.1 - max([llength $unit($nmos)] * ([width [lindex $unit($nmos) 0]] + 0.5), [llength $unit($pmos)] * ([width [lindex $unit($pmos) 0]] + 0.5))}]
+    place_row b $unit($nmos) $x top
+    place_row c $unit($pmos) $x bottom
+    set x [expr {$x - 0.6}]
+    set out_riser($name) $x
 }
-place_load M36 M35 [expr {$X1 + $load}]
-place_load M38 M37 [expr {$X2 + $load}]
-place_load M32 M31 [expr {$X1 + $inverter_o1}]
-place_load M34 M33 [expr {$X1 + $inverter_out}]
-place rfilter $rfilter_x [expr {$res_bottom + [dict get $device(rfilter) height] / 2.0}]
-place rband $rband_x [expr {$res_bottom + [dict get $device(rband) height] / 2.0}]
 
 # one well over every PMOS row
-set right 0
-foreach name $devices { set right [expr {max($right, [dict get $device($name) x] + [dict get $device($name) width] / 2.0)}] }
+set right [::tcl::mathfunc::max {*}[lmap c $cells { lindex [bounds $c] 2 }]]
 rect nwell [expr {$left - 0.2}] [expr {$row_bottom(c) - 0.2}] [expr {$right + 0.2}] [expr {$row_top(e) + 0.2}]
 
 # ----------------------------------------------------------------------------
-# Transistor wiring
+# Wiring
 # ----------------------------------------------------------------------------
 
-foreach name $row_n0 { wire $name b1 b0 b1 }
-foreach name $row_n1 { wire $name b2 b1 b2 }
+foreach c $row(n0) { wire $c b1 b0 b1 }
+foreach c $row(n1) { wire $c b2 b1 b2 }
+foreach c $row(e) { wire $c b6 {{} b7} b6 }
 wire control b3 b2 b3
-# One track over the channel for each net of a switch: the source node's
-# near its current source, the ring node's near the band between the rows.
-foreach k {1 2 3} {
-    wire M22_$k b3 b2 b3 [list n$k n]
-    wire M21_$k {} {b3 b4} b3 {r1 rin r2 rin r3 rin} [list n$k -2.25 r$k 2.25]
-    # the ring's tie meets a supply strip of M19 above it, not beside it
-    wire M20_$k {} {b4 b5} b5 {r1 rin r2 rin r3 rin} [list r$k -2.25 p$k 2.25] [strip_x M19_$k 2]
-    wire M19_$k b5 b6 b5 [list p$k p]
-}
-set load_slots {d1 dd d2 dd o1 dd out dd g:r1 rin g:r2 rin g:r3 rin g:o1 rin}
-foreach name {M36 M38 M32 M34} { wire $name b3 b4 b3 $load_slots }
-foreach name {M35 M37 M31 M33} { wire $name b5 b4 b5 $load_slots }
-wire MFP b6 b7 b6
-wire MFIP b6 b7 b6
-wire M18 b5 b6 b5
-wire pmirror b6 b7 b6
+wire M18 b5 {{} b6} b5
 
-# ----------------------------------------------------------------------------
-# Ring nets
-# ----------------------------------------------------------------------------
-
-foreach k {1 2 3} {
-    set X [set X$k]
-    riser [expr {$X + $source_riser}] n$k [list b3/n over:M21_$k:-2.25]
-    riser [expr {$X + $source_riser}] p$k [list over:M20_$k:2.25 b5/p]
+# Each switch takes its two nets on lines over its channel, the source
+# node's toward its current source. The source nodes rise left of the
+# centre and each stage's output right of it, into the next stage's gates.
+foreach k {1 2 3} stage $stages {
+    lassign $stage source_n switch_n switch_p source_p
+    foreach c [list $switch_n $switch_p] {
+        lassign [lindex [get $c diff] 0] - y1 - y2
+        set offset [expr {min(0.45, ($y2 - $y1) / 2.0 - 0.2)}]
+        lassign [list [expr {[mid $y1 $y2] - $offset}] [expr {[mid $y1 $y2] + $offset}]] low($c) high($c)
+    }
+    set n [net $switch_n s]
+    set p [net $switch_p s]
+    set r($k) [net $switch_n d]
+    wire $source_n b3 b2 b3
+    wire $switch_n {} {{} b4} b3 [dict create $n $low($switch_n) $r($k) $high($switch_n)]
+    wire $switch_p {} {b4 {}} b5 [dict create $r($k) $low($switch_p) $p $high($switch_p)]
+    wire $source_p b5 {{} b6} b5
+    riser [expr {$X($k) - 1.0}] $n [list b3 $low($switch_n)] 1.0 {-0.3 0.3}
+    riser [expr {$X($k) - 1.0}] $p [list $high($switch_p) b5] 1.0 {-0.3 0.3}
+    riser [expr {$X($k) + 1.0}] $r($k) [concat $high($switch_n) $low($switch_p) [expr {$k < 3 ? {b4} : {}}]]
 }
 
-# r1 and r2 each reach the next stage's gates and their dummy load
-foreach k {1 2} {
-    set X [set X$k]
-    riser [expr {$X + $output_riser}] r$k [list b3/rin over:M21_$k:2.25 b4/rin over:M20_$k:-2.25 b5/rin]
-    riser [expr {$X + $load_riser}] d$k {b3/dd b5/dd}
-}
+# loads and output inverters, gates toward the band between the switch rows
+foreach dev {M36 M38 M32 M34} { foreach c $unit($dev) { wire $c b3 {{} b4} b3 } }
+foreach dev {M35 M37 M31 M33} { foreach c $unit($dev) { wire $c b5 b4 b5 } }
+foreach k {1 2} dev {M36 M38} { riser $load_riser($k) [net $dev d] {b3 b5} }
+riser $out_riser(o1) o1 {b3 b4 b5}
+riser $out_riser(out) out {b3 b5}
 
-# r3 returns on one metal 4 track to the first stage and the output inverter
-set return_y [track_y b4 rin]
-set return_x [expr {$X1 + $return_riser}]
-riser [expr {$X3 + $output_riser}] r3 [list over:M21_3:2.25 over:M20_3:-2.25]
-riser $return_x r3 {b3/rin b4/rin b5/rin}
-hwire m4 [expr {$return_x - 0.23}] [expr {$X3 + $output_riser + 0.23}] $return_y 0.46
-via3 $return_x $return_y
-via3 [expr {$X3 + $output_riser}] $return_y
-riser [expr {$X1 + $riser_o1}] o1 {b3/dd b4/rin b5/dd}
-riser [expr {$X1 + $riser_out}] out {b3/dd b5/dd}
+# r3 returns on one metal 4 line to the first stage and the output inverter
+set y [lindex [track b4 $r(3)] 0]
+riser $return_riser $r(3) b4
+hwire m4 [expr {$return_riser - 0.23}] [expr {$X(3) + 1.23}] $y 0.46
+via3 $return_riser $y
+via3 [expr {$X(3) + 1.0}] $y
 
 # ----------------------------------------------------------------------------
 # Resistors and filter capacitor
 # ----------------------------------------------------------------------------
 
-proc res_pads {name pitch count length} {
-    global device
-    set x [dict get $device($name) x]
-    set y [dict get $device($name) y]
-    set pads {}
-    for {set j 0} {$j < $count} {incr j} {
-        lappend pads [expr {$x + ($j - ($count - 1) / 2.0) * $pitch}]
-    }
-    return [list $pads [expr {$y - $length / 2.0 - 2.05}] [expr {$y - $length / 2.0 - 0.055}] \
-        [expr {$y + $length / 2.0 + 0.055}] [expr {$y + $length / 2.0 + 2.05}]]
+# Both resistor arrays tie their tops and guard rings to one metal 2 strap.
+set strap_y [expr {[lindex [bounds rband] 3] + 1.0}]
+foreach pad [side rband ends below] net $rband_legs {
+    lassign $pad x1 y1 x2
+    drop b1 $net [mid $x1 $x2] [expr {$y1 + 0.1}]
+}
+set pads [side rband ends above]
+rect m1 [expr {[lindex $pads 0 0] - 0.03}] [expr {[lindex $pads 0 1] - 0.03}] [expr {[lindex $pads end 2] + 0.03}] [expr {$strap_y + 0.18}]
+lassign [lindex [lsort -real -index 3 [get rband taps]] end] - y1 - y2
+foreach pad $pads {
+    mcon [mid [lindex $pad 0] [lindex $pad 2]] [mid $y1 $y2]
+    via1 [mid [lindex $pad 0] [lindex $pad 2]] $strap_y
 }
 
-# band resistors: legs below, ground above
-lassign [res_pads rband 1.17 11 70] pads bottom1 bottom2 top1 top2
-foreach x $pads net {s5 s4 s2 s5 s3 s2 s1 s5 s2 s4 s5} {
-    drop b1 $net $net $x [expr {$bottom1 + 0.1}]
+# filter segments in series from iunit to ub, joined alternately above and below
+set pads [side rfilter ends below]
+foreach net {iunit ub} pad [list [lindex $pads 0] [lindex $pads end]] {
+    lassign $pad x1 y1 x2
+    drop b1 $net [mid $x1 $x2] [expr {$y1 + 0.1}]
 }
-rect m1 [expr {[lindex $pads 0] - 0.295}] $top1 [expr {[lindex $pads end] + 0.295}] $top2
-set strap_y [expr {[dict get $device(rband) y] + [dict get $device(rband) height] / 2.0 + 1.0}]
-foreach x [list [lindex $pads 0] [lindex $pads 5] [lindex $pads end]] {
-    set ring_y [expr {[dict get $device(rband) y] + [dict get $device(rband) height] / 2.0 - 0.265}]
-    mcon $x $ring_y
-    vwire m1 $x $top1 [expr {$strap_y + 0.18}] 0.26
-    via1 $x $strap_y
-}
-
-# filter: twenty segments in series from iunit to ub
-lassign [res_pads rfilter 0.83 20 65.4] pads bottom1 bottom2 top1 top2
-drop b1 iunit iunit [lindex $pads 0] [expr {$bottom1 + 0.1}]
-drop b1 ub ub [lindex $pads end] [expr {$bottom1 + 0.1}]
 for {set j 0} {$j < 19} {incr j} {
-    set x1 [expr {[lindex $pads $j] - 0.125}]
-    set x2 [expr {[lindex $pads [expr {$j + 1}]] + 0.125}]
-    if {$j % 2 == 0} { rect m1 $x1 $top1 $x2 $top2 } else { rect m1 $x1 $bottom1 $x2 $bottom2 }
+    set pads [lrange [side rfilter ends [expr {$j % 2 ? "below" : "above"}]] $j [expr {$j + 1}]]
+    rect m1 [expr {[lindex $pads 0 0] - 0.03}] [expr {[lindex $pads 0 1] - 0.03}] [expr {[lindex $pads 1 2] + 0.03}] [expr {[lindex $pads 1 3] + 0.03}]
 }
-foreach x [list [expr {[lindex $pads 0] - 0.415}] [expr {[lindex $pads 9] + 0.415}] [expr {[lindex $pads end] + 0.415}]] {
-    set ring_y [expr {[dict get $device(rfilter) y] + [dict get $device(rfilter) height] / 2.0 - 0.265}]
-    mcon $x $ring_y
-    vwire m1 $x $ring_y [expr {$strap_y + 0.18}] 0.26
+lassign [lindex [lsort -real -index 3 [get rfilter taps]] end] x1 y1 x2 y2
+foreach x [list [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]] {
+    mcon $x [mid $y1 $y2]
+    vwire m1 $x [mid $y1 $y2] [expr {$strap_y + 0.18}] 0.26
     via1 $x $strap_y
 }
-hwire m2 [expr {[lindex $pads 0] - 0.6}] [expr {$trunk(vss) + 0.5}] $strap_y 0.5
+hwire m2 $x1 [expr {$trunk(vss) + 0.5}] $strap_y 0.5
 
-# filter capacitor over the resistors: bottom plate to vss, top plate to ub
-set cap_x [expr {$channel - 1.5 - [dict get $device(cfilter) width] / 2.0}]
-set cap_y [expr {$strap_y - 2.0 - [dict get $device(cfilter) height] / 2.0}]
-place cfilter $cap_x $cap_y
-rect m3 [expr {$cap_x + 8.0}] [expr {$cap_y - 1.0}] [expr {$trunk(vss) + 0.8}] [expr {$cap_y + 1.0}]
-set ub_y [expr {$cap_y + 8.4}]
-vwire m4 [expr {$cap_x - 4.0}] [expr {$cap_y + 6.0}] [expr {$ub_y + 0.25}] 1.0
-hwire m4 [expr {$cap_x - 4.5}] [expr {$trunk(ub) + 0.25}] $ub_y 0.5
+# capacitor over the resistors: bottom plate to vss, top plate to ub
+place cfilter [expr {$channel - 1.5 - [width cfilter] / 2.0}] [expr {$strap_y - 2.0 - [height cfilter] / 2.0}]
+lassign [bounds cfilter] - y1 x2 y2
+set cap_y [mid $y1 $y2]
+rect m3 [expr {$x2 - 1.0}] [expr {$cap_y - 1.0}] [expr {$trunk(vss) + 0.8}] [expr {$cap_y + 1.0}]
+set ub_y [expr {$y2 + 0.5}]
+lassign [lindex [get cfilter plate] 0] x1 - x2 y2
+vwire m4 [mid $x1 $x2] [expr {$y2 - 1.0}] [expr {$ub_y + 0.25}] 1.0
+hwire m4 [expr {[mid $x1 $x2] - 0.5}] [expr {$trunk(ub) + 0.25}] $ub_y 0.5
 via3 $trunk(ub) $ub_y
 
 # ----------------------------------------------------------------------------
-# Channel trunks
+# Supply straps
+# ----------------------------------------------------------------------------
+
+# x clear of every metal 3 riser
+proc clear {x} {
+    foreach c $::risers { lassign $c at width; if {abs($at - $x) < $width / 2.0 + 0.8} { return 0 } }
+    return 1
+}
+
+# The supply tracks alone would carry the stages' current over 90 to 145 um
+# of metal 2 from the trunks, which cost about 5% of the top band with wire
+# resistance. A metal 4 strap over each carries it instead, tied down wherever
+# no riser stands. The straps widen over the current sources and stop short
+# of the switch rows, whose ring nodes they would load.
+set level [lindex [track b6 vdd] 0]
+foreach {where net lower upper} [list b3 vss [expr {$row_top(a) - 2.0}] [expr {$row_bottom(b) - 0.2}] \
+        b5 vdd [expr {$row_top(c) + 0.2}] [expr {$row_bottom(d) + 2.0}] b6 vdd [expr {$level - 1.0}] [expr {$level + 1.0}]] {
+    set y [lindex [track $where $net] 0]
+    rect m4 [expr {$trunk($net) - 0.8}] $lower [expr {$right + 0.2}] $upper
+    centred m3 $trunk($net) $y 0.75 0.85
+    foreach dx {-0.5 0 0.5} { foreach dy {-0.6 0 0.6} { via3 [expr {$trunk($net) + $dx}] [expr {$y + $dy}] } }
+    for {set x [expr {$left + 1.0}]} {$x < $right} {set x [expr {$x + 2.0}]} {
+        if {![clear $x]} continue
+        via2 $x $y
+        via3 $x $y
+        centred m3 $x $y 0.25 0.25
+        reach $where $net $x
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Trunks and ports
 # ----------------------------------------------------------------------------
 
 foreach {net taps} {
@@ -631,49 +520,30 @@ foreach {net taps} {
     band0 {b0}   band1 {b0}   band2 {b0}   isum {b1 b2}   pc {b1 b2 b6 b7}
     tr {b1 b2 b6}   itrack {b2}   iprop {b2 b3 b6}   pgate {b3 b5 b6}
 } {
-    set span [riser $trunk($net) $net $taps]
-    set extent($net) $span
+    set extent($net) [riser $trunk($net) $net $taps]
 }
-vwire m3 $trunk(ub) [lindex $extent(ub) 1] [expr {$ub_y + 0.23}] 0.4
-
-# supply trunks, three vias on each tap
-foreach {net taps} {vss {b0 b1 b2 b3} vdd {b5 b6}} {
-    set ys {}
-    foreach band $taps {
-        set y [track_y $band $net]
-        foreach dx {-0.55 0 0.55} { via2 [expr {$trunk($net) + $dx}] $y }
-        reach $band $net $net [expr {$trunk($net) - 0.5}]
-        lappend ys $y
-    }
-    if {$net eq "vss"} { lappend ys $strap_y $cap_y }
-    set ys [lsort -real $ys]
-    vwire m3 $trunk($net) [expr {[lindex $ys 0] - 0.4}] [expr {[lindex $ys end] + 0.4}] 1.6
-    set extent($net) [list [lindex $ys 0] [lindex $ys end]]
-}
+vwire m3 $trunk(ub) [lindex $extent(ub) end] [expr {$ub_y + 0.23}] 0.4
+set extent(vss) [riser $trunk(vss) vss {b0 b1 b2 b3} 1.6 {-0.55 0 0.55}]
+set extent(vdd) [riser $trunk(vdd) vdd {b5 b6} 1.6 {-0.55 0 0.55}]
+vwire m3 $trunk(vss) [lindex $extent(vss) 0] [expr {$strap_y + 0.4}] 1.6
 via2 $trunk(vss) $strap_y
 
-draw_tracks
-
-# ----------------------------------------------------------------------------
-# Ports
-# ----------------------------------------------------------------------------
-
-foreach net {vss vdd} {
-    port $net m3 [expr {$trunk($net) - 0.8}] [lindex $extent($net) 0] [expr {$trunk($net) + 0.8}] [expr {[lindex $extent($net) 0] + 1.0}]
+# metal 2 of every track, from its leftmost to its rightmost point
+foreach key [array names points] {
+    lassign [split $key |] y size
+    hwire m2 [expr {[::tcl::mathfunc::min {*}$points($key)] - 0.19}] [expr {[::tcl::mathfunc::max {*}$points($key)] + 0.19}] $y $size
 }
-foreach net {iunit fast band0 band1 band2 isum itrack iprop} {
-    set y [lindex $extent($net) 0]
-    port $net m3 [expr {$trunk($net) - 0.2}] [expr {$y - 0.2}] [expr {$trunk($net) + 0.2}] [expr {$y + 0.2}]
-}
-set out_x [strip_x M34 1]
-port out m2 [expr {$out_x - 0.13}] [expr {[track_y b3 dd] - 0.13}] [expr {$out_x + 0.13}] [expr {[track_y b3 dd] + 0.13}]
 
-# ----------------------------------------------------------------------------
-# Output
-# ----------------------------------------------------------------------------
+# ports
+proc port {name layer x y hx hy} { centred $layer $x $y $hx $hy; label $name c $layer }
+foreach net {vss vdd} { port $net m3 $trunk($net) [expr {[lindex $extent($net) 0] + 0.5}] 0.8 0.5 }
+foreach net {iunit fast band0 band1 band2 isum itrack iprop} { port $net m3 $trunk($net) [lindex $extent($net) 0] 0.2 0.2 }
+lassign [lindex [get [lindex $unit(M34) 0] diff] 1] x1 - x2
+port out m2 [mid $x1 $x2] [lindex [track b3 out] 0] 0.13 0.13
 
+# output
 select top cell
 file mkdir [file dirname $gds_path]
 gds write $gds_path
-puts "ring: [format %.2f [expr {($right + 0.5) * ($top)}]] um2 drawn to $gds_path"
+puts "ring: [format %.2f [expr {($right + 0.5) * $top}]] um2 drawn to $gds_path"
 quit -noprompt

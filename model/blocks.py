@@ -29,14 +29,15 @@ MAP_CODES = (0, 256, 512, 768, 1023)
 MID_CODE  = 512
 DAC_BAND  = 4
 
-# ring runs, started from one stage held low
+# ring runs, started from one stage held low, each as long as its probe's
+# edges ask for
 RING_CODES  = (0, 1023)
-RING_START  = 3e-9
 RING_SKIP   = 2.5e-9
+RING_PROBE  = 12e-9
+RING_TRIES  = 3             # probes, each four times longer than the last
 RING_CYCLES = 6
 RING_STEP   = 25e-12
 RING_EDGES  = 4
-FIRST_BAND  = 330e6         # band 0 at code 0 in the first cut, for run lengths only
 
 # transconductor ramp, current pushed from vcm into vp through the filter
 SWEEP_CURRENT = 20e-6
@@ -290,6 +291,17 @@ def ring_frequency(t, wave, level, start, stop=None):
     if edges.size < RING_EDGES:
         raise MeasureError(f"{edges.size} ring edges after {start * 1e9:.1f} ns, {RING_EDGES} needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def ring_window(t, wave, level, start=RING_SKIP, cycles=RING_CYCLES):
+    """Run length that holds cycles whole periods after start, from a probe's
+    rising edges, or None when the probe shows fewer than two of them."""
+    edges = measure.crossings(t, wave, level, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        return None
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    return float(edges[0] + (cycles + 0.5) * period)
 
 
 def mean_value(t, value, start, stop=None):
@@ -569,12 +581,6 @@ def alter_lines(vdd, levels):
     return [f"alter v{node} = {vdd * level:.4g}" for node, level in levels.items()]
 
 
-def ring_stop(band, code):
-    """Run length for RING_CYCLES after start-up, from the first-cut band plan."""
-    frequency = FIRST_BAND * (3 + band + 1.8 * code / 1024) / 3
-    return RING_START + RING_CYCLES / frequency
-
-
 def quiet_deck(env, title, name):
     deck = deck_head(env, title, name, QUIET, ("up", "upb", "dn", "dnb", "ring_out", "mux_out"))
     deck += ring_load()
@@ -592,6 +598,53 @@ def simulate(env, name, deck, lines, files):
     for data in files.values():
         data.unlink(missing_ok=True)
     return run_ngspice(env, name, deck + control(lines))
+
+
+def ring_runs(env, name, deck, points, columns, first=(), files=None):
+    """Ring transients of each point, each long enough for RING_CYCLES.
+
+    points maps a key to the lines that set that point up, and columns
+    names the vectors written, the ring output first. Every point is
+    first run for RING_PROBE; one whose probe shows fewer than two edges is
+    probed again four times longer, and one whose window runs past its probe
+    is run again for that window. The lines in first run once, ahead of the
+    first probes, with files holding their outputs. Returns the wrdata file
+    of every point and the seconds taken.
+    """
+    files = {} if files is None else files
+    lengths = {key: RING_PROBE for key in points}
+    done, seconds, tries, sized = {}, 0.0, {key: 0 for key in points}, set()
+    for attempt in range(RING_TRIES + 1):
+        if not lengths:
+            break
+        lines, runs = list(first) if attempt == 0 else [], {}
+        for index, (key, length) in enumerate(lengths.items()):
+            runs[key] = env.dir / f"{name}_{attempt}_{index}.dat"
+            lines += list(points[key])
+            lines += [f"tran {RING_STEP:.3e} {length:.4e} 0 {RING_STEP:.3e}",
+                      f"wrdata {runs[key]} {' '.join(vector for _, vector in columns)}",
+                      "destroy all"]
+        seconds += simulate(env, f"{name}_{attempt}", deck, lines, {**(files if attempt == 0 else {}), **runs})
+
+        following = {}
+        for key, length in lengths.items():
+            t, w = measure.read_wrdata(runs[key], [label for label, _ in columns])
+            window = ring_window(t, w[columns[0][0]], env.vdd / 2)
+            if key in sized or window is not None and window <= length:
+                done[key] = runs[key]
+            elif window is not None:
+                following[key] = window
+                sized.add(key)
+            elif tries[key] + 1 < RING_TRIES:
+                tries[key] += 1
+                following[key] = 4 * length
+            else:
+                raise MeasureError(f"{name} run {key}: fewer than two ring edges after "
+                                   f"{RING_SKIP * 1e9:.1f} ns in {length * 1e9:.0f} ns")
+        lengths = following
+    if lengths:
+        raise MeasureError(f"{name} runs {sorted(lengths)} found no window")
+    return done, seconds
 
 
 # ----------------------------------------------------------------------------
@@ -623,14 +676,9 @@ def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
               f"wrdata {files['filter']} real(v(vp)-v(vcm)) imag(v(vp)-v(vcm))",
               "destroy all"]
 
-    for band in bands:
-        for code in codes:
-            files[band, code] = env.dir / f"ring_{band}_{code}.dat"
-            lines += alter_lines(vdd, code_bits(band, code))
-            lines += [f"tran {RING_STEP:.3e} {ring_stop(band, code):.4e} 0 {RING_STEP:.3e}",
-                      f"wrdata {files[band, code]} v(ring_out) i(vmeter_track)",
-                      "destroy all"]
-    seconds = simulate(env, "ring", deck, lines, files)
+    points = {(band, code): alter_lines(vdd, code_bits(band, code)) for band in bands for code in codes}
+    runs, seconds = ring_runs(env, "ring", deck, points, (("ring", "v(ring_out)"), ("track", "i(vmeter_track)")),
+                              lines, files)
 
     dac = np.array([read(files, ("dac", code), ["dac", "track"])[1]["dac"][0] for code in dac_codes])
     f, w = read(files, "filter", ["real", "imag"])
@@ -639,7 +687,7 @@ def measure_ring(env, bands=BANDS, codes=RING_CODES, dac_codes=MAP_CODES):
     isum = np.zeros_like(ring)
     for i, band in enumerate(bands):
         for j, code in enumerate(codes):
-            t, w = read(files, (band, code), ["ring", "track"])
+            t, w = read(runs, (band, code), ["ring", "track"])
             ring[i, j] = ring_frequency(t, w["ring"], vdd / 2, RING_SKIP)
             isum[i, j] = mean_value(t, w["track"], RING_SKIP)
     return ring, isum, dac, r, c, seconds
@@ -698,6 +746,10 @@ def measure_transfer(env, cases):
             (turn + RAMP_TIME, -SWEEP_CURRENT)]
     deck += f"iinject_dc vcm vp {pwl(ramp)}\n"
 
+    # The wider ring left its DC point during the ramp at ss -40 C. The hold
+    # keeps one stage low; the mirrors that set iprop carry the same currents.
+    deck += "rhold_ring xtop.xring.r1 0 10\n"
+
     lines, files = [], {}
     for key, (band, code) in cases.items():
         files[key] = env.dir / f"transfer_{key}.dat"
@@ -733,14 +785,10 @@ def measure_kp(env, band, code):
     deck = quiet_deck(env, f"enkfab oscillator gain at {env.corner}", "enkfab_quiet")
     deck += "iinject_dc vcm vp 0\n"
     deck += ".ic v(xtop.xring.r1)=0\n"
-    lines, files = alter_lines(vdd, code_bits(band, code)), {}
-    for sign in (-1, 1):
-        files[sign] = env.dir / f"kp_{sign:+d}.dat"
-        lines += [f"alter iinject_dc = {sign * KP_CURRENT:.4e}",
-                  f"tran {RING_STEP:.3e} {ring_stop(band, code):.4e} 0 {RING_STEP:.3e}",
-                  f"wrdata {files[sign]} v(ring_out) v(vp)-v(vcm) i(vmeter_iprop)",
-                  "destroy all"]
-    seconds = simulate(env, "kp", deck, lines, files)
+    points = {sign: alter_lines(vdd, code_bits(band, code)) + [f"alter iinject_dc = {sign * KP_CURRENT:.4e}"]
+              for sign in (-1, 1)}
+    files, seconds = ring_runs(env, "kp", deck, points,
+                               (("ring", "v(ring_out)"), ("dv", "v(vp)-v(vcm)"), ("iprop", "i(vmeter_iprop)")))
 
     points = []
     for sign in (-1, 1):

@@ -373,12 +373,11 @@ def frequencies(text, count):
 
 
 def tune(env, workdir, bias):
-    """Band, DAC current and gains near TARGET at the corner."""
-    iunit, vcm = bias["iunit"], bias["vcm"]
-    mid = bias["dac_offset"] + 512 * bias["dac_lsb"]
-    full = bias["dac_offset"] + 1023 * bias["dac_lsb"]
-    ends = [(0, mid, 0.0), (7, mid, 0.0)]
-    deck = decks.ring_sweep(env, workdir, iunit, vcm, ends, stop=50e-9)
+    """Band, DAC code and gains near TARGET at the corner, on the bias and DAC cells."""
+    iunit, lsb, offset = bias["iunit"], bias["dac_lsb"], bias["dac_offset"]
+    mid = offset + 512 * lsb
+    full = offset + 1023 * lsb
+    deck = decks.band_sweep(env, workdir, [(0, 512, 0.0), (7, 512, 0.0)])
     low, high = frequencies(run_deck(workdir, "sweep_bands", deck), 2)
 
     # period as a / I + b through both bands
@@ -389,22 +388,21 @@ def tune(env, workdir, bias):
     band = int(np.clip(round((wanted - mid) / iunit - 3), 0, 7))
     idac = float(np.clip(wanted - (3 + band) * iunit, 0.1 * full, 0.9 * full))
 
-    delta = 0.05 * iunit
-    settings = [(band, idac - delta, 0.0), (band, idac, 0.0), (band, idac + delta, 0.0),
-                (band, idac, -PROBE), (band, idac, PROBE)]
-    deck = decks.ring_sweep(env, workdir, iunit, vcm, settings)
+    centre = int(round((idac - offset) / lsb))
+    step = max(1, int(round(0.05 * iunit / lsb)))
+    settings = [(band, centre - step, 0.0), (band, centre, 0.0), (band, centre + step, 0.0),
+                (band, centre, -PROBE), (band, centre, PROBE)]
+    deck = decks.band_sweep(env, workdir, settings)
     found = frequencies(run_deck(workdir, "sweep_codes", deck), 5)
-    slope = (found[2] - found[0]) / (2 * delta)
-    if not slope > 0:
-        raise NoiseError("ring frequency does not rise with the DAC current")
-    needed = idac + (TARGET - found[1]) / slope
-    code = int(round((needed - bias["dac_offset"]) / bias["dac_lsb"]))
+    kdac = (found[2] - found[0]) / (2 * step)
+    if not kdac > 0:
+        raise NoiseError("ring frequency does not rise with the DAC code")
+    code = int(round(centre + (TARGET - found[1]) / kdac))
     if not 0 <= code <= 1023:
         raise NoiseError(f"no code of band {band} reaches {TARGET / 1e6:.0f} MHz")
-    idac_code = bias["dac_offset"] + code * bias["dac_lsb"]
-    return {"band": band, "code": code, "idac": idac_code, "df_di": slope,
-            "kdac": slope * bias["dac_lsb"], "kp": (found[4] - found[3]) / (2 * PROBE),
-            "frequency": found[1] + slope * (idac_code - idac)}
+    return {"band": band, "code": code, "idac": offset + code * lsb, "df_di": kdac / lsb,
+            "kdac": kdac, "kp": (found[4] - found[3]) / (2 * PROBE),
+            "frequency": found[1] + kdac * (code - centre)}
 
 
 def impulse_sensitivity(env, workdir, bias, tuning):
@@ -619,6 +617,8 @@ def estimate(env, loop, workdir):
     measured = measure_corner(env, workdir)
     result = evaluate(measured, loop)
     result["corner"] = env.get("corner", "?")
+    result["temp_c"] = env.get("temp_c", "")
+    result["vdd"] = env.get("vdd", "")
     result["wall_s"] = time.time() - started
     return result
 

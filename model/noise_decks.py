@@ -15,6 +15,10 @@ EDGE      = 100e-12      # source edge ahead of a kit buffer
 NOISE_LOW = 1e3
 NOISE_TOP = 100e6
 
+# band sweep windows, from a probe's edges
+SWEEP_PROBE = 20e-9
+SWEEP_TRIES = 3
+
 
 # ----------------------------------------------------------------------------
 # Common pieces
@@ -183,6 +187,90 @@ alter vdnb dc={vdd * (1 - level)}
 
 
 # ----------------------------------------------------------------------------
+# Band sweep on the bias and DAC cells
+# ----------------------------------------------------------------------------
+
+def sweep_circuit(vdd, band, code):
+    """The ring fed by the bias and DAC cells, the pump idle and the
+    transconductor's input held at an offset from vcm."""
+    return bits(vdd, band, code) + f"""ven   en   0 {vdd}
+vfast fast 0 0
+vup   up   0 0
+vupb  upb  0 {vdd}
+vdn   dn   0 0
+vdnb  dnb  0 {vdd}
+xbias en fast iunit icp_ref idac_ref vcm vbn vbp vdd vss bias
+xidac idac_ref fast {code_pins()} isum vdd vss idac
+xpump up upb dn dnb icp_ref vcm vp vdd vss chargepump
+vdelta vp vcm 0
+xgm   vp vcm itrack iprop vdd vss gm
+xring iunit fast band2 band1 band0 isum iprop itrack ring_out vdd vss ring
+{ring_load()}.ic v(xring.r1)=0
+"""
+
+
+def sized_edges(level, first, last, probe=SWEEP_PROBE, tries=SWEEP_TRIES):
+    """Control lines that time rising edges first and last of ring_out.
+
+    A probe run that shows four rising edges times edges 2 and 4; one that
+    shows fewer is run again four times longer, at most tries times. The
+    edges are counted before they are timed, since the noise estimate takes
+    any failed measure as a failed run. The measuring run then ends two
+    periods after the edge last expected from the probe, and is left out
+    where the probe already reaches that far. tfirst and tlast stay 0 where
+    no edge was found.
+    """
+    return f"""set probe = {probe:.4e}
+set found = 0
+repeat {tries}
+  tran 25p $probe 0 25p
+  let high = v(ring_out) gt {level:.6g}
+  let count = length(high)
+  let rises = mean((high[1,count-1] - high[0,count-2]) gt 0.5) * (count - 1)
+  if rises >= 4
+    let edge_a = 0
+    let edge_b = 0
+    meas tran edge_a when v(ring_out)={level:.6g} rise=2
+    meas tran edge_b when v(ring_out)={level:.6g} rise=4
+    set found = 1
+    break
+  end
+  let next = $probe * 4
+  set probe = "$&next"
+  destroy all
+end
+let tfirst = 0
+let tlast = 0
+if $found = 1
+  let window = edge_b + {last - 2} * (edge_b - edge_a) / 2
+  if window > $probe
+    set window = "$&window"
+    destroy all
+    tran 25p $window 0 25p
+    let tfirst = 0
+    let tlast = 0
+  end
+  meas tran tfirst when v(ring_out)={level:.6g} rise={first}
+  meas tran tlast when v(ring_out)={level:.6g} rise={last}
+end
+"""
+
+
+def band_sweep(env, workdir, settings, first=5, last=15):
+    """One transient for each (band, DAC code, vp offset)."""
+    vdd = env["vdd"]
+    deck = preamble(env, workdir, f"band sweep at {env['corner']}")
+    deck += sweep_circuit(vdd, settings[0][0], settings[0][1])
+    body = "option noinit\n"
+    for index, (band, code, offset) in enumerate(settings):
+        body += alter_bits(vdd, band=band, code=code)
+        body += f"alter vdelta dc={offset:.6g}\n"
+        body += sized_edges(vdd / 2, first, last)
+        body += f'echo "point {index} $&tfirst $&tlast"\ndestroy all\n'
+    return deck + control(body)
+
+
+# ----------------------------------------------------------------------------
 # Ring alone with measured bias currents
 # ----------------------------------------------------------------------------
 
@@ -205,8 +293,9 @@ xring iunit vss band2 band1 band0 isum iprop itrack ring_out vdd vss ring
 """
 
 
-def ring_sweep(env, workdir, iunit, vcm, settings, stop=32e-9, first=5, last=15):
-    """One transient for each (band, DAC current, vp offset)."""
+def ring_sweep(env, workdir, iunit, vcm, settings, stop=SWEEP_PROBE, first=5, last=15):
+    """One transient for each (band, DAC current, vp offset), on the measured
+    currents; stop is the length of each setting's first probe."""
     vdd = env["vdd"]
     deck = preamble(env, workdir, f"ring sweep at {env['corner']}")
     deck += ring_circuit(vdd, settings[0][0], iunit, settings[0][1], vcm)
@@ -214,14 +303,8 @@ def ring_sweep(env, workdir, iunit, vcm, settings, stop=32e-9, first=5, last=15)
     for index, (band, idac, offset) in enumerate(settings):
         body += alter_bits(vdd, band=band)
         body += f"alter isource_dac dc={idac:.6e}\nalter vdelta dc={offset:.6g}\n"
-        body += f"""tran 25p {stop:.4g} 0 25p
-let tfirst = 0
-let tlast = 0
-meas tran tfirst when v(ring_out)={vdd / 2} rise={first}
-meas tran tlast when v(ring_out)={vdd / 2} rise={last}
-echo "point {index} $&tfirst $&tlast"
-destroy all
-"""
+        body += sized_edges(vdd / 2, first, last, probe=stop)
+        body += f'echo "point {index} $&tfirst $&tlast"\ndestroy all\n'
     return deck + control(body)
 
 

@@ -267,10 +267,17 @@ def test_generated_line_names_the_run(tmp_path):
 # README table
 # ----------------------------------------------------------------------------
 
-def markdown_rows(text):
+def markdown_rows(text, title="gives every row"):
+    """Rows of the README table that follows the sentence holding title."""
     block = text.split(BEGIN)[1].split(END)[0]
-    lines = [line for line in block.splitlines() if line.startswith("| ")]
-    return [[cell.strip() for cell in line.strip().strip("|").split(" | ")] for line in lines[1:]]
+    block = block[block.index(title):]
+    lines = []
+    for line in block.splitlines()[1:]:
+        if line.startswith("|"):
+            lines.append(line)
+        elif lines:
+            break
+    return [[cell.strip() for cell in line.strip().strip("|").split(" | ")] for line in lines[2:]]
 
 
 def test_readme_table_matches_datasheet(tmp_path):
@@ -288,6 +295,27 @@ def test_readme_table_matches_datasheet(tmp_path):
     # a second run over its own output changes nothing
     generate(folder, **{"--readme": str(readme)})
     assert readme.read_text() == rewritten
+
+
+def test_crossing_points_each_in_its_column(tmp_path):
+    folder = copy_case(tmp_path)
+    values = folder / "run" / "spec" / "values.csv"
+    lines = [line for line in values.read_text().splitlines() if "ss temp=-40 vdd=1.71" not in line]
+    values.write_text("\n".join(lines) + "\n")
+    readme = folder / "README.md"
+    readme.write_text(f"{BEGIN}\n{END}\n")
+    text = generate(folder, **{"--readme": str(readme)})
+
+    rows = {row[0]: row[1:] for row in table(text, "at each of them")}
+    assert rows["jitter_crossings"] == ["10.2", "11.1", "no figure", "10.4", "10.9", "13.72 (unmet)"]
+    header = text[text.index("at each of them"):].splitlines()[3]
+    assert header.split()[1:4] == ["tt,", "-40", "°C,"]
+    assert markdown_rows(readme.read_text(), "at each of them") == table(text, "at each of them")
+
+    # the drawn ring's points follow its own corners, temperature alone
+    second = text.index("at each of them", text.index("at each of them") + 1)
+    ring = {row[0]: row[1:] for row in table(text[second:], "at each of them")}
+    assert ring["drawn_top"] == ["1,097", "1,266", "863.5", "1,041", "1,404", "1,532"]
 
 
 def test_snippet_carries_the_markers(tmp_path):

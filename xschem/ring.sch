@@ -68,115 +68,115 @@ C {lab_pin.sym} 1220 -370 0 0 {name=l31 lab=x2}
 C {lab_pin.sym} 1220 -400 0 0 {name=l32 lab=vss}
 T {switch scaled with its leg} 1260 -360 0 0 0.2 0.2 {}
 T {sum and copies} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M11 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M11 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l41 lab=isum}
 C {lab_pin.sym} -20 200 0 0 {name=l42 lab=isum}
 C {lab_pin.sym} 20 230 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l44 lab=vss}
-T {carries the DAC alone: two units keep its overdrive up at 0 to 18 uA} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M12 L=2 W=2 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {carries the DAC alone: two fingers keep its overdrive up at 0 to 21 uA} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M12 L=2 W=60 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l45 lab=itrack}
 C {lab_pin.sym} 380 200 0 0 {name=l46 lab=tr}
 C {lab_pin.sym} 420 230 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l48 lab=vss}
-T {2:1 copy of M40: the gm tail follows the doubled current in M16, which keeps Kp} 460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M13 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {5:1 copy of M40: with M16 at four times the band current this keeps Kp within 3% at tt; 4:1 gave 13% less, as the gm pair leaves weak inversion} 460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M13 L=2 W=4.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l49 lab=pc}
 C {lab_pin.sym} 780 200 0 0 {name=l50 lab=isum}
 C {lab_pin.sym} 820 230 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vss}
-T {1:1 adds the DAC current to the band legs at pc} 860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M14 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.05:1 adds the DAC current to the band legs at pc; the extra 5% keeps every band overlap above 7%} 860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M14 L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l54 lab=pc}
 C {lab_pin.sym} 1220 230 0 0 {name=l55 lab=pc}
 C {lab_pin.sym} 1220 200 0 0 {name=l56 lab=vdd}
-T {L=2; six units carry the band legs and the DAC, 30 to 118 uA} 1260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=M15 L=2 W=8 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L=2; six fingers carry the band legs and the DAC, 30 to 120 uA} 1260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=M15 L=2 W=192 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1580 200 0 0 {name=l58 lab=pc}
 C {lab_pin.sym} 1620 230 0 0 {name=l59 lab=iprop}
 C {lab_pin.sym} 1620 200 0 0 {name=l60 lab=vdd}
-T {2:1 copy of M14: twice the current in the control diodes halves their relative noise power} 1660 240 0 0 0.2 0.2 {}
+T {4:1 copy of M14: four times the current in the control diodes quarters their relative noise power} 1660 240 0 0 0.2 0.2 {}
 T {control diodes} 0 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=2 W=3.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M16 L=2 W=28.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=iprop}
 C {lab_pin.sym} -20 600 0 0 {name=l62 lab=iprop}
 C {lab_pin.sym} 20 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vss}
-T {four units at twice the band current; iprop joins here; L=2 W=3.6: ten times the gate area of M22 against flicker at its VGS within 15 mV} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=2 W=3.6 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {eight fingers at four times the band current; iprop joins here; L=2 and 3.6 um fingers: five times the gate area of M22 against flicker at its VGS within 15 mV} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M17 L=2 W=57.6 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l65 lab=pgate}
 C {lab_pin.sym} 380 600 0 0 {name=l66 lab=iprop}
 C {lab_pin.sym} 420 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l68 lab=vss}
 T {twice M16: the PMOS gate line runs at twice the current, which halves its relative noise power again} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=2 W=24 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M18 L=2 W=384 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l70 lab=pgate}
 C {lab_pin.sym} 820 630 0 0 {name=l71 lab=pgate}
 C {lab_pin.sym} 820 600 0 0 {name=l72 lab=vdd}
-T {eight units at four times the band current; L=2 W=24: 24 times the gate area of M19 against flicker at its gate drop within 15 mV} 860 640 0 0 0.2 0.2 {}
+T {32 fingers at eight times the band current; L=2 and 12 um fingers: 25 times the gate area of M19 against flicker at its gate drop within 15 mV} 860 640 0 0 0.2 0.2 {}
 T {ring stages} 0 840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M19 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M19 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=pgate}
 C {lab_pin.sym} 20 1030 0 0 {name=l79 lab=p1}
 C {lab_pin.sym} 20 1000 0 0 {name=l80 lab=vdd}
-T {K=1.75: 7 units against the 8 of M18 at four times the band current; L=0.5, since at L=1 the ring ran faster per unit of current and its impulse sensitivity tripled} 60 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M20 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16 fingers against the 32 of M18: 2.3 times the current of a seven-finger stage, against stage noise, and the top band 11% over 800 MHz at ss -40 C on the drawn ring; L=0.5, since at L=1 the ring ran faster per unit of current and its impulse sensitivity tripled} 60 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M20 L=0.15 W=56 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l81 lab=p1}
 C {lab_pin.sym} -20 1200 0 0 {name=l82 lab=r3}
 C {lab_pin.sym} 20 1230 0 0 {name=l83 lab=r1}
 C {lab_pin.sym} 20 1200 0 0 {name=l84 lab=vdd}
-T {L=0.15 switches keep the current-independent delay under a third of the period} 60 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=M21 L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {L=0.15 switches keep the current-independent delay under a third of the period; 2 um fingers, since a capacitance extraction does not see gate resistance} 60 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=M21 L=0.15 W=28 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l85 lab=r1}
 C {lab_pin.sym} -20 1400 0 0 {name=l86 lab=r3}
 C {lab_pin.sym} 20 1430 0 0 {name=l87 lab=n1}
 C {lab_pin.sym} 20 1400 0 0 {name=l88 lab=vss}
-T {LVT: switches early on the slow input ramp; W=14 sets 640 MHz at 59 uA} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=M22 L=0.5 W=1.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LVT: switches early on the slow input ramp; half the PMOS width, in 2 um fingers} 60 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=M22 L=0.5 W=24 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l89 lab=n1}
 C {lab_pin.sym} -20 1600 0 0 {name=l90 lab=iprop}
 C {lab_pin.sym} 20 1630 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M23 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M23 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l96 lab=pgate}
 C {lab_pin.sym} 1220 1030 0 0 {name=l97 lab=p2}
 C {lab_pin.sym} 1220 1000 0 0 {name=l98 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M24 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M24 L=0.15 W=56 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l99 lab=p2}
 C {lab_pin.sym} 1180 1200 0 0 {name=l100 lab=r1}
 C {lab_pin.sym} 1220 1230 0 0 {name=l101 lab=r2}
 C {lab_pin.sym} 1220 1200 0 0 {name=l102 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=M25 L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=M25 L=0.15 W=28 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 0 {name=l103 lab=r2}
 C {lab_pin.sym} 1180 1400 0 0 {name=l104 lab=r1}
 C {lab_pin.sym} 1220 1430 0 0 {name=l105 lab=n2}
 C {lab_pin.sym} 1220 1400 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1600 0 0 {name=M26 L=0.5 W=1.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1600 0 0 {name=M26 L=0.5 W=24 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 0 {name=l107 lab=n2}
 C {lab_pin.sym} 1180 1600 0 0 {name=l108 lab=iprop}
 C {lab_pin.sym} 1220 1630 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1220 1600 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1000 0 0 {name=M27 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1000 0 0 {name=M27 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 2380 1000 0 0 {name=l114 lab=pgate}
 C {lab_pin.sym} 2420 1030 0 0 {name=l115 lab=p3}
 C {lab_pin.sym} 2420 1000 0 0 {name=l116 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=M28 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=M28 L=0.15 W=56 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l117 lab=p3}
 C {lab_pin.sym} 2380 1200 0 0 {name=l118 lab=r2}
 C {lab_pin.sym} 2420 1230 0 0 {name=l119 lab=r3}
 C {lab_pin.sym} 2420 1200 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1400 0 0 {name=M29 L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1400 0 0 {name=M29 L=0.15 W=28 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1370 0 0 {name=l121 lab=r3}
 C {lab_pin.sym} 2380 1400 0 0 {name=l122 lab=r2}
 C {lab_pin.sym} 2420 1430 0 0 {name=l123 lab=n3}
 C {lab_pin.sym} 2420 1400 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1600 0 0 {name=M30 L=0.5 W=1.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1600 0 0 {name=M30 L=0.5 W=24 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1570 0 0 {name=l125 lab=n3}
 C {lab_pin.sym} 2380 1600 0 0 {name=l126 lab=iprop}
 C {lab_pin.sym} 2420 1630 0 0 {name=l127 lab=vss}
@@ -193,13 +193,13 @@ C {lab_pin.sym} 20 2170 0 0 {name=l135 lab=o1}
 C {lab_pin.sym} -20 2200 0 0 {name=l136 lab=r3}
 C {lab_pin.sym} 20 2230 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 20 2200 0 0 {name=l138 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=M33 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=M33 L=0.15 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 380 2000 0 0 {name=l140 lab=o1}
 C {lab_pin.sym} 420 2030 0 0 {name=l141 lab=out}
 C {lab_pin.sym} 420 2000 0 0 {name=l142 lab=vdd}
 T {fanout of three into the 15 fF load} 460 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M34 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M34 L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2170 0 0 {name=l143 lab=out}
 C {lab_pin.sym} 380 2200 0 0 {name=l144 lab=o1}
 C {lab_pin.sym} 420 2230 0 0 {name=l145 lab=vss}
@@ -318,13 +318,13 @@ C {lab_pin.sym} 6180 -400 0 0 {name=l239 lab=fast}
 C {lab_pin.sym} 6220 -370 0 0 {name=l240 lab=vss}
 C {lab_pin.sym} 6220 -400 0 0 {name=l241 lab=vss}
 T {tail copy} 3000 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -200 0 0 {name=M39 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -200 0 0 {name=M39 L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l180 lab=vdd}
 C {lab_pin.sym} 2980 -200 0 0 {name=l181 lab=pc}
 C {lab_pin.sym} 3020 -170 0 0 {name=l182 lab=tr}
 C {lab_pin.sym} 3020 -200 0 0 {name=l183 lab=vdd}
 T {1:1 copy of M14 for the tail reference} 3060 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -200 0 0 {name=M40 L=2 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -200 0 0 {name=M40 L=2 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3420 -230 0 0 {name=l184 lab=tr}
 C {lab_pin.sym} 3380 -200 0 0 {name=l185 lab=tr}
 C {lab_pin.sym} 3420 -170 0 0 {name=l186 lab=vss}

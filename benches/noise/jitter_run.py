@@ -21,6 +21,7 @@ def main():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+            "temp_c": os.environ.get("SIGNOFF_TEMP", ""),
         }
         workdir = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:

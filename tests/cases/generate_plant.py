@@ -20,7 +20,6 @@ from model.loop import Loop  # noqa: E402
 from model.plant import BANDS, TuningTable  # noqa: E402
 
 CONFIG      = "signoff/enkfab.toml"
-BENCH_CODES = 256            # DAC codes per step of the ring bench's code parameter
 FIT_ORDER   = 2
 
 # Transconductor and ring gain at 800 MHz, from the gm bench at tt (the figure
@@ -43,7 +42,7 @@ def read_table(path):
     points = {band: [] for band in range(BANDS)}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
-            points[int(row["band"])].append((int(row["code"]) * BENCH_CODES, float(row["f_mhz"]) * 1e6))
+            points[int(row["band"])].append((int(row["code"]), float(row["f_mhz"]) * 1e6))
     for band, rows in points.items():
         if len(rows) < FIT_ORDER + 2:
             raise SystemExit(f"{path}: band {band} has {len(rows)} points")
@@ -76,7 +75,6 @@ def main(argv):
     case = {
         "generated": f"by tests/cases/generate_plant.py from the ring bench at {args.corner}; do not edit",
         "corner":    args.corner,
-        "code_of_bench_step": BENCH_CODES,
         "tuning":    bands,
         "loop":      {field: getattr(loop, field) for field in ("fref", "ratio", "icp", "r", "c", "share", "kp")},
         "bias_tau_s": BIAS_TAU_S,

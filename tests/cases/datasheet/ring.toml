@@ -5,6 +5,28 @@
 kind = "analog"
 kit  = "sky130"
 
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.8
+temp    = 25
+
+[[corner]]
+name    = "ss"
+process = "ss"
+vdd     = 1.71
+temp    = 125
+res     = "high"
+cap     = "high"
+
+[[corner]]
+name    = "ff"
+process = "ff"
+vdd     = 1.89
+temp    = -40
+res     = "low"
+cap     = "low"
+
 [library]
 cells     = ["ring"]
 layout    = "build/layout/{cell}.gds"
