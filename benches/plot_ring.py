@@ -23,20 +23,32 @@ def read_table(path):
     return curves
 
 
+# the corners, then the slowest top and the fastest bottom at the crossings
+PANELS = (("tt", "tt"), ("ss", "ss"), ("ff", "ff"),
+          ("ss_temp_-40*_vdd_1.71", "ss, -40 °C, 1.71 V"), ("ff_temp_125*_vdd_1.71", "ff, 125 °C, 1.71 V"))
+
+
+def run_folder(spec_dir, pattern):
+    found = sorted(Path(spec_dir).glob(pattern))
+    if len(found) != 1:
+        raise SystemExit(f"plot_ring: {len(found)} run folders match {pattern} in {spec_dir}")
+    return found[0]
+
+
 def main(spec_dir, output):
-    figure, axes = plt.subplots(1, 3, figsize=(10, 3.4), sharey=True)
-    for axis, corner in zip(axes, ("tt", "ss", "ff")):
-        curves = read_table(Path(spec_dir) / corner / "ring_table.csv")
+    figure, axes = plt.subplots(1, len(PANELS), figsize=(15, 3.4), sharey=True)
+    for axis, (pattern, title) in zip(axes, PANELS):
+        curves = read_table(run_folder(spec_dir, pattern) / "ring_table.csv")
         for band, points in sorted(curves.items()):
             current, frequency = zip(*points)
             axis.plot(current, frequency, "o-", markersize=3, label=f"band {band}")
         axis.axhspan(500, 800, color="0.9")
-        axis.set_title(corner)
+        axis.set_title(title)
         axis.set_xlabel("DAC current (uA)")
         axis.grid(True)
     axes[0].set_ylabel("ring frequency (MHz)")
     axes[-1].legend(fontsize=6, ncol=2)
-    figure.suptitle("Ring tuning curves, ring bench, extracted ring")
+    figure.suptitle("Ring tuning curves, ring bench, extracted ring on the bias and DAC cells")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

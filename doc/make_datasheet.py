@@ -440,7 +440,11 @@ def crossing_tables(configs, results, table):
     for points, members in groups.items():
         lines = []
         for result in members:
-            found = dict((where, value) for value, where in result.values)
+            found = {}
+            for value, where in result.values:
+                # the worst of several values at one point, as for the row
+                if where not in found or result.row.margin(value) < result.row.margin(found[where]):
+                    found[where] = value
             cells = [result.row.name]
             for point in points:
                 if point not in found:

@@ -318,6 +318,18 @@ def test_crossing_points_each_in_its_column(tmp_path):
     assert ring["drawn_top"] == ["1,097", "1,266", "863.5", "1,041", "1,404", "1,532"]
 
 
+@pytest.mark.parametrize("order", [(10.2, 11.9), (11.9, 10.2)])
+def test_crossing_point_takes_its_worst_value(tmp_path, order):
+    folder = copy_case(tmp_path)
+    values = folder / "run" / "spec" / "values.csv"
+    lines = [line for line in values.read_text().splitlines() if not line.startswith("jitter_crossings,tt temp=-40")]
+    lines += [f"jitter_crossings,tt temp=-40 vdd=1.71,{value},ps,configured" for value in order]
+    values.write_text("\n".join(lines) + "\n")
+    text = generate(folder)
+    rows = {row[0]: row[1:] for row in table(text, "at each of them")}
+    assert rows["jitter_crossings"][0] == "11.9"
+
+
 def test_snippet_carries_the_markers(tmp_path):
     folder = copy_case(tmp_path)
     snippet = folder / "readme.snippet"
