@@ -103,6 +103,17 @@ def control(body):
 # Quiet loop: bias, DAC, pump idle, transconductor, ring nodes held
 # ----------------------------------------------------------------------------
 
+def idle_lines(vdd):
+    """Bias enabled with its filters in, the pump's inputs idle."""
+    return f"""ven   en   0 {vdd}
+vfast fast 0 0
+vup   up   0 0
+vupb  upb  0 {vdd}
+vdn   dn   0 0
+vdnb  dnb  0 {vdd}
+"""
+
+
 def quiet_circuit(vdd, band, code):
     """The analog top without its clocks, for operating points and .noise.
 
@@ -111,13 +122,7 @@ def quiet_circuit(vdd, band, code):
     bias reach the ring's starving gates. esum weighs the NMOS and PMOS
     starving gates equally and is scaled to read the isum current.
     """
-    return bits(vdd, band, code) + f"""ven   en   0 {vdd}
-vfast fast 0 0
-vup   up   0 0
-vupb  upb  0 {vdd}
-vdn   dn   0 0
-vdnb  dnb  0 {vdd}
-xbias en fast iunit_bias icp_ref idac_ref vcm vbn vbp vdd vss bias
+    return bits(vdd, band, code) + idle_lines(vdd) + f"""xbias en fast iunit_bias icp_ref idac_ref vcm vbn vbp vdd vss bias
 viunit iunit_bias iunit 0
 xidac idac_ref fast {code_pins()} idac_out vdd vss idac
 vidac idac_out isum 0
@@ -193,13 +198,7 @@ alter vdnb dc={vdd * (1 - level)}
 def sweep_circuit(vdd, band, code):
     """The ring fed by the bias and DAC cells, the pump idle and the
     transconductor's input held at an offset from vcm."""
-    return bits(vdd, band, code) + f"""ven   en   0 {vdd}
-vfast fast 0 0
-vup   up   0 0
-vupb  upb  0 {vdd}
-vdn   dn   0 0
-vdnb  dnb  0 {vdd}
-xbias en fast iunit icp_ref idac_ref vcm vbn vbp vdd vss bias
+    return bits(vdd, band, code) + idle_lines(vdd) + f"""xbias en fast iunit icp_ref idac_ref vcm vbn vbp vdd vss bias
 xidac idac_ref fast {code_pins()} isum vdd vss idac
 xpump up upb dn dnb icp_ref vcm vp vdd vss chargepump
 vdelta vp vcm 0
