@@ -328,6 +328,14 @@ Each entry gives what failed, its cause and the fix.
    folder relative to the project root, so ngspice was handed a deck path
    that did not exist from there. The run folder is now made absolute.
 
+2.12 The datasheet's crossing table showed a point's last value
+   The first table of crossing points in the datasheet generator kept the
+   last of several values at one point, so a row that the model bench
+   prints once for each ratio showed 3.69 MHz of bandwidth at ff, 125 C,
+   where the worst ratio gives 4.78 MHz. Each point now shows the value
+   with the least margin, as the results table does for the whole row,
+   and a test gives the two values in both orders.
+
 3. Benches
 ----------
 
