@@ -12,7 +12,7 @@ CORNER    ?= tt
 RATIO     ?=
 RUN       ?= the last whole sign-off run
 
-.PHONY: all build netlists layout extracted extracted-rc layout-plot test loop loop-ratio10 loop-full jitter ring-ratio flow bench-% signoff plots datasheet clean
+.PHONY: all build netlists layout extracted extracted-rc layout-plot test loop loop-ratio10 loop-full jitter model-passives ring-ratio flow bench-% signoff plots datasheet clean
 
 all: build
 
@@ -104,6 +104,17 @@ jitter: build
 	$(PYTHON) benches/plot_noise.py \
 		$$(ls build/signoff/jitter.sim.jitter/spec/jitter/$(CORNER)*/noise_estimate.json) \
 		doc/plots/phase_noise.png
+
+# model bench with passives against transistors, outside CI: ss transistors
+# with low resistors and capacitors, ff with high ones, each at its corner's
+# supply and temperature, one corner after the other
+PASSIVES_CONFIG := build/passives/passives.toml
+
+model-passives: build
+	$(PYTHON) benches/passives_config.py
+	signoff validate $(PASSIVES_CONFIG)
+	signoff sim $(PASSIVES_CONFIG) model --corner ss_rc_low --out build/passives/ss_rc_low
+	signoff sim $(PASSIVES_CONFIG) model --corner ff_rc_high --out build/passives/ff_rc_high
 
 # drawn ring's top on its extracted netlist and on its schematic, both fed
 # by the bias and DAC cells, and their ratio; ss at -40 C by default

@@ -265,11 +265,14 @@ meas dc ioff find iprop at=0
 meas dc itail find isum_track at=0
 meas dc vcm_dc find v(vcm) at=0
 meas dc vtail find v(xgm.tail) at=0
-if abs(ilow) > 1e29 | abs(ihigh) > 1e29 | abs(ipmax) > 1e29 | abs(ipmin) > 1e29 | abs(ioff) > 1e29 | abs(itail) > 1e29 | abs(vtail) > 1e29
+let vzero = 1e30
+meas dc vzero when iprop=0
+if abs(ilow) > 1e29 | abs(ihigh) > 1e29 | abs(ipmax) > 1e29 | abs(ipmin) > 1e29 | abs(ioff) > 1e29 | abs(itail) > 1e29 | abs(vtail) > 1e29 | abs(vzero) > 1e29
   echo "gm bench: a dc measurement failed"
   quit 1
 end
-if itail < 20u | itail > 160u
+* The resized ring takes 128 to 694 uA over every band, code and crossing.
+if itail < 100u | itail > 800u
   echo "gm bench: itrack current out of range"
   quit 1
 end
@@ -281,14 +284,34 @@ let iprop_offset_na = ioff * 1e9
 let itrack_ua = itail * 1e6
 let vcm_v = vcm_dc
 let tail_vds_v = v(vdd)[0] - vtail
+let offset_mv = vzero * 1e3
 echo "gm_us = $&gm_us"
 echo "iprop_max_ua = $&iprop_max_ua"
 echo "iprop_min_ua = $&iprop_min_ua"
 echo "x_pct = $&x_pct"
 echo "iprop_offset_na = $&iprop_offset_na"
+echo "offset_mv = $&offset_mv"
 echo "itrack_ua = $&itrack_ua"
 echo "vcm_v = $&vcm_v"
 echo "tail_vds_v = $&tail_vds_v"
+
+* tail unit's saturation margin with vp at vcm
+alterparam dv = 0
+reset
+op
+let tail_margin_v = 1e30
+let tail_overdrive_v = 1e30
+let tail_ratio_pct = 1e30
+let tail_margin_v = abs(@m.xgm.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_overdrive_v = abs(@m.xgm.xm1.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xgm.xm1.msky130_fd_pr__pfet_01v8_lvt[vth])
+let tail_ratio_pct = abs(@m.xgm.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) / abs(@m.xgm.xm1.msky130_fd_pr__pfet_01v8_lvt[id]) * 100
+if abs(tail_margin_v) > 1e29 | abs(tail_overdrive_v) > 1e29 | abs(tail_ratio_pct) > 1e29
+  echo "gm bench: the tail's operating point could not be read"
+  quit 1
+end
+echo "tail_margin_v = $&tail_margin_v"
+echo "tail_overdrive_v = $&tail_overdrive_v"
+echo "tail_ratio_pct = $&tail_ratio_pct"
 .endc
 
 .end

@@ -18,6 +18,12 @@ summing node. A symmetric sampling flop takes the sign of the phase error from
 UP and DN, and logic clocked by the reference integrates it into the code of a
 10-bit current DAC that feeds the same node.
 
+The pump current is the sum of the bias block's PTAT current and its VGS
+current, each set by a res_high_po resistor as the filter is, so the product
+of pump current and filter resistor is a ratio of resistors times a voltage
+that holds within 1.5% over temperature at each process corner. The
+proportional gain then follows the oscillator gain alone.
+
 The oscillator is a three-stage current-starved ring with nfet_01v8_lvt
 pull-downs and eight bands. The transconductor's tail mirrors the band and DAC
 current, so the oscillator gain tracks the frequency and the loop bandwidth
@@ -133,7 +139,7 @@ Address  Name       Access       Reset  Contents
                                         bit 7 tracking
 5        CODE_LO    read         0x00   bits 7:0 of the code shadow
 6        CODE_HI    read         0x02   bits 9:8 of the code shadow
-7        STEP       read, write  0x02   bits 3:0 tracking step as a power of two in accumulator LSB
+7        STEP       read, write  0x01   bits 3:0 tracking step as a power of two in accumulator LSB
 =======  =========  ===========  =====  ====================================================================
 
 The divider has no reset and no acknowledge. Each ratio word is therefore

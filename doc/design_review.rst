@@ -321,10 +321,10 @@ Where a run still misses its row, the row stands in signoff/pending.
 The third review read the leaf schematics, the analog top, the loop bench and
 its models, the fitted model and noise estimate, and the logic and its bench,
 and ran the ring and model benches at the crossings of the supply and
-temperature ranges. The findings taken up so far are listed in the table
-below. The others (DR30, DR31, DR34 to DR39, DR42, DR43, DR45 and DR48)
-are not in this table yet. The crossing rows they bear on stand in
-signoff/pending.
+temperature ranges. The table below gives every finding with its fix in this
+design, or the reason there is none yet, and the test or run that covers it.
+A finding marked as not taken up yet has no fix in the design, and its row
+says which pending entry stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -344,6 +344,22 @@ signoff/pending.
        schematic, and every bench that uses the ring simulates it.
      - drawn_top in signoff/ring.toml, on the extracted ring at every
        corner and both temperature ends.
+   * - DR30
+     - The peaking margin was smaller than the model's own uncertainty in
+       the edge error and the oscillator gain.
+     - high
+     - Part taken up. The reset STEP is 1, and with the pump current of
+       DR45 the peaking stays under 1.5 dB at the estimate's edge error at
+       every corner and crossing. The combined margin point (edge error at
+       0.7 of the estimate and Kp at 0.85 of the fit) is not yet a row, and
+       the transistor run's Kp regression is not yet explained.
+     - peaking and peaking_crossings on the model bench. The margin point
+       has no row yet.
+   * - DR31
+     - The DAC's low segment could not settle in the 1 µs start wait.
+     - high
+     - Not taken up yet.
+     - idac_start_lsb and idac-startup in signoff/pending.
    * - DR32
      - The settling run's lock error was mostly its fitted divider's slow
        edge into the PFD's kit flop.
@@ -364,6 +380,41 @@ signoff/pending.
      - lock_code_travel at every corner. The loop bench prints
        open_select_shift_mhz. tests/test_loop_edges.py reads the power of a
        selected segment after the switch.
+   * - DR34
+     - The ring ran 0.49 MHz fast once the mux selected it.
+     - medium
+     - Not taken up yet.
+     - ring-select-kick in signoff/pending.
+   * - DR35
+     - The transconductor's tail was in triode at ss -40 C 1.71 V.
+     - medium
+     - The tail units M1 and M2 are W=6 L=2, still 64 to 1, which leaves
+       M1 at 0.26 V of overdrive at the largest itrack. At 1.71 V and
+       -40 C the tail still sits 20 to 40 mV short of saturation at ss,
+       which needs a lower vcm or more headroom.
+     - The gm bench and the model bench at ss -40 C 1.71 V, recorded in
+       doc/failures.rst (4.36).
+   * - DR36
+     - Nothing acted on a loss of lock in tracking.
+     - medium
+     - Not taken up yet.
+     - None yet.
+   * - DR37
+     - The warm start integrated while the proportional path pulled in.
+     - low
+     - Not taken up yet.
+     - warm-start-excursion in signoff/pending.
+   * - DR38
+     - A ratio word written on the band search's last cycle was lost.
+     - low
+     - Not taken up yet.
+     - None yet.
+   * - DR39
+     - Two phase decodes crossed into the divided clock's domain
+       unregistered.
+     - low
+     - Not taken up yet.
+     - None yet.
    * - DR40
      - The README's jitter table by source was typed in from an older run.
      - medium
@@ -377,6 +428,16 @@ signoff/pending.
        register block, and the fitted loop, the settling run's model and
        the model bench all take the step from it.
      - tests/test_registers.py. agree_settle and agree_peak at every corner.
+   * - DR42
+     - The kit's standard cells carry no junction areas.
+     - medium
+     - Not taken up yet.
+     - None yet.
+   * - DR43
+     - The divider's 15 to 16 release at ss had no shown timing margin.
+     - medium
+     - Not taken up yet.
+     - divider-ss-release in signoff/pending.
    * - DR44
      - The loop bench ran its independent runs one after another, and CI
        took 56 minutes.
@@ -391,6 +452,20 @@ signoff/pending.
      - The bench wall times that CI prints (benches/run_times.py). The
        loop bench prints start_period_pct and fails if the held band or
        code moves before the pump starts.
+   * - DR45
+     - The loop gain spread 1.7 times across the crossings, and ff 125 C
+       1.71 V missed the bandwidth and jitter limits.
+     - high
+     - The pump reference sums the bias block's PTAT and VGS currents
+       (MCP2 and MCV2) so that Icp times the filter resistor, both on
+       res_high_po, stays within 1.5% over temperature and 6% over process
+       and supply, near 1.18 V at tt. The reset STEP is 1. The ring's
+       control mirrors M14, M15 and M39 are a third of their width and the
+       DAC diode M11 and its copy M13 a quarter, which cut the control
+       current's noise at ff 125 C.
+     - bandwidth_crossings, peaking_crossings and jitter_crossings on the
+       model bench. The skew bench and the model bench's pump currents at
+       the crossings, recorded in doc/failures.rst (section 9).
    * - DR46
      - The ring bench and the noise estimate's band sweep stopped at ss
        -40 C, where their fixed windows ended before the slowest band
@@ -412,6 +487,16 @@ signoff/pending.
        fitted ring start their operating point from gmin stepping, whose
        direct solve had overflowed a kit resistor at ff.
      - make loop-ratio10 at ss and ff, recorded in doc/failures.rst.
+   * - DR48
+     - The noise estimate's pump-pulse deck stopped on a power-up pulse of
+       the PFD with passives against transistors.
+     - low
+     - Each pulse is read only from 1 ns before the aligned edges. The
+       same run then stopped on the impulse-sensitivity kicks, which now
+       step through the ring's cycle by the golden ratio.
+     - tests/test_pump_duty.py and tests/test_noise.py, and make
+       model-passives run once, recorded in doc/failures.rst (2.13 and
+       2.14).
 
 5. Fourth review
 ----------------

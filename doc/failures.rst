@@ -336,6 +336,44 @@ Each entry gives what failed, its cause and the fix.
    with the least margin, as the results table does for the whole row,
    and a test gives the two values in both orders.
 
+2.13 Pump pulse read stopped on a power-up pulse
+   With ss transistors and low resistors and capacitors (1.71 V, 125 °C),
+   the PFD's kit flops in the noise estimate's pump-pulse deck powered up
+   set. UP and DN each showed a 0.6 ns reset pulse at 0.2 ns, before the
+   one at the aligned edges, and the model bench stopped with "the pump
+   pulse is not one clean pulse", since the reader counted the crossings of
+   the whole record. Each pulse is now read only from 1 ns before the
+   aligned edges at 4 ns. A pulse that is already high there, is missing,
+   is doubled inside that window or does not end still stops the bench.
+
+   The deck was run at that corner with both flops started set. UP fell at
+   0.18 ns and again at 5.20 ns, which the first reader refused, and the
+   window read gave 583 ps on UP and 573 ps on DN, against 586 and 576 ps in
+   the same corner's model bench run. That run and the one at ff with high
+   passives (``make model-passives``) each gave one clean pulse, 581 and
+   291 ps on average, on the design before section 9.
+
+   ``make model-passives`` on the design of section 9, with the kicks of
+   2.14, ran at both corners. With ss transistors and low passives (R 30.2 kOhm, Icp
+   38.8 uA) the bandwidth was 1.47 to 2.31 MHz, the peaking at most
+   1.45 dB, the jitter estimate 7.38 ps and the lock time 11.39 us. With ff
+   transistors and high passives (R 39.5 kOhm, Icp 30.4 uA) they were 2.98
+   to 3.29 MHz, at most 0.70 dB, 7.37 ps and 10.37 us. Both are model
+   figures on the extracted ring, and every figure lies within the limits
+   of the specification's rows, which this configuration does not judge.
+
+2.14 Impulse-sensitivity kicks bunched at one phase
+   The noise estimate kicks the ring's first node 32 times, four cycles
+   and 1/32 of a cycle apart, from the period that the band sweep
+   predicts. With ss transistors and low resistors and capacitors the ring
+   in the kick deck ran at 1,249.9 ps, about 0.8% slower than predicted,
+   and four cycles plus 1/32 of the predicted period came to almost
+   exactly four of its own. Every kick fell at one phase, and the model
+   bench stopped with "the impulse sensitivity needs four or more kicks
+   spread over the cycle". The kicks now step through the cycle by the
+   golden ratio, five whole cycles apart, which keeps them spread for
+   period errors of several percent (tests/test_noise.py).
+
 3. Benches
 ----------
 
@@ -856,6 +894,62 @@ Each entry gives what failed, its cause and the fix.
    against 0.52 V settled at the end of the wait and the low bits had not
    started, because vns rises from rest on the 562.5 nA of MPS. The low
    segment needs a structure without a slow gate line. Not fixed.
+
+4.36 The transconductor's tail was in triode at ss -40 C
+   With the resized ring, itrack at ss, -40 °C, 1.71 V is 429 µA at the
+   ratio 16 lock point (band 7, code 296) and 481 µA at band 7, code 1023,
+   while the tail units had been sized for 59 µA. Each W=1 L=2 unit of M1
+   ran at 0.65 V of overdrive there. M2, with only 0.20 V between vdd and
+   the pair's common source, sat 0.31 V below its VDSAT and carried 59% of
+   its 1/64 share, and the ring's copy M12 was left 0.19 V above its own
+   VDSAT with itrack at 0.42 V. On the gm bench at the 800 MHz point (band
+   7, code 278) the tail carried 0.97% of itrack in place of 1.56%, gm was
+   39.3 µA/V, the transfer limits were +3.35 and -4.75 µA, and Kp was
+   76.6 MHz/V. The model bench read transconductor offsets of -22.4 to
+   -36.8 mV and Kp of 66.8 to 75.6 MHz/V over ratios 10 to 16. Its tanh
+   fit puts the offset where the current crosses the middle of the two
+   limits, which on that lopsided transfer lies 0.70 µA below zero.
+
+   The gm bench first stopped at that point on "itrack current out of
+   range", because its check still held itrack to 20 to 160 µA. It now
+   accepts 100 to 800 µA, which covers the 128 to 694 µA that the resized
+   ring takes over every band, code and crossing. It also prints the tail
+   unit's margin above VDSAT, M1's overdrive and the tail's share of
+   itrack.
+
+   The units of M1 and M2 are now W=6 L=2, still 64 to 1. At ss -40 °C
+   M1's overdrive is 0.26 V at 495 µA, the tail carries 86 to 91% of its
+   share at the lock codes and 84% at code 1023, and M12 has 0.54 V of
+   margin. On the gm bench there the tail carries 1.34% of itrack, gm is
+   54.7 µA/V, the limits are +4.92 and -5.76 µA, and Kp is 105.9 MHz/V at
+   800 MHz and 83.6 at 500 MHz (67.6 before). The model bench at the same
+   point reads offsets of -7.3 to -11.7 mV and Kp of 84.8 to 108.5 MHz/V,
+   with bandwidth 1.70 to 2.35 MHz (1.29 to 1.97 before) and peaking 1.71
+   to 2.23 dB (2.49 to 2.86 before), which is still above the 1.5 dB
+   limit. On the gm bench at tt and ff, 125 °C, 1.71 V the tail margin
+   went from -0.006 and +0.077 V to +0.31 and +0.39 V, and Kp at 800 MHz
+   from 105.8 and 132.4 to 111.9 and 138.1 MHz/V. At tt, 25 °C, 1.8 V the
+   margin went from -0.056 to +0.22 V and Kp from 116.1 to 124.9 MHz/V.
+   The model bench at tt gives Kp of 99.8 to 130.1 MHz/V, bandwidth 2.50
+   to 3.29 MHz and peaking 1.27 to 1.57 dB, against 94.7 to 120.1 MHz/V,
+   2.32 to 3.14 MHz and 1.37 to 1.66 dB in its run before the change.
+
+   Width alone cannot give M2 100 mV above VDSAT at 1.71 V and -40 °C. Its
+   drain has only vdd less vcm less the pair's VSG, 0.19 V at ss and 0.26
+   to 0.31 V at tt, and units of W=8 still leave -0.017 V at ss at code
+   1023. At the lock codes of that crossing the margin is -0.02 to
+   +0.04 V at ss, +0.07 to +0.14 V at tt and +0.17 to +0.22 V at ff, and
+   it is 0.21 V or more at every other corner and crossing. A lower vcm
+   or a tail with more headroom is needed for the rest.
+
+   The operating points were taken on the gm bench's circuit with the
+   extracted ring at the model bench's lock codes. The gm bench was run
+   at ss -40 °C, at tt and ff 125 °C and at tt, before and after the
+   change, and the model bench once at ss -40 °C and once at tt after it.
+   The model figures before the change are from that bench's earlier runs
+   at the same points.
+   These model figures are with the pump current and the reset STEP of 2
+   that came before section 9.
 
 5. Loop bench
 -------------
@@ -1746,3 +1840,140 @@ carries that capacitance to vss in the harness.
    proportional gain made it worse (8.6), and a higher one takes the
    bandwidth at ss past 3.5 MHz. The loop's gains are not re-centred
    here, and the row stands in signoff/pending.
+
+9. Loop gains across the supply and temperature ranges
+------------------------------------------------------
+
+The figures of this section are model figures, from the model bench on the
+extracted ring fed by the bias and DAC cells. Jitter is the noise estimate,
+from simulated sensitivities and device noise. Where a table says "saved
+blocks", the block figures and noise sources were measured once at each of
+the seven points (tt, ss, ff and the four other crossings) with the ring of
+section 8, and the loop was evaluated again on them with the pump current
+scaled.
+
+9.1 Pump current followed temperature while Kp did not
+   The pump reference was a copy of the PTAT core's current, so Icp rose
+   from 27.4 uA at ss -40 C to 52.7 uA at ff 125 C (1.71 V) while the
+   filter resistor moved the other way, and Icp R ran from about 1.0 to
+   1.7 V. The bandwidth at ratio 10 was 4.78 MHz at ff 125 C and the
+   peaking 2.84 dB at ss -40 C (CI run with the resized ring). The pump
+   reference now sums the PTAT current (MCP2) and the VGS core's current
+   (MCV2) into MNC. Both are set by res_high_po resistors, as the filter
+   is, so Icp R is a ratio of resistors times a weighted sum of two
+   voltages of opposite slope. A sweep of the bias block alone over
+   temperature, supply and the three process corners put the flattest
+   weight of the VGS share at 1.9 times the PTAT share per device of
+   W=4 L=2, with Icp R within 2.2% of its mean.
+
+   The first cut drew that weight as a PTAT device of W=1.25 and a VGS
+   device of W=2.4 at the current of the old leg. Icp R then spread from
+   1.258 to 1.400 V (tt 1.336 V), since the narrow devices do not copy the
+   W=4 cores' currents in the same ratio at every corner. With whole W=4
+   L=2 units (one PTAT, two VGS, a weight of 2) into three MNC units, Icp R
+   stays within 1.5% over temperature at each process corner and spreads
+   6% from ss to ff (1.257 to 1.338 V before the final scaling).
+
+9.2 No tracking step held peaking and bandwidth together at STEP 2
+   With Icp R flat, the bandwidth follows Kp and so does the proportional
+   crossover, while the integral path's zero times the crossover follows
+   the DAC's gain over the edge error. The peaking is set by the crossover
+   over the zero. On the saved blocks, at STEP 2 and Icp R of 1.10 V at
+   tt, the largest bandwidth was 3.24 MHz (ff) and the peaking reached
+   2.65 dB at ss -40 C; a larger Icp R raises the bandwidth at ff past
+   3.5 MHz before the peaking at ss -40 C comes under 1.5 dB. The table
+   gives the sweep at STEP 1 on the same saved blocks.
+
+   ===========  ===============  ==============  ===================
+   Icp R (V)    largest BW       largest         jitter at ff 125 C
+   at tt        (MHz, ff)        peaking (dB)    1.71 V (ps)
+   ===========  ===============  ==============  ===================
+   1.10         2.93             1.52            not computed
+   1.15         3.06             1.45            13.05
+   1.20         3.19             1.38            12.80
+   1.25         3.33             1.31            12.56
+   1.30         3.47             1.26            12.34
+   ===========  ===============  ==============  ===================
+
+   The largest peaking is at ss -40 C in every line. STEP's reset value is
+   now 1. The model bench's lock times stayed within 10 to 11.5 us, and
+   the logic bench met all 24 cases at the new reset value. With the
+   transconductor of 4.36 Kp rose, mostly at slow and cold, and the pump's
+   output mirror MOC was set for Icp R of about 1.18 V at tt, which keeps
+   the bandwidth at ff and ff 125 C near 3.25 MHz.
+
+9.3 Jitter at ff 125 C rose past 12 ps at the lower bandwidth
+   At Icp R of 1.25 V and STEP 1 the estimate at ff 125 C 1.71 V was
+   12.56 ps (ring stages 7.29 ps, control current 9.18 ps), against
+   10.98 ps at the old 4.78 MHz. The largest control sources were the
+   ring's pc diode M14 (4.41 ps), the iprop diode M16 (3.91 ps), the DAC
+   diode M11 (3.44 ps) and its copy M13 (3.35 ps). Lower gm at the same
+   current cuts their noise. The tries, each one model bench run at that
+   crossing:
+
+   ==============================================  =========  ============
+   Control mirrors                                 jitter     other
+                                                   (ps)
+   ==============================================  =========  ============
+   as drawn (L=2)                                  12.56      saved blocks
+   L=4 on M11, M13, M14, M15, M16, M17, M39        none       ring 2x fast
+   L=4 on M11, M13, M14, M15, M39                  11.41
+   L=6 on the same                                 11.10
+   M14, M15, M39 at L=6, M11, M13 at half width    11.34      layout
+   the same with the pump of 9.1 and the gm of     11.35      bias_release
+   4.36, Icp R 1.18 V                                         missed
+   M14, M15, M39 at half width, L=2                11.95
+   M14, M15, M39 at a quarter width, L=2           11.6       top 833 MHz
+   M14, M15, M39 at a third width, M11 and M13     11.5
+   at a quarter width, L=2
+   ==============================================  =========  ============
+
+   M16 is the reference of the stages' NMOS current sources at L=0.5, so
+   its length cannot change alone, and with M16 and M17 at L=4 the ring
+   ran at twice its frequency. In the layout, M11 and M13 longer than
+   L=2 shorted isum to the substrate, so they take half their width
+   instead (a higher overdrive and less gm). L=6 on the pc mirror tripled
+   the gate capacitance on pc, and the bias_release bench then missed its
+   settle and deviation rows at every corner (130 ns and 5.4% at ss,
+   100 ns and 4.3% at tt, 80 ns and 3.3% at ff), because the band current
+   still moved when bias_fast fell. At L=4 it missed them as well (80 ns
+   and 3.0% at ss). A narrower device at L=2 lowers gm and the gate
+   capacitance together, so the pc pole moves up, and at a third and a
+   quarter of the width the bias_release bench at ss met every row (band
+   switch 110 and 100 ns, settle 30 and 20 ns, deviation 0.10 and
+   0.07%). The quarter width left pc too little headroom at ss -40 C
+   1.71 V, where the top band fell to 833 MHz. The ring keeps M14, M15
+   and M39 at a third of their width (16, 64 and 16 um) and M11 and M13 at
+   a quarter (1 and 1.05 um in two fingers), at L=2: the ring bench at ss
+   -40 C 1.71 V gives a top of 866 MHz and an overlap of 7.6%, and the
+   estimate at ff 125 C 1.71 V puts the ring stages at 7.27 ps and the
+   control current at 7.78 ps, 11.56 ps in all. The ring's sign-off area
+   stays 16,679 um2. The largest source left is M16 (3.85 ps), whose size
+   is tied to the stages' current sources.
+
+9.4 Pump and skew at the crossings
+   The model bench's pump measurement, fed by the bias block, gives the
+   currents below (single-point model bench runs with the pump reference of
+   9.1; the pump does not depend on the ring). Icp R stays within 1.161 to
+   1.201 V at every corner and crossing, where it ran from about 1.0 to
+   1.7 V before.
+
+   ==================  ========  ========  =========  ========  ========
+   Point               Icp (uA)  up - dn   R (kOhm)   Icp R     vdd (V)
+                                 (%)                  (V)
+   ==================  ========  ========  =========  ========  ========
+   tt 25 C             34.35     0.44      34.46      1.184     1.80
+   tt -40 C            34.81     1.77      33.53      1.167     1.71
+   tt 125 C            32.29     2.27      36.57      1.181     1.71
+   ss 125 C            29.05     0.77      40.27      1.170     1.71
+   ss -40 C            31.45     2.62      36.93      1.161     1.71
+   ff -40 C            40.58     1.48      29.58      1.201     1.89
+   ff -40 C            39.73     2.15      29.58      1.175     1.71
+   ff 125 C            37.09     3.51      32.27      1.197     1.71
+   ==================  ========  ========  =========  ========  ========
+
+   The skew bench (PFD to transconductor with the bias block) at 1.71 V met
+   pump_offset and pump_dead_zone at all six crossings: offsets of 7.91,
+   16.15 and 0.75 ps at tt, ss and ff -40 C and 5.47, 2.66 and 0.93 ps at
+   125 C (limit 20 ps), and dead-zone ratios of 1.22, 1.02, 0.98, 0.91,
+   0.95 and 0.96 in the same order (at least 0.5).

@@ -190,7 +190,7 @@ edge of ref_clk while reg_we is high, and reads are combinational.
    * - 7
      - STEP
      - read, write
-     - 0x02
+     - 0x01
      - bits 3:0, the tracking step as a power of two in accumulator LSB
 
 The divider has no reset and no acknowledge. The reset ratio of 16 therefore
@@ -317,8 +317,8 @@ moved to the midpoint of the present value and the mark, that midpoint
 becomes the mark, and the step halves. After each halving, changes of lead
 are ignored for 5 cycles, because a centred code dithers lead at once and a
 second midpoint taken there is wrong. Acquisition ends on the first
-centring at which the step is at most 16 times the tracking step (64 LSB, a
-quarter of a code, with the reset STEP of 2), and tracking starts from that
+centring at which the step is at most 16 times the tracking step (32 LSB, an
+eighth of a code, with the reset STEP of 1), and tracking starts from that
 midpoint. Because it ends on a centring, it has seen at least two turning
 points.
 
@@ -645,7 +645,7 @@ sigma-delta pattern wanders the phase by a few picoseconds. On the bench's
 phase plant the longest run in 200 tracking cycles after lock was 30 cycles
 with the target at code 300.0 of band 0, and 2 to 4 cycles for the other
 targets (tb_acquire). A small frequency error left by acquisition also holds
-lead until the tracking step removes it, which takes 64 cycles a code at the
+lead until the tracking step removes it, which takes 128 cycles a code at the
 reset STEP. The limits are to be confirmed on the model with logic.
 
 A lock is held through the short acquisition that follows a band step in
@@ -959,7 +959,7 @@ the lock code by about 25 codes at ratio 16, and lead stays on one side until
 tracking has moved the code that far, about 400 cycles at 16 LSB a cycle,
 which is longer than the 80-cycle loss run. Lock was held through the
 temperature ramp and through the band step. The supply steps alone were also
-run once at the reset STEP of 2, at ratio 16 and 60 µs apart, in a copy of
+run once at a STEP of 2, then the reset value, at ratio 16 and 60 µs apart, in a copy of
 the cold case that is not part of CI. Lock then fell for up to 32.98 µs at
 each step, with a largest period error of 0.34 %. No row of the
 specification sets a relock time after a supply step.

@@ -8,9 +8,11 @@ Proportional path
 1. Design
 ---------
 
-The PFD drives a cascoded charge pump of nominally 37.5 uA (15 source
-fingers against 4 in the reference stacks, from the 10 uA icp_ref line) into
-vp. Rfilter (res_high_po, L=33.7) and Cfilter (cap_mim_m3_1, 15.7 x 15.7 um)
+The PFD drives a cascoded charge pump of nominally 34 uA at tt (15 source
+fingers against 4 in the reference stacks, from the 9.1 uA icp_ref line) into
+vp. The icp_ref line sums the bias block's PTAT and VGS currents, both set by
+res_high_po resistors, so Icp·R is a ratio of resistors times a voltage near
+1.18 V at tt, within 1.161 to 1.201 V at every corner and crossing. Rfilter (res_high_po, L=33.7) and Cfilter (cap_mim_m3_1, 15.7 x 15.7 um)
 sit in parallel from vp to vcm, and the transconductor turns vp against vcm
 into a current at the ring's summing node. Below the ripple pole the
 crossover is fc = Icp·R·Kp/(2π·N), where Kp is the ring frequency per volt at
@@ -26,7 +28,11 @@ DN pulses above 0.25 ns at ff.
 -----------------------
 
 The table below gives the measured gain figures and the crossover formed
-from them at the ratios 16 (800 MHz) and 10 (500 MHz). All figures are from
+from them at the ratios 16 (800 MHz) and 10 (500 MHz). It and the crossing
+figures of this document were measured before the pump reference took the
+VGS current and before the transconductor's tail units were widened. The
+pump currents since then are in doc/failures.rst 9.4, and the model bench of
+each sign-off run prints Kp, Icp, R and C at every corner and crossing. All figures are from
 schematic netlists. Kp comes from the gm bench (transconductor, ring, DAC and
 bias block, code searched for the target frequency), Icp from the skew bench
 (mean of the up and down charge slopes, bias block in place), and R and C

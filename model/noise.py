@@ -23,8 +23,9 @@ BAND_HIGH    = 25e6
 GRID         = np.geomspace(1e3, 25e6, 600)
 STAGES       = 3
 KICKS        = 32
-KICK_CYCLES  = 4          # ring cycles from one kick to the next
+KICK_CYCLES  = 5          # whole ring cycles from one kick to the next
 KICK_CHARGE  = 1e-15
+GOLDEN       = (math.sqrt(5) - 1) / 2
 KICK_WIDTH   = 10e-12
 WARM_UP      = 8e-9
 STEPS        = 200        # time steps a ring cycle for jitter work
@@ -33,6 +34,8 @@ PROBE        = 10e-3      # vp offset for the oscillator gain
 SETTLE_SKIP  = 1.5        # ring cycles after a kick left out of the fit
 LIMIT_SKIP   = 512
 LIMIT_CYCLES = 8192
+PULSE_EDGE   = 4e-9       # aligned edges in the pump-pulse deck
+PULSE_LEAD   = 1e-9       # pulse window opens this long before them
 SUB_BANDS    = np.geomspace(decks.NOISE_LOW, decks.NOISE_TOP, 11)
 
 SPECTRUM   = "Noise Spectral Density Curves"
@@ -405,10 +408,22 @@ def tune(env, workdir, bias):
             "frequency": found[1] + kdac * (code - centre)}
 
 
+def kick_schedule(period, kicks=KICKS, cycles=KICK_CYCLES, start=WARM_UP):
+    """Kick times that step through the cycle by the golden ratio.
+
+    Steps of a fixed fraction of the predicted period bunch the kicks at one
+    phase once the ring runs a fraction of a percent off that period (1/32
+    a cycle against 4 cycles cancels at -0.78%). The golden-ratio step keeps
+    them spread for errors of several percent.
+    """
+    index = np.arange(kicks)
+    return start + period * (index * cycles + (index * GOLDEN) % 1.0)
+
+
 def impulse_sensitivity(env, workdir, bias, tuning):
     period = 1 / tuning["frequency"]
     step = period / STEPS
-    kick_times = WARM_UP + period * (np.arange(KICKS) * KICK_CYCLES + np.arange(KICKS) / KICKS)
+    kick_times = kick_schedule(period)
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     kicks = [(start - KICK_WIDTH / 2, peak, KICK_WIDTH) for start in kick_times]
     stop = kick_times[-1] + (KICK_CYCLES + 1) * period
@@ -461,21 +476,39 @@ def stage_spectra(env, workdir, bias, tuning, sensitivity):
     return frequency, np.array(white), np.array(flicker)
 
 
+def pulse_width(time, value, level, start):
+    """Width of the one pulse that rises after start and falls in the record."""
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    if time.size < 2:
+        raise NoiseError(f"the pump pulse record ends before {start * 1e9:.2f} ns")
+    if value[0] >= level:
+        raise NoiseError(f"the pump pulse is already high at {start * 1e9:.2f} ns")
+    rise = crossings(time, value, level, "rise")
+    fall = crossings(time, value, level, "fall")
+    if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
+        raise NoiseError("the pump pulse is not one clean pulse")
+    return float(fall[0] - rise[0])
+
+
+def pulse_widths(data, level, start):
+    """UP and DN pulse widths from the pump-pulse deck's v(up) v(dn) record."""
+    return [pulse_width(data[:, 0], data[:, column], level, start) for column in (1, 3)]
+
+
 def pump_duty(env, workdir, bias):
-    """Mean UP and DN pulse width with aligned edges, and the pump currents."""
-    text = run_deck(workdir, "pump_pulse", decks.pump_pulse(env, workdir, bias["icp_ref"], bias["vcm"]))
+    """Mean UP and DN pulse width with aligned edges, and the pump currents.
+
+    The pulse is read only from PULSE_LEAD before the aligned edges, since
+    the PFD's flops can power up set and give an earlier reset pulse.
+    """
+    deck = decks.pump_pulse(env, workdir, bias["icp_ref"], bias["vcm"], edge_at=PULSE_EDGE)
+    text = run_deck(workdir, "pump_pulse", deck)
     currents = echo_lines(text, "pump", 1)[:, 0]
     if currents.size != 2 or not np.all(currents > 0):
         raise NoiseError(f"pump currents {currents} are not both positive")
     data = read_columns(Path(workdir) / "pulse.txt", 4)
-    half = env["vdd"] / 2
-    widths = []
-    for column in (1, 3):
-        rise = crossings(data[:, 0], data[:, column], half, "rise")
-        fall = crossings(data[:, 0], data[:, column], half, "fall")
-        if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
-            raise NoiseError("the pump pulse is not one clean pulse")
-        widths.append(fall[0] - rise[0])
+    widths = pulse_widths(data, env["vdd"] / 2, PULSE_EDGE - PULSE_LEAD)
     return float(np.mean(widths)), widths, currents
 
 

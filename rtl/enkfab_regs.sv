@@ -41,7 +41,7 @@ module enkfab_regs (
 
   localparam logic [4:0] RATIO_RESET    = 5'd16;
   localparam logic [9:0] PRESET_RESET   = 10'd512;
-  localparam logic [3:0] STEP_RESET     = 4'd2;
+  localparam logic [3:0] STEP_RESET     = 4'd1;
 
   // The divider has no acknowledge, so every word is held for 32 cycles
   // after its toggle, which is 34 cycles after the bits change.

@@ -296,3 +296,27 @@ def test_grouped_spectra_split_each_sub_band(tmp_path):
     assert spectra["control"][0] == pytest.approx(0.9 * 9e-18)
     assert spectra["control"][-1] == pytest.approx(0.2 * 9e-18)
     assert by_device["xgm.xm3"][-1] == pytest.approx(0.8 * 9e-18)
+
+
+@pytest.mark.parametrize("error", [0.0, 0.0078, -0.0078, 0.02, -0.03])
+def test_kick_schedule_spreads_over_the_cycle_with_a_period_error(error):
+    predicted = 1.25e-9
+    actual = predicted * (1 + error)
+    kick_times = noise.kick_schedule(predicted)
+    rising = np.arange(0, kick_times[-1] + 10 * actual, actual)
+    phases = np.sort(noise.kick_phases(kick_times, rising, actual))
+    gaps = np.diff(np.concatenate([phases, [phases[0] + 1]]))
+    assert phases.size == noise.KICKS
+    assert gaps.max() < 0.15
+    assert np.min(np.diff(kick_times)) > 4 * predicted
+
+
+def test_kick_schedule_of_fixed_steps_would_bunch():
+    predicted = 1.25e-9
+    actual = predicted * (4 + 1 / 32) / 4
+    index = np.arange(32)
+    fixed = predicted * (index * 4 + index / 32)
+    rising = np.arange(-actual, fixed[-1] + 10 * actual, actual)
+    phases = np.sort(noise.kick_phases(fixed, rising, actual))
+    gaps = np.diff(np.concatenate([phases, [phases[0] + 1]]))
+    assert gaps.max() > 0.9

@@ -28,5 +28,5 @@ def test_missing_doubled_or_garbled_value_fails(text):
 
 
 def test_model_takes_the_logic_reset_step():
-    assert (RATIO_RESET, STEP_SHIFT) == (16, 2)
+    assert (RATIO_RESET, STEP_SHIFT) == (16, 1)
     assert Loop().step == 2**STEP_SHIFT

@@ -313,19 +313,25 @@ C {lab_pin.sym} 20 2670 0 0 {name=l193 lab=vdd}
 C {lab_pin.sym} -20 2700 0 1 {name=l194 lab=vgp}
 C {lab_pin.sym} 20 2730 0 0 {name=l195 lab=vnc}
 C {lab_pin.sym} 20 2700 0 0 {name=l196 lab=vdd}
-T {matched to MP1} 60 2740 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 2700 0 0 {name=MNC L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to MP1, the PTAT share} 60 2740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2700 0 0 {name=MNC L=4 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 2670 0 0 {name=l197 lab=vnc}
 C {lab_pin.sym} 500 2700 0 1 {name=l198 lab=vnc}
 C {lab_pin.sym} 540 2730 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 540 2700 0 0 {name=l200 lab=vss}
-T {matched to MNS} 580 2740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 2700 0 0 {name=MCV2 L=2 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4180 2670 0 0 {name=l1001 lab=vdd}
+C {lab_pin.sym} 4140 2700 0 1 {name=l1002 lab=va}
+C {lab_pin.sym} 4180 2730 0 0 {name=l1003 lab=vnc}
+C {lab_pin.sym} 4180 2700 0 0 {name=l1004 lab=vdd}
+T {2 x MP3: this VGS share keeps Icp R flat over temperature against the film} 4220 2740 0 0 0.18 0.18 {}
+T {3 units take 15 uA, the density of MNS} 580 2740 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2700 0 0 {name=MNCC L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2670 0 0 {name=l201 lab=vpc}
 C {lab_pin.sym} 1020 2700 0 1 {name=l202 lab=vnc}
 C {lab_pin.sym} 1060 2730 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 1060 2700 0 0 {name=l204 lab=vss}
-T {x8 of MNC: 40 uA} 1100 2740 0 0 0.18 0.18 {}
+T {8/3 of MNC: 40 uA} 1100 2740 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 2700 0 0 {name=MPC L=2 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 2670 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 1540 2700 0 1 {name=l206 lab=vpc}
@@ -386,12 +392,12 @@ C {capa.sym} 3120 3000 0 0 {name=CWC value=5f m=1}
 C {lab_pin.sym} 3120 2970 0 0 {name=l243 lab=vlc}
 C {lab_pin.sym} 3120 3030 0 0 {name=l244 lab=vss}
 T {wire} 3180 3040 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 3000 0 0 {name=MOC L=2 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 3000 0 0 {name=MOC L=2 W=3.4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3660 2970 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 3620 3000 0 1 {name=l246 lab=vlc}
 C {lab_pin.sym} 3660 3030 0 0 {name=l247 lab=icp_ref}
 C {lab_pin.sym} 3660 3000 0 0 {name=l248 lab=vdd}
-T {matched to MPC, 10 uA} 3700 3040 0 0 0.18 0.18 {}
+T {17/80 of MPC: 9.1 uA sets Icp R at 1.18 V} 3700 3040 0 0 0.18 0.18 {}
 T {cascode gates} -80 3180 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=MBN1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 3270 0 0 {name=l249 lab=vdd}

@@ -68,31 +68,31 @@ C {lab_pin.sym} 1220 -370 0 0 {name=l31 lab=x2}
 C {lab_pin.sym} 1220 -400 0 0 {name=l32 lab=vss}
 T {switch scaled with its leg} 1260 -360 0 0 0.2 0.2 {}
 T {sum and copies} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M11 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M11 L=2 W=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l41 lab=isum}
 C {lab_pin.sym} -20 200 0 0 {name=l42 lab=isum}
 C {lab_pin.sym} 20 230 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l44 lab=vss}
-T {carries the DAC alone: two fingers keep its overdrive up at 0 to 21 uA} 60 240 0 0 0.2 0.2 {}
+T {carries the DAC alone, 0 to 21 uA; 0.5 um fingers: a high overdrive cuts its gm and noise} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M12 L=2 W=60 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l45 lab=itrack}
 C {lab_pin.sym} 380 200 0 0 {name=l46 lab=tr}
 C {lab_pin.sym} 420 230 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l48 lab=vss}
 T {5:1 copy of M40: with M16 at four times the band current this keeps Kp within 3% at tt; 4:1 gave 13% less, as the gm pair leaves weak inversion} 460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M13 L=2 W=4.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M13 L=2 W=1.05 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l49 lab=pc}
 C {lab_pin.sym} 780 200 0 0 {name=l50 lab=isum}
 C {lab_pin.sym} 820 230 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vss}
 T {1.05:1 adds the DAC current to the band legs at pc; the extra 5% keeps every band overlap above 7%} 860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M14 L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M14 L=2 W=16 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l54 lab=pc}
 C {lab_pin.sym} 1220 230 0 0 {name=l55 lab=pc}
 C {lab_pin.sym} 1220 200 0 0 {name=l56 lab=vdd}
-T {L=2; six fingers carry the band legs and the DAC, 30 to 120 uA} 1260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=M15 L=2 W=192 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {a third of the old width: less gm and noise at 30 to 120 uA, and less gate on pc, so pc settles faster} 1260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=M15 L=2 W=64 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1580 200 0 0 {name=l58 lab=pc}
 C {lab_pin.sym} 1620 230 0 0 {name=l59 lab=iprop}
@@ -318,7 +318,7 @@ C {lab_pin.sym} 6180 -400 0 0 {name=l239 lab=fast}
 C {lab_pin.sym} 6220 -370 0 0 {name=l240 lab=vss}
 C {lab_pin.sym} 6220 -400 0 0 {name=l241 lab=vss}
 T {tail copy} 3000 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -200 0 0 {name=M39 L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -200 0 0 {name=M39 L=2 W=16 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l180 lab=vdd}
 C {lab_pin.sym} 2980 -200 0 0 {name=l181 lab=pc}
 C {lab_pin.sym} 3020 -170 0 0 {name=l182 lab=tr}

@@ -12,7 +12,7 @@ module tb_watchdog;
   localparam int  WATCH_CYCLES = 400;
   localparam int  SEARCH_LIMIT = 600;
   localparam real REF_PERIOD   = 2.0 * REF_HALF_NS;
-  localparam int  TRACK_STEP   = 4;              // reset STEP of 2, in LSB
+  localparam int  TRACK_STEP   = 2;              // reset STEP of 1, in LSB
 
   int          cycles;
   int          false_flags;

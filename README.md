@@ -160,11 +160,11 @@ Since the ring was sized again for the crossing at ff, 125 °C and 1.71 V (doc/f
 
 ### 2.4 Plots
 
-`doc/plots/phase_noise.png` (phase noise by source at tt, an estimate), `ring_tuning.png` and `lock_transient.png` (the tt transistor and settling runs) are written by the plot scripts in `benches/` from a whole sign-off run, as `make plots` does. The committed plots were made from the CI run named above. `make plots` also rewrites the jitter table of section 2.3 from the same run, and its `RUN` variable gives the words that name the run. `doc/plots/phase_noise_ff_hot.png` gives the same estimate at ff, 125 °C and 1.71 V from `make jitter CORNER=ff AT="temp=125 vdd=1.71"` outside CI, with the loop that the jitter bench builds from its own measured gains. It gave 10.85 ps in total, of which the ring stages 6.29 ps and the control current 7.87 ps, together 10.08 ps against 13.4 ps before the ring was sized again.
+`doc/plots/phase_noise.png` (phase noise by source at tt, an estimate), `ring_tuning.png` and `lock_transient.png` (the tt transistor and settling runs) are written by the plot scripts in `benches/` from a whole sign-off run, as `make plots` does. The committed plots were made from the CI run named above. `make plots` also rewrites the jitter table of section 2.3 from the same run, and its `RUN` variable gives the words that name the run. `doc/plots/phase_noise_ff_hot.png` gives the same estimate at ff, 125 °C and 1.71 V from `make jitter CORNER=ff AT="temp=125 vdd=1.71"` outside CI, with the loop that the jitter bench builds from its own measured gains. With the pump current that now holds Icp·R within 1.161 to 1.201 V, the bandwidth there fell from 4.78 to about 3.25 MHz, which raised the estimate, and the ring's control mirrors M14, M15 and M39 were narrowed to a third and the DAC diode M11 and its copy M13 to a quarter of their width to cut the control current's noise (doc/failures.rst section 9). It gave 11.41 ps in total, of which the ring stages 7.09 ps and the control current 7.70 ps.
 
 ### 2.5 Divider bench run time
 
-The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient with a stop before each change. Its input runs at 2.04 GHz, 10% above the highest top that the drawn ring reaches on the bias and DAC cells (1,846 MHz at ff, 125 °C and 1.89 V). At that input the divider misses its rows at ss and its 15 to 16 change at tt (doc/failures.rst 3.19 and signoff/pending), while every row was met at 1.4 GHz, above the ring's top at ss (1,098 MHz). The run times and time points below were measured at 1.4 GHz, where the transient lasted about 1.5 µs. It took 856 to 942 s a corner in the CI run named in section 2, against 2,180 to 2,390 s in the CI run before the flow, spur and bias release benches were added, on the same deck. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
+The divider bench runs every ratio from 8 to 31 and eleven 15/16 changes across ±200 ps of the reload edge in one transient with a stop before each change. Its input runs at 2.04 GHz, 13% above the highest top that the drawn ring reaches on the bias and DAC cells (1,799 MHz at ff, 125 °C and 1.89 V; 1,846 MHz before its control mirrors were lengthened). At that input the divider misses its rows at ss and its 15 to 16 change at tt (doc/failures.rst 3.19 and signoff/pending), while every row was met at 1.4 GHz, above the ring's top at ss (1,050 MHz). The run times and time points below were measured at 1.4 GHz, where the transient lasted about 1.5 µs. It took 856 to 942 s a corner in the CI run named in section 2, against 2,180 to 2,390 s in the CI run before the flow, spur and bias release benches were added, on the same deck. A run of that deck at tt with ngspice's rusage report, made on the shared machine outside CI, took 2,182 s for 130,096 time points, none rejected, and 520,583 Newton iterations. Device evaluation took 75% of the analysis time, factoring 12% and solving 5%.
 
 Each change in the table below was tried on the first 102 ns of the deck at tt (start-up and ratios 9 to 11), outside signoff with the sign-off header. The machine's load varied between runs, so the counts are firmer than the times.
 
