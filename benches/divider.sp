@@ -4,7 +4,7 @@ divider bench: every ratio, then 15/16 changes across the reload edge
 * ============================================================================
 
 * The input runs at least 10% above the highest top that the ring reaches on
-* the bias and DAC cells, 1,799 MHz at ff, 125 C and 1.89 V (extracted ring).
+* the bias and DAC cells, 1,778 MHz at ff, 125 C and 1.89 V (extracted ring).
 .param fin_ghz = 2.04
 .param tin     = {1e-9/fin_ghz}
 .csparam tin   = {1e-9/fin_ghz}
