@@ -413,8 +413,8 @@ def kick_schedule(period, kicks=KICKS, cycles=KICK_CYCLES, start=WARM_UP):
 
     Steps of a fixed fraction of the predicted period bunch the kicks at one
     phase once the ring runs a fraction of a percent off that period (1/32
-    a cycle against 4 cycles cancels at -0.78%). The golden-ratio step keeps
-    them spread for errors of several percent.
+    a cycle against 4 cycles cancels with the ring 0.78% slow). The
+    golden-ratio step keeps them spread for errors of several percent.
     """
     index = np.arange(kicks)
     return start + period * (index * cycles + (index * GOLDEN) % 1.0)

@@ -363,7 +363,7 @@ alter vhold3 dc={r3:.6f}
 # Pump pulse width in lock
 # ----------------------------------------------------------------------------
 
-def pump_pulse(env, workdir, icp_ref, vcm, stop=14e-9, edge_at=4e-9):
+def pump_pulse(env, workdir, icp_ref, vcm, edge_at, stop=14e-9):
     """PFD and pump with the reference and divider edges aligned.
 
     The bias lines are held at their operating point, since only the
